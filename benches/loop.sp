@@ -1,0 +1,110 @@
+* PLL closed loop on transistors from the preset code and vctrl, reference lagging by 0.5 ns
+.include header.spice
+.include cells.spice
+.include preset.spice
+.include circuits/vco.spice
+.include circuits/divider.spice
+.include circuits/pll.spice
+
+.param tstop=2.5u
+.param tstep=8.333p
+.param phase_error=0.5n
+.csparam vdd_cs={vdd}
+.csparam tstep_cs={tstep}
+.csparam tstop_cs={tstop}
+.csparam phase_cs={phase_error}
+.option method=trap
+
+* SUPPLY AND CONTROL LEVELS
+* The bank and pump codes are fixed levels here, as the sequencer leaves them after calibration.
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vb4 bank4 0 {b4*vdd}
+vb3 bank3 0 {b3*vdd}
+vb2 bank2 0 {b2*vdd}
+vb1 bank1 0 {b1*vdd}
+vb0 bank0 0 {b0*vdd}
+vi5 icp5 0 {vdd}
+vi4 icp4 0 0
+vi3 icp3 0 {vdd}
+vi2 icp2 0 0
+vi1 icp1 0 0
+vi0 icp0 0 0
+* The pump is released 1 ns after the first reference edge, which clears the state that the
+* phase detector latched from feedback edges before the reference started.
+ven pump_en 0 pulse(0 {vdd} 1 50p 50p 1 2)
+vpre preset 0 0
+vs1 preset_sel1 0 0
+vs0 preset_sel0 0 0
+
+* REFERENCE
+* 50 ps edges through 200 ohm. The first run holds it low and the pump off, to find the feedback
+* edges of the free-running oscillator at the preset.
+vrefsrc refsrc 0 pulse(0 {vdd} 1 50p 50p 4.95n 10n)
+rref refsrc ref 200
+
+xpll vdd 0 ref pd bank4 bank3 bank2 bank1 bank0 icp5 icp4 icp3 icp2 icp1 icp0 pump_en preset
++ preset_sel1 preset_sel0 clk_adc fb vctrl lo hi pll
+
+* ADC CLOCK INPUT
+cadc clk_adc 0 150f
+
+* START
+* vctrl and C1 at the preset. A balanced tank never leaves its operating point, so a 200 ps
+* current pulse into one side starts the oscillator, as supply noise would at power-up.
+.ic v(vctrl)={vctrl0} v(xpll.xlpf.mid)={vctrl0}
+ikick 0 xpll.outp pulse(0 200u 0 10p 10p 200p)
+
+.control
+* Vectors made after a run belong to that run's plot, so values carried across runs are variables.
+set vdd_v = "$&vdd_cs"
+set tstep_v = "$&tstep_cs"
+set tstop_v = "$&tstop_cs"
+set phase_v = "$&phase_cs"
+save ref fb vctrl vdd#branch
+tran $tstep_v 45n 0 $tstep_v
+let first = 0
+meas tran first when v(fb)=$vdd_v/2 rise=1 td=20n
+if first <= 0
+  echo "loop: no feedback edge from 20 to 45 ns"
+  quit 1
+end
+let tref = first + $phase_v
+let tpump = tref + 1e-9
+set tref_v = "$&tref"
+set tpump_v = "$&tpump"
+echo "feedback edge $&first s, first reference edge $tref_v s, pump on at $tpump_v s"
+alter @vrefsrc[pulse] = [ 0 $vdd_v $tref_v 50p 50p 4.95n 10n ]
+alter @ven[pulse] = [ 0 $vdd_v $tpump_v 50p 50p 1 2 ]
+destroy all
+tran $tstep_v $tstop_v 0 $tstep_v
+
+* EDGES
+* print keeps ten digits where echo keeps six, which would round edges to 10 ps.
+let count = floor(($tstop_v - $tref_v) / 10e-9)
+echo "" > edges.txt
+let k = 1
+while k <= count + 3
+  let ref_edge = 0
+  let fb_edge = 0
+  if k <= count
+    meas tran ref_edge when v(ref)=$vdd_v/2 rise=$&k
+    print ref_edge >> edges.txt
+  end
+  meas tran fb_edge when v(fb)=$vdd_v/2 rise=$&k
+  print fb_edge >> edges.txt
+  let k = k + 1
+end
+
+* LEVELS
+let from = $tstop_v - 200e-9
+let vctrl_v = 0
+let iavg = 0
+meas tran vctrl_v avg v(vctrl) from=$&from to=$tstop_v
+meas tran iavg avg i(vdd) from=$&from to=$tstop_v
+let power_w = -iavg * $vdd_v
+print vctrl_v > levels.txt
+print power_w >> levels.txt
+rusage all
+.endc
+.end

@@ -1,0 +1,67 @@
+* PLL loop on behavioural oscillator, divider, phase detector and pump, with the planned filter values
+.param vdd=1.8
+.param kvco=150e6
+.param fcentre=2.4e9
+.param vcentre=0.9
+.param icp=400u
+.param ndiv=24
+.param vstart=0.9
+.param phase_error=0.5n
+.csparam vdd_cs={vdd}
+.option method=trap
+
+* FILTER (planned values; C2 includes the varactor's share)
+rz vctrl mid 5.33k
+c1 mid 0 56.7p
+c2 vctrl 0 3.78p
+
+* OSCILLATOR AND DIVIDER
+* Phase in feedback cycles integrates f(vctrl)/N; fb is the sign of its sine and first rises at 1 ns.
+bphase 0 phase i={(fcentre + kvco*(v(vctrl) - vcentre))/ndiv}
+cphase phase 0 1
+rphase phase 0 1e12
+bfb fb 0 v={vdd/2*(1 + tanh(20*sin(2*pi*(v(phase) - 0.1))))}
+
+* REFERENCE
+vref ref 0 pulse(0 {vdd} {1n+phase_error} 50p 50p 4.95n 10n)
+
+* PHASE DETECTOR
+aref [ref fb] [dref dfb] adc
+.model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+aup one dref lowbit rst dup dupb dff
+adn one dfb lowbit rst ddn ddnb dff
+.model dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p ic=0 rise_delay=20p fall_delay=20p)
+aand [dup ddn] rst andgate
+.model andgate d_and(rise_delay=200p fall_delay=20p)
+aone one high
+.model high d_pullup(load=0)
+alow lowbit low
+.model low d_pulldown(load=0)
+ab [dup ddn] [up dn] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+
+* PUMP
+bpump 0 vctrl i={icp*(v(up) - v(dn))/vdd}
+
+.ic v(vctrl)={vstart} v(mid)={vstart} v(phase)=0
+
+.control
+tran 5p 2.5u 0 5p
+let k = 1
+echo "" > edges.txt
+while k <= 249
+  let ref_edge = 0
+  let fb_edge = 0
+  meas tran ref_edge when v(ref)=$&vdd_cs/2 rise=$&k
+  meas tran fb_edge when v(fb)=$&vdd_cs/2 rise=$&k
+  print ref_edge >> edges.txt
+  print fb_edge >> edges.txt
+  let k = k + 1
+end
+let vctrl_v = 0
+meas tran vctrl_v avg v(vctrl) from=2.3u to=2.5u
+let power_w = 0
+print vctrl_v > levels.txt
+print power_w >> levels.txt
+.endc
+.end

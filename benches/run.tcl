@@ -1,0 +1,37 @@
+# SHARED GLUE FOR COMMAND BENCHES
+# Each bench runs in the folder that signoff gives it and keeps the ngspice logs there.
+
+set root [pwd]
+if {![info exists env(SIGNOFF_DIR)]} {
+    puts stderr "SIGNOFF_DIR is not set: run this bench through signoff"
+    exit 2
+}
+cd $env(SIGNOFF_DIR)
+
+# One ngspice run; returns its CPU seconds. A non-zero exit stops the bench.
+proc spice {deck log} {
+    global root
+    if {[catch {exec /usr/bin/time -f "%U %S" -o $log.time ngspice -b [file join $root $deck] >& $log} message]} {
+        puts stderr "$deck failed: see [file join [pwd] $log]"
+        exit 1
+    }
+    set fields [split [lindex [split [string trim [read_file $log.time]] "\n"] end]]
+    return [expr {[lindex $fields 0] + [lindex $fields 1]}]
+}
+
+proc read_file {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# Figures of a Python measurement, passed through to signoff.
+proc measure {module args} {
+    global root
+    if {[catch {exec env PYTHONPATH=$root python3 -m $module {*}$args} output]} {
+        puts stderr "$module: $output"
+        exit 1
+    }
+    puts $output
+}

@@ -1,0 +1,131 @@
+* vco_preset: code and vctrl for 2.4 GHz at the start of the loop
+.include header.spice
+.include cells.spice
+.include circuits/vco.spice
+
+.option method=trap
+.csparam vdd_level={vdd}
+
+* SUPPLY, BIAS AND CODE
+vdd vdd 0 {vdd}
+ibias i_vco 0 10u
+vctrl vctrl 0 {vdd/2}
+vb4 bank4 0 0
+vb3 bank3 0 0
+vb2 bank2 0 0
+vb1 bank1 0 0
+vb0 bank0 0 0
+
+* START-UP KICK
+ikick 0 outp pulse(0 200u 0 10p 10p 200p)
+
+xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
+
+* BUFFER INPUT LOAD
+cbuf_p outp 0 25f
+cbuf_n outn 0 25f
+
+.control
+save outp outn
+let target = 2.4e9
+let best_code = 0
+let best_error = 1e99
+
+* CODE SEARCH AT VDD/2
+* Each point starts from its own operating point, so the gate bias is already settled.
+let code = 0
+while code < 32
+  let bits = code
+  let level = vector(5)
+  let bit = 0
+  while bit < 5
+    let level[bit] = (bits - 2*floor(bits/2)) * vdd_level
+    let bits = floor(bits/2)
+    let bit = bit + 1
+  end
+  alter vb0 dc = level[0]
+  alter vb1 dc = level[1]
+  alter vb2 dc = level[2]
+  alter vb3 dc = level[3]
+  alter vb4 dc = level[4]
+  tran 8.3p 6n 0 8.3p
+  let vd = v(outp) - v(outn)
+  let t_first = 0
+  let t_last = 0
+  meas tran t_first when vd=0 rise=1 td=4n
+  meas tran t_last when vd=0 rise=4 td=4n
+  let freq = 0
+  if t_last > t_first
+    let freq = 3/(t_last - t_first)
+  end
+  echo "code $&code freq $&freq"
+  if abs(freq - target) < best_error
+    let best_error = abs(freq - target)
+    let best_code = code
+  end
+  destroy all
+  let code = code + 1
+end
+
+* VCTRL SWEEP ON THE CHOSEN CODE
+let bits = best_code
+let bit = 0
+while bit < 5
+  let level[bit] = (bits - 2*floor(bits/2)) * vdd_level
+  let bits = floor(bits/2)
+  let bit = bit + 1
+end
+alter vb0 dc = level[0]
+alter vb1 dc = level[1]
+alter vb2 dc = level[2]
+alter vb3 dc = level[3]
+alter vb4 dc = level[4]
+
+let sweep_v = vector(13)
+let sweep_f = vector(13)
+let point = 0
+while point < 13
+  let vctrl_v = 0.3 + 0.1*point
+  alter vctrl dc = vctrl_v
+  tran 8.3p 6n 0 8.3p
+  let vd = v(outp) - v(outn)
+  let t_first = 0
+  let t_last = 0
+  meas tran t_first when vd=0 rise=1 td=4n
+  meas tran t_last when vd=0 rise=4 td=4n
+  let freq = 0
+  if t_last > t_first
+    let freq = 3/(t_last - t_first)
+  end
+  let sweep_v[point] = vctrl_v
+  let sweep_f[point] = freq
+  echo "vctrl $&vctrl_v freq $&freq"
+  destroy all
+  let point = point + 1
+end
+
+* INTERPOLATION
+* With no crossing inside the sweep, the end nearer to the target is kept.
+let preset_vctrl = sweep_v[0]
+if sweep_f[12] < target
+  let preset_vctrl = sweep_v[12]
+end
+let point = 0
+while point < 12
+  let f_low = sweep_f[point]
+  let f_high = sweep_f[point + 1]
+  if f_low <= target
+    if f_high > target
+      let preset_vctrl = sweep_v[point] + 0.1*(target - f_low)/(f_high - f_low)
+    end
+  end
+  let point = point + 1
+end
+
+let preset_code = best_code
+echo "code $&preset_code" > preset.txt
+echo "vctrl $&preset_vctrl" >> preset.txt
+echo "preset_code = $&preset_code"
+echo "preset_vctrl = $&preset_vctrl"
+.endc
+.end

@@ -1,0 +1,21 @@
+.subckt lc_core vdd vss outp outn i_vco
+* CROSS-COUPLED PAIRS
+xmn_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low-Vt, wide for gm and tail headroom at 1.71 V
+xmn_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low-Vt, wide for gm and tail headroom at 1.71 V
+xmp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5x NMOS width, centres the output common mode
+xmp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5x NMOS width, centres the output common mode
+
+* TAIL
+xmt tail gate_tail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=196 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 98x the diode, 2.94 mA at 5 uA/um for low Vdsat
+
+* BIAS MIRROR
+xmp_in i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the 10 uA sink, long for matching
+xmp_mir diode i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 uA into the NMOS diode
+xmn_diode diode diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same cell as the tail
+
+* TAIL GATE FILTER
+* About 50 kOhm and 4 pF put the corner near 0.8 MHz, below the loop bandwidth,
+* so bias-block noise does not reach the tail current.
+xr_filter diode gate_tail vss sky130_fd_pr__res_high_po w=0.69 l=100
+xc_filter gate_tail vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+.ends lc_core

@@ -1,0 +1,77 @@
+"""Lock figures of the closed loop from the edge times and levels that benches/loop.sp writes."""
+
+import sys
+
+from meas.table import MeasureError, figure, read_values
+
+WINDOW = 20             # reference cycles judged at the end of the run
+SETTLED_PS = 5.0        # deviation that counts as settled
+
+
+def times(pairs, name):
+    """Edge times of one signal; a zero is a measure that found no edge and is dropped."""
+    found = sorted(value for key, value in pairs if key == name and value > 0)
+    if len(found) < 2:
+        raise MeasureError(f"fewer than two edges named {name}")
+    return found
+
+
+def level(pairs, name):
+    found = [value for key, value in pairs if key == name]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} values of {name}, not one")
+    return found[0]
+
+
+def offsets(ref, feedback):
+    """Feedback minus reference edge time for each reference edge, or None where no feedback edge lies within half a period."""
+    period = (ref[-1] - ref[0]) / (len(ref) - 1)
+    pairs = []
+    for edge in ref:
+        nearest = min(feedback, key=lambda other: abs(other - edge))
+        pairs.append(nearest - edge if abs(nearest - edge) < period / 2 else None)
+    return pairs, period
+
+
+def figures(edges, levels):
+    ref, feedback = times(edges, "ref_edge"), times(edges, "fb_edge")
+    if len(ref) <= WINDOW:
+        raise MeasureError(f"the run holds {len(ref)} reference edges, fewer than the {WINDOW + 1} judged")
+    pairs, period = offsets(ref, feedback)
+    final = pairs[-1]
+    if final is None:
+        error_ps, final_ps, settle = period / 2 * 1e12, float("nan"), ref[-1]
+    else:
+        deviations = [abs(pair - final) if pair is not None else period / 2 for pair in pairs]
+        error_ps = max(deviations[-WINDOW:]) * 1e12
+        final_ps = final * 1e12
+        late = [index for index, deviation in enumerate(deviations) if deviation * 1e12 > SETTLED_PS]
+        settle = ref[late[-1] + 1] if late and late[-1] + 1 < len(ref) else (ref[-1] if late else ref[0])
+    slips = abs(sum(1 for edge in feedback if ref[-WINDOW] - period / 2 <= edge < ref[-1] + period / 2) - WINDOW)
+    lines = [
+        figure("lock_error_ps", error_ps),
+        figure("settle_ns", (settle - ref[0]) * 1e9),
+        figure("offset_ps", final_ps),
+        figure("slips", slips),
+        figure("ref_period_ns", period * 1e9),
+        figure("vctrl_final_v", level(levels, "vctrl_v")),
+        figure("power_mw", level(levels, "power_w") * 1e3),
+    ]
+    return lines
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m meas.lock edges.txt levels.txt", file=sys.stderr)
+        return 2
+    try:
+        lines = figures(read_values(argv[1], ["ref_edge", "fb_edge"]), read_values(argv[2], ["vctrl_v", "power_w"]))
+    except MeasureError as error:
+        print(f"lock: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,91 @@
+import math
+
+import pytest
+
+from meas import lock
+from meas.table import MeasureError, read_values
+
+PERIOD = 10e-9
+
+
+def edges(path, offset, cycles=250):
+    """Reference edges every 10 ns from 5 ns; feedback edges at offset(k) after each."""
+    lines = []
+    for k in range(cycles):
+        ref = 5e-9 + k * PERIOD
+        lines.append(f"ref_edge = {ref:.10e}")
+        if offset(k) is not None:
+            lines.append(f"fb_edge = {ref + offset(k):.10e}")
+    path.write_text("\n".join(lines) + "\n")
+    return read_values(path, ["ref_edge", "fb_edge"])
+
+
+def levels(path, power_w=0.02):
+    path.write_text(f"vctrl_v = 0.9\npower_w = {power_w}\n")
+    return read_values(path, ["vctrl_v", "power_w"])
+
+
+def values(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def test_decaying_offset_known_answer(tmp_path):
+    # 500 ps start, 30 ns time constant, 12 ps static offset: within 5 ps from cycle 12 on
+    rows = edges(tmp_path / "e.tsv", lambda k: 12e-12 + 500e-12 * math.exp(-k * PERIOD / 30e-9))
+    got = values(lock.figures(rows, levels(tmp_path / "l.tsv")))
+    settle_cycle = math.ceil(30e-9 / PERIOD * math.log(500 / 5))
+    assert got["settle_ns"] == pytest.approx(settle_cycle * 10, abs=0.01)
+    assert got["offset_ps"] == pytest.approx(12, abs=0.01)
+    assert got["lock_error_ps"] < 1e-3
+    assert got["slips"] == 0
+    assert got["ref_period_ns"] == pytest.approx(10)
+    assert got["power_mw"] == pytest.approx(20)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_sign_and_late_deviation(tmp_path, sign):
+    # feedback lagging (+) or leading (-); a 7 ps step inside the last 20 cycles
+    rows = edges(tmp_path / "e.tsv", lambda k: sign * (40e-12 + (7e-12 if k < 240 else 0)))
+    got = values(lock.figures(rows, levels(tmp_path / "l.tsv")))
+    assert got["offset_ps"] == pytest.approx(sign * 40, abs=0.01)
+    assert got["lock_error_ps"] == pytest.approx(7, abs=0.01)
+
+
+def test_deviation_order_does_not_matter(tmp_path):
+    # a deviation of 9 ps early and 3 ps late in the window, then the other way round
+    first = values(lock.figures(edges(tmp_path / "a.tsv", lambda k: {232: 9e-12, 245: -3e-12}.get(k, 0)), levels(tmp_path / "l.tsv")))
+    second = values(lock.figures(edges(tmp_path / "b.tsv", lambda k: {232: -3e-12, 245: 9e-12}.get(k, 0)), levels(tmp_path / "l.tsv")))
+    assert first["lock_error_ps"] == pytest.approx(9, abs=0.01)
+    assert second["lock_error_ps"] == pytest.approx(9, abs=0.01)
+
+
+def test_missing_feedback_edge_counts_as_unlocked(tmp_path):
+    rows = edges(tmp_path / "e.tsv", lambda k: None if k == 240 else 0.0)
+    got = values(lock.figures(rows, levels(tmp_path / "l.tsv")))
+    assert got["lock_error_ps"] == pytest.approx(5000)
+    assert got["slips"] == 1
+
+
+def test_unlocked_frequency_is_not_small(tmp_path):
+    # feedback 0.5 % slow: its phase walks away and slips
+    rows = edges(tmp_path / "e.tsv", lambda k: (k * 0.005 * PERIOD) % PERIOD)
+    assert values(lock.figures(rows, levels(tmp_path / "l.tsv")))["lock_error_ps"] > 500
+
+
+def test_too_short_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="fewer than"):
+        lock.figures(edges(tmp_path / "e.tsv", lambda k: 0.0, cycles=15), levels(tmp_path / "l.tsv"))
+
+
+def test_two_power_values_fail(tmp_path):
+    path = tmp_path / "l.txt"
+    path.write_text("vctrl_v = 0.9\npower_w = 0.02\npower_w = 0.03\n")
+    with pytest.raises(MeasureError, match="2 values of power_w"):
+        lock.figures(edges(tmp_path / "e.tsv", lambda k: 0.0), read_values(path, ["vctrl_v", "power_w"]))
+
+
+@pytest.mark.parametrize("case", ["edges_garbled.txt", "edges_unknown_name.txt", "absent.txt"])
+def test_bad_input_fails(tmp_path, case, capsys):
+    levels(tmp_path / "l.tsv")
+    assert lock.main(["lock", f"tests/cases/{case}", str(tmp_path / "l.tsv")]) == 1
+    assert "lock:" in capsys.readouterr().err
