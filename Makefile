@@ -4,7 +4,10 @@ CORNER ?= tt
 CONFIG := signoff/pll.toml
 PYTEST := python3 -m pytest -q -p no:cacheprovider
 
-.PHONY: all lock tune unit signoff test behavioural pending clean
+BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
+SWAPS := step1_lpf step2_pfd step3_pump step4_divider
+
+.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean
 
 all: test
 
@@ -14,6 +17,18 @@ lock:
 
 tune:
 	signoff sim $(CONFIG) vco_tune --corner $(CORNER)
+
+# vctrl to frequency response of the oscillator at loop frequencies
+fm:
+	signoff sim $(CONFIG) vco_fm --corner $(CORNER)
+
+# every block bench at one corner
+blocks:
+	for block in $(BLOCKS); do signoff sim $(CONFIG) block_$$block --corner $(CORNER) || exit 1; done
+
+# the loop with blocks swapped for transistors one at a time
+swaps:
+	for step in $(SWAPS); do signoff sim $(CONFIG) swap_$$step --corner $(CORNER) || exit 1; done
 
 # behavioural loop with the planned filter, no kit models
 behavioural:

@@ -80,16 +80,21 @@ destroy all
 tran $tstep_v $tstop_v 0 $tstep_v
 
 * EDGES
-* print keeps ten digits where echo keeps six, which would round edges to 10 ps.
+* meas keeps seven digits, 1 ps at 2.5 us, so each offset from its reference edge is measured directly.
+* A missing feedback edge leaves the offset at 1 s. print keeps ten digits where echo keeps six.
 let count = floor(($tstop_v - $tref_v) / 10e-9)
 echo "" > edges.txt
 let k = 1
 while k <= count + 3
   let ref_edge = 0
+  let fb_offset = 1
   let fb_edge = 0
   if k <= count
     meas tran ref_edge when v(ref)=$vdd_v/2 rise=$&k
+    let from = ref_edge - 5e-9
+    meas tran fb_offset trig v(ref) val=$vdd_v/2 rise=$&k targ v(fb) val=$vdd_v/2 rise=1 td=$&from
     print ref_edge >> edges.txt
+    print fb_offset >> edges.txt
   end
   meas tran fb_edge when v(fb)=$vdd_v/2 rise=$&k
   print fb_edge >> edges.txt

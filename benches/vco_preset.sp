@@ -2,13 +2,21 @@
 .include header.spice
 .include cells.spice
 .include circuits/vco.spice
+.include circuits/divider.spice
 
 .option method=trap
 .csparam vdd_level={vdd}
 
 * SUPPLY, BIAS AND CODE
+* The oscillator sees the loop's own bias block, buffer, divider and ADC load, so that the preset
+* lands where the closed loop will lock. The bias outputs that the loop's pump and comparators use
+* are held by diode-connected PMOS loads.
 vdd vdd 0 {vdd}
-ibias i_vco 0 10u
+vpd pd 0 0
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl_amp i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl_cmp i_cmp i_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vctrl vctrl 0 {vdd/2}
 vb4 bank4 0 0
 vb3 bank3 0 0
@@ -21,9 +29,12 @@ ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 
 xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
 
-* BUFFER INPUT LOAD
-cbuf_p outp 0 25f
-cbuf_n outn 0 25f
+* BUFFER, DIVIDER AND ADC INPUT
+xbuf vdd 0 outp outn i_buf clk_adc clk_div cml2cmos
+xdiv vdd 0 clk_div fb divider
+cw_clkdiv clk_div 0 10f
+cw_adc clk_adc 0 20f
+cadc clk_adc 0 150f
 
 .control
 save outp outn
@@ -68,6 +79,8 @@ while code < 32
 end
 
 * VCTRL SWEEP ON THE CHOSEN CODE
+* The frequency still rises by about 7 MHz over the first 20 ns as the amplitude and tail settle,
+* so the sweep reads 10 periods from 14 ns, within 2 to 3 MHz of the settled value.
 let bits = best_code
 let bit = 0
 while bit < 5
@@ -87,15 +100,15 @@ let point = 0
 while point < 13
   let vctrl_v = 0.3 + 0.1*point
   alter vctrl dc = vctrl_v
-  tran 8.3p 6n 0 8.3p
+  tran 8.3p 20n 0 8.3p
   let vd = v(outp) - v(outn)
   let t_first = 0
   let t_last = 0
-  meas tran t_first when vd=0 rise=1 td=4n
-  meas tran t_last when vd=0 rise=4 td=4n
+  meas tran t_first when vd=0 rise=1 td=14n
+  meas tran t_last when vd=0 rise=11 td=14n
   let freq = 0
   if t_last > t_first
-    let freq = 3/(t_last - t_first)
+    let freq = 10/(t_last - t_first)
   end
   let sweep_v[point] = vctrl_v
   let sweep_f[point] = freq

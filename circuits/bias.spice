@@ -3,7 +3,7 @@
 * CONSTANT-GM CORE
 Xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; W/L 40 keeps 2.5 uA in weak inversion
 Xmn2 vp vn ns vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; eight units of mn1, ln(8) sets the PTAT drop
-Xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=90 ; 30 kOhm for 2.5 uA, width matches the loop filter resistor
+Xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=90 ; 30 kOhm for 2.5 uA, the same poly as the loop filter resistor
 Xmp3 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit PMOS, 2.5 uA at about 0.65 V VSG
 Xmp4 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit PMOS
 
@@ -23,7 +23,7 @@ Xmn10 nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 Xmp20 y vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit PMOS
 Xmn5 y x vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; moderate inversion, VGS about 0.69 V
 Xmn6 z y x vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low VGS keeps mp20 saturated at 1.71 V
-Xr2 x vss vss sky130_fd_pr__res_high_po w=1 l=248 ; 81 kOhm for 8.6 uA, width matches the loop filter resistor
+Xr2 x vss vss sky130_fd_pr__res_high_po w=1 l=248 ; 81 kOhm for 8.6 uA, the same poly as the loop filter resistor
 Xmp7 z z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; four units for the VGS/R current
 
 * PUMP REFERENCE

@@ -58,8 +58,8 @@ Xop0 gp0 l0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xtn0n nbias l0 gn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
 Xtn0p nbias lb0 gn0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
 Xon0 gn0 lb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xsp0 src_p gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 units
-Xsn0 src_n gn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 units
+Xsp0 src_p gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 unit
+Xsn0 src_n gn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 Xtp1n i_cp l1 gp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
 Xtp1p i_cp lb1 gp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
 Xop1 gp1 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
@@ -127,9 +127,9 @@ Xapl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.5
 Xapl2 o1 dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-vt load keeps o1 high enough for the nmos pair
 Xaout rep o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 $ sources the replica and preset current
 Xasnk rep anb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 $ 100 uA class-A sink
-Xrz o1 o1z vss sky130_fd_pr__res_high_po w=0.69 l=5.0 $ moves the compensation zero
-Xcc o1z rep sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Miller capacitor
-Xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ absorbs the unbalanced part of each pulse
+Xrz o1 o1z vss sky130_fd_pr__res_high_po w=0.69 l=5.0 $ about 3 kOhm, moves the compensation zero
+Xcc o1z rep sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Miller capacitor, 1 pF
+Xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, absorbs the unbalanced part of each pulse
 
 * PRESET
 Xis1n s1b preset_sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic

@@ -2,6 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design by reading and arithmetic on the kit's model files, with no simulation.
+A second reading of the plan raised one more case (R1), checked here by simulation.
 Each finding below names its failing case, its severity, the fix taken, and the test or run that covers it.
 Where that test belongs to a part that is not built yet, the part is named and the item stays in
 ``signoff/pending``.
@@ -144,3 +145,12 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - minor
      - Failed points fail the figure; ``vco_temp`` sweeps 0.2 to 1.6 V and fails on a missing crossing.
      - ``tests/test_tune.py`` (failed and missing points); ``vco_temp`` not built yet.
+   * - R1
+     - The varactor gates are AC-coupled and biased through resistors, so vctrl to frequency carries
+       (1+sR·Cc)/(1+sR·(Cc+Cv)). With 30 kΩ, 0.5 pF and 0.25 pF this is 6° of lag at 2.5 MHz, which would take
+       the worst margin below 50° while a model with a static f(vctrl) still passed.
+     - serious for the plan; not seen in this design
+     - The gate bias network is low impedance (670 Ω gate resistors on a ladder of about 0.5 kΩ taps), so the
+       pole sits near 40 MHz. ``benches/vco_fm.sp`` measures 0.17, 0.53 and 0.87° of lag at 1, 2.5 and 4 MHz at
+       tt on transistors, gain flat at 142 MHz/V. The model must still carry the measured pole.
+     - ``vco_fm`` (built, tt only); the model part stays in ``signoff/pending`` as ``varactor_bias_pole``.

@@ -23,9 +23,16 @@ def level(pairs, name):
     return found[0]
 
 
-def offsets(ref, feedback):
-    """Feedback minus reference edge time for each reference edge, or None where no feedback edge lies within half a period."""
+def offsets(ref, feedback, measured):
+    """Feedback minus reference edge time for each reference edge, or None where no feedback edge lies within half a period.
+
+    Offsets measured directly by the deck keep their full precision, where edge times carry only seven digits
+    (1 ps at 2.5 us); without them the nearest feedback edge is taken."""
     period = (ref[-1] - ref[0]) / (len(ref) - 1)
+    if measured:
+        if len(measured) != len(ref):
+            raise MeasureError(f"{len(measured)} feedback offsets for {len(ref)} reference edges")
+        return [offset if abs(offset) < period / 2 else None for offset in measured], period
     pairs = []
     for edge in ref:
         nearest = min(feedback, key=lambda other: abs(other - edge))
@@ -37,7 +44,7 @@ def figures(edges, levels):
     ref, feedback = times(edges, "ref_edge"), times(edges, "fb_edge")
     if len(ref) <= WINDOW:
         raise MeasureError(f"the run holds {len(ref)} reference edges, fewer than the {WINDOW + 1} judged")
-    pairs, period = offsets(ref, feedback)
+    pairs, period = offsets(ref, feedback, [value for key, value in edges if key == "fb_offset"])
     final = pairs[-1]
     if final is None:
         error_ps, final_ps, settle = period / 2 * 1e12, float("nan"), ref[-1]
@@ -65,7 +72,7 @@ def main(argv):
         print("usage: python3 -m meas.lock edges.txt levels.txt", file=sys.stderr)
         return 2
     try:
-        lines = figures(read_values(argv[1], ["ref_edge", "fb_edge"]), read_values(argv[2], ["vctrl_v", "power_w"]))
+        lines = figures(read_values(argv[1], ["ref_edge", "fb_edge", "fb_offset"]), read_values(argv[2], ["vctrl_v", "power_w"]))
     except MeasureError as error:
         print(f"lock: {error}", file=sys.stderr)
         return 1

@@ -8,16 +8,19 @@ from meas.table import MeasureError, read_values
 PERIOD = 10e-9
 
 
-def edges(path, offset, cycles=250):
-    """Reference edges every 10 ns from 5 ns; feedback edges at offset(k) after each."""
+def edges(path, offset, cycles=250, measured=False):
+    """Reference edges every 10 ns from 5 ns; feedback edges at offset(k) after each, or the offsets themselves
+    (1 s where the deck found no feedback edge), with edge times rounded to seven digits as ngspice keeps them."""
     lines = []
     for k in range(cycles):
         ref = 5e-9 + k * PERIOD
-        lines.append(f"ref_edge = {ref:.10e}")
+        lines.append(f"ref_edge = {ref:.6e}")
         if offset(k) is not None:
-            lines.append(f"fb_edge = {ref + offset(k):.10e}")
+            lines.append(f"fb_edge = {ref + offset(k):.6e}")
+        if measured:
+            lines.append(f"fb_offset = {offset(k) if offset(k) is not None else 1:.6e}")
     path.write_text("\n".join(lines) + "\n")
-    return read_values(path, ["ref_edge", "fb_edge"])
+    return read_values(path, ["ref_edge", "fb_edge", "fb_offset"])
 
 
 def levels(path, power_w=0.02):
@@ -70,6 +73,27 @@ def test_unlocked_frequency_is_not_small(tmp_path):
     # feedback 0.5 % slow: its phase walks away and slips
     rows = edges(tmp_path / "e.tsv", lambda k: (k * 0.005 * PERIOD) % PERIOD)
     assert values(lock.figures(rows, levels(tmp_path / "l.tsv")))["lock_error_ps"] > 500
+
+
+def test_measured_offsets_keep_their_precision(tmp_path):
+    # a 2.4 ps step late in the run is lost to 1 ps rounding of edge times near 2.5 us, not of offsets
+    rows = edges(tmp_path / "e.tsv", lambda k: 30.0e-12 + (2.4e-12 if k < 240 else 0), measured=True)
+    assert values(lock.figures(rows, levels(tmp_path / "l.tsv")))["lock_error_ps"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_missing_measured_offset_counts_as_unlocked(tmp_path):
+    rows = edges(tmp_path / "e.tsv", lambda k: None if k == 245 else 0.0, measured=True)
+    got = values(lock.figures(rows, levels(tmp_path / "l.tsv")))
+    assert got["lock_error_ps"] == pytest.approx(5000)
+    assert got["slips"] == 1
+
+
+def test_offset_count_must_match_edges(tmp_path):
+    path = tmp_path / "e.txt"
+    edges(path, lambda k: 0.0, measured=True)
+    path.write_text(path.read_text() + "fb_offset = 0\n")
+    with pytest.raises(MeasureError, match="251 feedback offsets"):
+        lock.figures(read_values(path, ["ref_edge", "fb_edge", "fb_offset"]), levels(tmp_path / "l.tsv"))
 
 
 def test_too_short_run_fails(tmp_path):

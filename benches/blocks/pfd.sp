@@ -13,8 +13,7 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * CLOCKS
-* The feedback edge sits toff after the reference edge, 50 ps edges through 200 ohm. The dynamic
-* nodes start from an arbitrary operating point, so the first two cycles are not measured.
+* The feedback edge sits toff after the reference edge, 50 ps edges through 200 ohm.
 vref ref_s 0 pulse(0 {vdd} 2n 50p 50p {5n-50p} 10n)
 vfb fb_s 0 pulse(0 {vdd} {2n+toff} 50p 50p {0.5/ffb-50p} {1/ffb})
 rref ref_s ref 200
@@ -23,6 +22,9 @@ cref ref 0 10f
 cfb fb 0 10f
 
 * PFD LOADED BY THE PUMP, CODE 40
+* The flip-flops start in their reset state, because their dynamic nodes have no defined
+* operating point.
+.ic v(x1.m_u)={vdd} v(x1.m_d)={vdd} v(x1.qb_u)={vdd} v(x1.qb_d)={vdd}
 x1 vddp 0 ref fb up upb dn dnb pfd
 cup up 0 10f
 cupb upb 0 10f

@@ -21,6 +21,9 @@ cref ref 0 10f
 cfb fb 0 10f
 
 * PFD, PUMP AT CODE 40 AND FILTER
+* The flip-flops start in their reset state, because their dynamic nodes have no defined
+* operating point.
+.ic v(x1.m_u)={vdd} v(x1.m_d)={vdd} v(x1.qb_u)={vdd} v(x1.qb_d)={vdd}
 x1 vdd 0 ref fb up upb dn dnb pfd
 cup up 0 10f
 cupb upb 0 10f
@@ -31,12 +34,22 @@ x3 vctrl 0 lpf
 cw vctrl 0 50f
 .ic v(vctrl)=0.9 v(x3.mid)=0.9
 
+* FILTER ALONE FOR ITS CAPACITANCES
+vf filt 0 dc 0.9 ac 1
+x4 filt 0 lpf
+
 .control
 set noaskquit
-* Capacitances of this corner, measured on the filter itself.
+ac lin 1 1k 1k
+let ctot = imag(-i(vf))/(2*pi*1e3)
+ac lin 1 1g 1g
+let c2 = imag(-i(vf))/(2*pi*1e9)
+let c1 = ac1.ctot - c2
+setplot const
+let c1 = ac2.c1
+let c2 = ac2.c2
+
 tran 10p 122n 0 10p
-let c1 = 0
-let c2 = 0
 let vstart = 0
 let mstart = 0
 let vstop = 0
@@ -54,7 +67,8 @@ let dmid = (mstop - mstart)/9
 let ripple = vmax - vmin
 echo "vctrl step per cycle (V):" $&dv
 echo "filter capacitor step per cycle (V):" $&dmid
+let charge = const.c1*dmid + const.c2*dv
 echo "vctrl ripple over one cycle, peak to peak (V):" $&ripple
-op
+echo "charge into the filter per cycle (C):" $&charge
 .endc
 .end

@@ -135,9 +135,11 @@ let iout = i(vv)
 echo "UP current with pump_en low (A):" $&iout
 alter ven dc = vdd_v
 alter vpre dc = vdd_v
+let vh = vdd_v/2
+alter vv dc = vh
 op
 let iout = i(vv)
-echo "current into vctrl with preset high, buffer driving the vdd/2 tap (A):" $&iout
+echo "current into vctrl held at vdd/2 with preset high, legs off (A):" $&iout
 
 * PRESET SETTLING FROM VCTRL = 0
 alter vb4 dc = 0
