@@ -4,7 +4,7 @@ import bisect
 import math
 import sys
 
-from meas.table import MeasureError, figure, read_values
+from meas.table import MeasureError, command, figure, read_values
 
 NAMES = ["fm_hz", "vctrl_amp_v", "vctrl_phase_deg", "edge", "static_vctrl_v", "static_freq_hz"]
 SKIP = 1.5              # a period this many times the median means a lost edge
@@ -170,16 +170,7 @@ def figures(pairs):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m meas.fm fm.txt", file=sys.stderr)
-        return 2
-    try:
-        lines = figures(read_values(argv[1], NAMES))
-    except MeasureError as error:
-        print(f"fm: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command(argv, "fm", ["fm.txt"], lambda path: figures(read_values(path, NAMES)))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 import sys
 
-from meas.table import MeasureError, figure, read_values
+from meas.table import MeasureError, command, figure, read_values
 
 WINDOW = 20             # reference cycles judged at the end of the run
 SETTLED_PS = 5.0        # deviation that counts as settled
@@ -68,16 +68,8 @@ def figures(edges, levels):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m meas.lock edges.txt levels.txt", file=sys.stderr)
-        return 2
-    try:
-        lines = figures(read_values(argv[1], ["ref_edge", "fb_edge", "fb_offset"]), read_values(argv[2], ["vctrl_v", "power_w"]))
-    except MeasureError as error:
-        print(f"lock: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command(argv, "lock", ["edges.txt", "levels.txt"], lambda edges, levels: figures(
+        read_values(edges, ["ref_edge", "fb_edge", "fb_offset"]), read_values(levels, ["vctrl_v", "power_w"])))
 
 
 if __name__ == "__main__":

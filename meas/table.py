@@ -1,5 +1,7 @@
 """Reading the whitespace-separated tables that the benches write."""
 
+import sys
+
 
 class MeasureError(Exception):
     """A table or a point that cannot give a figure."""
@@ -55,3 +57,17 @@ def read_values(path, names):
     if not pairs:
         raise MeasureError(f"{path} is empty")
     return pairs
+
+
+def command(argv, name, files, measure):
+    """Command-line entry of a measurement: measure(*paths) gives the figure lines, printed on success."""
+    if len(argv) != len(files) + 1:
+        print(f"usage: python3 -m meas.{name} {' '.join(files)}", file=sys.stderr)
+        return 2
+    try:
+        lines = measure(*argv[1:])
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -2,7 +2,7 @@
 
 import sys
 
-from meas.table import MeasureError, figure, read
+from meas.table import MeasureError, command, figure, read
 
 RANGE = (0.3, 1.5)      # tuning range of one code
 LOCKED = (0.4, 1.4)     # locked vctrl window, where the local gain is held
@@ -97,16 +97,7 @@ def figures(rows):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m meas.tune tune.tsv", file=sys.stderr)
-        return 2
-    try:
-        lines = figures(read(argv[1], ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f"]))
-    except MeasureError as error:
-        print(f"tune: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command(argv, "tune", ["tune.tsv"], lambda path: figures(read(path, ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f"])))
 
 
 if __name__ == "__main__":

@@ -20,7 +20,44 @@ a V_GS/R current through the same poly as the filter resistor, so its I·R stays
 Every figure below comes from the transistor schematics (no layout yet), unless it says otherwise, and names
 the bench that made it. Rows not yet met are listed in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| Row | Limit | Result | Source and run |
+|---|---|---|---|
+| tune_low | ≤ 2.34 GHz | 2.107 / 2.014 / 2.208 GHz (tt / ss / ff) | schematic, `vco_tune` |
+| tune_high | ≥ 2.46 GHz | 2.862 / 2.774 / 2.953 GHz | schematic, `vco_tune` |
+| code_overlap | ≥ 20 % | 89.7 / 87.5 / 90.8 % | schematic, `vco_tune` |
+| lock_typical | ≤ 5 ps | 0.02 ps | schematic, `loop` at tt |
+| power | ≤ 36 mW | 12.5 mW | schematic, `loop` at tt, last 200 ns in lock |
+| lock_corners | ≤ 5 ps | 0.02 / 0.02 / 0.01 ps (tt / ss / ff) | schematic, `loop` |
+| start | ≥ 0.3 V | pending: no start-up bench yet (the tuning sweep reads 0.75 / 0.55 / 0.90 V, which is not the row's run) | schematic, `vco_tune` |
+| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | pending: no bench yet | |
+| ref_spur | ≤ -42 dBc | pending: no bench yet | |
+| duty | 45 to 55 % | pending: no mismatch bench yet (48.7 % at tt without mismatch) | schematic, `block_buffer` |
+| model_settling, model_overshoot | ≤ 20 % | pending: no model yet | |
+| bandwidth_low, bandwidth_high, phase_margin, temp_ramp | | pending: no model yet | |
+| jitter (stretch row too) | ≤ 1.5 ps (1.2) | pending: no noise bench yet | |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | pending: no controller yet | |
+
+The figures of `vco_tune` and `loop` come from one whole `signoff run` of `signoff/pll.toml` on a clean
+clone, as CI runs it. Lock error is the largest deviation of the reference-to-feedback edge offset from its
+final value over the last 20 reference cycles.
+
+The loop runs every analog block as transistors at every corner. It starts from the preset that its own bench
+finds (code 16 and 0.87 V at tt, code 11 at ss, code 22 at ff), with the reference 0.5 ns behind the feedback
+clock, and runs 2.5 µs. Beside its rows it prints, at tt:
+
+| Figure at tt | Value |
+|---|---|
+| settling to within 5 ps of the final offset | 1060 ns |
+| static phase offset (feedback after reference) | 50 ps |
+| locked vctrl | 0.840 V |
+| unit pump current times filter resistor | 53.6 mV (54.2 at ss, 53.8 at ff) |
+| CPU time of the transistor loop, one thread | 3019 s (3169 s with the preset search) |
+
+The tuning bench also prints the figures that the design review asked for. Over codes and corners the local
+gain over 0.4 to 1.4 V stays within 0.77 to 1.18 of the 0.6 to 1.2 V chord (the plan asks 0.88 to 1.12), the
+slope stays positive from 0.2 to 1.6 V (at least 44 MHz/V), and the tank puts up to 6.4 pF on vctrl (the
+plan assumed 2.1 pF). These misses are listed in `signoff/pending`. At 2.5 MHz the varactor's gate bias
+adds 0.53° of lag from vctrl to frequency (`vco_fm`, tt).
 
 ## Running it
 
@@ -30,8 +67,13 @@ Two commands do everything on a fresh machine:
 - `make test` is what CI runs: the measurement tests, the pending list, and `signoff run` on
   `signoff/pll.toml` at every corner.
 
-Other targets: `make tune CORNER=ss` (tuning curves at one corner), `make blocks CORNER=tt` (every block
-bench at one corner), `make behavioural` (the loop on behavioural blocks, no kit models).
+A whole `signoff run` took 58 minutes on 8 cores, most of it the three transistor loops (50 to 53 CPU
+minutes each) run side by side.
+
+Other targets: `make tune CORNER=ss` (tuning curves at one corner), `make fm` (vctrl to frequency at 1 to
+4 MHz), `make blocks CORNER=tt` (every block bench at one corner; each keeps its full log in its run folder),
+`make swaps` (the loop with blocks swapped for transistors one at a time) and `make behavioural` (the loop on
+behavioural blocks, no kit models).
 
 The project needs the sign-off command `signoff`, which is installed on the machine and judges every row of
 the specification. Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run ends
