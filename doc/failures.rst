@@ -34,6 +34,13 @@ Pump stalls after enable
    90 % of its current after 280 ns and the sink after 340 ns. Not fixed yet: the legs should be switched in
    the current path with their mirror gates kept biased.
 
+Preset read during start-up
+   The first whole transistor loop settled at vctrl 0.84 V while its preset was 0.97 V, and its phase drifted
+   by 2.4 ns before the pump came alive. The preset bench loaded the oscillator with 25 fF per side where the
+   buffer presents about 5 fF, and it read the frequency 4 to 6 ns after start-up, while the frequency still
+   rises by about 7 MHz over the first 20 ns. The preset bench now drives the loop's own bias block, buffer,
+   divider and ADC load, and reads 10 periods from 14 ns. The preset at tt is now 0.87 V.
+
 Oscillator
 ----------
 
