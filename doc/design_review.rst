@@ -152,5 +152,5 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - serious for the plan; not seen in this design
      - The gate bias network is low impedance (670 Ω gate resistors on a ladder of about 0.5 kΩ taps), so the
        pole sits near 40 MHz. ``benches/vco_fm.sp`` measures 0.17, 0.53 and 0.87° of lag at 1, 2.5 and 4 MHz at
-       tt on transistors, gain flat at 142 MHz/V. The model must still carry the measured pole.
+       tt on the schematic (a run outside signoff), gain flat at 142 MHz/V. The model must still carry the measured pole.
      - ``vco_fm`` (built, tt only); the model part stays in ``signoff/pending`` as ``varactor_bias_pole``.

@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and its fix, in the order met.
+Each note gives what failed, its cause and its fix, in the order met. The figures come from runs of the
+schematics with the kit's models, at tt unless a corner is named, outside signoff: the block benches in
+``benches/blocks/``, the tuning and preset benches, the swap decks in ``benches/swaps/`` and the loop deck.
+The behavioural loop has no kit models at all.
 
 Behavioural loop and measurement
 --------------------------------

@@ -31,7 +31,7 @@ the bench that made it. Rows not yet met are listed in `signoff/pending` with th
 | start | ≥ 0.3 V | pending: no start-up bench yet (the tuning sweep reads 0.75 / 0.55 / 0.90 V, which is not the row's run) | schematic, `vco_tune` |
 | temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | pending: no bench yet | |
 | ref_spur | ≤ -42 dBc | pending: no bench yet | |
-| duty | 45 to 55 % | pending: no mismatch bench yet (48.7 % at tt without mismatch) | schematic, `block_buffer` |
+| duty | 45 to 55 % | pending: no mismatch bench yet (48.7 % at tt without mismatch) | schematic, `block_buffer` run by `make blocks` |
 | model_settling, model_overshoot | ≤ 20 % | pending: no model yet | |
 | bandwidth_low, bandwidth_high, phase_margin, temp_ramp | | pending: no model yet | |
 | jitter (stretch row too) | ≤ 1.5 ps (1.2) | pending: no noise bench yet | |
@@ -57,7 +57,8 @@ The tuning bench also prints the figures that the design review asked for. Over 
 gain over 0.4 to 1.4 V stays within 0.77 to 1.18 of the 0.6 to 1.2 V chord (the plan asks 0.88 to 1.12), the
 slope stays positive from 0.2 to 1.6 V (at least 44 MHz/V), and the tank puts up to 6.4 pF on vctrl (the
 plan assumed 2.1 pF). These misses are listed in `signoff/pending`. At 2.5 MHz the varactor's gate bias
-adds 0.53° of lag from vctrl to frequency (`vco_fm`, tt).
+adds 0.53° of lag from vctrl to frequency (`vco_fm` at tt, schematic, run with `make fm` outside the whole
+run).
 
 ## Running it
 
