@@ -7,7 +7,7 @@ PYTEST := python3 -m pytest -q -p no:cacheprovider
 BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
 SWAPS := step1_lpf step2_pfd step3_pump step4_divider
 
-.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean
+.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica
 
 all: test
 
@@ -17,6 +17,29 @@ lock:
 
 tune:
 	signoff sim $(CONFIG) vco_tune --corner $(CORNER)
+
+# block measurements, fit, cold starts, loop analysis and temperature ramps on the model
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# block measurements and fitted model parameters alone
+fit:
+	signoff sim $(CONFIG) model_blocks --corner $(CORNER)
+
+# controller: cold start and failing calibration around the model at tt, and the RTL cases
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+# RTL cases alone, and the reset test
+rtl:
+	signoff sim $(CONFIG) logic_rtl --corner tt
+
+reset:
+	signoff sim $(CONFIG) logic_reset --corner tt
+
+# loop margin of the pump's replica buffer
+replica:
+	signoff sim $(CONFIG) pump_replica --corner $(CORNER)
 
 # vctrl to frequency response of the oscillator at loop frequencies
 fm:

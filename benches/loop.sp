@@ -1,12 +1,11 @@
-* PLL closed loop on transistors from the preset code and vctrl, reference lagging by 0.5 ns
+* PLL closed loop on transistors from the calibrated codes, with a frequency and a phase error at the start
 .include header.spice
 .include cells.spice
-.include preset.spice
+.include loop_start.spice
 .include circuits/vco.spice
 .include circuits/divider.spice
 .include circuits/pll.spice
 
-.param tstop=2.5u
 .param tstep=8.333p
 .param phase_error=0.5n
 .csparam vdd_cs={vdd}
@@ -17,6 +16,7 @@
 
 * SUPPLY AND CONTROL LEVELS
 * The bank and pump codes are fixed levels here, as the sequencer leaves them after calibration.
+* loop_start.spice gives the codes, the start vctrl and the run length.
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vb4 bank4 0 {b4*vdd}
@@ -24,12 +24,12 @@ vb3 bank3 0 {b3*vdd}
 vb2 bank2 0 {b2*vdd}
 vb1 bank1 0 {b1*vdd}
 vb0 bank0 0 {b0*vdd}
-vi5 icp5 0 {vdd}
-vi4 icp4 0 0
-vi3 icp3 0 {vdd}
-vi2 icp2 0 0
-vi1 icp1 0 0
-vi0 icp0 0 0
+vi5 icp5 0 {i5*vdd}
+vi4 icp4 0 {i4*vdd}
+vi3 icp3 0 {i3*vdd}
+vi2 icp2 0 {i2*vdd}
+vi1 icp1 0 {i1*vdd}
+vi0 icp0 0 {i0*vdd}
 * The pump is released 1 ns after the first reference edge, which clears the state that the
 * phase detector latched from feedback edges before the reference started.
 ven pump_en 0 pulse(0 {vdd} 1 50p 50p 1 2)
@@ -50,8 +50,9 @@ xpll vdd 0 ref pd bank4 bank3 bank2 bank1 bank0 icp5 icp4 icp3 icp2 icp1 icp0 pu
 cadc clk_adc 0 150f
 
 * START
-* vctrl and C1 at the preset. A balanced tank never leaves its operating point, so a 200 ps
-* current pulse into one side starts the oscillator, as supply noise would at power-up.
+* vctrl and C1 at the start voltage, 0.5 % of frequency off the locked vctrl. A balanced tank never
+* leaves its operating point, so a 200 ps current pulse into one side starts the oscillator, as supply
+* noise would at power-up.
 .ic v(vctrl)={vctrl0} v(xpll.xlpf.mid)={vctrl0}
 ikick 0 xpll.outp pulse(0 200u 0 10p 10p 200p)
 
@@ -98,6 +99,19 @@ while k <= count + 3
   end
   meas tran fb_edge when v(fb)=$vdd_v/2 rise=$&k
   print fb_edge >> edges.txt
+  let k = k + 1
+end
+
+* VCTRL
+* Averaged over each reference cycle from the first reference edge, as the model's step run does.
+echo "" > vctrl.txt
+let k = 0
+while k < count - 1
+  let vctrl_v = -1
+  let from = $tref_v + k * 10e-9
+  let to = from + 10e-9
+  meas tran vctrl_v avg v(vctrl) from=$&from to=$&to
+  print vctrl_v >> vctrl.txt
   let k = k + 1
 end
 

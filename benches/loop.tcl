@@ -1,55 +1,81 @@
 source [file join [pwd] benches/run.tcl]
+source [file join $root benches/model_run.tcl]
+source [file join $root benches/loop_forms.tcl]
 
-# PRESET
-# The code nearest 2.4 GHz at vdd/2, and the vctrl that gives 2.4 GHz on it.
-set seconds [spice benches/vco_preset.sp vco_preset.log]
-array set preset {}
-foreach line [split [read_file preset.txt] "\n"] {
-    if {[llength $line] == 2} {
-        set preset([lindex $line 0]) [lindex $line 1]
+# The whole transistor loop runs at tt. At ss and ff it would take well over 30 CPU minutes, so the two-run
+# form stands in there: settling with the oscillator and dividers behavioural, and ten reference cycles on
+# transistors alone started in lock.
+set whole_corners {tt}
+set error 0.005
+set margin 1.3
+
+proc mismatch_pct {model transistor} {
+    return [format %.4g [expr {abs(double($model) - $transistor) / abs(double($transistor)) * 100}]]
+}
+
+# MODEL
+# Block measurements, fit, cold starts and loop analysis, as the model bench runs them.
+set results [model_all]
+set temp [expr {round($env(SIGNOFF_TEMP))}]
+set tag [dict get {-40 cold 27 room 125 hot} $temp]
+set params model_params_$tag.spice
+set code [dict get $results code_$tag]
+set icp [dict get $results icp_$tag]
+
+# START
+# vctrl and C1 where the calibrated code runs 0.5 % fast, with the reference 0.5 ns behind the feedback.
+set vstart [dict get [model_figures meas.step start $params $code $error] vctrl_start_v]
+set step [model_step $params $code $icp $vstart $vstart]
+dict set results model_settle_ns [dict get $step settle_ns]
+dict set results model_overshoot_pct [dict get $step overshoot_pct]
+dict set results model_step_cpu_s [dict get $step cpu_s]
+
+# The transistor run ends a fixed count of cycles past the model's settling, with room for the two to differ.
+set run_ns [expr {$margin * [dict get $step settle_ns] + ([dict get $step run_ns] - [dict get $step settle_ns])}]
+set tstop [format %.4g [expr {45e-9 + $run_ns * 1e-9}]]
+dict set results start_vctrl_v $vstart
+dict set results run_ns [format %.1f $run_ns]
+
+if {$env(SIGNOFF_CORNER) in $whole_corners} {
+    # WHOLE TRANSISTOR LOOP
+    set stream [open loop_start.spice w]
+    forms_codes $stream $code $icp
+    puts $stream ".param vctrl0=$vstart tstop=$tstop"
+    close $stream
+    set seconds [spice benches/loop.sp loop.log]
+    set lock [model_figures meas.lock edges.txt levels.txt]
+    set transistor [model_figures meas.step edges.txt vctrl.txt]
+    dict for {name value} $lock {
+        dict set results $name $value
     }
-}
-if {![info exists preset(code)] || ![info exists preset(vctrl)]} {
-    puts stderr "preset.txt holds no code and vctrl"
-    exit 1
-}
-set stream [open preset.spice w]
-puts $stream ".param vctrl0=$preset(vctrl)"
-foreach bit {4 3 2 1 0} {
-    puts $stream ".param b$bit=[expr {($preset(code) >> $bit) & 1}]"
-}
-close $stream
-
-# UNIT CURRENT TIMES FILTER RESISTOR
-# The filter's own resistor line is taken from the netlist under test.
-set resistor ""
-set inside 0
-foreach line [split [read_file $env(SIGNOFF_NETLIST)] "\n"] {
-    set words [split [regsub -all {\s+} [string trim [lindex [split $line "$"] 0]] " "]]
-    if {[string equal -nocase [lindex $words 0] ".subckt"]} {
-        set inside [string equal [lindex $words 1] lpf]
-    } elseif {$inside && $resistor eq "" && [lindex $words 4] eq "sky130_fd_pr__res_high_po"} {
-        set resistor [join [lrange $words 4 end]]
+    dict set results loop_cpu_s [format %.1f $seconds]
+    dict set results form 1
+} else {
+    # TWO-RUN FORM
+    set settle [settle_run $params $code $icp $vstart $tstop]
+    set transistor [model_figures meas.step settle_edges.txt settle_vctrl.txt]
+    set check [check_run $code $icp [dict get $settle settle_vctrl_final_v] [dict get $settle settle_offset_ps]e-12]
+    set results [dict merge $results $settle $check]
+    # The lock figure stands only where the transistor cycles counted right and corrected the right way.
+    if {[dict get $check check_count_ok] == 1 && [dict get $check check_sign_ok] == 1} {
+        dict set results lock_error_ps [dict get $settle settle_lock_error_ps]
+    } else {
+        puts stderr "loop: the ten transistor cycles failed their count or sign check, so no lock figure is given"
     }
+    set seconds [expr {[dict get $settle settle_cpu_s] + [dict get $check check_cpu_s]}]
+    dict set results form 2
 }
-if {$resistor eq ""} {
-    puts stderr "no res_high_po line in subcircuit lpf of $env(SIGNOFF_NETLIST)"
-    exit 1
-}
-set stream [open filter_r.spice w]
-puts $stream ".subckt filter_r r0 r1 b\nxr r0 r1 b $resistor\n.ends filter_r"
-close $stream
-set seconds [expr {$seconds + [spice benches/bias_ir.sp bias_ir.log]}]
 
-# CLOSED LOOP
-set loop_seconds [spice benches/loop.sp loop.log]
-measure meas.lock edges.txt levels.txt
-if {![regexp -line {^ir_v\s*=\s*(\S+)} [read_file ir.txt] -> value]} {
-    puts stderr "ir.txt holds no ir_v"
-    exit 1
+# MODEL AGAINST TRANSISTORS
+dict set results transistor_settle_ns [dict get $transistor settle_ns]
+dict set results transistor_overshoot_pct [dict get $transistor overshoot_pct]
+dict set results settle_mismatch_pct [mismatch_pct [dict get $step settle_ns] [dict get $transistor settle_ns]]
+dict set results overshoot_mismatch_pct \
+    [mismatch_pct [dict get $step overshoot_pct] [dict get $transistor overshoot_pct]]
+
+dict set results model_cpu_s [dict get $results cpu_s]
+dict set results cpu_s [format %.1f [expr {[dict get $results cpu_s] + [dict get $step cpu_s] + $seconds}]]
+
+dict for {name value} $results {
+    puts "$name = $value"
 }
-puts [format "ir_v = %.5g" $value]
-puts "preset_code = $preset(code)"
-puts "preset_vctrl_v = $preset(vctrl)"
-puts [format "cpu_s = %.1f" [expr {$seconds + $loop_seconds}]]
-puts [format "loop_cpu_s = %.1f" $loop_seconds]

@@ -39,10 +39,10 @@ let rates[1] = 1e6
 let rates[2] = 2.5e6
 let rates[3] = 4e6
 let spans = vector(4)
-let spans[0] = 1.2e-6
-let spans[1] = 2e-6
-let spans[2] = 1.2e-6
-let spans[3] = 0.75e-6
+let spans[0] = 1.02e-6
+let spans[1] = 1.02e-6
+let spans[2] = 0.82e-6
+let spans[3] = 0.52e-6
 echo "" > fm.txt
 
 * STATIC POINTS
@@ -71,6 +71,9 @@ while point < 2
 end
 
 * REFERENCE AND MODULATED RUNS
+* The runs step at 8 ps, 50 steps a carrier cycle. Trap's warping at that step is a fixed scale on
+* frequency, which leaves the lag alone. Each span holds one or two whole modulation periods and
+* a little more, because the fit takes whole periods between the first and last cycle.
 * The tail gate filter of the core sets the amplitude with a time constant near 0.3 us, so the
 * carrier is still settling when the analysis starts. Run 0 holds vctrl still over the same
 * start-up, and its frequency is subtracted from the modulated runs.
@@ -87,7 +90,7 @@ while run < 4
   let t_end = settle + spans[run]
   let t_stop = t_end + 1e-9
   alter @vctrl[sin] = [ $&vctrl_v $&vctrl_amp_v $&fm_hz 0 0 0 ]
-  tran 4p $&t_stop 0 4p
+  tran 8p $&t_stop 0 8p
   let vd = v(outp) - v(outn)
   print fm_hz >> fm.txt
   print vctrl_amp_v >> fm.txt

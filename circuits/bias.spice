@@ -34,7 +34,11 @@ Xmp21 nc z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=4 ad=1.45 as=1.45 pd=10
 Xmn11 nc nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the output stage
 
 * OUTPUT SINKS
-Xmo1 i_vco nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units, 10 uA
+* The oscillator's sink takes one PTAT unit and three units of the pump reference. The mix is
+* nearly flat over temperature, 8.6 to 12.2 uA over corners against 7.2 to 14.9 uA for PTAT alone,
+* which holds the oscillator's amplitude inside the oxide limit.
+Xmo1 i_vco nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one PTAT unit, 2.5 uA
+Xmo6 i_vco nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three pump units, 7.5 uA
 Xmo2 i_amp nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units, 10 uA
 Xmo3 i_buf nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units, 10 uA
 Xmo4 i_cmp nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units, 10 uA

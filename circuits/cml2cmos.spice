@@ -1,52 +1,58 @@
 .subckt cml2cmos vdd vss inp inn i_buf clk_adc clk_div
-* BIAS
-Xpb i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long unit for mirror accuracy
-Xpt tail i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 uA average into the input pair
-Xct tail vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ reservoir, the mirror sets only the average current
+* BIAS SINK
+* Every stage biases itself, so the bias block's sink only needs a defined load.
+Xpb i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, holds the 10 uA sink out of triode
 
-* INPUT COUPLING
-Xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, keeps the tank load small
-Xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, keeps the tank load small
-Xrp op gp vss sky130_fd_pr__res_high_po w=0.35 l=50 $ self bias, corner far below the band
-Xrn on gn vss sky130_fd_pr__res_high_po w=0.35 l=50 $ self bias, corner far below the band
+* INPUT AMPLIFIERS
+Xa1 vdd vss inp a1 cml2cmos_amp
+Xb1 vdd vss inn b1 cml2cmos_amp
+Xa2 vdd vss a1 a2 cml2cmos_amp
+Xb2 vdd vss b1 b2 cml2cmos_amp
 
-* INPUT PAIR
-Xp1 op gp tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate for low tank load
-Xn1 op gp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate for low tank load
-Xp2 on gn tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate for low tank load
-Xn2 on gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate for low tank load
+* SLICERS
+Xa3 vdd vss a2 a3 cml2cmos_slicer
+Xb3 vdd vss b2 b3 cml2cmos_slicer
 
 * DUTY RESTORATION
-Xp3 a2 op vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide enough to keep threshold mismatch small
-Xn3 a2 op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide enough to keep threshold mismatch small
-Xp4 b2 on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide enough to keep threshold mismatch small
-Xn4 b2 on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide enough to keep threshold mismatch small
-Xp5 a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ latch at 0.7 of the driver, pulls the edges together
-Xn5 a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ latch at 0.7 of the driver, pulls the edges together
-Xp6 b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ latch at 0.7 of the driver, pulls the edges together
-Xn6 b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ latch at 0.7 of the driver, pulls the edges together
-Xp7 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the latch and the next stage
-Xn7 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the latch and the next stage
-Xp8 b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the latch and the next stage
-Xn8 b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the latch and the next stage
-Xp9 a3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ latch at 0.7 of the driver, pulls the edges together
-Xn9 a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ latch at 0.7 of the driver, pulls the edges together
-Xp10 b3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ latch at 0.7 of the driver, pulls the edges together
-Xn10 b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ latch at 0.7 of the driver, pulls the edges together
+* Both halves are loaded alike up to the last stage, so each cross-coupled pair pulls the
+* complementary edges together.
+Xa4 vdd vss a3 a4 cml2cmos_inv m=4 $ fanout 2 from the slicer
+Xb4 vdd vss b3 b4 cml2cmos_inv m=4
+Xla4 vdd vss a4 b4 cml2cmos_inv m=2 $ half the driver, weak enough for slow slicer edges
+Xlb4 vdd vss b4 a4 cml2cmos_inv m=2
+Xa5 vdd vss a4 a5 cml2cmos_inv m=10 $ fanout 2.5
+Xb5 vdd vss b4 b5 cml2cmos_inv m=10 $ matches a5, keeps both halves loaded alike
+Xla5 vdd vss a5 b5 cml2cmos_inv m=6 $ strong pair next to the output, its inputs are full swing
+Xlb5 vdd vss b5 a5 cml2cmos_inv m=6
 
-* ADC TAPER
-Xp11 a4 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fanout 2
-Xn11 a4 a3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 2
-Xp12 a5 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fanout 2
-Xn12 a5 a4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout 2
-Xp13 a6 a5 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fanout 2
-Xn13 a6 a5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout 2
-Xp14 clk_adc a6 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fanout 2 into 170 fF
-Xn14 clk_adc a6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 2 into 170 fF
+* OUTPUTS
+Xa6 vdd vss a5 clk_adc cml2cmos_inv m=32 $ 170 fF of ADC input and wire, about 1.7 times its own gate
+Xb6 vdd vss b5 clk_div cml2cmos_inv m=4 $ first divider stage and 10 fF of wire
+.ends cml2cmos
 
-* DIVIDER BRANCH
-Xp15 b4 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same load on b3 as on a3
-Xn15 b4 b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on b3 as on a3
-Xp16 clk_div b4 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ first divider stage and wire
-Xn16 clk_div b4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first divider stage and wire
-.ends
+.subckt cml2cmos_amp vdd vss in out
+* The feedback resistor holds the gate at the stage's own trip point, so the duty needs no trim.
+Xc in g sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about six times the gate, so the tank sees about 5 fF
+Xr out g vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 290 kOhm, corner far below the band
+Xg vdd vss g out cml2cmos_gain m=2
+.ends cml2cmos_amp
+
+.subckt cml2cmos_slicer vdd vss in out
+Xc in g sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
+Xr out g vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 290 kOhm
+Xg vdd vss g out cml2cmos_inv m=2 $ standard devices, so its trip point tracks the stages after it
+.ends cml2cmos_slicer
+
+.subckt cml2cmos_gain vdd vss in out m=1
+* Low-threshold devices on both sides: at ss, 1.71 V and -40 C the standard thresholds add up to
+* nearly the supply, and a standard inverter biased at its trip point carries about 5 uA.
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={m} $ minimum length of the low-Vt PMOS
+Xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={m} $ half the PMOS width puts the trip point near vdd/2
+.ends cml2cmos_gain
+
+.subckt cml2cmos_inv vdd vss in out m=1
+* m is passed on as a parameter because ngspice drops m on an instance whose subcircuit is
+* defined ahead of its parent, which is the order of the generated cell file.
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 m={m} $ 2.2 times the NMOS, sets the output duty between corners
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={m} $ unit of the taper
+.ends cml2cmos_inv

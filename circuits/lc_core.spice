@@ -6,7 +6,7 @@ xmp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 
 xmp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5x NMOS width, centres the output common mode
 
 * TAIL
-xmt tail gate_tail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=196 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 98x the diode, 2.94 mA at 5 uA/um for low Vdsat
+xmt tail gate_tail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=170 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 85x the diode, 2.55 mA, sets the amplitude that the oxide limit allows at ff
 
 * BIAS MIRROR
 xmp_in i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the 10 uA sink, long for matching

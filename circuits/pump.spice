@@ -1,159 +1,151 @@
-.subckt pump vdd vss up upb dn dnb vctrl i_cp i_amp icp5 icp4 icp3 icp2 icp1 icp0 pump_en preset preset_sel1 preset_sel0
+* LOGIC GATES
+.subckt pump_inv a y vdd vss m=1
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} $ minimum logic
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ minimum logic
+.ends pump_inv
 
-* ENABLES
-Xiprn presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xiprp presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgenna enb pump_en gen_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgennb gen_x presetb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgenpa enb pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgenpb enb presetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xienn en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xienp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl0na lb0 icp0 gl0_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl0nb gl0_x en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl0pa lb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl0pb lb0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xil0n l0 lb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xil0p l0 lb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl1na lb1 icp1 gl1_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl1nb gl1_x en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl1pa lb1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl1pb lb1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xil1n l1 lb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xil1p l1 lb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl2na lb2 icp2 gl2_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl2nb gl2_x en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl2pa lb2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl2pb lb2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xil2n l2 lb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xil2p l2 lb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl3na lb3 icp3 gl3_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl3nb gl3_x en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl3pa lb3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl3pb lb3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xil3n l3 lb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xil3p l3 lb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl4na lb4 icp4 gl4_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl4nb gl4_x en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl4pa lb4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl4pb lb4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xil4n l4 lb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xil4p l4 lb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl5na lb5 icp5 gl5_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl5nb gl5_x en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl5pa lb5 icp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgl5pb lb5 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xil5n l5 lb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xil5p l5 lb5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+.subckt pump_nand2 a b y vdd vss m=1
+Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ stacked, twice the inverter
+Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ stacked, twice the inverter
+Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ as the inverter
+Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ as the inverter
+.ends pump_nand2
+
+.subckt pump_nor2 a b y vdd vss m=1
+Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} $ stacked, twice the inverter
+Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} $ stacked, twice the inverter
+Xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} $ as the inverter
+Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} $ as the inverter
+.ends pump_nor2
+
+.subckt pump_tgate a b on off vdd vss m=1
+Xn a on b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ carries no dc
+Xp a off b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} $ same on-resistance as the nmos
+.ends pump_tgate
+
+* PUMP LEG
+* The mirror gates stay on the reference diodes at all times and the leg is switched at its drain,
+* so a leg delivers its current within a few ns of being enabled.
+.subckt pump_leg vdd vss gp gn on off src_p src_n m=1
+Xsrc dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m={m} $ as the reference diode, long for matching
+Xswp src_p off dp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={m} $ about 10 mV at 10 uA
+Xsnk dn gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={m} $ as the reference diode, long for matching
+Xswn src_n on dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={m} $ about 10 mV at 10 uA
+.ends pump_leg
+
+* REPLICA BUFFER
+* Folded cascode with both input pairs and a class-A output. The sink is a copy of the pump unit,
+* so it stays above the largest pump current at every corner.
+.subckt pump_buffer vdd vss inp inn out i_amp sink_bias
+
+* BIAS
+Xbias i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
+Xcpn nb i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
+Xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
+Xcpc vbc i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
+Xvbc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow, sets the cascode gate one vdsat up
+
+* INPUT PAIRS
+Xtp tail_p i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 20 uA tail
+Xtn tail_n nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 20 uA tail
+Xip1 f1 inn tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-vt pair works down to the low rail
+Xip2 f2 inp tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-vt pair works down to the low rail
+Xin1 dl inn tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos pair covers the high rail
+Xin2 o1 inp tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos pair covers the high rail
+
+* FOLDED CASCODE
+Xfs1 f1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 30 uA, more than the whole pmos tail
+Xfs2 f2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 30 uA, more than the whole pmos tail
+Xfc1 dl vbc f1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding cascode
+Xfc2 o1 vbc f2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding cascode
+Xl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-vt load keeps o1 high enough for the nmos pair
+Xl2 o1 dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-vt load keeps o1 high enough for the nmos pair
+
+* OUTPUT STAGE
+Xout out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=35 $ near the load's current density at the sink current, small systematic offset
+Xsnk out sink_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=76 $ 76 pump units, 1.2 times code 63 at every corner
+Xrz o1 o1z vss sky130_fd_pr__res_high_po w=1 l=4 $ about 1.4 kOhm, zero above the output pole at its lowest current
+Xcc o1z out sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Miller capacitor, 3 pF
+.ends pump_buffer
+
+* PUMP CORE
+* The replica loop is closed in the parent (fbk to rep), so that the replica bench can open it on
+* this very netlist.
+.subckt pump_core vdd vss up upb dn dnb vctrl i_cp i_amp icp5 icp4 icp3 icp2 icp1 icp0 en preset presetb bin rep fbk
 
 * UNIT REFERENCE
 Xpref i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, long for matching and low vdsat
 Xpcpy nbias i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit copied to the nmos diode
 Xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, long for matching and low vdsat
+Xpcps sbias i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit for the replica sink
+Xnsb sbias sbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own diode, keeps replica kicks off the leg gates
+
+* LEG ENABLES
+Xg0 icp0 en lb0 vdd vss pump_nand2
+Xg1 icp1 en lb1 vdd vss pump_nand2
+Xg2 icp2 en lb2 vdd vss pump_nand2
+Xg3 icp3 en lb3 vdd vss pump_nand2
+Xg4 icp4 en lb4 vdd vss pump_nand2
+Xg5 icp5 en lb5 vdd vss pump_nand2
+Xi0 lb0 l0 vdd vss pump_inv
+Xi1 lb1 l1 vdd vss pump_inv
+Xi2 lb2 l2 vdd vss pump_inv
+Xi3 lb3 l3 vdd vss pump_inv
+Xi4 lb4 l4 vdd vss pump_inv
+Xi5 lb5 l5 vdd vss pump_inv
 
 * LEGS
-Xtp0n i_cp l0 gp0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtp0p i_cp lb0 gp0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xop0 gp0 l0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xtn0n nbias l0 gn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtn0p nbias lb0 gn0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xon0 gn0 lb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xsp0 src_p gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 unit
-Xsn0 src_n gn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
-Xtp1n i_cp l1 gp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtp1p i_cp lb1 gp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xop1 gp1 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xtn1n nbias l1 gn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtn1p nbias lb1 gn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xon1 gn1 lb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xsp1 src_p gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ 2 units
-Xsn1 src_n gn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 2 units
-Xtp2n i_cp l2 gp2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtp2p i_cp lb2 gp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xop2 gp2 l2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xtn2n nbias l2 gn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtn2p nbias lb2 gn2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xon2 gn2 lb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xsp2 src_p gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ 4 units
-Xsn2 src_n gn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 units
-Xtp3n i_cp l3 gp3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtp3p i_cp lb3 gp3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xop3 gp3 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xtn3n nbias l3 gn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtn3p nbias lb3 gn3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xon3 gn3 lb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xsp3 src_p gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 $ 8 units
-Xsn3 src_n gn3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ 8 units
-Xtp4n i_cp l4 gp4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtp4p i_cp lb4 gp4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xop4 gp4 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xtn4n nbias l4 gn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtn4p nbias lb4 gn4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xon4 gn4 lb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xsp4 src_p gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16 $ 16 units
-Xsn4 src_n gn4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ 16 units
-Xtp5n i_cp l5 gp5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtp5p i_cp lb5 gp5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xop5 gp5 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xtn5n nbias l5 gn5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xtn5p nbias lb5 gn5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, carries no dc
-Xon5 gn5 lb5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the leg off
-Xsp5 src_p gp5 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=32 $ 32 units
-Xsn5 src_n gn5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 $ 32 units
+Xleg0 vdd vss i_cp nbias l0 lb0 src_p src_n pump_leg m=1
+Xleg1 vdd vss i_cp nbias l1 lb1 src_p src_n pump_leg m=2
+Xleg2 vdd vss i_cp nbias l2 lb2 src_p src_n pump_leg m=4
+Xleg3 vdd vss i_cp nbias l3 lb3 src_p src_n pump_leg m=8
+Xleg4 vdd vss i_cp nbias l4 lb4 src_p src_n pump_leg m=16
+Xleg5 vdd vss i_cp nbias l5 lb5 src_p src_n pump_leg m=32
+
+* SWITCH DRIVE
+* Cross-coupled pairs make each switch pair make-before-break: the pmos gates are never both high
+* and the nmos gates never both low, so the source nodes never float during a crossover.
+Xnup up gb_rep ga_out vdd vss pump_nor2 m=4
+Xnupr upb ga_out gb_rep vdd vss pump_nor2 m=4
+Xndn dnb gd_rep gc_out vdd vss pump_nand2 m=4
+Xndnr dn gc_out gd_rep vdd vss pump_nand2 m=4
 
 * STEERING
-Xwup vctrl upb src_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small drop at 630 uA
-Xwupr rep up src_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as its twin
-Xwdn vctrl dn src_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small drop at 630 uA
-Xwdnr rep dnb src_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as its twin
+Xwup vctrl ga_out src_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small drop at 630 uA
+Xwupr rep gb_rep src_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as its twin
+Xwdn vctrl gc_out src_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small drop at 630 uA
+Xwdnr rep gd_rep src_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as its twin
 
-* REPLICA BUFFER
-Xabias i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
-Xacpy anb i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
-Xanb anb anb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
-Xacpc vbc i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
-Xavbc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow, sets the cascode gate one vdsat up
-Xatp tail_p i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 20 uA tail
-Xatn tail_n anb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 20 uA tail
-Xaip1 f1 rep tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-vt pair works down to the low rail
-Xaip2 f2 bin tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-vt pair works down to the low rail
-Xain1 dl rep tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos pair covers the high rail
-Xain2 o1 bin tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos pair covers the high rail
-Xafs1 f1 anb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 30 uA, more than the whole pmos tail
-Xafs2 f2 anb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 30 uA, more than the whole pmos tail
-Xafc1 dl vbc f1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding cascode
-Xafc2 o1 vbc f2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding cascode
-Xapl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-vt load keeps o1 high enough for the nmos pair
-Xapl2 o1 dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-vt load keeps o1 high enough for the nmos pair
-Xaout rep o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 $ sources the replica and preset current
-Xasnk rep anb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 $ 100 uA class-A sink
-Xrz o1 o1z vss sky130_fd_pr__res_high_po w=0.69 l=5.0 $ about 3 kOhm, moves the compensation zero
-Xcc o1z rep sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Miller capacitor, 1 pF
+* REPLICA NODE
+Xbuf vdd vss bin fbk rep i_amp sbias pump_buffer
 Xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, absorbs the unbalanced part of each pulse
 
-* PRESET
-Xis1n s1b preset_sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xis1p s1b preset_sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xis0n s0b preset_sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xis0p s0b preset_sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgt3na third_b s1b gt3_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgt3nb gt3_x preset_sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgt3pa third_b s1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgt3pb third_b preset_sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xit3n third third_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xit3p third third_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgt23na twothird_b preset_sel1 gt23_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgt23nb gt23_x s0b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgt23pa twothird_b preset_sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgt23pb twothird_b s0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xit23n twothird twothird_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xit23p twothird twothird_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgthna half_b third_b gth_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgthnb gth_x twothird_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgthpa half_b third_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xgthpb half_b twothird_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-Xithn half half_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-Xithp half half_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+* PRESET DRIVE
+Xdrive rep vctrl preset presetb vdd vss pump_tgate m=12 $ a few hundred ohms into the filter
+.ends pump_core
+
+.subckt pump vdd vss up upb dn dnb vctrl i_cp i_amp icp5 icp4 icp3 icp2 icp1 icp0 pump_en preset preset_sel1 preset_sel0
+
+* ENABLES
+Xipre preset presetb vdd vss pump_inv
+Xgen pump_en presetb enb vdd vss pump_nand2
+Xien enb en vdd vss pump_inv
+
+* CORE
+Xcore vdd vss up upb dn dnb vctrl i_cp i_amp icp5 icp4 icp3 icp2 icp1 icp0 en preset presetb bin rep rep pump_core
+
+* PRESET DECODE
+* 01 selects vdd/3, 10 selects 2vdd/3, anything else vdd/2.
+Xis1 preset_sel1 s1b vdd vss pump_inv
+Xis0 preset_sel0 s0b vdd vss pump_inv
+Xgt3 s1b preset_sel0 third_b vdd vss pump_nand2
+Xgt23 preset_sel1 s0b twothird_b vdd vss pump_nand2
+Xgth third_b twothird_b half_b vdd vss pump_nand2
+Xit3 third_b third vdd vss pump_inv
+Xit23 twothird_b twothird vdd vss pump_inv
+Xith half_b half vdd vss pump_inv
+
+* LADDER
 Xlhead lad6 presetb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ladder on in preset only, 0.1 % drop
 Xlad0 lad1 vss vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
 Xlad1 lad2 lad1 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
@@ -161,16 +153,11 @@ Xlad2 lad3 lad2 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 k
 Xlad3 lad4 lad3 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
 Xlad4 lad5 lad4 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
 Xlad5 lad6 lad5 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
-Xtt3n lad2 third tap vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap select, no dc
-Xtt3p lad2 third_b tap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap select, no dc
-Xtt2n lad3 half tap vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap select, no dc
-Xtt2p lad3 half_b tap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap select, no dc
-Xtt23n lad4 twothird tap vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap select, no dc
-Xtt23p lad4 twothird_b tap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap select, no dc
-Xtinn vctrl presetb bin vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input select, no dc
-Xtinp vctrl preset bin vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input select, no dc
-Xtinpn tap preset bin vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input select, no dc
-Xtinpp tap presetb bin vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input select, no dc
-Xtdrvn rep preset vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ charges the filter, a few hundred ohms
-Xtdrvp rep presetb vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ charges the filter, a few hundred ohms
-.ends
+
+* INPUT SELECT
+Xtt3 lad2 tap third third_b vdd vss pump_tgate
+Xtt2 lad3 tap half half_b vdd vss pump_tgate
+Xtt23 lad4 tap twothird twothird_b vdd vss pump_tgate
+Xtin vctrl bin presetb preset vdd vss pump_tgate
+Xtinp tap bin preset presetb vdd vss pump_tgate
+.ends pump

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by reading and arithmetic on the kit's model files, with no simulation.
-A second reading of the plan raised one more case (R1), checked here by simulation.
+A second reading of the plan raised one more case (R1), checked here by simulation. The first closed loop was
+then reviewed from its netlists and short block runs (L1 to L12), and the revised plan once more (P1 to P5).
 Each finding below names its failing case, its severity, the fix taken, and the test or run that covers it.
 Where that test belongs to a part that is not built yet, the part is named and the item stays in
 ``signoff/pending``.
@@ -22,14 +23,15 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - serious
      - Pump 400 µA, filter R 5.33 kΩ, C1 56.7 pF, C2 3.78 pF of which 2.28 pF is MIM. The tank bench measures the
        capacitance on vctrl.
-     - ``vco_tune.cvctrl_max_pf`` (built); ``phase_margin`` and ``model_overshoot`` wait for the model.
+     - ``vco_tune.cvctrl_max_pf``; the model bench fits C(vctrl) at three temperatures and carries it into
+       ``phase_margin``; ``model_overshoot`` in the loop bench. C2's MIM was cut later (L1).
    * - S2
      - The planned tuning curve forced a local gain of 0.47 of the chord at 0.4 and 1.4 V, giving 0.85 MHz and 45°
        at ff.
      - serious
      - Three varactor sections with staggered gate bias, local gain held to 0.88 to 1.12 of the chord.
-     - ``vco_tune.gain_ratio_min`` and ``gain_ratio_max`` (built); ``bandwidth_low`` and ``phase_margin`` wait for
-       the model.
+     - ``vco_tune.gain_ratio_min`` and ``gain_ratio_max``; ``bandwidth_low`` and ``phase_margin`` in the model
+       bench. The ratio is 0.40 to 1.32 at ss since the oxide repair (L3), and ``bandwidth_low`` is open.
    * - S3
      - A pfet varactor with its diffusions on vctrl forms a channel above about 1.1 V at ss, so its gain collapses
        or reverses.
@@ -41,7 +43,8 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - serious
      - The pump's unit current is PTAT plus V_GS/R through res_high_po, so I·R stays within ±10 %. The zero moved
        to ωc/ωz = 3.8.
-     - The loop bench prints ``ir_v`` at every corner (built); ``phase_margin`` waits for the model.
+     - The model bench prints the unit current times R at -40, 27 and 125 °C at every corner (51.3 to 55.8 mV);
+       ``phase_margin``.
    * - S5
      - A ±4 % process allowance against a mostly-MIM tank with a ±12 % corner left the top code at 2.449 GHz at ss.
      - serious
@@ -51,13 +54,15 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - A short-window cold start fed the rows after trim, so bandwidth and margin passed or failed by chance.
      - serious
      - The rows use the code and icp of a cold start at the production windows.
-     - Model bench and a logic-bench case with short windows (model and logic not built yet).
+     - The model bench takes the code and icp of cold starts at production windows at -40 °C, 125 °C and the
+       corner's temperature. RTL case ``short_windows`` (code within 1, icp within 3).
    * - S7
      - ``locked`` stayed high when the feedback clock stopped.
      - serious
      - Window time-out sets ``lol``, comparators are read on reference-timed windows, and a watchdog on
        ``fb_clk`` covers a stopped reference.
-     - Logic-bench cases with ``fb_clk`` and ``clk_ref`` stopped (logic not built yet).
+     - RTL cases ``fb_stopped`` (``locked`` cleared in 332 cycles, ``lol`` set, no re-band) and
+       ``ref_stopped`` (the watchdog clears ``locked`` 360 ns after the reference stops).
    * - M1
      - The high comparator at 1.45 V from a vdd ladder sat at 1.378 V at 1.71 V, inside the lock range.
      - minor
@@ -72,7 +77,7 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - At 1.4 V and 1.71 V the UP stack has 0.31 V, so 5 % UP/DN matching is unlikely.
      - minor
      - The mismatch is printed as a figure with a 10 % target; the spur stays far below its row.
-     - Pump block bench; ``ref_spur`` bench not built yet.
+     - ``block_pump`` gives 4.9 to 5.5 % over 0.4 to 1.4 V at 1.71 V; ``ref_spur`` bench not built yet.
    * - M4
      - The tank had no vdd, so off-state bank switches could not be pulled up.
      - minor
@@ -82,17 +87,18 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - Half a step at MIM high plus one 1024-cycle count used the whole vctrl margin.
      - minor
      - The final decision uses a 4096-cycle count.
-     - Logic-bench case near a code boundary (logic not built yet).
+     - RTL cases ``code_boundary_lower`` and ``code_boundary_upper`` (0.47 and 0.53 of a step).
    * - M6
      - In lock the enable synchroniser can sample in its aperture, so counts dither by one.
      - minor
      - Lock accepts 256 ± 1.
-     - Logic-bench case with coincident edges (logic not built yet).
+     - RTL case ``coincident_edges`` (40 of 40 windows locked with ±1 ps of dither).
    * - M7
      - The bias's power-down input had no driver.
      - minor
      - The logic drives ``pd`` from a register bit. Until then the decks tie it low.
-     - Logic bench (not built yet).
+     - ``pd`` is bit 0 of the CONTROL register, 0 after reset. RTL case ``override`` checks that power-down holds
+       the sequencer. The analog decks still tie ``pd`` low.
    * - M8
      - The hold voltages are ratioed to vdd, so they are 0.9, 0.6 and 1.2 V only at nominal supply.
      - minor
@@ -108,7 +114,8 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - Trim quantization is about ±3 %, not ±2.5 %.
      - minor
      - The gain table carries ±3 %.
-     - Model bench (not built yet).
+     - The model bench prints the logic's icp beside the ideal one from the same fitted curve; they agree within
+       one count.
    * - M11
      - Trap at 50 steps a cycle lowers the tank frequency by 0.13 %.
      - minor
@@ -123,22 +130,23 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - Counters sized to their windows wrap at the exact target.
      - minor
      - 11, 13 and 9 bits or more, saturating.
-     - Logic-bench case one count above the target (logic not built yet).
+     - 14-bit saturating counters. RTL case ``count_above_target`` (257 keeps lock, 259 and 253 raise ``lol``).
    * - M14
      - round(K / difference) in one 10 ns cycle fails slow-corner timing.
      - minor
      - A divider over several cycles.
-     - ``flow_setup`` (flow not built yet).
+     - The divider takes 18 cycles. ``flow_setup`` (flow not built yet).
    * - M15
      - C1 carries up to 0.3 V into the release unless the hold lasts about 6·R·C1.
      - minor
      - The sequencer holds for 3 µs.
-     - Model cold start (model not built yet).
+     - The hold lasts 320 cycles (RTL case ``release_hold`` measures 341). The model bench prints vctrl at release.
    * - M16
      - 1.5 µs left 2 to 4 % of the step still settling at ff.
      - minor
      - 2.5 µs before the step, a +0.5 % step.
-     - Loop bench (the settling run is built; the frequency step comes with the model comparison).
+     - Replaced by L7: the loop starts 0.5 % fast with 0.5 ns of phase error and runs a fixed count past the
+       model's settling.
    * - M17
      - A start-up point that aborts could drop out of a minimum, and a sweep clamped at 0.4 or 1.4 V passes at
        equality.
@@ -152,5 +160,107 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - serious for the plan; not seen in this design
      - The gate bias network is low impedance (670 Ω gate resistors on a ladder of about 0.5 kΩ taps), so the
        pole sits near 40 MHz. ``benches/vco_fm.sp`` measures 0.17, 0.53 and 0.87° of lag at 1, 2.5 and 4 MHz at
-       tt on the schematic (a run outside signoff), gain flat at 142 MHz/V. The model must still carry the measured pole.
-     - ``vco_fm`` (built, tt only); the model part stays in ``signoff/pending`` as ``varactor_bias_pole``.
+       tt on the schematic (a run outside signoff), gain flat at 142 MHz/V. The gate resistors were raised to 2 kΩ
+       later (L4).
+     - ``vco_fm`` at tt, ss and ff; the model bench fits the lead-lag at every corner and temperature and
+       ``model/loop.py`` carries it.
+   * - L1
+     - The filter's pole stood 10 to 12 times its zero once the tank's 2.8 to 3.9 pF on vctrl was counted, which
+       left 48.8° at ss and 0.4 V at the top crossover.
+     - serious
+     - C2's MIM cut from 2.28 to 1.475 pF, so that the pole is 16 times the zero at the locked point at tt with
+       the tank counted (2.26 pF at 0.87 V on the oscillator as repaired for L3). R and C1 unchanged.
+     - ``model/loop.py`` in the model bench prints ``pole_zero_factor`` at lock and its minimum over 0.4 to 1.4 V,
+       and ``phase_margin`` takes C2 at each vctrl from the same corner's fit.
+   * - L2
+     - The buffer gave no output at 0.175 V a side at ss and ss cold, while the start row accepts 0.15 V.
+     - serious
+     - Two AC-coupled low-Vt gain stages a side, a self-biased slicer, latches after full swing.
+     - The project's row ``buffer_clock`` (``block_buffer.amp_min_v`` at most 0.15 V): 0.10 V at tt, ss and ff,
+       and 0.10 V at ss cold and ff hot at 1.71 V in development runs. The start bench is not built yet.
+   * - L3
+     - Off bank switch nodes reached 2.45 to 2.55 V against a grounded gate, the top varactor gates 2.18 V.
+     - serious
+     - Off switch nodes parked at vdd/2, top tap at 1.25 V, a flatter ``i_vco``, tail at 85 times its diode.
+     - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.854, 1.761 and
+       1.941 V at tt, ss and ff in development runs. The amplitude still spans 0.46 to 1.46 V.
+   * - L4
+     - 670 Ω gate resistors cost a third of the tank's Q.
+     - serious
+     - 2 kΩ gate resistors: tank Q at 2.4 GHz from 6.6 to 8.2 with the coil at tt, lag at 2.5 MHz under 1°.
+     - ``vco_fm`` at tt, ss and ff (0.79 to 0.89° at 2.5 MHz) and ``vco_tune.q_total``; the model bench fits the
+       lead-lag at every corner and ``model/loop.py`` carries it.
+   * - L5
+     - The replica buffer had 43 to 48° of margin, and its 100 µA sink was below the largest pump current.
+     - moderate
+     - 3 pF Miller capacitor with about 1.4 kΩ, a sink of 76 pump units (1.2 times code 63).
+     - The project's row ``replica_margin`` and its goal (``model.replica_pm_min_deg`` at least 60°), from the AC
+       run inside the model bench at every corner: 76.4° worst in development runs.
+   * - L6
+     - The ladder taps had no decoupling, and +20 mV on vdd moved code 16 by -62 MHz/V.
+     - moderate
+     - A 10 pF MIM on each tap.
+     - ``vco_tune`` prints the fast and slow pushing (-64 to -103 MHz/V). A separate oscillator supply is not
+       built, and no bench puts reference-rate ripple on the supply yet.
+   * - L7
+     - CI took 58 to 67 minutes, most of it three 50-minute transistor loops.
+     - moderate
+     - One transistor run per corner serves the lock rows and the comparison with the model. It starts 0.5 %
+       fast with 0.5 ns of phase error and ends 1.3 times the model's settling plus 30 cycles later. tt runs the
+       whole transistor loop. ss and ff run the two-run form.
+     - The loop bench's printed CPU seconds and the CI wall time.
+   * - L8
+     - The pump gave almost no current for 200 to 300 ns after enable.
+     - moderate
+     - Mirror gates kept on the diodes, legs switched at the drain.
+     - ``block_pump`` (0.3 to 1.1 ns to 90 %).
+   * - L9
+     - The pump put -44 fC a cycle on vctrl at zero phase error.
+     - moderate
+     - Make-before-break drive of the steering switches.
+     - ``block_pfd_pump_lpf`` (+1.7, -3.3 and +16.3 fC at tt, ss and ff); the model bench fits it at three
+       temperatures.
+   * - L10
+     - A cap_mim_m3_2 stacked over a cap_mim_m3_1 shares met4, but both C1 halves were wired mid to vss.
+     - minor
+     - The m3_2 half is reversed, so mid sits on the shared met4.
+     - The netlist against the kit's terminal order now; LVS once the filter is drawn.
+   * - L11
+     - The divider bench asked 2.9 GHz at ss, not 1.15 times the corner's top frequency.
+     - minor
+     - The bench asks 3.29, 3.19 and 3.40 GHz at tt, ss and ff.
+     - ``block_divider`` (``div_ok`` at every corner, schematic).
+   * - L12
+     - The tuning bench fed the core an ideal 10 µA and 25 fF a side.
+     - minor
+     - ``vco_tune`` drives the core from the bias block with the buffer and the ADC load.
+     - ``vco_tune``.
+   * - P1
+     - The benches summed to about 280 CPU minutes, about 140 minutes on a 2-core machine.
+     - serious
+     - Two-run form at ss and ff, thin block measurements in the model, faults aimed at short benches.
+     - The CPU seconds each bench prints; the sum is given with each landing.
+   * - P2
+     - A settling run fully on the model would compare the model with itself.
+     - serious
+     - The settling run keeps the PFD, pump, filter, bias and comparators on transistors; only the oscillator and
+       dividers are behavioural.
+     - ``benches/loop_settle.sp`` in the loop bench at ss and ff.
+   * - P3
+     - An SDC with the reference alone leaves the feedback counters untimed.
+     - serious
+     - The feedback clock gets its own 8 ns clock, asynchronous, with bounded synchroniser paths.
+     - ``flow`` bench (not built yet).
+   * - P4
+     - The locked vctrl reaches its window edges only after the full drift on a code trimmed at the other
+       temperature extreme.
+     - serious
+     - Bandwidth and margin take the worst over trim at either extreme with operation at the other, from blocks
+       measured at both.
+     - ``model/loop.py`` in the model bench (prints where the worst occurs).
+   * - P5
+     - The review's worst cases (smallest amplitude at ss cold, largest oxide at ff hot) are crossings, not CI
+       corners.
+     - moderate
+     - The crossings run with the corner benches, and a failing case is kept as a row on a short bench.
+     - Only the buffer has run there so far; ``corner_crossings`` stays in ``signoff/pending``.

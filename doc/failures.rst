@@ -34,8 +34,9 @@ Pump stalls after enable
    With the transistor divider in the loop the phase error stayed flat for 160 ns after ``pump_en`` rose and
    then drifted, so settling took 1130 ns against 880 ns. With ``pump_en`` low each leg parks its mirror gates
    at the rail, and on enable the 10 µA unit diodes must slew about 5 pF of mirror gate. The source reaches
-   90 % of its current after 280 ns and the sink after 340 ns. Not fixed yet: the legs should be switched in
-   the current path with their mirror gates kept biased.
+   90 % of its current after 280 ns and the sink after 340 ns. The mirror gates now stay on the reference
+   diodes and each leg is switched at its drain, so the current reaches 90 % in 0.3 to 1.1 ns over corners
+   (``block_pump``, tt, ss, ff).
 
 Preset read during start-up
    The first whole transistor loop settled at vctrl 0.84 V while its preset was 0.97 V, and its phase drifted
@@ -131,13 +132,15 @@ Replica node kicked by each pulse
    The replica node dropped about 0.18 V on every pump pulse, because the buffer cannot follow a 400 µA step.
    A 5 pF MIM capacitor now holds the node.
 
-Charge at zero phase error (open)
+Charge at zero phase error
    At zero phase error the pump puts about -44 fC per cycle on vctrl, so the loop settles with a static phase
    offset of roughly 70 to 100 ps. Around the mid-swing crossing of up and upb both PMOS steering switches are
    off (about 0.9 V of threshold with body effect), so their source node charges and later empties into the
    replica. lvt switches, a tied bulk, twice the width and shorter sources changed little. Skewed final
    drivers cut it to -12 fC but break the aligned edges and the reset-pulse definition, so they were not kept.
-   A make-before-break or low-swing switch drive is the next step.
+   Cross-coupled NOR pairs now drive the PMOS steering switches and NAND pairs the NMOS ones, so one switch of
+   each pair is always on. The charge is now +1.7, -3.3 and +16.3 fC at tt, ss and ff
+   (``block_pfd_pump_lpf``).
 
 Bias and comparators
 --------------------
@@ -154,3 +157,151 @@ No headroom for standard PMOS
 Power-down current
    Power-down drew 105 µA because the follower's gate floated high. An extra switch now pulls it to vss in
    power-down.
+
+Oscillator repairs
+------------------
+
+Oxide over the limit
+   Off bank switch nodes pulled to vdd swung to 2.45 V against a grounded gate, and the top varactor gates
+   reached 2.18 V. The causes were the pull-ups to vdd, the top ladder tap at 1.6 V and the PTAT tail current.
+   Off switch nodes are now parked at vdd/2 through a select pair, the top tap sits at 1.25 V, ``i_vco`` is one
+   PTAT unit plus three pump-reference units (8.6 to 12.2 µA over corners and temperature, against 7.2 to
+   14.9 µA), and the tail is 85 times its diode. The worst oxide voltage is now 1.94 V at ff (``vco_tune``).
+
+Bank weights lost
+   With ``m=`` on the bank instances, codes 15 and 30 came out about 20 MHz apart. An instance ``m=`` does not
+   reach the kit's devices, which are subcircuits themselves. The weight is now a parameter passed to ``m`` of
+   the MIMs and the switch. The pump and the buffer met the same trap and pass a declared ``m`` as well.
+
+Amplitude rose with Q
+   With 2 kΩ gate resistors (for Q) the ff amplitude at code 0 reached 1.57 V differential peak and the top
+   varactor gate 2.12 V. The tail went down to 85 times its diode and the top tap came down. A 70 times tail
+   left 0.28 V at code 30 at ss, so it was not kept.
+
+Operating point stalled between codes
+   At ff code 12 the operating point failed, because it started from the last code's oscillating state. The
+   tuning bench now resets before each code.
+
+Gain above 1.3 V at ss (open)
+   With the top tap at 1.19 V at ss, the local gain at 1.4 V falls to 0.40 of the chord (0.66 at tt), so the
+   loop bandwidth at a locked vctrl of 1.4 V falls below 1 MHz in the model at tt and ss. The top tap was
+   lowered for the oxide limit at ff, which has 40 mV of margin left. Holding the amplitude with a regulated
+   tail would let the top tap rise back to about 1.45 V. This is the open cause of ``bandwidth_low``.
+
+Tuning bench cost
+   Driving the tuning bench from the bias block with the buffer and divider as load took 28 to 30 CPU minutes a
+   corner, five times the plan. The divider alone was 40 % of each run, and it reaches the tank only through
+   the buffer's divider branch, so its clock input (5 fF) stands in for it there.
+
+Buffer
+------
+
+Buffer dead at small amplitude at ss cold
+   At ss, 1.71 V and -40 °C the standard thresholds add up to nearly the supply, so the self-biased input
+   inverter carried about 5 µA with a gain of about 1 at 2.4 GHz, and the starved tail and the latches made it
+   worse. The buffer now has two AC-coupled, self-biased low-Vt gain stages a side, a self-biased slicer, and
+   latches only after full swing. It clocks from 0.10 V a side at tt, ss, ff, ss cold and ff hot at 1.71 V
+   (``block_buffer``).
+
+Duty moved from 45 to 56 % over corners
+   The first latch sat directly after the low-Vt stages, whose outputs fed standard inverters with another trip
+   point through slow edges. An AC-coupled slicer of standard devices and a second cross-coupled pair with both
+   halves loaded alike brought it to 49.4 to 51.9 %.
+
+Duty under mismatch at ss (open)
+   A development mismatch run gave 42.2 % in 1 of 10 samples at ss (sigma 3.7 %). The stage that sets it has not
+   been found yet.
+
+Pump repairs
+------------
+
+Replica margin with DN on
+   With DN on, the replica's output device carries only the sink less the UP current. With 2 pF and 0.5 kΩ of
+   compensation the margin was 51° at tt and 0.9 V. With 3 pF and about 1.4 kΩ it is at least 76° at every
+   corner (``pump_replica``).
+
+Replica sink below code 63 at ff
+   Seventy copies of the 10 µA ``i_amp`` unit gave 707 µA against 732 µA at code 63 at ff, and the loop with DN on
+   did not start as negative feedback. The sink is now 76 copies of the pump's own unit, 1.2 times code 63.
+
+Figure lines split by ngspice notes
+   Notes on stderr split a stdout line that was still buffered, so a figure was lost. The block benches print
+   their figures last.
+
+Phase detector gain near lock (open)
+   For any non-zero error the lagging pulse is about 20 ps shorter than at coincidence, because the reset path
+   is faster once one flip-flop has settled. At 100 ps of error the pump delivers 2.1 to 2.4 times Icp times
+   100 ps. The reset path is not changed yet.
+
+Loop filter
+-----------
+
+Filter pole too close to its zero
+   The first-cut filter (R 5.33 kΩ, C1 56.7 pF, 2.28 pF of MIM in C2) put the pole only 12 times above the zero
+   at the locked point at tt, and 10 times at 0.4 V, because the tank adds 2.8 pF on vctrl there and 3.9 pF at
+   0.4 V. On hand-made block data ``model/loop.py`` gave 49.8° at ff and 47.2° at ss with the gain 1.33 times
+   nominal. The MIM part of C2 was first cut to 0.93 pF for the first-cut tank. The repaired tank puts only
+   2.26 pF on vctrl at the locked 0.87 V at tt, which left the pole 18.5 times the zero, so the MIM is now
+   1.475 pF and the factor 16 again. R and C1 are unchanged. The model gives a worst margin of 50.4° at ff
+   for this filter (``model/loop.py`` on the fitted blocks of the loop bench runs).
+
+Controller
+----------
+
+RTL bench stalled at time zero
+   The bench's oscillator read a frequency of 0 before the first case set its code table, waited an infinite
+   delay and spun without advancing time. It now treats any frequency below 100 MHz as a stopped clock.
+
+Register writes lost after reset
+   Writes in the first cycle after ``rst_n`` rose were dropped, because the reset synchroniser holds the
+   register block for two more cycles. The RTL keeps this rule and the bench waits three cycles.
+
+Model
+-----
+
+Reference from a pulse source
+   The XSPICE bridge reads only at time points, so edges of a pulse source came up to 116 ps late and the step
+   offsets jumped. The reference is now built from the oscillator model, with a time point just after each edge.
+
+Start phase ignored
+   OpenVAF dropped the initial condition of ``idt()``, so the reference's start phase did nothing. The start
+   phase is now added outside the integral.
+
+Event-driven blocks stopped on a second run
+   A second ``tran`` after ``destroy all`` left the XSPICE divider dead, and ``reset`` restarts it but drops
+   ``alter``. The first-edge search is a separate ngspice run in the model, and the two-run form resets before
+   its ``alter`` commands.
+
+Too many Newton iterations
+   A steep output limiter took 13 iterations a time point through the bridge. The limiter is now soft and a
+   time point is placed just after each crossing (``$bound_step``), and the oscillator's output stands for the
+   third /2 stage, so that a cold start costs about a minute.
+
+Models not loaded under signoff
+   ``osdi`` lines in ``.spiceinit`` were not read under signoff. Every deck now loads its models with
+   ``pre_osdi``.
+
+Comparator hysteresis from a DC sweep
+   The DC solver landed on either branch inside the hysteresis band. The block measurement now ramps each
+   comparator slowly up and down in a transient.
+
+Per-step fits of the tuning staircase
+   The varactor keeps settling past each 10 ns step, so single-step fits extrapolated off the curve. One
+   lead-lag is now fitted to the whole staircase, with the same time constant for the charge on vctrl.
+
+Short code runs read low
+   The 8 ns runs of every code read 7.6 to 11 MHz below the settled frequency, so the bank weights are taken
+   relative to the measured code and the absolute level comes from the staircase.
+
+Two-run form
+------------
+
+Transistor operating point lost its start voltage
+   In the first ten-cycle check at ff, gmin and source stepping failed and vctrl started at 0.386 V instead of
+   0.928 V, because the TSPC divider's dynamic nodes float at DC. The check deck carries ``.option rshunt=1e8``,
+   which converges at every corner and leaks about 40 µV from vctrl over the run.
+
+Single-run sign check
+   Judging the sign from one run gave a false failure at ss, because vctrl was still recovering from earlier
+   pulses and the loop rings through zero error within ten cycles. The check now runs the reference 50 ps late
+   and 50 ps early from the same start and compares the two.

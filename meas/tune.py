@@ -1,14 +1,18 @@
-"""Tuning figures of the oscillator from the table that benches/vco_tune.sp writes."""
+"""Tuning figures of the oscillator from the tables that benches/vco_tune.sp writes."""
 
 import sys
 
-from meas.table import MeasureError, command, figure, read
+from meas.table import MeasureError, command, figure, read, read_values
 
 RANGE = (0.3, 1.5)      # tuning range of one code
 LOCKED = (0.4, 1.4)     # locked vctrl window, where the local gain is held
 CHORD = (0.6, 1.2)      # chord of the gain trim
 SLOPE = (0.2, 1.6)      # where the slope must stay positive
+CAP_POINTS = (0.4, 0.9, 1.4)
 GRID = 1e-6
+TUNE_COLUMNS = ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f"]
+TANK_NAMES = ["push_step_v", "push_hold_fast_hz", "push_step_fast_hz", "push_hold_slow_hz", "push_step_slow_hz",
+              "tank_code", "tank_vctrl_v", "tank_g_s", "tank_b_s", "coil_g_s", "coil_b_s"]
 
 
 def by_code(rows):
@@ -81,6 +85,8 @@ def figures(rows):
         slopes += [(after[1] - before[1]) / (after[0] - before[0]) for before, after in zip(sweep, sweep[1:])]
     amps = [amp for points in codes.values() for _, _, amp, _ in inside(points, *SLOPE)]
     caps = [cap for points in codes.values() for *_, cap in points]
+    caps_at = [figure(f"cvctrl_pf_{label(volts)}", max(cap_at(points, volts) for points in codes.values()) * 1e12)
+               for volts in CAP_POINTS]
     return [
         figure("f_low_ghz", min(low for low, _ in ordered) / 1e9, 5),
         figure("f_high_ghz", max(high for _, high in ordered) / 1e9, 5),
@@ -92,12 +98,95 @@ def figures(rows):
         figure("slope_min_mhz_per_v", min(slopes) / 1e6),
         figure("amp_min_v", min(amps)),
         figure("cvctrl_max_pf", max(caps) * 1e12),
+        *caps_at,
         figure("codes", len(codes)),
     ]
 
 
+def cap_at(points, vctrl):
+    for volts, _, _, cap in points:
+        if abs(volts - vctrl) < GRID:
+            return cap
+    raise MeasureError(f"the sweep has no point at {vctrl:g} V")
+
+
+def label(volts):
+    return f"{volts:g}v".replace(".", "p")
+
+
+def oxide_figures(rows, tune_rows=None):
+    """Largest voltage across any gate oxide and where it occurs.
+
+    Every column but code and vctrl_v is one oxide. The bench writes -1 where a measure failed, which
+    fails here, as does a point of the tuning table with no oxide row."""
+    worst = None
+    for row in rows:
+        for name, volts in row.items():
+            if name in ("code", "vctrl_v"):
+                continue
+            if not volts >= 0:
+                raise MeasureError(f"oxide {name} at code {row['code']:g}, vctrl {row['vctrl_v']:g} V was not measured")
+            if worst is None or volts > worst[0]:
+                worst = (volts, name, row["code"], row["vctrl_v"])
+    if worst is None:
+        raise MeasureError("the oxide table has no oxide column")
+    if tune_rows is not None:
+        measured = {(round(row["code"]), round(row["vctrl_v"], 3)) for row in rows}
+        for row in tune_rows:
+            if (round(row["code"]), round(row["vctrl_v"], 3)) not in measured:
+                raise MeasureError(f"no oxide row for code {row['code']:g} at vctrl {row['vctrl_v']:g} V")
+    volts, name, code, vctrl = worst
+    return [
+        figure("oxide_max_v", volts),
+        figure("oxide_max_code", code),
+        figure("oxide_max_vctrl_v", vctrl, 3),
+        f"oxide_max_at: {name}",
+    ]
+
+
+def tank_figures(pairs):
+    """Supply pushing at the middle code and the tank's Q at 2.4 GHz at the locked point."""
+    values = {}
+    for name, value in pairs:
+        if name in values:
+            raise MeasureError(f"{name} is given twice")
+        values[name] = value
+    missing = [name for name in TANK_NAMES if name not in values]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)}")
+    if not values["push_step_v"] > 0:
+        raise MeasureError("the supply step must be positive")
+    for name in ("push_hold_fast_hz", "push_step_fast_hz", "push_hold_slow_hz", "push_step_slow_hz"):
+        if not values[name] > 0:
+            raise MeasureError(f"{name}: no frequency measured")
+    if not values["tank_g_s"] > 0 or not values["coil_g_s"] > 0:
+        raise MeasureError("the tank and the coil must both have loss")
+    if not values["tank_b_s"] > 0:
+        raise MeasureError("the tank is not capacitive at 2.4 GHz")
+    if not values["coil_b_s"] < 0:
+        raise MeasureError("the coil is not inductive at 2.4 GHz")
+    step = values["push_step_v"]
+    fast = (values["push_step_fast_hz"] - values["push_hold_fast_hz"]) / step
+    slow = (values["push_step_slow_hz"] - values["push_hold_slow_hz"]) / step
+    return [
+        figure("pushing_fast_mhz_per_v", fast / 1e6),
+        figure("pushing_slow_mhz_per_v", slow / 1e6),
+        figure("q_code", values["tank_code"]),
+        figure("q_vctrl_v", values["tank_vctrl_v"], 3),
+        figure("q_tank", values["tank_b_s"] / values["tank_g_s"]),
+        figure("q_coil", -values["coil_b_s"] / values["coil_g_s"]),
+        figure("q_total", 1 / (values["tank_g_s"] / values["tank_b_s"] - values["coil_g_s"] / values["coil_b_s"])),
+    ]
+
+
+def measure(tune_path, oxide_path, tank_path):
+    rows = read(tune_path, TUNE_COLUMNS)
+    return (figures(rows) + oxide_figures(read(oxide_path, ["code", "vctrl_v"]), rows)
+            + tank_figures(read_values(tank_path, TANK_NAMES)))
+
+
 def main(argv):
-    return command(argv, "tune", ["tune.tsv"], lambda path: figures(read(path, ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f"])))
+    return command(argv, "tune", ["tune.tsv", "oxide.tsv", "tank.txt"], measure)
 
 
 if __name__ == "__main__":

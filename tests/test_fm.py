@@ -105,3 +105,13 @@ def test_short_run_fails(tmp_path):
 def test_bad_input_fails(case, capsys):
     assert fm.main(["fm", f"tests/cases/{case}"]) == 1
     assert "fm:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("lag", [1.5, -1.5])
+def test_single_period_with_start_up(tmp_path, lag):
+    # the bench's shortest form: one 1 MHz period and a little more, over a settling carrier
+    times = edges(1e6, 150e6, lag, periods=1.02, settling=2e6)
+    reference = edges(1e6, 0.0, 0.0, periods=1.02, settling=2e6)
+    got = values(fm.figures(write(tmp_path / "fm.txt", [(0.0, 0.0, reference, 0.0), (1e6, 0.0, times)])))
+    assert got["gain_mhz_per_v_1mhz"] == pytest.approx(150, rel=5e-3)
+    assert got["lag_deg_1mhz"] == pytest.approx(lag, abs=0.05)

@@ -1,9 +1,12 @@
 import pytest
 
 from meas import tune
-from meas.table import MeasureError, read
+from meas.table import MeasureError, read, read_values
 
 VOLTS = [round(0.2 + 0.1 * step, 3) for step in range(15)]
+TANK = {"push_step_v": 0.05, "push_hold_fast_hz": 2.40e9, "push_step_fast_hz": 2.40e9 - 1.5e6,
+        "push_hold_slow_hz": 2.41e9, "push_step_slow_hz": 2.41e9 + 2e6, "tank_code": 16, "tank_vctrl_v": 0.87,
+        "tank_g_s": 1e-3, "tank_b_s": 3e-2, "coil_g_s": 2e-3, "coil_b_s": -3.1e-2}
 
 
 def table(path, frequency, codes=2, cap=lambda code, volts: 1e-12, amp=lambda code, volts: 0.8):
@@ -72,7 +75,102 @@ def test_missing_grid_point_fails(tmp_path):
         tune.figures(read(path, ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f"]))
 
 
-@pytest.mark.parametrize("case", ["tune_garbled.tsv", "tune_no_cap_column.tsv", "absent.tsv"])
-def test_bad_input_fails(case, capsys):
-    assert tune.main(["tune", f"tests/cases/{case}"]) == 1
+def test_capacitance_at_three_points(tmp_path):
+    # the larger code's capacitance is reported at each point
+    rows = table(tmp_path / "t.tsv", lambda code, volts: 2.3e9 + 1e8 * code + 1.5e8 * volts,
+                 cap=lambda code, volts: (1 + code + volts) * 1e-12)
+    got = values(tune.figures(rows))
+    assert got["cvctrl_pf_0p4v"] == pytest.approx(2.4)
+    assert got["cvctrl_pf_0p9v"] == pytest.approx(2.9)
+    assert got["cvctrl_pf_1p4v"] == pytest.approx(3.4)
+
+
+def oxide_table(path, peak, codes=2, columns=("core_n_gd", "sec_c_p_gd")):
+    lines = ["code vctrl_v " + " ".join(columns)]
+    for code in range(codes):
+        for volts in VOLTS:
+            lines.append(f"{code} {volts} " + " ".join(f"{peak(code, volts, name):.6g}" for name in columns))
+    path.write_text("\n".join(lines) + "\n")
+    return read(path, ["code", "vctrl_v"])
+
+
+@pytest.mark.parametrize("code", [0, 1])
+def test_oxide_worst_found_in_either_order(tmp_path, code):
+    # one point at 1.93 V on the second column, everything else lower
+    rows = oxide_table(tmp_path / "o.tsv",
+                       lambda c, volts, name: 1.93 if (c, volts, name) == (code, 1.6, "sec_c_p_gd") else 1.2 + 0.1 * c)
+    lines = tune.oxide_figures(rows)
+    got = values(line for line in lines if " = " in line)
+    assert got["oxide_max_v"] == pytest.approx(1.93)
+    assert got["oxide_max_code"] == code
+    assert got["oxide_max_vctrl_v"] == pytest.approx(1.6)
+    assert "oxide_max_at: sec_c_p_gd" in lines
+
+
+def test_oxide_failed_measure_fails(tmp_path):
+    rows = oxide_table(tmp_path / "o.tsv", lambda c, volts, name: -1 if (c, volts) == (1, 0.9) else 1.5)
+    with pytest.raises(MeasureError, match="not measured"):
+        tune.oxide_figures(rows)
+
+
+def test_oxide_row_missing_for_a_sweep_point(tmp_path):
+    tune_rows = table(tmp_path / "t.tsv", lambda code, volts: 2.4e9 + 1.5e8 * volts, codes=3)
+    rows = oxide_table(tmp_path / "o.tsv", lambda c, volts, name: 1.5, codes=2)
+    with pytest.raises(MeasureError, match="no oxide row for code 2"):
+        tune.oxide_figures(rows, tune_rows)
+
+
+def tank_file(path, **changes):
+    entries = dict(TANK, **changes)
+    path.write_text("".join(f"{name} = {value}\n" for name, value in entries.items() if value is not None))
+    return read_values(path, tune.TANK_NAMES)
+
+
+def test_pushing_and_q_known_answer(tmp_path):
+    got = values(tune.tank_figures(tank_file(tmp_path / "tank.txt")))
+    assert got["pushing_fast_mhz_per_v"] == pytest.approx(-30)
+    assert got["pushing_slow_mhz_per_v"] == pytest.approx(40)
+    assert got["q_tank"] == pytest.approx(30)
+    assert got["q_coil"] == pytest.approx(15.5)
+    assert got["q_total"] == pytest.approx(1 / (1 / 30 + 1 / 15.5), rel=1e-3)
+    assert got["q_code"] == 16
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"tank_b_s": -3e-2}, "not capacitive"),
+    ({"coil_b_s": 3.1e-2}, "not inductive"),
+    ({"push_step_fast_hz": 0}, "no frequency"),
+    ({"coil_g_s": None}, "no coil_g_s"),
+])
+def test_bad_tank_values_fail(tmp_path, change, message):
+    with pytest.raises(MeasureError, match=message):
+        tune.tank_figures(tank_file(tmp_path / "tank.txt", **change))
+
+
+def test_value_given_twice_fails(tmp_path):
+    path = tmp_path / "tank.txt"
+    tank_file(path)
+    path.write_text(path.read_text() + "tank_g_s = 2e-3\n")
+    with pytest.raises(MeasureError, match="twice"):
+        tune.tank_figures(read_values(path, tune.TANK_NAMES))
+
+
+@pytest.mark.parametrize("files", [
+    ["tune_garbled.tsv", "oxide_good.tsv", "tank_good.txt"],
+    ["tune_no_cap_column.tsv", "oxide_good.tsv", "tank_good.txt"],
+    ["absent.tsv", "oxide_good.tsv", "tank_good.txt"],
+    ["tune_good.tsv", "oxide_garbled.tsv", "tank_good.txt"],
+    ["tune_good.tsv", "oxide_good.tsv", "tank_garbled.txt"],
+    ["tune_good.tsv", "oxide_good.tsv", "absent.txt"],
+])
+def test_bad_input_fails(files, capsys):
+    assert tune.main(["tune"] + [f"tests/cases/{name}" for name in files]) == 1
     assert "tune:" in capsys.readouterr().err
+
+
+def test_good_case_files_pass(capsys):
+    files = ["tune_good.tsv", "oxide_good.tsv", "tank_good.txt"]
+    assert tune.main(["tune"] + [f"tests/cases/{name}" for name in files]) == 0
+    got = values(line for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert got["oxide_max_v"] == pytest.approx(1.71)
+    assert got["q_total"] == pytest.approx(1 / (1 / 30 + 1 / 15.5), rel=1e-3)

@@ -7,8 +7,8 @@ Phase-frequency detector block bench
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
-icp i_cp 0 10u
-iamp i_amp 0 10u
+vpd pd 0 0
+xbias vdd 0 pd vdd i_cp i_amp vdd vdd bias
 vhi hi 0 {vdd}
 vlo lo 0 0
 
@@ -36,6 +36,11 @@ x2 vdd 0 up upb dn dnb vctrl i_cp i_amp hi lo hi lo lo lo hi lo lo lo pump
 .control
 set noaskquit
 let half = @vdd[dc]/2
+let reset_width = 0
+let up_width = 0
+let dn_width = 0
+let power = 0
+let static_power = 0
 echo "offset (s), up width (s), dn width (s), reset pulse (s), up rise to upb fall (s), dn rise to dnb fall (s)"
 foreach off 0 100e-12 -100e-12 1e-9 -1e-9
   alterparam toff = $off
@@ -55,14 +60,17 @@ foreach off 0 100e-12 -100e-12 1e-9 -1e-9
   end
   echo $off $&wu $&wd $&rp $&su $&sd
   if $off eq 0
+    let reset_width = rp
+    let up_width = wu
+    let dn_width = wd
     let ptot = 0
     let pleak = 0
     meas tran ptot avg i(vddp) from=12n to=32n
     meas tran pleak avg i(vddp) from=29n to=31.9n
     let ptot = -ptot*@vddp[dc]
     let pleak = -pleak*@vddp[dc]
-    echo "pfd supply power at 100 MHz with aligned inputs (W):" $&ptot
-    echo "pfd static supply power, both clocks low (W):" $&pleak
+    let power = ptot
+    let static_power = pleak
   end
 end
 
@@ -77,7 +85,16 @@ meas tran tu integ v(up) from=2n to=202n
 meas tran td integ v(dn) from=2n to=202n
 let fu = tu/@vdd[dc]/200e-9
 let fd = td/@vdd[dc]/200e-9
-echo "fb at 90 MHz: up on-time fraction" $&fu "dn on-time fraction" $&fd
+
+* FIGURES
+* Printed last, because ngspice's notes on stderr can split a line that is still buffered.
+echo "pfd_reset_s = $&reset_width"
+echo "pfd_up_width_s = $&up_width"
+echo "pfd_dn_width_s = $&dn_width"
+echo "pfd_power_w = $&power"
+echo "pfd_static_power_w = $&static_power"
+echo "pfd_up_fraction_fb90 = $&fu"
+echo "pfd_dn_fraction_fb90 = $&fd"
 
 .endc
 .end

@@ -1,13 +1,13 @@
-Phase detector, charge pump and loop filter with a steady phase error
+Phase detector, charge pump and loop filter with aligned and offset edges
 .include header.spice
 .include cells.spice
 .option method=trap
-.param toff=100p
+.param toff=0
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-icp i_cp 0 10u
-iamp i_amp 0 10u
+vpd pd 0 0
+xbias vdd 0 pd vdd i_cp i_amp vdd vdd bias
 vhi hi 0 {vdd}
 vlo lo 0 0
 
@@ -40,35 +40,45 @@ x4 filt 0 lpf
 
 .control
 set noaskquit
+
+* FILTER VALUES
+* C1 plus C2 from the susceptance at 1 kHz, C2 from the susceptance at 1 GHz, with the wire on vctrl.
+setplot const
+let c1 = 0
+let c2 = 0
+let charge = vector(2)
+let k = 0
 ac lin 1 1k 1k
 let ctot = imag(-i(vf))/(2*pi*1e3)
 ac lin 1 1g 1g
-let c2 = imag(-i(vf))/(2*pi*1e9)
-let c1 = ac1.ctot - c2
-setplot const
-let c1 = ac2.c1
-let c2 = ac2.c2
+let c2 = imag(-i(vf))/(2*pi*1e9) + 50e-15
+let c1 = ac1.ctot - imag(-i(vf))/(2*pi*1e9)
 
-tran 10p 122n 0 10p
-let vstart = 0
-let mstart = 0
-let vstop = 0
-let mstop = 0
-meas tran vstart find v(vctrl) at=31.9n
-meas tran mstart find v(x3.mid) at=31.9n
-meas tran vstop find v(vctrl) at=121.9n
-meas tran mstop find v(x3.mid) at=121.9n
-let vmax = 0
-let vmin = 0
-meas tran vmax max v(vctrl) from=111.9n to=121.9n
-meas tran vmin min v(vctrl) from=111.9n to=121.9n
-let dv = (vstop - vstart)/9
-let dmid = (mstop - mstart)/9
-let ripple = vmax - vmin
-echo "vctrl step per cycle (V):" $&dv
-echo "filter capacitor step per cycle (V):" $&dmid
-let charge = const.c1*dmid + const.c2*dv
-echo "vctrl ripple over one cycle, peak to peak (V):" $&ripple
-echo "charge into the filter per cycle (C):" $&charge
+* CHARGE PER CYCLE
+* Nine cycles after three to settle, aligned edges first, then the feedback 100 ps late.
+foreach offset 0 100e-12
+  alterparam toff = $offset
+  reset
+  tran 10p 122n 0 10p
+  linearize v(vctrl) v(x3.mid)
+  let vctrl_lin = v(vctrl)
+  let mid_lin = v(x3.mid)
+  if length(mid_lin) < 12191
+    echo "error: the transient stopped early"
+    quit 1
+  end
+  let charge[k] = (c1*(mid_lin[12190] - mid_lin[3190]) + c2*(vctrl_lin[12190] - vctrl_lin[3190]))/9
+  let k = k + 1
+end
+let q0 = charge[0]
+let gain = (charge[1] - charge[0])/100e-12
+if gain < 1e-4
+  echo "error: the pump gain from the 100 ps run is $&gain A"
+  quit 1
+end
+let offset = -q0/gain
+echo "pump_q0_c = $&q0"
+echo "pump_gain_a = $&gain"
+echo "pump_static_offset_s = $&offset"
 .endc
 .end

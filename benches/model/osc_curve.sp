@@ -1,0 +1,76 @@
+* model_osc_curve: tuning curve of the chosen code at three temperatures
+.include header.spice
+.include cells.spice
+.include osc_code.spice
+.include circuits/vco.spice
+.include circuits/divider.spice
+
+.option method=trap
+.csparam code_ref={code}
+.csparam vdd_level={vdd}
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl_amp i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl_cmp i_cmp i_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CHOSEN CODE
+vb4 bank4 0 {b4*vdd}
+vb3 bank3 0 {b3*vdd}
+vb2 bank2 0 {b2*vdd}
+vb1 bank1 0 {b1*vdd}
+vb0 bank0 0 {b0*vdd}
+
+* VCTRL STAIRCASE
+* 16 ns of start-up at 0.1 V, then 0.2 to 1.6 V in 0.1 V steps of 10 ns with 0.2 ns edges. The
+* varactor's gate bias is still settling when a step ends, so one lead-lag is fitted to the whole
+* staircase, which gives the settled curve and the gate network's time constants together.
+vctrl vctrl 0 pwl(0 0.1 16n 0.1 16.2n 0.2 26n 0.2 26.2n 0.3 36n 0.3 36.2n 0.4 46n 0.4 46.2n 0.5
++ 56n 0.5 56.2n 0.6 66n 0.6 66.2n 0.7 76n 0.7 76.2n 0.8 86n 0.8 86.2n 0.9 96n 0.9 96.2n 1.0 106n 1.0
++ 106.2n 1.1 116n 1.1 116.2n 1.2 126n 1.2 126.2n 1.3 136n 1.3 136.2n 1.4 146n 1.4 146.2n 1.5
++ 156n 1.5 156.2n 1.6)
+
+* START-UP KICK
+ikick 0 outp pulse(0 200u 0 10p 10p 200p)
+
+xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
+
+* BUFFER, DIVIDER AND ADC INPUT
+xbuf vdd 0 outp outn i_buf clk_adc clk_div cml2cmos
+xdiv vdd 0 clk_div fb divider
+cw_clkdiv clk_div 0 10f
+cw_adc clk_adc 0 20f
+cadc clk_adc 0 150f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+save outp outn vctrl vctrl#branch clk_div xdiv.ck2 xdiv.ck4 xdiv.ck8 fb
+
+* STAIRCASE AT EACH TEMPERATURE
+* The temperature option moves every device model, the bias block's included.
+foreach celsius -40 27 125
+  option temp=$celsius
+  tran 8.333p 166n 12n 8.333p
+  let vd = v(outp) - v(outn)
+  let vctrl_v = v(vctrl)
+  let ivctrl = i(vctrl)
+  let ck1 = v(clk_div)
+  let ck2 = v(xdiv.ck2)
+  let ck4 = v(xdiv.ck4)
+  let ck8 = v(xdiv.ck8)
+  let ck24 = v(fb)
+  let temp_c = vd*0 + $celsius
+  let code_n = vd*0 + code_ref
+  let supply_v = vd*0 + vdd_level
+  wrdata osc_curve.txt vd vctrl_v ivctrl ck1 ck2 ck4 ck8 ck24 temp_c code_n supply_v
+  destroy all
+end
+rusage totcputime
+.endc
+.end

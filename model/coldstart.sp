@@ -1,0 +1,86 @@
+* Behavioural loop cold start from reset through the controller at production windows
+.include model_run.spice
+.include loop_model.sp
+.csparam tstep_cs={tstep}
+.csparam tstop_cs={tstop}
+.csparam tmax_cs={tmax}
+.option method=trap
+
+vtemp temp 0 {temp_c}
+
+* REFERENCE AND RESET
+* A 100 MHz crystal with 50 ps edges, built of the oscillator model so that a time point falls just after
+* each rising edge. Its falling edges, which nothing reads, fall between the oscillator's time points.
+.param ref_level=0.5
+.model crystal osc osc_cold_0=1e-16 osc_room_0=1e-16 osc_hot_0=1e-16 vdd={vdd} sharpness=100 lead=2p
++ steps=1
+ncrystal refsrc crystal_f crystal_ctl temp 0 0 0 0 0 crystal
+vcrystal crystal_ctl 0 0.9
+rref refsrc ref 200
+vrst rst 0 pwl(0 0 95n 0 100n {vdd})
+arst [rst] [rst_d] rst_bridge
+.model rst_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+* CONTROLLER
+actrl [rst_d ref_d fb_d cmp_lo_d cmp_hi_d]
++ [bank4_d bank3_d bank2_d bank1_d bank0_d icp5_d icp4_d icp3_d icp2_d icp1_d icp0_d
++ preset_d sel1_d sel0_d pump_en_d pd_d locked_d lol_d cal_done_d cal_fail_d] controller
+.model controller d_cosim simulation="./ctrl_cosim.so" delay=100p
+abank [bank4_d bank3_d bank2_d bank1_d bank0_d] [bank4 bank3 bank2 bank1 bank0] bank_dac
+.model bank_dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+acodes [icp5_d icp4_d icp3_d icp2_d icp1_d icp0_d preset_d sel1_d sel0_d]
++ [icp5 icp4 icp3 icp2 icp1 icp0 preset sel1 sel0] code_dac
+.model code_dac dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
+
+* STATUS COPIES
+* The late copies cross half way tafter after lock or failure, where the run stops.
+astatus [pump_en_d locked_d cal_done_d cal_fail_d] [pump_en_a locked_a cal_done_a cal_fail_a] code_dac
+alate [locked_d cal_fail_d] [locked_late cal_fail_late] late_dac
+.model late_dac dac_bridge(out_low=0 out_high=1 t_rise={2*tafter} t_fall=50p)
+
+.ic v(vctrl)=0 v(mid)=0
+
+.control
+* The models are built into the run folder and loaded before the netlist is read.
+pre_osdi osc.osdi
+pre_osdi lpf.osdi
+set num_threads=1
+set tstep_v = "$&tstep_cs"
+set tstop_v = "$&tstop_cs"
+set tmax_v = "$&tmax_cs"
+save vctrl pump_en_a locked_a cal_done_a cal_fail_a locked_late cal_fail_late
+stop when v(locked_late) > 0.5
+stop when v(cal_fail_late) > 0.5
+tran $tstep_v $tstop_v 0 $tmax_v
+eprvcd -t 1e-15 bank4_d bank3_d bank2_d bank1_d bank0_d icp5_d icp4_d icp3_d icp2_d icp1_d icp0_d
++ preset_d sel1_d sel0_d pump_en_d locked_d lol_d cal_done_d cal_fail_d > coldstart.vcd
+
+* RECORDS
+* Every figure starts at -1, which a failed measure leaves in place.
+let last = length(time) - 1
+let end_s = time[last]
+let release_s = -1
+let cal_done_s = -1
+let cal_fail_s = -1
+let locked_s = -1
+let release_vctrl_v = -1
+let final_vctrl_v = -1
+meas tran release_s when v(pump_en_a)=0.5 rise=1
+meas tran cal_done_s when v(cal_done_a)=0.5 rise=1
+meas tran cal_fail_s when v(cal_fail_a)=0.5 rise=1
+meas tran locked_s when v(locked_a)=0.5 rise=1
+if release_s > 0
+  meas tran release_vctrl_v find v(vctrl) at=$&release_s
+end
+let from = end_s - 200e-9
+meas tran final_vctrl_v avg v(vctrl) from=$&from to=$&end_s
+print end_s > coldstart.txt
+print release_s >> coldstart.txt
+print cal_done_s >> coldstart.txt
+print cal_fail_s >> coldstart.txt
+print locked_s >> coldstart.txt
+print release_vctrl_v >> coldstart.txt
+print final_vctrl_v >> coldstart.txt
+rusage all
+.endc
+.end

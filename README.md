@@ -4,93 +4,129 @@ An integer-N charge-pump PLL that multiplies a 100 MHz reference by 24 and drive
 a high-speed ADC at 2.4 GHz. It runs from 1.8 V ±5 % over -40 to 125 °C. A cross-coupled LC oscillator with a
 5-bit switched MIM bank and a three-section accumulation varactor is centred by a fixed MIM, so that one bank
 code chosen at start-up holds lock over the whole temperature range. The pump's unit current is a PTAT plus
-a V_GS/R current through the same poly as the filter resistor, so its I·R stays flat over corners.
+a V_GS/R current through the same poly as the filter resistor, so its I·R stays flat over corners. A
+controller clocked by the reference picks the bank code at vdd/2, trims the pump current against the
+measured oscillator gain, releases the loop and watches its lock.
 
 ```
- ref 100 MHz ──► PFD ─up/dn─► PUMP ──► vctrl ──► VCO (core, tank, coil) ──► CML2CMOS ──► clk_adc (150 fF)
-                  ▲            ▲ ▲        │  LPF        ▲ bank[4:0]                │
-                  └─ fb ◄─ /3 ◄─ /2 ◄─ /2 ◄─ /2 ◄──────┼──────────────────── clk_div
-                               │ │        └─► WINCMP ──┼─► lo, hi
-                         icp[5:0], preset, pump_en     (controller not built yet)
+ ref 100 MHz ─┬─► PFD ─up/dn─► PUMP ──► vctrl ──► VCO (core, tank, coil) ──► CML2CMOS ──► clk_adc (150 fF)
+              │    ▲            ▲ ▲        │  LPF        ▲ bank[4:0]                │
+              │    └─ fb ◄─ /3 ◄─ /2 ◄─ /2 ◄─ /2 ◄──────┼──────────────────── clk_div
+              │                  │ │        └─► WINCMP ──┼─► lo, hi
+              └──────────────► CONTROLLER (sequencer, band search, gain trim, lock, registers)
+                                 icp[5:0], preset, preset_sel, pump_en, bank[4:0], pd
  BIAS (constant-gm core, start-up leg, V_GS/R term) feeds the core tail, pump, replica buffer, buffer and comparators.
 ```
 
 ## Results
 
-Every figure below comes from the transistor schematics (no layout yet), unless it says otherwise, and names
-the bench that made it. Rows not yet met are listed in `signoff/pending` with their reason.
+RESULTS_TABLE
 
-| Row | Limit | Result | Source and run |
+## Controller
+
+The controller is synthesisable SystemVerilog in `rtl/` (top `pll_ctrl`), clocked by the reference, with an
+active-low asynchronous reset that is synchronised on release. The feedback clock is counted in its own
+domain behind a synchronised enable, and each count is read only after the enable has come back.
+
+| Port | Dir | Width | Function |
 |---|---|---|---|
-| tune_low | ≤ 2.34 GHz | 2.107 / 2.014 / 2.208 GHz (tt / ss / ff) | schematic, `vco_tune` |
-| tune_high | ≥ 2.46 GHz | 2.862 / 2.774 / 2.953 GHz | schematic, `vco_tune` |
-| code_overlap | ≥ 20 % | 89.7 / 87.5 / 90.8 % | schematic, `vco_tune` |
-| lock_typical | ≤ 5 ps | 0.02 ps | schematic, `loop` at tt |
-| power | ≤ 36 mW | 12.5 mW | schematic, `loop` at tt, last 200 ns in lock |
-| lock_corners | ≤ 5 ps | 0.02 / 0.02 / 0.01 ps (tt / ss / ff) | schematic, `loop` |
-| start | ≥ 0.3 V | pending: no start-up bench yet (the tuning sweep reads 0.75 / 0.55 / 0.90 V, which is not the row's run) | schematic, `vco_tune` |
-| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | pending: no bench yet | |
-| ref_spur | ≤ -42 dBc | pending: no bench yet | |
-| duty | 45 to 55 % | pending: no mismatch bench yet (48.7 % at tt without mismatch) | schematic, `block_buffer` run by `make blocks` |
-| model_settling, model_overshoot | ≤ 20 % | pending: no model yet | |
-| bandwidth_low, bandwidth_high, phase_margin, temp_ramp | | pending: no model yet | |
-| jitter (stretch row too) | ≤ 1.5 ps (1.2) | pending: no noise bench yet | |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | pending: no controller yet | |
+| clk_ref | in | 1 | 100 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low |
+| fb_clk | in | 1 | divided clock, 100 MHz in lock |
+| cmp_lo, cmp_hi | in | 1 each | window comparators (vctrl below 0.19·vdd, above 0.85·vdd), two-stage synchronisers |
+| bank | out | 5 | bank code |
+| icp | out | 6 | pump code, 1 to 63 |
+| preset, preset_sel | out | 1, 2 | hold vctrl at a ladder tap: 01 vdd/3, 00 vdd/2, 10 2vdd/3 |
+| pump_en | out | 1 | pump legs enabled |
+| pd | out | 1 | bias power-down |
+| locked, lol, cal_done, cal_fail | out | 1 each | status |
+| reg_addr, reg_wdata, reg_we, reg_rdata | in/out | 4, 8, 1, 8 | register port, read data one cycle after the address |
 
-The figures of `vco_tune` and `loop` come from one whole `signoff run` of `signoff/pll.toml` on a clean
-clone, as CI runs it. Lock error is the largest deviation of the reference-to-feedback edge offset from its
-final value over the last 20 reference cycles.
+| Addr | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | STATUS | R | 0x00 | [7:4] state (0 bias, 1 centre, 2 search, 3 final, 4 trim low, 5 trim high, 6 divide, 7 hold, 8 run, 9 fail), [3] cal_fail, [2] cal_done, [1] lol, [0] locked |
+| 1 | CONTROL | R/W | 0x00 | [0] pd, [1] bank override, [2] icp override |
+| 2 | RESTART | W | | any write restarts calibration and clears lol, cal_done and cal_fail |
+| 3 | BANK | R/W | 16 | write: override code; read: code in use |
+| 4 | ICP | R/W | 40 | write: override code (0 is taken as 1); read: code in use |
+| 5 to 8 | SEARCH, FINAL, TRIM, LOCK_WINDOW | R/W | 10, 12, 12, 8 | log2 of each count window, 4 to 12 |
+| 9, A | TRIM_K | R/W | 6144 | icp = round(TRIM_K / count difference) |
+| B, C | DIFF | R | 0 | trim count difference, signed |
+| D | STEP | R | 0 | count step between the two final codes |
+| E | ERROR | R | 0 | the chosen code's count error |
+| F | LOCK_ERROR | R | 0 | last lock count minus its window, signed |
 
-The loop runs every analog block as transistors at every corner. It starts from the preset that its own bench
-finds (code 16 and 0.87 V at tt, code 11 at ss, code 22 at ff), with the reference 0.5 ns behind the feedback
-clock, and runs 2.5 µs. Beside its rows it prints, at tt:
+Writes within two reference cycles of reset release are ignored. With a bank override set the search is
+skipped, and with an icp override the trim is skipped.
 
-| Figure at tt | Value |
-|---|---|
-| settling to within 5 ps of the final offset | 1060 ns |
-| static phase offset (feedback after reference) | 50 ps |
-| locked vctrl | 0.840 V |
-| unit pump current times filter resistor | 53.6 mV (54.2 at ss, 53.8 at ff) |
-| CPU time of the transistor loop, one thread | 3019 s (3169 s with the preset search) |
+### Cold start
 
-The tuning bench also prints the figures that the design review asked for. Over codes and corners the local
-gain over 0.4 to 1.4 V stays within 0.77 to 1.18 of the 0.6 to 1.2 V chord (the plan asks 0.88 to 1.12), the
-slope stays positive from 0.2 to 1.6 V (at least 44 MHz/V), and the tank puts up to 6.4 pF on vctrl (the
-plan assumed 2.1 pF). These misses are listed in `signoff/pending`. At 2.5 MHz the varactor's gate bias
-adds 0.53° of lag from vctrl to frequency (`vco_fm` at tt, schematic, run with `make fm` outside the whole
-run).
+1. Bias settling, 128 cycles, with vctrl held at vdd/2 by the pump's preset drive and the legs off.
+2. Binary search over the five bank bits, each a 1024-cycle count of the feedback clock after a 200-cycle
+   settling wait. A set bit adds capacitance, so it is kept while the count is above the target.
+3. A 4096-cycle comparison of the chosen code and its neighbour across the target, keeping the nearer.
+   Calibration fails if the nearer one is more than 1.5 steps plus one count from the target.
+4. 4096-cycle counts at vdd/3 and 2vdd/3, and icp = round(6144 / difference) by an 18-cycle divider, clamped
+   to 1 to 63. Calibration fails on a difference of zero or below, or a quotient above 126.
+5. A 320-cycle hold at vdd/2 (over 6·R·C1), then release with the pump on.
+6. Locked after four 256-cycle windows in a row within 256 ± 1 with both comparators inside. A count error
+   above 2, a comparator outside for two windows or a window timed out by a stopped feedback clock clears
+   `locked` and sets the sticky `lol`; the code is never searched again. A watchdog clocked by the feedback
+   clock clears `locked` if the reference stops.
+
+COLDSTART_LINE
+
+## Model
+
+The model (`model/`, see its README) is the PLL in ngspice without transistors: a Verilog-A oscillator and
+filter built by OpenVAF, XSPICE phase detector, divider and comparators, the pump as switched currents, and
+the controller's RTL through d_cosim and Verilator. Every parameter comes from block benches that the same
+bench runs at its own corner (`benches/model_blocks.tcl`, `model/fit.py`): every code at vdd/2, the chosen
+code's curve and capacitance on vctrl at -40, 27 and 125 °C with the varactor's bias pole, each pump leg,
+the zero-error charge, the preset drive, the phase detector's reset overlap, the divider delay, the filter
+and the comparators. `model/loop.py` holds the loop equations and takes the rows' worst case over trim at
+either temperature extreme with the loop running at the other, at every locked vctrl from 0.4 to 1.4 V.
 
 ## Running it
 
 Two commands do everything on a fresh machine:
 
-- `make lock` runs the closed loop on transistors at the typical corner and prints its figures.
+- `make lock` runs the model, then the closed loop on transistors at the typical corner, and prints its
+  figures.
 - `make test` is what CI runs: the measurement tests, the pending list, and `signoff run` on
   `signoff/pll.toml` at every corner.
 
-A whole `signoff run` took 58 minutes on 8 cores, most of it the three transistor loops (50 to 53 CPU
-minutes each) run side by side.
+RUN_TIME_LINE
 
-Other targets: `make tune CORNER=ss` (tuning curves at one corner), `make fm` (vctrl to frequency at 1 to
-4 MHz), `make blocks CORNER=tt` (every block bench at one corner; each keeps its full log in its run folder),
-`make swaps` (the loop with blocks swapped for transistors one at a time) and `make behavioural` (the loop on
-behavioural blocks, no kit models).
+| Target | What it runs |
+|---|---|
+| `make model CORNER=ss` | block measurements, fit, cold starts, loop analysis, ramps and the replica margin at one corner |
+| `make fit CORNER=ss` | the block measurements and the fit alone |
+| `make logic` | the controller around the model fitted at tt, and the RTL cases |
+| `make rtl`, `make reset` | the RTL cases alone, the reset test |
+| `make tune CORNER=ss` | tuning curves, oxide voltages, pushing and Q at one corner |
+| `make fm CORNER=ss` | vctrl to frequency at 1 to 4 MHz |
+| `make replica CORNER=ss` | the pump's replica loop margin |
+| `make blocks CORNER=ss` | every block bench at one corner; each keeps its full log in its run folder |
+| `make swaps`, `make behavioural` | the loop with blocks swapped for transistors one at a time, the loop on behavioural blocks |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and judges every row of
 the specification. Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run ends
 `SIGNOFF OPEN`, which lists what is pending and why.
 
-Tools used: ngspice 45, Tcl 8.6, Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`. ngspice 45 and
-`signoff` come with the machine image, because Debian's packages carry an older ngspice. `.ci/run` installs
-the rest.
+Tools used: ngspice 45, OpenVAF, Verilator 5, Icarus Verilog 13, Tcl 8.6, Python 3 with pytest, and the
+SKY130 kit under `$PDK_ROOT`. ngspice 45, OpenVAF, Verilator, Icarus and `signoff` come with the machine image,
+because Debian's packages carry older versions. `.ci/run` installs the rest.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block; the parents `vco`, `divider` and `pll` are included by the decks |
-| `benches/` | ngspice decks and their Tcl drivers; `blocks/` holds the block benches |
+| `rtl/` | the controller, one module a file |
+| `model/` | the behavioural loop, the fit and the loop equations |
+| `benches/` | ngspice decks and their Tcl drivers; `blocks/` holds the block benches, `model/` the block measurements of the model |
 | `meas/` | Python measurements that turn bench output into figures |
-| `tests/` | tests of the measurement code; `cases/` holds their input files |
+| `tests/` | tests of the measurement code; `cases/` holds their input files, `rtl/` the RTL benches, `faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design failure notes |

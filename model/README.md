@@ -1,0 +1,91 @@
+# Behavioural loop model
+
+The model is the PLL as ngspice runs it without transistors. The oscillator (`osc.va`) and the filter
+(`lpf.va`) are Verilog-A built by OpenVAF into the run folder. The divider, the phase detector, the
+bridges and the comparators are XSPICE, the pump is a set of switched currents, and the controller is the
+RTL itself through d_cosim and Verilator. Every value comes from the block benches of the same corner
+through `model_params_{cold,room,hot}.spice`. `loop_model.sp` holds the blocks and each deck adds its own
+sources and measurements.
+
+| Deck | Run | Writes |
+|---|---|---|
+| `coldstart.sp` | reset, calibration at production windows and lock through the controller, stopped 2 µs after `locked` or `cal_fail` (320 µs at most) | `coldstart.txt`, `coldstart.vcd` |
+| `step.sp` | fixed code and icp, vctrl and C1 preset, reference 0.5 ns behind the feedback clock, pump on from the first reference edge | `step.vcd` (turned into `model_edges.txt`), `vctrl.txt` |
+| `ramp.sp` | locked on a fixed code, temperature to the other extreme over 20 µs and back | `ramp.vcd`, `ramp_window.txt` |
+| `sweep.sp` | every code at the three hold voltages, and 2 µs on one code at two resolutions | `sweep.txt`, `sweep.vcd`, `fitted.txt` |
+
+`benches/model_run.tcl` drives them. The measurements are `meas/coldstart.py`, `meas/step.py` and
+`meas/ramp.py`.
+
+## Oscillator
+
+The frequency follows the fitted form 1/f² = Σ c(T)ⱼ uʲ + Σ kbᵢ (bitᵢ − refbitᵢ), with the coefficients
+interpolated through -40, 27 and 125 °C from the voltage on the `temp` node, so a temperature ramp is a PWL
+source. vctrl reaches u through the measured lead-lag of the varactor gates, and the tank's capacitance on
+vctrl is a nonlinear capacitor from vctrl to ground. u is held inside the fitted span of 0.2 to 1.6 V, which
+matters only while the filter charges from zero after reset. The phase is `idt(f)` in carrier cycles.
+OpenVAF ignores the initial condition of `idt`, so a start phase is added outside the integral.
+
+## Resolution
+
+The output is a limited sine of the phase divided by `prescale`. With prescale 8 it stands for the third
+/2 stage at 300 MHz, and XSPICE divides by 3 from there. The phase integral carries every carrier cycle
+exactly, so nothing is lost by not resolving the carrier itself.
+
+The time points are placed by `$bound_step`: two a cycle of the output, each 0.5 ps (`lead`) after a
+crossing. The bridge therefore sees every edge 0.5 ps late whatever the step, and the divider delay is
+shortened by `lead`. This is 0.25 time points a carrier cycle. Resolving the carrier itself
+(prescale 1, XSPICE /24) needs 2 a carrier cycle and about three times the CPU.
+
+The reference is built of the same oscillator model at 100 MHz with 50 ps edges, with one time point a
+cycle just after its rising edge. Its falling edges, which nothing reads, fall between the oscillator's
+time points. A pulse source was tried first: its corners restart the time step at every edge, and a bridge
+that reads between corners is late by up to one step, which showed as 116 ps jumps of the reference edge in
+the step run.
+
+Note that ngspice rejects a step whenever the model's bound at the new point is below 0.9 of the step just
+taken. That happens whenever a reference edge or a pump edge falls between two crossings, and 27 to 30 % of
+all steps in a cold start are rejected. The CPU figures below include them.
+
+## Accuracy and cost
+
+`sweep.sp` runs the production resolution and the carrier-resolved oscillator side by side on the same
+vctrl for 2 µs and compares both with the fitted frequency. The bench prints these figures at every corner.
+
+| Figure | tt | ff | Hand-set parameters |
+|---|---|---|---|
+| model_f_error_ppm (prescale 8 against the fitted f) | 0.20 | 0.13 | 0.032 |
+| carrier_f_error_ppm (prescale 1 against the fitted f) | 0.20 | 0.13 | 0.032 |
+| prescale_edge_spread_ps (feedback edges of the two chains) | 0.001 | 0.001 | 0.001 |
+| model_edge_jitter_ps (feedback edges against a straight line) | 0.0004 | 0.0005 | 0.0005 |
+
+The tt and ff columns come from the model bench on the schematic blocks. Both resolutions agree to the last
+digit, and the 0.1 to 0.2 ppm left against the fitted value is far below one count of a 4096-cycle window
+(244 ppm).
+
+CPU time, one thread, on a machine shared with other runs. The first 40 µs of a cold start (reset, bias
+settling and the first search codes) with the hand-set parameters in `tests/cases`:
+
+| prescale | Time points a carrier cycle | Accepted and rejected steps | CPU |
+|---|---|---|---|
+| 1 (carrier, XSPICE /24) | 2 | 283,000 and 56,000 | 29.6 s |
+| 2 | 1 | 236,000 and 79,000 | 28.1 s |
+| 4 | 0.5 | 173,000 and 73,000 | 21.6 s |
+| 8 | 0.25 | 132,000 and 57,000 | 16.6 s |
+| 8, reference falling edges left free (production) | 0.25 | 92,000 and 37,000 | 10.1 s |
+
+The saving is smaller than the step count suggests, because the rejected steps around the reference and pump
+edges do not scale with the prescaler. In the model bench on the schematic blocks, a whole cold start to
+2 µs past lock (about 253 µs) took 54 to 65 s at tt, with 27 % of its steps rejected, and 63 to 69 s at
+ff. The bench took 457 CPU seconds at tt (243 of them in the block measurements), 362 at ss (228) and 469
+at ff (300).
+
+The remaining error is in what the model leaves out, not in the integration:
+
+- The pump currents, the zero-error charge, the filter and the comparators take the values of the parameter
+  file's own temperature. Only the oscillator follows the temperature node, so the ramp moves the oscillator
+  and keeps the pump and filter of its starting temperature.
+- The zero-error charge is applied per cycle at every icp. The fitted value comes from one pump code.
+- The phase detector sees the reference 3 ps after its midpoint crossing, and the feedback exactly the fitted
+  divider delay after the carrier's crossing. The 3 ps is constant, so only the static offset moves.
+- The comparators trip at `cmp_lo_v` and `cmp_hi_v` with vctrl rising and `cmp_hyst` lower with vctrl falling.
