@@ -162,7 +162,7 @@ Where that test belongs to a part that is not built yet, the part is named and t
        pole sits near 40 MHz. ``benches/vco_fm.sp`` measures 0.17, 0.53 and 0.87° of lag at 1, 2.5 and 4 MHz at
        tt on the schematic (a run outside signoff), gain flat at 142 MHz/V. The gate resistors were raised to 2 kΩ
        later (L4).
-     - ``vco_fm`` at tt, ss and ff; the model bench fits the lead-lag at every corner and temperature and
+     - ``vco_fm`` at tt, ss and ff; the model bench fits its lead-lag at every corner and temperature and
        ``model/loop.py`` carries it.
    * - L1
      - The filter's pole stood 10 to 12 times its zero once the tank's 2.8 to 3.9 pF on vctrl was counted, which

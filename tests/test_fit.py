@@ -114,7 +114,7 @@ def staircase_run(temp):
         return value
 
     def current(moment):
-        # charge C*dV: a share RATIO at the step, the rest through the lead-lag
+        # charge C*dV: a share RATIO at the step, the rest through its lead-lag
         value, previous = 0.0, 0.1
         for start, volts in zip(starts, LEVELS):
             charge = capacitance((volts + previous) / 2) * (volts - previous)
