@@ -7,7 +7,7 @@ source [file join $root benches/loop_forms.tcl]
 # transistors alone started in lock.
 set whole_corners {tt}
 set error 0.005
-set margin 1.3
+set margin 1.5
 
 proc mismatch_pct {model transistor} {
     return [format %.4g [expr {abs(double($model) - $transistor) / abs(double($transistor)) * 100}]]

@@ -72,8 +72,10 @@ Xd0n r1 r0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 Xd0p r1 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the delay resistor
 
 * The reset delay is mostly this resistor into the gate of d1, because that product moves
-* less over the corners than a gate delay does and keeps the pulse inside 150 to 250 ps.
-Xrd r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ sets the reset pulse width
+* less over the corners than a gate delay does. The overlap must outlast the pump legs' turn-on:
+* at 200 ps the lagging leg never reached its full current, and the pump delivered twice Icp per
+* unit of error near lock.
+Xrd r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ sets the reset pulse width, about 330 ps at tt
 Xd1n rst r2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its gate is the delay capacitance, drives both resets
 Xd1p rst r2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its gate is the delay capacitance, drives both resets
 .ends

@@ -206,7 +206,7 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - CI took 58 to 67 minutes, most of it three 50-minute transistor loops.
      - moderate
      - One transistor run per corner serves the lock rows and the comparison with the model. It starts 0.5 %
-       fast with 0.5 ns of phase error and ends 1.3 times the model's settling plus 30 cycles later. tt runs the
+       fast with 0.5 ns of phase error and ends 1.5 times the model's settling plus 30 cycles later. tt runs the
        whole transistor loop. ss and ff run the two-run form.
      - The loop bench's printed CPU seconds and the CI wall time.
    * - L8
@@ -218,7 +218,8 @@ Where that test belongs to a part that is not built yet, the part is named and t
      - The pump put -44 fC a cycle on vctrl at zero phase error.
      - moderate
      - Make-before-break drive of the steering switches.
-     - ``block_pfd_pump_lpf`` (+1.7, -3.3 and +16.3 fC at tt, ss and ff); the model bench fits it at three
+     - ``block_pfd_pump_lpf`` (-12.9, -15.7 and -14.2 fC at tt, ss and ff with the reset overlap lengthened
+       to 265 to 400 ps so that the pump's gain near lock is Icp); the model bench fits it at three
        temperatures.
    * - L10
      - A cap_mim_m3_2 stacked over a cap_mim_m3_1 shares met4, but both C1 halves were wired mid to vss.

@@ -139,8 +139,8 @@ Charge at zero phase error
    replica. lvt switches, a tied bulk, twice the width and shorter sources changed little. Skewed final
    drivers cut it to -12 fC but break the aligned edges and the reset-pulse definition, so they were not kept.
    Cross-coupled NOR pairs now drive the PMOS steering switches and NAND pairs the NMOS ones, so one switch of
-   each pair is always on. The charge is now +1.7, -3.3 and +16.3 fC at tt, ss and ff
-   (``block_pfd_pump_lpf``).
+   each pair is always on. The charge was then +1.7, -3.3 and +16.3 fC at tt, ss and ff
+   (``block_pfd_pump_lpf``), and is -12.9, -15.7 and -14.2 fC with the longer reset overlap below.
 
 Bias and comparators
 --------------------
@@ -228,10 +228,15 @@ Figure lines split by ngspice notes
    Notes on stderr split a stdout line that was still buffered, so a figure was lost. The block benches print
    their figures last.
 
-Phase detector gain near lock (open)
-   For any non-zero error the lagging pulse is about 20 ps shorter than at coincidence, because the reset path
-   is faster once one flip-flop has settled. At 100 ps of error the pump delivers 2.1 to 2.4 times Icp times
-   100 ps. The reset path is not changed yet.
+Phase detector gain near lock
+   The model settled 33 to 85 % slower than the transistors and overshot far less. With the filter free the
+   PFD and pump put 83 fC on it at 100 ps of error and 213 fC at 500 ps (code 40, tt), against 39 and 195 fC
+   from the leg currents, and into a held vctrl the overlap alone carried 47 fC at 100 ps against 11 fC at
+   zero error. The lagging leg never reached its full current within the 200 ps reset overlap, so the
+   lagging pulse delivered less than the leading one's overlap and the pump gave twice Icp per unit of error
+   near lock. The reset resistor is now 25 µm long, which gives 330, 400 and 265 ps of overlap at tt, ss and
+   ff (``block_pfd``), and the gain at 100 ps is 1.05, 1.18 and 0.95 times Icp (``block_pfd_pump_lpf``). The
+   charge at zero error moved to -13 to -16 fC, a static offset of 32 to 39 ps.
 
 Loop filter
 -----------
