@@ -286,6 +286,12 @@ Models not loaded under signoff
    ``osdi`` lines in ``.spiceinit`` were not read under signoff. Every deck now loads its models with
    ``pre_osdi``.
 
+vctrl ran away in the model
+   With the planted pump fault (twice the unit current) the cold start at 125 °C at tt never locked, and vctrl
+   ended at 15.7 V. The model's pump was an ideal current, so once acquisition overshot the fitted range of
+   the oscillator nothing stopped it. The legs now lose their current within 0.15 V of either rail, as the
+   transistor legs do.
+
 Comparator hysteresis from a DC sweep
    The DC solver landed on either branch inside the hysteresis band. The block measurement now ramps each
    comparator slowly up and down in a transient.

@@ -65,7 +65,10 @@ bleg_dn leg_dn 0 v={pump_dn_b5*v(icp5) + pump_dn_b4*v(icp4) + pump_dn_b3*v(icp3)
 + + pump_dn_b2*v(icp2) + pump_dn_b1*v(icp1) + pump_dn_b0*v(icp0)}
 btap tap 0 v={preset_v1*v(sel0)*(1 - v(sel1)) + preset_v3*v(sel1)*(1 - v(sel0))
 + + preset_v2*(1 - v(sel0)*(1 - v(sel1)) - v(sel1)*(1 - v(sel0)))}
-bpump 0 vctrl i={(1 - v(preset))*(v(leg_up)*v(up) - v(leg_dn)*v(dn)
+* The legs lose their current within 0.15 V of either rail, as the transistor legs do, so that a loop
+* pushed past the tuning range during acquisition comes back instead of running vctrl away.
+bpump 0 vctrl i={(1 - v(preset))*(v(leg_up)*v(up)*min(max((vdd - v(vctrl))/0.15, 0), 1)
++ - v(leg_dn)*v(dn)*min(max(v(vctrl)/0.15, 0), 1)
 + + (pump_q0 - (v(leg_up) - v(leg_dn))*pfd_reset)/(pfd_reset - pump_edge/3)*v(up)*v(dn))
 + + v(preset)*(v(tap) - v(vctrl))/preset_r}
 

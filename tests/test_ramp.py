@@ -45,7 +45,7 @@ def test_vcd_timescale_is_applied(tmp_path):
     assert ramp.rising(ramp.read_vcd(path, ["ref_d"])["ref_d"]) == pytest.approx([2e-9])
 
 
-@pytest.mark.parametrize("name", ["model_vcd_garbled.vcd", "model_vcd_no_timescale.vcd", "no_such_file.vcd"])
+@pytest.mark.parametrize("name", ["model_dump_garbled.txt", "model_dump_no_timescale.txt", "no_such_file.vcd"])
 def test_bad_vcd_fails(name):
     with pytest.raises(MeasureError):
         ramp.read_vcd(f"tests/cases/{name}", ["ref_d", "fb_d"])

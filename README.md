@@ -20,7 +20,61 @@ measured oscillator gain, releases the loop and watches its lock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics or from the model fitted to them (no layout yet),
+from one whole `signoff run` of `signoff/pll.toml` on a clean clone, as CI runs it. Rows not yet met are
+listed in `signoff/pending` with their reason.
+
+| Row | Limit | tt | ss | ff | Source and bench |
+|---|---|---|---|---|---|
+| tune_low | ≤ 2.34 GHz | 2.129 | 2.037 | 2.224 | schematic, `vco_tune` |
+| tune_high | ≥ 2.46 GHz | 2.889 | 2.796 | 2.969 | schematic, `vco_tune` |
+| code_overlap | ≥ 20 % | 89.8 | 86.2 | 91.5 | schematic, `vco_tune` |
+| lock_typical, lock_corners | ≤ 5 ps | 0.92 | 0.074 | 0.033 | schematic: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| power | ≤ 36 mW | 13.1 | | | schematic, `loop`, last 200 ns in lock |
+| bandwidth_low | ≥ 1 MHz | **0.848** | **0.723** | **0.998** | model, `model` (open) |
+| bandwidth_high | ≤ 4 MHz | 2.28 | 2.33 | 2.25 | model, `model` |
+| phase_margin | ≥ 50° | 53.1 | 53.3 | 50.4 | model, `model` |
+| temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
+| model_settling | ≤ 20 % | **20.2** | 6.9 | **72.1** | model against schematic, `loop` (open) |
+| model_overshoot | ≤ 20 % | 14.4 | **36.9** | **26.0** | model against schematic, `loop` (open) |
+| logic_bench | 0 failures | 0 of 23 | | | model at tt and RTL, `logic` |
+| logic_reset | 0 unknown | 0 | | | RTL in Icarus, `logic_reset` |
+| start, temp_vctrl_low/high, ref_spur, duty, jitter, flow_* | | | | | not built yet (`signoff/pending`) |
+
+The project holds three bounds of its own from the design review as rows:
+
+| Own row | Limit | tt | ss | ff | Source and bench |
+|---|---|---|---|---|---|
+| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.854 | 1.761 | 1.941 | schematic, `vco_tune` |
+| replica_margin (pump's replica buffer) | ≥ 60° | 77.7 | 76.4 | 78.0 | schematic, AC run in `model` |
+| buffer_clock (smallest input a side that clocks rail to rail) | ≤ 0.15 V | 0.10 | 0.10 | 0.10 | schematic, `block_buffer` |
+
+Beside the rows the benches print, in the same run:
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| bank code and icp chosen by the cold start at -40 °C | 18, 37 | 12, 35 | 24, 37 | `model` |
+| bank code and icp chosen by the cold start at 125 °C | 19, 43 | 13, 41 | 26, 45 | `model` |
+| cold start from reset to `locked` | 252.1 µs | 252.1 µs | 254.8 µs | `model` |
+| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 16.0, 12.8 | 17.6, 14.4 | 14.6, 11.4 | `model` |
+| worst margin, per-cycle model | 54.6° | 56.3° | 52.1° | `model` |
+| local gain over the chord, 0.4 to 1.4 V | 0.66 to 1.10 | 0.40 to 1.32 | 0.86 to 1.04 | `vco_tune` |
+| smallest differential amplitude | 0.79 V | 0.46 V | 1.13 V | `vco_tune` |
+| tank and coil Q at the locked point | 7.8 | 6.9 | 8.6 | `vco_tune` |
+| supply pushing within 5 ns of a step | -85 MHz/V | -64 MHz/V | -90 MHz/V | `vco_tune` |
+| capacitance on vctrl at 0.9 V | 2.35 pF | 2.07 pF | 2.54 pF | `vco_tune` |
+| settling, model and transistors | 910, 1140 ns | 1400, 1310 ns | 740, 430 ns | `loop` |
+| static phase offset, locked vctrl | 8.3 ps, 0.857 V | | | `loop` |
+| buffer duty without mismatch at 0.5 V a side | 50.4 % | 52.0 % | 49.4 % | `block_buffer` |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 965, 430, 1664 | 967, 360, 740 | 993, 448, 762 | |
+
+The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C, where the oscillator's local gain is
+lowest, and so does the worst phase margin at tt and ff (50.4° at ff, trimmed at -40 °C). At ss and ff the
+transistor loop would take well over 30 CPU minutes, so the two-run form stands in there: a settling run with
+the oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter, bias and
+comparators on transistors, then ten reference cycles on the whole transistor deck started in lock. At both
+corners those cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and 50 ps early,
+and corrected the error the right way.
 
 ## Controller
 
@@ -74,7 +128,8 @@ skipped, and with an icp override the trim is skipped.
    `locked` and sets the sticky `lol`; the code is never searched again. A watchdog clocked by the feedback
    clock clears `locked` if the reference stops.
 
-COLDSTART_LINE
+The model's cold start at production windows takes 252 µs from reset release to `locked` at tt (24,107
+reference cycles to `cal_done` in the RTL bench), about 60 CPU seconds of ngspice.
 
 ## Model
 
@@ -96,7 +151,7 @@ Two commands do everything on a fresh machine:
 - `make test` is what CI runs: the measurement tests, the pending list, and `signoff run` on
   `signoff/pll.toml` at every corner.
 
-RUN_TIME_LINE
+A whole `signoff run` took WALLTIME on 8 cores, faults included.
 
 | Target | What it runs |
 |---|---|
