@@ -21,7 +21,8 @@ measured oscillator gain, releases the loop and watches its lock.
 ## Results
 
 Every figure below comes from the transistor schematics or from the model fitted to them (no layout yet),
-from one whole `signoff run` of `signoff/pll.toml` on a clean clone, as CI runs it. Rows not yet met are
+from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of the revision that added
+this table. Rows not yet met are
 listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss | ff | Source and bench |
@@ -66,7 +67,7 @@ Beside the rows the benches print, in the same run:
 | settling, model and transistors | 910, 1140 ns | 1400, 1310 ns | 740, 430 ns | `loop` |
 | static phase offset, locked vctrl | 8.3 ps, 0.857 V | | | `loop` |
 | buffer duty without mismatch at 0.5 V a side | 50.4 % | 52.0 % | 49.4 % | `block_buffer` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 965, 430, 1664 | 967, 360, 740 | 993, 448, 762 | |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 1099, 557, 1864 | 1129, 476, 858 | 1176, 467, 849 | |
 
 The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C, where the oscillator's local gain is
 lowest, and so does the worst phase margin at tt and ff (50.4° at ff, trimmed at -40 °C). At ss and ff the
@@ -151,7 +152,8 @@ Two commands do everything on a fresh machine:
 - `make test` is what CI runs: the measurement tests, the pending list, and `signoff run` on
   `signoff/pll.toml` at every corner.
 
-A whole `signoff run` took WALLTIME on 8 cores, faults included.
+A whole `.ci/run` took 40 minutes on 8 cores, faults included, and about 175 CPU minutes of simulation. The
+longest bench is `loop` at tt (31 CPU minutes, most of it the whole transistor loop).
 
 | Target | What it runs |
 |---|---|
