@@ -6,7 +6,10 @@ A second reading of the plan raised one more case (R1), checked here by simulati
 then reviewed from its netlists and short block runs (L1 to L12), and the revised plan once more (P1 to P5).
 Each finding below names its failing case, its severity, the fix taken, and the test or run that covers it.
 Where that test belongs to a part that is not built yet, the part is named and the item stays in
-``signoff/pending``.
+``signoff/pending``. Every figure here is from the transistor schematics, or from the fitted model where a row
+of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``block_buffer`` come from the whole
+``signoff run`` that ``.ci/run`` made of the revision that added them; those marked development runs come from
+``signoff sim`` of one bench at tt, ss and ff outside that run.
 
 .. list-table::
    :header-rows: 1
