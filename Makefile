@@ -2,14 +2,27 @@
 
 CORNER ?= tt
 CONFIG := signoff/pll.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTEST := python3 -m pytest -q -p no:cacheprovider
 
 BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
 SWAPS := step1_lpf step2_pfd step3_pump step4_divider
 
-.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica
+.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings layout tank picture start temp spur duty
 
 all: test
+
+# drawn tank: GDS and cells in build/layout
+layout:
+	$(MAGIC) layout/tank.tcl < /dev/null
+
+# the drawn tank's own sign-off: DRC, LVS, extraction, tank_tune and the layout fault
+tank: layout
+	signoff run signoff/tank.toml
+
+# doc/tank_layout.png from the drawn tank
+picture: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # closed loop on transistors at one corner, with its figures
 lock:
@@ -36,6 +49,40 @@ rtl:
 
 reset:
 	signoff sim $(CONFIG) logic_reset --corner tt
+
+# bandwidth and margin after trim with the trim constant, the filter or the tank's capacitance on vctrl
+# scaled, on the fitted blocks of the last whole run's model bench
+STUDY_RUN ?= build/signoff/pll/spec/model
+study:
+	python3 -m model.trim_study $(foreach c,tt ss ff,$(STUDY_RUN)/$(c)/blocks.json $(STUDY_RUN)/$(c)/choices.json)
+
+# each block's shortest bench at the corner crossings, outside CI, with the figures in doc/crossings.rst
+CROSSINGS := ss_cold ff_hot ff_rc_high ss_rc_low
+CROSS_BENCHES := block_bias block_wincmp block_pfd block_pump block_pfd_pump_lpf pump_replica block_divider \
+	block_buffer vco_tune vco_start vco_temp
+CROSS_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(c).$(b).log))
+
+crossings: $(CROSS_RUNS)
+	tclsh benches/crossings_doc.tcl build/crossings > doc/crossings.rst
+
+build/crossings/%.log:
+	mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
+		--out build/crossings/$* > $@ 2>&1; echo "exit=$$?" >> $@
+
+# start-up from rest at every code, and the lock window of one code across temperature
+start:
+	signoff sim $(CONFIG) vco_start --corner $(CORNER)
+
+temp:
+	signoff sim $(CONFIG) vco_temp --corner $(CORNER)
+
+# reference spur of the locked pump over its mismatch samples, and the buffer's duty over its own
+spur:
+	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 5
+
+duty:
+	signoff sim $(CONFIG) buffer --corner $(CORNER) --samples 10
 
 # loop margin of the pump's replica buffer
 replica:
@@ -72,6 +119,8 @@ pending:
 # what CI runs
 test: unit
 	$(MAKE) --no-print-directory pending
+	$(MAKE) --no-print-directory layout
+	signoff run signoff/tank.toml
 	signoff run $(CONFIG)
 
 clean:

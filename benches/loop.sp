@@ -12,11 +12,15 @@
 .csparam tstep_cs={tstep}
 .csparam tstop_cs={tstop}
 .csparam phase_cs={phase_error}
+.csparam vctrl0_cs={vctrl0}
+.csparam fgoal_cs={fgoal}
+.csparam kstart_cs={kstart}
 .option method=trap
 
 * SUPPLY AND CONTROL LEVELS
 * The bank and pump codes are fixed levels here, as the sequencer leaves them after calibration.
-* loop_start.spice gives the codes, the start vctrl and the run length.
+* loop_start.spice gives the codes, the start vctrl, the run length, and the model's frequency and
+* slope at the start.
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vb4 bank4 0 {b4*vdd}
@@ -63,6 +67,28 @@ set tstep_v = "$&tstep_cs"
 set tstop_v = "$&tstop_cs"
 set phase_v = "$&phase_cs"
 save ref fb vctrl vdd#branch
+
+* START CALIBRATION
+* The fitted curve and the transistor oscillator differ by a few MHz at the same vctrl, so the start is
+* moved along the model's slope until the free-running feedback period gives the model's own frequency
+* error. Both runs then start the same step away from their own lock.
+tran $tstep_v 45n 0 $tstep_v
+let fb_one = 0
+let fb_two = 0
+meas tran fb_one when v(fb)=$vdd_v/2 rise=1 td=20n
+meas tran fb_two when v(fb)=$vdd_v/2 rise=2 td=20n
+if fb_one <= 0 or fb_two <= fb_one
+  echo "loop: fewer than two feedback edges from 20 to 45 ns"
+  quit 1
+end
+let f_free = 24/(fb_two - fb_one)
+let vctrl_moved = vctrl0_cs + (fgoal_cs - f_free)/kstart_cs
+print f_free > start.txt
+print vctrl_moved >> start.txt
+set moved_v = "$&vctrl_moved"
+alterparam vctrl0 = $moved_v
+reset
+
 tran $tstep_v 45n 0 $tstep_v
 let first = 0
 meas tran first when v(fb)=$vdd_v/2 rise=1 td=20n

@@ -14,8 +14,9 @@ proc mismatch_pct {model transistor} {
 }
 
 # MODEL
-# Block measurements, fit, cold starts and loop analysis, as the model bench runs them.
-set results [model_all]
+# Block measurements and fit as the model bench runs them, and the cold start at the corner's own
+# temperature for the code and icp. The model bench covers the other temperatures and the loop analysis.
+set results [model_own]
 set temp [expr {round($env(SIGNOFF_TEMP))}]
 set tag [dict get {-40 cold 27 room 125 hot} $temp]
 set params model_params_$tag.spice
@@ -24,7 +25,8 @@ set icp [dict get $results icp_$tag]
 
 # START
 # vctrl and C1 where the calibrated code runs 0.5 % fast, with the reference 0.5 ns behind the feedback.
-set vstart [dict get [model_figures meas.step start $params $code $error] vctrl_start_v]
+set start [model_figures meas.step start $params $code $error]
+set vstart [dict get $start vctrl_start_v]
 set step [model_step $params $code $icp $vstart $vstart]
 dict set results model_settle_ns [dict get $step settle_ns]
 dict set results model_overshoot_pct [dict get $step overshoot_pct]
@@ -41,8 +43,17 @@ if {$env(SIGNOFF_CORNER) in $whole_corners} {
     set stream [open loop_start.spice w]
     forms_codes $stream $code $icp
     puts $stream ".param vctrl0=$vstart tstop=$tstop"
+    puts $stream ".param fgoal=[dict get $start f_start_hz] kstart=[dict get $start kvco_start_hz_per_v]"
     close $stream
     set seconds [spice benches/loop.sp loop.log]
+    set moved [split [string trim [read_file start.txt]] "\n"]
+    if {[llength $moved] != 2 || ![regexp {=\s*(\S+)} [lindex $moved 0] -> free]
+        || ![regexp {=\s*(\S+)} [lindex $moved 1] -> vmoved]} {
+        puts stderr "loop: start.txt does not hold the free-running frequency and the moved start"
+        exit 1
+    }
+    dict set results start_free_offset_mhz [format %.4g [expr {($free - [dict get $start f_start_hz]) / 1e6}]]
+    dict set results start_transistor_vctrl_v [format %.6g $vmoved]
     set lock [model_figures meas.lock edges.txt levels.txt]
     set transistor [model_figures meas.step edges.txt vctrl.txt]
     dict for {name value} $lock {

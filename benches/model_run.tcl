@@ -160,6 +160,32 @@ proc model_all {} {
     return [model_scenarios [expr {round($env(SIGNOFF_TEMP))}]]
 }
 
+# Block measurements, fit, and the cold start at the corner's own temperature alone, for the loop bench,
+# which needs only the code and icp that the logic picks there.
+proc model_own {} {
+    global env root model_cpu model_temps
+    source [file join $root benches/model_blocks.tcl]
+    set model_cpu [expr {$model_cpu + [measure_blocks]}]
+    model_build
+    if {![info exists env(SIGNOFF_TEMP)]} {
+        model_fail "SIGNOFF_TEMP is not set"
+    }
+    set own [expr {round($env(SIGNOFF_TEMP))}]
+    set own_tag ""
+    dict for {tag temp} $model_temps {
+        if {$temp == $own} {
+            set own_tag $tag
+        }
+    }
+    if {$own_tag eq ""} {
+        model_fail "the corner's temperature $own C has no parameter file"
+    }
+    model_coldstart model_params_$own_tag.spice $own $own_tag
+    set results [model_figures meas.coldstart lock $own_tag coldstart_$own_tag.txt coldstart_$own_tag.vcd]
+    dict set results cpu_s [format %.1f $model_cpu]
+    return $results
+}
+
 # Cold starts at both extremes and the corner's own temperature, loop equations on their choices, and the
 # two ramps, on the parameter files and blocks.json in the run folder.
 proc model_scenarios {own} {

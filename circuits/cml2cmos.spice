@@ -46,13 +46,14 @@ Xg vdd vss g out cml2cmos_inv m=2 $ standard devices, so its trip point tracks t
 .subckt cml2cmos_gain vdd vss in out m=1
 * Low-threshold devices on both sides: at ss, 1.71 V and -40 C the standard thresholds add up to
 * nearly the supply, and a standard inverter biased at its trip point carries about 5 uA.
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={m} $ minimum length of the low-Vt PMOS
-Xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={m} $ half the PMOS width puts the trip point near vdd/2
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={m} mult={m} $ minimum length of the low-Vt PMOS
+Xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={m} mult={m} $ half the PMOS width puts the trip point near vdd/2
 .ends cml2cmos_gain
 
 .subckt cml2cmos_inv vdd vss in out m=1
 * m is passed on as a parameter because ngspice drops m on an instance whose subcircuit is
-* defined ahead of its parent, which is the order of the generated cell file.
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 m={m} $ 2.2 times the NMOS, sets the output duty between corners
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={m} $ unit of the taper
+* defined ahead of its parent, which is the order of the generated cell file. mult carries the same
+* count into the kit's mismatch, which otherwise treats m copies as one small device.
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 m={m} mult={m} $ 2.2 times the NMOS, sets the output duty between corners
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={m} mult={m} $ unit of the taper
 .ends cml2cmos_inv

@@ -14,8 +14,10 @@ xmp_mir diode i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 
 xmn_diode diode diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same cell as the tail
 
 * TAIL GATE FILTER
-* About 50 kOhm and 4 pF put the corner near 0.8 MHz, below the loop bandwidth,
-* so bias-block noise does not reach the tail current.
-xr_filter diode gate_tail vss sky130_fd_pr__res_high_po w=0.69 l=100
-xc_filter gate_tail vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* About 10 kOhm and 20 pF put the corner near 0.8 MHz, below the loop bandwidth, so bias-block
+* noise does not reach the tail current. The capacitor is large against the tail device's gate
+* capacitance (about 1.4 pF), because the tail node's shift when the oscillator starts couples
+* through it. With 4 pF the gate then took 500 ns to settle and the frequency drifted 2.4 MHz.
+xr_filter diode gate_tail vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kOhm
+xc_filter gate_tail vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
 .ends lc_core

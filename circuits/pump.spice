@@ -1,36 +1,57 @@
 * LOGIC GATES
 .subckt pump_inv a y vdd vss m=1
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} $ minimum logic
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ minimum logic
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m} $ minimum logic
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ minimum logic
 .ends pump_inv
 
 .subckt pump_nand2 a b y vdd vss m=1
-Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ stacked, twice the inverter
-Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ stacked, twice the inverter
-Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ as the inverter
-Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ as the inverter
+Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ stacked, twice the inverter
+Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ stacked, twice the inverter
+Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ as the inverter
+Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ as the inverter
 .ends pump_nand2
 
 .subckt pump_nor2 a b y vdd vss m=1
-Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} $ stacked, twice the inverter
-Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} $ stacked, twice the inverter
-Xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} $ as the inverter
-Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} $ as the inverter
+Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ stacked, twice the inverter
+Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ stacked, twice the inverter
+Xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m} $ as the inverter
+Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m} $ as the inverter
 .ends pump_nor2
 
+.subckt pump_oai21 a b c y vdd vss m=1
+* y = not((a or b) and c): a NOR2 of a and b whose output c can hold high.
+Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ stacked, as the NOR2
+Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ stacked, as the NOR2
+Xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ static hold only
+Xna y a z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ twice the NOR2, over the series enable
+Xnb y b z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ twice the NOR2, over the series enable
+Xnc z c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ series enable, as wide as the pair above
+.ends pump_oai21
+
+.subckt pump_aoi21 a b c y vdd vss m=1
+* y = not((a and b) or c): a NAND2 of a and b whose output c can hold low.
+Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ stacked, as the NAND2
+Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ stacked, as the NAND2
+Xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m} $ static hold only
+Xpa y a z vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ twice the NAND2, under the series enable
+Xpb y b z vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ twice the NAND2, under the series enable
+Xpc z c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ series enable, as wide as the pair below
+.ends pump_aoi21
+
 .subckt pump_tgate a b on off vdd vss m=1
-Xn a on b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} $ carries no dc
-Xp a off b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} $ same on-resistance as the nmos
+Xn a on b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ carries no dc
+Xp a off b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ same on-resistance as the nmos
 .ends pump_tgate
 
 * PUMP LEG
+* mult beside m gives the kit's mismatch the leg's whole area, as it does in every gate here.
 * The mirror gates stay on the reference diodes at all times and the leg is switched at its drain,
 * so a leg delivers its current within a few ns of being enabled.
 .subckt pump_leg vdd vss gp gn on off src_p src_n m=1
-Xsrc dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m={m} $ as the reference diode, long for matching
-Xswp src_p off dp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={m} $ about 10 mV at 10 uA
-Xsnk dn gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={m} $ as the reference diode, long for matching
-Xswn src_n on dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={m} $ about 10 mV at 10 uA
+Xsrc dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m={m} mult={m} $ as the reference diode, long for matching
+Xswp src_p off dp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={m} mult={m} $ about 10 mV at 10 uA
+Xsnk dn gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={m} mult={m} $ as the reference diode, long for matching
+Xswn src_n on dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={m} mult={m} $ about 10 mV at 10 uA
 .ends pump_leg
 
 * REPLICA BUFFER
@@ -71,7 +92,8 @@ Xcc o1z out sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Miller capacitor, 3 pF
 * PUMP CORE
 * The replica loop is closed in the parent (fbk to rep), so that the replica bench can open it on
 * this very netlist.
-.subckt pump_core vdd vss up upb dn dnb vctrl i_cp i_amp icp5 icp4 icp3 icp2 icp1 icp0 en preset presetb bin rep fbk
+.subckt pump_core vdd vss up upb dn dnb vctrl i_cp i_amp icp5 icp4 icp3 icp2 icp1 icp0 en enb preset presetb bin rep
++ fbk
 
 * UNIT REFERENCE
 Xpref i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, long for matching and low vdsat
@@ -81,12 +103,15 @@ Xpcps sbias i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.
 Xnsb sbias sbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own diode, keeps replica kicks off the leg gates
 
 * LEG ENABLES
-Xg0 icp0 en lb0 vdd vss pump_nand2
-Xg1 icp1 en lb1 vdd vss pump_nand2
-Xg2 icp2 en lb2 vdd vss pump_nand2
-Xg3 icp3 en lb3 vdd vss pump_nand2
-Xg4 icp4 en lb4 vdd vss pump_nand2
-Xg5 icp5 en lb5 vdd vss pump_nand2
+* A leg follows its icp bit alone and runs into the replica node while the pump is held, so enable
+* moves no leg drain. Switching the legs at enable kicked the shared mirror gates through the sinks'
+* gate-drain capacitance, and the legs gave up to twice their current for tens of ns.
+Xg0 icp0 lb0 vdd vss pump_inv
+Xg1 icp1 lb1 vdd vss pump_inv
+Xg2 icp2 lb2 vdd vss pump_inv
+Xg3 icp3 lb3 vdd vss pump_inv
+Xg4 icp4 lb4 vdd vss pump_inv
+Xg5 icp5 lb5 vdd vss pump_inv
 Xi0 lb0 l0 vdd vss pump_inv
 Xi1 lb1 l1 vdd vss pump_inv
 Xi2 lb2 l2 vdd vss pump_inv
@@ -104,10 +129,12 @@ Xleg5 vdd vss i_cp nbias l5 lb5 src_p src_n pump_leg m=32
 
 * SWITCH DRIVE
 * Cross-coupled pairs make each switch pair make-before-break: the pmos gates are never both high
-* and the nmos gates never both low, so the source nodes never float during a crossover.
-Xnup up gb_rep ga_out vdd vss pump_nor2 m=4
+* and the nmos gates never both low, so the source nodes never float during a crossover. While en is
+* low the first gate of each pair holds its vctrl switch off and the twin then steers into rep. UP
+* and DN still pass one gate, so the pulses keep the timing of the plain pairs.
+Xnup up gb_rep en ga_out vdd vss pump_oai21 m=4
 Xnupr upb ga_out gb_rep vdd vss pump_nor2 m=4
-Xndn dnb gd_rep gc_out vdd vss pump_nand2 m=4
+Xndn dnb gd_rep enb gc_out vdd vss pump_aoi21 m=4
 Xndnr dn gc_out gd_rep vdd vss pump_nand2 m=4
 
 * STEERING
@@ -132,7 +159,8 @@ Xgen pump_en presetb enb vdd vss pump_nand2
 Xien enb en vdd vss pump_inv
 
 * CORE
-Xcore vdd vss up upb dn dnb vctrl i_cp i_amp icp5 icp4 icp3 icp2 icp1 icp0 en preset presetb bin rep rep pump_core
+Xcore vdd vss up upb dn dnb vctrl i_cp i_amp icp5 icp4 icp3 icp2 icp1 icp0 en enb preset presetb bin rep rep
++ pump_core
 
 * PRESET DECODE
 * 01 selects vdd/3, 10 selects 2vdd/3, anything else vdd/2.

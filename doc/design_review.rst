@@ -107,7 +107,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - minor
      - Not changed. The IP has no bandgap and the supply ratio is the stablest voltage on chip. The effect is
        carried in the vctrl and gain budgets.
-     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (bench not built yet).
+     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``): 0.69 to 1.12 V over tt, ss and ff in
+       development runs.
    * - M9
      - The closed-loop -3 dB point is about 1.6 times the open-loop unity-gain frequency.
      - minor
@@ -155,7 +156,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        equality.
      - minor
      - Failed points fail the figure; ``vco_temp`` sweeps 0.2 to 1.6 V and fails on a missing crossing.
-     - ``tests/test_tune.py`` (failed and missing points); ``vco_temp`` not built yet.
+     - ``tests/test_tune.py`` (failed and missing points), ``tests/test_start.py`` and ``tests/test_temp.py``
+       (missing points, no crossing, a falling crossing).
    * - R1
      - The varactor gates are AC-coupled and biased through resistors, so vctrl to frequency carries
        (1+sR·Cc)/(1+sR·(Cc+Cv)). With 30 kΩ, 0.5 pF and 0.25 pF this is 6° of lag at 2.5 MHz, which would take
@@ -180,7 +182,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - serious
      - Two AC-coupled low-Vt gain stages a side, a self-biased slicer, latches after full swing.
      - The project's row ``buffer_clock`` (``block_buffer.amp_min_v`` at most 0.15 V): 0.10 V at tt, ss and ff,
-       and 0.10 V at ss cold and ff hot at 1.71 V in development runs. The start bench is not built yet.
+       and at every crossing of ``make crossings``. The row ``start``: ``vco_start`` loads the core with the buffer
+       and the ADC load and counts a point without a rail-to-rail ``clk_adc`` as zero (0.79, 0.47 and 1.14 V at
+       tt, ss and ff, and 0.47 V at ss cold, in development runs of the oscillator before its tail filter grew).
    * - L3
      - Off bank switch nodes reached 2.45 to 2.55 V against a grounded gate, the top varactor gates 2.18 V.
      - serious
@@ -198,7 +202,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - moderate
      - 3 pF Miller capacitor with about 1.4 kΩ, a sink of 76 pump units (1.2 times code 63).
      - The project's row ``replica_margin`` and its goal (``model.replica_pm_min_deg`` at least 60°), from the AC
-       run inside the model bench at every corner: 76.4° worst in development runs.
+       run inside the model bench at every corner: 76.4° worst in development runs. The ``pump`` bench prints the
+       idle margin on each mismatch sample (93.5 to 96.3°).
    * - L6
      - The ladder taps had no decoupling, and +20 mV on vdd moved code 16 by -62 MHz/V.
      - moderate
@@ -215,8 +220,11 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
    * - L8
      - The pump gave almost no current for 200 to 300 ns after enable.
      - moderate
-     - Mirror gates kept on the diodes, legs switched at the drain.
-     - ``block_pump`` (0.3 to 1.1 ns to 90 %).
+     - Mirror gates kept on the diodes. The legs follow their icp bits alone and run into the replica node
+       while the pump is held, and enable acts in the first gate of each steering pair, so enable moves no
+       leg drain and does not kick the shared mirror gates.
+     - ``block_pump`` (0.25 to 0.55 ns to 90 %, and the current stays within 0.9 % of its final value from
+       2 ns after enable on, at tt, ss and ff).
    * - L9
      - The pump put -44 fC a cycle on vctrl at zero phase error.
      - moderate
@@ -267,4 +275,5 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        corners.
      - moderate
      - The crossings run with the corner benches, and a failing case is kept as a row on a short bench.
-     - Only the buffer has run there so far; ``corner_crossings`` stays in ``signoff/pending``.
+     - ``make crossings`` runs each block's shortest bench at four crossings and writes ``doc/crossings.rst``;
+       ``vco_start`` ran at ss cold in a development run (0.47 V, 67.6 ns to start).

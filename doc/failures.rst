@@ -185,8 +185,53 @@ Operating point stalled between codes
 Gain above 1.3 V at ss (open)
    With the top tap at 1.19 V at ss, the local gain at 1.4 V falls to 0.40 of the chord (0.66 at tt), so the
    loop bandwidth at a locked vctrl of 1.4 V falls below 1 MHz in the model at tt and ss. The top tap was
-   lowered for the oxide limit at ff, which has 40 mV of margin left. Holding the amplitude with a regulated
-   tail would let the top tap rise back to about 1.45 V. This is the open cause of ``bandwidth_low``.
+   lowered for the oxide limit at ff, which has 40 mV of margin left. This is the open cause of
+   ``bandwidth_low``. Three attempts kept the tank and moved the trim and the filter instead. Each was judged
+   as the row is, by ``model/loop.py`` over trim and operating temperature and vctrl 0.4 to 1.4 V, on the
+   fitted blocks of the model bench in the whole run of commit 8b1fb91 (``make study``).
+
+   #. A trim constant 1.45 times higher gives 1.14, 0.99 and 1.35 MHz at tt, ss and ff, but the margin falls
+      to 47.6° at ss and icp reaches its top code 63 at ff.
+   #. A larger C1 moves the zero down with the pole kept. With the trim constant 1.45 times higher and C1 1.5
+      times larger, ss reaches 0.97 MHz at 49.4°. With 1.3 and twice C1 it reaches 0.86 MHz at 52.5°. A 1.45
+      times larger R with C1 1.5 times larger gives 0.94 MHz at 43.6°.
+   #. Half the tank's capacitance on vctrl, as a drawn varactor with smaller wells might give, with the trim
+      constant 1.45 times higher and C1 1.5 times larger, gives 0.98 MHz at 56.1° at ss. Only with the trim
+      constant 1.6 times higher and twice C1 as well does ss reach 1.06 MHz (56.1°), and then icp sits at 63
+      at every corner.
+
+   The trim and the filter can't close the row. The bandwidth at 1.4 V needs about 1.4 times the trimmed
+   current, and the margin at 0.4 V, where the local gain and the tank's capacitance on vctrl are both
+   largest, falls below 50° first. The row needs a flatter tuning curve, with the top tap back near 1.45 V and
+   the amplitude held by a regulated tail, and less capacitance on vctrl.
+
+Band search read before the gate bias settled
+   The first ``vco_temp`` read each searched code 5.5 to 9 ns after the kick, where the start-up still
+   disturbs the varactor gates and their taps, and the frequency stood 25 MHz below its settled value (ss, code
+   10, -40 °C), more than a bank step. The search took code 10 in place of 12. The bench now reads ten periods
+   from 41 ns, within 2 MHz of the settled value, and holds the sweep at 0.2 V for 40 ns first.
+
+Search table looked full
+   In ngspice ``vector(64)`` holds 0 to 63, not zeros, so every code looked measured and the search read only
+   code 0. The tables are now cleared with ``*0``, and ``meas/temp.py`` replays the sequencer's rule and fails
+   when the swept code differs.
+
+Slow start at ss cold
+   At ss, 1.71 V and -40 °C the tail node sits at 28 mV at rest (0.245 V at ss hot), so the envelope grows at
+   0.14/ns against 0.57/ns at ss. Code 31 at 0.2 V takes 67.6 ns to reach 90 %, past the start bench's 36 ns
+   window, so a third window of 100 ns was added. The amplitude there is 0.47 V and ``clk_adc`` clocks.
+
+Frequency drift after start-up
+   At tt the model's overshoot read 61 % against 36 % for the whole transistor loop, and the transistors locked
+   at 0.857 V where the model's curve reaches 2.4 GHz at 0.872 V. The free-running oscillator at 0.857 V rose
+   from 2396.1 to 2398.5 MHz between 20 and 520 ns. When the oscillator starts, the tail node's shift coupled
+   through the tail device's gate capacitance (about 1.4 pF) into the 4 pF of the tail's gate filter, which
+   then took 500 ns to settle through its 50 kΩ. The transistor loop started before the oscillator had settled,
+   while the model's curve is fitted to settled points. The filter is now 10 kΩ and 20 pF, with the same corner,
+   and the frequency settles within 70 ns. The loop bench also moves the transistor run's start along the
+   model's slope until its free-running feedback period gives the model's own frequency error (0.21 MHz apart
+   at tt before the change, 0.48 MHz after). At tt the model and the whole transistor loop now agree within
+   1.1 % on settling (910 against 900 ns) and 9.9 % on overshoot (62.6 against 57.0 %) (``loop``).
 
 Tuning bench cost
    Driving the tuning bench from the bias block with the buffer and divider as load took 28 to 30 CPU minutes a
@@ -208,9 +253,13 @@ Duty moved from 45 to 56 % over corners
    point through slow edges. An AC-coupled slicer of standard devices and a second cross-coupled pair with both
    halves loaded alike brought it to 49.4 to 51.9 %.
 
-Duty under mismatch at ss (open)
-   A development mismatch run gave 42.2 % in 1 of 10 samples at ss (sigma 3.7 %). The stage that sets it has not
-   been found yet.
+Duty under mismatch at ss
+   The buffer bench's sample 10 at ss gave 42.6 %. The b half's falling edge left the slicer 10.6 ps late, and
+   the cross-coupled pairs held each node until the other half switched, so a5 rose to 57.8 % and ``clk_adc``
+   fell to 42.6 %. The gates passed ``m`` to the kit's devices but not ``mult``, and the kit divides each
+   device's mismatch by the square root of its area times ``mult``, so every multiplied device drew the
+   mismatch of one small device. The buffer and the pump now pass ``mult`` beside ``m``, and the same seeds
+   give 48.4 to 53.6 % at ss (``buffer``, 10 samples).
 
 Pump repairs
 ------------
@@ -237,6 +286,35 @@ Phase detector gain near lock
    near lock. The reset resistor is now 25 µm long, which gives 330, 400 and 265 ps of overlap at tt, ss and
    ff (``block_pfd``), and the gain at 100 ps is 1.05, 1.18 and 0.95 times Icp (``block_pfd_pump_lpf``). The
    charge at zero error moved to -13 to -16 fC, a static offset of 32 to 39 ps.
+
+Mirror gates kicked at enable
+   With the longer overlap the model still settled 72 % slower than the settling run at ff and overshot less
+   at ss. In the settling run at ss the first DN pulse put 397 fC on the filter against 209 fC in the model,
+   and the DN legs carried 450 to 660 µA against 313 µA with vctrl held (code 37, 125 °C). Enable switched
+   each leg at its drain. The sink drains rose from 0 V to about 0.7 V and pulled the shared nmos mirror gate
+   up by 56 mV through their gate-drain capacitance, and with about 2 pF on it and a 9 µA diode it needed
+   tens of ns to come back. ``block_pump`` now prints the largest departure of the current from its final
+   value from 2 ns after enable on. It was 67 % for UP and 102 % for DN at tt. The legs now follow their icp
+   bits alone and run into the replica node while the pump is held, and enable acts in the first gate of
+   each switch pair (an OAI and an AOI). The departure is now under 1 %, and the gain at 100 ps is 1.0, 1.19
+   and 0.99 times Icp at tt, ss and ff (``block_pfd_pump_lpf``). A first version gated UP and DN through a
+   NAND and a NOR ahead of the pairs. It raised the gain at 100 ps to 1.14, 1.38 and 1.03 times Icp, because
+   the UP switch then turned on behind a stacked pull-up, so it was not kept. The model and the settling run
+   now agree within 10 % at ss and 12 % at ff on settling, and within 1.4 % and 5.2 % on overshoot (``loop``).
+
+Replica node forced in the spur bench
+   An ``.ic`` on ``rep`` stepped vctrl down by 10 mV at the start, and its recovery read as 0.88 mV a cycle of
+   drift. The ``.ic`` was removed.
+
+Phase detector started with both outputs high
+   With the clocks low the only operating point had UP and DN both high, and about 18 fC landed on vctrl.
+   Forcing the dynamic nodes cost about 6 CPU s an analysis, and skipping gmin stepping left UP on with vctrl
+   at 1.8 V in one tt sample. The spur bench now starts the clocks high, picks the reset state with nodesets,
+   holds vctrl through 1 GΩ, and checks the start state of each run.
+
+Last gain point lost at ff
+   The spur bench's oscillator run stopped at the end of its last step, so 2 of 5 ff samples had no frequency
+   at 1.26 V. The run now goes 1 ns past the last step.
 
 Loop filter
 -----------
@@ -316,3 +394,49 @@ Single-run sign check
    Judging the sign from one run gave a false failure at ss, because vctrl was still recovering from earlier
    pulses and the loop rings through zero error within ten cycles. The check now runs the reference 50 ps late
    and 50 ps early from the same start and compares the two.
+
+Corner crossings
+----------------
+
+Tuning bench read the start-up at ss cold
+   ``vco_tune`` at ss, 1.71 V and -40 °C printed a smallest amplitude of 0.028 V. Its 4 ns start at 0.1 V is
+   far shorter than the 67.6 ns the core needs there, so its first points read a core still starting.
+   ``vco_start`` at the same crossing gives 0.47 V once started, and every point clocks ``clk_adc``. The start
+   row holds, and the tuning bench's amplitude at that crossing is not a figure to read.
+
+Comparator input in triode at ff hot (open)
+   At ff, 1.71 V and 125 °C one PMOS input of the low comparator sits 20 mV inside triode at its trip point
+   (``block_wincmp``). The trip points are unchanged (0.334 and 0.314 V), so the comparator works, but it has no
+   margin left there.
+
+Pump gain near lock with low passives at ss (open)
+   At ss with res and cap low the phase detector's reset overlap is 336 ps while the legs turn on as slowly as
+   at ss, so the lagging pulse delivers less than its share and the pump gives 1.57 times Icp per unit of
+   error at 100 ps (``block_pfd_pump_lpf``). The model takes the pump's gain as Icp, so its bandwidth there reads
+   low near lock. The overlap's resistor and the legs' turn-on do not track each other across the passives.
+
+Tank layout
+-----------
+
+Metal1 pads under their minimum area
+   The first DRC of the drawn tank gave 15 metal1 area markers in Magic and 5 in the kit's KLayout deck. The
+   kit's transistor cell puts a 0.23 by 0.29 µm metal1 pad on each gate contact, and the pads left
+   unconnected (one side of each select transistor and the far side of each bit's last switch) are below
+   0.083 µm². They are now extended to 0.6 µm.
+
+Layout rebuilt over the previous one
+   After the bias resistors were moved, the rebuilt GDS gave thousands of DRC markers and failed LVS, while a
+   fresh folder gave a clean layout. Magic's ``load`` reads a cell of the same name from the working folder,
+   so the script painted over the last run's cells. The script now empties ``build/layout`` first.
+
+Tap capacitor plates against the outn bus
+   With the tap capacitors under the bank, each bottom-plate strip on metal4 was 0.26 µm from the outn bus
+   (met4.2, and met4.5b beside the wide plate). The capacitors moved 0.5 µm lower.
+
+Junction on vctrl from the guard rings
+   At 0.9 V at tt the extracted tank first put 4.79 pF on vctrl against 2.20 pF for the schematic. The
+   extraction gave every p+ tap on vss to one varactor's source (1475 µm² against 1.45 µm²), which stands
+   for a p+ to n-well junction between vss and vctrl. The resistors are now drawn without guard rings, and
+   the figure is 3.49 pF. The rest of the excess (about 0.73 pF of n-well to substrate and a smaller share of
+   the same source area, now 656 µm²) is still there (``vctrl_capacitance`` in ``signoff/pending``).
+

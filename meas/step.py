@@ -139,6 +139,11 @@ def start_vctrl(values, code, error, target=2.4e9, low=0.2, high=1.6):
     return (low + high) / 2
 
 
+def slope(values, code, vctrl, step=5e-3):
+    """Local gain of the fitted curve at vctrl, by a central difference."""
+    return (frequency(values, code, vctrl + step) - frequency(values, code, vctrl - step)) / (2 * step)
+
+
 def first_edge(changes, after):
     found = [edge for edge in rising(changes["fb_d"]) if edge > after]
     if not found:
@@ -154,7 +159,11 @@ def main(argv):
             except ValueError:
                 raise MeasureError(f"not a code and an error: {argv[3]} {argv[4]}") from None
             try:
-                print(figure("vctrl_start_v", start_vctrl(parameters(argv[2]), code, error), 6))
+                values = parameters(argv[2])
+                vctrl = start_vctrl(values, code, error)
+                print("\n".join([figure("vctrl_start_v", vctrl, 6),
+                                  figure("f_start_hz", frequency(values, code, vctrl), 9),
+                                  figure("kvco_start_hz_per_v", slope(values, code, vctrl), 6)]))
             except KeyError as missing:
                 raise MeasureError(f"{argv[2]} holds no {missing}") from None
             return 0

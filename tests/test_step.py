@@ -125,6 +125,17 @@ def test_fitted_frequency_and_start_voltage():
         step.start_vctrl(values, 0, 0.005)
 
 
+def test_fitted_slope_and_start_figures(capsys):
+    values = step.parameters("tests/cases/model_params_room.spice")
+    assert step.slope(values, 16, 0.9) == pytest.approx(150e6, rel=0.02)
+    assert step.slope(values, 16, 0.9) > 0
+    assert step.main(["step", "start", "tests/cases/model_params_room.spice", "16", "0.005"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(figures["f_start_hz"]) == pytest.approx(2.412e9, rel=1e-6)
+    assert float(figures["kvco_start_hz_per_v"]) == pytest.approx(step.slope(values, 16, float(figures["vctrl_start_v"])),
+                                                                 rel=1e-4)
+
+
 def test_garbled_parameter_file_fails(tmp_path):
     path = tmp_path / "p.spice"
     path.write_text(".param model_temp=27\n.param osc_room_0=fast\n")

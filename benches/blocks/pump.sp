@@ -74,6 +74,7 @@ let disabled = 0
 let sink = 0
 let source = 0
 let enable = vector(2)
+let kick = vector(2)
 let hold = vector(3)
 let hold_error = vector(3)
 let settle = vector(3)
@@ -188,7 +189,7 @@ alter vpre dc = 0
 alter vv dc = 0.9
 
 * ENABLE STEP
-* UP held on, then DN, at code 40 and vctrl 0.9 V.
+* UP held on, then DN, at code 63 and vctrl 0.9 V.
 alter @ven[pwl] = [ 0 0 20n 0 20.1n $vd ]
 foreach side 0 1
   if $side eq 0
@@ -213,6 +214,13 @@ foreach side 0 1
     quit 1
   end
   let enable[$side] = t_on
+  * The largest departure from the current at the end, from 2 ns after enable on, in percent. A kick
+  * on the shared mirror gates shows here, as it decays over tens of ns.
+  let held = iout[length(iout)-1]
+  let dev = abs(iout/held - 1)*100
+  let dev_max = -1
+  meas tran dev_max max dev from=22.1n to=80n
+  let kick[$side] = dev_max
 end
 alter vdn dc = 0
 alter vdnb dc = vdd_v
@@ -285,6 +293,10 @@ let a = enable[0]
 let b = enable[1]
 echo "pump_enable_up_s = $&a"
 echo "pump_enable_dn_s = $&b"
+let a = kick[0]
+let b = kick[1]
+echo "pump_enable_up_kick_pct = $&a"
+echo "pump_enable_dn_kick_pct = $&b"
 foreach tag 1 2 3
   let slot = $tag - 1
   let a = hold[slot]

@@ -1,0 +1,177 @@
+Reference spur of the phase detector, pump and filter locked at their static offset
+.include header.spice
+.include cells.spice
+.include operating.spice
+.option method=trap
+
+* TANK ON VCTRL
+* A MIM of the capacitance that the oscillator puts on vctrl at the locked point, sized from the
+* kit's own density and edge so that it holds that value at every corner.
+.param tank_side={sqrt(c_tank/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
+.csparam vdd_level={vdd} lock_v={v_lock}
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd vdd i_cp i_amp vdd i_cmp bias
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* PUMP CODE
+vb5 b5 0 {icp5*vdd}
+vb4 b4 0 {icp4*vdd}
+vb3 b3 0 {icp3*vdd}
+vb2 b2 0 {icp2*vdd}
+vb1 b1 0 {icp1*vdd}
+vb0 b0 0 {icp0*vdd}
+
+* CLOCKS
+* 100 MHz through 200 ohm with 50 ps edges, rising at 5.5 ns and every 10 ns after. The control
+* block moves the feedback edge.
+vref ref_s 0 pulse({vdd} 0 0.5n 50p 50p 4.95n 10n)
+vfb fb_s 0 pulse({vdd} 0 0.5n 50p 50p 4.95n 10n)
+rref ref_s ref 200
+rfb fb_s fb 200
+cw_ref ref 0 10f
+cw_fb fb 0 10f
+
+* PHASE DETECTOR
+* The clocks start high and the nodesets pick the reset state among the operating points. From low
+* clocks the only operating point has both outputs high, and the pump dumped about 18 fC on vctrl
+* as they reset. Forcing the dynamic nodes with .ic cost 6 CPU seconds of gmin and source stepping
+* in every analysis. The control block checks the state at the start of each loop run.
+.nodeset v(x1.m_u)={vdd} v(x1.m_d)={vdd} v(x1.qb_u)={vdd} v(x1.qb_d)={vdd}
+.nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd} v(vctrl)={v_lock} v(x3.mid)={v_lock}
+x1 vdd 0 ref fb up upb dn dnb pfd
+cw_up up 0 10f
+cw_upb upb 0 10f
+cw_dn dn 0 10f
+cw_dnb dnb 0 10f
+
+* PUMP
+* The core is placed without its preset wrapper, whose gates are static in normal operation, so
+* that the replica loop can be broken for the AC run. The break is 1 pH and 1 aF in transient and
+* 1 GH and 1 F in the AC run. vmeter carries the whole pump current into vctrl.
+x2 vdd 0 up upb dn dnb pump_out i_cp i_amp b5 b4 b3 b2 b1 b0 hi lo lo hi vctrl rep fbk pump_core
+vmeter pump_out vctrl 0
+lbreak rep fbk 1p
+cbreak fbk inj 1e-18
+vinj inj 0 dc 0 ac 1
+
+* FILTER, COMPARATORS AND TANK
+x3 vctrl 0 lpf
+xcmp vdd 0 vctrl i_cmp cmp_lo cmp_hi wincmp
+cw_lo cmp_lo 0 5f
+cw_hi cmp_hi 0 5f
+xtank vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={tank_side} l={tank_side}
+cw_vctrl vctrl 0 50f
+
+* VCTRL HOLD
+* 1 ohm for the AC run and the current runs. In the loop runs 1 GOhm sets the operating point at
+* the locked vctrl and passes under 0.01 fC a cycle. An .ic on vctrl made every operating point
+* fall back from gmin to source stepping.
+vhold held 0 {v_lock}
+rhold held vctrl 1e9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+setplot const
+let period = 10e-9
+let t_first = 5.5e-9
+
+* REPLICA LOOP GAIN
+* At the locked vctrl with the pump idle, as the replica bench's running case.
+alter rhold = 1
+alter lbreak = 1e9
+alter cbreak = 1
+ac dec 20 1 3g
+let loop = -v(rep)/v(fbk)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata pump_replica.txt loop_re loop_im
+destroy all
+alter lbreak = 1e-12
+alter cbreak = 1e-18
+
+* UP AND DN CURRENTS
+* vctrl held at the locked point and one clock held high, so that the other clock's edge at 5.5 ns
+* turns one side on for the rest of the run.
+alter @vfb[pulse] = [ $&vdd_level $&vdd_level 0.5n 50p 50p 4.95n 10n ]
+tran 10p 9.5n 0 10p
+let i_pump = i(vmeter)
+wrdata pump_up.txt i_pump
+destroy all
+alter @vref[pulse] = [ $&vdd_level $&vdd_level 0.5n 50p 50p 4.95n 10n ]
+alter @vfb[pulse] = [ $&vdd_level 0 0.5n 50p 50p 4.95n 10n ]
+tran 10p 9.5n 0 10p
+let i_pump = i(vmeter)
+wrdata pump_dn.txt i_pump
+destroy all
+alter rhold = 1e9
+alter @vref[pulse] = [ $&vdd_level 0 0.5n 50p 50p 4.95n 10n ]
+
+* CHARGE AT ZERO PHASE ERROR AND PUMP GAIN
+* Aligned edges, then the feedback 100 ps late, each over two cycles after two to settle, at 20 ps
+* steps. The charge is read between quiet points 1.5 ns ahead of a reference edge.
+let settle = 2
+let counted = 2
+let q_aligned = 0
+let q_late = 0
+let q_start = t_first + settle*period - 1.5e-9
+let q_end = q_start + counted*period
+let t_stop = q_end + 0.1e-9
+foreach offset 0 100e-12
+  let delay = 0.5e-9 + $offset
+  alter @vfb[pulse] = [ $&vdd_level 0 $&delay 50p 50p 4.95n 10n ]
+  tran 20p $&const.t_stop 0 20p
+  if abs(v(vctrl)[0] - const.lock_v) > 0.02 or v(up)[0] > const.vdd_level/2 or v(dn)[0] > const.vdd_level/2
+    echo "error: the run with the feedback $offset s late did not start idle at the locked vctrl"
+    quit 1
+  end
+  let q = 1
+  meas tran q integ i(vmeter) from=$&const.q_start to=$&const.q_end
+  if q eq 1
+    echo "error: no charge measured with the feedback $offset s late"
+    quit 1
+  end
+  if $offset eq 0
+    let const.q_aligned = q/const.counted
+  else
+    let const.q_late = q/const.counted
+  end
+  destroy all
+end
+let q0 = q_aligned
+let gain = (q_late - q_aligned)/100e-12
+if gain < 1e-4
+  echo "error: the pump gain from the 100 ps run is $&gain A"
+  quit 1
+end
+let offset = -q0/gain
+echo "q0_c = $&q0" > pump_lock.txt
+echo "gain_a = $&gain" >> pump_lock.txt
+echo "offset_s = $&offset" >> pump_lock.txt
+
+* LOCKED RUN
+* Two cycles to settle, then the judged cycles from a quiet point.
+let judged = 4
+let w_start = t_first + settle*period - 1.5e-9
+let w_end = w_start + judged*period
+let t_stop = w_end + 0.1e-9
+let delay = 0.5e-9 + offset
+alter @vfb[pulse] = [ $&vdd_level 0 $&delay 50p 50p 4.95n 10n ]
+tran 10p $&t_stop 0 10p
+if abs(v(vctrl)[0] - const.lock_v) > 0.02 or v(up)[0] > const.vdd_level/2 or v(dn)[0] > const.vdd_level/2
+  echo "error: the locked run did not start idle at the locked vctrl"
+  quit 1
+end
+linearize v(vctrl) i(vmeter)
+echo "window_start_s = $&const.w_start" >> pump_lock.txt
+echo "window_end_s = $&const.w_end" >> pump_lock.txt
+wrdata pump_vctrl.txt v(vctrl) i(vmeter)
+quit 0
+.endc
+.end

@@ -1,0 +1,220 @@
+import cmath
+import math
+
+import pytest
+
+from meas import spur
+from meas.table import MeasureError, read
+
+STEP = 10e-12
+START = 20.5e-9
+END = 70.5e-9
+GAIN_A = 400e-6
+
+
+def sweep_rows(tmp_path, frequency, levels=(0.6, 0.8, 0.9, 1.0, 1.2), cap=lambda volts: 2.5e-12 - 1e-12 * (volts - 0.9)):
+    lines = ["vctrl_v freq_hz amp_v cvctrl_f"]
+    for index, volts in enumerate(levels):
+        lines.append(f"{volts} {frequency(volts):.9e} 0.97 {cap(volts) if index else -1}")
+    path = tmp_path / "gain.tsv"
+    path.write_text("\n".join(lines) + "\n")
+    return read(path, spur.GAIN_COLUMNS)
+
+
+def linear(volts):
+    return 2.4e9 + 150e6 * (volts - 0.87)
+
+
+def ripple(time, first=300e-6, second=80e-6, drift=2e3):
+    """vctrl with a known component at 100 and 200 MHz, a drift in V/s and a 0.9 V offset."""
+    return (0.9 + drift * (time - START) + first * math.sin(2 * math.pi * 100e6 * time + 0.4)
+            + second * math.cos(2 * math.pi * 200e6 * time))
+
+
+def write_run(tmp_path, wave=ripple, current=lambda time: 0.0, start=START, end=END, offset=20e-12):
+    times = [index * STEP for index in range(int(round((end + 1e-9) / STEP)) + 1)]
+    lines = [" time v(vctrl) i(vmeter)"] + [f" {time:.9e} {wave(time):.9e} {current(time):.9e}" for time in times]
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "lock.txt").write_text(f"q0_c = {-offset * GAIN_A:.6e}\ngain_a = {GAIN_A:.6e}\noffset_s = {offset:.6e}\n"
+                                       f"window_start_s = {start:.6e}\nwindow_end_s = {end:.6e}\n")
+
+
+def write_current(path, amps, settle=0.3e-9):
+    times = [index * STEP for index in range(951)]
+    values = [0.0 if time < 5.5e-9 else amps * (1 - math.exp(-(time - 5.5e-9) / settle)) for time in times]
+    path.write_text("\n".join([" time i_pump"] + [f" {t:.9e} {v:.9e}" for t, v in zip(times, values)]) + "\n")
+
+
+def write_loop(path, dc=1e3, first=1e4, second=20e6, sign=1):
+    lines = [" frequency loop_re loop_im"]
+    for index in range(190):
+        freq = 10 ** (index / 20)
+        gain = sign * dc / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+        lines.append(f" {freq:.9e} {gain.real:.9e} {gain.imag:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def two_pole_margin(dc=1e3, first=1e4, second=20e6):
+    low, high = first, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if dc / abs((1 + 1j * middle / first) * (1 + 1j * middle / second)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second)), low
+
+
+def all_files(tmp_path):
+    sweep_rows(tmp_path, linear)
+    write_current(tmp_path / "up.txt", 360e-6)
+    write_current(tmp_path / "dn.txt", -369e-6)
+    write_loop(tmp_path / "loop.txt")
+    return [str(tmp_path / name) for name in ("gain.tsv", "lock.txt", "wave.txt", "up.txt", "dn.txt", "loop.txt")]
+
+
+def values(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def test_spur_formula_known_answer():
+    # 1 mV at 150 MHz/V swings the carrier by 150 kHz peak, beta = 1.5e-3, sideband beta/2
+    assert spur.spur_dbc(150e6, 1e-3) == pytest.approx(20 * math.log10(0.75e-3), abs=1e-9)
+    assert spur.spur_dbc(150e6, 2e-3) - spur.spur_dbc(150e6, 1e-3) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_fourier_reads_both_harmonics_through_drift():
+    times = [START + index * STEP for index in range(5001)]
+    offset, slope, amplitudes = spur.fourier(times, [ripple(time) for time in times], 100e6)
+    assert abs(amplitudes[0]) == pytest.approx(300e-6, rel=1e-4)
+    assert abs(amplitudes[1]) == pytest.approx(80e-6, rel=1e-4)
+    assert slope == pytest.approx(2e3, rel=1e-4)
+
+
+def test_fourier_needs_whole_periods():
+    times = [START + index * STEP for index in range(4751)]
+    with pytest.raises(MeasureError, match="whole number"):
+        spur.fourier(times, [ripple(time) for time in times], 100e6)
+
+
+def test_lock_point_and_gain(tmp_path):
+    points = spur.sweep(sweep_rows(tmp_path, linear))
+    v_lock, kvco = spur.lock(points)
+    assert v_lock == pytest.approx(0.87, abs=1e-9)
+    assert kvco == pytest.approx(150e6, rel=1e-9)
+    assert spur.tank_capacitance(points, v_lock) == pytest.approx(2.53e-12, rel=1e-6)
+
+
+def test_gain_of_the_crossing_segment(tmp_path):
+    # 200 MHz/V below 0.9 V and 100 MHz/V above it; the crossing lies above
+    def bent(volts):
+        return 2.39e9 + (200e6 * (volts - 0.9) if volts < 0.9 else 100e6 * (volts - 0.9))
+    v_lock, kvco = spur.lock(spur.sweep(sweep_rows(tmp_path, bent)))
+    assert v_lock == pytest.approx(1.0, abs=1e-9)
+    assert kvco == pytest.approx(100e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [lambda volts: 2.2e9 + 1e8 * volts, lambda volts: 2.6e9 - 1e8 * volts])
+def test_no_rising_crossing_fails(tmp_path, frequency):
+    with pytest.raises(MeasureError, match="does not rise through"):
+        spur.lock(spur.sweep(sweep_rows(tmp_path, frequency)))
+
+
+def test_trim_code_as_the_controller():
+    # 90 MHz between vdd/3 and 2vdd/3 is a count difference of 153.6, and 6144 / 153.6 = 40
+    points = [(0.6, 2.355e9, -1), (0.9, 2.4e9, 2e-12), (1.2, 2.445e9, 2e-12)]
+    assert spur.trim_code(points, 1.8) == 40
+    flat = [(0.6, 2.4e9, -1), (0.9, 2.4e9 + 1e6, 2e-12), (1.2, 2.4e9 + 2e6, 2e-12)]
+    assert spur.trim_code(flat, 1.8) == 63
+    falling = [(0.6, 2.45e9, -1), (0.9, 2.4e9, 2e-12), (1.2, 2.35e9, 2e-12)]
+    with pytest.raises(MeasureError, match="calibration would fail"):
+        spur.trim_code(falling, 1.8)
+
+
+def test_point_from_a_bench_table():
+    got = values(spur.point_figures("tests/cases/spur_gain_tt.tsv", "1.8"))
+    assert got["v_lock_v"] == pytest.approx(0.8 + 0.1 * (2.4e9 - 2.38584e9) / (2.40375e9 - 2.38584e9), abs=1e-4)
+    assert got["icp"] == 37
+    assert 2.3 < got["c_tank_pf"] < 2.5
+
+
+def test_margin_of_a_two_pole_loop(tmp_path):
+    write_loop(tmp_path / "loop.txt")
+    margin, crossover = spur.margin(read(tmp_path / "loop.txt", spur.REPLICA_COLUMNS))
+    expected, frequency = two_pole_margin()
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossover == pytest.approx(frequency, rel=0.01)
+
+
+def test_positive_feedback_fails(tmp_path):
+    write_loop(tmp_path / "loop.txt", sign=-1)
+    with pytest.raises(MeasureError, match="negative feedback"):
+        spur.margin(read(tmp_path / "loop.txt", spur.REPLICA_COLUMNS))
+
+
+def test_unsettled_current_fails(tmp_path):
+    write_current(tmp_path / "up.txt", 360e-6, settle=2e-9)
+    with pytest.raises(MeasureError, match="still moving"):
+        spur.held_current(str(tmp_path / "up.txt"))
+
+
+def test_whole_measurement(tmp_path):
+    files = all_files(tmp_path)
+    write_run(tmp_path)
+    got = values(spur.spur_figures(*files))
+    assert got["ripple_uv"] == pytest.approx(300, rel=1e-3)
+    assert got["spur_dbc"] == pytest.approx(20 * math.log10(150e6 * 300e-6 / 2e8), abs=0.01)
+    assert got["spur_2fref_dbc"] == pytest.approx(20 * math.log10(150e6 * 80e-6 / 4e8), abs=0.01)
+    assert got["kvco_mhz_per_v"] == pytest.approx(150, rel=1e-4)
+    assert got["drift_uv_per_cycle"] == pytest.approx(20, rel=1e-3)
+    assert got["static_offset_ps"] == pytest.approx(20, rel=1e-3)
+    assert got["q0_fc"] == pytest.approx(-8, rel=1e-3)
+    assert got["up_ua"] == pytest.approx(360, rel=1e-3)
+    assert got["dn_ua"] == pytest.approx(369, rel=1e-3)
+    assert got["mismatch_pct"] == pytest.approx(200 * (360 - 369) / 729, rel=1e-3)
+
+
+@pytest.mark.parametrize("up, down", [(360e-6, -369e-6), (369e-6, -360e-6)])
+def test_mismatch_sign_follows_the_larger_side(tmp_path, up, down):
+    files = all_files(tmp_path)
+    write_run(tmp_path)
+    write_current(tmp_path / "up.txt", up)
+    write_current(tmp_path / "dn.txt", down)
+    got = values(spur.spur_figures(*files))
+    assert got["mismatch_pct"] == pytest.approx(200 * (up + down) / (up - down), rel=1e-3)
+
+
+def test_drifting_lock_fails(tmp_path):
+    # 8 fC a cycle left over is 20 ps of phase error at 400 uA
+    files = all_files(tmp_path)
+    write_run(tmp_path, current=lambda time: 8e-15 * 100e6)
+    with pytest.raises(MeasureError, match="drifts"):
+        spur.spur_figures(*files)
+
+
+def test_window_outside_the_run_fails(tmp_path):
+    files = all_files(tmp_path)
+    write_run(tmp_path, end=END)
+    (tmp_path / "lock.txt").write_text((tmp_path / "lock.txt").read_text().replace(f"{END:.6e}", f"{END + 10e-9:.6e}"))
+    with pytest.raises(MeasureError, match="does not cover"):
+        spur.spur_figures(*files)
+
+
+@pytest.mark.parametrize("gain, lock", [("spur_gain_garbled.tsv", None), ("spur_gain_failed_point.tsv", None),
+                                        (None, "spur_lock_garbled.txt"), (None, "spur_lock_no_window_end.txt"),
+                                        ("absent.tsv", None)])
+def test_bad_input_fails(tmp_path, capsys, gain, lock):
+    files = all_files(tmp_path)
+    write_run(tmp_path)
+    if gain:
+        files[0] = f"tests/cases/{gain}"
+    if lock:
+        files[1] = f"tests/cases/{lock}"
+    assert spur.main(["spur", "spur", *files]) == 1
+    assert "spur:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vdd", ["1.8x", "0"])
+def test_bad_supply_fails(capsys, vdd):
+    assert spur.main(["spur", "point", "tests/cases/spur_gain_tt.tsv", vdd]) == 1
+    assert "spur:" in capsys.readouterr().err

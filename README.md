@@ -143,14 +143,35 @@ the zero-error charge, the preset drive, the phase detector's reset overlap, the
 and the comparators. `model/loop.py` holds the loop equations and takes the rows' worst case over trim at
 either temperature extreme with the loop running at the other, at every locked vctrl from 0.4 to 1.4 V.
 
+## Tank layout
+
+The tank (fixed MIM, the five bank bits with their switches and bias, the three varactor sections with their
+coupling MIMs and gate resistors, the ladder and its decoupling) is drawn by `layout/tank.tcl` in Magic, which
+writes `build/layout/tank.gds`. The bank unit and the varactor unit are one cell each, placed in a loop, and
+the kit's own device cells are used. The coil stays a pi model outside the cell. `signoff/tank.toml` holds the
+drawn tank to DRC (Magic and the kit's KLayout deck), LVS against `circuits/tank.spice`, extraction and the row
+`tank_tune_high` (the tank's extracted netlist with the schematic core, coil and bias). Its planted fault moves
+one via of a bank switch and is caught by LVS.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tank_tune_high, extracted (≥ 2.46 GHz) | 2.696 | 2.617 | 2.765 |
+| the same deck with the schematic tank | 2.898 | 2.805 | 2.979 |
+
+The cell covers 105,352 µm² (about 650 by 163 µm), and extraction adds 3.8 pF of wiring in all. The
+figures come from a whole `signoff run signoff/tank.toml` of the drawn tank (SIGNOFF PASS). The PLL's own
+configuration still simulates the schematic tank (see `signoff/pending`).
+
+![Drawn tank](doc/tank_layout.png)
+
 ## Running it
 
 Two commands do everything on a fresh machine:
 
 - `make lock` runs the model, then the closed loop on transistors at the typical corner, and prints its
   figures.
-- `make test` is what CI runs: the measurement tests, the pending list, and `signoff run` on
-  `signoff/pll.toml` at every corner.
+- `make test` is what CI runs: the measurement tests, the pending list, the tank's layout from its script,
+  `signoff run` on `signoff/tank.toml`, and `signoff run` on `signoff/pll.toml` at every corner.
 
 A whole `.ci/run` took 40 minutes on 8 cores, faults included, and about 175 CPU minutes of simulation. The
 longest bench is `loop` at tt (31 CPU minutes, most of it the whole transistor loop).
@@ -164,6 +185,11 @@ longest bench is `loop` at tt (31 CPU minutes, most of it the whole transistor l
 | `make tune CORNER=ss` | tuning curves, oxide voltages, pushing and Q at one corner |
 | `make fm CORNER=ss` | vctrl to frequency at 1 to 4 MHz |
 | `make replica CORNER=ss` | the pump's replica loop margin |
+| `make start CORNER=ss`, `make temp CORNER=ss` | start-up from rest at every code, the lock window of one code across temperature |
+| `make spur CORNER=ss`, `make duty CORNER=ss` | the reference spur and the buffer's duty over their mismatch samples |
+| `make layout`, `make tank`, `make picture` | the tank's GDS, its own sign-off, and `doc/tank_layout.png` |
+| `make crossings` | each block's shortest bench at ss cold, ff hot at 1.71 V, and ff and ss with the passives the other way (`benches/crossings.toml`), written to `doc/crossings.rst` |
+| `make study` | bandwidth and margin after trim with the trim constant, R, C1 or the tank's capacitance on vctrl scaled, on the model bench's fitted blocks of the last whole run |
 | `make blocks CORNER=ss` | every block bench at one corner; each keeps its full log in its run folder |
 | `make swaps`, `make behavioural` | the loop with blocks swapped for transistors one at a time, the loop on behavioural blocks |
 
@@ -181,9 +207,10 @@ because Debian's packages carry older versions. `.ci/run` installs the rest.
 |---|---|
 | `circuits/` | one SPICE subcircuit per block; the parents `vco`, `divider` and `pll` are included by the decks |
 | `rtl/` | the controller, one module a file |
-| `model/` | the behavioural loop, the fit and the loop equations |
-| `benches/` | ngspice decks and their Tcl drivers; `blocks/` holds the block benches, `model/` the block measurements of the model |
+| `model/` | the behavioural loop, the fit, the loop equations and the trim study |
+| `layout/` | the Magic script that draws the tank, and the script of its picture |
+| `benches/` | ngspice decks and their Tcl drivers; `blocks/` holds the block benches, `model/` the block measurements of the model; `crossings.toml` the extra corners of `make crossings` |
 | `meas/` | Python measurements that turn bench output into figures |
 | `tests/` | tests of the measurement code; `cases/` holds their input files, `rtl/` the RTL benches, `faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `signoff/` | the sign-off configurations of the PLL and the drawn tank, the locked limits and the pending list |
+| `doc/` | design review table, design failure notes, the corner crossings (generated) and the tank's picture |
