@@ -107,8 +107,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - minor
      - Not changed. The IP has no bandgap and the supply ratio is the stablest voltage on chip. The effect is
        carried in the vctrl and gain budgets.
-     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``): 0.69 to 1.12 V over tt, ss and ff in
-       development runs.
+     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``): 0.69 to 1.10 V over tt, ss and ff.
    * - M9
      - The closed-loop -3 dB point is about 1.6 times the open-loop unity-gain frequency.
      - minor
@@ -183,8 +182,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Two AC-coupled low-Vt gain stages a side, a self-biased slicer, latches after full swing.
      - The project's row ``buffer_clock`` (``block_buffer.amp_min_v`` at most 0.15 V): 0.10 V at tt, ss and ff,
        and at every crossing of ``make crossings``. The row ``start``: ``vco_start`` loads the core with the buffer
-       and the ADC load and counts a point without a rail-to-rail ``clk_adc`` as zero (0.79, 0.47 and 1.14 V at
-       tt, ss and ff, and 0.47 V at ss cold, in development runs of the oscillator before its tail filter grew).
+       and the ADC load and counts a point without a rail-to-rail ``clk_adc`` as zero (0.75, 0.46 and 1.08 V at
+       tt, ss and ff, and 0.42 V at ss cold in ``make crossings``).
    * - L3
      - Off bank switch nodes reached 2.45 to 2.55 V against a grounded gate, the top varactor gates 2.18 V.
      - serious
@@ -203,7 +202,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - 3 pF Miller capacitor with about 1.4 kΩ, a sink of 76 pump units (1.2 times code 63).
      - The project's row ``replica_margin`` and its goal (``model.replica_pm_min_deg`` at least 60°), from the AC
        run inside the model bench at every corner: 76.4° worst in development runs. The ``pump`` bench prints the
-       idle margin on each mismatch sample (93.5 to 96.3°).
+       idle margin on each mismatch sample (93.3 to 96.2°).
    * - L6
      - The ladder taps had no decoupling, and +20 mV on vdd moved code 16 by -62 MHz/V.
      - moderate
@@ -276,4 +275,4 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - moderate
      - The crossings run with the corner benches, and a failing case is kept as a row on a short bench.
      - ``make crossings`` runs each block's shortest bench at four crossings and writes ``doc/crossings.rst``;
-       ``vco_start`` ran at ss cold in a development run (0.47 V, 67.6 ns to start).
+       ``vco_start`` gives 0.42 V at ss cold, where the core takes 67 ns to start.

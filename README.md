@@ -20,33 +20,37 @@ measured oscillator gain, releases the loop and watches its lock.
 
 ## Results
 
-Every figure below comes from the transistor schematics or from the model fitted to them (no layout yet),
-from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of the revision that added
-this table. Rows not yet met are
-listed in `signoff/pending` with their reason.
+Every figure below comes from the transistor schematics or from the model fitted to them, from one whole
+`signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of commit 27e8b5e. The PLL's benches still
+simulate the schematic tank; the drawn tank has its own configuration (below). Rows not yet met are listed in
+`signoff/pending` with their reason.
 
 | Row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| tune_low | ≤ 2.34 GHz | 2.129 | 2.037 | 2.224 | schematic, `vco_tune` |
-| tune_high | ≥ 2.46 GHz | 2.889 | 2.796 | 2.969 | schematic, `vco_tune` |
-| code_overlap | ≥ 20 % | 89.8 | 86.2 | 91.5 | schematic, `vco_tune` |
-| lock_typical, lock_corners | ≤ 5 ps | 0.92 | 0.074 | 0.033 | schematic: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| tune_low | ≤ 2.34 GHz | 2.131 | 2.037 | 2.226 | schematic, `vco_tune` |
+| tune_high | ≥ 2.46 GHz | 2.893 | 2.799 | 2.973 | schematic, `vco_tune` |
+| code_overlap | ≥ 20 % | 89.7 | 86.2 | 91.6 | schematic, `vco_tune` |
+| start | ≥ 0.3 V | 0.752 | 0.459 | 1.076 | schematic, `vco_start` |
+| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.783, 1.032 | 0.694, 0.996 | 0.783, 1.100 | schematic, `vco_temp` |
+| ref_spur, 5 samples | ≤ -42 dBc | -72.6 | -75.6 | -71.9 | schematic, `pump` (worst sample) |
+| duty, 10 samples | 45 to 55 % | 48.4 to 51.0 | 48.4 to 53.6 | 48.0 to 49.7 | schematic, `buffer` |
+| lock_typical, lock_corners | ≤ 5 ps | 0.193 | 0.122 | 0.043 | schematic: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
 | power | ≤ 36 mW | 13.1 | | | schematic, `loop`, last 200 ns in lock |
-| bandwidth_low | ≥ 1 MHz | **0.848** | **0.723** | **0.998** | model, `model` (open) |
-| bandwidth_high | ≤ 4 MHz | 2.28 | 2.33 | 2.25 | model, `model` |
-| phase_margin | ≥ 50° | 53.1 | 53.3 | 50.4 | model, `model` |
+| bandwidth_low | ≥ 1 MHz | **0.844** | **0.720** | 1.01 | model, `model` (open) |
+| bandwidth_high | ≤ 4 MHz | 2.31 | 2.38 | 2.26 | model, `model` |
+| phase_margin | ≥ 50° | 53.0 | 53.1 | 50.6 | model, `model` |
 | temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
-| model_settling | ≤ 20 % | **20.2** | 6.9 | **72.1** | model against schematic, `loop` (open) |
-| model_overshoot | ≤ 20 % | 14.4 | **36.9** | **26.0** | model against schematic, `loop` (open) |
+| model_settling | ≤ 20 % | 1.1 | 10.1 | 7.9 | model against schematic, `loop` |
+| model_overshoot | ≤ 20 % | 9.9 | 0.9 | 4.5 | model against schematic, `loop` |
 | logic_bench | 0 failures | 0 of 23 | | | model at tt and RTL, `logic` |
 | logic_reset | 0 unknown | 0 | | | RTL in Icarus, `logic_reset` |
-| start, temp_vctrl_low/high, ref_spur, duty, jitter, flow_* | | | | | not built yet (`signoff/pending`) |
+| jitter, flow_* | | | | | not built yet (`signoff/pending`) |
 
 The project holds three bounds of its own from the design review as rows:
 
 | Own row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.854 | 1.761 | 1.941 | schematic, `vco_tune` |
+| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.854 | 1.759 | 1.938 | schematic, `vco_tune` |
 | replica_margin (pump's replica buffer) | ≥ 60° | 77.7 | 76.4 | 78.0 | schematic, AC run in `model` |
 | buffer_clock (smallest input a side that clocks rail to rail) | ≤ 0.15 V | 0.10 | 0.10 | 0.10 | schematic, `block_buffer` |
 
@@ -54,28 +58,29 @@ Beside the rows the benches print, in the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| bank code and icp chosen by the cold start at -40 °C | 18, 37 | 12, 35 | 24, 37 | `model` |
+| bank code and icp chosen by the cold start at -40 °C | 18, 37 | 12, 35 | 24, 38 | `model` |
 | bank code and icp chosen by the cold start at 125 °C | 19, 43 | 13, 41 | 26, 45 | `model` |
-| cold start from reset to `locked` | 252.1 µs | 252.1 µs | 254.8 µs | `model` |
-| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 16.0, 12.8 | 17.6, 14.4 | 14.6, 11.4 | `model` |
-| worst margin, per-cycle model | 54.6° | 56.3° | 52.1° | `model` |
-| local gain over the chord, 0.4 to 1.4 V | 0.66 to 1.10 | 0.40 to 1.32 | 0.86 to 1.04 | `vco_tune` |
-| smallest differential amplitude | 0.79 V | 0.46 V | 1.13 V | `vco_tune` |
+| cold start from reset to `locked` | 254.8 µs | 254.8 µs | 254.8 µs | `model` |
+| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 15.9, 12.8 | 17.6, 14.4 | 14.5, 11.4 | `model` |
+| worst margin, per-cycle model | 54.5° | 56.2° | 52.3° | `model` |
+| local gain over the chord, 0.4 to 1.4 V | 0.65 to 1.09 | 0.40 to 1.32 | 0.86 to 1.04 | `vco_tune` |
+| slowest start from rest (code 31, 0.2 V) | 8.8 ns | 16.6 ns | 6.1 ns | `vco_start` |
 | tank and coil Q at the locked point | 7.8 | 6.9 | 8.6 | `vco_tune` |
-| supply pushing within 5 ns of a step | -85 MHz/V | -64 MHz/V | -90 MHz/V | `vco_tune` |
+| supply pushing within 5 ns of a step | -80 MHz/V | -63 MHz/V | -78 MHz/V | `vco_tune` |
 | capacitance on vctrl at 0.9 V | 2.35 pF | 2.07 pF | 2.54 pF | `vco_tune` |
-| settling, model and transistors | 910, 1140 ns | 1400, 1310 ns | 740, 430 ns | `loop` |
-| static phase offset, locked vctrl | 8.3 ps, 0.857 V | | | `loop` |
+| settling, model and transistors | 910, 900 ns | 1420, 1290 ns | 680, 630 ns | `loop` |
+| overshoot, model and transistors | 62.6, 57.0 % | 70.9, 71.5 % | 58.6, 61.3 % | `loop` |
+| static phase offset, locked vctrl | -5.2 ps, 0.854 V | | | `loop` |
 | buffer duty without mismatch at 0.5 V a side | 50.4 % | 52.0 % | 49.4 % | `block_buffer` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 1099, 557, 1864 | 1129, 476, 858 | 1176, 467, 849 | |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 917, 443, 1213 | 957, 424, 625 | 913, 403, 624 | |
 
 The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C, where the oscillator's local gain is
-lowest, and so does the worst phase margin at tt and ff (50.4° at ff, trimmed at -40 °C). At ss and ff the
-transistor loop would take well over 30 CPU minutes, so the two-run form stands in there: a settling run with
-the oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter, bias and
-comparators on transistors, then ten reference cycles on the whole transistor deck started in lock. At both
-corners those cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and 50 ps early,
-and corrected the error the right way.
+lowest, and so does the worst phase margin at ff (50.6°, trimmed at -40 °C). At ss and ff the transistor
+loop would take well over 30 CPU minutes, so the two-run form stands in there: a settling run with the
+oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter, bias and comparators
+on transistors, then ten reference cycles on the whole transistor deck started in lock. At both corners those
+cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and 50 ps early, and
+corrected the error the right way.
 
 ## Controller
 
@@ -155,12 +160,14 @@ one via of a bank switch and is caught by LVS.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tank_tune_high, extracted (≥ 2.46 GHz) | 2.696 | 2.617 | 2.765 |
-| the same deck with the schematic tank | 2.898 | 2.805 | 2.979 |
+| tank_tune_high, extracted (≥ 2.46 GHz) | 2.700 | 2.619 | 2.769 |
+| the same deck with the schematic tank | 2.903 | 2.808 | 2.983 |
 
 The cell covers 105,352 µm² (about 650 by 163 µm), and extraction adds 3.8 pF of wiring in all. The
-figures come from a whole `signoff run signoff/tank.toml` of the drawn tank (SIGNOFF PASS). The PLL's own
-configuration still simulates the schematic tank (see `signoff/pending`).
+figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit 27e8b5e, which ended SIGNOFF
+PASS. Extraction lowers the top of the range by 7 %, and the drawn tank puts about 1.3 pF more on vctrl than
+the schematic at 0.9 V. The PLL's own configuration still simulates the schematic tank (see
+`signoff/pending`).
 
 ![Drawn tank](doc/tank_layout.png)
 
@@ -173,8 +180,9 @@ Two commands do everything on a fresh machine:
 - `make test` is what CI runs: the measurement tests, the pending list, the tank's layout from its script,
   `signoff run` on `signoff/tank.toml`, and `signoff run` on `signoff/pll.toml` at every corner.
 
-A whole `.ci/run` took 40 minutes on 8 cores, faults included, and about 175 CPU minutes of simulation. The
-longest bench is `loop` at tt (31 CPU minutes, most of it the whole transistor loop).
+A whole `.ci/run` of commit 27e8b5e took 40 minutes on 8 cores and 173 CPU minutes, both configurations and
+their four faults included. The longest bench is `loop` at tt (20 CPU minutes, most of it the whole
+transistor loop).
 
 | Target | What it runs |
 |---|---|
