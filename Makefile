@@ -8,13 +8,26 @@ PYTEST := python3 -m pytest -q -p no:cacheprovider
 BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
 SWAPS := step1_lpf step2_pfd step3_pump step4_divider
 
-.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings layout tank picture start temp spur duty
+.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings layout pex tank picture start temp spur duty
 
 all: test
 
 # drawn tank: GDS and cells in build/layout
 layout:
 	$(MAGIC) layout/tank.tcl < /dev/null
+
+# the drawn tank's netlist for the PLL's benches: Magic's extraction with its parallel fingers merged
+# (every target that simulates the PLL's configuration needs it; `make pex` remakes it)
+PEX := build/pex/tank.spice
+pex:
+	rm -f $(PEX)
+	$(MAKE) --no-print-directory $(PEX)
+
+$(PEX): layout/tank.tcl layout/merge_parallel.tcl circuits/tank.spice
+	$(MAGIC) layout/tank.tcl < /dev/null
+	signoff extract signoff/tank.toml tank
+	mkdir -p build/pex
+	tclsh layout/merge_parallel.tcl build/extracted/tank.spice $(PEX)
 
 # the drawn tank's own sign-off: DRC, LVS, extraction, tank_tune and the layout fault
 tank: layout
@@ -25,29 +38,29 @@ picture: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # closed loop on transistors at one corner, with its figures
-lock:
+lock: $(PEX)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-tune:
+tune: $(PEX)
 	signoff sim $(CONFIG) vco_tune --corner $(CORNER)
 
 # block measurements, fit, cold starts, loop analysis and temperature ramps on the model
-model:
+model: $(PEX)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # block measurements and fitted model parameters alone
-fit:
+fit: $(PEX)
 	signoff sim $(CONFIG) model_blocks --corner $(CORNER)
 
 # controller: cold start and failing calibration around the model at tt, and the RTL cases
-logic:
+logic: $(PEX)
 	signoff sim $(CONFIG) logic --corner tt
 
 # RTL cases alone, and the reset test
-rtl:
+rtl: $(PEX)
 	signoff sim $(CONFIG) logic_rtl --corner tt
 
-reset:
+reset: $(PEX)
 	signoff sim $(CONFIG) logic_reset --corner tt
 
 # bandwidth and margin after trim with the trim constant, the filter or the tank's capacitance on vctrl
@@ -65,39 +78,40 @@ CROSS_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),build/crossi
 crossings: $(CROSS_RUNS)
 	tclsh benches/crossings_doc.tcl build/crossings > doc/crossings.rst
 
-build/crossings/%.log:
+build/crossings/%.log: $(PEX)
 	mkdir -p build/crossings
+	echo "commit=$$(git describe --always --dirty)" > $@
 	signoff sim benches/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
-		--out build/crossings/$* > $@ 2>&1; echo "exit=$$?" >> $@
+		--out build/crossings/$* >> $@ 2>&1; echo "exit=$$?" >> $@
 
 # start-up from rest at every code, and the lock window of one code across temperature
-start:
+start: $(PEX)
 	signoff sim $(CONFIG) vco_start --corner $(CORNER)
 
-temp:
+temp: $(PEX)
 	signoff sim $(CONFIG) vco_temp --corner $(CORNER)
 
 # reference spur of the locked pump over its mismatch samples, and the buffer's duty over its own
-spur:
+spur: $(PEX)
 	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 5
 
-duty:
+duty: $(PEX)
 	signoff sim $(CONFIG) buffer --corner $(CORNER) --samples 10
 
 # loop margin of the pump's replica buffer
-replica:
+replica: $(PEX)
 	signoff sim $(CONFIG) pump_replica --corner $(CORNER)
 
 # vctrl to frequency response of the oscillator at loop frequencies
-fm:
+fm: $(PEX)
 	signoff sim $(CONFIG) vco_fm --corner $(CORNER)
 
 # every block bench at one corner
-blocks:
+blocks: $(PEX)
 	for block in $(BLOCKS); do signoff sim $(CONFIG) block_$$block --corner $(CORNER) || exit 1; done
 
 # the loop with blocks swapped for transistors one at a time
-swaps:
+swaps: $(PEX)
 	for step in $(SWAPS); do signoff sim $(CONFIG) swap_$$step --corner $(CORNER) || exit 1; done
 
 # behavioural loop with the planned filter, no kit models
@@ -109,7 +123,7 @@ behavioural:
 unit:
 	$(PYTEST) tests
 
-signoff:
+signoff: $(PEX)
 	signoff run $(CONFIG)
 
 pending:
@@ -119,7 +133,7 @@ pending:
 # what CI runs
 test: unit
 	$(MAKE) --no-print-directory pending
-	$(MAKE) --no-print-directory layout
+	$(MAKE) --no-print-directory pex
 	signoff run signoff/tank.toml
 	signoff run $(CONFIG)
 

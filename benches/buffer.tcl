@@ -2,11 +2,12 @@ source [file join [pwd] benches/run.tcl]
 
 # OSCILLATOR AMPLITUDE AT EACH CORNER
 # Smallest and largest differential peak amplitude over every code and vctrl 0.4 to 1.4 V in the
-# tuning bench (amp_v of tune.tsv) of the whole run of commit 8b1fb91, halved for one side.
+# tuning bench (amp_v of tune.tsv) on the extracted tank, halved for one side. The whole run of the
+# commit that gave the PLL's benches the extracted tank prints the same curves.
 array set differential {
-    tt {0.796 1.257}
-    ss {0.481 1.049}
-    ff {1.135 1.465}
+    tt {0.708 1.155}
+    ss {0.429 0.954}
+    ff {1.027 1.365}
 }
 set corner $env(SIGNOFF_CORNER)
 if {![info exists differential($corner)]} {

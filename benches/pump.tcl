@@ -2,12 +2,13 @@ source [file join [pwd] benches/run.tcl]
 
 # BANK CODE AT EACH CORNER
 # The code nearest 2.4 GHz at vdd/2 in the tuning bench, which the cold start picks, and the vctrl
-# where it locks, which centres the gain points, both from the whole run of commit 8b1fb91. At ss
-# codes 13 and 14 lie 10 MHz either side of 2.4 GHz, and the model's cold start at 125 C takes 13.
+# where its curve crosses 2.4 GHz, which centres the gain points, both from vco_tune (tune.tsv) on the
+# extracted tank. The whole run of the commit that gave the PLL's benches the extracted tank prints the
+# same curves.
 array set choice {
-    tt {18 0.90}
-    ss {13 0.80}
-    ff {24 0.92}
+    tt {12 0.92}
+    ss {8 0.93}
+    ff {17 0.94}
 }
 set corner $env(SIGNOFF_CORNER)
 if {![info exists choice($corner)]} {

@@ -70,11 +70,13 @@ end
 echo "$header" > oxide.tsv
 
 save outp outn vctrl vdd vctrl#branch i_vco bank0 bank1 bank2 bank3 bank4
+* Tank nodes carry the flat names of the extracted netlist that the benches simulate (xsec_a_gate_p
+* for xsec_a.gate_p).
 save xvco.xcore.tail xvco.xcore.gate_tail xvco.xcore.diode xvco.xtank.park
-save xvco.xtank.xsec_a.gate_p xvco.xtank.xsec_a.gate_n xvco.xtank.xsec_b.gate_p
-save xvco.xtank.xsec_b.gate_n xvco.xtank.xsec_c.gate_p xvco.xtank.xsec_c.gate_n
+save xvco.xtank.xsec_a_gate_p xvco.xtank.xsec_a_gate_n xvco.xtank.xsec_b_gate_p
+save xvco.xtank.xsec_b_gate_n xvco.xtank.xsec_c_gate_p xvco.xtank.xsec_c_gate_n
 foreach bit 0 1 2 3 4
-  save xvco.xtank.xbit{$bit}.sw_p xvco.xtank.xbit{$bit}.sw_n xvco.xtank.xbit{$bit}.bias
+  save xvco.xtank.xbit{$bit}_sw_p xvco.xtank.xbit{$bit}_sw_n xvco.xtank.xbit{$bit}_bias
 end
 
 let code = 0
@@ -114,24 +116,24 @@ while code < codes
   let core_mirror_gd = abs(v(i_vco) - v(xvco.xcore.diode))
   let core_diode_gs = abs(v(xvco.xcore.diode))
   * Varactors: diffusions on vss, well on vctrl.
-  let sec_a_p_gd = abs(v(xvco.xtank.xsec_a.gate_p))
-  let sec_a_n_gd = abs(v(xvco.xtank.xsec_a.gate_n))
-  let sec_a_p_gb = abs(v(xvco.xtank.xsec_a.gate_p) - v(vctrl))
-  let sec_a_n_gb = abs(v(xvco.xtank.xsec_a.gate_n) - v(vctrl))
-  let sec_b_p_gd = abs(v(xvco.xtank.xsec_b.gate_p))
-  let sec_b_n_gd = abs(v(xvco.xtank.xsec_b.gate_n))
-  let sec_b_p_gb = abs(v(xvco.xtank.xsec_b.gate_p) - v(vctrl))
-  let sec_b_n_gb = abs(v(xvco.xtank.xsec_b.gate_n) - v(vctrl))
-  let sec_c_p_gd = abs(v(xvco.xtank.xsec_c.gate_p))
-  let sec_c_n_gd = abs(v(xvco.xtank.xsec_c.gate_n))
-  let sec_c_p_gb = abs(v(xvco.xtank.xsec_c.gate_p) - v(vctrl))
-  let sec_c_n_gb = abs(v(xvco.xtank.xsec_c.gate_n) - v(vctrl))
+  let sec_a_p_gd = abs(v(xvco.xtank.xsec_a_gate_p))
+  let sec_a_n_gd = abs(v(xvco.xtank.xsec_a_gate_n))
+  let sec_a_p_gb = abs(v(xvco.xtank.xsec_a_gate_p) - v(vctrl))
+  let sec_a_n_gb = abs(v(xvco.xtank.xsec_a_gate_n) - v(vctrl))
+  let sec_b_p_gd = abs(v(xvco.xtank.xsec_b_gate_p))
+  let sec_b_n_gd = abs(v(xvco.xtank.xsec_b_gate_n))
+  let sec_b_p_gb = abs(v(xvco.xtank.xsec_b_gate_p) - v(vctrl))
+  let sec_b_n_gb = abs(v(xvco.xtank.xsec_b_gate_n) - v(vctrl))
+  let sec_c_p_gd = abs(v(xvco.xtank.xsec_c_gate_p))
+  let sec_c_n_gd = abs(v(xvco.xtank.xsec_c_gate_n))
+  let sec_c_p_gb = abs(v(xvco.xtank.xsec_c_gate_p) - v(vctrl))
+  let sec_c_n_gb = abs(v(xvco.xtank.xsec_c_gate_n) - v(vctrl))
   * Bank: series switch (drain sw_p, source sw_n, bulk vss) and bias select (source park, bulk vdd).
   foreach bit 0 1 2 3 4
-    let bit{$bit}_sw_gd = abs(v(bank{$bit}) - v(xvco.xtank.xbit{$bit}.sw_p))
-    let bit{$bit}_sw_gs = abs(v(bank{$bit}) - v(xvco.xtank.xbit{$bit}.sw_n))
+    let bit{$bit}_sw_gd = abs(v(bank{$bit}) - v(xvco.xtank.xbit{$bit}_sw_p))
+    let bit{$bit}_sw_gs = abs(v(bank{$bit}) - v(xvco.xtank.xbit{$bit}_sw_n))
     let bit{$bit}_sw_gb = abs(v(bank{$bit}))
-    let bit{$bit}_sel_gd = abs(v(bank{$bit}) - v(xvco.xtank.xbit{$bit}.bias))
+    let bit{$bit}_sel_gd = abs(v(bank{$bit}) - v(xvco.xtank.xbit{$bit}_bias))
     let bit{$bit}_sel_gs = abs(v(bank{$bit}) - v(xvco.xtank.park))
     let bit{$bit}_sel_gb = abs(v(bank{$bit}) - v(vdd))
   end

@@ -3,7 +3,4 @@ xcore vdd vss outp outn i_vco lc_core
 xtank vdd vss outp outn vctrl bank4 bank3 bank2 bank1 bank0 tank
 xcoil outp outn vss coil
 
-* WIRE LOAD
-cw_p outp vss 20f
-cw_n outn vss 20f
 .ends vco

@@ -440,3 +440,27 @@ Junction on vctrl from the guard rings
    the figure is 3.49 pF. The rest of the excess (about 0.73 pF of n-well to substrate and a smaller share of
    the same source area, now 656 µm²) is still there (``vctrl_capacitance`` in ``signoff/pending``).
 
+
+Benches three times slower on the extracted tank
+   With the tank's layout key in the PLL's configuration, ``vco_tune`` took about 46 CPU minutes a corner
+   against 15 on the schematic (7 codes in 10 minutes at tt, development runs). Magic writes each finger of
+   the drawn arrays as a transistor of its own: 221 BSIM4 instances in the tank, where the schematic has 21
+   lines with ``m``. ``layout/merge_parallel.tcl`` now merges transistors with the same model, nodes and
+   parameters into one line with ``m`` and ``mult``, which ngspice simulates exactly as the separate fingers,
+   and ``make pex`` gives that netlist to signoff as the tank's ``extracted`` netlist. Every extracted
+   capacitor stays. The tank's 221 transistors become 22 lines, and ``vco_tune`` takes about 18 CPU minutes
+   a corner again (1,111 / 1,109 / 1,127 s at tt / ss / ff, development runs with all eight cores busy).
+
+Oxide probes lost on the extracted tank
+   The first tuning run on the extracted tank printed every oxide figure of the tank as not measured, and
+   ``meas.tune`` failed the bench. The probes named the schematic's hierarchy (``xsec_a.gate_p``), and the
+   flat extracted netlist calls that node ``xsec_a_gate_p``. The probes now use the flat names.
+
+Margin lost to the extracted tank's capacitance on vctrl
+   With the extracted tank the model bench gave a phase margin of 49.4 / 48.8 / 48.0° at tt / ss / ff against
+   53.0 / 53.1 / 50.6° on the schematic tank (development runs). The drawn tank puts about 1.3 pF more on
+   vctrl at every vctrl (3.64 pF at 0.9 V at tt against 2.35 pF), so C2 grew and the filter's pole fell to 9 to
+   10 times its zero. C2's MIM is cut from 1.475 to 0.2 pF, which gives back the same total C2, and C1 is
+   raised by a tenth to 62.4 pF, which lowers the zero for the ff case trimmed at -40 °C and run at 125 °C.
+   The model bench then gives 53.9 / 53.5 / 52.1°, and bandwidth_low stays where it was (0.831 / 0.696 /
+   0.974 MHz against 0.827 / 0.692 / 0.973 MHz before the change).
