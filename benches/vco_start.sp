@@ -47,7 +47,7 @@ let t_kick = 0.1e-9
 let lengths = vector(3)
 let lengths[0] = 16e-9
 let lengths[1] = 36e-9
-let lengths[2] = 100e-9
+let lengths[2] = 200e-9
 
 * A let after a run makes a new vector in that run's plot, which destroy all removes. The attempt
 * count must outlive it, so it is element 0 of a vector made before the first run.
@@ -69,8 +69,9 @@ foreach vctrl_v 0.2 0.9 1.6
 
     * Every point starts at rest from its own operating point. A point whose amplitude still moves
     * by more than 2 % between the last two 2 ns windows is run again for a longer time. The longest
-    * run serves the corner crossings: at ss, 1.71 V and -40 C the tail sits at 28 mV at rest, and
-    * code 31 takes about 65 ns to reach 90 % of its amplitude.
+    * run serves the corner crossings: at ss, 1.71 V and -40 C the tail sits at 28 mV at rest, and on
+    * the extracted tank code 31 at 0.2 V takes about 94 ns to reach 90 % of its amplitude, which
+    * still moves by 3 % at 100 ns.
     *
     * The start-up also kicks the tail's gate filter (about 200 ns), so the amplitude sinks by
     * another 2 to 5 % over the next few hundred ns, which these windows do not see.
