@@ -404,6 +404,14 @@ Tuning bench read the start-up at ss cold
    ``vco_start`` at the same crossing gives 0.47 V once started, and every point clocks ``clk_adc``. The start
    row holds, and the tuning bench's amplitude at that crossing is not a figure to read.
 
+Start amplitude at ss cold on the extracted tank (open)
+   With the extracted tank, ``vco_start`` at ss, 1.71 V and -40 °C first failed: code 31 at 0.2 V still grew by
+   3 % at the end of the 100 ns window. That window is now 200 ns. The point then takes 103 ns to reach 90 %
+   and reads 0.313 V at 200 ns, 13 mV above the start row's 0.3 V (0.415 V on the schematic tank), and
+   ``clk_adc`` clocks at every point. The drawn tank's extra 1.3 pF on vctrl and its wiring lower the tank's
+   impedance at the top codes, and the tail sits at 28 mV at rest there. The row holds at the crossing with
+   little margin; a regulated tail, which would also flatten the amplitude over corners, is the fix.
+
 Comparator input in triode at ff hot (open)
    At ff, 1.71 V and 125 °C one PMOS input of the low comparator sits 20 mV inside triode at its trip point
    (``block_wincmp``). The trip points are unchanged (0.334 and 0.314 V), so the comparator works, but it has no
