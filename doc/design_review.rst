@@ -173,29 +173,33 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        left 48.8° at ss and 0.4 V at the top crossover.
      - serious
      - C2's MIM cut from 2.28 to 1.475 pF, so that the pole is 16 times the zero at the locked point at tt with
-       the tank counted (2.26 pF at 0.87 V on the oscillator as repaired for L3). R and C1 unchanged.
+       the tank counted (2.26 pF at 0.87 V on the oscillator as repaired for L3). R and C1 unchanged. With the
+       extracted tank (1.3 pF more on vctrl) C2's MIM went down to 0.2 pF and C1 up to 62.4 pF.
      - ``model/loop.py`` in the model bench prints ``pole_zero_factor`` at lock and its minimum over 0.4 to 1.4 V,
-       and ``phase_margin`` takes C2 at each vctrl from the same corner's fit.
+       and ``phase_margin`` takes C2 at each vctrl from the same corner's fit. On the extracted tank (CI of
+       0ccea62) the minimum is 13.9, 15.8 and 12.1 at tt, ss and ff, and the margin 53.9, 53.5 and 52.1°.
    * - L2
      - The buffer gave no output at 0.175 V a side at ss and ss cold, while the start row accepts 0.15 V.
      - serious
      - Two AC-coupled low-Vt gain stages a side, a self-biased slicer, latches after full swing.
      - The project's row ``buffer_clock`` (``block_buffer.amp_min_v`` at most 0.15 V): 0.10 V at tt, ss and ff,
        and at every crossing of ``make crossings``. The row ``start``: ``vco_start`` loads the core with the buffer
-       and the ADC load and counts a point without a rail-to-rail ``clk_adc`` as zero (0.75, 0.46 and 1.08 V at
-       tt, ss and ff, and 0.42 V at ss cold in ``make crossings``).
+       and the ADC load and counts a point without a rail-to-rail ``clk_adc`` as zero. On the extracted tank it
+       gives 0.705, 0.421 and 1.025 V at tt, ss and ff (CI of 0ccea62), and 0.313 V at ss cold in
+       ``make crossings``.
    * - L3
      - Off bank switch nodes reached 2.45 to 2.55 V against a grounded gate, the top varactor gates 2.18 V.
      - serious
      - Off switch nodes parked at vdd/2, top tap at 1.25 V, a flatter ``i_vco``, tail at 85 times its diode.
-     - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.854, 1.761 and
-       1.941 V at tt, ss and ff in development runs. The amplitude still spans 0.46 to 1.46 V.
+     - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.849, 1.754 and
+       1.933 V at tt, ss and ff on the extracted tank (CI of 0ccea62). The amplitude still spans 0.40 to 1.37 V.
    * - L4
      - 670 Ω gate resistors cost a third of the tank's Q.
      - serious
      - 2 kΩ gate resistors: tank Q at 2.4 GHz from 6.6 to 8.2 with the coil at tt, lag at 2.5 MHz under 1°.
-     - ``vco_fm`` at tt, ss and ff (0.79 to 0.89° at 2.5 MHz) and ``vco_tune.q_total``; the model bench fits the
-       lead-lag at every corner and ``model/loop.py`` carries it.
+     - ``vco_fm`` at tt, ss and ff (0.79 to 0.89° at 2.5 MHz, schematic tank) and ``vco_tune.q_total`` (8.0,
+       7.4 and 8.8 on the extracted tank, CI of 0ccea62); the model bench fits the lead-lag at every corner and
+       ``model/loop.py`` carries it.
    * - L5
      - The replica buffer had 43 to 48° of margin, and its 100 µA sink was below the largest pump current.
      - moderate
@@ -244,13 +248,16 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
    * - L12
      - The tuning bench fed the core an ideal 10 µA and 25 fF a side.
      - minor
-     - ``vco_tune`` drives the core from the bias block with the buffer and the ADC load.
+     - ``vco_tune`` drives the core from the bias block with the buffer and the ADC load, and the tank is the
+       extracted one, so the wire estimate is gone.
      - ``vco_tune``.
    * - P1
      - The benches summed to about 280 CPU minutes, about 140 minutes on a 2-core machine.
      - serious
      - Two-run form at ss and ff, thin block measurements in the model, faults aimed at short benches.
-     - The CPU seconds each bench prints; the sum is given with each landing.
+     - The CPU seconds each bench prints; the sum is given with each landing (193 CPU minutes of timed tool
+       runs for both configurations and four faults in the CI of 0ccea62, with the extracted tank's fingers
+       merged).
    * - P2
      - A settling run fully on the model would compare the model with itself.
      - serious
@@ -274,5 +281,5 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        corners.
      - moderate
      - The crossings run with the corner benches, and a failing case is kept as a row on a short bench.
-     - ``make crossings`` runs each block's shortest bench at four crossings and writes ``doc/crossings.rst``;
-       ``vco_start`` gives 0.42 V at ss cold, where the core takes 67 ns to start.
+     - ``make crossings`` runs each block's shortest bench at four crossings on the extracted tank and writes
+       ``doc/crossings.rst``; ``vco_start`` gives 0.313 V at ss cold, where the core takes 103 ns to start.

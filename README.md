@@ -20,29 +20,30 @@ measured oscillator gain, releases the loop and watches its lock.
 
 ## Results
 
-Every figure below comes from the transistor schematics or from the model fitted to them, from one whole
-`signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of commit 27e8b5e. The PLL's benches still
-simulate the schematic tank; the drawn tank has its own configuration (below). Rows not yet met are listed in
-`signoff/pending` with their reason.
+Every figure below comes from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of
+commit 0ccea62. The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction with its
+parallel fingers merged, `make pex`) and the schematics of the other blocks, or the model fitted to them.
+signoff labels these figures `schematic` because the other blocks have no layout. Rows not yet met are listed
+in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| tune_low | ≤ 2.34 GHz | 2.131 | 2.037 | 2.226 | schematic, `vco_tune` |
-| tune_high | ≥ 2.46 GHz | 2.893 | 2.799 | 2.973 | schematic, `vco_tune` |
-| code_overlap | ≥ 20 % | 89.7 | 86.2 | 91.6 | schematic, `vco_tune` |
-| start | ≥ 0.3 V | 0.752 | 0.459 | 1.076 | schematic, `vco_start` |
-| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.783, 1.032 | 0.694, 0.996 | 0.783, 1.100 | schematic, `vco_temp` |
-| ref_spur, 5 samples | ≤ -42 dBc | -72.6 | -75.6 | -71.9 | schematic, `pump` (worst sample) |
-| duty, 10 samples | 45 to 55 % | 48.4 to 51.0 | 48.4 to 53.6 | 48.0 to 49.7 | schematic, `buffer` |
-| lock_typical, lock_corners | ≤ 5 ps | 0.193 | 0.122 | 0.043 | schematic: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
-| power | ≤ 36 mW | 13.1 | | | schematic, `loop`, last 200 ns in lock |
-| bandwidth_low | ≥ 1 MHz | **0.844** | **0.720** | 1.01 | model, `model` (open) |
-| bandwidth_high | ≤ 4 MHz | 2.31 | 2.38 | 2.26 | model, `model` |
-| phase_margin | ≥ 50° | 53.0 | 53.1 | 50.6 | model, `model` |
+| tune_low | ≤ 2.34 GHz | 2.064 | 1.975 | 2.155 | extracted tank, `vco_tune` |
+| tune_high | ≥ 2.46 GHz | 2.700 | 2.618 | 2.768 | extracted tank, `vco_tune` |
+| code_overlap | ≥ 20 % | 88.4 | 84.0 | 90.1 | extracted tank, `vco_tune` |
+| start | ≥ 0.3 V | 0.705 | 0.421 | 1.025 | extracted tank, `vco_start` |
+| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.748, 0.998 | 0.694, 0.978 | 0.834, 1.047 | extracted tank, `vco_temp` |
+| ref_spur, 5 samples | ≤ -42 dBc | -71.7 | -74.0 | -71.7 | extracted tank, `pump` (worst sample) |
+| duty, 10 samples | 45 to 55 % | 48.4 to 51.0 | 48.4 to 53.7 | 48.0 to 49.7 | schematic, `buffer` (driven at the extracted tank's amplitudes) |
+| lock_typical, lock_corners | ≤ 5 ps | 0.136 | 0.191 | 0.213 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| power | ≤ 36 mW | 13.2 | | | extracted tank, `loop`, last 200 ns in lock |
+| bandwidth_low | ≥ 1 MHz | **0.831** | **0.696** | **0.974** | model of the extracted tank, `model` (open) |
+| bandwidth_high | ≤ 4 MHz | 2.29 | 2.45 | 2.25 | model, `model` |
+| phase_margin | ≥ 50° | 53.9 | 53.5 | 52.1 | model, `model` |
 | temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
-| model_settling | ≤ 20 % | 1.1 | 10.1 | 7.9 | model against schematic, `loop` |
-| model_overshoot | ≤ 20 % | 9.9 | 0.9 | 4.5 | model against schematic, `loop` |
-| logic_bench | 0 failures | 0 of 23 | | | model at tt and RTL, `logic` |
+| model_settling | ≤ 20 % | 1.8 | 8.9 | 12.5 | model against transistors, `loop` |
+| model_overshoot | ≤ 20 % | 14.3 | 0.2 | 4.7 | model against transistors, `loop` |
+| logic_bench | 0 failures | 0 | | | model at tt and RTL, `logic` |
 | logic_reset | 0 unknown | 0 | | | RTL in Icarus, `logic_reset` |
 | jitter, flow_* | | | | | not built yet (`signoff/pending`) |
 
@@ -50,7 +51,7 @@ The project holds three bounds of its own from the design review as rows:
 
 | Own row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.854 | 1.759 | 1.938 | schematic, `vco_tune` |
+| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.849 | 1.754 | 1.933 | extracted tank, `vco_tune` |
 | replica_margin (pump's replica buffer) | ≥ 60° | 77.7 | 76.4 | 78.0 | schematic, AC run in `model` |
 | buffer_clock (smallest input a side that clocks rail to rail) | ≤ 0.15 V | 0.10 | 0.10 | 0.10 | schematic, `block_buffer` |
 
@@ -58,29 +59,30 @@ Beside the rows the benches print, in the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| bank code and icp chosen by the cold start at -40 °C | 18, 37 | 12, 35 | 24, 38 | `model` |
-| bank code and icp chosen by the cold start at 125 °C | 19, 43 | 13, 41 | 26, 45 | `model` |
-| cold start from reset to `locked` | 254.8 µs | 254.8 µs | 254.8 µs | `model` |
-| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 15.9, 12.8 | 17.6, 14.4 | 14.5, 11.4 | `model` |
-| worst margin, per-cycle model | 54.5° | 56.2° | 52.3° | `model` |
-| local gain over the chord, 0.4 to 1.4 V | 0.65 to 1.09 | 0.40 to 1.32 | 0.86 to 1.04 | `vco_tune` |
-| slowest start from rest (code 31, 0.2 V) | 8.8 ns | 16.6 ns | 6.1 ns | `vco_start` |
-| tank and coil Q at the locked point | 7.8 | 6.9 | 8.6 | `vco_tune` |
-| supply pushing within 5 ns of a step | -80 MHz/V | -63 MHz/V | -78 MHz/V | `vco_tune` |
-| capacitance on vctrl at 0.9 V | 2.35 pF | 2.07 pF | 2.54 pF | `vco_tune` |
-| settling, model and transistors | 910, 900 ns | 1420, 1290 ns | 680, 630 ns | `loop` |
-| overshoot, model and transistors | 62.6, 57.0 % | 70.9, 71.5 % | 58.6, 61.3 % | `loop` |
-| static phase offset, locked vctrl | -5.2 ps, 0.854 V | | | `loop` |
+| bank code and icp chosen by the cold start at -40 °C | 11, 39 | 6, 36 | 17, 40 | `model` |
+| bank code and icp chosen by the cold start at 125 °C | 12, 45 | 7, 44 | 18, 47 | `model` |
+| cold start from reset to `locked`, longest | 254.8 µs | 252.1 µs | 254.8 µs | `model` |
+| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 18.0, 13.9 | 19.5, 15.8 | 15.7, 12.1 | `model` |
+| worst margin, per-cycle model | 56.4° | 57.3° | 53.8° | `model` |
+| local gain over the chord, 0.4 to 1.4 V | 0.63 to 1.10 | 0.36 to 1.34 | 0.84 to 1.06 | `vco_tune` |
+| slowest start from rest (code 31, 0.2 V) | 9.5 ns | 18.6 ns | 6.7 ns | `vco_start` |
+| tank and coil Q at the locked point | 8.0 | 7.4 | 8.8 | `vco_tune` |
+| supply pushing within 5 ns of a step | -66 MHz/V | -51 MHz/V | -68 MHz/V | `vco_tune` |
+| capacitance on vctrl at 0.9 V | 3.64 pF | 3.40 pF | 3.77 pF | `vco_tune` |
+| bank code and locked vctrl in the transistor run | 12, 0.922 V (27 °C) | 7, 0.788 V (125 °C) | 17, 0.941 V (-40 °C) | `loop` |
+| settling, model and transistors | 1070, 1090 ns | 1590, 1460 ns | 540, 480 ns | `loop` |
+| overshoot, model and transistors | 57.4, 50.3 % | 71.7, 71.8 % | 55.8, 58.5 % | `loop` |
+| static phase offset at tt | -2.0 ps | | | `loop` |
 | buffer duty without mismatch at 0.5 V a side | 50.4 % | 52.0 % | 49.4 % | `block_buffer` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 917, 443, 1213 | 957, 424, 625 | 913, 403, 624 | |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 1047, 451, 1503 | 1066, 382, 650 | 1103, 512, 670 | |
 
 The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C, where the oscillator's local gain is
-lowest, and so does the worst phase margin at ff (50.6°, trimmed at -40 °C). At ss and ff the transistor
-loop would take well over 30 CPU minutes, so the two-run form stands in there: a settling run with the
-oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter, bias and comparators
-on transistors, then ten reference cycles on the whole transistor deck started in lock. At both corners those
-cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and 50 ps early, and
-corrected the error the right way.
+lowest, and the worst phase margin at ff (52.1°, trimmed at -40 °C and run at 125 °C) lies at the same vctrl.
+At ss and ff the transistor loop would take well over 30 CPU minutes, so the two-run form stands in there: a
+settling run with the oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter,
+bias and comparators on transistors, then ten reference cycles on the whole transistor deck started in lock.
+At both corners those cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and
+50 ps early, and corrected the error the right way.
 
 ## Controller
 
@@ -164,10 +166,29 @@ one via of a bank switch and is caught by LVS.
 | the same deck with the schematic tank | 2.903 | 2.808 | 2.983 |
 
 The cell covers 105,352 µm² (about 650 by 163 µm), and extraction adds 3.8 pF of wiring in all. The
-figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit 27e8b5e, which ended SIGNOFF
-PASS. Extraction lowers the top of the range by 7 %, and the drawn tank puts about 1.3 pF more on vctrl than
-the schematic at 0.9 V. The PLL's own configuration still simulates the schematic tank (see
-`signoff/pending`).
+figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit 0ccea62, which ended SIGNOFF
+PASS. Extraction lowers the top of the range by 7 %.
+
+The PLL's configuration gives the tank its layout, so that every bench of the PLL, the loop at every corner
+included, simulates the extracted tank in place of the schematic and its 20 fF wire estimate a side. Magic
+writes each finger of the drawn arrays as a transistor of its own (221 in the tank against 21 instances in the
+schematic), which made the tuning bench three times slower. `layout/merge_parallel.tcl` merges transistors
+with the same model, nodes and parameters into one line with `m` and `mult`, which ngspice simulates exactly as
+the separate fingers, and every extracted capacitor stays. `make pex` writes that netlist to
+`build/pex/tank.spice`, and signoff holds it to the schematic and to Magic's own capacitance.
+
+Against the schematic tank (CI of 27e8b5e), the extracted tank (CI of 0ccea62) moves the PLL as follows:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tune_high, schematic and extracted tank | 2.893, 2.700 GHz | 2.799, 2.618 GHz | 2.973, 2.768 GHz |
+| shift of tune_high | -6.7 % | -6.5 % | -6.9 % |
+| bank code and locked vctrl in the transistor loop, schematic tank | 18, 0.854 V | 13, 0.795 V | 24, 0.905 V |
+| the same on the extracted tank | 12, 0.922 V | 7, 0.788 V | 17, 0.941 V |
+| capacitance on vctrl at 0.9 V, schematic and extracted tank | 2.35, 3.64 pF | 2.07, 3.40 pF | 2.54, 3.77 pF |
+
+The drawn tank puts about 1.3 pF more on vctrl, so C2's MIM was cut from 1.475 to 0.2 pF and C1 raised by a
+tenth to 62.4 pF, which brought the margin back (`doc/failures.rst`).
 
 ![Drawn tank](doc/tank_layout.png)
 
@@ -177,12 +198,13 @@ Two commands do everything on a fresh machine:
 
 - `make lock` runs the model, then the closed loop on transistors at the typical corner, and prints its
   figures.
-- `make test` is what CI runs: the measurement tests, the pending list, the tank's layout from its script,
-  `signoff run` on `signoff/tank.toml`, and `signoff run` on `signoff/pll.toml` at every corner.
+- `make test` is what CI runs: the measurement tests, the pending list, the tank's layout from its script and
+  its merged extraction (`make pex`), `signoff run` on `signoff/tank.toml`, and `signoff run` on
+  `signoff/pll.toml` at every corner.
 
-A whole `.ci/run` of commit 27e8b5e took 40 minutes on 8 cores and 173 CPU minutes, both configurations and
-their four faults included. The longest bench is `loop` at tt (20 CPU minutes, most of it the whole
-transistor loop).
+A whole `.ci/run` of commit 0ccea62 took 48 minutes on 8 cores. Its timed tool runs (every ngspice run and
+the other tools that the benches time) add up to 193 CPU minutes, both configurations and their four faults
+included. The longest bench is `loop` at tt (25 CPU minutes, most of it the whole transistor loop).
 
 | Target | What it runs |
 |---|---|
@@ -195,7 +217,7 @@ transistor loop).
 | `make replica CORNER=ss` | the pump's replica loop margin |
 | `make start CORNER=ss`, `make temp CORNER=ss` | start-up from rest at every code, the lock window of one code across temperature |
 | `make spur CORNER=ss`, `make duty CORNER=ss` | the reference spur and the buffer's duty over their mismatch samples |
-| `make layout`, `make tank`, `make picture` | the tank's GDS, its own sign-off, and `doc/tank_layout.png` |
+| `make layout`, `make pex`, `make tank`, `make picture` | the tank's GDS, its merged extraction for the PLL's benches, its own sign-off, and `doc/tank_layout.png` |
 | `make crossings` | each block's shortest bench at ss cold, ff hot at 1.71 V, and ff and ss with the passives the other way (`benches/crossings.toml`), written to `doc/crossings.rst` |
 | `make study` | bandwidth and margin after trim with the trim constant, R, C1 or the tank's capacitance on vctrl scaled, on the model bench's fitted blocks of the last whole run |
 | `make blocks CORNER=ss` | every block bench at one corner; each keeps its full log in its run folder |
@@ -216,7 +238,7 @@ because Debian's packages carry older versions. `.ci/run` installs the rest.
 | `circuits/` | one SPICE subcircuit per block; the parents `vco`, `divider` and `pll` are included by the decks |
 | `rtl/` | the controller, one module a file |
 | `model/` | the behavioural loop, the fit, the loop equations and the trim study |
-| `layout/` | the Magic script that draws the tank, and the script of its picture |
+| `layout/` | the Magic script that draws the tank, the merge of its extracted fingers, and the script of its picture |
 | `benches/` | ngspice decks and their Tcl drivers; `blocks/` holds the block benches, `model/` the block measurements of the model; `crossings.toml` the extra corners of `make crossings` |
 | `meas/` | Python measurements that turn bench output into figures |
 | `tests/` | tests of the measurement code; `cases/` holds their input files, `rtl/` the RTL benches, `faults/` the planted faults |
