@@ -8,7 +8,7 @@ PYTEST := python3 -m pytest -q -p no:cacheprovider
 BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
 SWAPS := step1_lpf step2_pfd step3_pump step4_divider
 
-.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings layout pex tank picture start temp spur duty
+.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings layout pex tank picture plots flow noise start temp spur duty
 
 all: test
 
@@ -36,6 +36,23 @@ tank: layout
 # doc/tank_layout.png from the drawn tank
 picture: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# doc/tuning_tt.png and doc/lock_tt.png from a whole run's spec folder, named on each plot by RUN_NAME
+RUN_SPEC ?= build/signoff/pll/spec
+plots:
+	test -n "$(RUN_NAME)" || { echo "give RUN_NAME, for example RUN_NAME='CI of 0ccea62'" >&2; exit 2; }
+	PYTHONPATH=. python3 doc/plots.py $(RUN_SPEC) "$(RUN_NAME)"
+
+# controller through the stock OpenROAD flow: slack at its slow and fast corners, violations and size. Outside
+# the whole run for now (signoff/pending, flow).
+flow:
+	rm -rf build/flow_bench
+	mkdir -p build/flow_bench
+	SIGNOFF_DIR=$(CURDIR)/build/flow_bench tclsh flow/bench.tcl
+
+# random-jitter estimate at tt on the model bench's blocks of the last whole run (benches/noise.toml)
+noise: $(PEX)
+	signoff sim benches/noise.toml noise --corner tt --out build/noise
 
 # closed loop on transistors at one corner, with its figures
 lock: $(PEX)

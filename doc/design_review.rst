@@ -268,7 +268,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - An SDC with the reference alone leaves the feedback counters untimed.
      - serious
      - The feedback clock gets its own 8 ns clock, asynchronous, with bounded synchroniser paths.
-     - ``flow`` bench (not built yet).
+     - ``flow/pll_ctrl.sdc`` and the ``flow`` bench (``make flow``): no unconstrained endpoint at either
+       corner, each crossing bounded, with the groups' ``-allow_paths`` so that a crossing left without a bound
+       is timed as synchronous. The bench is not in the whole run yet (``signoff/pending``).
    * - P4
      - The locked vctrl reaches its window edges only after the full drift on a code trimmed at the other
        temperature extreme.

@@ -472,3 +472,74 @@ Margin lost to the extracted tank's capacitance on vctrl
    raised by a tenth to 62.4 pF, which lowers the zero for the ff case trimmed at -40 °C and run at 125 °C.
    The model bench then gives 53.9 / 53.5 / 52.1°, and bandwidth_low stays where it was (0.831 / 0.696 /
    0.974 MHz against 0.827 / 0.692 / 0.973 MHz before the change).
+
+Controller through the stock flow
+---------------------------------
+
+Setup at the slow corner (open)
+   ``make flow`` gives -6.81 ns of setup slack at the slow corner (the kit's ss library at -40 °C and 1.60 V,
+   with the 5 % derate) and +2.93 ns at the fast one (-5.68 and +2.91 ns in the run before the status
+   register's change below, where the repair placed its buffers differently). The worst endpoints are the sequencer's ``state``,
+   ``cal_fail`` and ``preset_sel``, then the divider's ``remainder`` (12.9 ns), ``code_error``, ``lock_error`` and
+   ``bank``. The final comparison and lock decisions take about 15 ns from register to register, and the
+   restoring divider's 18-bit trial subtraction does not fit one 10 ns reference cycle. The repair after the
+   clock tree gained only 0.3 ns. The fix belongs in the RTL and is not done yet. The distances, the code
+   gap and the decisions should be registered one cycle before the state changes, because the sequencer
+   already waits on ``meas_done``. The lock window's offset tests need the same, and the divider needs two
+   cycles per quotient bit or a registered trial difference.
+
+Clock groups removed the crossing bounds
+   With ``set_clock_groups -asynchronous``, OpenSTA found no path into any synchroniser, although each had a
+   ``set_max_delay``. OpenSTA drops every path between asynchronous groups, exceptions included. The groups
+   now carry ``-allow_paths``, and each crossing has its own bound and a hold false path, so a crossing left
+   without a bound is timed as synchronous and shows up.
+
+Bounds at ports counted the port delay
+   The first 4 ns bounds from ``fb_clk`` to the ``locked`` port and from ``rst_n`` into the feedback reset
+   synchroniser failed, with a required time of 0 ns for ``locked``. A max delay to or from a port includes
+   the port's external delay, so both bounds are now 8 ns.
+
+Status bit 0 from the feedback domain
+   The STATUS register's bit 0 read ``locked``, which the watchdog clears straight from the feedback domain,
+   so a feedback-domain signal reached a reference-domain flop with no synchroniser. The register now reads
+   ``locked_ref && !stalled_ref``, the watchdog's synchronised flag. The ``locked`` port still clears from the
+   feedback side, because a stopped reference can no longer clock it.
+
+Flow CPU
+   One flow run takes 21 to 25 CPU minutes (1,241 and 1,514 s in two runs on two cores at low priority). Detailed routing takes 746 s.
+   Its pin access alone is about 3 CPU minutes, and the first pass leaves 1,400 to 1,600 markers that take
+   five more passes to clear. Global routing takes 263 s and the clock tree 107 s, most of which goes to
+   repairing setup that cannot be met. The whole run's other benches already take 193 CPU minutes of the
+   200, so the flow bench stays out of ``signoff/pll.toml`` until setup closes and the flow gets cheaper.
+
+Jitter estimate
+---------------
+
+Kick phases left a 100° gap
+   The impulse sensitivity's kicks were timed for 2.4 GHz while the oscillator ran at 2.402 GHz, and the
+   error built up over the ten cycles between kicks. A kick-free run now measures the settled frequency, and
+   the kicks are timed at it.
+
+ISF points scattered
+   The first sensitivities scattered by ±0.07, and doubling the kick looked 8.8 % nonlinear. The frequency was
+   still settling at 30 ns (a time constant of about 15 ns) and the crossing fit was linear. The run now
+   settles for 60 ns and the fit has a drift term, which brings the linearity to 1.4 to 2.8 %.
+
+Crossing next to a kick
+   A zero crossing within two time steps of a kick was read wrong, because its cubic interpolation reached
+   the kicked samples (a 3 % error on the synthetic case). Crossings within 12 ps of a kick are now left out.
+
+No spectrum from .noise
+   ``lin 1 f f`` returns no spectral point, and an input source without an AC value aborts the analysis. The
+   decks use ``lin 2`` and ``ac 1`` on the input source, and each point's values are cleared before every
+   analysis, so a failed analysis never reuses the last point's value.
+
+Flicker fit gave a 5 MHz corner
+   A K/f fit through 10 and 100 kHz does not hold here. The slow noise is bias noise through the tail's gate
+   filter, and it falls faster than 1/f above about 300 kHz. The estimate uses the baseband spectrum itself.
+
+Jitter bench outside the whole run
+   The noise bench takes the loop's code, trim and fitted blocks from the model bench of the same run. signoff
+   runs benches side by side and empties the run folder first, so inside a whole run the model bench's files
+   may not exist yet. ``make noise`` runs it on the last whole run's model folder, and the row stays in
+   ``signoff/pending`` until the bench measures its own loop data.

@@ -426,3 +426,119 @@ def main(argv):
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
+
+
+# NOISE SHAPING
+# Every spectrum here is single-sideband phase noise L(f) in 1/Hz (linear), half the one-sided phase spectrum.
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+BAND = (1e4, 20e6)      # integration band of the jitter
+GRID = 200              # points a decade
+
+
+def locked_loop(blocks, trims):
+    """The loop at the corner's own temperature, trimmed there, at the vctrl where it locks."""
+    if blocks.temp not in trims:
+        raise MeasureError(f"choices: no trim at {blocks.temp} C")
+    code, icp = trims[blocks.temp]
+    vctrl = blocks.curve(blocks.temp, code).crossing(blocks.divide * blocks.ref_hz)
+    return blocks.loop(blocks.temp, code, icp, vctrl), code, icp, vctrl
+
+
+def log_grid(low=BAND[0], high=BAND[1], per_decade=GRID):
+    if not 0 < low < high:
+        raise MeasureError(f"frequency band {low:g} to {high:g} Hz is empty")
+    count = max(2, math.ceil(per_decade * math.log10(high / low)) + 1)
+    return [low * (high / low) ** (index / (count - 1)) for index in range(count)]
+
+
+def shaping(loop, freq):
+    """|1/(1+G)|^2 for the oscillator and |N G/(1+G)|^2 for a phase at the PFD's input."""
+    gain = loop.averaged(2j * math.pi * freq)
+    return abs(1 / (1 + gain)) ** 2, abs(loop.divide * gain / (1 + gain)) ** 2
+
+
+def pump_to_input(loop, current_density):
+    """L at the PFD's input of a pump output current density in A^2/Hz (one-sided)."""
+    return current_density * (2 * math.pi / loop.icp_a) ** 2 / 2
+
+
+def resistor_to_oscillator(loop, freq, temp_c):
+    """Open-loop L of the oscillator from the filter resistor's thermal noise, 4kTR in series with R."""
+    s = 2j * math.pi * freq
+    density = 4 * BOLTZMANN * (temp_c + KELVIN) * loop.r
+    vctrl = 1 / (1 + loop.c2 / loop.c1 + s * loop.r * loop.c2)
+    phase = 2 * math.pi * loop.kvco * loop.bias(s) / s
+    return density * abs(vctrl * phase) ** 2 / 2
+
+
+def white_from_jitter(sigma_s, rate_hz):
+    """L of edges with independent timing errors of sigma_s rms at rate_hz, flat up to rate_hz/2."""
+    if sigma_s < 0 or rate_hz <= 0:
+        raise MeasureError("edge jitter must be at or above zero and its rate above zero")
+    return (2 * math.pi * rate_hz * sigma_s) ** 2 / rate_hz
+
+
+def integrate(freqs, ssb):
+    """Integral of L(f) df, each segment taken as a power law between its ends, so slopes integrate exactly."""
+    if len(freqs) != len(ssb) or len(freqs) < 2:
+        raise MeasureError("a spectrum needs two or more points, one value at each frequency")
+    total = 0.0
+    for f0, f1, l0, l1 in zip(freqs, freqs[1:], ssb, ssb[1:]):
+        if not (math.isfinite(l0) and math.isfinite(l1)) or min(l0, l1) < 0 or not 0 < f0 < f1:
+            raise MeasureError(f"spectrum between {f0:g} and {f1:g} Hz: frequencies must rise and values be finite, at or above zero")
+        if l0 == 0 or l1 == 0:
+            total += (f1 - f0) * (l0 + l1) / 2
+            continue
+        slope = math.log(l1 / l0) / math.log(f1 / f0)
+        if abs(slope + 1) < 1e-9:
+            total += l0 * f0 * math.log(f1 / f0)
+        else:
+            total += l0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return total
+
+
+def jitter_s(freqs, ssb, carrier_hz):
+    """rms jitter of a carrier from its L(f): sqrt(2 * integral) / (2 pi f0)."""
+    return math.sqrt(2 * integrate(freqs, ssb)) / (2 * math.pi * carrier_hz)
+
+
+def shaped_sources(loop, sources, freqs, temp_c):
+    """{name: L(f) at the output} of each source, shaped by the loop.
+
+    Each source is (kind, spectrum), the spectrum a function of frequency:
+      oscillator  free-running L of the oscillator, high-passed
+      input       L of a phase at the PFD's input (reference, divider), low-passed and times N^2
+      pump        pump output current density in A^2/Hz, low-passed through 2 pi / Icp
+      resistor    none (give None): the filter resistor's own 4kTR, shaped to the oscillator's control
+      output      L added after the loop (the buffer), not shaped
+    """
+    shaped = {}
+    for name, (kind, spectrum) in sources.items():
+        values = []
+        for freq in freqs:
+            high, low = shaping(loop, freq)
+            if kind == "oscillator":
+                values.append(high * spectrum(freq))
+            elif kind == "input":
+                values.append(low * spectrum(freq))
+            elif kind == "pump":
+                values.append(low * pump_to_input(loop, spectrum(freq)))
+            elif kind == "resistor":
+                values.append(high * resistor_to_oscillator(loop, freq, temp_c))
+            elif kind == "output":
+                values.append(spectrum(freq))
+            else:
+                raise MeasureError(f"noise source {name}: unknown kind {kind!r}")
+        shaped[name] = values
+    return shaped
+
+
+def jitter_budget(loop, sources, carrier_hz, temp_c, band=BAND, per_decade=GRID):
+    """Total rms jitter over the band and each source's jitter, both in seconds, with the grid and spectra."""
+    freqs = log_grid(*band, per_decade)
+    shaped = shaped_sources(loop, sources, freqs, temp_c)
+    parts = {name: jitter_s(freqs, values, carrier_hz) for name, values in shaped.items()}
+    total = math.sqrt(sum(part ** 2 for part in parts.values()))
+    return total, parts, freqs, shaped

@@ -38,6 +38,7 @@ module pll_ctrl (
 
   logic [3:0]  state;
   logic        locked_ref;
+  logic        locked_status;  // locked as the reference domain sees it
   logic [15:0] trim_diff;
   logic [7:0]  code_step, code_error, lock_error;
 
@@ -84,7 +85,7 @@ module pll_ctrl (
   ctrl_regs registers (
       .clk(clk_ref), .rst_n(rst_ref_n),
       .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-      .state(state), .locked(locked), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
+      .state(state), .locked(locked_status), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
       .bank(bank), .icp(icp), .trim_diff(trim_diff), .code_step(code_step), .code_error(code_error),
       .lock_error(lock_error),
       .pd(pd), .restart(restart), .bank_override(bank_override), .icp_override(icp_override),
@@ -94,7 +95,9 @@ module pll_ctrl (
 
   // OUTPUTS
   // The watchdog clears locked from the feedback side, because a stopped reference can no longer clock it.
-  assign locked = locked_ref && !stalled_fb;
+  // The status register reads the synchronised flag instead, so no feedback-domain signal reaches its flops.
+  assign locked        = locked_ref && !stalled_fb;
+  assign locked_status = locked_ref && !stalled_ref;
   assign bank   = bank_override ? bank_value : bank_cal;
   assign icp    = icp_override ? icp_value : icp_cal;
 endmodule

@@ -1,0 +1,88 @@
+* noise_osc: device noise into the tank at the bias points of one cycle
+.include header.spice
+.include cells.spice
+.include circuits/vco.spice
+.include lock.spice
+.include noise_points.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl_amp i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl_cmp i_cmp i_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* LOCKED CODE AND VCTRL
+vb4 bank4 0 {bit4*vdd}
+vb3 bank3 0 {bit3*vdd}
+vb2 bank2 0 {bit2*vdd}
+vb1 bank1 0 {bit1*vdd}
+vb0 bank0 0 {bit0*vdd}
+vctrl vctrl 0 {vlock}
+
+xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
+
+* BUFFER AND ADC INPUT
+xbuf vdd 0 outp outn i_buf clk_adc clk_div cml2cmos
+cdiv_in clk_div 0 5f
+cw_clkdiv clk_div 0 10f
+cw_adc clk_adc 0 20f
+cadc clk_adc 0 150f
+
+* HELD TANK NODES
+* The differential short-circuit current (i(vp) - i(vn))/2 is read as a voltage, because .noise
+* takes a voltage as its output.
+vp outp 0 dc 0.9 ac 1
+vn outn 0 0.9
+hdiff idiff 0 poly(2) vp vn 0 0.5 -0.5
+
+.control
+set num_threads=1
+set header = "phase_rad vp_v vn_v white_a2hz"
+let bins = 9
+let bin = 0
+while bin < bins
+  set header = "$header base_$&bin"
+  let bin = bin + 1
+end
+echo "$header" > noise_osc.tsv
+
+let count = points
+let index = 0
+while index < count
+  let phase = phase_{$&index}
+  let level_p = vp_{$&index}
+  let level_n = vn_{$&index}
+  alter vp dc = $&level_p
+  alter vn dc = $&level_n
+
+  * WHITE PART AT THE CARRIER
+  * The coil's loss shows here as its parallel resistance. A failed analysis would leave the last
+  * point's text behind, so the row is started afresh.
+  set row = "$&phase $&level_p $&level_n"
+  noise v(idiff) vp lin 2 2.4e9 2.401e9
+  setplot previous
+  let white = onoise_spectrum[0]^2
+  set row = "$row $&white"
+
+  * BASEBAND, TWO POINTS A DECADE FROM 10 KHZ TO 100 MHZ
+  noise v(idiff) vp dec 2 1e4 1e8
+  setplot previous
+  if length(onoise_spectrum) = bins
+    let bin = 0
+    while bin < bins
+      let value = onoise_spectrum[bin]^2
+      set row = "$row $&value"
+      let bin = bin + 1
+    end
+  end
+
+  setplot const
+  echo "$row" >> noise_osc.tsv
+  destroy all
+  setplot const
+  let index = index + 1
+end
+.endc
+.end

@@ -45,7 +45,7 @@ in `signoff/pending` with their reason.
 | model_overshoot | ≤ 20 % | 14.3 | 0.2 | 4.7 | model against transistors, `loop` |
 | logic_bench | 0 failures | 0 | | | model at tt and RTL, `logic` |
 | logic_reset | 0 unknown | 0 | | | RTL in Icarus, `logic_reset` |
-| jitter, flow_* | | | | | not built yet (`signoff/pending`) |
+| jitter, flow_* | | | | | outside the whole run yet: 0.41 ps estimate (`make noise`), setup -6.81 ns (`make flow`) (`signoff/pending`) |
 
 The project holds three bounds of its own from the design review as rows:
 
@@ -83,6 +83,26 @@ settling run with the oscillator and dividers behavioural (fitted at that corner
 bias and comparators on transistors, then ten reference cycles on the whole transistor deck started in lock.
 At both corners those cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and
 50 ps early, and corrected the error the right way.
+
+The plots come from the same run by `make plots` (`doc/plots.py`): every code's tuning curve at tt on the
+extracted tank, and vctrl through the lock transient of the transistor loop at tt against the model.
+
+![Tuning curves at tt](doc/tuning_tt.png)
+
+![Lock transient at tt](doc/lock_tt.png)
+
+### Jitter estimate
+
+`make noise` (`benches/noise.tcl`, `meas/isf.py`, `meas/noise.py` and the noise budget in `model/loop.py`)
+estimates the random jitter at tt from simulated sensitivities and device noise. ngspice's devices are silent
+in transient, so the oscillator's impulse sensitivity comes from 36 small charge kicks in one transient on the
+extracted tank, and each noise density from `.noise` at 16 bias points of the cycle. The pump and filter
+noise come from `.noise` in lock, the divider and buffer from an edge-rate estimate, and the reference is an
+assumed flat -150 dBc/Hz. The loop at the trimmed pump code shapes each source, and the result is integrated
+from 10 kHz to 20 MHz. On the model bench's blocks of the CI run of 0ccea62 (code 12, icp 40, vctrl 0.921 V)
+the estimate is 0.41 ps, with the pump at 68 % of the variance, the reference 14 %, the oscillator 13 % and the
+filter resistor 4 %. The oscillator's own phase noise is -114 dBc/Hz at 1 MHz and -142 dBc/Hz at 10 MHz, and
+its sensitivity has an rms of 0.377. The bench is not yet part of the whole run (`signoff/pending`).
 
 ## Controller
 
@@ -138,6 +158,26 @@ skipped, and with an icp override the trim is skipped.
 
 The model's cold start at production windows takes 252 µs from reset release to `locked` at tt (24,107
 reference cycles to `cal_done` in the RTL bench), about 60 CPU seconds of ngspice.
+
+### Through the stock flow
+
+`flow/flow.tcl` takes `rtl/` through the stock OpenROAD flow scripts on sky130hd (read_slang synthesis,
+floorplan, placement, clock tree, routing), with `flow/pll_ctrl.sdc`: the reference at 10 ns, the feedback
+clock at 8 ns (2.95 GHz over 24) in its own asynchronous group, and a bound on every crossing. The slow corner
+is the kit's ss library at -40 °C and 1.60 V and the fast one ff at -40 °C and 1.95 V, because the kit has no
+library at 1.71 V. The flow's own `make lvs` fails as installed, so it is left out. `make flow` gave, on the
+RTL and scripts of this commit (a development run outside CI):
+
+| Figure | Value |
+|---|---|
+| setup slack, slow and fast corner (5 % derate) | **-6.81** and +2.93 ns |
+| hold slack, slow and fast corner | +0.18 and +0.10 ns |
+| router DRC markers, antenna nets, unrouted nets | 0, 0, 0 |
+| core area and cells | 55,631 µm², 3,242 |
+| CPU of one flow run | 1,514 s |
+
+Setup fails at the slow corner because the sequencer's decisions and the trim divider take more than one
+reference cycle (`doc/failures.rst`), so the flow bench stays out of the whole run for now.
 
 ## Model
 
@@ -219,6 +259,9 @@ included. The longest bench is `loop` at tt (25 CPU minutes, most of it the whol
 | `make spur CORNER=ss`, `make duty CORNER=ss` | the reference spur and the buffer's duty over their mismatch samples |
 | `make layout`, `make pex`, `make tank`, `make picture` | the tank's GDS, its merged extraction for the PLL's benches, its own sign-off, and `doc/tank_layout.png` |
 | `make crossings` | each block's shortest bench at ss cold, ff hot at 1.71 V, and ff and ss with the passives the other way (`benches/crossings.toml`), written to `doc/crossings.rst` |
+| `make noise` | the jitter estimate at tt on the model bench's blocks of the last whole run (`benches/noise.toml`) |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its slack, violations and size (outside CI, see `signoff/pending`) |
+| `make plots RUN_NAME=...` | `doc/tuning_tt.png` and `doc/lock_tt.png` from a whole run's spec folder (`RUN_SPEC`, default `build/signoff/pll/spec`) |
 | `make study` | bandwidth and margin after trim with the trim constant, R, C1 or the tank's capacitance on vctrl scaled, on the model bench's fitted blocks of the last whole run |
 | `make blocks CORNER=ss` | every block bench at one corner; each keeps its full log in its run folder |
 | `make swaps`, `make behavioural` | the loop with blocks swapped for transistors one at a time, the loop on behavioural blocks |
@@ -229,7 +272,9 @@ the specification. Only its last line `SIGNOFF PASS` is a sign-off. While rows s
 
 Tools used: ngspice 45, OpenVAF, Verilator 5, Icarus Verilog 13, Tcl 8.6, Python 3 with pytest, and the
 SKY130 kit under `$PDK_ROOT`. ngspice 45, OpenVAF, Verilator, Icarus and `signoff` come with the machine image,
-because Debian's packages carry older versions. `.ci/run` installs the rest.
+because Debian's packages carry older versions. `.ci/run` installs the rest. `make flow` also needs OpenROAD,
+Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (in the image), and `make plots` needs matplotlib; CI
+runs neither.
 
 ## Layout of the repository
 
@@ -237,6 +282,7 @@ because Debian's packages carry older versions. `.ci/run` installs the rest.
 |---|---|
 | `circuits/` | one SPICE subcircuit per block; the parents `vco`, `divider` and `pll` are included by the decks |
 | `rtl/` | the controller, one module a file |
+| `flow/` | the controller's stock OpenROAD flow, its SDC and its checks |
 | `model/` | the behavioural loop, the fit, the loop equations and the trim study |
 | `layout/` | the Magic script that draws the tank, the merge of its extracted fingers, and the script of its picture |
 | `benches/` | ngspice decks and their Tcl drivers; `blocks/` holds the block benches, `model/` the block measurements of the model; `crossings.toml` the extra corners of `make crossings` |
