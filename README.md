@@ -244,7 +244,8 @@ Two commands do everything on a fresh machine:
 
 A whole `.ci/run` of commit 0ccea62 took 48 minutes on 8 cores. Its timed tool runs (every ngspice run and
 the other tools that the benches time) add up to 193 CPU minutes, both configurations and their four faults
-included. The longest bench is `loop` at tt (25 CPU minutes, most of it the whole transistor loop).
+included. The run of commit 2a39516, with the same benches and figures, took 53 minutes and 205 CPU minutes,
+above the 200 that the project allows itself (`signoff/pending`, whole_run_cpu). The longest bench is `loop` at tt (25 CPU minutes, most of it the whole transistor loop).
 
 | Target | What it runs |
 |---|---|
