@@ -166,7 +166,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        pole sits near 40 MHz. ``benches/vco_fm.sp`` measures 0.17, 0.53 and 0.87° of lag at 1, 2.5 and 4 MHz at
        tt on the schematic (a run outside signoff), gain flat at 142 MHz/V. The gate resistors were raised to 2 kΩ
        later (L4).
-     - ``vco_fm`` at tt, ss and ff; the model bench fits its lead-lag at every corner and temperature and
+     - ``vco_fm`` at tt, ss and ff; the model bench fits its bias pole and zero at every corner and temperature and
        ``model/loop.py`` carries it.
    * - L1
      - The filter's pole stood 10 to 12 times its zero once the tank's 2.8 to 3.9 pF on vctrl was counted, which
@@ -198,7 +198,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - serious
      - 2 kΩ gate resistors: tank Q at 2.4 GHz from 6.6 to 8.2 with the coil at tt, lag at 2.5 MHz under 1°.
      - ``vco_fm`` at tt, ss and ff (0.79 to 0.89° at 2.5 MHz, schematic tank) and ``vco_tune.q_total`` (8.0,
-       7.4 and 8.8 on the extracted tank, CI of 0ccea62); the model bench fits the lead-lag at every corner and
+       7.4 and 8.8 on the extracted tank, CI of 0ccea62); the model bench fits the bias pole and zero at every corner and
        ``model/loop.py`` carries it.
    * - L5
      - The replica buffer had 43 to 48° of margin, and its 100 µA sink was below the largest pump current.

@@ -376,7 +376,7 @@ Comparator hysteresis from a DC sweep
 
 Per-step fits of the tuning staircase
    The varactor keeps settling past each 10 ns step, so single-step fits extrapolated off the curve. One
-   lead-lag is now fitted to the whole staircase, with the same time constant for the charge on vctrl.
+   bias pole and zero are now fitted to the whole staircase, with the same time constant for the charge on vctrl.
 
 Short code runs read low
    The 8 ns runs of every code read 7.6 to 11 MHz below the settled frequency, so the bank weights are taken

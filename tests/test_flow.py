@@ -9,8 +9,8 @@ from meas.table import MeasureError
 CASES = "tests/cases"
 
 
-def build(folder, slow="flow_check_slow.rpt", fast="flow_check_fast.rpt", layout="flow_check_layout.rpt",
-          drc="flow_route_drc.rpt"):
+def build(folder, slow="flow_check_slow.txt", fast="flow_check_fast.txt", layout="flow_check_layout.txt",
+          drc="flow_route_drc.txt"):
     """A build folder laid out as the bench leaves it; None leaves a file out, "" writes it empty."""
     reports = folder / os.path.dirname(flow.DRC_REPORT)
     reports.mkdir(parents=True)
@@ -45,8 +45,8 @@ def test_known_figures(tmp_path):
 def test_worst_corner_in_both_orders(tmp_path):
     # setup is worst at the slow report and hold at the fast one; swapped, the worst values stay
     straight = values(flow.figures(build(tmp_path / "straight")))
-    swapped = values(flow.figures(build(tmp_path / "swapped", slow="flow_check_fast.rpt",
-                                        fast="flow_check_slow.rpt")))
+    swapped = values(flow.figures(build(tmp_path / "swapped", slow="flow_check_fast.txt",
+                                        fast="flow_check_slow.txt")))
     for got in (straight, swapped):
         assert got["setup_slack_ns"] == pytest.approx(-1.234)
         assert got["hold_slack_ns"] == pytest.approx(0.123)
@@ -61,15 +61,15 @@ def test_clean_route_report_counts_zero(tmp_path):
 
 
 @pytest.mark.parametrize("files, reason", [
-    ({"fast": "flow_check_no_hold.rpt"}, "no hold_slack_ns"),
-    ({"slow": "flow_check_garbled.rpt"}, "not a number"),
-    ({"slow": "flow_check_unconstrained.rpt"}, "3 unconstrained"),
-    ({"fast": "flow_check_unconstrained.rpt"}, "3 unconstrained"),
+    ({"fast": "flow_check_no_hold.txt"}, "no hold_slack_ns"),
+    ({"slow": "flow_check_garbled.txt"}, "not a number"),
+    ({"slow": "flow_check_unconstrained.txt"}, "3 unconstrained"),
+    ({"fast": "flow_check_unconstrained.txt"}, "3 unconstrained"),
     ({"slow": None}, "cannot read"),
     ({"layout": None}, "cannot read"),
     ({"layout": ""}, "is empty"),
     ({"drc": None}, "cannot read"),
-    ({"drc": "flow_route_drc_garbled.rpt"}, "no 'violation type:'"),
+    ({"drc": "flow_route_drc_garbled.txt"}, "no 'violation type:'"),
 ])
 def test_bad_input_fails(tmp_path, files, reason):
     with pytest.raises(MeasureError, match=reason):
@@ -77,7 +77,7 @@ def test_bad_input_fails(tmp_path, files, reason):
 
 
 def test_command_line_fails_with_one_line(tmp_path, capsys):
-    folder = build(tmp_path, slow="flow_check_unconstrained.rpt")
+    folder = build(tmp_path, slow="flow_check_unconstrained.txt")
     assert flow.command(["flow", folder], "flow", ["BUILD_FOLDER"], flow.figures) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "unconstrained" in error

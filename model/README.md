@@ -21,7 +21,7 @@ sources and measurements.
 
 The frequency follows the fitted form 1/f² = Σ c(T)ⱼ uʲ + Σ kbᵢ (bitᵢ − refbitᵢ), with the coefficients
 interpolated through -40, 27 and 125 °C from the voltage on the `temp` node, so a temperature ramp is a PWL
-source. vctrl reaches u through the measured lead-lag of the varactor gates, and the tank's capacitance on
+source. vctrl reaches u through the measured pole and zero of the varactor gates' bias network, and the tank's capacitance on
 vctrl is a nonlinear capacitor from vctrl to ground. u is held inside the fitted span of 0.2 to 1.6 V, which
 matters only while the filter charges from zero after reset. The phase is `idt(f)` in carrier cycles.
 OpenVAF ignores the initial condition of `idt`, so a start phase is added outside the integral.
