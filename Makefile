@@ -8,13 +8,19 @@ PYTEST := python3 -m pytest -q -p no:cacheprovider
 BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
 SWAPS := step1_lpf step2_pfd step3_pump step4_divider
 
-.PHONY: all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings layout pex tank picture plots flow noise start temp spur duty
+.PHONY: area all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings layout pex tank picture plots flow noise start temp spur duty
 
 all: test
 
+# Magic exits 0 when its script fails (a missing kit, for one), so a target that draws the tank checks that
+# the GDS was written.
+GDS := build/layout/tank.gds
+DRAW := rm -f $(GDS) && $(MAGIC) layout/tank.tcl < /dev/null && test -s $(GDS) || { echo "Magic wrote no $(GDS)" >&2; exit 1; }
+
 # drawn tank: GDS and cells in build/layout
 layout:
-	$(MAGIC) layout/tank.tcl < /dev/null
+	test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
+	$(DRAW)
 
 # the drawn tank's netlist for the PLL's benches: Magic's extraction with its parallel fingers merged
 # (every target that simulates the PLL's configuration needs it; `make pex` remakes it)
@@ -24,7 +30,7 @@ pex:
 	$(MAKE) --no-print-directory $(PEX)
 
 $(PEX): layout/tank.tcl layout/merge_parallel.tcl circuits/tank.spice
-	$(MAGIC) layout/tank.tcl < /dev/null
+	$(DRAW)
 	signoff extract signoff/tank.toml tank
 	mkdir -p build/pex
 	tclsh layout/merge_parallel.tcl build/extracted/tank.spice $(PEX)
@@ -33,9 +39,16 @@ $(PEX): layout/tank.tcl layout/merge_parallel.tcl circuits/tank.spice
 tank: layout
 	signoff run signoff/tank.toml
 
-# doc/tank_layout.png from the drawn tank
+# doc/tank_layout.png from the drawn tank; the plot needs a Python with the klayout module
+PYTHON_EXE ?= python3
 picture: layout
+	$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module: set PYTHON_EXE" >&2; exit 1; }
 	$(PYTHON_EXE) layout/plot.py
+
+# area estimate of the blocks not drawn, from their schematics' device footprints
+AREA_BLOCKS := bias lc_core cml2cmos divider pfd pump lpf wincmp
+area:
+	python3 -m meas.area $(wildcard circuits/*.spice) -- $(AREA_BLOCKS)
 
 # doc/tuning_tt.png and doc/lock_tt.png from a whole run's spec folder, named on each plot by RUN_NAME
 RUN_SPEC ?= build/signoff/pll/spec

@@ -1,9 +1,11 @@
 .subckt lc_core vdd vss outp outn i_vco
 * CROSS-COUPLED PAIRS
-xmn_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low-Vt, wide for gm and tail headroom at 1.71 V
-xmn_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low-Vt, wide for gm and tail headroom at 1.71 V
-xmp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5x NMOS width, centres the output common mode
-xmp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5x NMOS width, centres the output common mode
+* nmos low-Vt and wide for gm and tail headroom at 1.71 V
+xmn_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pmos 2.5 times the nmos width, centres the output common mode
+xmp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * TAIL
 xmt tail gate_tail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=170 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 85x the diode, 2.55 mA, sets the amplitude that the oxide limit allows at ff
@@ -14,10 +16,9 @@ xmp_mir diode i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 
 xmn_diode diode diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same cell as the tail
 
 * TAIL GATE FILTER
-* About 10 kOhm and 20 pF put the corner near 0.8 MHz, below the loop bandwidth, so bias-block
-* noise does not reach the tail current. The capacitor is large against the tail device's gate
-* capacitance (about 1.4 pF), because the tail node's shift when the oscillator starts couples
-* through it. With 4 pF the gate then took 500 ns to settle and the frequency drifted 2.4 MHz.
+* The corner sits near 0.8 MHz, below the loop bandwidth, to keep bias-block noise off the tail
+* current. The capacitor is large against the tail's gate capacitance (about 1.4 pF), so that the
+* tail node's step at oscillator start barely moves the gate.
 xr_filter diode gate_tail vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kOhm
 xc_filter gate_tail vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
 .ends lc_core

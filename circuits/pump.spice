@@ -1,40 +1,49 @@
 * LOGIC GATES
 .subckt pump_inv a y vdd vss m=1
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m} $ minimum logic
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ minimum logic
+* minimum logic
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m}
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
 .ends pump_inv
 
 .subckt pump_nand2 a b y vdd vss m=1
-Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ stacked, twice the inverter
-Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ stacked, twice the inverter
-Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ as the inverter
-Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ as the inverter
+* stacked nmos, twice the inverter
+Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
+Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
+* pmos as the inverter
+Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
+Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
 .ends pump_nand2
 
 .subckt pump_nor2 a b y vdd vss m=1
-Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ stacked, twice the inverter
-Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ stacked, twice the inverter
-Xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m} $ as the inverter
-Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m} $ as the inverter
+* stacked pmos, twice the inverter
+Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
+Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
+* nmos as the inverter
+Xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m}
+Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m}
 .ends pump_nor2
 
 .subckt pump_oai21 a b c y vdd vss m=1
 * y = not((a or b) and c): a NOR2 of a and b whose output c can hold high.
-Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ stacked, as the NOR2
-Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ stacked, as the NOR2
+* stacked pmos as the NOR2
+Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
+Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
 Xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ static hold only
-Xna y a z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ twice the NOR2, over the series enable
-Xnb y b z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ twice the NOR2, over the series enable
+* nmos twice the NOR2, over the series enable
+Xna y a z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
+Xnb y b z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
 Xnc z c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ series enable, as wide as the pair above
 .ends pump_oai21
 
 .subckt pump_aoi21 a b c y vdd vss m=1
 * y = not((a and b) or c): a NAND2 of a and b whose output c can hold low.
-Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ stacked, as the NAND2
-Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ stacked, as the NAND2
+* stacked nmos as the NAND2
+Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
+Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
 Xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m} $ static hold only
-Xpa y a z vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ twice the NAND2, under the series enable
-Xpb y b z vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ twice the NAND2, under the series enable
+* pmos twice the NAND2, under the series enable
+Xpa y a z vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
+Xpb y b z vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
 Xpc z c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ series enable, as wide as the pair below
 .ends pump_aoi21
 
@@ -60,27 +69,33 @@ Xswn src_n on dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 .subckt pump_buffer vdd vss inp inn out i_amp sink_bias
 
 * BIAS
-Xbias i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
-Xcpn nb i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
-Xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 10 uA unit
-Xcpc vbc i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 10 uA unit
+* one 10 uA unit each
+Xbias i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcpn nb i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcpc vbc i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xvbc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow, sets the cascode gate one vdsat up
 
 * INPUT PAIRS
 Xtp tail_p i_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 20 uA tail
 Xtn tail_n nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 20 uA tail
-Xip1 f1 inn tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-vt pair works down to the low rail
-Xip2 f2 inp tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-vt pair works down to the low rail
-Xin1 dl inn tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos pair covers the high rail
-Xin2 o1 inp tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos pair covers the high rail
+* low-vt pmos pair works down to the low rail
+Xip1 f1 inn tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xip2 f2 inp tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* nmos pair covers the high rail
+Xin1 dl inn tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xin2 o1 inp tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FOLDED CASCODE
-Xfs1 f1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 30 uA, more than the whole pmos tail
-Xfs2 f2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 30 uA, more than the whole pmos tail
-Xfc1 dl vbc f1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding cascode
-Xfc2 o1 vbc f2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding cascode
-Xl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-vt load keeps o1 high enough for the nmos pair
-Xl2 o1 dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-vt load keeps o1 high enough for the nmos pair
+* 30 uA a side, more than the whole pmos tail
+Xfs1 f1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+Xfs2 f2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+* folding cascodes
+Xfc1 dl vbc f1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfc2 o1 vbc f2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-vt loads keep o1 high enough for the nmos pair
+Xl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xl2 o1 dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * OUTPUT STAGE
 Xout out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=35 $ near the load's current density at the sink current, small systematic offset
@@ -138,10 +153,11 @@ Xndn dnb gd_rep enb gc_out vdd vss pump_aoi21 m=4
 Xndnr dn gc_out gd_rep vdd vss pump_nand2 m=4
 
 * STEERING
-Xwup vctrl ga_out src_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small drop at 630 uA
-Xwupr rep gb_rep src_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as its twin
-Xwdn vctrl gc_out src_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small drop at 630 uA
-Xwdnr rep gd_rep src_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as its twin
+* Each switch has a twin into rep; both are sized for a small drop at 630 uA.
+Xwup vctrl ga_out src_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xwupr rep gb_rep src_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xwdn vctrl gc_out src_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xwdnr rep gd_rep src_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * REPLICA NODE
 Xbuf vdd vss bin fbk rep i_amp sbias pump_buffer
@@ -175,12 +191,13 @@ Xith half_b half vdd vss pump_inv
 
 * LADDER
 Xlhead lad6 presetb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ladder on in preset only, 0.1 % drop
-Xlad0 lad1 vss vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
-Xlad1 lad2 lad1 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
-Xlad2 lad3 lad2 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
-Xlad3 lad4 lad3 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
-Xlad4 lad5 lad4 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
-Xlad5 lad6 lad5 vss sky130_fd_pr__res_high_po w=0.69 l=60 $ equal segments, 29 kOhm each
+* six equal segments of 29 kOhm
+Xlad0 lad1 vss vss sky130_fd_pr__res_high_po w=0.69 l=60
+Xlad1 lad2 lad1 vss sky130_fd_pr__res_high_po w=0.69 l=60
+Xlad2 lad3 lad2 vss sky130_fd_pr__res_high_po w=0.69 l=60
+Xlad3 lad4 lad3 vss sky130_fd_pr__res_high_po w=0.69 l=60
+Xlad4 lad5 lad4 vss sky130_fd_pr__res_high_po w=0.69 l=60
+Xlad5 lad6 lad5 vss sky130_fd_pr__res_high_po w=0.69 l=60
 
 * INPUT SELECT
 Xtt3 lad2 tap third third_b vdd vss pump_tgate

@@ -1,10 +1,12 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and its fix, in the order met. The figures come from runs of the
-schematics with the kit's models, at tt unless a corner is named, outside signoff: the block benches in
-``benches/blocks/``, the tuning and preset benches, the swap decks in ``benches/swaps/`` and the loop deck.
-The behavioural loop has no kit models at all.
+Each note gives what failed, its cause and its fix, in the order met. Unless a note names its run, the
+figures come from development runs at tt of the bench it names, through ``signoff sim`` or, for the early
+notes, plain ngspice: the block benches in ``benches/blocks/``, the tuning and preset benches, the swap decks
+in ``benches/swaps/`` and the loop deck. Figures of a whole run name it (for example "CI of 0ccea62"). Until
+the tank was drawn the benches simulated its schematic; since then they simulate its extracted netlist. The
+behavioural loop has no kit models at all.
 
 Behavioural loop and measurement
 --------------------------------
@@ -12,7 +14,8 @@ Behavioural loop and measurement
 Edge times rounded to 10 ps
    The first behavioural lock showed a lock error of exactly 10 ps and offsets in steps of 10 ps. ngspice's
    ``echo`` writes a vector with six significant digits, which at 2.5 µs is 10 ps. The decks now write edge
-   times with ``print``, which keeps ten digits.
+   times with ``print``, which keeps seven (1 ps at 2.5 µs), and the loop deck measures each feedback edge's
+   offset from its reference edge directly, so the lock figures do not rest on the edge times' digits.
 
 XSPICE node named ``null``
    The behavioural phase detector would not load. ``null`` is reserved for an unconnected XSPICE port, so the
