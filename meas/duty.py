@@ -1,5 +1,3 @@
-"""Duty cycle at the ADC clock input from the waveforms that benches/buffer.sp writes."""
-
 import sys
 
 from meas.table import MeasureError, command, figure, read, read_values

@@ -1,5 +1,3 @@
-"""Modulation gain and phase lag of the oscillator from the edge times that benches/vco_fm.sp writes."""
-
 import bisect
 import math
 import sys

@@ -1,5 +1,3 @@
-"""Cycle slips of the behavioural loop over a temperature ramp, from the digital edges that the model deck dumps."""
-
 import sys
 
 from meas.table import MeasureError, figure, read_values

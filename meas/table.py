@@ -1,5 +1,3 @@
-"""Reading the whitespace-separated tables that the benches write."""
-
 import sys
 
 

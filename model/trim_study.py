@@ -1,17 +1,10 @@
-"""Bandwidth and margin after trim for a changed trim constant, filter or tank capacitance on vctrl.
-
-Each case scales the trim constant, the filter's R and C1, and the tank's capacitance on vctrl of the fitted
-blocks of one or more corners, lets the logic's rule choose the pump code again from the scaled trim constant
-(round(trim_k / count difference) at the codes the logic chose), and runs the worst case of model/loop.py over
-trim and operating temperature and vctrl 0.4 to 1.4 V. The first case is the design as built.
-"""
-
 import sys
 
 from meas.table import MeasureError
 from model import loop
 
-# (trim constant, R, C1, tank capacitance on vctrl), each as a factor of the design
+# (trim constant, R, C1, tank capacitance on vctrl), each as a factor of the design; the first case is the
+# design as built, and each case lets the logic's rule choose icp again from its trim constant
 CASES = [
     (1.0, 1.0, 1.0, 1.0),
     (1.45, 1.0, 1.0, 1.0),
