@@ -1,50 +1,87 @@
 source [file join [pwd] benches/run.tcl]
 
-# Random jitter at the ADC clock, an ESTIMATE from simulated sensitivities and device noise. ngspice's
-# devices are silent in transient, so the oscillator's sensitivity comes from charge kicks in a transient
-# and every noise density from .noise at the bias points, and model/loop.py shapes them by the loop.
-
-# LOOP DATA
-# The fitted blocks and trims of this corner come from the model bench of the same run, whose folder
-# the bench's argument names (for example build/signoff/pll/spec/model).
 set corner $env(SIGNOFF_CORNER)
 if {$corner ne "tt"} {
     puts stderr "the noise estimate is set up for tt only, not $corner"
     exit 1
 }
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh benches/noise.tcl MODEL_RUN_FOLDER"
-    exit 2
+puts "ESTIMATE: every figure below comes from simulated sensitivities and .noise densities, not from a noise transient (ngspice's devices are silent in transient)"
+puts "ASSUMED: the reference at -130 dBc/Hz at 10 kHz, falling 20 dB a decade to a -150 dBc/Hz floor"
+
+set cpu [dict create]
+proc part {name deck log} {
+    global cpu
+    set seconds [spice $deck $log]
+    if {[dict exists $cpu $name]} {
+        set seconds [expr {$seconds + [dict get $cpu $name]}]
+    }
+    dict set cpu $name $seconds
 }
-set model [file join $root [lindex $argv 0] $corner]
-foreach name {blocks.json choices.json} {
-    if {![file exists [file join $model $name]]} {
-        puts stderr "no $name in $model: the model bench must run first"
+
+# Figures of a Python step as a dict; step passes them through to signoff as well.
+proc quiet_step {module args} {
+    global root last_output
+    if {[catch {exec env PYTHONPATH=$root python3 -m $module {*}$args} output]} {
+        puts stderr "$module: $output"
         exit 1
     }
-    file copy -force [file join $model $name] $name
+    set last_output $output
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
 }
-measure meas.noise setup blocks.json choices.json lock.spice pump_code.spice
+
+proc step {module args} {
+    global last_output
+    set figures [quiet_step $module {*}$args]
+    puts $last_output
+    return $figures
+}
+
+# BAND SEARCH
+# The sequencer's rule on each code it asks for at vdd/2, one short run a code.
+close [open noise_codes.txt w]
+set asked {}
+while 1 {
+    set found [quiet_step meas.noise search noise_codes.txt noise_code.spice]
+    if {![dict exists $found search_next]} {
+        puts $last_output
+        break
+    }
+    set code [dict get $found search_next]
+    if {$code in $asked || [llength $asked] > 6} {
+        puts stderr "the band search asked again for code $code: see noise_code*.log"
+        exit 1
+    }
+    lappend asked $code
+    part search benches/noise_code.sp noise_code_$code.log
+}
+
+# LOCKED POINT
+# The searched code's curve gives the locked vctrl, gain and capacitance on vctrl, and the trim's icp.
+part curve benches/noise_curve.sp noise_curve.log
+step meas.noise locked noise_curve.txt noise_code.spice lock.json lock.spice pump_code.spice
 
 # OSCILLATOR SENSITIVITY
-# A kick-free run gives the settled frequency, so that the kicks of the second run fall evenly over
-# the cycle.
-measure meas.isf quiet kicks.spice
-set quiet_cpu [spice benches/noise_isf.sp noise_quiet.log]
-file rename -force isf_wave.txt quiet_wave.txt
-measure meas.isf schedule quiet_wave.txt kicks.spice kicks.tsv
-set isf_cpu [spice benches/noise_isf.sp noise_isf.log]
-measure meas.isf measure isf_wave.txt kicks.tsv isf.tsv noise_points.spice
+step meas.isf locked kicks.spice kicks.tsv
+part isf benches/noise_isf.sp noise_isf.log
+step meas.isf measure isf_wave.txt kicks.tsv isf.tsv noise_points.spice
 
-# DEVICE NOISE
-set osc_cpu [spice benches/noise_osc.sp noise_osc.log]
-set pump_cpu [spice benches/noise_pump.sp noise_pump.log]
+# DEVICE NOISE, PUMP PULSES AND STEERING NODES
+part osc_noise benches/noise_osc.sp noise_osc.log
+part pump benches/noise_pump.sp noise_pump.log
+part pump benches/noise_steer.sp noise_steer.log
+part pump benches/noise_duty.sp noise_duty.log
 
 # BUDGET
-puts "ESTIMATE: every figure below comes from simulated sensitivities and .noise densities, not from a noise transient"
-measure meas.noise isf.tsv noise_osc.tsv pump_on.txt pump_off.txt isf_wave.txt blocks.json choices.json
-puts [format "cpu_quiet_s = %.1f" $quiet_cpu]
-puts [format "cpu_isf_s = %.1f" $isf_cpu]
-puts [format "cpu_osc_noise_s = %.1f" $osc_cpu]
-puts [format "cpu_pump_noise_s = %.1f" $pump_cpu]
-puts [format "cpu_s = %.1f" [expr {$quiet_cpu + $isf_cpu + $osc_cpu + $pump_cpu}]]
+step meas.noise budget . $env(SIGNOFF_TEMP) noise_spectra.tsv
+set total 0.0
+dict for {name seconds} $cpu {
+    puts [format "cpu_%s_s = %.1f" $name $seconds]
+    set total [expr {$total + $seconds}]
+}
+puts [format "cpu_s = %.1f" $total]

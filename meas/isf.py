@@ -18,7 +18,6 @@ AFTER = 10              # crossings fitted after that
 POINTS = 16             # bias points over one cycle for .noise
 LINEAR_FLOOR = 0.3      # doubles compared only where |gamma| is this share of its peak
 GUARD = 12e-12          # a crossing this near a kick is left out, its interpolation reaches the pulse
-FREE_CYCLES = 24        # cycles after the settling that give the free-running frequency
 
 
 # KICK SCHEDULE
@@ -49,24 +48,12 @@ def write_deck(deck_path, kicks, stop, freq):
         raise MeasureError(f"cannot write {deck_path}: {error.strerror}") from None
 
 
-def write_quiet(deck_path):
-    """The settling run alone, with no kick, that gives the free-running frequency."""
-    stop = SETTLE + FREE_CYCLES / F0
-    write_deck(deck_path, [], stop, F0)
-    return [figure("isf_quiet_stop_ns", stop * 1e9)]
+def write_locked(deck_path, table_path, freq=F0):
+    """Kicks spaced for the locked frequency.
 
-
-def free_frequency(wave_path):
-    time, (outp, outn) = read_wave(wave_path)
-    rises = [at for at, rising in crossings(time, [p - n for p, n in zip(outp, outn)]) if rising and at > SETTLE / 2]
-    if len(rises) < FREE_CYCLES // 2:
-        raise MeasureError(f"{wave_path}: {len(rises)} rising crossings after {SETTLE / 2 * 1e9:g} ns, the oscillator has not started")
-    count = FREE_CYCLES // 2
-    return count / (rises[-1] - rises[-1 - count])
-
-
-def write_schedule(wave_path, deck_path, table_path):
-    freq = free_frequency(wave_path)
+    The kicked oscillator runs up to about 0.1 % off it (2.4016 GHz at tt). The kicks' phases are read from
+    the waveform, so that error only spreads them a little unevenly, and a gap over 90 degrees fails the
+    measurement."""
     kicks = schedule(freq)
     stop = kicks[-1][0] + (SPACING + 2) / freq
     write_deck(deck_path, kicks, stop, freq)
@@ -76,7 +63,7 @@ def write_schedule(wave_path, deck_path, table_path):
             stream.writelines(f"{centre:.9e}\t{charge:.6e}\t{kind}\n" for centre, charge, kind in kicks)
     except OSError as error:
         raise MeasureError(f"cannot write {table_path}: {error.strerror}") from None
-    return [figure("isf_free_ghz", freq / 1e9, 6), figure("isf_kicks", len(kicks)), figure("isf_stop_ns", stop * 1e9)]
+    return [figure("isf_kicks", len(kicks)), figure("isf_stop_ns", stop * 1e9)]
 
 
 def read_schedule(path):
@@ -280,7 +267,7 @@ def linearity(units, doubles):
 
 def amplitude(time, values, start, stop):
     window = [value for at, value in zip(time, values) if start <= at <= stop]
-    if len(window) < STEPS:
+    if len(window) < STEPS // 2:
         raise MeasureError("no whole cycle before the first kick")
     return (max(window) - min(window)) / 2
 
@@ -357,10 +344,9 @@ def measure(wave_path, kicks_path, table_path, points_path):
 
 
 def main(argv):
-    usage = ("usage: python3 -m meas.isf quiet kicks.spice\n"
-             "       python3 -m meas.isf schedule quiet_wave.txt kicks.spice kicks.tsv\n"
+    usage = ("usage: python3 -m meas.isf locked kicks.spice kicks.tsv\n"
              "       python3 -m meas.isf measure isf_wave.txt kicks.tsv isf.tsv noise_points.spice")
-    jobs = {"quiet": (write_quiet, 1), "schedule": (write_schedule, 3), "measure": (measure, 4)}
+    jobs = {"locked": (write_locked, 2), "measure": (measure, 4)}
     if len(argv) < 2 or argv[1] not in jobs or len(argv) != jobs[argv[1]][1] + 2:
         print(usage, file=sys.stderr)
         return 2

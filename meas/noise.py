@@ -1,21 +1,155 @@
+import json
 import math
+import os
+import re
 import sys
 
 from meas import isf
-from meas.table import MeasureError, figure, read
-from model import loop
+from meas.table import MeasureError, figure, read, read_values
+from meas.temp import search_code
+from model import fit, loop
 
 CARRIER = 2.4e9
-REFERENCE_DBC = -150    # assumed flat phase noise of the 100 MHz reference
+REF_HZ = 1e8
+DIVIDE = 24
 BASE_LOW, BASE_BINS = 1e4, 9   # baseband .noise from 10 kHz, two points a decade
 WIDEBAND = 1e8          # above this the pump's spectrum is taken as its wideband floor
 OFFSETS = (1e6, 10e6)   # offsets at which the oscillator's phase noise is printed
+CODE_READ, CODE_STOP = 30e-9, 40e-9     # each code run is read from here to its end
+CURVE_STOP = 126e-9     # end of the staircase
+
+# ASSUMED REFERENCE
+# A 100 MHz crystal oscillator at -130 dBc/Hz at 10 kHz, falling 20 dB a decade to a -150 dBc/Hz floor.
+REFERENCE_NEAR = (1e4, -130)
+REFERENCE_FLOOR_DBC = -150
+REFERENCE_SLOPE = 2     # power of 1/f above the floor
 
 # EDGE-RATE ESTIMATE OF THE DIVIDER AND BUFFER
 # Each stage adds kT/C of noise voltage on its switching node, turned into time by the edge rate.
 STAGE_C = 10e-15
 DIVIDER_STAGES = 16     # four flip-flops of about four gates each, rippled
 BUFFER_STAGES = 6       # two amplifiers, slicer and three inverters
+
+
+# BAND SEARCH
+
+class Unmeasured(Exception):
+    pass
+
+
+class Trials(dict):
+    """Frequencies by code that name the first code the search asks for and has not got."""
+
+    def __contains__(self, code):
+        if not dict.__contains__(self, code):
+            raise Unmeasured(code)
+        return True
+
+
+def code_table(path):
+    """{code: frequency} of the code runs so far; an empty file is a search not yet started."""
+    try:
+        with open(path) as stream:
+            if not stream.read().strip():
+                return {}
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for run in fit.read_runs(path, ["time", "vd", "code_n"]):
+        code = int(round(fit.constant(run, "code_n", path)))
+        if code in found:
+            raise MeasureError(f"{path}: code {code} twice")
+        if run["time"][-1] < CODE_STOP * (1 - 1e-6):
+            raise MeasureError(f"{path}: the run of code {code} ends at {run['time'][-1] * 1e9:.3f} ns")
+        edges = [at for at in fit.crossings(run["time"], run["vd"], 0.0) if at >= CODE_READ]
+        if len(edges) < 4:
+            raise MeasureError(f"{path}: code {code} has {len(edges)} rising crossings after {CODE_READ * 1e9:g} ns")
+        found[code] = (len(edges) - 1) / (edges[-1] - edges[0])
+    return found
+
+
+def write_code(path, code):
+    levels = " ".join(f"b{index}={loop.bit(code, index)}" for index in range(loop.BANK_BITS))
+    try:
+        with open(path, "w") as stream:
+            stream.write(f".param code={code} {levels}\n")
+    except OSError as error:
+        raise MeasureError(f"cannot write {path}: {error.strerror}") from None
+
+
+def search(table_path, include_path):
+    """The sequencer's search on the codes run so far: the next code to run, or the code it keeps."""
+    freqs = code_table(table_path)
+    try:
+        code = search_code(Trials(freqs))
+    except Unmeasured as missing:
+        write_code(include_path, missing.args[0])
+        return [figure("search_next", missing.args[0])]
+    write_code(include_path, code)
+    return [figure("code", code), figure("code_ghz", freqs[code] / 1e9, 6), figure("search_runs", len(freqs))]
+
+
+# LOCKED POINT
+
+def read_code(path):
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    found = re.search(r"\bcode=(\d+)\b", text)
+    if not found:
+        raise MeasureError(f"{path}: no code")
+    return int(found.group(1))
+
+
+def lock_curve(curve_path, code):
+    """The searched code's settled curve and its bias pole, from the staircase."""
+    runs = fit.read_runs(curve_path, ["time", "vd", "vctrl_v", "ivctrl", "supply_v"])
+    if len(runs) != 1:
+        raise MeasureError(f"{curve_path}: {len(runs)} runs, one expected")
+    run = runs[0]
+    if run["time"][-1] < CURVE_STOP * (1 - 1e-6):
+        raise MeasureError(f"{curve_path}: the staircase ends at {run['time'][-1] * 1e9:.3f} ns")
+    steps = fit.curve(run, curve_path)
+    cap, _ = fit.fit_capacitance(steps)
+    tau_pole, tau_zero, _, _ = fit.bias_pole(steps)
+    volts = [step["vctrl"] for step in steps]
+    curve = loop.Curve(code, volts, [step["f"] for step in steps],
+                       [fit.polyval(cap, level - fit.U_CENTRE) for level in volts])
+    return curve, tau_pole, tau_zero, fit.constant(run, "supply_v", curve_path)
+
+
+def locked(curve_path, code_path, lock_path, spice_path, pump_path):
+    """Locked vctrl, gain and capacitance of the searched code, and the icp that the trim gives it."""
+    code = read_code(code_path)
+    curve, tau_pole, tau_zero, vdd = lock_curve(curve_path, code)
+    vctrl = curve.crossing(CARRIER)
+    low, high = loop.trim_counts(curve, vdd, REF_HZ, DIVIDE)
+    icp = loop.icp_from_difference(high - low)
+    point = {"code": code, "icp": icp, "vctrl_v": vctrl, "kvco_hz_per_v": curve.slope(vctrl),
+             "cvco_f": curve.capacitance(vctrl), "tau_pole_s": tau_pole, "tau_zero_s": tau_zero, "vdd": vdd}
+    bank = " ".join(f"bit{index}={loop.bit(code, index)}" for index in range(loop.BANK_BITS))
+    pump = " ".join(f"icp{index}={loop.bit(icp, index)}" for index in range(loop.PUMP_BITS))
+    try:
+        with open(lock_path, "w") as stream:
+            json.dump(point, stream, indent=1)
+        with open(spice_path, "w") as stream:
+            stream.write(f".param {bank} vlock={vctrl:.6f} cvco={point['cvco_f']:.6e}\n")
+        with open(pump_path, "w") as stream:
+            stream.write(f".param {pump}\n")
+    except OSError as error:
+        raise MeasureError(f"cannot write the locked point: {error.strerror}") from None
+    return [figure("locked_code", code), figure("trim_difference", high - low), figure("locked_icp", icp),
+            figure("locked_vctrl_v", vctrl), figure("kvco_mhz_per_v", point["kvco_hz_per_v"] / 1e6),
+            figure("cvco_pf", point["cvco_f"] * 1e12), figure("tau_pole_ns", tau_pole * 1e9),
+            figure("tau_zero_ns", tau_zero * 1e9)]
+
+
+def read_point(path):
+    point = loop.load(path)
+    names = ["code", "icp", "vctrl_v", "kvco_hz_per_v", "cvco_f", "tau_pole_s", "tau_zero_s", "vdd"]
+    return {name: loop.number(loop.field(point, name, path), f"{path} {name}") for name in names}
 
 
 # OSCILLATOR
@@ -85,10 +219,10 @@ def oscillator(kicks, rows):
     return ssb, white_ssb
 
 
-# PUMP
+# SPECTRA
 
 def spectrum(path):
-    """(frequency, density in A^2/Hz) of an ngspice wrdata file of onoise_spectrum."""
+    """(frequency, density squared) of an ngspice wrdata file of onoise_spectrum."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
@@ -125,24 +259,120 @@ def log_interpolate(points, freq):
             return s0 * (s1 / s0) ** (math.log(freq / f0) / math.log(f1 / f0))
 
 
-def pump_density(on, off, duty):
-    """Average output density of legs that conduct for a share 'duty' of each reference cycle.
+# PUMP
+
+def pump_currents(path):
+    """UP and DN leg currents at the held vctrl, each with the idle current taken off."""
+    values = dict(read_values(path, ["both_a", "up_a", "dn_a", "off_a"]))
+    missing = [name for name in ("up_a", "dn_a", "off_a") if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    up, down = values["up_a"] - values["off_a"], values["off_a"] - values["dn_a"]
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"{path}: a leg gives no current (UP {up:g} A, DN {down:g} A)")
+    return up, down
+
+
+def pulse_duty(path, up_a, down_a, ref_hz=REF_HZ, cycles=2):
+    """Noise duty of each leg from its steering switch's current over the last whole reference cycles.
+
+    The current normalised to the leg's held current, w(t), gates the leg's noise: the slow noise by the
+    square of the mean of w and the wideband floor by the mean of w^2. Each cycle starts a tenth of a period
+    before its reference edge. Returns (mean w, mean w^2) for UP and DN, and the PFD's UP and DN overlap.
+    """
+    runs = fit.read_runs(path, ["time", "ref_v", "up_v", "dn_v", "i_up", "i_dn", "supply_v"])
+    if len(runs) != 1:
+        raise MeasureError(f"{path}: {len(runs)} runs, one expected")
+    run = runs[0]
+    times, half, period = run["time"], fit.constant(run, "supply_v", path) / 2, 1 / ref_hz
+    edges = [edge for edge in fit.crossings(times, run["ref_v"], half) if edge + 0.9 * period <= times[-1]]
+    if len(edges) < cycles:
+        raise MeasureError(f"{path}: {len(edges)} whole reference cycles, {cycles} needed")
+    start, stop = edges[-cycles] - 0.1 * period, edges[-1] + 0.9 * period
+    duties = []
+    for name, held in (("i_up", up_a), ("i_dn", down_a)):
+        charge = fit.integrate(times, run[name], start, stop)
+        square = fit.integrate(times, [value ** 2 for value in run[name]], start, stop)
+        duty = abs(charge) / (held * (stop - start))
+        if not 0 < duty < 1:
+            raise MeasureError(f"{path}: {name} gives a duty of {duty:g}")
+        duties.append((duty, square / (held ** 2 * (stop - start))))
+    pulses = []
+    for name in ("up_v", "dn_v"):
+        rises = [at for at in fit.crossings(times, run[name], half) if edges[-1] - 0.1 * period <= at <= edges[-1] + period / 2]
+        falls = [at for at in fit.crossings(times, run[name], half, rising=False) if rises and at > rises[0]]
+        if len(rises) != 1 or not falls:
+            raise MeasureError(f"{path}: no single {name[:2]} pulse at the last reference edge")
+        pulses.append((rises[0], falls[0]))
+    overlap = min(pulses[0][1], pulses[1][1]) - max(pulses[0][0], pulses[1][0])
+    if overlap <= 0:
+        raise MeasureError(f"{path}: UP and DN do not overlap")
+    return duties[0], duties[1], overlap
+
+
+def pump_density(on, off, duty, square=None):
+    """Average output density of legs whose noise is gated by w(t), with mean(w) = duty and mean(w^2) = square.
 
     Noise much slower than the reference is gated as a whole, so its density scales by duty^2. The wideband
-    floor, taken as the smallest density above WIDEBAND, is sampled afresh in every window and scales by duty.
-    The off state scales by 1 - duty.
+    floor, taken as the smallest density above WIDEBAND, is sampled afresh in every window and scales by
+    square, which is duty for a rectangular pulse. The off state scales by 1 - duty.
     """
-    if not 0 < duty < 1:
-        raise MeasureError(f"pump duty {duty:g} must lie between 0 and 1")
+    square = duty if square is None else square
+    if not 0 < duty < 1 or not duty ** 2 <= square < 1:
+        raise MeasureError(f"pump duty {duty:g} must lie between 0 and 1 and its mean square {square:g} between duty^2 and 1")
     floor = [density for freq, density in on if freq >= WIDEBAND]
     if not floor:
         raise MeasureError(f"the pump's spectrum stops below {WIDEBAND:g} Hz, so its wideband floor is unknown")
     wideband = min(floor)
 
     def density(freq):
-        return (duty ** 2 * log_interpolate(on, freq) + (duty - duty ** 2) * wideband
+        return (duty ** 2 * log_interpolate(on, freq) + (square - duty ** 2) * wideband
                 + (1 - duty) * log_interpolate(off, freq))
     return density, wideband
+
+
+# CHARGE SHARING OF THE STEERING NODES
+
+def steering_capacitance(path):
+    values = dict(read_values(path, ["src_p_f", "src_n_f"]))
+    if set(values) != {"src_p_f", "src_n_f"} or min(values.values()) <= 0:
+        raise MeasureError(f"{path}: needs src_p_f and src_n_f, both above zero")
+    return values["src_p_f"], values["src_n_f"]
+
+
+def shared_density(replica, capacitance, temp_c, ref_hz=REF_HZ):
+    """Current density into vctrl of the replica's noise, carried by the steering nodes' charge.
+
+    At every reference edge each steering node leaves the replica node for vctrl and gives it
+    C (v_rep - v_ctrl), so the replica's noise is sampled at f_ref and enters as a current train. Its
+    one-sided density is (C f_ref)^2 times the replica's density folded at every multiple of f_ref that the
+    spectrum reaches, and the switch's own kT/C on the node adds 2 kT C f_ref:
+        S_i(f) = (C f_ref)^2 [S_v(f) + sum over m >= 1 of S_v(m f_ref - f) + S_v(m f_ref + f)] + 2 kT C f_ref
+    """
+    if capacitance <= 0:
+        raise MeasureError("the steering capacitance must be above zero")
+    top = replica[-1][0]
+    if top < 10 * ref_hz:
+        raise MeasureError(f"the replica's spectrum stops at {top:g} Hz, short of ten reference harmonics")
+    sampled = 2 * loop.BOLTZMANN * (temp_c + loop.KELVIN) * capacitance * ref_hz
+
+    def density(freq):
+        total = log_interpolate(replica, freq)
+        harmonic = 1
+        while harmonic * ref_hz + freq <= top:
+            total += log_interpolate(replica, harmonic * ref_hz - freq) + log_interpolate(replica, harmonic * ref_hz + freq)
+            harmonic += 1
+        return (capacitance * ref_hz) ** 2 * total + sampled
+    return density
+
+
+# REFERENCE
+
+def reference(freq):
+    """Assumed L(f) of the reference."""
+    near_hz, near_dbc = REFERENCE_NEAR
+    floor = 10 ** (REFERENCE_FLOOR_DBC / 10)
+    return floor + (10 ** (near_dbc / 10) - floor) * (near_hz / freq) ** REFERENCE_SLOPE
 
 
 # DIVIDER AND BUFFER
@@ -166,80 +396,106 @@ def slew_rate(wave_path, vdd):
 
 # BUDGET
 
-def budget(kicks_path, osc_path, pump_on_path, pump_off_path, wave_path, blocks_path, choices_path):
-    data = loop.load(blocks_path)
-    blocks = loop.Blocks(data, blocks_path)
-    _, trims = loop.read_trims(loop.load(choices_path), choices_path)
-    locked, _, _, _ = loop.locked_loop(blocks, trims)
-    own = loop.field(data["temps"], str(blocks.temp), blocks_path)
-    duty = loop.positive(loop.field(own, "pfd_reset_s", blocks_path), f"{blocks_path} pfd_reset_s") * blocks.ref_hz
+SOURCES = ["osc", "pump", "steer", "filter", "ref", "div", "buf"]
 
-    kicks = sensitivity(kicks_path)
-    oscillator_ssb, white_ssb = oscillator(kicks, device_noise(osc_path))
-    pump, wideband = pump_density(spectrum(pump_on_path), spectrum(pump_off_path), duty)
-    slew = slew_rate(wave_path, blocks.vdd)
-    divider = edge_jitter(DIVIDER_STAGES, slew, blocks.temp)
-    buffer = edge_jitter(BUFFER_STAGES, slew, blocks.temp)
+
+def write_spectra(path, freqs, shaped, free):
+    lines = ["freq_hz\t" + "\t".join(SOURCES) + "\ttotal\tosc_free"]
+    for index, freq in enumerate(freqs):
+        values = [shaped[name][index] for name in SOURCES]
+        values += [sum(values), free(freq)]
+        lines.append(f"{freq:.6e}\t" + "\t".join(f"{10 * math.log10(value):.3f}" if value > 0 else "-inf"
+                                                  for value in values))
+    try:
+        with open(path, "w") as stream:
+            stream.write("\n".join(lines) + "\n")
+    except OSError as error:
+        raise MeasureError(f"cannot write {path}: {error.strerror}") from None
+
+
+def budget(folder, temp_c, spectra_path):
+    path = lambda name: os.path.join(folder, name)
+    point = read_point(path("lock.json"))
+    up, down = pump_currents(path("pump_dc.txt"))
+    filters = fit.filter_values(path("lpf_ac.txt"))
+    if temp_c not in filters:
+        raise MeasureError(f"{path('lpf_ac.txt')}: no filter at {temp_c} C")
+    r_ohm, c1, c2 = filters[temp_c]
+    shaped_loop = loop.Loop((up + down) / 2, point["kvco_hz_per_v"], r_ohm, c1,
+                            c2 + fit.WIRE_VCTRL_F + point["cvco_f"], DIVIDE, REF_HZ,
+                            point["tau_pole_s"], point["tau_zero_s"])
+    (duty_up, square_up), (duty_dn, square_dn), overlap = pulse_duty(path("duty.txt"), up, down)
+    duty, square = (duty_up + duty_dn) / 2, (square_up + square_dn) / 2
+    steer_p, steer_n = steering_capacitance(path("steer.txt"))
+
+    kicks = sensitivity(path("isf.tsv"))
+    oscillator_ssb, white_ssb = oscillator(kicks, device_noise(path("noise_osc.tsv")))
+    pump, wideband = pump_density(spectrum(path("pump_on.txt")), spectrum(path("pump_off.txt")), duty, square)
+    shared = shared_density(spectrum(path("replica.txt")), steer_p + steer_n, temp_c)
+    slew = slew_rate(path("isf_wave.txt"), point["vdd"])
+    divider = edge_jitter(DIVIDER_STAGES, slew, temp_c)
+    buffer = edge_jitter(BUFFER_STAGES, slew, temp_c)
 
     sources = {
         "osc": ("oscillator", oscillator_ssb),
         "pump": ("pump", pump),
+        "steer": ("pump", shared),
         "filter": ("resistor", None),
-        "ref": ("input", lambda freq: 10 ** (REFERENCE_DBC / 10)),
-        "div": ("input", lambda freq: loop.white_from_jitter(divider, blocks.ref_hz)),
+        "ref": ("input", reference),
+        "div": ("input", lambda freq: loop.white_from_jitter(divider, REF_HZ)),
         "buf": ("output", lambda freq: loop.white_from_jitter(buffer, CARRIER)),
     }
-    total, parts, _, _ = loop.jitter_budget(locked, sources, CARRIER, blocks.temp)
+    total, parts, freqs, shaped = loop.jitter_budget(shaped_loop, sources, CARRIER, temp_c)
+    write_spectra(spectra_path, freqs, shaped, oscillator_ssb)
 
     lines = [figure("jitter_ps", total * 1e12)]
-    for name, part in parts.items():
-        lines.append(figure(f"jitter_{name}_ps", part * 1e12))
-        lines.append(figure(f"share_{name}_pct", 100 * part ** 2 / total ** 2))
+    for name in SOURCES:
+        lines.append(figure(f"jitter_{name}_ps", parts[name] * 1e12))
+        lines.append(figure(f"share_{name}_pct", 100 * parts[name] ** 2 / total ** 2))
     for offset in OFFSETS:
         lines.append(figure(f"osc_pn_{offset / 1e6:g}mhz_dbc", 10 * math.log10(oscillator_ssb(offset))))
         lines.append(figure(f"osc_slow_share_{offset / 1e6:g}mhz_pct", 100 * (1 - white_ssb(offset) / oscillator_ssb(offset))))
     lines += [
+        figure("pump_up_ua", up * 1e6),
+        figure("pump_dn_ua", down * 1e6),
+        figure("pump_duty_up_pct", 100 * duty_up),
+        figure("pump_duty_dn_pct", 100 * duty_dn),
+        figure("pump_duty_square_pct", 100 * square),
+        figure("pfd_overlap_ps", overlap * 1e12),
         figure("pump_wideband_pa_rthz", math.sqrt(wideband) * 1e12),
-        figure("pump_duty_pct", 100 * duty),
+        figure("steer_p_pf", steer_p * 1e12),
+        figure("steer_n_pf", steer_n * 1e12),
+        figure("steer_1mhz_pa_rthz", math.sqrt(shared(1e6)) * 1e12),
+        figure("pump_1mhz_pa_rthz", math.sqrt(pump(1e6)) * 1e12),
+        figure("ref_10khz_dbc", 10 * math.log10(reference(1e4))),
         figure("edge_rate_v_per_ns", slew * 1e-9),
         figure("div_edge_fs", divider * 1e15),
         figure("buf_edge_fs", buffer * 1e15),
-        figure("loop_bw_mhz", loop.analyse(locked)["bw_hz"] / 1e6),
+        figure("filter_r_kohm", r_ohm / 1e3),
+        figure("filter_c1_pf", c1 * 1e12),
+        figure("loop_bw_mhz", loop.analyse(shaped_loop)["bw_hz"] / 1e6),
+        figure("loop_cl_bw_mhz", loop.closed_loop_bandwidth(shaped_loop) / 1e6),
     ]
     return lines
 
 
-def setup(blocks_path, choices_path, lock_path, pump_path):
-    """Parameter files of the locked point: bank code and vctrl for the oscillator, icp code for the pump."""
-    blocks = loop.Blocks(loop.load(blocks_path), blocks_path)
-    _, trims = loop.read_trims(loop.load(choices_path), choices_path)
-    _, code, icp, vctrl = loop.locked_loop(blocks, trims)
-    bank = " ".join(f"bit{index}={loop.bit(code, index)}" for index in range(loop.BANK_BITS))
-    pump = " ".join(f"icp{index}={loop.bit(icp, index)}" for index in range(loop.PUMP_BITS))
-    try:
-        with open(lock_path, "w") as stream:
-            stream.write(f".param {bank} vlock={vctrl:.6f}\n")
-        with open(pump_path, "w") as stream:
-            stream.write(f".param {pump}\n")
-    except OSError as error:
-        raise MeasureError(f"cannot write the locked point: {error.strerror}") from None
-    return [figure("loop_code", code), figure("loop_icp", icp), figure("loop_vctrl_v", vctrl)]
-
-
-FILES = ["isf.tsv", "noise_osc.tsv", "pump_on.txt", "pump_off.txt", "isf_wave.txt", "blocks.json", "choices.json"]
-
-
 def main(argv):
-    if len(argv) == 6 and argv[1] == "setup":
-        job, paths = setup, argv[2:]
-    elif len(argv) == len(FILES) + 1:
-        job, paths = budget, argv[1:]
-    else:
-        print(f"usage: python3 -m meas.noise {' '.join(FILES)}\n"
-              "       python3 -m meas.noise setup blocks.json choices.json lock.spice pump_code.spice", file=sys.stderr)
+    usage = ("usage: python3 -m meas.noise search noise_codes.txt noise_code.spice\n"
+             "       python3 -m meas.noise locked noise_curve.txt noise_code.spice lock.json lock.spice pump_code.spice\n"
+             "       python3 -m meas.noise budget FOLDER TEMP_C noise_spectra.tsv")
+    jobs = {"search": (search, 2), "locked": (locked, 5), "budget": (budget, 3)}
+    if len(argv) < 2 or argv[1] not in jobs or len(argv) != jobs[argv[1]][1] + 2:
+        print(usage, file=sys.stderr)
         return 2
+    arguments = argv[2:]
+    if argv[1] == "budget":
+        try:
+            arguments[1] = int(round(float(arguments[1])))
+        except ValueError:
+            print(f"noise: temperature {arguments[1]!r} is not a number", file=sys.stderr)
+            return 2
     try:
-        lines = job(*paths)
+        lines = jobs[argv[1]][0](*arguments)
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

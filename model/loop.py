@@ -241,6 +241,14 @@ def analyse(loop):
     return {"bw_hz": bandwidth, "pm_deg": margin, "pm_cycle_deg": cycle}
 
 
+def closed_loop_bandwidth(loop):
+    """Highest frequency where |G/(1+G)| of the averaged gain with its delay falls through 1/sqrt(2)."""
+    def scaled(s):
+        gain = loop.averaged(s)
+        return math.sqrt(2) * gain / (1 + gain)
+    return crossings(scaled, loop.ref_hz * 1e-4, loop.ref_hz / 2)[-1]
+
+
 # BLOCK DATA
 
 class Blocks:
@@ -355,7 +363,8 @@ def table_rows(blocks, trims):
             loop = blocks.loop(op_temp, code, icp, vctrl)
             rows.append({"trim_temp": trim_temp, "op_temp": op_temp, "code": code, "icp": icp, "vctrl_v": vctrl,
                          "kvco_mhz_per_v": loop.kvco / 1e6, "icp_ua": loop.icp_a * 1e6, "c2_pf": loop.c2 * 1e12,
-                         "pole_zero_factor": loop.pole_zero_factor(), **analyse(loop)})
+                         "pole_zero_factor": loop.pole_zero_factor(), "cl_bw_hz": closed_loop_bandwidth(loop),
+                         **analyse(loop)})
     return rows
 
 
@@ -368,6 +377,8 @@ def figures(blocks, trims, trim_k, rows):
     lines = [
         figure("bw_min_mhz", min(row["bw_hz"] for row in rows) / 1e6),
         figure("bw_max_mhz", max(row["bw_hz"] for row in rows) / 1e6),
+        figure("cl_bw_min_mhz", min(row["cl_bw_hz"] for row in rows) / 1e6),
+        figure("cl_bw_max_mhz", max(row["cl_bw_hz"] for row in rows) / 1e6),
         figure("pm_min_deg", worst["pm_deg"]),
         figure("pm_min_trim_temp_c", worst["trim_temp"]),
         figure("pm_min_op_temp_c", worst["op_temp"]),
@@ -388,13 +399,13 @@ def figures(blocks, trims, trim_k, rows):
 
 
 COLUMNS = ["trim_temp", "op_temp", "code", "icp", "vctrl_v", "kvco_mhz_per_v", "icp_ua", "c2_pf", "pole_zero_factor",
-           "bw_mhz", "pm_deg", "pm_cycle_deg"]
+           "bw_mhz", "pm_deg", "pm_cycle_deg", "cl_bw_mhz"]
 
 
 def write_table(path, rows):
     lines = ["\t".join(COLUMNS)]
     for row in rows:
-        values = dict(row, bw_mhz=row["bw_hz"] / 1e6)
+        values = dict(row, bw_mhz=row["bw_hz"] / 1e6, cl_bw_mhz=row["cl_bw_hz"] / 1e6)
         lines.append("\t".join(f"{values[name]:.6g}" for name in COLUMNS))
     try:
         with open(path, "w") as stream:
@@ -435,15 +446,6 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 BAND = (1e4, 20e6)      # integration band of the jitter
 GRID = 200              # points a decade
-
-
-def locked_loop(blocks, trims):
-    """The loop at the corner's own temperature, trimmed there, at the vctrl where it locks."""
-    if blocks.temp not in trims:
-        raise MeasureError(f"choices: no trim at {blocks.temp} C")
-    code, icp = trims[blocks.temp]
-    vctrl = blocks.curve(blocks.temp, code).crossing(blocks.divide * blocks.ref_hz)
-    return blocks.loop(blocks.temp, code, icp, vctrl), code, icp, vctrl
 
 
 def log_grid(low=BAND[0], high=BAND[1], per_decade=GRID):

@@ -100,10 +100,9 @@ def test_crossings_are_cubic_accurate():
         assert rising == (count % 2 == 1)
 
 
-def test_schedule_follows_the_free_frequency(tmp_path):
-    write_case(tmp_path, freq=2.41e9, kicks=[])
-    lines = isf.write_schedule(tmp_path / "wave.txt", tmp_path / "kicks.spice", tmp_path / "kicks.tsv")
-    assert "isf_free_ghz = 2.41" in lines
+def test_locked_schedule_spreads_the_kicks_over_one_cycle(tmp_path):
+    lines = isf.write_locked(tmp_path / "kicks.spice", tmp_path / "kicks.tsv", 2.41e9)
+    assert f"isf_kicks = {isf.PHASES + len(isf.DOUBLES)}" in lines
     kicks = isf.read_schedule(tmp_path / "kicks.tsv")
     phases = sorted((centre * 2.41e9) % 1 for centre, _, kind in kicks if kind == "unit")
     assert phases == pytest.approx(sorted([(isf.SETTLE * 2.41e9 + slot / isf.PHASES) % 1 for slot in range(isf.PHASES)]), abs=1e-6)
@@ -112,10 +111,11 @@ def test_schedule_follows_the_free_frequency(tmp_path):
 
 
 def test_dead_oscillator_fails(tmp_path):
+    isf.write_locked(tmp_path / "kicks.spice", tmp_path / "kicks.tsv")
     lines = ["time v(outp) v(outn)"] + [f"{index * 2e-12:.6e} 0.9 0.9" for index in range(30000)]
     (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError, match="not started"):
-        isf.free_frequency(tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match="crossings before"):
+        isf.measure(tmp_path / "wave.txt", tmp_path / "kicks.tsv", tmp_path / "isf.tsv", tmp_path / "points.spice")
 
 
 # LINEARITY CHECK

@@ -260,3 +260,15 @@ def test_filter_hand_check(tmp_path, name):
         assert got["pole_zero_factor"] == pytest.approx(16, abs=0.2)
     assert got["pm_min_deg"] >= 50
     assert 1 <= got["bw_min_mhz"] <= got["bw_max_mhz"] <= 4
+
+
+def test_closed_loop_bandwidth_of_a_second_order_loop():
+    # C2 a thousandth of C1 and the delay far below the natural frequency leave K (1 + s tau) / s^2, whose
+    # closed loop with zeta = 1 falls 3 dB at fn * sqrt(3 + sqrt(10))
+    c1, r = 1e-9, 3.2e3
+    tau = r * c1
+    omega = 2 / tau
+    kvco = omega ** 2 * 24 * c1 / 1e-4
+    shaped = loop.Loop(1e-4, kvco, r, c1, c1 / 1000, 24, 1e8)
+    expected = omega / (2 * math.pi) * math.sqrt(3 + math.sqrt(10))
+    assert loop.closed_loop_bandwidth(shaped) == pytest.approx(expected, rel=0.01)

@@ -95,14 +95,6 @@ def test_edge_jitter_white_level():
     assert loop.white_from_jitter(1e-12, 1e8) == pytest.approx((2 * math.pi * 1e-4) ** 2 / 1e8)
 
 
-def test_locked_loop_of_the_model_cases():
-    blocks = loop.Blocks(loop.load("tests/cases/loop_tt_blocks.json"))
-    _, trims = loop.read_trims(loop.load("tests/cases/loop_tt_choices.json"))
-    shaped, code, icp, vctrl = loop.locked_loop(blocks, trims)
-    assert (code, icp) == trims[27]
-    assert blocks.curve(27, code).frequency(vctrl) == pytest.approx(2.4e9, rel=1e-6)
-
-
 # OSCILLATOR FROM ISF AND DEVICE NOISE
 
 def write_device_noise(path, white, slow, floor=6e-21, points=16, spoil=None):
@@ -164,6 +156,15 @@ def test_pump_duty_scaling():
     assert density(1e9) == pytest.approx(0.1 * 1e-22)
 
 
+def test_pump_duty_of_a_shaped_pulse():
+    on = [(1e4, 1e-18), (1e8, 1e-22), (1e9, 1e-22)]
+    off = [(1e4, 0.0), (1e9, 0.0)]
+    density, _ = noise.pump_density(on, off, 0.1, 0.02)
+    assert density(1e4) == pytest.approx(0.01 * 1e-18 + 0.01 * 1e-22)
+    with pytest.raises(MeasureError, match="mean square"):
+        noise.pump_density(on, off, 0.1, 0.005)
+
+
 def test_pump_spectrum_without_wideband_fails():
     with pytest.raises(MeasureError, match="wideband"):
         noise.pump_density([(1e4, 1e-18), (1e6, 1e-20)], [(1e4, 0.0), (1e6, 0.0)], 0.03)
@@ -172,18 +173,6 @@ def test_pump_spectrum_without_wideband_fails():
 def test_garbled_pump_spectrum_fails():
     with pytest.raises(MeasureError, match="not a frequency"):
         noise.spectrum("tests/cases/noise_pump_garbled.txt")
-
-
-def test_setup_writes_the_locked_point(tmp_path):
-    lines = noise.setup("tests/cases/loop_tt_blocks.json", "tests/cases/loop_tt_choices.json",
-                        tmp_path / "lock.spice", tmp_path / "pump_code.spice")
-    _, trims = loop.read_trims(loop.load("tests/cases/loop_tt_choices.json"))
-    code, icp = trims[27]
-    assert f"loop_code = {code}" in lines and f"loop_icp = {icp}" in lines
-    lock = (tmp_path / "lock.spice").read_text()
-    assert all(f"bit{index}={(code >> index) & 1}" in lock for index in range(5))
-    pump = (tmp_path / "pump_code.spice").read_text()
-    assert all(f"icp{index}={(icp >> index) & 1}" in pump for index in range(6))
 
 
 def test_slew_rate_of_a_ramp(tmp_path):
@@ -196,3 +185,133 @@ def test_slew_rate_of_a_ramp(tmp_path):
         lines.append(f"{at:.6e} {level:.6f}")
     (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
     assert noise.slew_rate(tmp_path / "wave.txt", 1.8) == pytest.approx(36e9, rel=1e-6)
+
+
+# PUMP PULSES
+
+def write_pulses(path, shape, width=300e-12, up_a=400e-6, down_a=420e-6, cycles=3, step=5e-12):
+    """Aligned reference edges every 10 ns from 2 ns, PFD pulses of 370 ps from 280 ps after each edge, and
+    switch currents of the given shape and width from 400 ps after it."""
+    lines = ["time ref_v up_v dn_v vctrl_v i_up i_dn supply_v"]
+    for index in range(int((2e-9 + cycles * 10e-9) / step) + 1):
+        at = index * step
+        since = (at - 2e-9) % 10e-9 if at >= 2e-9 else -1.0
+        ref = 1.8 if 0 <= since < 5e-9 else 0.0
+        gate = 1.8 if 280e-12 <= since < 650e-12 else 0.0
+        share = shape((since - 400e-12) / width) if 400e-12 <= since < 400e-12 + width else 0.0
+        lines.append(f"{at:.6e} {ref} {gate} {gate} 0.9 {up_a * share:.6e} {-down_a * share:.6e} 1.8")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_duty_of_a_rectangular_pulse(tmp_path):
+    write_pulses(tmp_path / "duty.txt", lambda share: 1.0)
+    (up, up_square), (down, down_square), overlap = noise.pulse_duty(tmp_path / "duty.txt", 400e-6, 420e-6)
+    assert up == pytest.approx(0.03, rel=0.02) and down == pytest.approx(0.03, rel=0.02)
+    assert up_square == pytest.approx(0.03, rel=0.02)
+    assert overlap == pytest.approx(370e-12, abs=10e-12)
+
+
+def test_duty_of_a_triangular_pulse(tmp_path):
+    # w rises from 0 to 1 over the pulse: mean w is half the width's share, mean w^2 a third
+    write_pulses(tmp_path / "duty.txt", lambda share: share, width=600e-12)
+    (up, square), _, _ = noise.pulse_duty(tmp_path / "duty.txt", 400e-6, 420e-6)
+    assert up == pytest.approx(0.03, rel=0.02)
+    assert square == pytest.approx(0.02, rel=0.03)
+
+
+def test_duty_without_pulses_or_file_fails(tmp_path):
+    write_pulses(tmp_path / "duty.txt", lambda share: 0.0)
+    with pytest.raises(MeasureError, match="duty"):
+        noise.pulse_duty(tmp_path / "duty.txt", 400e-6, 420e-6)
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise.pulse_duty(tmp_path / "missing.txt", 400e-6, 420e-6)
+
+
+def test_pump_currents_take_off_the_idle_current(tmp_path):
+    (tmp_path / "pump_dc.txt").write_text("both_a = -1e-5\nup_a = 4.1e-4\ndn_a = -3.9e-4\noff_a = 1e-5\n")
+    assert noise.pump_currents(tmp_path / "pump_dc.txt") == (pytest.approx(4e-4), pytest.approx(4e-4))
+    # a failed operating point leaves the value empty
+    (tmp_path / "pump_dc.txt").write_text("both_a = -1e-5\nup_a = \ndn_a = -3.9e-4\noff_a = 1e-5\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        noise.pump_currents(tmp_path / "pump_dc.txt")
+
+
+# CHARGE SHARING
+
+def test_flat_replica_noise_folds_from_every_harmonic():
+    # 1 pF at 100 MHz, 10 nV/rtHz flat to 10 GHz: at 1 MHz the baseband and 99 harmonics on either side
+    replica = [(1e4, 1e-16), (1e10, 1e-16)]
+    density = noise.shared_density(replica, 1e-12, 27)
+    sampled = 2 * loop.BOLTZMANN * 300.15 * 1e-12 * 1e8
+    assert density(1e6) == pytest.approx((1e-12 * 1e8) ** 2 * 1e-16 * 199 + sampled, rel=1e-9)
+
+
+def test_a_silent_replica_leaves_the_switch_kt_over_c():
+    # kT/C on 1 pF sampled at 100 MHz: 2 kT C f_ref, about 1 pA/rtHz
+    density = noise.shared_density([(1e4, 0.0), (1e10, 0.0)], 1e-12, 27)
+    assert math.sqrt(density(1e5)) == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300.15 * 1e-12 * 1e8), rel=1e-9)
+
+
+def test_slow_replica_noise_enters_as_c_f_times_v():
+    # noise at baseband alone: the current is C f_ref times the replica's voltage
+    replica = [(1e4, 1e-12), (1e6, 1e-12), (2e6, 1e-40), (1e10, 1e-40)]
+    density = noise.shared_density(replica, 2e-12, -273.15)
+    assert math.sqrt(density(1e5)) == pytest.approx(2e-12 * 1e8 * 1e-6, rel=1e-6)
+
+
+def test_steering_needs_its_spectrum_and_capacitance(tmp_path):
+    with pytest.raises(MeasureError, match="harmonics"):
+        noise.shared_density([(1e4, 1e-16), (5e8, 1e-16)], 1e-12, 27)
+    (tmp_path / "steer.txt").write_text("src_p_f = 4.8e-13\n")
+    with pytest.raises(MeasureError, match="src_n_f"):
+        noise.steering_capacitance(tmp_path / "steer.txt")
+    (tmp_path / "steer.txt").write_text("src_p_f = 4.8e-13\nsrc_n_f = garbled\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        noise.steering_capacitance(tmp_path / "steer.txt")
+
+
+# REFERENCE
+
+def test_reference_profile():
+    assert 10 * math.log10(noise.reference(1e4)) == pytest.approx(-130, abs=1e-9)
+    # 20 dB a decade above the floor, then the floor
+    assert noise.reference(1e5) == pytest.approx(1e-15 + (1e-13 - 1e-15) / 100)
+    assert 10 * math.log10(noise.reference(20e6)) == pytest.approx(-150, abs=0.01)
+
+
+# BAND SEARCH
+
+def append_code(path, code, freq):
+    lines = ["time vd vctrl_v code_n"]
+    lines += [f"{30e-9 + index * 10e-9 / 1200:.9e} {math.sin(2 * math.pi * freq * index * 10e-9 / 1200 + 0.1):.6f} 0.9 {code}"
+              for index in range(1201)]
+    with open(path, "a") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def test_search_asks_for_the_sequencer_codes(tmp_path):
+    # 2.905 GHz less 25 MHz a code: codes 20 and below are above 2.4 GHz, and 20 is 5 MHz from it
+    table, include = tmp_path / "noise_codes.txt", tmp_path / "noise_code.spice"
+    table.write_text("")
+    asked = []
+    for _ in range(8):
+        lines = noise.search(table, include)
+        if not lines[0].startswith("search_next"):
+            break
+        code = int(lines[0].split(" = ")[1])
+        asked.append(code)
+        assert f".param code={code} " in include.read_text()
+        append_code(table, code, 2.905e9 - 25e6 * code)
+    assert asked == [16, 24, 20, 22, 21]
+    assert lines[0] == "code = 20"
+    assert include.read_text() == ".param code=20 b0=0 b1=0 b2=1 b3=0 b4=1\n"
+
+
+def test_search_on_a_short_run_fails(tmp_path):
+    table = tmp_path / "noise_codes.txt"
+    append_code(table, 16, 2.5e9)
+    table.write_text("\n".join(table.read_text().splitlines()[:900]) + "\n")
+    with pytest.raises(MeasureError, match="ends at"):
+        noise.search(table, tmp_path / "noise_code.spice")
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise.search(tmp_path / "missing.txt", tmp_path / "noise_code.spice")
