@@ -1,5 +1,8 @@
 # Writes doc/crossings.rst from the runs of `make crossings` in build/crossings/.
 # Usage: tclsh benches/crossings_doc.tcl RUN_FOLDER > doc/crossings.rst
+#        tclsh benches/crossings_doc.tcl RUN_FOLDER --keep OLD_DOC BENCH ... > NEW_DOC
+# With --keep only the named benches' sections come from RUN_FOLDER; every other section is copied
+# from OLD_DOC as it stands, with the runs that it names.
 
 set corners {ss_cold ff_hot ff_rc_high ss_rc_low}
 set about {
@@ -17,7 +20,8 @@ set kept {
     block_pfd          {pfd_reset_s pfd_up_width_s pfd_dn_width_s}
     block_pump         {pump_up_code40_a pump_dn_code40_a pump_mismatch_max_pct replica_track_max_v
                         pump_enable_up_s pump_enable_dn_s pump_enable_up_kick_pct pump_enable_dn_kick_pct}
-    block_pfd_pump_lpf {pump_q0_c pump_gain_a pump_static_offset_s}
+    block_pfd_pump_lpf {pump_tank_pf pump_up_a pump_dn_a pump_gain_a pump_gain_ratio pump_q0_c
+                        pump_static_offset_s}
     pump_replica       {replica_pm_run_0v4_deg replica_pm_run_dn_0v9_deg replica_pm_preset_4pf_0v4_deg}
     block_divider      {f_req_ghz div_ok f_max_ghz power_mw}
     block_buffer       {amp_min_v duty_pct duty_150mv_pct i_bias_ua}
@@ -68,8 +72,60 @@ proc cell {value} {
     return $value
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh benches/crossings_doc.tcl RUN_FOLDER"
+# One section of an earlier document, from its title to the next title, and its unfinished runs.
+proc old_section {text bench} {
+    set lines [split $text "\n"]
+    set start [lsearch -exact $lines $bench]
+    if {$start < 0 || [lindex $lines [expr {$start + 1}]] ne [string repeat - [string length $bench]]} {
+        puts stderr "the kept document has no section $bench"
+        exit 1
+    }
+    set end [llength $lines]
+    for {set index [expr {$start + 2}]} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        set next [lindex $lines [expr {$index + 1}]]
+        if {[string match "Runs that did not finish:*" $line]
+                || ($line ne "" && $next eq [string repeat - [string length $line]])} {
+            set end $index
+            break
+        }
+    }
+    set body [lrange $lines [expr {$start + 2}] [expr {$end - 1}]]
+    while {[llength $body] > 0 && [lindex $body 0] eq ""} {
+        set body [lrange $body 1 end]
+    }
+    while {[llength $body] > 0 && [lindex $body end] eq ""} {
+        set body [lrange $body 0 end-1]
+    }
+    set row [lsearch -exact $body "   * - run"]
+    if {$row < 0} {
+        puts stderr "section $bench of the kept document has no run row"
+        exit 1
+    }
+    set unfinished 0
+    foreach line [lrange $body [expr {$row + 1}] [expr {$row + 4}]] {
+        if {![string match "     - ran *" $line]} {
+            incr unfinished
+        }
+    }
+    return [list $body $unfinished]
+}
+
+set usage "usage: tclsh benches/crossings_doc.tcl RUN_FOLDER ?--keep OLD_DOC BENCH ...?"
+if {[llength $argv] == 1} {
+    set fresh [dict keys $kept]
+    set old_text ""
+} elseif {[llength $argv] >= 4 && [lindex $argv 1] eq "--keep"} {
+    set fresh [lrange $argv 3 end]
+    foreach bench $fresh {
+        if {![dict exists $kept $bench]} {
+            puts stderr "no bench $bench in the document"
+            exit 2
+        }
+    }
+    set old_text [read_file [lindex $argv 2]]
+} else {
+    puts stderr $usage
     exit 2
 }
 set folder [lindex $argv 0]
@@ -99,6 +155,12 @@ dict for {bench names} $kept {
     puts $bench
     puts [string repeat - [string length $bench]]
     puts ""
+    if {[lsearch -exact $fresh $bench] < 0} {
+        lassign [old_section $old_text $bench] body unfinished
+        puts [join $body "\n"]
+        incr failures $unfinished
+        continue
+    }
     puts ".. list-table::"
     puts "   :header-rows: 1"
     puts ""

@@ -1,5 +1,6 @@
 """Reference spur of the locked phase detector, pump and filter, from the tables that benches/pump_vco.sp and
-benches/pump_spur.sp write.
+benches/pump_spur.sp write. The bank code is the one that the sequencer's band search takes from the
+frequencies that benches/pump_vco.sp measured at vdd/2.
 
 Ripple on vctrl at the reference rate frequency-modulates the oscillator. For a narrowband FM sideband
 the spur at the reference offset, relative to the carrier, is
@@ -17,6 +18,7 @@ import sys
 
 from meas.fm import solve
 from meas.table import MeasureError, command, figure, read, read_values
+from meas.temp import search_code
 
 F_REF = 100e6
 F_TARGET = 2.4e9
@@ -31,6 +33,7 @@ CURRENT_WINDOW = (7.5e-9, 9.5e-9)   # 2 to 4 ns after the single edge at 5.5 ns
 SETTLED = 0.02          # the two halves of the current window must agree this well
 
 GAIN_COLUMNS = ["vctrl_v", "freq_hz", "amp_v", "cvctrl_f"]
+SEARCH_COLUMNS = ["code", "freq_hz", "estimate_hz", "run_ns"]
 LOCK_NAMES = ["q0_c", "gain_a", "offset_s", "window_start_s", "window_end_s"]
 WAVE_COLUMNS = ["time", "v(vctrl)", "i(vmeter)"]
 CURRENT_COLUMNS = ["time", "i_pump"]
@@ -101,11 +104,42 @@ def parse_vdd(text):
     return vdd
 
 
-def point_figures(gain_path, vdd_text):
-    """Operating point for the locked deck: vctrl, the tank's capacitance on it, and the pump code."""
+def searched_code(rows, deck_code):
+    """The sequencer's code from the search table's settled estimates, each code's from its longest run; the deck
+    must agree."""
+    runs = {}
+    for row in rows:
+        code = int(round(row["code"]))
+        if code != row["code"] or not 0 <= code <= 31:
+            raise MeasureError(f"{row['code']:g} is not a bank code")
+        if not row["freq_hz"] > 0 or not row["estimate_hz"] > 0 or not row["run_ns"] > 0:
+            raise MeasureError(f"code {code}: no frequency measured")
+        if (code, row["run_ns"]) in runs:
+            raise MeasureError(f"code {code} ran twice for {row['run_ns']:g} ns")
+        runs[(code, row["run_ns"])] = row["estimate_hz"]
+    freqs = {code: freq for (code, _), freq in sorted(runs.items())}
+    code = search_code(freqs)
+    if code != deck_code:
+        raise MeasureError(f"the bench ran code {deck_code:g}, the sequencer's rule gives {code}")
+    return code, freqs[code], len(runs)
+
+
+def deck_code(path):
+    pairs = read_values(path, ["code"])
+    if len(pairs) != 1:
+        raise MeasureError(f"{path} gives the code {len(pairs)} times")
+    return pairs[0][1]
+
+
+def point_figures(gain_path, search_path, code_path, vdd_text):
+    """Operating point for the locked deck: bank code, vctrl, the tank's capacitance on it, and the pump code."""
+    code, freq, runs = searched_code(read(search_path, SEARCH_COLUMNS), deck_code(code_path))
     points = sweep(read(gain_path, GAIN_COLUMNS))
     v_lock, _ = lock(points)
     return [
+        f"code = {code}",
+        figure("code_freq_ghz", freq / 1e9, 6),
+        f"search_runs = {runs}",
         figure("v_lock_v", v_lock),
         figure("c_tank_pf", tank_capacitance(points, v_lock) * 1e12),
         f"icp = {trim_code(points, parse_vdd(vdd_text))}",
@@ -263,7 +297,7 @@ def spur_figures(gain_path, lock_path, wave_path, up_path, dn_path, replica_path
 
 def main(argv):
     if len(argv) > 1 and argv[1] == "point":
-        return command(argv[1:], "spur", ["gain.tsv", "vdd"], point_figures)
+        return command(argv[1:], "spur", ["gain.tsv", "search.tsv", "code.txt", "vdd"], point_figures)
     if len(argv) > 1 and argv[1] == "spur":
         return command(argv[1:], "spur", ["gain.tsv", "pump_lock.txt", "pump_vctrl.txt", "pump_up.txt",
                                           "pump_dn.txt", "pump_replica.txt"], spur_figures)

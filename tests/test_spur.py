@@ -131,8 +131,38 @@ def test_trim_code_as_the_controller():
         spur.trim_code(falling, 1.8)
 
 
+POINT_CASES = ["tests/cases/spur_gain_tt.tsv", "tests/cases/spur_search_tt.tsv", "tests/cases/spur_code_tt.txt"]
+
+
+def search_rows(tmp_path, lines):
+    path = tmp_path / "search.tsv"
+    path.write_text("code freq_hz estimate_hz run_ns\n" + "\n".join(lines) + "\n")
+    return read(path, spur.SEARCH_COLUMNS)
+
+
+def test_search_reads_each_code_from_its_longest_run(tmp_path):
+    # code 12 is 1 MHz from the target on its short run and 7 MHz on its long one, against 4 MHz for 11
+    rows = search_rows(tmp_path, ["16 2.323e9 2.328e9 12", "8 2.459e9 2.464e9 12", "12 2.394e9 2.399e9 12",
+                                  "10 2.425e9 2.430e9 12", "11 2.399e9 2.404e9 12", "12 2.393e9 2.393e9 48"])
+    assert spur.searched_code(rows, 11) == (11, 2.404e9, 6)
+    with pytest.raises(MeasureError, match="ran code 12, the sequencer's rule gives 11"):
+        spur.searched_code(rows, 12)
+
+
+@pytest.mark.parametrize("line, message", [("12 2.394e9 2.399e9 0", "no frequency"), ("12 0 2.399e9 12", "no frequency"),
+                                           ("33 2.394e9 2.399e9 12", "not a bank code"),
+                                           ("11 2.399e9 2.404e9 12", "ran twice")])
+def test_bad_search_row_fails(tmp_path, line, message):
+    rows = search_rows(tmp_path, ["16 2.323e9 2.328e9 12", "8 2.459e9 2.464e9 12", "11 2.399e9 2.404e9 12", line])
+    with pytest.raises(MeasureError, match=message):
+        spur.searched_code(rows, 11)
+
+
 def test_point_from_a_bench_table():
-    got = values(spur.point_figures("tests/cases/spur_gain_tt.tsv", "1.8"))
+    got = values(spur.point_figures(*POINT_CASES, "1.8"))
+    assert got["code"] == 12
+    assert got["code_freq_ghz"] == pytest.approx(2.3945, abs=1e-5)
+    assert got["search_runs"] == 5
     assert got["v_lock_v"] == pytest.approx(0.8 + 0.1 * (2.4e9 - 2.38584e9) / (2.40375e9 - 2.38584e9), abs=1e-4)
     assert got["icp"] == 37
     assert 2.3 < got["c_tank_pf"] < 2.5
@@ -216,5 +246,14 @@ def test_bad_input_fails(tmp_path, capsys, gain, lock):
 
 @pytest.mark.parametrize("vdd", ["1.8x", "0"])
 def test_bad_supply_fails(capsys, vdd):
-    assert spur.main(["spur", "point", "tests/cases/spur_gain_tt.tsv", vdd]) == 1
+    assert spur.main(["spur", "point", *POINT_CASES, vdd]) == 1
+    assert "spur:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("index, case", [(1, "spur_search_garbled.tsv"), (2, "spur_code_garbled.txt"),
+                                         (2, "absent.txt")])
+def test_bad_search_input_fails(capsys, index, case):
+    files = list(POINT_CASES)
+    files[index] = f"tests/cases/{case}"
+    assert spur.main(["spur", "point", *files, "1.8"]) == 1
     assert "spur:" in capsys.readouterr().err
