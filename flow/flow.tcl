@@ -30,8 +30,16 @@ if {[catch {exec signoff help timing} help] || ![regexp {source\s+(\S+\.tcl)} $h
 # CONFIGURATION
 # Slow corner 1.60 V and fast corner 1.95 V lie outside the 1.71 to 1.89 V supply. At 1.60 V the cold
 # library is the slower one, and at 1.95 V the cold library gives the faster registers.
+# Synthesis maps at the typical library, which is about 2.5 times faster than the slow corner, so ABC gets
+# 3.5 ns for the 10 ns reference cycle. The kit's full adder takes 0.9 ns a bit at the slow corner, so
+# adders are left to ABC as prefix logic rather than mapped to full adder chains.
 # Timing is repaired once, after the tree, with the port budgets that follow it. The second repair on
 # global-route parasitics is skipped because it costs about two CPU minutes.
+# Pin access and detailed routing took most of the flow's time. A free site on either side of every cell
+# cuts pin access from 7 to about 3 CPU minutes, and global routing with less of met1 and met2
+# (flow/fastroute.tcl) lets the router's first pass leave about 700 markers instead of 1,600, cleared in
+# three passes. The metrics reports and the supply drop analysis are left out, because the checks after the
+# flow give every figure that is kept.
 set lib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set sources [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
 if {![llength $sources]} {
@@ -47,12 +55,16 @@ set settings [dict create \
     SDC_FILE [file join $root flow pll_ctrl.sdc] \
     CONTROLLER_SDC [file join $root flow pll_ctrl.sdc] \
     SIGNOFF_SDC_TCL $helper \
-    ABC_CLOCK_PERIOD_IN_PS 8000 \
+    ABC_CLOCK_PERIOD_IN_PS 3500 \
+    ADDER_MAP_FILE "" \
     CORE_UTILIZATION 40 \
-    PLACE_DENSITY 0.60 \
+    PLACE_DENSITY 0.65 \
+    CELL_PAD_IN_SITES_GLOBAL_PLACEMENT 1 \
+    CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1 \
     CORNERS "slow fast" \
     SLOW_LIB_FILES [file join $lib sky130_fd_sc_hd__ss_n40C_1v60.lib] \
     FAST_LIB_FILES [file join $lib sky130_fd_sc_hd__ff_n40C_1v95.lib] \
+    TYPICAL_LIB_FILE [file join $lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
     SETUP_SLACK_MARGIN 0.05 \
     HOLD_SLACK_MARGIN 0.1 \
     SKIP_CTS_REPAIR_TIMING 1 \
@@ -61,7 +73,11 @@ set settings [dict create \
     PRE_REPAIR_TIMING_POST_PLACE_TCL $padding \
     PRE_DETAIL_PLACE_TCL $padding \
     PRE_CTS_TCL $padding \
-    PRE_GLOBAL_ROUTE_TCL $padding]
+    PRE_GLOBAL_ROUTE_TCL $padding \
+    FASTROUTE_TCL [file join $root flow fastroute.tcl] \
+    SKIP_REPORT_METRICS 1 \
+    PWR_NETS_VOLTAGES "" \
+    GND_NETS_VOLTAGES ""]
 
 set stream [open [file join $build config.mk] w]
 dict for {name value} $settings {

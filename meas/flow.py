@@ -1,4 +1,4 @@
-"""Slack, violations and size of the controller's routed layout, from the reports of flow/check.tcl and the router."""
+"""Slack, violations, size and power of the controller's routed layout, from the reports of flow/check.tcl and the router."""
 
 import os
 import sys
@@ -6,9 +6,11 @@ import sys
 from meas.table import MeasureError, command, figure, read_values
 
 CORNERS = ["slow", "fast"]
-TIMING = ["setup_slack_ns", "hold_slack_ns", "unconstrained"]
+TIMING = ["setup_slack_ns", "hold_slack_ns", "unconstrained", "unannotated"]
+POWER = ["power_mw", "unannotated"]
 LAYOUT = ["antenna_nets", "unrouted_nets", "core_area_um2", "cells"]
 DRC_REPORT = os.path.join("reports", "sky130hd", "pll_ctrl", "base", "5_route_drc.rpt")
+LONGEST_SLACK_NS = 1000.0    # OpenSTA reports a corner with no timed path as an infinite slack
 
 
 def values(path, names):
@@ -46,13 +48,28 @@ def whole(value, name, path):
 
 def figures(folder):
     timing = {corner: values(os.path.join(folder, f"check_{corner}.rpt"), TIMING) for corner in CORNERS}
+    power_path = os.path.join(folder, "check_power.rpt")
+    power = values(power_path, POWER)
     layout_path = os.path.join(folder, "check_layout.rpt")
     layout = values(layout_path, LAYOUT)
 
     for corner in CORNERS:
-        count = whole(timing[corner]["unconstrained"], "unconstrained", f"check_{corner}.rpt")
+        path = f"check_{corner}.rpt"
+        count = whole(timing[corner]["unconstrained"], "unconstrained", path)
         if count:
             raise MeasureError(f"{count} unconstrained endpoints or ports at the {corner} corner")
+        count = whole(timing[corner]["unannotated"], "unannotated", path)
+        if count:
+            raise MeasureError(f"{count} drivers without parasitics at the {corner} corner")
+        for name in ("setup_slack_ns", "hold_slack_ns"):
+            if not abs(timing[corner][name]) < LONGEST_SLACK_NS:
+                raise MeasureError(f"{path}: no timed path for {name}: {timing[corner][name]}")
+
+    count = whole(power["unannotated"], "unannotated", power_path)
+    if count:
+        raise MeasureError(f"{count} drivers without parasitics in the power estimate")
+    if not 0 < power["power_mw"] < 1000:
+        raise MeasureError(f"{power_path}: power_mw out of range: {power['power_mw']}")
 
     drc = markers(os.path.join(folder, DRC_REPORT))
     antenna = whole(layout["antenna_nets"], "antenna_nets", layout_path)
@@ -67,6 +84,7 @@ def figures(folder):
         figure("violations", drc + antenna + unrouted),
         figure("core_area_um2", layout["core_area_um2"], 6),
         figure("cells", cells, 6),
+        figure("power_mw", power["power_mw"]),
         figure("unconstrained", 0),
     ]
     for corner in CORNERS:

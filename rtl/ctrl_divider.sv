@@ -1,30 +1,37 @@
-// Restoring divider that takes one quotient bit a cycle.
+// Restoring divider that takes two cycles a quotient bit.
 module ctrl_divider #(
-    parameter int Width = 18
+    parameter int NumeratorWidth = 17,
+    parameter int DenominatorWidth = 14
 ) (
-    input  logic             clk,
-    input  logic             rst_n,
-    input  logic             start,
-    input  logic [Width-1:0] numerator,
-    input  logic [Width-1:0] denominator,
-    output logic             done,
-    output logic [Width-1:0] quotient
+    input  logic                        clk,
+    input  logic                        rst_n,
+    input  logic                        start,
+    input  logic [NumeratorWidth-1:0]   numerator,
+    input  logic [DenominatorWidth-1:0] denominator,
+    output logic                        done,
+    output logic [NumeratorWidth-1:0]   quotient
 );
-  localparam int CountWidth = $clog2(Width + 1);
+  localparam int CountWidth = $clog2(NumeratorWidth + 1);
 
-  logic [Width-1:0]      dividend;
-  logic [Width-1:0]      remainder;
-  logic [Width-1:0]      divisor;
-  logic [CountWidth-1:0] bits_left;
-  logic [Width:0]        trial;
+  logic [NumeratorWidth-1:0]   dividend;
+  logic [DenominatorWidth-1:0] remainder;   // always below the divisor
+  logic [DenominatorWidth-1:0] divisor;
+  logic [DenominatorWidth:0]   trial;
+  logic [DenominatorWidth+1:0] reduced;     // trial minus divisor, with its borrow on top
+  logic                        subtract;    // second cycle of a bit
+  logic [CountWidth-1:0]       bits_left;
 
-  assign trial = {remainder, dividend[Width-1]};
+  assign trial = {remainder, dividend[NumeratorWidth-1]};
 
+  // The trial subtraction is registered and the remainder chosen a cycle later, because a subtraction of
+  // this width and its select don't fit one reference cycle at the slow corner.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       dividend  <= '0;
       remainder <= '0;
       divisor   <= '0;
+      reduced   <= '0;
+      subtract  <= 1'b0;
       quotient  <= '0;
       bits_left <= '0;
       done      <= 1'b0;
@@ -35,17 +42,23 @@ module ctrl_divider #(
         divisor   <= denominator;
         remainder <= '0;
         quotient  <= '0;
-        bits_left <= CountWidth'(Width);
+        subtract  <= 1'b0;
+        bits_left <= CountWidth'(NumeratorWidth);
       end else if (bits_left != '0) begin
-        dividend  <= dividend << 1;
-        bits_left <= bits_left - 1'b1;
-        if (bits_left == CountWidth'(1)) done <= 1'b1;
-        if (trial >= {1'b0, divisor}) begin
-          remainder <= Width'(trial - {1'b0, divisor});
-          quotient  <= {quotient[Width-2:0], 1'b1};
+        subtract <= !subtract;
+        if (!subtract) begin
+          reduced <= {1'b0, trial} - {2'b0, divisor};
         end else begin
-          remainder <= trial[Width-1:0];
-          quotient  <= {quotient[Width-2:0], 1'b0};
+          dividend  <= dividend << 1;
+          bits_left <= bits_left - 1'b1;
+          if (bits_left == CountWidth'(1)) done <= 1'b1;
+          if (!reduced[DenominatorWidth+1]) begin
+            remainder <= reduced[DenominatorWidth-1:0];
+            quotient  <= {quotient[NumeratorWidth-2:0], 1'b1};
+          end else begin
+            remainder <= trial[DenominatorWidth-1:0];
+            quotient  <= {quotient[NumeratorWidth-2:0], 1'b0};
+          end
         end
       end
     end

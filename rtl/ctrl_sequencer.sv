@@ -29,10 +29,10 @@ module ctrl_sequencer (
 
     // divider
     output logic        div_start,
-    output logic [17:0] div_numerator,
-    output logic [17:0] div_denominator,
+    output logic [16:0] div_numerator,
+    output logic [13:0] div_denominator,
     input  logic        div_done,
-    input  logic [17:0] div_quotient,
+    input  logic [16:0] div_quotient,
 
     // analog controls
     output logic [4:0]  bank,
@@ -66,15 +66,26 @@ module ctrl_sequencer (
   logic [2:0]  bit_index;
   logic [4:0]  code;
   logic [13:0] first_count;
+  logic [13:0] first_error;
   logic [2:0]  good_run;
   logic        cmp_seen;
   logic        cmp_last;
 
   // WINDOW TARGETS
+  // Registered from the exponents, so that no decoder lies on a decision path.
   logic [13:0] search_target, final_target, lock_target;
-  assign search_target = 14'd1 << search_exp;
-  assign final_target  = 14'd1 << final_exp;
-  assign lock_target   = 14'd1 << lock_exp;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      search_target <= 14'd1024;
+      final_target  <= 14'd4096;
+      lock_target   <= 14'd256;
+    end else begin
+      search_target <= 14'd1 << search_exp;
+      final_target  <= 14'd1 << final_exp;
+      lock_target   <= 14'd1 << lock_exp;
+    end
+  end
 
   always_comb begin
     case (state)
@@ -93,88 +104,144 @@ module ctrl_sequencer (
     return (value > 14'd255) ? 8'd255 : value[7:0];
   endfunction
 
-  // SEARCH DECISION
-  // A bank bit adds capacitance, so a count at or above the target keeps the trial bit.
-  logic [4:0] kept_code;
-  assign kept_code = (meas_count >= search_target) ? bank : code;
+  // DECISION PIPELINE
+  // A finished count is only captured with its comparisons. The next two cycles reduce them to single flags,
+  // and the third acts on them, so that no count reaches the state in the cycle that reads it.
+  logic               decide_compare, decide_reduce, decide_act;
+  logic               count_timeout;
+  logic               count_above;       // count at or above the search target
+  logic [13:0]        count_value;
+  logic [13:0]        count_error;       // distance from the final target
+  logic [13:0]        count_gap;         // distance from the first count
+  logic signed [14:0] difference;        // count minus the first count
+  logic signed [14:0] lock_offset;       // count minus the lock target
+  logic               window_outside;    // a comparator outside at any time in the window
+  logic               end_outside;       // a comparator outside at the window's end
 
-  // FINAL COMPARISON
-  // The step is the count difference between the two codes measured. The search fails when the nearer code
-  // is more than 1.5 steps plus one count from the target.
-  logic [13:0] first_error, second_error, code_gap, best_error;
-  logic        take_second, too_far;
-  assign first_error  = distance(first_count, final_target);
-  assign second_error = distance(meas_count, final_target);
-  assign code_gap     = distance(first_count, meas_count);
-  assign take_second  = second_error < first_error;
-  assign best_error   = take_second ? second_error : first_error;
-  assign too_far      = {1'b0, best_error, 1'b0} > ({1'b0, code_gap, 1'b0} + {2'b0, code_gap} + 16'd2);
-
-  // GAIN TRIM
-  // icp = round(trim_k / difference), computed as (2 trim_k + difference) / (2 difference).
-  logic signed [14:0] difference;
-  assign difference      = $signed({1'b0, meas_count}) - $signed({1'b0, first_count});
-  assign div_numerator   = {1'b0, trim_k, 1'b0} + {4'd0, trim_diff[13:0]};
-  assign div_denominator = {3'd0, trim_diff[13:0], 1'b0};
-
-  // LOCK WINDOW
-  // A good window needs both comparators inside all through it. Loss of lock reads them at the ends of two
-  // windows in a row, so that a short excursion across a window boundary is not taken as two windows.
-  logic signed [14:0] lock_offset;
-  logic               outside_now, outside, in_window, far_off, window_good;
-  assign lock_offset = $signed({1'b0, meas_count}) - $signed({1'b0, lock_target});
-  assign outside_now = cmp_lo || cmp_hi;
-  assign outside     = cmp_seen || outside_now;
-  assign in_window   = !meas_timeout && lock_offset >= -15'sd1 && lock_offset <= 15'sd1;
-  assign far_off     = meas_timeout || lock_offset > 15'sd2 || lock_offset < -15'sd2;
-  assign window_good = in_window && !outside;
+  logic               take_second, difference_positive, in_window, far_off;
+  logic [15:0]        gap_limit;         // 1.5 steps plus one count, doubled
+  logic [13:0]        best_error;
+  logic               too_far, window_good;
+  logic [7:0]         lock_clamped;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= Bias;
-      wait_count  <= '0;
-      measuring   <= 1'b0;
-      second      <= 1'b0;
-      bit_index   <= '0;
-      code        <= '0;
-      first_count <= '0;
-      good_run    <= '0;
-      cmp_seen    <= 1'b0;
-      cmp_last    <= 1'b0;
-      meas_start  <= 1'b0;
-      meas_abort  <= 1'b0;
-      div_start   <= 1'b0;
-      bank        <= 5'd16;
-      icp         <= 6'd40;
-      preset      <= 1'b1;
-      preset_sel  <= SelMid;
-      pump_en     <= 1'b0;
-      locked      <= 1'b0;
-      lol         <= 1'b0;
-      cal_done    <= 1'b0;
-      cal_fail    <= 1'b0;
-      trim_diff   <= '0;
-      code_step   <= '0;
-      code_error  <= '0;
-      lock_error  <= '0;
+      count_timeout       <= 1'b0;
+      count_above         <= 1'b0;
+      count_value         <= '0;
+      count_error         <= '0;
+      count_gap           <= '0;
+      difference          <= '0;
+      lock_offset         <= '0;
+      window_outside      <= 1'b0;
+      end_outside         <= 1'b0;
+      take_second         <= 1'b0;
+      difference_positive <= 1'b0;
+      in_window           <= 1'b0;
+      far_off             <= 1'b0;
+      gap_limit           <= '0;
+      best_error          <= '0;
+      too_far             <= 1'b0;
+      window_good         <= 1'b0;
+      lock_clamped        <= '0;
     end else begin
-      meas_start <= 1'b0;
-      meas_abort <= 1'b0;
-      div_start  <= 1'b0;
+      // capture
+      if (meas_done) begin
+        count_timeout  <= meas_timeout;
+        count_above    <= meas_count >= search_target;
+        count_value    <= meas_count;
+        count_error    <= distance(meas_count, final_target);
+        count_gap      <= distance(first_count, meas_count);
+        difference     <= $signed({1'b0, meas_count}) - $signed({1'b0, first_count});
+        lock_offset    <= $signed({1'b0, meas_count}) - $signed({1'b0, lock_target});
+        window_outside <= cmp_seen || cmp_lo || cmp_hi;
+        end_outside    <= cmp_lo || cmp_hi;
+      end
+
+      // compare
+      if (decide_compare) begin
+        take_second         <= count_error < first_error;
+        gap_limit           <= {1'b0, count_gap, 1'b0} + {2'b0, count_gap} + 16'd2;
+        difference_positive <= difference > 15'sd0;
+        in_window           <= !count_timeout && lock_offset >= -15'sd1 && lock_offset <= 15'sd1;
+        far_off             <= count_timeout || lock_offset > 15'sd2 || lock_offset < -15'sd2;
+        lock_clamped        <= (lock_offset > 15'sd127) ? 8'sd127 :
+                               (lock_offset < -15'sd128) ? -8'sd128 : lock_offset[7:0];
+      end
+
+      // reduce
+      if (decide_reduce) begin
+        best_error  <= take_second ? count_error : first_error;
+        too_far     <= {1'b0, (take_second ? count_error : first_error), 1'b0} > gap_limit;
+        window_good <= in_window && !window_outside;
+      end
+    end
+  end
+
+  // GAIN TRIM
+  // icp = round(trim_k / difference) = (floor(2 trim_k / difference) + 1) / 2, so that no adder lies ahead of
+  // the divider. The checks on the rounded quotient are made on the doubled one.
+  logic [5:0] rounded;
+  assign div_numerator   = {trim_k, 1'b0};
+  assign div_denominator = trim_diff[13:0];
+  assign rounded         = div_quotient[6:1] + {5'd0, div_quotient[0]};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= Bias;
+      wait_count     <= '0;
+      measuring      <= 1'b0;
+      second         <= 1'b0;
+      bit_index      <= '0;
+      code           <= '0;
+      first_count    <= '0;
+      first_error    <= '0;
+      good_run       <= '0;
+      cmp_seen       <= 1'b0;
+      cmp_last       <= 1'b0;
+      decide_compare <= 1'b0;
+      decide_reduce  <= 1'b0;
+      decide_act     <= 1'b0;
+      meas_start     <= 1'b0;
+      meas_abort     <= 1'b0;
+      div_start      <= 1'b0;
+      bank           <= 5'd16;
+      icp            <= 6'd40;
+      preset         <= 1'b1;
+      preset_sel     <= SelMid;
+      pump_en        <= 1'b0;
+      locked         <= 1'b0;
+      lol            <= 1'b0;
+      cal_done       <= 1'b0;
+      cal_fail       <= 1'b0;
+      trim_diff      <= '0;
+      code_step      <= '0;
+      code_error     <= '0;
+      lock_error     <= '0;
+    end else begin
+      meas_start     <= 1'b0;
+      meas_abort     <= 1'b0;
+      div_start      <= 1'b0;
+      decide_compare <= meas_done;
+      decide_reduce  <= decide_compare;
+      decide_act     <= decide_reduce;
 
       if (pd || restart) begin
-        state      <= Bias;
-        wait_count <= '0;
-        measuring  <= 1'b0;
-        meas_abort <= 1'b1;
-        bank       <= 5'd16;
-        preset     <= 1'b1;
-        preset_sel <= SelMid;
-        pump_en    <= 1'b0;
-        locked     <= 1'b0;
-        lol        <= 1'b0;
-        cal_done   <= 1'b0;
-        cal_fail   <= 1'b0;
+        state          <= Bias;
+        wait_count     <= '0;
+        measuring      <= 1'b0;
+        decide_compare <= 1'b0;
+        decide_reduce  <= 1'b0;
+        decide_act     <= 1'b0;
+        meas_abort     <= 1'b1;
+        bank           <= 5'd16;
+        preset         <= 1'b1;
+        preset_sel     <= SelMid;
+        pump_en        <= 1'b0;
+        locked         <= 1'b0;
+        lol            <= 1'b0;
+        cal_done       <= 1'b0;
+        cal_fail       <= 1'b0;
       end else begin
         case (state)
           // BIAS SETTLING
@@ -209,41 +276,48 @@ module ctrl_sequencer (
 
           // SETTLE, COUNT, DECIDE
           Search, Final, TrimLow, TrimHigh: begin
-            if (!measuring) begin
+            if (meas_done) begin
+              measuring <= 1'b0;
+            end else if (!measuring && !decide_compare && !decide_reduce && !decide_act) begin
               if (wait_count == SettleCycles - 1'b1) begin
                 meas_start <= 1'b1;
                 measuring  <= 1'b1;
               end else begin
                 wait_count <= wait_count + 1'b1;
               end
-            end else if (meas_done) begin
-              measuring  <= 1'b0;
+            end
+
+            if (decide_act) begin
               wait_count <= '0;
-              if (meas_timeout) begin
+              if (count_timeout) begin
                 state      <= Fail;
                 cal_fail   <= 1'b1;
                 preset_sel <= SelMid;
               end else begin
                 case (state)
+                  // A bank bit adds capacitance, so a count at or above the target keeps the trial bit.
                   Search: begin
-                    code <= kept_code;
+                    code <= count_above ? bank : code;
                     if (bit_index == 3'd0) begin
                       state  <= Final;
                       second <= 1'b0;
-                      bank   <= kept_code;
+                      bank   <= count_above ? bank : code;
                     end else begin
                       bit_index <= bit_index - 1'b1;
-                      bank      <= kept_code | (5'd1 << (bit_index - 1'b1));
+                      bank      <= (count_above ? bank : code) | (5'd1 << (bit_index - 1'b1));
                     end
                   end
 
+                  // The step is the count difference between the two codes measured. The search fails when
+                  // the nearer code is more than 1.5 steps plus one count from the target.
                   Final: begin
                     if (!second) begin
                       second      <= 1'b1;
-                      first_count <= meas_count;
+                      first_count <= count_value;
+                      first_error <= count_error;
                       bank        <= (code == 5'd31) ? 5'd30 : code + 1'b1;
                     end else begin
-                      code_step  <= saturate(code_gap);
+                      code_step  <= saturate(count_gap);
                       code_error <= saturate(best_error);
                       if (!take_second) bank <= code;
                       if (too_far) begin
@@ -259,15 +333,15 @@ module ctrl_sequencer (
                   end
 
                   TrimLow: begin
-                    first_count <= meas_count;
+                    first_count <= count_value;
                     state       <= TrimHigh;
                     preset_sel  <= SelHigh;
                   end
 
                   default: begin
-                    trim_diff  <= {{1{difference[14]}}, difference};
+                    trim_diff  <= {difference[14], difference};
                     preset_sel <= SelMid;
-                    if (difference <= 15'sd0) begin
+                    if (!difference_positive) begin
                       state    <= Fail;
                       cal_fail <= 1'b1;
                     end else begin
@@ -280,19 +354,19 @@ module ctrl_sequencer (
           end
 
           // ICP = ROUND(TRIM_K / DIFFERENCE)
-          // A quotient above 126 or of 0 is more than a factor of two beyond the clamp, so the trim fails.
+          // A rounded quotient above 126 or of 0 is more than a factor of two beyond the clamp, so the trim fails.
           Divide: begin
             if (wait_count == '0) begin
               div_start  <= 1'b1;
               wait_count <= 9'd1;
             end else if (div_done) begin
               wait_count <= '0;
-              if (div_quotient == '0 || div_quotient > 18'd126) begin
+              if (div_quotient == '0 || div_quotient > 17'd252) begin
                 state    <= Fail;
                 cal_fail <= 1'b1;
               end else begin
                 state <= Hold;
-                icp   <= (div_quotient > 18'd63) ? 6'd63 : div_quotient[5:0];
+                icp   <= (div_quotient > 17'd126) ? 6'd63 : rounded;
               end
             end
           end
@@ -313,18 +387,23 @@ module ctrl_sequencer (
           end
 
           // LOCK DETECTION
+          // A good window needs both comparators inside all through it. Loss of lock reads them at the ends of
+          // two windows in a row, so that a short excursion across a window boundary is not taken as two
+          // windows. The next window starts while the last one is decided.
           Run: begin
-            if (outside_now) cmp_seen <= 1'b1;
-            if (!measuring) begin
+            if (cmp_lo || cmp_hi) cmp_seen <= 1'b1;
+            if (meas_done) begin
+              measuring <= 1'b0;
+            end else if (!measuring) begin
               meas_start <= 1'b1;
               measuring  <= 1'b1;
-              cmp_seen   <= outside_now;
-            end else if (meas_done) begin
-              measuring  <= 1'b0;
-              cmp_last   <= outside_now;
-              lock_error <= (lock_offset > 15'sd127) ? 8'sd127 :
-                            (lock_offset < -15'sd128) ? -8'sd128 : lock_offset[7:0];
-              if (meas_timeout || (locked && (far_off || (outside_now && cmp_last)))) begin
+              cmp_seen   <= cmp_lo || cmp_hi;
+            end
+
+            if (decide_act) begin
+              cmp_last   <= end_outside;
+              lock_error <= lock_clamped;
+              if (count_timeout || (locked && (far_off || (end_outside && cmp_last)))) begin
                 locked   <= 1'b0;
                 lol      <= 1'b1;
                 good_run <= '0;
@@ -335,9 +414,12 @@ module ctrl_sequencer (
                 good_run <= '0;
               end
             end
+
+            // A stopped reference restarts the run of good windows, or lock would never come back.
             if (ref_stalled) begin
-              locked <= 1'b0;
-              lol    <= 1'b1;
+              locked   <= 1'b0;
+              lol      <= 1'b1;
+              good_run <= '0;
             end
           end
 

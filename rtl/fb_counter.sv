@@ -25,8 +25,6 @@ module fb_counter (
   logic        en_last;
   logic [13:0] count_fb;
 
-  assign window_last = 13'((14'd1 << window_exp) - 14'd1);
-
   // FEEDBACK DOMAIN
   ctrl_sync enable_sync (.clk(fb_clk), .rst_n(rst_fb_n), .d(count_en), .q(en_fb));
 
@@ -47,13 +45,14 @@ module fb_counter (
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
-      phase    <= Idle;
-      timer    <= '0;
-      count_en <= 1'b0;
-      seen     <= 1'b0;
-      done     <= 1'b0;
-      timeout  <= 1'b0;
-      count    <= '0;
+      phase       <= Idle;
+      timer       <= '0;
+      window_last <= '0;
+      count_en    <= 1'b0;
+      seen        <= 1'b0;
+      done        <= 1'b0;
+      timeout     <= 1'b0;
+      count       <= '0;
     end else begin
       done <= 1'b0;
       if (abort) begin
@@ -63,9 +62,10 @@ module fb_counter (
         case (phase)
           Idle: begin
             if (start) begin
-              phase   <= Arm;
-              timer   <= '0;
-              timeout <= 1'b0;
+              phase       <= Arm;
+              timer       <= '0;
+              timeout     <= 1'b0;
+              window_last <= 13'((14'd1 << window_exp) - 14'd1);
             end
           end
 

@@ -34,7 +34,8 @@ module pll_ctrl (
   logic [3:0]  meas_exp;
   logic [13:0] meas_count;
   logic        div_start, div_done;
-  logic [17:0] div_numerator, div_denominator, div_quotient;
+  logic [16:0] div_numerator, div_quotient;
+  logic [13:0] div_denominator;
 
   logic [3:0]  state;
   logic        locked_ref;
@@ -61,7 +62,7 @@ module pll_ctrl (
   );
 
   // SEQUENCER
-  ctrl_divider #(.Width(18)) divider (
+  ctrl_divider #(.NumeratorWidth(17), .DenominatorWidth(14)) divider (
       .clk(clk_ref), .rst_n(rst_ref_n), .start(div_start), .numerator(div_numerator),
       .denominator(div_denominator), .done(div_done), .quotient(div_quotient)
   );

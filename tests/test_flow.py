@@ -9,13 +9,13 @@ from meas.table import MeasureError
 CASES = "tests/cases"
 
 
-def build(folder, slow="flow_check_slow.txt", fast="flow_check_fast.txt", layout="flow_check_layout.txt",
-          drc="flow_route_drc.txt"):
+def build(folder, slow="flow_check_slow.txt", fast="flow_check_fast.txt", power="flow_check_power.txt",
+          layout="flow_check_layout.txt", drc="flow_route_drc.txt"):
     """A build folder laid out as the bench leaves it; None leaves a file out, "" writes it empty."""
     reports = folder / os.path.dirname(flow.DRC_REPORT)
     reports.mkdir(parents=True)
-    for name, case in (("check_slow.rpt", slow), ("check_fast.rpt", fast), ("check_layout.rpt", layout),
-                       (flow.DRC_REPORT, drc)):
+    for name, case in (("check_slow.rpt", slow), ("check_fast.rpt", fast), ("check_power.rpt", power),
+                       ("check_layout.rpt", layout), (flow.DRC_REPORT, drc)):
         if case == "":
             (folder / name).write_text("")
         elif case is not None:
@@ -37,6 +37,7 @@ def test_known_figures(tmp_path):
     assert got["unrouted_nets"] == 2
     assert got["core_area_um2"] == pytest.approx(52345.6, abs=0.5)
     assert got["cells"] == 2890
+    assert got["power_mw"] == pytest.approx(0.8125)
     assert got["unconstrained"] == 0
     assert got["setup_slack_slow_ns"] == pytest.approx(-1.234)
     assert got["hold_slack_fast_ns"] == pytest.approx(0.123)
@@ -65,6 +66,11 @@ def test_clean_route_report_counts_zero(tmp_path):
     ({"slow": "flow_check_garbled.txt"}, "not a number"),
     ({"slow": "flow_check_unconstrained.txt"}, "3 unconstrained"),
     ({"fast": "flow_check_unconstrained.txt"}, "3 unconstrained"),
+    ({"fast": "flow_check_unannotated.txt"}, "4 drivers without parasitics at the fast"),
+    ({"slow": "flow_check_no_path.txt"}, "no timed path for setup_slack_ns"),
+    ({"power": "flow_check_power_unannotated.txt"}, "2 drivers without parasitics in the power"),
+    ({"power": "flow_check_power_missing.txt"}, "no power_mw"),
+    ({"power": None}, "cannot read"),
     ({"slow": None}, "cannot read"),
     ({"layout": None}, "cannot read"),
     ({"layout": ""}, "is empty"),

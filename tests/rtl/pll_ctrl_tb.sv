@@ -197,6 +197,14 @@ module pll_ctrl_tb;
     end
   endtask
 
+  task automatic wait_state(input logic [3:0] state, input int limit, output int taken);
+    taken = 0;
+    while (taken < limit && dut.sequencer.state != state) begin
+      cycles(1);
+      taken++;
+    end
+  endtask
+
   task automatic wait_locked(input int limit, output int taken);
     taken = 0;
     while (taken < limit && !locked) begin
@@ -426,6 +434,97 @@ module pll_ctrl_tb;
     end_case();
   endtask
 
+  // The reference stops while the feedback counter is in one phase (1 arm, 2 run, 3 drain). Locked clears and
+  // lol is set; lock must come back after four good windows once the reference runs again.
+  task automatic case_ref_stopped_in_phase(input string name, input logic [1:0] phase);
+    bit ok;
+    int taken, lock_taken;
+    start_case(name);
+    linear_codes(2.70e9, 17.0e6);
+    reset_all(150.0e6);
+    cold_start(ok);
+    check("locked at the start", ok);
+    cycles(1000);
+    taken = 0;
+    do begin
+      @(negedge clk_ref);
+      taken++;
+    end while (taken < 2000 && dut.counter.phase != phase);
+    check($sformatf("counter in phase %0d when the reference stops", phase), dut.counter.phase == phase);
+    ref_running = 1'b0;
+    #3000;
+    check("locked low while the reference is stopped", !locked);
+    ref_running = 1'b1;
+    cycles(100);
+    check("lol set once the reference runs again", lol && !locked);
+    wait_locked(3000, lock_taken);
+    check($sformatf("locked again %0d cycles after the reference came back", lock_taken + 100), locked && lol);
+    end_case();
+  endtask
+
+  // Overrides written in the middle of calibration: an icp override during the band search skips the trim,
+  // and a bank override during the trim takes effect at once and the trim finishes on that code.
+  task automatic case_override_during_calibration;
+    int taken, lock_taken, code, icp_expected;
+    start_case("override_during_calibration");
+    linear_codes(2.70e9, 17.0e6);
+    code = nearest_code();
+    icp_expected = expected_icp(6144, 4096);
+
+    reset_all(150.0e6);
+    wait_state(4'd2, 1000, taken);
+    check($sformatf("band search after %0d cycles", taken), dut.sequencer.state == 4'd2);
+    cycles(500);
+    write_reg(RegIcp, 8'd33);
+    write_reg(RegControl, 8'h04);
+    cycles(1);
+    check($sformatf("icp %0d at once during the search", icp), icp == 33);
+    wait_calibration(40000, taken);
+    check($sformatf("calibration without the trim ends in %0d cycles", taken),
+          cal_done && !cal_fail && taken > 10000 && taken < 16000);
+    check($sformatf("bank %0d, nearest code %0d, icp %0d", bank, code, icp), bank == code && icp == 33);
+    wait_locked(5000, lock_taken);
+    check("locked with the icp override", locked && !lol);
+
+    reset_all(150.0e6);
+    wait_state(4'd4, 40000, taken);
+    check($sformatf("trim after %0d cycles", taken), dut.sequencer.state == 4'd4);
+    cycles(500);
+    write_reg(RegBank, 8'(code + 1));
+    write_reg(RegControl, 8'h02);
+    cycles(1);
+    check($sformatf("bank %0d at once during the trim", bank), bank == code + 1);
+    wait_calibration(40000, taken);
+    check($sformatf("icp %0d trimmed on the override code, expected %0d +-1", icp, icp_expected),
+          cal_done && !cal_fail && near(icp, icp_expected, 1));
+    wait_locked(5000, lock_taken);
+    check("locked on the override code", locked && !lol && bank == code + 1);
+    write_reg(RegControl, 8'h00);
+    cycles(1);
+    check($sformatf("override off gives the searched code %0d", bank), bank == code);
+    end_case();
+  endtask
+
+  // A low oscillator gain gives a trim quotient between 64 and 126: icp is clamped to 63 and calibration
+  // passes.
+  task automatic case_trim_quotient_clamped;
+    int taken, lock_taken, difference, quotient;
+    logic [7:0] low, high;
+    start_case("trim_quotient_clamped");
+    linear_codes(2.70e9, 17.0e6);
+    reset_all(60.0e6);
+    wait_calibration(40000, taken);
+    read_reg(RegDiffLow, low);
+    read_reg(RegDiffHigh, high);
+    difference = {high, low};
+    quotient = (difference > 0) ? (2 * 6144 + difference) / (2 * difference) : 0;
+    check($sformatf("difference %0d gives quotient %0d", difference, quotient), quotient >= 64 && quotient <= 126);
+    check($sformatf("icp %0d clamped, calibration passed", icp), cal_done && !cal_fail && icp == 63);
+    wait_locked(5000, lock_taken);
+    check("locked", locked && !lol);
+    end_case();
+  endtask
+
   task automatic case_no_code(input string name, input real top_hz);
     int taken;
     logic [7:0] error;
@@ -572,6 +671,9 @@ module pll_ctrl_tb;
     case_coincident_edges();
     case_fb_stopped();
     case_ref_stopped();
+    case_ref_stopped_in_phase("ref_stopped_arm", 2'd1);
+    case_ref_stopped_in_phase("ref_stopped_run", 2'd2);
+    case_ref_stopped_in_phase("ref_stopped_drain", 2'd3);
     case_no_code("no_code_too_fast", 3.05e9);
     case_no_code("no_code_too_slow", 2.35e9);
     case_fb_missing();
@@ -579,6 +681,8 @@ module pll_ctrl_tb;
     case_trim_range("trim_gain_negative", -150.0e6);
     case_restart();
     case_override();
+    case_override_during_calibration();
+    case_trim_quotient_clamped();
     case_comparator();
 
     $display("rtl_cases = %0d", cases);
