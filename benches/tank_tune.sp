@@ -1,6 +1,6 @@
 * tank_tune: top of the tuning range with the drawn tank, beside the schematic tank
 .include header.spice
-.include cells.spice
+.include cells_merged.spice
 .include tank_schematic.spice
 .include circuits/lc_core.spice
 .include circuits/coil.spice
@@ -28,11 +28,10 @@ vctrl vctrl 0 pwl(0 0.2 4n 0.2 4.2n 0.3 13.0n 0.3 13.2n 0.4 22.0n 0.4 22.2n 0.5 
 + 112.2n 1.5 121.0n 1.5)
 
 * OSCILLATORS
-* Two complete oscillators, each with its own bias block, buffer and load: one on the tank of
-* cells.spice (extracted in a signoff run) and one on the renamed schematic copy. The 20 fF a side of
-* estimated wiring in the vco level is left out of both, so that their difference is the extraction
-* alone. The bias outputs that the pump and comparators use are held by diode-connected loads as in
-* the loop.
+* Two complete oscillators, each with its own bias block, buffer and load: one on the extracted tank
+* of cells.spice with its fingers merged, and one on the renamed schematic copy. Neither carries an
+* estimate of wiring, so that their difference is the extraction alone. The bias outputs that the
+* pump and comparators use are held by diode-connected loads as in the loop.
 .subckt tank_oscillator vdd vctrl bank4 bank3 bank2 bank1 bank0 pd outp outn
 xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
 xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -23,14 +23,9 @@ vb2 bank2 0 0
 vb1 bank1 0 0
 vb0 bank0 0 0
 
-* VCTRL STAIRCASE
-* 4 ns start-up at 0.1 V, then 0.2 to 1.6 V in 0.1 V steps of 9 ns with 0.2 ns edges.
-* The gate bias settles with a time constant of 3 to 6 ns, so each point is read over the
-* last 1.6 ns of its step.
-vctrl vctrl 0 pwl(0 0.1 4n 0.1 4.2n 0.2 13.0n 0.2 13.2n 0.3 22.0n 0.3 22.2n 0.4 31.0n 0.4
-+ 31.2n 0.5 40.0n 0.5 40.2n 0.6 49.0n 0.6 49.2n 0.7 58.0n 0.7 58.2n 0.8 67.0n 0.8 67.2n 0.9
-+ 76.0n 0.9 76.2n 1.0 85.0n 1.0 85.2n 1.1 94.0n 1.1 94.2n 1.2 103.0n 1.2 103.2n 1.3 112.0n 1.3
-+ 112.2n 1.4 121.0n 1.4 121.2n 1.5 130.0n 1.5 130.2n 1.6 139.0n 1.6)
+* VCTRL
+* Replaced for each code by one of the two sweeps of the control section.
+vctrl vctrl 0 pwl(0 0.1 4n 0.1)
 
 * START-UP KICK
 ikick 0 outp pulse(0 200u 0 10p 10p 200p)
@@ -47,10 +42,60 @@ cw_adc clk_adc 0 20f
 cadc clk_adc 0 150f
 
 .control
+set num_threads=1
 let codes = 32
 let steps = 15
-let freqs = vector(codes*steps)
-echo "code	vctrl_v	freq_hz	amp_v	cvctrl_f" > tune.tsv
+
+* SWEEPS
+* Full: 4 ns start-up at 0.1 V, then 0.2 to 1.6 V in 0.1 V steps of 9 ns with 0.2 ns edges. The gate
+* bias settles with a time constant of 3 to 6 ns, so each point is read over the last 1.6 ns of its
+* step. Ends: the same start and steps at 0.2, 0.3, 0.9, 1.5 and 1.6 V, which give the range, the
+* slope at both ends and the frequency at vdd/2 for the choice of code.
+* Codes 0, 1, 15, 16 and 31 and the chosen code with its neighbours get the full sweep and the others
+* the ends. The ends sweep reads 1.5 V up to 0.15 % low, because the 0.6 V jump before it lifts the
+* ladder taps, which narrows an overlap by up to 2.5 points. The smallest overlap is the one between
+* codes 15 and 16, where the bank's top bit takes over. The bank's switch nodes settle over about
+* 100 ns, so the ends read the bank's oxide 15 to 40 mV below the full sweep. That oxide falls with
+* the code, and code 1 has given the largest oxide voltage at every corner and crossing so far.
+* Steps of 8 ps are 50 a cycle. Frequencies read about 0.1 % below those of 4 ps steps, and the
+* largest oxide voltage moves by less than 1 mV.
+set full_pwl = ( 0 0.1 4n 0.1 4.2n 0.2 13.0n 0.2 13.2n 0.3 22.0n 0.3 22.2n 0.4 31.0n 0.4 )
+set full_pwl = ( $full_pwl 31.2n 0.5 40.0n 0.5 40.2n 0.6 49.0n 0.6 49.2n 0.7 58.0n 0.7 58.2n 0.8 67.0n 0.8 )
+set full_pwl = ( $full_pwl 67.2n 0.9 76.0n 0.9 76.2n 1.0 85.0n 1.0 85.2n 1.1 94.0n 1.1 94.2n 1.2 103.0n 1.2 )
+set full_pwl = ( $full_pwl 103.2n 1.3 112.0n 1.3 112.2n 1.4 121.0n 1.4 121.2n 1.5 130.0n 1.5 130.2n 1.6 139.0n 1.6 )
+set ends_pwl = ( 0 0.1 4n 0.1 4.2n 0.2 13.0n 0.2 13.2n 0.3 22.0n 0.3 22.2n 0.9 31.0n 0.9 )
+set ends_pwl = ( $ends_pwl 31.2n 1.5 40.0n 1.5 40.2n 1.6 49.0n 1.6 )
+compose full_levels values 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
+compose ends_levels values 0.2 0.3 0.9 1.5 1.6
+
+* Frequency at 0.9 V of each code's latest sweep, and every point of the full sweeps.
+let f_half = vector(codes)
+let full_freqs = vector(codes*steps)
+let swept_full = vector(codes)*0
+
+* ORDER
+* The ends of every code but 0, 1, 15, 16 and 31, then the full sweep of those five, then the chosen
+* code and its neighbours.
+let queue = vector(40)*0
+let queue_full = vector(40)*0
+let queued = 0
+let code = 2
+while code < 31
+  if code ne 15
+    if code ne 16
+      let queue[queued] = code
+      let queued = queued + 1
+    end
+  end
+  let code = code + 1
+end
+foreach code 0 1 15 16 31
+  let queue[queued] = $code
+  let queue_full[queued] = 1
+  let queued = queued + 1
+end
+
+echo "code	vctrl_v	freq_hz	amp_v	cvctrl_f	full_sweep" > tune.tsv
 
 * OXIDE COLUMNS
 * One column for every gate oxide of the core and tank, gate to source, drain and bulk.
@@ -79,8 +124,10 @@ foreach bit 0 1 2 3 4
   save xvco.xtank.xbit{$bit}_sw_p xvco.xtank.xbit{$bit}_sw_n xvco.xtank.xbit{$bit}_bias
 end
 
-let code = 0
-while code < codes
+let job = 0
+while job < queued
+  let code = queue[job]
+  let full = queue_full[job]
   let bits = code
   let level = vector(5)
   let bit = 0
@@ -98,7 +145,15 @@ while code < codes
   alter vb2 dc = level[2]
   alter vb3 dc = level[3]
   alter vb4 dc = level[4]
-  tran 4p 140n 0 4p
+  if full
+    alter @vctrl[pwl] = [ $full_pwl ]
+    let levels = full_levels
+    tran 8p 140n 0 8p
+  else
+    alter @vctrl[pwl] = [ $ends_pwl ]
+    let levels = ends_levels
+    tran 8p 50n 0 8p
+  end
   let vd = v(outp) - v(outn)
 
   * OXIDE VOLTAGES
@@ -138,14 +193,15 @@ while code < codes
     let bit{$bit}_sel_gb = abs(v(bank{$bit}) - v(vdd))
   end
 
+  let previous = 0.1
   let step = 0
-  while step < steps
+  while step < length(levels)
     let t_start = 4e-9 + step*9e-9
     let t_end = t_start + 9e-9
     let t_window = t_end - 1.6e-9
     let t_before = t_start - 0.5e-9
     let t_late = t_end - 0.5e-9
-    let vctrl_v = 0.2 + 0.1*step
+    let vctrl_v = levels[step]
 
     let t_first = 0
     let t_last = 0
@@ -155,7 +211,12 @@ while code < codes
     if t_last > t_first
       let freq = 3/(t_last - t_first)
     end
-    let freqs[code*steps + step] = freq
+    if abs(vctrl_v - 0.9) < 1e-6
+      let f_half[code] = freq
+    end
+    if full
+      let full_freqs[code*steps + step] = freq
+    end
 
     let v_max = 0
     let v_min = 0
@@ -172,28 +233,73 @@ while code < codes
     if t_q_end > t_q_start
       meas tran charge integ vctrl#branch from=$&t_q_start to=$&t_q_end
     end
-    let cvctrl = -charge/0.1
+    let cvctrl = -charge/(vctrl_v - previous)
 
-    echo "$&code	$&vctrl_v	$&freq	$&amp	$&cvctrl" >> tune.tsv
+    echo "$&code	$&vctrl_v	$&freq	$&amp	$&cvctrl	$&full" >> tune.tsv
 
+    * The 0.6 V jumps of the ends sweep throw the varactor gates by up to 0.5 V for a few ns, which
+    * a slowly moving vctrl never does, so after a jump the oxide is read over the last 4 ns of the
+    * point. The capacitance there is the average over the jump, which the figures leave out.
+    let t_oxide = t_start
+    if abs(vctrl_v - previous) > 0.15
+      let t_oxide = t_end - 4e-9
+    end
     set row = "$&code $&vctrl_v"
     foreach column $oxide
       let peak = -1
-      meas tran peak max $column from=$&t_start to=$&t_end
+      meas tran peak max $column from=$&t_oxide to=$&t_end
       set row = "$row $&peak"
     end
     echo "$row" >> oxide.tsv
+    let previous = vctrl_v
     let step = step + 1
   end
+  if full
+    let swept_full[code] = 1
+  end
   destroy all
-  let code = code + 1
+
+  * CHOICE OF CODE
+  * Whenever the queue runs out, the code nearest 2.4 GHz at 0.9 V and its neighbours are queued
+  * for the full sweep where they have none. The ends sweep reads up to 0.4 % low at 0.9 V, about
+  * half the step between codes, so the choice is repeated on the full sweeps until it settles.
+  let job = job + 1
+  if job eq queued
+    let target = 2.4e9
+    let near_code = 0
+    let best_error = 1e99
+    let candidate = 0
+    while candidate < codes
+      let error = abs(f_half[candidate] - target)
+      if error < best_error
+        let best_error = error
+        let near_code = candidate
+      end
+      let candidate = candidate + 1
+    end
+    let candidate = near_code - 1
+    while candidate <= near_code + 1
+      if candidate >= 0
+        if candidate < codes
+          if swept_full[candidate] eq 0
+            let queue[queued] = candidate
+            let queue_full[queued] = 1
+            let queued = queued + 1
+          end
+        end
+      end
+      let candidate = candidate + 1
+    end
+  end
 end
 
 * SUPPLY PUSHING
 * Code 16 at vctrl 0.9 V, run twice from the same operating point: once with vdd held and once
 * with vdd 50 mV higher from 30 ns. The held run's frequency is subtracted in each window, which
 * removes the start-up drift. The fast window lies within half a reference period of the step,
-* and the slow one comes after the decoupled taps have followed the supply.
+* and the slow one comes after the decoupled taps have followed the supply. The pair keeps steps of
+* 4 ps, because with 8 ps the step's corner at 30 ns fell on a time point and stopped the run
+* (timestep too small).
 let code = 16
 let level = vector(5)
 let bits = code
@@ -258,25 +364,27 @@ while run < 2
 end
 
 * LOCKED POINT
-* The code whose frequency at 0.9 V lies nearest 2.4 GHz, and the vctrl that gives 2.4 GHz on it
-* by interpolation (0.9 V when the sweep does not cross 2.4 GHz).
+* The code of the full sweeps whose frequency at 0.9 V lies nearest 2.4 GHz, and the vctrl that
+* gives 2.4 GHz on it by interpolation (0.9 V when the sweep does not cross 2.4 GHz).
 let target = 2.4e9
 let lock_code = 0
 let best_error = 1e99
 let code = 0
 while code < codes
-  let error = abs(freqs[code*steps + 7] - target)
-  if error < best_error
-    let best_error = error
-    let lock_code = code
+  if swept_full[code]
+    let error = abs(full_freqs[code*steps + 7] - target)
+    if error < best_error
+      let best_error = error
+      let lock_code = code
+    end
   end
   let code = code + 1
 end
 let lock_vctrl = 0.9
 let step = 0
 while step < steps - 1
-  let f_low = freqs[lock_code*steps + step]
-  let f_high = freqs[lock_code*steps + step + 1]
+  let f_low = full_freqs[lock_code*steps + step]
+  let f_high = full_freqs[lock_code*steps + step + 1]
   if f_low <= target
     if f_high > target
       let lock_vctrl = 0.2 + 0.1*step + 0.1*(target - f_low)/(f_high - f_low)
@@ -300,8 +408,8 @@ echo "tank_code = $&lock_code" >> tank.txt
 echo "tank_vctrl_v = $&lock_vctrl" >> tank.txt
 
 * TANK Q AT 2.4 GHZ
-* The tank with its wire load and the coil are driven apart by 1 A differential AC currents at
-* the locked point, so the core's negative resistance and the buffer stay out of the figure.
+* The tank and the coil are driven apart by 1 A differential AC currents at the locked point, so
+* the core's negative resistance and the buffer stay out of the figure.
 circbyline * tank and coil at the locked point
 circbyline .include header.spice
 circbyline .include cells.spice
@@ -313,8 +421,6 @@ circbyline vb2 bank2 0 $&level2
 circbyline vb1 bank1 0 $&level1
 circbyline vb0 bank0 0 $&level0
 circbyline xtank vdd 0 tank_p tank_n vctrl bank4 bank3 bank2 bank1 bank0 tank
-circbyline cw_p tank_p 0 20f
-circbyline cw_n tank_n 0 20f
 circbyline itank tank_n tank_p dc 0 ac 1
 circbyline xcoil coil_p coil_n 0 coil
 circbyline icoil coil_n coil_p dc 0 ac 1

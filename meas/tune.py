@@ -10,22 +10,35 @@ CHORD = (0.6, 1.2)      # chord of the gain trim
 SLOPE = (0.2, 1.6)      # where the slope must stay positive
 CAP_POINTS = (0.4, 0.9, 1.4)
 GRID = 1e-6
-TUNE_COLUMNS = ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f"]
+FULL = tuple(round(0.2 + 0.1 * step, 1) for step in range(15))  # points of a full sweep
+ENDS = (0.2, 0.3, 1.5, 1.6)  # points of every sweep
+TUNE_COLUMNS = ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f", "full_sweep"]
 TANK_NAMES = ["push_step_v", "push_hold_fast_hz", "push_step_fast_hz", "push_hold_slow_hz", "push_step_slow_hz",
               "tank_code", "tank_vctrl_v", "tank_g_s", "tank_b_s", "coil_g_s", "coil_b_s"]
 
 
-def by_code(rows):
-    """{code: [(vctrl, freq, amp, cvctrl), ...]} sorted by vctrl. A failed point (zero or negative frequency) fails."""
-    codes = {}
+def sweeps(rows):
+    """{code: (full, [(vctrl, freq, amp, cvctrl), ...])} sorted by vctrl, with a code's full sweep in place of its
+    ends where it has both. A failed point (zero or negative frequency) fails, as does a point given twice."""
+    found = {}
     for row in rows:
         if not row["freq_hz"] > 0:
             raise MeasureError(f"code {row['code']:g} at vctrl {row['vctrl_v']:g} V: no frequency measured")
-        codes.setdefault(int(round(row["code"])), []).append(
-            (row["vctrl_v"], row["freq_hz"], row.get("amp_v", 0.0), row.get("cvctrl_f", 0.0)))
-    for points in codes.values():
+        key = (int(round(row["code"])), bool(row.get("full_sweep", 1)))
+        found.setdefault(key, []).append((row["vctrl_v"], row["freq_hz"], row.get("amp_v", 0.0), row.get("cvctrl_f", 0.0)))
+    codes = {}
+    for (code, full), points in sorted(found.items()):
         points.sort()
+        for before, after in zip(points, points[1:]):
+            if after[0] - before[0] < GRID:
+                raise MeasureError(f"code {code} has two points at {after[0]:g} V in one sweep")
+        codes[code] = (full, points)
     return codes
+
+
+def by_code(rows):
+    """{code: [(vctrl, freq, amp, cvctrl), ...]} sorted by vctrl, the full sweep where a code has two."""
+    return {code: points for code, (_, points) in sweeps(rows).items()}
 
 
 def at(points, vctrl):
@@ -70,22 +83,31 @@ def local_gains(points):
 
 
 def figures(rows):
-    codes = by_code(rows)
+    """Range and overlap from every code, shape and capacitance from the codes with a full sweep."""
+    codes = sweeps(rows)
     if len(codes) < 2:
         raise MeasureError("the sweep holds fewer than two codes")
-    spans = {code: span(points) for code, points in codes.items()}
+    full = {code: points for code, (whole, points) in codes.items() if whole}
+    if not full:
+        raise MeasureError("no code has a full sweep")
+    for code, (whole, points) in codes.items():
+        for volts in FULL if whole else ENDS:
+            if not any(abs(point[0] - volts) < GRID for point in points):
+                raise MeasureError(f"code {code} has no point at {volts:g} V")
+    spans = {code: span(points) for code, (_, points) in codes.items()}
     ordered = sorted(spans.values())
     overlaps = [overlap_pct(lower, upper) for lower, upper in zip(ordered, ordered[1:])]
     ratios, slopes, chords = [], [], []
-    for points in codes.values():
+    for points in full.values():
         chord = (at(points, CHORD[1]) - at(points, CHORD[0])) / (CHORD[1] - CHORD[0])
         chords.append(chord)
         ratios += [gain / chord for gain in local_gains(points)]
+    for _, points in codes.values():
         sweep = inside(points, *SLOPE)
         slopes += [(after[1] - before[1]) / (after[0] - before[0]) for before, after in zip(sweep, sweep[1:])]
-    amps = [amp for points in codes.values() for _, _, amp, _ in inside(points, *SLOPE)]
-    caps = [cap for points in codes.values() for *_, cap in points]
-    caps_at = [figure(f"cvctrl_pf_{label(volts)}", max(cap_at(points, volts) for points in codes.values()) * 1e12)
+    amps = [amp for _, points in codes.values() for _, _, amp, _ in inside(points, *SLOPE)]
+    caps = [cap for points in full.values() for *_, cap in points]
+    caps_at = [figure(f"cvctrl_pf_{label(volts)}", max(cap_at(points, volts) for points in full.values()) * 1e12)
                for volts in CAP_POINTS]
     return [
         figure("f_low_ghz", min(low for low, _ in ordered) / 1e9, 5),
@@ -100,6 +122,7 @@ def figures(rows):
         figure("cvctrl_max_pf", max(caps) * 1e12),
         *caps_at,
         figure("codes", len(codes)),
+        figure("codes_full", len(full)),
     ]
 
 

@@ -4,18 +4,21 @@ from meas import tune
 from meas.table import MeasureError, read, read_values
 
 VOLTS = [round(0.2 + 0.1 * step, 3) for step in range(15)]
+ENDS = [0.2, 0.3, 0.9, 1.5, 1.6]
 TANK = {"push_step_v": 0.05, "push_hold_fast_hz": 2.40e9, "push_step_fast_hz": 2.40e9 - 1.5e6,
         "push_hold_slow_hz": 2.41e9, "push_step_slow_hz": 2.41e9 + 2e6, "tank_code": 16, "tank_vctrl_v": 0.87,
         "tank_g_s": 1e-3, "tank_b_s": 3e-2, "coil_g_s": 2e-3, "coil_b_s": -3.1e-2}
 
 
-def table(path, frequency, codes=2, cap=lambda code, volts: 1e-12, amp=lambda code, volts: 0.8):
-    lines = ["code vctrl_v freq_hz amp_v cvctrl_f"]
+def table(path, frequency, codes=2, cap=lambda code, volts: 1e-12, amp=lambda code, volts: 0.8, ends=()):
+    """Every code swept in full, except the codes in ends, which hold the ends sweep alone."""
+    lines = ["code vctrl_v freq_hz amp_v cvctrl_f full_sweep"]
     for code in range(codes):
-        for volts in VOLTS:
-            lines.append(f"{code} {volts} {frequency(code, volts):.9e} {amp(code, volts)} {cap(code, volts)}")
+        full = code not in ends
+        for volts in VOLTS if full else ENDS:
+            lines.append(f"{code} {volts} {frequency(code, volts):.9e} {amp(code, volts)} {cap(code, volts)} {int(full)}")
     path.write_text("\n".join(lines) + "\n")
-    return read(path, ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f"])
+    return read(path, tune.TUNE_COLUMNS)
 
 
 def values(lines):
@@ -72,7 +75,7 @@ def test_missing_grid_point_fails(tmp_path):
     table(path, lambda code, volts: 2.4e9 + 1e8 * code + 1.5e8 * volts)
     path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("0 0.6 ")))
     with pytest.raises(MeasureError, match="no point at 0.6"):
-        tune.figures(read(path, ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f"]))
+        tune.figures(read(path, tune.TUNE_COLUMNS))
 
 
 def test_capacitance_at_three_points(tmp_path):
@@ -83,6 +86,61 @@ def test_capacitance_at_three_points(tmp_path):
     assert got["cvctrl_pf_0p4v"] == pytest.approx(2.4)
     assert got["cvctrl_pf_0p9v"] == pytest.approx(2.9)
     assert got["cvctrl_pf_1p4v"] == pytest.approx(3.4)
+
+
+def test_ends_codes_give_the_range_and_full_codes_the_shape(tmp_path):
+    # code 1 holds its ends alone, falls 2 MHz from 1.5 to 1.6 V and has the weakest amplitude; its
+    # capacitance is not that of a small step and is left out
+    def frequency(code, volts):
+        top = -2e6 - 1.5e7 if code == 1 and volts == 1.6 else 0
+        return 2.3e9 + 1e8 * code + 1.5e8 * volts + top
+    rows = table(tmp_path / "t.tsv", frequency, codes=3, ends=(1,), amp=lambda code, volts: 0.3 if code == 1 else 0.8,
+                 cap=lambda code, volts: 9e-12 if code == 1 else 1e-12)
+    got = values(tune.figures(rows))
+    assert got["codes"] == 3
+    assert got["codes_full"] == 2
+    assert got["f_low_ghz"] == pytest.approx(2.345, abs=1e-6)
+    assert got["f_high_ghz"] == pytest.approx(2.725, abs=1e-6)
+    assert got["overlap_min_pct"] == pytest.approx(100 * 80 / 180, rel=1e-3)
+    assert got["gain_ratio_min"] == pytest.approx(1, abs=1e-6)
+    assert got["slope_min_mhz_per_v"] == pytest.approx(-20, rel=1e-6)
+    assert got["amp_min_v"] == pytest.approx(0.3)
+    assert got["cvctrl_max_pf"] == pytest.approx(1.0)
+
+
+def test_full_sweep_replaces_the_ends_of_the_same_code(tmp_path):
+    # code 0 first swept at its ends 10 MHz low, then in full
+    path = tmp_path / "t.tsv"
+    table(path, lambda code, volts: 2.3e9 + 1e8 * code + 1.5e8 * volts)
+    early = "".join(f"0 {volts} {2.3e9 + 1.5e8 * volts - 1e7:.9e} 0.8 1e-12 0\n" for volts in ENDS)
+    lines = path.read_text().splitlines(True)
+    path.write_text(lines[0] + early + "".join(lines[1:]))
+    got = values(tune.figures(read(path, tune.TUNE_COLUMNS)))
+    assert got["f_low_ghz"] == pytest.approx(2.345, abs=1e-6)
+    assert got["codes_full"] == 2
+
+
+@pytest.mark.parametrize("drop, message", [("1 1.5 ", "code 1 has no point at 1.5"), ("0 0.7 ", "code 0 has no point at 0.7")])
+def test_sweep_short_of_its_points_fails(tmp_path, drop, message):
+    path = tmp_path / "t.tsv"
+    table(path, lambda code, volts: 2.3e9 + 1e8 * code + 1.5e8 * volts, codes=3, ends=(1,))
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(drop)))
+    with pytest.raises(MeasureError, match=message):
+        tune.figures(read(path, tune.TUNE_COLUMNS))
+
+
+def test_no_full_sweep_fails(tmp_path):
+    rows = table(tmp_path / "t.tsv", lambda code, volts: 2.3e9 + 1e8 * code + 1.5e8 * volts, ends=(0, 1))
+    with pytest.raises(MeasureError, match="no code has a full sweep"):
+        tune.figures(rows)
+
+
+def test_point_given_twice_in_one_sweep_fails(tmp_path):
+    path = tmp_path / "t.tsv"
+    table(path, lambda code, volts: 2.3e9 + 1e8 * code + 1.5e8 * volts)
+    path.write_text(path.read_text() + "1 0.9 2.535e9 0.8 1e-12 1\n")
+    with pytest.raises(MeasureError, match="two points at 0.9"):
+        tune.figures(read(path, tune.TUNE_COLUMNS))
 
 
 def oxide_table(path, peak, codes=2, columns=("core_n_gd", "sec_c_p_gd")):
