@@ -8,7 +8,7 @@ PYTEST := python3 -m pytest -q -p no:cacheprovider
 BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
 SWAPS := step1_lpf step2_pfd step3_pump step4_divider
 
-.PHONY: area all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings layout pex tank picture plots flow noise start temp spur duty
+.PHONY: area all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings crossings_bench layout pex tank picture plots flow noise noise_plot start temp spur duty
 
 all: test
 
@@ -56,16 +56,19 @@ plots:
 	test -n "$(RUN_NAME)" || { echo "give RUN_NAME, for example RUN_NAME='CI of 0ccea62'" >&2; exit 2; }
 	PYTHONPATH=. python3 doc/plots.py $(RUN_SPEC) "$(RUN_NAME)"
 
-# controller through the stock OpenROAD flow: slack at its slow and fast corners, violations and size. Outside
-# the whole run for now (signoff/pending, flow).
+# controller through the stock OpenROAD flow, the whole run's flow bench on its own: slack at the slow and
+# fast corners, violations, size, power and CPU; the flow's files land in build/flow/spec/flow/tt/flow
 flow:
-	rm -rf build/flow_bench
-	mkdir -p build/flow_bench
-	SIGNOFF_DIR=$(CURDIR)/build/flow_bench tclsh flow/bench.tcl
+	signoff sim $(CONFIG) flow --out build/flow
 
-# random-jitter estimate at tt on the model bench's blocks of the last whole run (benches/noise.toml)
+# random-jitter estimate at tt, the bench that the whole run judges, on its own
 noise: $(PEX)
-	signoff sim benches/noise.toml noise --corner tt --out build/noise
+	signoff sim $(CONFIG) noise --corner tt --out build/noise
+
+# phase noise by source at tt from a run's noise bench, doc/noise_tt.png
+noise_plot:
+	test -n "$(RUN_NAME)" || { echo "give RUN_NAME, for example RUN_NAME='CI of 0ccea62'" >&2; exit 2; }
+	PYTHONPATH=. python3 doc/noise_plot.py $(RUN_SPEC) "$(RUN_NAME)"
 
 # closed loop on transistors at one corner, with its figures
 lock: $(PEX)
@@ -107,6 +110,15 @@ CROSS_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),build/crossi
 
 crossings: $(CROSS_RUNS)
 	tclsh benches/crossings_doc.tcl build/crossings > doc/crossings.rst
+
+# one bench at the crossings again (make crossings_bench BENCH=block_pump), the other sections kept
+# as doc/crossings.rst has them
+crossings_bench: $(PEX)
+	test -n "$(BENCH)"
+	rm -f $(foreach c,$(CROSSINGS),build/crossings/$(c).$(BENCH).log)
+	$(MAKE) --no-print-directory $(foreach c,$(CROSSINGS),build/crossings/$(c).$(BENCH).log)
+	tclsh benches/crossings_doc.tcl build/crossings --keep doc/crossings.rst $(BENCH) > build/crossings/crossings.rst
+	mv build/crossings/crossings.rst doc/crossings.rst
 
 build/crossings/%.log: $(PEX)
 	mkdir -p build/crossings

@@ -67,6 +67,8 @@ set tstep_v = "$&tstep_cs"
 set tstop_v = "$&tstop_cs"
 set phase_v = "$&phase_cs"
 save ref fb vctrl vdd#branch
+save v.xpll.vfeed_bias#branch v.xpll.vfeed_core#branch v.xpll.vfeed_buffer#branch v.xpll.vfeed_divider#branch
+save v.xpll.vfeed_pfd#branch v.xpll.vfeed_pump#branch v.xpll.vfeed_comparator#branch
 
 * START CALIBRATION
 * The fitted curve and the transistor oscillator differ by a few MHz at the same vctrl, so the start is
@@ -104,7 +106,23 @@ echo "feedback edge $&first s, first reference edge $tref_v s, pump on at $tpump
 alter @vrefsrc[pulse] = [ 0 $vdd_v $tref_v 50p 50p 4.95n 10n ]
 alter @ven[pulse] = [ 0 $vdd_v $tpump_v 50p 50p 1 2 ]
 destroy all
+
+* WHOLE RUN
+* The run pauses every 100 ns of simulated time to note its progress in loop_progress.txt and resumes
+* the same analysis. delete all also clears the save list, which this last run no longer needs.
+let mark = 100e-9
+echo "" > loop_progress.txt
+stop when time > $&mark
 tran $tstep_v $tstop_v 0 $tstep_v
+while mark < $tstop_v
+  echo "$&mark $tstop_v" >> loop_progress.txt
+  let mark = mark + 100e-9
+  delete all
+  if mark < $tstop_v
+    stop when time > $&mark
+  end
+  resume
+end
 
 * EDGES
 * meas keeps seven digits, 1 ps at 2.5 us, so each offset from its reference edge is measured directly.
@@ -150,6 +168,17 @@ meas tran iavg avg i(vdd) from=$&from to=$tstop_v
 let power_w = -iavg * $vdd_v
 print vctrl_v > levels.txt
 print power_w >> levels.txt
+
+* SUPPLY CURRENT BY BLOCK
+* Over the same 200 ns, from the 0 V source in each block's feed inside the PLL.
+echo "" > supply.txt
+foreach block bias core buffer divider pfd pump comparator
+  let i_$block = 0
+  meas tran i_$block avg i(v.xpll.vfeed_$block) from=$&from to=$tstop_v
+  print i_$block >> supply.txt
+end
+let i_total = -iavg
+print i_total >> supply.txt
 rusage all
 .endc
 .end

@@ -14,9 +14,11 @@ proc mismatch_pct {model transistor} {
 }
 
 # MODEL
-# Block measurements and fit as the model bench runs them, and the cold start at the corner's own
-# temperature for the code and icp. The model bench covers the other temperatures and the loop analysis.
-set results [model_own]
+# Block measurements and fit at the corner's own temperature, and the code and icp from the controller's
+# rules on the fitted oscillator. The model bench covers the other temperatures, the cold starts and the loop
+# analysis.
+puts stderr "loop: block measurements and fit at $env(SIGNOFF_CORNER), $env(SIGNOFF_TEMP) C"
+set results [model_own_rules]
 set temp [expr {round($env(SIGNOFF_TEMP))}]
 set tag [dict get {-40 cold 27 room 125 hot} $temp]
 set params model_params_$tag.spice
@@ -27,10 +29,12 @@ set icp [dict get $results icp_$tag]
 # vctrl and C1 where the calibrated code runs 0.5 % fast, with the reference 0.5 ns behind the feedback.
 set start [model_figures meas.step start $params $code $error]
 set vstart [dict get $start vctrl_start_v]
+puts stderr "loop: model step with code $code and icp $icp from $vstart V"
 set step [model_step $params $code $icp $vstart $vstart]
 dict set results model_settle_ns [dict get $step settle_ns]
 dict set results model_overshoot_pct [dict get $step overshoot_pct]
-dict set results model_step_cpu_s [dict get $step cpu_s]
+dict set results model_vctrl_v [dict get $step vctrl_final_v]
+dict set results model_step_cpu_s [format %.1f [dict get $step cpu_s]]
 
 # The transistor run ends a fixed count of cycles past the model's settling, with room for the two to differ.
 set run_ns [expr {$margin * [dict get $step settle_ns] + ([dict get $step run_ns] - [dict get $step settle_ns])}]
@@ -45,7 +49,8 @@ if {$env(SIGNOFF_CORNER) in $whole_corners} {
     puts $stream ".param vctrl0=$vstart tstop=$tstop"
     puts $stream ".param fgoal=[dict get $start f_start_hz] kstart=[dict get $start kvco_start_hz_per_v]"
     close $stream
-    set seconds [spice benches/loop.sp loop.log]
+    puts stderr "loop: whole transistor loop, [format %.0f [expr {$tstop * 1e9}]] ns"
+    set seconds [spice_watched benches/loop.sp loop.log loop_progress.txt "whole transistor loop"]
     set moved [split [string trim [read_file start.txt]] "\n"]
     if {[llength $moved] != 2 || ![regexp {=\s*(\S+)} [lindex $moved 0] -> free]
         || ![regexp {=\s*(\S+)} [lindex $moved 1] -> vmoved]} {
@@ -59,14 +64,19 @@ if {$env(SIGNOFF_CORNER) in $whole_corners} {
     dict for {name value} $lock {
         dict set results $name $value
     }
+    dict set results transistor_vctrl_v [dict get $lock vctrl_final_v]
+    set results [dict merge $results [model_figures meas.lock supply supply.txt $env(SIGNOFF_VDD)]]
     dict set results loop_cpu_s [format %.1f $seconds]
     dict set results form 1
 } else {
     # TWO-RUN FORM
+    puts stderr "loop: settling run, [format %.0f [expr {$tstop * 1e9}]] ns"
     set settle [settle_run $params $code $icp $vstart $tstop]
     set transistor [model_figures meas.step settle_edges.txt settle_vctrl.txt]
+    puts stderr "loop: ten cycles on transistors from [dict get $settle settle_vctrl_final_v] V"
     set check [check_run $code $icp [dict get $settle settle_vctrl_final_v] [dict get $settle settle_offset_ps]e-12]
     set results [dict merge $results $settle $check]
+    dict set results transistor_vctrl_v [dict get $check check_vctrl_final_v]
     # The lock figure stands only where the transistor cycles counted right and corrected the right way.
     if {[dict get $check check_count_ok] == 1 && [dict get $check check_sign_ok] == 1} {
         dict set results lock_error_ps [dict get $settle settle_lock_error_ps]

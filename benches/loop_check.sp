@@ -63,7 +63,9 @@ set error_v = "$&error_cs"
 set cycles_v = "$&cycles_cs"
 set wr_singlescale
 set wr_vecnames
-save ref fb vctrl xpll.clk_div
+save ref fb vctrl xpll.clk_div vdd#branch
+save v.xpll.vfeed_bias#branch v.xpll.vfeed_core#branch v.xpll.vfeed_buffer#branch v.xpll.vfeed_divider#branch
+save v.xpll.vfeed_pfd#branch v.xpll.vfeed_pump#branch v.xpll.vfeed_comparator#branch
 tran $tstep_v 45n 0 $tstep_v
 let first = 0
 meas tran first when v(fb)=$vdd_v/2 rise=1 td=20n
@@ -87,6 +89,10 @@ set tearly_v = "$&tearly"
 set tstop_v = "$&tstop"
 set pump_late_v = "$&pump_late"
 set pump_early_v = "$&pump_early"
+let late_end = tlate + $cycles_v * 10e-9
+let early_end = tearly + $cycles_v * 10e-9
+set late_end_v = "$&late_end"
+set early_end_v = "$&early_end"
 echo "feedback edge $&first s, reference edges from $tlate_v s (late) and $tearly_v s (early)"
 
 * REFERENCE LATE
@@ -96,12 +102,34 @@ alter @ven[pulse] = [ 0 $vdd_v $pump_late_v 50p 50p 1 2 ]
 tran $tstep_v $tstop_v 0 $tstep_v
 wrdata check_late.txt v(ref) v(fb) v(xpll.clk_div) v(vctrl)
 
+* SUPPLY BY BLOCK
+* Over the ten cycles from the first reference edge, in each run.
+echo "" > check_supply.txt
+foreach block bias core buffer divider pfd pump comparator
+  let i_$block = 0
+  meas tran i_$block avg i(v.xpll.vfeed_$block) from=$tlate_v to=$late_end_v
+  print i_$block >> check_supply.txt
+end
+let i_total = 0
+meas tran i_total avg i(vdd) from=$tlate_v to=$late_end_v
+let i_total = -i_total
+print i_total >> check_supply.txt
+
 * REFERENCE EARLY
 destroy all
 alter @vrefsrc[pulse] = [ 0 $vdd_v $tearly_v 50p 50p 4.95n 10n ]
 alter @ven[pulse] = [ 0 $vdd_v $pump_early_v 50p 50p 1 2 ]
 tran $tstep_v $tstop_v 0 $tstep_v
 wrdata check_early.txt v(ref) v(fb) v(xpll.clk_div) v(vctrl)
+foreach block bias core buffer divider pfd pump comparator
+  let i_$block = 0
+  meas tran i_$block avg i(v.xpll.vfeed_$block) from=$tearly_v to=$early_end_v
+  print i_$block >> check_supply.txt
+end
+let i_total = 0
+meas tran i_total avg i(vdd) from=$tearly_v to=$early_end_v
+let i_total = -i_total
+print i_total >> check_supply.txt
 rusage all
 .endc
 .end

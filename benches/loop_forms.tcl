@@ -8,6 +8,67 @@ proc forms_fail {message} {
     exit 1
 }
 
+# PROGRESS
+# One ngspice run as `spice` runs it, for a deck that appends "TIME TSTOP" lines to a progress file as
+# it goes. Every new line is shown on stderr with the wall time so far.
+proc spice_watched {deck log progress label} {
+    global root watch
+    file delete $progress $log.time
+    set started [clock seconds]
+    set stream [open $log w]
+    set channel [open |[list /usr/bin/time -f "%U %S" -o $log.time ngspice -b [file join $root $deck] 2>@1] r]
+    fconfigure $channel -blocking 0
+    set watch(done) 0
+    set watch(shown) 0
+    fileevent $channel readable [list watch_output $channel $stream]
+    watch_progress $progress $label $started
+    vwait watch(done)
+    after cancel $watch(timer)
+    watch_report $progress $label $started
+    close $stream
+
+    # A pipe closed in blocking mode returns the exit status.
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}] || ![file exists $log.time]} {
+        puts stderr "$deck failed: see [file join [pwd] $log]"
+        exit 1
+    }
+    set fields [split [lindex [split [string trim [read_file $log.time]] "\n"] end]]
+    return [expr {[lindex $fields 0] + [lindex $fields 1]}]
+}
+
+proc watch_output {channel stream} {
+    global watch
+    puts -nonewline $stream [read $channel]
+    if {[eof $channel]} {
+        set watch(done) 1
+    }
+}
+
+proc watch_progress {progress label started} {
+    global watch
+    watch_report $progress $label $started
+    set watch(timer) [after 5000 [list watch_progress $progress $label $started]]
+}
+
+proc watch_report {progress label started} {
+    global watch
+    if {![file exists $progress]} {
+        return
+    }
+    # The last piece may be a line still being written.
+    set lines [lmap line [lrange [split [read_file $progress] "\n"] 0 end-1] {
+        if {[llength $line] != 2} continue
+        set line
+    }]
+    foreach line [lrange $lines $watch(shown) end] {
+        lassign $line reached stop
+        puts stderr [format "loop: %s at %.0f of %.0f ns, %.1f min" $label [expr {$reached * 1e9}] \
+            [expr {$stop * 1e9}] [expr {([clock seconds] - $started) / 60.0}]]
+    }
+    set watch(shown) [llength $lines]
+}
+
 proc forms_codes {stream code icp} {
     if {$code < 0 || $code > 31 || $icp < 1 || $icp > 63} {
         forms_fail "code $code or icp $icp out of range"
@@ -39,7 +100,7 @@ proc settle_run {params code icp vctrl0 tstop} {
     foreach name {edges.txt vctrl.txt levels.txt settle_frequency.txt} {
         file delete $name
     }
-    set seconds [spice benches/loop_settle.sp loop_settle.log]
+    set seconds [spice_watched benches/loop_settle.sp loop_settle.log settle_progress.txt "settling run"]
     foreach name {edges vctrl levels} {
         file rename -force $name.txt settle_$name.txt
     }
@@ -74,9 +135,10 @@ proc check_run {code icp vlock lock_offset {phase_error 50e-12} {cycles 10}} {
     puts $stream ".param vlock=$vlock lock_offset=$lock_offset phase_error=$phase_error cycles=$cycles"
     close $stream
 
-    file delete check_late.txt check_early.txt
+    file delete check_late.txt check_early.txt check_supply.txt
     set seconds [spice benches/loop_check.sp loop_check.log]
     set figures [model_figures meas.check check_late.txt check_early.txt $env(SIGNOFF_VDD) $lock_offset $cycles]
+    set figures [dict merge $figures [model_figures meas.lock supply check_supply.txt $env(SIGNOFF_VDD)]]
     dict set figures check_cpu_s [format %.1f $seconds]
     return $figures
 }

@@ -118,7 +118,23 @@ destroy all
 reset
 alter @vrefsrc[pulse] = [ 0 $vdd_v $tref_v 50p 50p 4.95n 10n ]
 alter @ven[pulse] = [ 0 $vdd_v $tpump_v 50p 50p 1 2 ]
+
+* WHOLE RUN
+* The run pauses every 200 ns of simulated time to note its progress in settle_progress.txt and resumes
+* the same analysis. delete all also clears the save list, which this last run no longer needs.
+let mark = 200e-9
+echo "" > settle_progress.txt
+stop when time > $&mark
 tran $tstep_v $tstop_v 0 $tmax_v
+while mark < $tstop_v
+  echo "$&mark $tstop_v" >> settle_progress.txt
+  let mark = mark + 200e-9
+  delete all
+  if mark < $tstop_v
+    stop when time > $&mark
+  end
+  resume
+end
 
 * EDGES
 * The same records as the transistor loop's, so that one measurement reads both.

@@ -144,7 +144,7 @@ proc model_step {params_file code icp vctrl_start c1_start} {
     file rename -force vctrl.txt model_vctrl.txt
     set figures [model_figures meas.step model_edges.txt model_vctrl.txt]
     return [dict create settle_ns [dict get $figures settle_ns] overshoot_pct [dict get $figures overshoot_pct] \
-        run_ns [dict get $figures run_ns] cpu_s $seconds]
+        run_ns [dict get $figures run_ns] vctrl_final_v [dict get $figures vctrl_final_v] cpu_s $seconds]
 }
 
 # WHOLE MODEL BENCH
@@ -182,6 +182,41 @@ proc model_own {} {
     }
     model_coldstart model_params_$own_tag.spice $own $own_tag
     set results [model_figures meas.coldstart lock $own_tag coldstart_$own_tag.txt coldstart_$own_tag.vcd]
+    dict set results cpu_s [format %.1f $model_cpu]
+    return $results
+}
+
+# The oscillator and filter alone, for the decks that run without the controller.
+proc model_build_analog {} {
+    global root
+    foreach name {osc lpf} {
+        if {[catch {exec openvaf [file join $root model $name.va] -o $name.osdi >& openvaf_$name.log}]} {
+            model_fail "openvaf $name.va failed: see [file join [pwd] openvaf_$name.log]"
+        }
+    }
+}
+
+# Block measurements and fit at the corner's own temperature alone, and the code and icp that the controller's
+# rules give on the fitted oscillator at the measured taps, for the loop bench. No cold start is run.
+proc model_own_rules {} {
+    global env root model_cpu model_temps
+    source [file join $root benches/model_blocks.tcl]
+    if {![info exists env(SIGNOFF_TEMP)]} {
+        model_fail "SIGNOFF_TEMP is not set"
+    }
+    set own [expr {round($env(SIGNOFF_TEMP))}]
+    set own_tag ""
+    dict for {tag temp} $model_temps {
+        if {$temp == $own} {
+            set own_tag $tag
+        }
+    }
+    if {$own_tag eq ""} {
+        model_fail "the corner's temperature $own C has no parameter file"
+    }
+    set model_cpu [expr {$model_cpu + [measure_blocks_own]}]
+    model_build_analog
+    set results [model_figures meas.coldstart rules $own_tag model_params_$own_tag.spice]
     dict set results cpu_s [format %.1f $model_cpu]
     return $results
 }

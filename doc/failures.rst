@@ -241,6 +241,30 @@ Tuning bench cost
    corner, five times the plan. The divider alone was 40 % of each run, and it reaches the tank only through
    the buffer's divider branch, so its clock input (5 fF) stands in for it there.
 
+Tuning bench over its limit
+   On a loaded machine the full tuning bench at tt stopped at its 30-minute limit after 25 of 32 codes. Every
+   code was swept over fifteen points at 4 ps steps. Now only codes 0, 1, 15, 16 and 31 and the chosen code
+   with its neighbours get the full sweep, the others 0.2, 0.3, 0.9, 1.5 and 1.6 V, at 8 ps steps (50 a
+   cycle, which reads the frequency about 0.1 % low, against margins of 6 to 12 % on the tuning rows). The
+   bench has 27 to 32 % of the time points, and on the same data cut to the same points every printed figure
+   stays as it was except the largest gain ratio (1.091 against 1.096). The local gain is now printed over the
+   fully swept codes, and at ss the lowest ratio (0.36 in the CI of 0ccea62) came from a code that now gets
+   the ends sweep alone, and the cut reads 0.393 (development run).
+
+Overlap read low by the ends sweep
+   The first cut gave an overlap of 81.56 % at ss against 83.98 % for the full sweep. After the 0.6 V jump
+   to 1.5 V the ladder taps are still lifted, so 1.5 V reads up to 0.15 % low. Codes 15 and 16, which hold
+   the smallest overlap, now get the full sweep (83.85 %).
+
+Supply step on a time point
+   At 8 ps the pushing pair's stepped run stopped at 30 ns (timestep too small), where the corner of the
+   supply step fell on a time point. The pair keeps 4 ps steps.
+
+Last point of the ends sweep past the end of the run
+   The ends sweep first ended its transient at 49 ns, the end of its last point, and at code 12 the
+   three-period window at 1.6 V ran past it and wrote 0, which the measurement refused. The transient now runs
+   1 ns past the last point, as the full sweep does.
+
 Buffer
 ------
 
@@ -287,8 +311,15 @@ Phase detector gain near lock
    zero error. The lagging leg never reached its full current within the 200 ps reset overlap, so the
    lagging pulse delivered less than the leading one's overlap and the pump gave twice Icp per unit of error
    near lock. The reset resistor is now 25 µm long, which gives 330, 400 and 265 ps of overlap at tt, ss and
-   ff (``block_pfd``), and the gain at 100 ps is 1.05, 1.18 and 0.95 times Icp (``block_pfd_pump_lpf``). The
-   charge at zero error moved to -13 to -16 fC, a static offset of 32 to 39 ps.
+   ff (``block_pfd``).
+
+   That length was chosen on ``block_pfd_pump_lpf`` while vctrl carried C2's 1.475 pF and 50 fF of wire
+   but no tank. Once C2's MIM was cut to 0.2 pF for the drawn tank, the bench had 0.25 pF on vctrl against
+   3 to 4 pF in the loop, so each pulse moved vctrl by over 100 mV and the bench read 0.58 to 0.87 times
+   Icp. The bench now places the drawn tank's extracted netlist on vctrl with its outputs held at vdd/2,
+   and divides the gain by its own UP and DN currents at code 40 with vctrl held at vdd/2. The gain at
+   100 ps is 1.08, 1.23 and 1.01 times Icp at tt, ss and ff, and the charge at zero error -7.6, -9.5 and
+   -7.6 fC, a static offset of 18, 23 and 16 ps (development runs of ``block_pfd_pump_lpf``).
 
 Mirror gates kicked at enable
    With the longer overlap the model still settled 72 % slower than the settling run at ff and overshot less
@@ -299,11 +330,22 @@ Mirror gates kicked at enable
    tens of ns to come back. ``block_pump`` now prints the largest departure of the current from its final
    value from 2 ns after enable on. It was 67 % for UP and 102 % for DN at tt. The legs now follow their icp
    bits alone and run into the replica node while the pump is held, and enable acts in the first gate of
-   each switch pair (an OAI and an AOI). The departure is now under 1 %, and the gain at 100 ps is 1.0, 1.19
-   and 0.99 times Icp at tt, ss and ff (``block_pfd_pump_lpf``). A first version gated UP and DN through a
+   each switch pair (an OAI and an AOI). The departure is now under 1 %, and the gain at 100 ps was 1.0, 1.19
+   and 0.99 times Icp at tt, ss and ff on the bench of the time, which had no tank on vctrl (see above). A
+   first version gated UP and DN through a
    NAND and a NOR ahead of the pairs. It raised the gain at 100 ps to 1.14, 1.38 and 1.03 times Icp, because
    the UP switch then turned on behind a stacked pull-up, so it was not kept. The model and the settling run
    now agree within 10 % at ss and 12 % at ff on settling, and within 1.4 % and 5.2 % on overshoot (``loop``).
+
+Bank code typed into the spur bench
+   The spur bench took its bank code from a table (12, 8 and 17 at tt, ss and ff) read off the tuning
+   curves, where the loop chose 7 at ss. It now runs the sequencer's band search at vdd/2 on the extracted
+   tank in each sample, each code from its own operating point. The start-up kick moves the varactor gates
+   and taps, so a code read 12 ns after it lies 4.1 to 5.4 MHz below its reading at 41 to 46 ns. The bench
+   raises the short reading by 4.75 MHz and runs a code for 48 ns only when a decision lies within 1.5 MHz
+   of the target. Over five samples the search gives 12 at tt and 17 at ff. At ss it gives 7 in three
+   samples and 8 in two, because vdd/2 lies almost halfway between the two codes there (development runs of
+   ``pump``).
 
 Replica node forced in the spur bench
    An ``.ic`` on ``rep`` stepped vctrl down by 10 mV at the start, and its recovery read as 0.88 mV a cycle of
@@ -341,6 +383,12 @@ RTL bench stalled at time zero
 Register writes lost after reset
    Writes in the first cycle after ``rst_n`` rose were dropped, because the reset synchroniser holds the
    register block for two more cycles. The RTL keeps this rule and the bench waits three cycles.
+
+Lock lost for good after a stopped reference
+   With the reference stopped while the feedback counter armed or drained a window, ``locked`` never came
+   back: the stall cleared ``locked`` but not the run of good windows, which saturates at 4 while ``locked``
+   is set at 3. The stall now clears the run, and RTL cases stop the reference in each counter phase. With
+   the clear removed, the cases ``ref_stopped_arm`` and ``ref_stopped_drain`` fail.
 
 Model
 -----
@@ -388,6 +436,29 @@ Short code runs read low
 Two-run form
 ------------
 
+Loop bench repeated the model bench's work
+   At each corner the loop bench measured every block at three temperatures, built the controller and ran a
+   model cold start, only to obtain the code and icp at its own temperature (679 CPU s at tt in a development
+   run on a loaded machine). It now measures at the corner's own temperature alone and takes the code and icp
+   from the controller's rules on the fitted oscillator (279 CPU s). The rules picked the cold start's
+   choices at all three corners.
+
+Model settling moved with unused coefficients
+   With the own-temperature fit, the model's settling at tt read 1090 ns against 1070 ns, although the room
+   parameters were unchanged. At 27 °C the cold and hot curves enter only through the derivative with
+   respect to the temperature node, which changes the Newton path. Feedback offsets moved by up to 1.9 ps,
+   enough to move the last crossing of the 5 ps band by two reference cycles. No fix is needed, but
+   ``model_settling`` at tt is read to about 2 %.
+
+Transistor vctrl reported from the model
+   The README gave 0.922 V as the transistor loop's locked vctrl at tt, which was the model cold start's. The
+   loop bench now prints ``transistor_vctrl_v`` (0.918 V at tt) and ``model_vctrl_v`` at every corner.
+
+Loop bench silent for most of its run
+   The loop at tt printed nothing for about 47 minutes in CI. The whole-loop and settling decks now pause
+   every 100 and 200 ns of simulated time, note their progress and resume, and the bench shows it on stderr.
+   Over 150 ns at tt with one pause, feedback offsets moved by at most 0.013 ps and vctrl by 2 µV.
+
 Transistor operating point lost its start voltage
    In the first ten-cycle check at ff, gmin and source stepping failed and vctrl started at 0.386 V instead of
    0.928 V, because the TSPC divider's dynamic nodes float at DC. The check deck carries ``.option rshunt=1e8``,
@@ -421,10 +492,18 @@ Comparator input in triode at ff hot (open)
    margin left there.
 
 Pump gain near lock with low passives at ss (open)
-   At ss with res and cap low the phase detector's reset overlap is 336 ps while the legs turn on as slowly as
-   at ss, so the lagging pulse delivers less than its share and the pump gives 1.57 times Icp per unit of
-   error at 100 ps (``block_pfd_pump_lpf``). The model takes the pump's gain as Icp, so its bandwidth there reads
-   low near lock. The overlap's resistor and the legs' turn-on do not track each other across the passives.
+   At ss with res and cap low the phase detector's reset overlap is 336 ps while the legs turn on as slowly
+   as at ss, so the lagging pulse delivers less than its share. With the tank on vctrl,
+   ``block_pfd_pump_lpf`` gives 738 µA per unit of error at 100 ps against its own code-40 currents of
+   451 µA (UP) and 458 µA (DN), 1.62 times Icp, and the pump is steeper still near zero error (850 µA from
+   0 to 50 ps, 628 µA from 50 to 100 ps, 485 µA from 100 to 200 ps). At ff hot the gain is 1.21 times Icp,
+   at ss cold 1.08 and at ff with high passives 0.94, against the ±15 % that the design review asks (T3).
+   The 1.57 times listed before divided this crossing's gain, measured with 0.25 pF on vctrl, by another
+   crossing's current, and the same bench gave 0.57 times at ff with high passives from the missing
+   capacitance alone. The model takes the pump's gain as Icp, so its bandwidth there reads low near lock.
+   The overlap's resistor and the legs' turn-on do not track each other across the passives, and the
+   overlap is to be retuned on this bench (``make crossings_bench``, runs on 938e4e7-dirty in
+   ``doc/crossings.rst``).
 
 Tank layout
 -----------
@@ -479,17 +558,30 @@ Margin lost to the extracted tank's capacitance on vctrl
 Controller through the stock flow
 ---------------------------------
 
-Setup at the slow corner (open)
-   ``make flow`` gives -6.81 ns of setup slack at the slow corner (the kit's ss library at -40 °C and 1.60 V,
-   with the 5 % derate) and +2.93 ns at the fast one (-5.68 and +2.91 ns in the run before the status
-   register's change below, where the repair placed its buffers differently). The worst endpoints are the sequencer's ``state``,
-   ``cal_fail`` and ``preset_sel``, then the divider's ``remainder`` (12.9 ns), ``code_error``, ``lock_error`` and
-   ``bank``. The final comparison and lock decisions take about 15 ns from register to register, and the
-   restoring divider's 18-bit trial subtraction does not fit one 10 ns reference cycle. The repair after the
-   clock tree gained only 0.3 ns. The fix belongs in the RTL and is not done yet. The distances, the code
-   gap and the decisions should be registered one cycle before the state changes, because the sequencer
-   already waits on ``meas_done``. The lock window's offset tests need the same, and the divider needs two
-   cycles per quotient bit or a registered trial difference.
+Setup at the slow corner
+   ``make flow`` gave -6.81 ns of setup slack at the slow corner (the kit's ss library at -40 °C and 1.60 V,
+   with the 5 % derate). The sequencer decoded each target from its exponent, computed two distances,
+   compared them and muxed the state in the cycle that read the count, the lock window likewise, and the
+   divider's 19-bit trial subtraction and its select shared one cycle. The targets are now registers, a
+   finished count is only captured with its comparisons, the next two cycles reduce them to flags and the
+   third acts, and the divider takes two cycles a quotient bit on 2·TRIM_K over the difference, so no adder
+   lies ahead of it. A cold start takes 43 more cycles (24,150 to ``cal_done``). After the clock tree the
+   worst path still had only +0.04 ns over the flow's 0.05 ns margin (next note).
+
+Full adder chains at the slow corner
+   With the RTL pipelined, single 15 to 18-bit additions (the lock offset, the divider's trial subtraction,
+   three times the code gap) still filled the cycle. The platform maps every adder to the kit's full adder,
+   whose carry takes 0.92 ns at the slow corner, and ABC mapped for 8 ns at the typical library, about 2.5
+   times faster than the slow corner. The flow now leaves adders to ABC as Yosys's Brent-Kung logic with
+   3.5 ns, and the routed block has +0.91 ns at the slow corner (development run of the ``flow`` bench).
+
+Router on global routing's access points
+   Detailed routing with ``-no_pin_access`` stopped with DRT-0218 once the antenna repair after routing had
+   added a diode, which had no access points. The router computes its own access points again.
+
+Drivers without a net
+   The new check that every driver carries parasitics counted 52 drivers: the clock tree's dummy loads and the
+   tie cells' unused outputs, which drive no net. The check now counts only drivers of a net.
 
 Clock groups removed the crossing bounds
    With ``set_clock_groups -asynchronous``, OpenSTA found no path into any synchroniser, although each had a
@@ -509,11 +601,12 @@ Status bit 0 from the feedback domain
    feedback side, because a stopped reference can no longer clock it.
 
 Flow CPU
-   One flow run takes 21 to 25 CPU minutes (1,241 and 1,514 s in two runs on two cores at low priority). Detailed routing takes 746 s.
-   Its pin access alone is about 3 CPU minutes, and the first pass leaves 1,400 to 1,600 markers that take
-   five more passes to clear. Global routing takes 263 s and the clock tree 107 s, most of which goes to
-   repairing setup that cannot be met. The whole run's other benches already take 193 CPU minutes of the
-   200, so the flow bench stays out of ``signoff/pll.toml`` until setup closes and the flow gets cheaper.
+   One flow run took 21 to 25 CPU minutes. Pin access ran at 7 CPU minutes in both global and detailed
+   routing, and the router's first pass left about 1,600 markers, nearly all on met1 with met3 and met4 at
+   5 % use. A free site beside every cell brought pin access to about 3 CPU minutes, and less of met1 and
+   met2 for global routing brought the first pass to 668 markers, cleared in three passes. The flow now
+   takes 945 CPU seconds (development run). The two pin access runs are 364 s of it, and reusing global
+   routing's access points fails (see above).
 
 Jitter estimate
 ---------------
@@ -544,5 +637,35 @@ Flicker fit gave a 5 MHz corner
 Jitter bench outside the whole run
    The noise bench takes the loop's code, trim and fitted blocks from the model bench of the same run. signoff
    runs benches side by side and empties the run folder first, so inside a whole run the model bench's files
-   may not exist yet. ``make noise`` runs it on the last whole run's model folder, and the row stays in
-   ``signoff/pending`` until the bench measures its own loop data.
+   may not exist yet. The bench now measures them itself at tt on the extracted tank: the sequencer's band
+   search at vdd/2, the searched code's curve from 0.4 to 1.4 V with its bias pole and capacitance on vctrl,
+   icp from the counts at vdd/3 and 2vdd/3, and the pump's currents and the filter at the locked vctrl. The
+   kick-free run is gone, because the curve puts the lock at 2.4 GHz. The kicked oscillator runs at
+   2.4016 GHz and the kicks' largest phase gap is 14°.
+
+Code frequencies read before the oscillator settles
+   The first search of the noise bench kept code 11, where the loop keeps 12. Each code ran 8 ns from its
+   operating point and was read from 4 ns, as in the model bench's code table, but the frequency keeps rising
+   for about 60 ns after start-up: code 11 read 2402.6 MHz from 4 to 8 ns and 2413.4 MHz at 80 ns. The bench
+   now runs each code 40 ns and reads it from 30 ns (2412.5 MHz, within about 1 MHz of its end and under one
+   count of the search), and keeps code 12. The model bench's code table still reads early (``signoff/pending``).
+
+Pump noise duty and the replica's charge
+   The pump's noise was gated by the phase detector's reset overlap, and the replica buffer's noise was left
+   out. A transient of the phase detector, pump, filter and the tank's capacitance in lock now gives each
+   steering switch's current pulse: 3.08 % of the cycle for UP and 3.26 % for DN, and a mean square of 3.85 %,
+   against 3.27 % for the 327 ps overlap. Each steering node carries C (v_rep - v_ctrl) to vctrl at every
+   reference edge, so the replica's noise enters as a current of C f_ref times its voltage, folded at every
+   harmonic. It takes about a fifth of the variance.
+
+Steering capacitance read at 10 MHz
+   At 10 MHz the steering nodes read 1.31 pF at 0.92 V and 1.45 pF at 0.81 V, and up to 2.7 pF at 1 MHz.
+   Above 100 MHz they settle to 0.26 to 0.40 pF each. Only charge that moves within an edge of about 300 ps
+   reaches vctrl, so the bench reads the susceptance at 1 GHz (0.65 pF in all at tt). With the 10 MHz
+   reading a development run gave 0.59 ps.
+
+Second .noise stopped ngspice
+   A second .noise on a new output node stopped ngspice with an internal error. The deck resets the circuit
+   before it and alters its sources again, because the reset undoes every alter. The replica node is a port
+   of the pump core, so it is named by the pump (xpump.rep); a source on xpump.xcore.rep made a new floating
+   node.

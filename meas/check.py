@@ -84,6 +84,7 @@ def figures(late_rows, early_rows, vdd, lock_offset, cycles):
     after = late["ref"][-1] + AFTER_S
     change = (mean(late["times"], late["vctrl"], after, after + WINDOW_S)
               - mean(late["times"], late["vctrl"], before - WINDOW_S, before))
+    final = sum(mean(one["times"], one["vctrl"], one["ref"][-2], one["ref"][-1]) for one in (late, early)) / 2
 
     # A cycle without its feedback edge leaves the sign unjudged, which fails it.
     sign_ok = False
@@ -98,6 +99,7 @@ def figures(late_rows, early_rows, vdd, lock_offset, cycles):
         figure("check_count_early", early["count"]),
         figure("check_vctrl_change_mv", change * 1e3),
         figure("check_vctrl_split_mv", split * 1e3),
+        figure("check_vctrl_final_v", final, 6),
     ]
     if splits:
         lines += [figure("check_split_first_ps", splits[0] * 1e12), figure("check_split_last_ps", splits[1] * 1e12)]

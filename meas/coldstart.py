@@ -2,9 +2,11 @@
 of the same fitted oscillator, and the trim choices for the loop equations."""
 
 import json
+import math
 import sys
 
 from meas.ramp import read_vcd
+from meas.step import frequency, parameters
 from meas.table import MeasureError, figure, read_values
 
 RECORD_NAMES = ["end_s", "release_s", "cal_done_s", "cal_fail_s", "locked_s", "release_vctrl_v", "final_vctrl_v"]
@@ -14,7 +16,10 @@ SIGNALS = BANK + ICP + ["locked_d", "lol_d", "cal_fail_d"]
 SWEEP_NAMES = ["sweep_code", "sweep_f1_hz", "sweep_f2_hz", "sweep_f3_hz"]
 TARGET_HZ = 2.4e9
 FINAL_WINDOW = 4096     # cycles of the final comparison and of the trim counts
+SEARCH_WINDOW = 1024    # cycles of each search count
 TRIM_K = 6144
+REF_HZ = 1e8
+DIVIDE = 24
 
 
 def final(changes, name, end):
@@ -129,6 +134,59 @@ def choices(runs, trim_k=TRIM_K):
                                         for temp, result in runs]}
 
 
+# CONTROLLER'S RULES
+# The choices of a cold start, taken from the fitted oscillator's frequencies at the held taps without running the
+# controller: whole feedback edges in each window, as a counter started on a reference edge sees them.
+
+def counted(freq, window):
+    return math.floor(window * freq / (DIVIDE * REF_HZ))
+
+
+def rule_choice(freqs):
+    """(code, icp, trim count difference) from {code: (f at the vdd/3 tap, f at vdd/2, f at 2vdd/3)}.
+
+    The search keeps a trial bit while its count is at or above the target, then compares the code with
+    code + 1 (30 for code 31) and takes the second only when strictly nearer. The trim rounds
+    TRIM_K / difference with halves up and clamps to 1 to 63. A failed calibration raises, as it would stop
+    the controller."""
+    def count(code, window, tap=1):
+        if code not in freqs:
+            raise MeasureError(f"no frequency for code {code}")
+        return counted(freqs[code][tap], window)
+
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | 1 << bit
+        if count(trial, SEARCH_WINDOW) >= SEARCH_WINDOW:
+            code = trial
+    other = 30 if code == 31 else code + 1
+    first, second = abs(count(code, FINAL_WINDOW) - FINAL_WINDOW), abs(count(other, FINAL_WINDOW) - FINAL_WINDOW)
+    step = abs(count(code, FINAL_WINDOW) - count(other, FINAL_WINDOW))
+    if second < first:
+        code, first = other, second
+    if 2 * first > 3 * step + 2:
+        raise MeasureError(f"code {code} is {first} counts from the target, more than 1.5 steps of {step} plus one")
+    difference = count(code, FINAL_WINDOW, 2) - count(code, FINAL_WINDOW, 0)
+    if difference <= 0:
+        raise MeasureError(f"code {code} counts {difference} from the vdd/3 tap to the 2vdd/3 tap")
+    quotient = (2 * TRIM_K + difference) // (2 * difference)
+    if quotient == 0 or quotient > 126:
+        raise MeasureError(f"trim quotient {quotient} from a difference of {difference} counts")
+    return code, min(quotient, 63), difference
+
+
+def rule_lines(tag, params_path):
+    values = parameters(params_path)
+    try:
+        taps = [values[f"preset_v{tap}"] for tap in (1, 2, 3)]
+        freqs = {code: tuple(frequency(values, code, volts) for volts in taps) for code in range(32)}
+    except KeyError as missing:
+        raise MeasureError(f"{params_path} holds no {missing}") from None
+    code, icp, difference = rule_choice(freqs)
+    return [figure(f"code_{tag}", code), figure(f"icp_{tag}", icp), figure(f"trim_difference_{tag}", difference),
+            figure(f"freq_hold_{tag}_mhz", freqs[code][1] / 1e6, 7)]
+
+
 def load(record_path, vcd_path):
     return record(read_values(record_path, RECORD_NAMES), read_vcd(vcd_path, SIGNALS))
 
@@ -147,6 +205,7 @@ def case_lines(checks, prefix):
 
 USAGE = """usage: python3 -m meas.coldstart lock TAG coldstart.txt coldstart.vcd
        python3 -m meas.coldstart choices choices.json TEMP coldstart.txt coldstart.vcd [TEMP ...]
+       python3 -m meas.coldstart rules TAG model_params.spice
        python3 -m meas.coldstart shift sweep.txt
        python3 -m meas.coldstart cases sweep.txt lock.txt lock.vcd fail.txt fail.vcd"""
 
@@ -166,6 +225,9 @@ def main(argv):
                 runs.append((temp, locked_record(load(argv[index + 1], argv[index + 2]))))
             with open(argv[2], "w") as stream:
                 json.dump(choices(runs), stream, indent=1)
+            return 0
+        if len(argv) == 4 and argv[1] == "rules":
+            print("\n".join(rule_lines(argv[2], argv[3])))
             return 0
         if len(argv) == 3 and argv[1] == "shift":
             print(figure("fscale", shift(sweep(read_values(argv[2], SWEEP_NAMES))), 6))

@@ -1,4 +1,4 @@
-"""Lock figures of the closed loop from the edge times and levels that benches/loop.sp writes."""
+"""Lock figures of the closed loop from the edge times and levels that benches/loop.sp writes, and the supply by block."""
 
 import sys
 
@@ -6,6 +6,8 @@ from meas.table import MeasureError, command, figure, read_values
 
 WINDOW = 20             # reference cycles judged at the end of the run
 SETTLED_PS = 5.0        # deviation that counts as settled
+BLOCKS = ["bias", "core", "buffer", "divider", "pfd", "pump", "comparator"]     # supply feeds in circuits/pll.spice
+SUPPLY_MATCH = 0.01     # largest share by which the blocks' sum may miss the supply's total
 
 
 def times(pairs, name):
@@ -67,7 +69,48 @@ def figures(edges, levels):
     return lines
 
 
+def supply(pairs, vdd):
+    """Average supply current and power of each block from its feed, and their sum against the supply's own total.
+
+    A name given several times (one value for each run) is averaged. The blocks must add up to the total within
+    SUPPLY_MATCH, so that no feed is missed or counted twice."""
+    if not vdd > 0:
+        raise MeasureError(f"the supply of {vdd} V is not positive")
+    values = {}
+    for name, value in pairs:
+        values.setdefault(name, []).append(value)
+    counts = {len(found) for found in values.values()}
+    missing = [name for name in ["i_" + block for block in BLOCKS] + ["i_total"] if name not in values]
+    if missing:
+        raise MeasureError(f"no value of {', '.join(missing)}")
+    if len(counts) != 1:
+        raise MeasureError("the blocks and the total are not given for the same runs")
+    mean = {name: sum(found) / len(found) for name, found in values.items()}
+    total = mean["i_total"]
+    summed = sum(mean["i_" + block] for block in BLOCKS)
+    if not total > 0 or abs(summed - total) > SUPPLY_MATCH * total:
+        raise MeasureError(f"the blocks draw {summed * 1e3:.4g} mA, the supply gives {total * 1e3:.4g} mA")
+    lines = []
+    for block in BLOCKS:
+        lines += [figure(f"i_vdd_{block}_ma", mean["i_" + block] * 1e3),
+                  figure(f"p_{block}_mw", mean["i_" + block] * vdd * 1e3)]
+    lines += [figure("p_blocks_mw", summed * vdd * 1e3), figure("p_supply_mw", total * vdd * 1e3)]
+    return lines
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "supply":
+        try:
+            try:
+                vdd = float(argv[3])
+            except ValueError:
+                raise MeasureError(f"not a supply voltage: {argv[3]}") from None
+            lines = supply(read_values(argv[2], ["i_" + block for block in BLOCKS] + ["i_total"]), vdd)
+        except MeasureError as error:
+            print(f"lock: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
     return command(argv, "lock", ["edges.txt", "levels.txt"], lambda edges, levels: figures(
         read_values(edges, ["ref_edge", "fb_edge", "fb_offset"]), read_values(levels, ["vctrl_v", "power_w"])))
 

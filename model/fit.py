@@ -77,14 +77,14 @@ def constant(run, name, path):
     return values[0]
 
 
-def by_temperature(runs, path):
+def by_temperature(runs, path, temps=TEMPS):
     found = {}
     for run in runs:
         celsius = int(round(constant(run, "temp_c", path)))
         if celsius in found:
             raise MeasureError(f"{path}: two runs at {celsius} C")
         found[celsius] = run
-    missing = [celsius for celsius in TEMPS if celsius not in found]
+    missing = [celsius for celsius in temps if celsius not in found]
     if missing:
         raise MeasureError(f"{path}: no run at {', '.join(f'{c} C' for c in missing)}")
     return found
@@ -463,7 +463,7 @@ def read_rows(path, columns):
     return rows
 
 
-def pump_legs(path):
+def pump_legs(path, temps=TEMPS):
     """{temp: {vctrl: (up legs, dn legs)}}, each leg's current with the idle current taken off.
 
     The selector is 3 * leg + mode, the mode being 0 for UP, 1 for DN and 2 for idle."""
@@ -475,7 +475,7 @@ def pump_legs(path):
             raise MeasureError(f"{path}: two rows for {key}")
         table[key] = row["current_a"]
     result = {}
-    for celsius in TEMPS:
+    for celsius in temps:
         volts = sorted({key[1] for key in table if key[0] == celsius})
         if not volts:
             raise MeasureError(f"{path}: no rows at {celsius} C")
@@ -502,11 +502,11 @@ def nearest_level(levels, target):
     return level
 
 
-def preset_drive(path):
+def preset_drive(path, temps=TEMPS):
     """{temp: ([v_third, v_half, v_two_thirds], output resistance at the half tap)} from two held points each."""
     rows = read_rows(path, ["vctrl_v", "current_a", "temp_c", "tap_n"])
     result = {}
-    for celsius in TEMPS:
+    for celsius in temps:
         volts, resistance = [], None
         for tap in (1, 2, 3):
             points = sorted((row["vctrl_v"], row["current_a"]) for row in rows
@@ -524,10 +524,10 @@ def preset_drive(path):
     return result
 
 
-def zero_error(path):
+def zero_error(path, temps=TEMPS):
     """{temp: (charge per reference cycle, its change from the cycle before, UP and DN overlap)}."""
     result = {}
-    runs = by_temperature(read_runs(path, ["time", "iq", "ref_v", "up_v", "dn_v", "temp_c", "supply_v"]), path)
+    runs = by_temperature(read_runs(path, ["time", "iq", "ref_v", "up_v", "dn_v", "temp_c", "supply_v"]), path, temps)
     for celsius, run in runs.items():
         times, half = run["time"], run["supply_v"][0] / 2
         refs = crossings(times, run["ref_v"], half)
@@ -554,10 +554,10 @@ def zero_error(path):
     return result
 
 
-def filter_values(path):
+def filter_values(path, temps=TEMPS):
     """{temp: (R, C1, C2)} of the filter from its admittance at several frequencies."""
     result = {}
-    runs = by_temperature(read_runs(path, ["frequency", "yr", "yi", "temp_c"]), path)
+    runs = by_temperature(read_runs(path, ["frequency", "yr", "yi", "temp_c"]), path, temps)
     for celsius, run in runs.items():
         points = [(2 * math.pi * hz, complex(real, imag))
                   for hz, real, imag in zip(run["frequency"], run["yr"], run["yi"])]
@@ -586,14 +586,14 @@ def filter_values(path):
     return result
 
 
-def comparator_trips(path):
+def comparator_trips(path, temps=TEMPS):
     """{temp: (lo rising trip, hi rising trip, lo hysteresis, hi hysteresis)} from slow ramps up and down.
 
     The lo output is high below its trip and the hi output high above its trip. Each ramp rises to
     its top and falls back, and each output must switch exactly once on either side of the top."""
     result = {}
     runs = by_temperature(read_runs(path, ["time", "ramp_lo", "lo_v", "ramp_hi", "hi_v", "temp_c", "supply_v"]),
-                          path)
+                          path, temps)
     for celsius, run in runs.items():
         times, half = run["time"], run["supply_v"][0] / 2
         trips = []
@@ -619,10 +619,14 @@ def params_text(values):
     return "".join(f".param {name}={value:.10g}\n" for name, value in values)
 
 
-def fit_all(folder, corner, corner_temp):
-    """Every block figure and fitted parameter, as (figure lines, {temp: [(name, value)]}, blocks dict)."""
+def fit_all(folder, corner, corner_temp, own=False):
+    """Every block figure and fitted parameter, as (figure lines, {temp: [(name, value)]}, blocks dict).
+
+    With own set, only the corner's temperature is measured and fitted, and its oscillator curve is written for
+    every temperature, so that the model's oscillator is the same at any temperature and exact at that one."""
     if corner_temp not in TEMPS:
         raise MeasureError(f"the corner's temperature {corner_temp} C is not one of {TEMPS}")
+    temps = (corner_temp,) if own else TEMPS
     path = lambda name: os.path.join(folder, name)
     codes = code_frequencies(path("osc_codes.txt"))
     reference = nearest_code(codes)
@@ -631,9 +635,10 @@ def fit_all(folder, corner, corner_temp):
 
     runs = by_temperature(read_runs(path("osc_curve.txt"), ["time", "vd", "vctrl_v", "ivctrl", "ck1", "ck2", "ck4",
                                                             "ck8", "ck24", "temp_c", "code_n", "supply_v"]),
-                          path("osc_curve.txt"))
+                          path("osc_curve.txt"), temps)
     curves = {}
-    for celsius, run in runs.items():
+    for celsius in temps:
+        run = runs[celsius]
         code = int(round(constant(run, "code_n", path("osc_curve.txt"))))
         if code != reference:
             raise MeasureError(f"the curve ran code {code}, the code nearest 2.4 GHz is {reference}")
@@ -648,14 +653,14 @@ def fit_all(folder, corner, corner_temp):
                            "cap_residual": cap_residual, "tau_pole": tau_pole, "tau_zero": tau_zero,
                            "lag": (lag_low, lag_high), "delay": delay, "delay_spread": delay_spread}
 
-    legs = pump_legs(path("pump_legs.txt"))
-    presets = preset_drive(path("pump_preset.txt"))
-    charges = zero_error(path("pump_charge.txt"))
-    filters = filter_values(path("lpf_ac.txt"))
-    trips = comparator_trips(path("wincmp_ramp.txt"))
+    legs = pump_legs(path("pump_legs.txt"), temps)
+    presets = preset_drive(path("pump_preset.txt"), temps)
+    charges = zero_error(path("pump_charge.txt"), temps)
+    filters = filter_values(path("lpf_ac.txt"), temps)
+    trips = comparator_trips(path("wincmp_ramp.txt"), temps)
 
-    params, temps = {}, {}
-    for celsius in TEMPS:
+    params, described = {}, {}
+    for celsius in temps:
         shape = curves[celsius]
         up, dn = legs[celsius][nearest_level(legs[celsius], U_CENTRE)]
         volts, resistance = presets[celsius]
@@ -664,7 +669,8 @@ def fit_all(folder, corner, corner_temp):
         lo, hi, hyst_lo, hyst_hi = trips[celsius]
         values = [("model_temp", celsius)]
         for source in TEMPS:
-            padded = list(curves[source]["poly"]) + [0.0] * (7 - len(curves[source]["poly"]))
+            poly = list(curves.get(source, shape)["poly"])
+            padded = poly + [0.0] * (7 - len(poly))
             values += [(f"osc_{TEMP_NAMES[source]}_{order}", padded[order]) for order in range(7)]
         values += [("osc_code_ref", reference)]
         values += [(f"osc_kb{bit}", weights[bit]) for bit in range(BITS)]
@@ -680,7 +686,7 @@ def fit_all(folder, corner, corner_temp):
         params[celsius] = values
 
         grid = [step["vctrl"] for step in shape["steps"]]
-        temps[str(celsius)] = {
+        described[str(celsius)] = {
             "curve": {"code": reference, "vctrl_v": grid, "f_hz": [step["f"] for step in shape["steps"]],
                       "cvctrl_f": [polyval(shape["cap"], volts_ - U_CENTRE) for volts_ in grid]},
             "codes_f_hz": [codes[code][1] for code in range(2 ** BITS)] if celsius == corner_temp else None,
@@ -690,17 +696,18 @@ def fit_all(folder, corner, corner_temp):
             "bias_pole": {"tau_pole_s": shape["tau_pole"], "tau_zero_s": shape["tau_zero"]},
             "pfd_reset_s": overlap, "div_delay_s": shape["delay"]}
 
-    blocks = {"corner": corner, "vdd": supply, "ref_hz": REF_HZ, "n": DIVIDE, "temps": temps}
-    lines = figures(codes, reference, (bank_residual, bank_near), curves, legs, presets, charges, filters, trips, corner_temp)
+    blocks = {"corner": corner, "vdd": supply, "ref_hz": REF_HZ, "n": DIVIDE, "temps": described}
+    lines = figures(codes, reference, (bank_residual, bank_near), curves, legs, presets, charges, filters, trips, corner_temp,
+                    temps)
     return lines, params, blocks
 
 
-def figures(codes, reference, bank_residual, curves, legs, presets, charges, filters, trips, corner_temp):
+def figures(codes, reference, bank_residual, curves, legs, presets, charges, filters, trips, corner_temp, temps=TEMPS):
     lines = [figure("osc_code_ref_mhz", codes[reference][1] / 1e6, 6),
              figure("bank_residual_mhz", bank_residual[0] / 1e6),
              figure("bank_residual_near_mhz", bank_residual[1] / 1e6)]
     worst_mhz = worst_mv = 0.0
-    for celsius in TEMPS:
+    for celsius in temps:
         shape = curves[celsius]
         points = [(step["vctrl"] - U_CENTRE, step["f"]) for step in shape["steps"]]
         worst_mhz = max(worst_mhz, worst_residual(shape["poly"], points) / 1e6)
@@ -709,7 +716,7 @@ def figures(codes, reference, bank_residual, curves, legs, presets, charges, fil
     own = curves[corner_temp]
     half_u = codes[reference][0] - U_CENTRE
     lines.append(figure("short_run_offset_mhz", (codes[reference][1] - model_frequency(own["poly"], half_u)) / 1e6))
-    for celsius in TEMPS:
+    for celsius in temps:
         name = TEMP_NAMES[celsius]
         shape = curves[celsius]
         up, dn = legs[celsius][nearest_level(legs[celsius], U_CENTRE)]
@@ -773,12 +780,13 @@ def main(argv):
     run.add_argument("folder")
     run.add_argument("--corner", required=True)
     run.add_argument("--temp", required=True, type=float)
+    run.add_argument("--own", action="store_true", help="the corner's own temperature alone")
     arguments = parser.parse_args(argv[1:])
     try:
         if arguments.command == "choose":
             lines = choose(arguments.table, arguments.include)
         else:
-            lines, params, blocks = fit_all(arguments.folder, arguments.corner, int(round(arguments.temp)))
+            lines, params, blocks = fit_all(arguments.folder, arguments.corner, int(round(arguments.temp)), arguments.own)
             write_outputs(arguments.folder, params, blocks)
     except MeasureError as error:
         print(f"fit: {error}", file=sys.stderr)

@@ -160,3 +160,9 @@ def test_command_line_rejects_bad_input(tmp_path):
     assert check.main(["check", late, early, "1.8", "0", "ten"]) != 0
     assert check.main(["check", late, early, "vdd", "0", "10"]) != 0
     assert check.main(["check", late, "tests/cases/check_garbled.txt", "1.8", "0", "10"]) != 0
+
+
+def test_final_vctrl_is_the_last_cycle_of_both_runs(tmp_path):
+    # one correction each, 2 mV in the late run and 4 mV in the early one, then no error: 0.903 V over the last cycle
+    got = figures(pair(tmp_path, [20e-12] + [0.0] * 9, [40e-12] + [0.0] * 9))
+    assert got["check_vctrl_final_v"] == pytest.approx(0.903, abs=2e-5)

@@ -121,3 +121,32 @@ def test_choices_file(tmp_path):
     data = coldstart.choices([(-40, cold), (125, hot)])
     assert data == {"trim_k": 6144, "trims": [{"temp": -40, "code": 17, "icp": 41}, {"temp": 125, "code": 18, "icp": 39}]}
     json.dumps(data)
+
+
+def test_rules_known_answer():
+    # the search keeps 17 (2.411 GHz, 4114 counts), code 18 (2.394 GHz, 4085) is nearer; 90 MHz is 154 whole counts
+    assert coldstart.rule_choice(rows()) == (18, 40, 154)
+    assert coldstart.rule_choice(rows(gain=60e6))[1] == 60      # (12288 + 102) // 204
+    assert coldstart.rule_choice(rows(gain=35e6))[1] == 63      # 6144 / 59 is 104, clamped
+
+
+def test_rules_fail_as_the_controller_does():
+    with pytest.raises(MeasureError, match="quotient"):
+        coldstart.rule_choice(rows(gain=20e6))                  # 6144 / 34 is above 126
+    with pytest.raises(MeasureError, match="vdd/3 tap"):
+        coldstart.rule_choice(rows(gain=-90e6))
+    table = rows()
+    del table[24]
+    with pytest.raises(MeasureError, match="code 24"):
+        coldstart.rule_choice(table)
+
+
+def test_rules_from_a_parameter_file(tmp_path, capsys):
+    assert coldstart.main(["coldstart", "rules", "room", "tests/cases/model_params_room.spice"]) == 0
+    got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert (got["code_room"], got["icp_room"]) == ("16", "40")
+    lines = [line for line in open("tests/cases/model_params_room.spice") if not line.startswith(".param preset_v3")]
+    (tmp_path / "p.spice").write_text("".join(lines))
+    assert coldstart.main(["coldstart", "rules", "room", str(tmp_path / "p.spice")]) == 1
+    assert "preset_v3" in capsys.readouterr().err
+    assert coldstart.main(["coldstart", "rules", "room", str(tmp_path / "none.spice")]) == 1

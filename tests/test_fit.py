@@ -337,3 +337,16 @@ def test_command_fails_on_missing_folder(tmp_path, capsys):
 
 def test_params_text_format():
     assert fit.params_text([("lpf_r", 5330.0), ("osc_code_ref", 16)]) == ".param lpf_r=5330\n.param osc_code_ref=16\n"
+
+
+def test_own_temperature_alone(tmp_path):
+    # the loop bench measures at its corner's temperature only, which the full fit refuses
+    path = write_runs(tmp_path / "pump_charge.txt", ["time", "iq", "ref_v", "up_v", "dn_v", "temp_c", "supply_v"],
+                      [charge_run(125, -45e-15, 0.2e-9)])
+    charges = fit.zero_error(str(path), (125,))
+    assert list(charges) == [125]
+    assert charges[125][0] == pytest.approx(-45e-15, rel=0.03)
+    with pytest.raises(MeasureError, match="no run at -40 C, 27 C"):
+        fit.zero_error(str(path))
+    with pytest.raises(MeasureError, match="no run at 27 C"):
+        fit.zero_error(str(path), (27,))

@@ -113,3 +113,45 @@ def test_bad_input_fails(tmp_path, case, capsys):
     levels(tmp_path / "l.tsv")
     assert lock.main(["lock", f"tests/cases/{case}", str(tmp_path / "l.tsv")]) == 1
     assert "lock:" in capsys.readouterr().err
+
+
+FEEDS = {"bias": 0.03e-3, "core": 3.30e-3, "buffer": 2.46e-3, "divider": 0.14e-3, "pfd": 0.06e-3, "pump": 1.32e-3,
+         "comparator": 0.03e-3}
+
+
+def supply_file(path, runs, total_scale=1.0, skip=None):
+    """One group of feed currents and the total for each run, as the decks print them (A)."""
+    text = ""
+    for scale in runs:
+        text += "".join(f"i_{block} = {current * scale:.10e}\n" for block, current in FEEDS.items() if block != skip)
+        text += f"i_total = {sum(FEEDS.values()) * scale * total_scale:.10e}\n"
+    path.write_text(text)
+    return str(path)
+
+
+def test_supply_by_block_known_answer(tmp_path, capsys):
+    # two runs at 0.9 and 1.1 times the currents average to the currents themselves; 7.34 mA at 1.8 V is 13.21 mW
+    assert lock.main(["lock", "supply", supply_file(tmp_path / "s.txt", [0.9, 1.1]), "1.8"]) == 0
+    got = values(capsys.readouterr().out.split("\n")[:-1])
+    assert got["i_vdd_core_ma"] == pytest.approx(3.30, rel=1e-3)
+    assert got["p_core_mw"] == pytest.approx(5.94, rel=1e-3)
+    assert got["p_pump_mw"] == pytest.approx(2.376, rel=1e-3)
+    assert got["p_blocks_mw"] == pytest.approx(13.212, rel=1e-3)
+    assert got["p_supply_mw"] == pytest.approx(13.212, rel=1e-3)
+
+
+@pytest.mark.parametrize("options", [{"total_scale": 1.02}, {"total_scale": -1.0}, {"skip": "pump"}])
+def test_supply_that_does_not_add_up_fails(tmp_path, capsys, options):
+    assert lock.main(["lock", "supply", supply_file(tmp_path / "s.txt", [1.0], **options), "1.8"]) == 1
+    assert "lock:" in capsys.readouterr().err
+
+
+def test_supply_bad_input_fails(tmp_path, capsys):
+    path = supply_file(tmp_path / "s.txt", [1.0])
+    assert lock.main(["lock", "supply", path, "vdd"]) == 1
+    assert lock.main(["lock", "supply", str(tmp_path / "none.txt"), "1.8"]) == 1
+    (tmp_path / "g.txt").write_text("i_bias = 1e-3\ni_core = lots\n")
+    assert lock.main(["lock", "supply", str(tmp_path / "g.txt"), "1.8"]) == 1
+    with open(path, "a") as stream:
+        stream.write("i_core = 3.3e-3\n")
+    assert lock.main(["lock", "supply", path, "1.8"]) == 1

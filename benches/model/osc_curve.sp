@@ -1,9 +1,13 @@
-* model_osc_curve: tuning curve of the chosen code at three temperatures
+* model_osc_curve: tuning curve of the chosen code at three temperatures or the corner's own
 .include header.spice
 .include cells.spice
 .include osc_code.spice
 .include circuits/vco.spice
 .include circuits/divider.spice
+* blocks_temps.spice gives either all three temperatures or the corner's own alone.
+.include blocks_temps.spice
+.csparam temps_all_cs={temps_all}
+.csparam temp_own_cs={temp_own}
 
 .option method=trap
 .csparam code_ref={code}
@@ -55,21 +59,23 @@ save outp outn vctrl vctrl#branch clk_div xdiv.ck2 xdiv.ck4 xdiv.ck8 fb
 * STAIRCASE AT EACH TEMPERATURE
 * The temperature option moves every device model, the bias block's included.
 foreach celsius -40 27 125
-  option temp=$celsius
-  tran 8.333p 166n 12n 8.333p
-  let vd = v(outp) - v(outn)
-  let vctrl_v = v(vctrl)
-  let ivctrl = i(vctrl)
-  let ck1 = v(clk_div)
-  let ck2 = v(xdiv.ck2)
-  let ck4 = v(xdiv.ck4)
-  let ck8 = v(xdiv.ck8)
-  let ck24 = v(fb)
-  let temp_c = vd*0 + $celsius
-  let code_n = vd*0 + code_ref
-  let supply_v = vd*0 + vdd_level
-  wrdata osc_curve.txt vd vctrl_v ivctrl ck1 ck2 ck4 ck8 ck24 temp_c code_n supply_v
-  destroy all
+  if temps_all_cs > 0 or temp_own_cs = $celsius
+    option temp=$celsius
+    tran 8.333p 166n 12n 8.333p
+    let vd = v(outp) - v(outn)
+    let vctrl_v = v(vctrl)
+    let ivctrl = i(vctrl)
+    let ck1 = v(clk_div)
+    let ck2 = v(xdiv.ck2)
+    let ck4 = v(xdiv.ck4)
+    let ck8 = v(xdiv.ck8)
+    let ck24 = v(fb)
+    let temp_c = vd*0 + $celsius
+    let code_n = vd*0 + code_ref
+    let supply_v = vd*0 + vdd_level
+    wrdata osc_curve.txt vd vctrl_v ivctrl ck1 ck2 ck4 ck8 ck24 temp_c code_n supply_v
+    destroy all
+  end
 end
 rusage totcputime
 .endc

@@ -1,6 +1,10 @@
-* model_pump: pump legs and preset drive at three temperatures
+* model_pump: pump legs and preset drive at three temperatures or the corner's own
 .include header.spice
 .include cells.spice
+* blocks_temps.spice gives either all three temperatures or the corner's own alone.
+.include blocks_temps.spice
+.csparam temps_all_cs={temps_all}
+.csparam temp_own_cs={temp_own}
 
 .option method=trap
 .csparam vdd_level={vdd}
@@ -48,47 +52,49 @@ let low = 0
 let high = 0
 
 foreach celsius -40 27 125
-  option temp=$celsius
+  if temps_all_cs > 0 or temp_own_cs = $celsius
+    option temp=$celsius
 
-  * LEG CURRENTS
-  dc vsel 0 17 1 vv 0.4 1.4 0.5
-  let selector = v(sel)
-  let vctrl_v = v(vctrl)
-  let current_a = i(vv)
-  let temp_c = current_a*0 + $celsius
-  wrdata pump_legs.txt selector vctrl_v current_a temp_c
-  destroy all
-
-  * PRESET DRIVE
-  * Two held points 40 mV apart around each tap give its voltage and the output resistance.
-  alter ven dc = 0
-  alter vpre dc = vdd_level
-  alter vsel dc = 2
-  let tap = 1
-  while tap < 4
-    alter vs0 dc = 0
-    alter vs1 dc = 0
-    if tap = 1
-      alter vs0 dc = vdd_level
-    end
-    if tap = 3
-      alter vs1 dc = vdd_level
-    end
-    let low = vdd_level*(tap + 1)/6 - 0.02
-    let high = low + 0.04
-    dc vv $&low $&high 0.04
+    * LEG CURRENTS
+    dc vsel 0 17 1 vv 0.4 1.4 0.5
+    let selector = v(sel)
     let vctrl_v = v(vctrl)
     let current_a = i(vv)
     let temp_c = current_a*0 + $celsius
-    let tap_n = current_a*0 + tap
-    wrdata pump_preset.txt vctrl_v current_a temp_c tap_n
+    wrdata pump_legs.txt selector vctrl_v current_a temp_c
     destroy all
-    let tap = tap + 1
+
+    * PRESET DRIVE
+    * Two held points 40 mV apart around each tap give its voltage and the output resistance.
+    alter ven dc = 0
+    alter vpre dc = vdd_level
+    alter vsel dc = 2
+    let tap = 1
+    while tap < 4
+      alter vs0 dc = 0
+      alter vs1 dc = 0
+      if tap = 1
+        alter vs0 dc = vdd_level
+      end
+      if tap = 3
+        alter vs1 dc = vdd_level
+      end
+      let low = vdd_level*(tap + 1)/6 - 0.02
+      let high = low + 0.04
+      dc vv $&low $&high 0.04
+      let vctrl_v = v(vctrl)
+      let current_a = i(vv)
+      let temp_c = current_a*0 + $celsius
+      let tap_n = current_a*0 + tap
+      wrdata pump_preset.txt vctrl_v current_a temp_c tap_n
+      destroy all
+      let tap = tap + 1
+    end
+    alter vpre dc = 0
+    alter vs0 dc = 0
+    alter vs1 dc = 0
+    alter ven dc = vdd_level
   end
-  alter vpre dc = 0
-  alter vs0 dc = 0
-  alter vs1 dc = 0
-  alter ven dc = vdd_level
 end
 rusage totcputime
 .endc

@@ -1,6 +1,10 @@
-* model_pump_charge: charge on vctrl at zero phase error and the reset overlap, at three temperatures
+* model_pump_charge: charge on vctrl at zero phase error and the reset overlap, at three temperatures or the corner's own
 .include header.spice
 .include cells.spice
+* blocks_temps.spice gives either all three temperatures or the corner's own alone.
+.include blocks_temps.spice
+.csparam temps_all_cs={temps_all}
+.csparam temp_own_cs={temp_own}
 
 .option method=trap
 .csparam vdd_level={vdd}
@@ -44,16 +48,18 @@ save vq#branch ref up dn
 * The phase detector's state at the start is whatever its operating point gives, so the charge is
 * read on the last cycle and compared with the one before.
 foreach celsius -40 27 125
-  option temp=$celsius
-  tran 10p 32n 0 10p
-  let iq = i(vq)
-  let ref_v = v(ref)
-  let up_v = v(up)
-  let dn_v = v(dn)
-  let temp_c = iq*0 + $celsius
-  let supply_v = iq*0 + vdd_level
-  wrdata pump_charge.txt iq ref_v up_v dn_v temp_c supply_v
-  destroy all
+  if temps_all_cs > 0 or temp_own_cs = $celsius
+    option temp=$celsius
+    tran 10p 32n 0 10p
+    let iq = i(vq)
+    let ref_v = v(ref)
+    let up_v = v(up)
+    let dn_v = v(dn)
+    let temp_c = iq*0 + $celsius
+    let supply_v = iq*0 + vdd_level
+    wrdata pump_charge.txt iq ref_v up_v dn_v temp_c supply_v
+    destroy all
+  end
 end
 rusage totcputime
 .endc

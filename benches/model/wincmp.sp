@@ -1,6 +1,10 @@
-* model_wincmp: comparator trip points and hysteresis at three temperatures
+* model_wincmp: comparator trip points and hysteresis at three temperatures or the corner's own
 .include header.spice
 .include cells.spice
+* blocks_temps.spice gives either all three temperatures or the corner's own alone.
+.include blocks_temps.spice
+.csparam temps_all_cs={temps_all}
+.csparam temp_own_cs={temp_own}
 
 .option method=trap
 .csparam vdd_level={vdd}
@@ -42,16 +46,18 @@ set wr_vecnames
 set appendwrite
 save vctrl_lo vctrl_hi lo_lo hi_hi
 foreach celsius -40 27 125
-  option temp=$celsius
-  tran 100n 370u 0 100n
-  let ramp_lo = v(vctrl_lo)
-  let lo_v = v(lo_lo)
-  let ramp_hi = v(vctrl_hi)
-  let hi_v = v(hi_hi)
-  let temp_c = lo_v*0 + $celsius
-  let supply_v = lo_v*0 + vdd_level
-  wrdata wincmp_ramp.txt ramp_lo lo_v ramp_hi hi_v temp_c supply_v
-  destroy all
+  if temps_all_cs > 0 or temp_own_cs = $celsius
+    option temp=$celsius
+    tran 100n 370u 0 100n
+    let ramp_lo = v(vctrl_lo)
+    let lo_v = v(lo_lo)
+    let ramp_hi = v(vctrl_hi)
+    let hi_v = v(hi_hi)
+    let temp_c = lo_v*0 + $celsius
+    let supply_v = lo_v*0 + vdd_level
+    wrdata wincmp_ramp.txt ramp_lo lo_v ramp_hi hi_v temp_c supply_v
+    destroy all
+  end
 end
 rusage totcputime
 .endc
