@@ -160,30 +160,19 @@ proc model_all {} {
     return [model_scenarios [expr {round($env(SIGNOFF_TEMP))}]]
 }
 
-# Block measurements, fit, and the cold start at the corner's own temperature alone, for the loop bench,
-# which needs only the code and icp that the logic picks there.
-proc model_own {} {
-    global env root model_cpu model_temps
-    source [file join $root benches/model_blocks.tcl]
-    set model_cpu [expr {$model_cpu + [measure_blocks]}]
-    model_build
+# Tag of the corner's own temperature among the parameter files.
+proc model_own_tag {} {
+    global env model_temps
     if {![info exists env(SIGNOFF_TEMP)]} {
         model_fail "SIGNOFF_TEMP is not set"
     }
     set own [expr {round($env(SIGNOFF_TEMP))}]
-    set own_tag ""
     dict for {tag temp} $model_temps {
         if {$temp == $own} {
-            set own_tag $tag
+            return $tag
         }
     }
-    if {$own_tag eq ""} {
-        model_fail "the corner's temperature $own C has no parameter file"
-    }
-    model_coldstart model_params_$own_tag.spice $own $own_tag
-    set results [model_figures meas.coldstart lock $own_tag coldstart_$own_tag.txt coldstart_$own_tag.vcd]
-    dict set results cpu_s [format %.1f $model_cpu]
-    return $results
+    model_fail "the corner's temperature $own C has no parameter file"
 }
 
 # The oscillator and filter alone, for the decks that run without the controller.
@@ -201,19 +190,7 @@ proc model_build_analog {} {
 proc model_own_rules {} {
     global env root model_cpu model_temps
     source [file join $root benches/model_blocks.tcl]
-    if {![info exists env(SIGNOFF_TEMP)]} {
-        model_fail "SIGNOFF_TEMP is not set"
-    }
-    set own [expr {round($env(SIGNOFF_TEMP))}]
-    set own_tag ""
-    dict for {tag temp} $model_temps {
-        if {$temp == $own} {
-            set own_tag $tag
-        }
-    }
-    if {$own_tag eq ""} {
-        model_fail "the corner's temperature $own C has no parameter file"
-    }
+    set own_tag [model_own_tag]
     set model_cpu [expr {$model_cpu + [measure_blocks_own]}]
     model_build_analog
     set results [model_figures meas.coldstart rules $own_tag model_params_$own_tag.spice]

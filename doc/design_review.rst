@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design by reading and arithmetic on the kit's model files, with no simulation.
 A second reading of the plan raised one more case (R1), checked here by simulation. The first closed loop was
 then reviewed from its netlists and short block runs (L1 to L12), and the revised plan once more (P1 to P5).
+The corners, the drawn tank, the controller and the model were reviewed from the landed files with short runs
+at one corner each (T1 to T10), and the revised tank plan once more (Q1 to Q5).
 Each finding below names its failing case, its severity, the fix taken, and the test or run that covers it.
 Where that test belongs to a part that is not built yet, the part is named and the item stays in
 ``signoff/pending``. Every figure here is from the transistor schematics, or from the fitted model where a row
@@ -34,7 +36,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - serious
      - Three varactor sections with staggered gate bias, local gain held to 0.88 to 1.12 of the chord.
      - ``vco_tune.gain_ratio_min`` and ``gain_ratio_max``; ``bandwidth_low`` and ``phase_margin`` in the model
-       bench. The ratio is 0.40 to 1.32 at ss since the oxide repair (L3), and ``bandwidth_low`` is open.
+       bench. Since the oxide repair (L3) the ratio is 0.39 to 1.34 at ss on the extracted tank's fully swept
+       codes (CI of 56bac7d), and ``bandwidth_low`` is open (T2).
    * - S3
      - A pfet varactor with its diffusions on vctrl forms a channel above about 1.1 V at ss, so its gain collapses
        or reverses.
@@ -52,7 +55,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - A ±4 % process allowance against a mostly-MIM tank with a ±12 % corner left the top code at 2.449 GHz at ss.
      - serious
      - Schematic codes span 2.18 to 2.70 GHz at typical.
-     - ``tune_low`` and ``tune_high`` at every corner (built), again after layout (not drawn yet).
+     - ``tune_low`` and ``tune_high`` at every corner on the extracted tank: 2.064, 1.975 and 2.155 GHz, and
+       2.700, 2.618 and 2.768 GHz at tt, ss and ff (CI of 0ccea62).
    * - S6
      - A short-window cold start fed the rows after trim, so bandwidth and margin passed or failed by chance.
      - serious
@@ -80,7 +84,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - At 1.4 V and 1.71 V the UP stack has 0.31 V, so 5 % UP/DN matching is unlikely.
      - minor
      - The mismatch is printed as a figure with a 10 % target; the spur stays far below its row.
-     - ``block_pump`` gives 4.9 to 5.5 % over 0.4 to 1.4 V at 1.71 V; ``ref_spur`` bench not built yet.
+     - ``block_pump`` gives 4.9 to 5.5 % over 0.4 to 1.4 V at 1.71 V. ``ref_spur`` (``pump``, 5 mismatch
+       samples a corner): -71.6, -73.0 and -71.8 dBc worst at tt, ss and ff (CI of 56bac7d).
    * - M4
      - The tank had no vdd, so off-state bank switches could not be pulled up.
      - minor
@@ -107,7 +112,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - minor
      - Not changed. The IP has no bandgap and the supply ratio is the stablest voltage on chip. The effect is
        carried in the vctrl and gain budgets.
-     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``): 0.69 to 1.10 V over tt, ss and ff.
+     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``, extracted tank): 0.694 to 1.047 V over tt, ss and ff (CI of 56bac7d). The supply
+       ratio also makes vdd act on the tuning through the varactor taps (T8).
    * - M9
      - The closed-loop -3 dB point is about 1.6 times the open-loop unity-gain frequency.
      - minor
@@ -122,13 +128,16 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
    * - M11
      - Trap at 50 steps a cycle lowers the tank frequency by 0.13 %.
      - minor
-     - Frequency rows run at 100 steps a cycle. The loop's preset search runs at the loop's own 50 steps.
-     - ``benches/vco_tune.sp`` and ``benches/vco_preset.sp`` (built).
+     - Frequency rows ran at 100 steps a cycle. To fit the whole run's CPU budget, ``vco_tune`` now runs at 50
+       steps (8 ps), which reads about 0.1 % low against margins of 6 to 12 % on its rows; its supply-pushing
+       pair keeps 100 steps. The loop's preset search runs at the loop's own 50 steps.
+     - ``benches/vco_tune.sp`` and ``benches/vco_preset.sp``.
    * - M12
      - The benches sum to about 225 CPU minutes with faults, so CI lands near 35 to 45 minutes.
      - minor
-     - Accepted inside the 120-minute limit. Benches share no results.
-     - CI time of each landing.
+     - Accepted inside the 120-minute limit. Benches share no results. The project holds itself to 200 CPU
+       minutes for the whole run, faults included.
+     - CI time of each landing and the CPU seconds each bench prints: the sum is given with each landing (see P1).
    * - M13
      - Counters sized to their windows wrap at the exact target.
      - minor
@@ -138,7 +147,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - round(K / difference) in one 10 ns cycle fails slow-corner timing.
      - minor
      - A divider over several cycles.
-     - The divider takes 18 cycles. ``flow_setup`` (flow not built yet).
+     - The divider takes two cycles a quotient bit (T4). ``flow_setup`` in the ``flow`` bench.
    * - M15
      - C1 carries up to 0.3 V into the release unless the hold lasts about 6·R·C1.
      - minor
@@ -191,14 +200,14 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Off bank switch nodes reached 2.45 to 2.55 V against a grounded gate, the top varactor gates 2.18 V.
      - serious
      - Off switch nodes parked at vdd/2, top tap at 1.25 V, a flatter ``i_vco``, tail at 85 times its diode.
-     - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.849, 1.754 and
-       1.933 V at tt, ss and ff on the extracted tank (CI of 0ccea62). The amplitude still spans 0.40 to 1.37 V.
+     - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.848, 1.754 and
+       1.933 V at tt, ss and ff on the extracted tank (CI of 56bac7d). The amplitude still spans 0.40 to 1.37 V.
    * - L4
      - 670 Ω gate resistors cost a third of the tank's Q.
      - serious
      - 2 kΩ gate resistors: tank Q at 2.4 GHz from 6.6 to 8.2 with the coil at tt, lag at 2.5 MHz under 1°.
      - ``vco_fm`` at tt, ss and ff (0.79 to 0.89° at 2.5 MHz, schematic tank) and ``vco_tune.q_total`` (8.0,
-       7.4 and 8.8 on the extracted tank, CI of 0ccea62); the model bench fits the bias pole and zero at every corner and
+       7.3 and 8.8 on the extracted tank, CI of 56bac7d, without the buses' resistance, T10); the model bench fits the bias pole and zero at every corner and
        ``model/loop.py`` carries it.
    * - L5
      - The replica buffer had 43 to 48° of margin, and its 100 µA sink was below the largest pump current.
@@ -211,8 +220,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The ladder taps had no decoupling, and +20 mV on vdd moved code 16 by -62 MHz/V.
      - moderate
      - A 10 pF MIM on each tap.
-     - ``vco_tune`` prints the fast and slow pushing (-64 to -103 MHz/V). A separate oscillator supply is not
-       built, and no bench puts reference-rate ripple on the supply yet.
+     - ``vco_tune`` prints the supply pushing within 5 ns of a step: -66, -51 and -68 MHz/V at tt, ss and ff (CI of 56bac7d). No bench puts
+       reference-rate ripple on the supply yet (T8).
    * - L7
      - CI took 58 to 67 minutes, most of it three 50-minute transistor loops.
      - moderate
@@ -268,9 +277,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - An SDC with the reference alone leaves the feedback counters untimed.
      - serious
      - The feedback clock gets its own 8 ns clock, asynchronous, with bounded synchroniser paths.
-     - ``flow/pll_ctrl.sdc`` and the ``flow`` bench (``make flow``): no unconstrained endpoint at either
-       corner, each crossing bounded, with the groups' ``-allow_paths`` so that a crossing left without a bound
-       is timed as synchronous. The bench is not in the whole run yet (``signoff/pending``).
+     - ``flow/pll_ctrl.sdc`` and the ``flow`` bench in the whole run: an unconstrained endpoint at either
+       corner fails the bench, each crossing is bounded, with the groups' ``-allow_paths`` so that a crossing
+       left without a bound is timed as synchronous.
    * - P4
      - The locked vctrl reaches its window edges only after the full drift on a code trimmed at the other
        temperature extreme.
@@ -285,3 +294,111 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The crossings run with the corner benches, and a failing case is kept as a row on a short bench.
      - ``make crossings`` runs each block's shortest bench at four crossings on the extracted tank and writes
        ``doc/crossings.rst``; ``vco_start`` gives 0.313 V at ss cold, where the core takes 103 ns to start.
+   * - T1
+     - The planned fix for ``bandwidth_low`` (top tap at 1.45 V) takes the top varactor section's gate to about
+       2.09 V against its own diffusions at ff cold, because the ladder is a fraction of vdd.
+     - serious
+     - Varactor taps from a supply-independent reference, the top section's diffusions on a node that holds the
+       oxide, the amplitude capped near 1.0 V differential at tt and ff. Part of the flat tuning curve, not built
+       yet (``signoff/pending``, review_t1).
+     - The ``oxide`` row and its goal in ``vco_tune``, and the crossings at ff cold and hot.
+   * - T2
+     - No trim law closes ``bandwidth_low`` at ss: the local gain falls to 0.36 of the chord at 1.4 V and
+       125 °C.
+     - serious
+     - A flatter tuning curve (local gain at or above about 0.45 of the chord), after T1's tank change; the filter
+       and trim constant rechecked. Not built yet.
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner (``bandwidth_low`` open,
+       ``signoff/pending``).
+   * - T3
+     - The pump-gain figures near lock came from a bench with 0.25 pF on vctrl where the loop has 2.8 to 7 pF,
+       and the reset overlap was set on them. The overlap is the pump's noise duty.
+     - serious
+     - ``block_pfd_pump_lpf`` carries the tank's capacitance on vctrl at the locked point, and the figures in
+       ``doc/failures.rst`` and ``doc/crossings.rst`` are corrected: the gain near lock is 1.08, 1.23 and
+       1.01 times the bench's own Icp at tt, ss and ff, and 0.94 to 1.62 at the crossings (development runs). The noise bench takes the
+       pump's noise duty from the steering current's pulse. Retuning the overlap is not done yet
+       (``signoff/pending``, pfd_reset_delay).
+     - ``block_pfd_pump_lpf`` at every corner and at the crossings with the passives the other way; the
+       ``noise`` bench.
+   * - T4
+     - The controller's decisions and the trim divider took more than one 10 ns reference cycle at the slow
+       corner (-6.81 ns after the flow's repair).
+     - serious
+     - Window targets held as registers, a finished count only captured with its comparisons and the decision
+       taken over the next cycles, the lock window likewise, the divider at two cycles a quotient bit with a
+       16-bit remainder. No multicycle or false path.
+     - ``flow_setup`` in the ``flow`` bench: +0.91 ns of setup and +0.09 ns of hold at the worse of the slow and fast corners, no violation (CI of 56bac7d).
+   * - T5
+     - At ss and ff the settling run uses the model's own oscillator, so the model is never compared with the
+       transistor oscillator in motion.
+     - serious
+     - A transistor run of the oscillator in motion at each corner against ``osc.va``, and the ten transistor
+       cycles comparing the size of the correction. Part of the flat tuning curve, not built yet
+       (``signoff/pending``, review_t5).
+     - The loop bench at ss and ff (to be built).
+   * - T6
+     - ``locked`` never came back after a stopped reference whose stop fell in the lock counter's arm phase.
+     - moderate
+     - The lock run count is cleared with ``locked``.
+     - RTL cases with the reference stopped in each phase of the feedback counter, a register override during
+       calibration and a trim quotient of 64 to 126 (``logic`` and ``logic_rtl``).
+   * - T7
+     - The jitter estimate left out the replica buffer's noise shared through the steering nodes, took the
+       pump's noise duty from the logic overlap and assumed a flat -150 dBc/Hz reference.
+     - moderate
+     - The noise bench measures the steering nodes' capacitance and the current pulse, carries the replica's
+       noise, and takes the plan's reference profile as a stated assumption.
+     - The ``jitter`` row in the ``noise`` bench: 0.465 ps at tt, with the replica's share 21 %, the pump's noise duty 3.1 to 3.3 % and the reference 13 % (CI of 56bac7d).
+   * - T8
+     - The taps are fractions of vdd, so vdd acts on the tuning (-51 to -76 MHz/V), and no bench applies
+       reference-rate ripple on vdd.
+     - moderate
+     - Supply-independent taps (T1) and a spur figure with ripple on vdd. Not built yet
+       (``signoff/pending``, vco_supply_pushing).
+     - The pump or tuning bench at every corner (to be built).
+   * - T9
+     - The spur bench typed in code 8 at ss, where the loop chose 7.
+     - minor
+     - The spur bench takes its code by the sequencer's own search at vdd/2, measured in the bench.
+     - ``pump`` at every corner: code 12 at tt and 17 at ff in every sample, 7 or 8 at ss, where vdd/2 lies almost halfway between the two codes (CI of 56bac7d).
+   * - T10
+     - The drawn tank's buses (1.6 µm metal4 strips 570 µm long, the coil fed at one end) cost most of its Q,
+       which the capacitance-only extraction hides: Q falls from 8.5 to about 1.4 with their resistance, and
+       the oscillator then does not start.
+     - serious
+     - A compact floorplan fed at the centre with wide buses, their resistance computed from the layout script
+       and carried in every bench, and the start margin restored. Not built yet (``signoff/pending``,
+       review_t10). The extracted figures here leave the buses' resistance out.
+     - The ``start`` row with the buses' resistance in the deck, and the tank's Q printed with and without it
+       (to be built).
+   * - Q1
+     - A varactor tap fed by a bias current through poly is slow (0.6 to 1.9 µs), which puts a doublet inside
+       the loop and drags the taps in the tuning benches.
+     - serious
+     - A filtered reference buffered by a follower into a low-impedance ladder. Part of the flat tuning curve,
+       not built yet (``signoff/pending``, review_q1).
+     - A bench printing each tap's departure during the vctrl staircase (to be built).
+   * - Q2
+     - A fast tap taken straight from the bias block adds 0.25 to 2 ps of jitter.
+     - serious
+     - As Q1, with the low-pass ahead of the follower. Not built yet (``signoff/pending``, review_q2).
+     - The noise bench with the taps' reference and follower among its sources (to be built).
+   * - Q3
+     - The taps are still charging when the band search starts, so the search can end one code high.
+     - serious
+     - The reference's low-pass precharged during bias settling. Not built yet (``signoff/pending``,
+       review_q3).
+     - A logic case and a model cold start with the taps' settling (to be built).
+   * - Q4
+     - No bench would see a regulated amplitude, and the moved diffusions may make it unnecessary.
+     - moderate
+     - Hold the oxide with the taps and the diffusion node; a regulated tail only if still needed, then
+       started in its held state in the benches. Not built yet.
+     - ``vco_tune`` and ``vco_start`` with the held amplitude printed (to be built).
+   * - Q5
+     - The buses' resistance needs the metal's temperature coefficient and each unit's via stacks, and a check.
+     - moderate
+     - The calculation at each temperature with the via and plate stacks counted, compared once with Magic's
+       resistance extraction. Part of the tank's redraw, not built yet.
+     - The calculation's tests and the recorded comparison (to be built).

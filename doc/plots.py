@@ -1,10 +1,4 @@
-"""Plots for the notes from one whole signoff run: every code's tuning curve at tt, and the lock transient of
-the transistor loop at tt against the model.
-
-usage: python3 doc/plots.py SPEC_FOLDER RUN_NAME
-SPEC_FOLDER is build/signoff/pll/spec of the run, and RUN_NAME names it on each plot (for example "CI of 0ccea62").
-Writes doc/tuning_tt.png and doc/lock_tt.png.
-"""
+# usage: python3 doc/plots.py SPEC_FOLDER RUN_NAME
 
 import pathlib
 import sys
@@ -26,10 +20,12 @@ def printed(path, name):
 
 
 def tuning(spec, run, out):
-    rows = read(spec / "vco_tune" / "tt" / "tune.tsv", ["code", "vctrl_v", "freq_hz"])
-    curves = {}
+    rows = read(spec / "vco_tune" / "tt" / "tune.tsv", ["code", "vctrl_v", "freq_hz", "full_sweep"])
+    curves, full = {}, set()
     for row in rows:
         curves.setdefault(int(row["code"]), []).append((row["vctrl_v"], row["freq_hz"] / 1e9))
+        if row["full_sweep"]:
+            full.add(int(row["code"]))
     if sorted(curves) != list(range(32)):
         raise MeasureError(f"tuning: codes {sorted(curves)} instead of 0 to 31")
 
@@ -37,12 +33,16 @@ def tuning(spec, run, out):
     colours = plt.get_cmap("viridis")
     for code, points in sorted(curves.items()):
         points.sort()
-        axes.plot([v for v, _ in points], [f for _, f in points], color=colours(code / 31), linewidth=1)
+        # codes swept at their ends alone are drawn as their points
+        style = {"linewidth": 1} if code in full else {"linewidth": 0.4, "linestyle": ":", "marker": ".",
+                                                        "markersize": 3}
+        axes.plot([v for v, _ in points], [f for _, f in points], color=colours(code / 31), **style)
     axes.axhline(2.4, color="black", linestyle="--", linewidth=0.8)
     axes.axvspan(0.4, 1.4, color="grey", alpha=0.12)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Tuning curves of codes 0 (top) to 31, tt, extracted tank ({run}, vco_tune)", fontsize=9)
+    axes.set_title(f"Tuning curves of codes 0 (top) to 31, tt, extracted tank ({run}, vco_tune)\n"
+                   "lines: full sweeps; points: codes swept at 0.2, 0.3, 0.9, 1.5 and 1.6 V", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
@@ -72,7 +72,7 @@ def lock(spec, run, out):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        print("usage: python3 doc/plots.py SPEC_FOLDER RUN_NAME", file=sys.stderr)
         return 2
     spec, run = pathlib.Path(argv[1]), argv[2]
     try:

@@ -6,7 +6,7 @@ a high-speed ADC at 2.4 GHz. It runs from 1.8 V ±5 % over -40 to 125 °C. A cro
 code chosen at start-up holds lock over the whole temperature range. The pump's unit current is a PTAT plus
 a V_GS/R current through the same poly as the filter resistor, so its I·R stays flat over corners. A
 controller clocked by the reference picks the bank code at vdd/2, trims the pump current against the
-measured oscillator gain, releases the loop and watches its lock.
+measured oscillator gain, releases the loop and watches its lock. The datasheet is `doc/datasheet.rst`.
 
 ```
  ref 100 MHz ─┬─► PFD ─up/dn─► PUMP ──► vctrl ──► VCO (core, tank, coil) ──► CML2CMOS ──► clk_adc (150 fF)
@@ -21,37 +21,42 @@ measured oscillator gain, releases the loop and watches its lock.
 ## Results
 
 Every figure below comes from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of
-commit 0ccea62. The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction with its
-parallel fingers merged, `make pex`) and the schematics of the other blocks, or the model fitted to them.
-signoff labels these figures `schematic` because the other blocks have no layout. Rows not yet met are listed
-in `signoff/pending` with their reason.
+commit 56bac7d (CI of 56bac7d). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
+capacitance only, with its parallel fingers merged by `make pex`) and the schematics of the other blocks, or
+the model fitted to them. signoff labels these figures `schematic` because the other blocks have no layout.
+The extracted figures leave out the resistance of the tank's output buses, which the capacitance-only
+extraction does not see and which takes most of the tank's Q (design review T10, `signoff/pending`). Rows not
+yet met are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| tune_low | ≤ 2.34 GHz | 2.064 | 1.975 | 2.155 | extracted tank, `vco_tune` |
-| tune_high | ≥ 2.46 GHz | 2.700 | 2.618 | 2.768 | extracted tank, `vco_tune` |
-| code_overlap | ≥ 20 % | 88.4 | 84.0 | 90.1 | extracted tank, `vco_tune` |
+| tune_low | ≤ 2.34 GHz | 2.063 | 1.974 | 2.153 | extracted tank, `vco_tune` |
+| tune_high | ≥ 2.46 GHz | 2.697 | 2.615 | 2.765 | extracted tank, `vco_tune` |
+| code_overlap | ≥ 20 % | 88.2 | 83.8 | 89.8 | extracted tank, `vco_tune` |
 | start | ≥ 0.3 V | 0.705 | 0.421 | 1.025 | extracted tank, `vco_start` |
 | temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.748, 0.998 | 0.694, 0.978 | 0.834, 1.047 | extracted tank, `vco_temp` |
-| ref_spur, 5 samples | ≤ -42 dBc | -71.7 | -74.0 | -71.7 | extracted tank, `pump` (worst sample) |
+| ref_spur, 5 samples | ≤ -42 dBc | -71.6 | -73.0 | -71.8 | extracted tank, `pump` (worst sample, code by the band search) |
 | duty, 10 samples | 45 to 55 % | 48.4 to 51.0 | 48.4 to 53.7 | 48.0 to 49.7 | schematic, `buffer` (driven at the extracted tank's amplitudes) |
-| lock_typical, lock_corners | ≤ 5 ps | 0.136 | 0.191 | 0.213 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
-| power | ≤ 36 mW | 13.2 | | | extracted tank, `loop`, last 200 ns in lock |
+| lock_typical, lock_corners | ≤ 5 ps | 0.116 | 0.206 | 0.185 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| power | ≤ 36 mW | 13.2 |  |  | extracted tank, `loop`, last 200 ns in lock |
 | bandwidth_low | ≥ 1 MHz | **0.831** | **0.696** | **0.974** | model of the extracted tank, `model` (open) |
 | bandwidth_high | ≤ 4 MHz | 2.29 | 2.45 | 2.25 | model, `model` |
 | phase_margin | ≥ 50° | 53.9 | 53.5 | 52.1 | model, `model` |
 | temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
-| model_settling | ≤ 20 % | 1.8 | 8.9 | 12.5 | model against transistors, `loop` |
-| model_overshoot | ≤ 20 % | 14.3 | 0.2 | 4.7 | model against transistors, `loop` |
-| logic_bench | 0 failures | 0 | | | model at tt and RTL, `logic` |
-| logic_reset | 0 unknown | 0 | | | RTL in Icarus, `logic_reset` |
-| jitter, flow_* | | | | | outside the whole run yet: 0.41 ps estimate (`make noise`), setup -6.81 ns (`make flow`) (`signoff/pending`) |
+| model_settling | ≤ 20 % | 0.0 | 8.9 | 12.5 | model against transistors, `loop` |
+| model_overshoot | ≤ 20 % | 14.2 | 0.3 | 4.7 | model against transistors, `loop` |
+| jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 0.465 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
+| logic_bench | 0 failures | 0 |  |  | model at tt and RTL, `logic` |
+| logic_reset | 0 unknown | 0 |  |  | RTL in Icarus, `logic_reset` |
+| flow_setup | ≥ 0 ns | 0.91 |  |  | routed controller, worst of its slow and fast corners, `flow` |
+| flow_hold | ≥ 0 ns | 0.09 |  |  | routed controller, `flow` |
+| flow_violations | 0 | 0 |  |  | routed controller, `flow` |
 
 The project holds three bounds of its own from the design review as rows:
 
 | Own row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.849 | 1.754 | 1.933 | extracted tank, `vco_tune` |
+| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.848 | 1.754 | 1.933 | extracted tank, `vco_tune` |
 | replica_margin (pump's replica buffer) | ≥ 60° | 77.7 | 76.4 | 78.0 | schematic, AC run in `model` |
 | buffer_clock (smallest input a side that clocks rail to rail) | ≤ 0.15 V | 0.10 | 0.10 | 0.10 | schematic, `block_buffer` |
 
@@ -61,20 +66,20 @@ Beside the rows the benches print, in the same run:
 |---|---|---|---|---|
 | bank code and icp chosen by the cold start at -40 °C | 11, 39 | 6, 36 | 17, 40 | `model` |
 | bank code and icp chosen by the cold start at 125 °C | 12, 45 | 7, 44 | 18, 47 | `model` |
-| cold start from reset to `locked`, longest | 254.8 µs | 252.1 µs | 254.8 µs | `model` |
+| cold start from reset to `locked`, longest | 255.2 µs | 252.5 µs | 255.2 µs | `model` |
 | pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 18.0, 13.9 | 19.5, 15.8 | 15.7, 12.1 | `model` |
 | worst margin, per-cycle model | 56.4° | 57.3° | 53.8° | `model` |
-| local gain over the chord, 0.4 to 1.4 V | 0.63 to 1.10 | 0.36 to 1.34 | 0.84 to 1.06 | `vco_tune` |
-| slowest start from rest (code 31, 0.2 V) | 9.5 ns | 18.6 ns | 6.7 ns | `vco_start` |
-| tank and coil Q at the locked point | 8.0 | 7.4 | 8.8 | `vco_tune` |
+| closed-loop -3 dB bandwidth, lowest and highest | 1.24, 3.87 MHz | 1.03, 4.25 MHz | 1.48, 3.78 MHz | `model` |
+| local gain over the chord, 0.4 to 1.4 V, fully swept codes | 0.61 to 1.10 | 0.39 to 1.34 | 0.85 to 1.07 | `vco_tune` |
+| tank and coil Q at the locked point | 8.0 | 7.3 | 8.8 | `vco_tune` |
 | supply pushing within 5 ns of a step | -66 MHz/V | -51 MHz/V | -68 MHz/V | `vco_tune` |
-| capacitance on vctrl at 0.9 V | 3.64 pF | 3.40 pF | 3.77 pF | `vco_tune` |
-| bank code and locked vctrl in the transistor run | 12, 0.922 V (27 °C) | 7, 0.788 V (125 °C) | 17, 0.941 V (-40 °C) | `loop` |
-| settling, model and transistors | 1070, 1090 ns | 1590, 1460 ns | 540, 480 ns | `loop` |
-| overshoot, model and transistors | 57.4, 50.3 % | 71.7, 71.8 % | 55.8, 58.5 % | `loop` |
-| static phase offset at tt | -2.0 ps | | | `loop` |
-| buffer duty without mismatch at 0.5 V a side | 50.4 % | 52.0 % | 49.4 % | `block_buffer` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 1047, 451, 1503 | 1066, 382, 650 | 1103, 512, 670 | |
+| capacitance on vctrl at 0.9 V | 3.65 pF | 3.41 pF | 3.78 pF | `vco_tune` |
+| bank code by the band search, 5 samples | 12, 12, 12, 12, 12 | 8, 7, 8, 7, 7 | 17, 17, 17, 17, 17 | `pump` |
+| bank code and icp by the controller's rules, transistor run's locked vctrl | 12, 40, 0.918 V (27 °C) | 7, 44, 0.788 V (125 °C) | 17, 40, 0.937 V (-40 °C) | `loop` |
+| settling, model and transistors | 1090, 1090 ns | 1590, 1460 ns | 540, 480 ns | `loop` |
+| overshoot, model and transistors | 57.4, 50.3 % | 71.6, 71.9 % | 55.8, 58.5 % | `loop` |
+| static phase offset at tt | -2.1 ps |  |  | `loop` |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 671, 1002, 2543 | 625, 845, 1151 | 685, 910, 1176 |  |
 
 The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C, where the oscillator's local gain is
 lowest, and the worst phase margin at ff (52.1°, trimmed at -40 °C and run at 125 °C) lies at the same vctrl.
@@ -82,64 +87,113 @@ At ss and ff the transistor loop would take well over 30 CPU minutes, so the two
 settling run with the oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter,
 bias and comparators on transistors, then ten reference cycles on the whole transistor deck started in lock.
 At both corners those cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and
-50 ps early, and corrected the error the right way.
+50 ps early, and corrected the error the right way. The ss and ff figures of `model_settling`,
+`model_overshoot` and `lock_corners` are the settling run's. The model's settling time at tt moves by about
+20 ns with numerical noise (`doc/failures.rst`), about 2 % of `model_settling`.
 
-The plots come from the same run by `make plots` (`doc/plots.py`): every code's tuning curve at tt on the
-extracted tank, and vctrl through the lock transient of the transistor loop at tt against the model.
+The plots come from the same run: every code's tuning curve at tt on the extracted tank and vctrl through the
+lock transient of the transistor loop at tt against the model (`make plots`, `doc/plots.py`), and the phase
+noise by source at tt (`make noise_plot`, `doc/noise_plot.py`).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ![Lock transient at tt](doc/lock_tt.png)
 
+![Phase noise by source at tt](doc/noise_tt.png)
+
+## Running it
+
+Two commands do everything on a fresh machine with the tools below and `PDK_ROOT` set to the folder that
+holds `sky130A`:
+
+- `make lock` draws and extracts the tank, runs the model's block fit at tt and then the closed loop on
+  transistors, and prints the loop's figures (about half an hour on an idle machine). Its files land in
+  `build/signoff/pll.sim.loop/spec/loop/tt/`.
+- `make test` is what CI runs: the unit tests, the pending list, the tank's layout and its merged extraction
+  (`make pex`), `signoff run signoff/tank.toml`, and `signoff run signoff/pll.toml` at every corner with its
+  faults. Each whole run lands in `build/signoff/tank/` or `build/signoff/pll/` (`report.json`, and each
+  bench's files under `spec/BENCH/CORNER/`).
+
+Tools: ngspice 45, OpenVAF, Verilator 5, Icarus Verilog 13, Magic, netgen, KLayout, OpenROAD and Yosys with
+the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6, GNU time (`/usr/bin/time`), GNU make, patch, Python 3
+with pytest, the sign-off command `signoff`, and the SKY130 kit under `$PDK_ROOT`. All but make, Tcl, GNU time,
+patch and pytest come with the machine image, because Debian's packages carry older versions, and `.ci/run`
+installs the rest. `make picture` needs a Python with the klayout module (`PYTHON_EXE`, default `python3`),
+and `make plots` and `make noise_plot` need matplotlib. CI runs neither.
+
+The project needs `signoff`, which is installed on the machine and judges every row of the specification.
+Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run ends `SIGNOFF OPEN`, which lists
+what is pending and why.
+
+A whole `.ci/run` of commit 56bac7d took 81 minutes on 8 cores. Its timed tool runs (every ngspice run, the
+flow and the other tools that the benches time) add up to 311 CPU minutes, both configurations and their four
+faults included, against the 200 that the project allows itself (`signoff/pending`, whole_run_cpu). signoff
+runs the benches side by side, so the load average stayed at 8 to 9 while they ran together and 1 to 3 while
+the tt loop and the faults ran on their own. A bench's CPU seconds move with the load: `vco_temp` at tt took
+186 s in that run and 117 s alone at a load of 2, and the benches that did not change took about 2.3 times
+their CPU seconds of the run of 0ccea62 (193 CPU minutes in all). The longest bench is `loop` at tt (42 CPU
+minutes, most of it the whole transistor loop).
+
+| Target | What it runs | Results in |
+|---|---|---|
+| `make unit` | the measurement code's tests | the terminal |
+| `make lock CORNER=ss` | the closed loop on transistors, or its two-run form at ss and ff | `build/signoff/pll.sim.loop/spec/loop/CORNER/` |
+| `make model CORNER=ss` | block measurements, fit, cold starts, loop analysis, ramps and the replica margin at one corner | `build/signoff/pll.sim.model/spec/model/CORNER/` |
+| `make fit CORNER=ss` | the block measurements and the fit alone | `build/signoff/pll.sim.model_blocks/...` |
+| `make logic` | the controller around the model fitted at tt, and the RTL cases | `build/signoff/pll.sim.logic/...` |
+| `make rtl`, `make reset` | the RTL cases alone, the reset test | `build/signoff/pll.sim.logic_rtl/...`, `build/signoff/pll.sim.logic_reset/...` |
+| `make tune CORNER=ss` | tuning curves, oxide voltages, pushing and Q at one corner | `build/signoff/pll.sim.vco_tune/...` |
+| `make fm CORNER=ss` | vctrl to frequency at 1 to 4 MHz | `build/signoff/pll.sim.vco_fm/...` |
+| `make replica CORNER=ss` | the pump's replica loop margin | `build/signoff/pll.sim.pump_replica/...` |
+| `make start CORNER=ss`, `make temp CORNER=ss` | start-up from rest at every code, the lock window of one code across temperature | `build/signoff/pll.sim.vco_start/...`, `build/signoff/pll.sim.vco_temp/...` |
+| `make spur CORNER=ss`, `make duty CORNER=ss` | the reference spur and the buffer's duty over their mismatch samples | `build/signoff/pll.sim.pump/...`, `build/signoff/pll.sim.buffer/...` |
+| `make noise` | the jitter estimate at tt, the whole run's `noise` bench on its own | `build/noise/spec/noise/tt/` |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, the whole run's `flow` bench on its own | `build/flow/spec/flow/tt/` |
+| `make layout`, `make pex`, `make tank`, `make picture` | the tank's GDS, its merged extraction for the PLL's benches, its own sign-off, and `doc/tank_layout.png` | `build/layout/`, `build/pex/`, `build/signoff/tank/`, `doc/` |
+| `make area` | the area estimate of the blocks not drawn, from their schematics' devices | the terminal |
+| `make crossings`, `make crossings_bench BENCH=block_pump` | each block's shortest bench at ss cold, ff hot at 1.71 V, and ff and ss with the passives the other way (`benches/crossings.toml`), or one bench again | `build/crossings/`, `doc/crossings.rst` (generated) |
+| `make plots RUN_NAME=...`, `make noise_plot RUN_NAME=...` | `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/noise_tt.png` from a whole run's spec folder (`RUN_SPEC`, default `build/signoff/pll/spec`) | `doc/` |
+| `make study` | bandwidth and margin after trim with the trim constant, R, C1 or the tank's capacitance on vctrl scaled, on the model bench's fitted blocks of the last whole run | the terminal |
+| `make blocks CORNER=ss` | every block bench at one corner | `build/signoff/pll.sim.block_*/...` |
+| `make swaps`, `make behavioural` | the loop with blocks swapped for transistors one at a time, the loop on behavioural blocks | `build/signoff/pll.sim.swap_*/...`, `build/behavioural/` |
+
 ### Jitter estimate
 
-`make noise` (`benches/noise.tcl`, `meas/isf.py`, `meas/noise.py` and the noise budget in `model/loop.py`)
-estimates the random jitter at tt from simulated sensitivities and device noise. ngspice's devices are silent
-in transient, so the oscillator's impulse sensitivity comes from 36 small charge kicks in one transient on the
-extracted tank, and each noise density from `.noise` at 16 bias points of the cycle. The pump and filter
-noise come from `.noise` in lock, the divider and buffer from an edge-rate estimate, and the reference is an
-assumed flat -150 dBc/Hz. The loop at the trimmed pump code shapes each source, and the result is integrated
-from 10 kHz to 20 MHz. On the model bench's blocks of the CI run of 0ccea62 (code 12, icp 40, vctrl 0.921 V)
-the estimate is 0.41 ps, with the pump at 68 % of the variance, the reference 14 %, the oscillator 13 % and the
-filter resistor 4 %. The oscillator's own phase noise is -114 dBc/Hz at 1 MHz and -142 dBc/Hz at 10 MHz, and
-its sensitivity has an rms of 0.377. The bench is not yet part of the whole run (`signoff/pending`).
+The bench `noise` (`benches/noise.tcl`, `meas/isf.py`, `meas/noise.py` and the noise budget in `model/loop.py`)
+estimates the random jitter at tt inside the whole run from simulated sensitivities and device noise. ngspice's
+devices are silent in transient, so no noise transient is run. The bench first finds its own locked point on
+the extracted tank: the sequencer's band search at vdd/2, the searched code's curve from 0.4 to 1.4 V, and icp
+from the counts at vdd/3 and 2vdd/3. Each code runs 40 ns and is read from 30 ns, because the frequency still
+rises for about 60 ns after start-up. The oscillator's impulse sensitivity comes from 36 charge kicks in one
+transient and its noise from `.noise` at 16 bias points of the cycle. The pump's noise comes from `.noise` in
+lock, gated by the current pulse through its steering switches in a transient of the phase detector, pump,
+filter and the tank's capacitance. The replica buffer's noise reaches vctrl through the charge of the steering
+nodes at every reference edge, and their capacitance is read at 1 GHz. The divider and buffer enter as
+edge-rate estimates. The reference is assumed at -130 dBc/Hz at 10 kHz, falling 20 dB a decade to a -150 dBc/Hz
+floor. The loop shapes each source, and the result is integrated from 10 kHz to 20 MHz.
+
+| Figure | tt |
+|---|---|
+| locked code, icp and vctrl | 12, 40, 0.919 V |
+| oscillator gain and capacitance on vctrl | 155 MHz/V, 3.42 pF |
+| pump current, UP and DN | 389, 399 µA |
+| noise duty of the pump, UP and DN (phase detector overlap) | 3.08, 3.26 % (327 ps) |
+| steering nodes' capacitance, src_p and src_n | 0.39, 0.26 pF |
+| loop crossover and closed-loop -3 dB | 2.03, 3.38 MHz |
+| oscillator phase noise at 1 and 10 MHz | -114.0, -142.0 dBc/Hz |
+| sensitivity rms | 0.378 |
+| **jitter, 10 kHz to 20 MHz** | **0.465 ps** |
+| shares of the variance: pump, replica by charge sharing, reference, oscillator, filter resistor, divider, buffer | 52.0, 21.1, 13.0, 9.9, 3.4, 0.5, 0.03 % |
+| bench CPU | 395 s |
+
+The figures come from the whole run of 56bac7d. The stretch row (1.2 ps) is met too.
 
 ## Controller
 
 The controller is synthesisable SystemVerilog in `rtl/` (top `pll_ctrl`), clocked by the reference, with an
 active-low asynchronous reset that is synchronised on release. The feedback clock is counted in its own
-domain behind a synchronised enable, and each count is read only after the enable has come back.
-
-| Port | Dir | Width | Function |
-|---|---|---|---|
-| clk_ref | in | 1 | 100 MHz reference |
-| rst_n | in | 1 | asynchronous reset, active low |
-| fb_clk | in | 1 | divided clock, 100 MHz in lock |
-| cmp_lo, cmp_hi | in | 1 each | window comparators (vctrl below 0.19·vdd, above 0.85·vdd), two-stage synchronisers |
-| bank | out | 5 | bank code |
-| icp | out | 6 | pump code, 1 to 63 |
-| preset, preset_sel | out | 1, 2 | hold vctrl at a ladder tap: 01 vdd/3, 00 vdd/2, 10 2vdd/3 |
-| pump_en | out | 1 | pump legs enabled |
-| pd | out | 1 | bias power-down |
-| locked, lol, cal_done, cal_fail | out | 1 each | status |
-| reg_addr, reg_wdata, reg_we, reg_rdata | in/out | 4, 8, 1, 8 | register port, read data one cycle after the address |
-
-| Addr | Name | Access | Reset | Contents |
-|---|---|---|---|---|
-| 0 | STATUS | R | 0x00 | [7:4] state (0 bias, 1 centre, 2 search, 3 final, 4 trim low, 5 trim high, 6 divide, 7 hold, 8 run, 9 fail), [3] cal_fail, [2] cal_done, [1] lol, [0] locked |
-| 1 | CONTROL | R/W | 0x00 | [0] pd, [1] bank override, [2] icp override |
-| 2 | RESTART | W | | any write restarts calibration and clears lol, cal_done and cal_fail |
-| 3 | BANK | R/W | 16 | write: override code; read: code in use |
-| 4 | ICP | R/W | 40 | write: override code (0 is taken as 1); read: code in use |
-| 5 to 8 | SEARCH, FINAL, TRIM, LOCK_WINDOW | R/W | 10, 12, 12, 8 | log2 of each count window, 4 to 12 |
-| 9, A | TRIM_K | R/W | 6144 | icp = round(TRIM_K / count difference) |
-| B, C | DIFF | R | 0 | trim count difference, signed |
-| D | STEP | R | 0 | count step between the two final codes |
-| E | ERROR | R | 0 | the chosen code's count error |
-| F | LOCK_ERROR | R | 0 | last lock count minus its window, signed |
-
-Writes within two reference cycles of reset release are ignored. With a bank override set the search is
-skipped, and with an icp override the trim is skipped.
+domain behind a synchronised enable, and each count is read only after the enable has come back. Its ports
+and registers are tabled in the datasheet. A 16-bit register takes two addresses, low byte first.
 
 ### Cold start
 
@@ -148,16 +202,24 @@ skipped, and with an icp override the trim is skipped.
    settling wait. A set bit adds capacitance, so it is kept while the count is above the target.
 3. A 4096-cycle comparison of the chosen code and its neighbour across the target, keeping the nearer.
    Calibration fails if the nearer one is more than 1.5 steps plus one count from the target.
-4. 4096-cycle counts at vdd/3 and 2vdd/3, and icp = round(6144 / difference) by an 18-cycle divider, clamped
+4. 4096-cycle counts at vdd/3 and 2vdd/3, and icp = round(6144 / difference) by a 34-cycle divider, clamped
    to 1 to 63. Calibration fails on a difference of zero or below, or a quotient above 126.
 5. A 320-cycle hold at vdd/2 (over 6·R·C1), then release with the pump on.
 6. Locked after four 256-cycle windows in a row within 256 ± 1 with both comparators inside. A count error
    above 2, a comparator outside for two windows or a window timed out by a stopped feedback clock clears
    `locked` and sets the sticky `lol`; the code is never searched again. A watchdog clocked by the feedback
-   clock clears `locked` if the reference stops.
+   clock clears `locked` if the reference stops, and the run of good windows starts again, so `locked`
+   returns four good windows after the reference does.
 
-The model's cold start at production windows takes 252 µs from reset release to `locked` at tt (24,107
-reference cycles to `cal_done` in the RTL bench), about 60 CPU seconds of ngspice.
+Each count is acted on three reference cycles after it ends. The count is captured with its comparisons
+against the window targets, which are registers loaded from the exponents. The next two cycles reduce these to
+single flags, and the third changes the state. The lock windows follow each other without a gap, because each
+is decided while the next one counts. The divider takes two cycles a quotient bit and divides 2·TRIM_K by the
+difference, and icp is half the quotient plus one, rounded down, which equals round(TRIM_K / difference).
+
+The model's cold start at production windows takes 252.5 to 255.2 µs from reset release to `locked` at tt
+(model bench, CI of 56bac7d), within 0.2 % of the 254.8 µs before the controller's timing was closed, and the RTL
+bench reaches `cal_done` after 24,150 reference cycles.
 
 ### Through the stock flow
 
@@ -165,19 +227,26 @@ reference cycles to `cal_done` in the RTL bench), about 60 CPU seconds of ngspic
 floorplan, placement, clock tree, routing), with `flow/pll_ctrl.sdc`: the reference at 10 ns, the feedback
 clock at 8 ns (2.95 GHz over 24) in its own asynchronous group, and a bound on every crossing. The slow corner
 is the kit's ss library at -40 °C and 1.60 V and the fast one ff at -40 °C and 1.95 V, because the kit has no
-library at 1.71 V. The flow's own `make lvs` fails as installed, so it is left out. `make flow` gave, on the
-RTL and scripts of this commit (a development run outside CI):
+library at 1.71 V. The flow's own `make lvs` fails as installed, so it is left out. Synthesis maps at the
+typical library with 3.5 ns for ABC and leaves adders to ABC, because the kit's full adder carries in 0.9 ns a
+bit at the slow corner. Placement keeps a free site on either side of every cell, and global routing gets
+less of met1 and met2 (`flow/fastroute.tcl`).
+
+The flow bench (`flow` in `signoff/pll.toml`, `make flow`) runs the flow into a clean folder of its own run.
+It then times the routed layout with its extracted parasitics in one OpenROAD session a corner, estimates
+power at the typical library in a third and counts the layout's figures in a fourth. A missing or unparsed
+report, a driver without parasitics, a corner without a timed path and an unconstrained endpoint or input each
+fail the bench. The power is OpenROAD's estimate with both clocks at 100 MHz, the inputs held and every other
+net toggling once in ten cycles. In the whole run of 56bac7d it printed:
 
 | Figure | Value |
 |---|---|
-| setup slack, slow and fast corner (5 % derate) | **-6.81** and +2.93 ns |
-| hold slack, slow and fast corner | +0.18 and +0.10 ns |
+| setup slack, slow and fast corner (5 % derate) | 0.91 and 2.92 ns |
+| hold slack, slow and fast corner | 0.13 and 0.09 ns |
 | router DRC markers, antenna nets, unrouted nets | 0, 0, 0 |
-| core area and cells | 55,631 µm², 3,242 |
-| CPU of one flow run | 1,514 s |
-
-Setup fails at the slow corner because the sequencer's decisions and the trim divider take more than one
-reference cycle (`doc/failures.rst`), so the flow bench stays out of the whole run for now.
+| core area and cells | 65,746 µm², 2940 |
+| power at 100 MHz in lock (the flow's estimate, tt) | 4.99 mW |
+| CPU of the bench, of which the flow | 990 s, 974 s |
 
 ## Model
 
@@ -190,6 +259,10 @@ the zero-error charge, the preset drive, the phase detector's reset overlap, the
 and the comparators. `model/loop.py` holds the loop equations and takes the rows' worst case over trim at
 either temperature extreme with the loop running at the other, at every locked vctrl from 0.4 to 1.4 V.
 
+The loop bench repeats only what its own runs need: the block benches at the corner's own temperature, the
+fit, and the code and icp that the controller's rules give on the fitted oscillator at the measured taps. It
+runs no cold start. At every corner these rules gave the model cold start's code and icp.
+
 ## Tank layout
 
 The tank (fixed MIM, the five bank bits with their switches and bias, the three varactor sections with their
@@ -197,34 +270,40 @@ coupling MIMs and gate resistors, the ladder and its decoupling) is drawn by `la
 writes `build/layout/tank.gds`. The bank unit and the varactor unit are one cell each, placed in a loop, and
 the kit's own device cells are used. The coil stays a pi model outside the cell. `signoff/tank.toml` holds the
 drawn tank to DRC (Magic and the kit's KLayout deck), LVS against `circuits/tank.spice`, extraction and the row
-`tank_tune_high` (the tank's extracted netlist with the schematic core, coil and bias). Its planted fault moves
-one via of a bank switch and is caught by LVS.
+`tank_tune_high` (the tank's extracted netlist, its fingers merged by `layout/merge_parallel.tcl` in the bench,
+with the schematic core, coil and bias). Its planted fault moves one via of a bank switch and is caught by
+LVS.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | tank_tune_high, extracted (≥ 2.46 GHz) | 2.700 | 2.619 | 2.769 |
 | the same deck with the schematic tank | 2.903 | 2.808 | 2.983 |
 
-The cell covers 105,352 µm² (about 650 by 163 µm), and extraction adds 3.8 pF of wiring in all. The
-figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit 0ccea62, which ended SIGNOFF
-PASS. Extraction lowers the top of the range by 7 %.
+The figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit 56bac7d, which ended
+SIGNOFF PASS.
+
+The cell covers 105,352 µm² (about 650 by 163 µm), and extraction adds 3.8 pF of wiring in all. Extraction
+lowers the top of the range by 7 %. The outputs run as single metal4 strips 1.6 µm wide and 570 µm long with
+the coil's pins at one end. Their resistance is not extracted and no bench carries it yet, and counted from
+the script's geometry it takes the tank's Q from about 8.5 to 1.4 (design review T10). The tank is to be
+redrawn around the coil's feed (`signoff/pending`, review_t10).
 
 The PLL's configuration gives the tank its layout, so that every bench of the PLL, the loop at every corner
-included, simulates the extracted tank in place of the schematic and its 20 fF wire estimate a side. Magic
-writes each finger of the drawn arrays as a transistor of its own (221 in the tank against 21 instances in the
-schematic), which made the tuning bench three times slower. `layout/merge_parallel.tcl` merges transistors
-with the same model, nodes and parameters into one line with `m` and `mult`, which ngspice simulates exactly as
-the separate fingers, and every extracted capacitor stays. `make pex` writes that netlist to
-`build/pex/tank.spice`, and signoff holds it to the schematic and to Magic's own capacitance.
+included, simulates the extracted tank in place of the schematic. Magic writes each finger of the drawn arrays
+as a transistor of its own (221 in the tank against 21 instances in the schematic), which made the tuning bench
+three times slower. `layout/merge_parallel.tcl` merges transistors with the same model, nodes and parameters
+into one line with `m` and `mult`, which ngspice simulates exactly as the separate fingers, and every
+extracted capacitor stays. `make pex` writes that netlist to `build/pex/tank.spice`, and signoff holds it to
+the schematic and to Magic's own capacitance.
 
-Against the schematic tank (CI of 27e8b5e), the extracted tank (CI of 0ccea62) moves the PLL as follows:
+Against the schematic tank (CI of 27e8b5e), the extracted tank (CI of 0ccea62) moved the PLL as follows:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | tune_high, schematic and extracted tank | 2.893, 2.700 GHz | 2.799, 2.618 GHz | 2.973, 2.768 GHz |
 | shift of tune_high | -6.7 % | -6.5 % | -6.9 % |
-| bank code and locked vctrl in the transistor loop, schematic tank | 18, 0.854 V | 13, 0.795 V | 24, 0.905 V |
-| the same on the extracted tank | 12, 0.922 V | 7, 0.788 V | 17, 0.941 V |
+| bank code and locked vctrl in the loop bench, schematic tank (CI of 27e8b5e) | 18, 0.854 V | 13, 0.795 V | 24, 0.905 V |
+| bank code and the transistor run's locked vctrl, extracted tank (CI of 56bac7d) | 12, 0.918 V | 7, 0.788 V | 17, 0.937 V |
 | capacitance on vctrl at 0.9 V, schematic and extracted tank | 2.35, 3.64 pF | 2.07, 3.40 pF | 2.54, 3.77 pF |
 
 The drawn tank puts about 1.3 pF more on vctrl, so C2's MIM was cut from 1.475 to 0.2 pF and C1 raised by a
@@ -232,62 +311,17 @@ tenth to 62.4 pF, which brought the margin back (`doc/failures.rst`).
 
 ![Drawn tank](doc/tank_layout.png)
 
-## Running it
-
-Two commands do everything on a fresh machine:
-
-- `make lock` runs the model, then the closed loop on transistors at the typical corner, and prints its
-  figures.
-- `make test` is what CI runs: the measurement tests, the pending list, the tank's layout from its script and
-  its merged extraction (`make pex`), `signoff run` on `signoff/tank.toml`, and `signoff run` on
-  `signoff/pll.toml` at every corner.
-
-A whole `.ci/run` of commit 0ccea62 took 48 minutes on 8 cores. Its timed tool runs (every ngspice run and
-the other tools that the benches time) add up to 193 CPU minutes, both configurations and their four faults
-included. The run of commit 2a39516, with the same benches and figures, took 53 minutes and 205 CPU minutes,
-above the 200 that the project allows itself (`signoff/pending`, whole_run_cpu). The longest bench is `loop` at tt (25 CPU minutes, most of it the whole transistor loop).
-
-| Target | What it runs |
-|---|---|
-| `make model CORNER=ss` | block measurements, fit, cold starts, loop analysis, ramps and the replica margin at one corner |
-| `make fit CORNER=ss` | the block measurements and the fit alone |
-| `make logic` | the controller around the model fitted at tt, and the RTL cases |
-| `make rtl`, `make reset` | the RTL cases alone, the reset test |
-| `make tune CORNER=ss` | tuning curves, oxide voltages, pushing and Q at one corner |
-| `make fm CORNER=ss` | vctrl to frequency at 1 to 4 MHz |
-| `make replica CORNER=ss` | the pump's replica loop margin |
-| `make start CORNER=ss`, `make temp CORNER=ss` | start-up from rest at every code, the lock window of one code across temperature |
-| `make spur CORNER=ss`, `make duty CORNER=ss` | the reference spur and the buffer's duty over their mismatch samples |
-| `make layout`, `make pex`, `make tank`, `make picture` | the tank's GDS, its merged extraction for the PLL's benches, its own sign-off, and `doc/tank_layout.png` |
-| `make crossings` | each block's shortest bench at ss cold, ff hot at 1.71 V, and ff and ss with the passives the other way (`benches/crossings.toml`), written to `doc/crossings.rst` |
-| `make noise` | the jitter estimate at tt on the model bench's blocks of the last whole run (`benches/noise.toml`) |
-| `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its slack, violations and size (outside CI, see `signoff/pending`) |
-| `make plots RUN_NAME=...` | `doc/tuning_tt.png` and `doc/lock_tt.png` from a whole run's spec folder (`RUN_SPEC`, default `build/signoff/pll/spec`) |
-| `make study` | bandwidth and margin after trim with the trim constant, R, C1 or the tank's capacitance on vctrl scaled, on the model bench's fitted blocks of the last whole run |
-| `make blocks CORNER=ss` | every block bench at one corner; each keeps its full log in its run folder |
-| `make swaps`, `make behavioural` | the loop with blocks swapped for transistors one at a time, the loop on behavioural blocks |
-
-The project needs the sign-off command `signoff`, which is installed on the machine and judges every row of
-the specification. Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run ends
-`SIGNOFF OPEN`, which lists what is pending and why.
-
-Tools used: ngspice 45, OpenVAF, Verilator 5, Icarus Verilog 13, Tcl 8.6, Python 3 with pytest, and the
-SKY130 kit under `$PDK_ROOT`. ngspice 45, OpenVAF, Verilator, Icarus and `signoff` come with the machine image,
-because Debian's packages carry older versions. `.ci/run` installs the rest. `make flow` also needs OpenROAD,
-Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (in the image), and `make plots` needs matplotlib; CI
-runs neither.
-
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block; the parents `vco`, `divider` and `pll` are included by the decks |
 | `rtl/` | the controller, one module a file |
-| `flow/` | the controller's stock OpenROAD flow, its SDC and its checks |
-| `model/` | the behavioural loop, the fit, the loop equations and the trim study |
+| `flow/` | the controller's stock OpenROAD flow, its SDC, its checks and its bench |
+| `model/` | the behavioural loop, the fit, the loop equations with the noise budget, and the trim study |
 | `layout/` | the Magic script that draws the tank, the merge of its extracted fingers, and the script of its picture |
 | `benches/` | ngspice decks and their Tcl drivers; `blocks/` holds the block benches, `model/` the block measurements of the model; `crossings.toml` the extra corners of `make crossings` |
-| `meas/` | Python measurements that turn bench output into figures |
+| `meas/` | Python measurements that turn bench output into figures, and the area estimate |
 | `tests/` | tests of the measurement code; `cases/` holds their input files, `rtl/` the RTL benches, `faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the PLL and the drawn tank, the locked limits and the pending list |
-| `doc/` | design review table, design failure notes, the corner crossings (generated) and the tank's picture |
+| `doc/` | datasheet, design review table, design failure notes, the corner crossings (generated), the plots and their scripts |
