@@ -264,9 +264,10 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The benches summed to about 280 CPU minutes, about 140 minutes on a 2-core machine.
      - serious
      - Two-run form at ss and ff, thin block measurements in the model, faults aimed at short benches.
-     - The CPU seconds each bench prints; the sum is given with each landing (193 CPU minutes of timed tool
-       runs for both configurations and four faults in the CI of 0ccea62, with the extracted tank's fingers
-       merged).
+     - The CPU seconds each bench prints; the sum is given with each landing. It was 193 CPU minutes of timed
+       tool runs for both configurations and four faults in the CI of 0ccea62, and 311 in the CI of 56bac7d,
+       which added the flow and noise benches and where the unchanged benches took 2.3 times their earlier
+       CPU seconds. The budget of 200 is not held (``signoff/pending``, whole_run_cpu).
    * - P2
      - A settling run fully on the model would compare the model with itself.
      - serious

@@ -459,6 +459,15 @@ Loop bench silent for most of its run
    every 100 and 200 ns of simulated time, note their progress and resume, and the bench shows it on stderr.
    Over 150 ns at tt with one pause, feedback offsets moved by at most 0.013 ps and vctrl by 2 µV.
 
+Whole run over its CPU budget (open)
+   With the flow and noise benches in it, the whole run of 56bac7d took 311 CPU minutes of timed tool runs
+   against the project's 200, although the tuning bench, the loop bench and the tank's own bench were cut.
+   The benches that did not change took about 2.3 times their CPU seconds of the run of 0ccea62 (``vco_start``
+   14.1 against 6.0 minutes), so most of the rise is the machine and its load. The spur bench's band search
+   added about a minute a sample, and the loop at tt alone took 42 minutes. The largest items left are the
+   loop (81), the model bench (46) and the planted pump fault, which reruns the model bench at every corner
+   (35).
+
 Transistor operating point lost its start voltage
    In the first ten-cycle check at ff, gmin and source stepping failed and vctrl started at 0.386 V instead of
    0.928 V, because the TSPC divider's dynamic nodes float at DC. The check deck carries ``.option rshunt=1e8``,
