@@ -1,6 +1,3 @@
-"""Picture of the drawn tank for the notes. Run it with $PYTHON_EXE, which has the klayout module,
-after the layout is built."""
-
 import os
 import sys
 

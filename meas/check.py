@@ -1,5 +1,3 @@
-"""Count and correction sign of the short transistor runs started in lock, from the waveforms that benches/loop_check.sp writes."""
-
 import sys
 
 from meas.table import MeasureError, figure, read

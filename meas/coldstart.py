@@ -1,6 +1,3 @@
-"""Cold-start records of the behavioural loop: the controller's choices and times, the expected choices from a sweep
-of the same fitted oscillator, and the trim choices for the loop equations."""
-
 import json
 import math
 import sys

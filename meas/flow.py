@@ -1,5 +1,3 @@
-"""Slack, violations, size and power of the controller's routed layout, from the reports of flow/check.tcl and the router."""
-
 import os
 import sys
 

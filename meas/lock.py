@@ -1,5 +1,3 @@
-"""Lock figures of the closed loop from the edge times and levels that benches/loop.sp writes, and the supply by block."""
-
 import sys
 
 from meas.table import MeasureError, command, figure, read_values

@@ -1,17 +1,3 @@
-"""Reference spur of the locked phase detector, pump and filter, from the tables that benches/pump_vco.sp and
-benches/pump_spur.sp write. The bank code is the one that the sequencer's band search takes from the
-frequencies that benches/pump_vco.sp measured at vdd/2.
-
-Ripple on vctrl at the reference rate frequency-modulates the oscillator. For a narrowband FM sideband
-the spur at the reference offset, relative to the carrier, is
-
-    spur_dBc = 20 log10(Kvco * Vripple / (2 * f_ref))
-
-with Kvco the oscillator's local gain at the locked vctrl (Hz/V) and Vripple the peak amplitude of the
-ripple's component at f_ref (V). The row reads this first sideband alone. The same formula at 2 f_ref
-gives the second sideband, which is printed beside it.
-"""
-
 import cmath
 import math
 import sys

@@ -1,5 +1,3 @@
-"""Settling and overshoot after the step start (frequency and phase error), for the model and the transistor loop alike."""
-
 import sys
 
 from meas.lock import SETTLED_PS, WINDOW, offsets, times

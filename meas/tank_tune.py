@@ -1,5 +1,3 @@
-"""Top of the tuning range of the drawn tank and of its schematic, from the tables of benches/tank_tune.sp."""
-
 import sys
 
 from meas.table import command, figure, read

@@ -1,5 +1,3 @@
-"""Tuning figures of the oscillator from the tables that benches/vco_tune.sp writes."""
-
 import sys
 
 from meas.table import MeasureError, command, figure, read, read_values
