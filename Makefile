@@ -8,7 +8,7 @@ PYTEST := python3 -m pytest -q -p no:cacheprovider
 BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
 SWAPS := step1_lpf step2_pfd step3_pump step4_divider
 
-.PHONY: area all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset replica study crossings crossings_bench layout pex tank picture plots flow noise noise_plot start temp spur duty
+.PHONY: area all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset mirror replica study crossings crossings_bench layout pex tank picture plots flow noise noise_plot start temp spur duty
 
 all: test
 
@@ -139,6 +139,10 @@ spur: $(PEX)
 
 duty: $(PEX)
 	signoff sim $(CONFIG) buffer --corner $(CORNER) --samples 10
+
+# the pump's outputs against their setting
+mirror:
+	signoff sim $(CONFIG) pump_mirror --corner $(CORNER)
 
 # loop margin of the pump's replica buffer
 replica: $(PEX)

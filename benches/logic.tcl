@@ -3,8 +3,9 @@ source [file join $root benches/model_run.tcl]
 source [file join $root benches/model_blocks.tcl]
 
 # MODEL AT THIS CORNER
-# The cold start and the failing calibration run around the model fitted here, never a committed one.
-set seconds [measure_blocks]
+# The cold start and the failing calibration run around the model fitted here, never a committed one. Both
+# run at the corner's own temperature, so only that temperature is measured.
+set seconds [measure_blocks_own]
 set model [logic_model_cases model_params_room.spice]
 
 # RTL CASES

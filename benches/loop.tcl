@@ -7,7 +7,7 @@ source [file join $root benches/loop_forms.tcl]
 # transistors alone started in lock.
 set whole_corners {tt}
 set error 0.005
-set margin 1.5
+set margin 1.25
 
 proc mismatch_pct {model transistor} {
     return [format %.4g [expr {abs(double($model) - $transistor) / abs(double($transistor)) * 100}]]
@@ -36,7 +36,8 @@ dict set results model_overshoot_pct [dict get $step overshoot_pct]
 dict set results model_vctrl_v [dict get $step vctrl_final_v]
 dict set results model_step_cpu_s [format %.1f [dict get $step cpu_s]]
 
-# The transistor run ends a fixed count of cycles past the model's settling, with room for the two to differ.
+# The transistor run ends a fixed count of cycles past the model's settling, with room for the two to differ
+# by the model_settling row's 20 % and a little more. A later settling fails that row in any case.
 set run_ns [expr {$margin * [dict get $step settle_ns] + ([dict get $step run_ns] - [dict get $step settle_ns])}]
 set tstop [format %.4g [expr {45e-9 + $run_ns * 1e-9}]]
 dict set results start_vctrl_v $vstart

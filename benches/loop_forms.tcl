@@ -73,8 +73,11 @@ proc forms_codes {stream code icp} {
     if {$code < 0 || $code > 31 || $icp < 1 || $icp > 63} {
         forms_fail "code $code or icp $icp out of range"
     }
-    puts $stream ".param [join [lmap bit {4 3 2 1 0} {format "b%d=%d" $bit [expr {($code >> $bit) & 1}]}]]"
-    puts $stream ".param [join [lmap bit {5 4 3 2 1 0} {format "i%d=%d" $bit [expr {($icp >> $bit) & 1}]}]]"
+    set line ".param"
+    dict for {name value} [code_bits $code $icp] {
+        append line " $name=$value"
+    }
+    puts $stream $line
 }
 
 proc settle_run {params code icp vctrl0 tstop} {

@@ -14,9 +14,9 @@ proc measure_blocks_own {} {
 
 proc measure_blocks_at {all} {
     global env
-    set outputs {osc_codes.txt osc_code.spice osc_curve.txt pump_legs.txt pump_preset.txt pump_charge.txt
-        lpf_ac.txt wincmp_ramp.txt model_params_cold.spice model_params_room.spice model_params_hot.spice
-        blocks.json blocks_temps.spice}
+    set outputs {osc_codes.txt osc_code.spice osc_curve.txt divider_edges.txt pump_legs.txt pump_preset.txt
+        pump_charge.txt lpf_ac.txt wincmp_ramp.txt model_params_cold.spice model_params_room.spice
+        model_params_hot.spice blocks.json blocks_temps.spice}
     foreach output $outputs {
         file delete $output
     }
@@ -35,8 +35,8 @@ proc measure_blocks_at {all} {
     set total [expr {$total + $seconds}]
     measure model.fit choose osc_codes.txt osc_code.spice
 
-    # CURVE, PUMP, FILTER AND COMPARATORS
-    foreach deck {osc_curve pump pump_charge lpf wincmp} {
+    # CURVE, DIVIDER, PUMP, FILTER AND COMPARATORS
+    foreach deck {osc_curve divider pump pump_charge lpf wincmp} {
         set seconds [spice benches/model/$deck.sp model_$deck.log]
         puts [format "blocks_%s_cpu_s = %.1f" $deck $seconds]
         set total [expr {$total + $seconds}]

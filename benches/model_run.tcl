@@ -88,17 +88,6 @@ proc model_settings {params values} {
     close $stream
 }
 
-proc model_bits {code icp} {
-    set bits [dict create]
-    foreach bit {4 3 2 1 0} {
-        dict set bits b$bit [expr {($code >> $bit) & 1}]
-    }
-    foreach bit {5 4 3 2 1 0} {
-        dict set bits i$bit [expr {($icp >> $bit) & 1}]
-    }
-    return $bits
-}
-
 # SCENARIOS
 # Every code at the three hold voltages, and the resolved frequency on one code.
 proc model_sweep {params temp code} {
@@ -118,7 +107,7 @@ proc model_coldstart {params temp tag {fscale 1}} {
 
 # Locked at temp_start, then to temp_far over 20 us and back, on a fixed code and icp.
 proc model_ramp {params temp_start temp_far code icp vlock tag} {
-    set values [dict merge [model_bits $code $icp] [dict create temp_c $temp_start temp_far $temp_far \
+    set values [dict merge [code_bits $code $icp] [dict create temp_c $temp_start temp_far $temp_far \
         vctrl_start $vlock c1_start $vlock ramp_start 3u ramp_time 20u tstop 44u]]
     model_settings $params $values
     set seconds [model_spice ramp.sp ramp_$tag.log]
@@ -132,7 +121,7 @@ proc model_ramp {params temp_start temp_far code icp vlock tag} {
 # reads as it reads the transistor loop's.
 proc model_step {params_file code icp vctrl_start c1_start} {
     set temp [model_param $params_file model_temp]
-    set values [dict merge [model_bits $code $icp] [dict create temp_c $temp vctrl_start $vctrl_start \
+    set values [dict merge [code_bits $code $icp] [dict create temp_c $temp vctrl_start $vctrl_start \
         c1_start $c1_start tstep 50p tstop 4u tref 0]]
     model_settings $params_file $values
     set seconds [model_spice step.sp step_first.log]

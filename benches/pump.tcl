@@ -13,22 +13,21 @@ foreach line [split $output "\n"] {
         set point($name) $value
     }
 }
-foreach name {v_lock_v c_tank_pf icp} {
+foreach name {v_lock_v c_tank_pf code icp} {
     if {![info exists point($name)]} {
         puts stderr "meas.spur gave no $name"
         exit 1
     }
 }
-set icp $point(icp)
-set stream [open operating.spice w]
-puts -nonewline $stream ".param v_lock=$point(v_lock_v) c_tank=$point(c_tank_pf)e-12"
-for {set bit 0} {$bit < 6} {incr bit} {
-    puts -nonewline $stream " icp$bit=[expr {($icp >> $bit) & 1}]"
+set line ".param v_lock=$point(v_lock_v) c_tank=$point(c_tank_pf)e-12"
+dict for {name value} [code_bits $point(code) $point(icp)] {
+    append line " $name=$value"
 }
-puts $stream ""
+set stream [open operating.spice w]
+puts $stream $line
 close $stream
 
 # LOCKED PUMP
 set seconds [expr {$seconds + [spice benches/pump_spur.sp pump_spur.log]}]
-measure meas.spur spur gain.tsv pump_lock.txt pump_vctrl.txt pump_up.txt pump_dn.txt pump_replica.txt
+measure meas.spur spur gain.tsv pump_lock.txt pump_vctrl.txt
 puts [format "cpu_s = %.1f" $seconds]

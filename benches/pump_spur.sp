@@ -18,12 +18,12 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * PUMP CODE
-vb5 b5 0 {icp5*vdd}
-vb4 b4 0 {icp4*vdd}
-vb3 b3 0 {icp3*vdd}
-vb2 b2 0 {icp2*vdd}
-vb1 b1 0 {icp1*vdd}
-vb0 b0 0 {icp0*vdd}
+vb5 b5 0 {i5*vdd}
+vb4 b4 0 {i4*vdd}
+vb3 b3 0 {i3*vdd}
+vb2 b2 0 {i2*vdd}
+vb1 b1 0 {i1*vdd}
+vb0 b0 0 {i0*vdd}
 
 * CLOCKS
 * 100 MHz through 200 ohm with 50 ps edges, rising at 5.5 ns and every 10 ns after. The control
@@ -49,14 +49,10 @@ cw_dn dn 0 10f
 cw_dnb dnb 0 10f
 
 * PUMP
-* The core is placed without its preset wrapper, whose gates are static in normal operation, so
-* that the replica loop can be broken for the AC run. The break is 1 pH and 1 aF in transient and
-* 1 GH and 1 F in the AC run. vmeter carries the whole pump current into vctrl.
-x2 vdd 0 up upb dn dnb pump_out i_cp i_amp b5 b4 b3 b2 b1 b0 hi lo lo hi vctrl rep fbk pump_core
+* The core is placed without its preset wrapper, whose gates are static in normal operation, and
+* its replica loop is closed as in the wrapper. vmeter carries the whole pump current into vctrl.
+x2 vdd 0 up upb dn dnb pump_out i_cp i_amp b5 b4 b3 b2 b1 b0 hi lo lo hi vctrl rep rep pump_core
 vmeter pump_out vctrl 0
-lbreak rep fbk 1p
-cbreak fbk inj 1e-18
-vinj inj 0 dc 0 ac 1
 
 * FILTER, COMPARATORS AND TANK
 x3 vctrl 0 lpf
@@ -67,9 +63,8 @@ xtank vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={tank_side} l={tank_side}
 cw_vctrl vctrl 0 50f
 
 * VCTRL HOLD
-* 1 ohm for the AC run and the current runs. In the loop runs 1 GOhm sets the operating point at
-* the locked vctrl and passes under 0.01 fC a cycle. An .ic on vctrl made every operating point
-* fall back from gmin to source stepping.
+* 1 GOhm sets the operating point at the locked vctrl and passes under 0.01 fC a cycle. An .ic on
+* vctrl made every operating point fall back from gmin to source stepping.
 vhold held 0 {v_lock}
 rhold held vctrl 1e9
 
@@ -82,42 +77,12 @@ setplot const
 let period = 10e-9
 let t_first = 5.5e-9
 
-* REPLICA LOOP GAIN
-* At the locked vctrl with the pump idle, as the replica bench's running case.
-alter rhold = 1
-alter lbreak = 1e9
-alter cbreak = 1
-ac dec 20 1 3g
-let loop = -v(rep)/v(fbk)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata pump_replica.txt loop_re loop_im
-destroy all
-alter lbreak = 1e-12
-alter cbreak = 1e-18
-
-* UP AND DN CURRENTS
-* vctrl held at the locked point and one clock held high, so that the other clock's edge at 5.5 ns
-* turns one side on for the rest of the run.
-alter @vfb[pulse] = [ $&vdd_level $&vdd_level 0.5n 50p 50p 4.95n 10n ]
-tran 10p 9.5n 0 10p
-let i_pump = i(vmeter)
-wrdata pump_up.txt i_pump
-destroy all
-alter @vref[pulse] = [ $&vdd_level $&vdd_level 0.5n 50p 50p 4.95n 10n ]
-alter @vfb[pulse] = [ $&vdd_level 0 0.5n 50p 50p 4.95n 10n ]
-tran 10p 9.5n 0 10p
-let i_pump = i(vmeter)
-wrdata pump_dn.txt i_pump
-destroy all
-alter rhold = 1e9
-alter @vref[pulse] = [ $&vdd_level 0 0.5n 50p 50p 4.95n 10n ]
-
 * CHARGE AT ZERO PHASE ERROR AND PUMP GAIN
-* Aligned edges, then the feedback 100 ps late, each over two cycles after two to settle, at 20 ps
-* steps. The charge is read between quiet points 1.5 ns ahead of a reference edge.
-let settle = 2
-let counted = 2
+* Aligned edges, then the feedback 100 ps late, each over one cycle after one to settle, at 20 ps
+* steps. The charge is read between quiet points 1.5 ns ahead of a reference edge. The first cycle
+* after the operating point is up to 15 % off, and the next ones agree within 1 %.
+let settle = 1
+let counted = 1
 let q_aligned = 0
 let q_late = 0
 let q_start = t_first + settle*period - 1.5e-9
@@ -156,14 +121,16 @@ echo "gain_a = $&gain" >> pump_lock.txt
 echo "offset_s = $&offset" >> pump_lock.txt
 
 * LOCKED RUN
-* Two cycles to settle, then the judged cycles from a quiet point.
-let judged = 4
-let w_start = t_first + settle*period - 1.5e-9
+* Two cycles to settle, then the judged cycles from a quiet point, written on a 10 ps grid. The run
+* takes 20 ps steps as the charge runs do, so that the offset that zeroes their charge also zeroes
+* its own.
+let judged = 2
+let w_start = t_first + 2*period - 1.5e-9
 let w_end = w_start + judged*period
 let t_stop = w_end + 0.1e-9
 let delay = 0.5e-9 + offset
 alter @vfb[pulse] = [ $&vdd_level 0 $&delay 50p 50p 4.95n 10n ]
-tran 10p $&t_stop 0 10p
+tran 10p $&t_stop 0 20p
 if abs(v(vctrl)[0] - const.lock_v) > 0.02 or v(up)[0] > const.vdd_level/2 or v(dn)[0] > const.vdd_level/2
   echo "error: the locked run did not start idle at the locked vctrl"
   quit 1

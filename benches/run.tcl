@@ -19,6 +19,22 @@ proc spice {deck log} {
     return [expr {[lindex $fields 0] + [lindex $fields 1]}]
 }
 
+# Bits of a bank code and a pump current, as the decks' parameters b4 to b0 and i5 to i0.
+proc code_bits {code icp} {
+    if {$code < 0 || $code > 31 || $icp < 0 || $icp > 63} {
+        puts stderr "code $code or icp $icp out of range"
+        exit 1
+    }
+    set bits [dict create]
+    foreach bit {4 3 2 1 0} {
+        dict set bits b$bit [expr {($code >> $bit) & 1}]
+    }
+    foreach bit {5 4 3 2 1 0} {
+        dict set bits i$bit [expr {($icp >> $bit) & 1}]
+    }
+    return $bits
+}
+
 proc read_file {path} {
     set stream [open $path]
     set text [read $stream]

@@ -57,7 +57,7 @@ ikick_schematic 0 outp_schematic pulse(0 200u 0 10p 10p 200p)
 .control
 let steps = 13
 save outp_extracted outn_extracted outp_schematic outn_schematic vctrl
-tran 3p 121n 0 3p
+tran 8.333p 121n 0 8.333p
 let vd_extracted = v(outp_extracted) - v(outn_extracted)
 let vd_schematic = v(outp_schematic) - v(outn_schematic)
 echo "code vctrl_v freq_hz" > tune_extracted.tsv

@@ -44,14 +44,14 @@ cadc clk_adc 0 150f
 .control
 set num_threads=1
 let t_kick = 0.1e-9
-let lengths = vector(3)
-let lengths[0] = 16e-9
-let lengths[1] = 36e-9
-let lengths[2] = 200e-9
+let t_first = 8e-9
+let t_quiet = 16e-9
+let t_stop = 200e-9
+let t_check = 1e-9
 
-* A let after a run makes a new vector in that run's plot, which destroy all removes. The attempt
-* count must outlive it, so it is element 0 of a vector made before the first run.
-let attempt = vector(2)
+* A let after a run makes a new vector in that run's plot, which destroy all removes. The time of
+* the next check must outlive it, so it is element 0 of a vector made before the first run.
+let check = vector(2)
 echo "code	vctrl_v	vdd_v	stop_s	amp_v	amp_before_v	adc_high_v	adc_low_v	start_s" > start.tsv
 save outp outn clk_adc
 
@@ -67,34 +67,42 @@ foreach vctrl_v 0.2 0.9 1.6
       let bit = bit + 1
     end
 
-    * Every point starts at rest from its own operating point. A point whose amplitude still moves
-    * by more than 2 % between the last two 2 ns windows is run again for a longer time. The longest
-    * run serves the corner crossings: at ss, 1.71 V and -40 C the tail sits at 28 mV at rest, and on
-    * the extracted tank code 31 at 0.2 V takes about 94 ns to reach 90 % of its amplitude, which
-    * still moves by 3 % at 100 ns.
+    * Every point starts at rest from its own operating point and runs until its amplitude moves
+    * by no more than 1 % between the last two 2 ns windows, checked every nanosecond from 8 ns.
+    * The run is paused at each check and resumed, so the transient never repeats. A point stops
+    * before 16 ns only while clk_adc swings rail to rail, because a slow start can look flat
+    * at a tiny amplitude. The longest run serves the corner crossings: at ss, 1.71 V and -40 C the
+    * tail sits at 28 mV at rest, and on the extracted tank code 31 at 0.2 V takes about 94 ns to
+    * reach 90 % of its amplitude, which still moves by 3 % at 100 ns.
     *
     * The start-up also kicks the tail's gate filter (about 200 ns), so the amplitude sinks by
     * another 2 to 5 % over the next few hundred ns, which these windows do not see.
-    let attempt[0] = 0
-    while attempt[0] < 3
-      let t_stop = lengths[attempt[0]]
-      let t_settled = t_stop - 2e-9
-      let t_before = t_stop - 4e-9
-      reset
-      alter vctrl dc = $vctrl_v
-      alter vb0 dc = level[0]
-      alter vb1 dc = level[1]
-      alter vb2 dc = level[2]
-      alter vb3 dc = level[3]
-      alter vb4 dc = level[4]
-      tran 16p $&t_stop 0 16p
+    reset
+    alter vctrl dc = $vctrl_v
+    alter vb0 dc = level[0]
+    alter vb1 dc = level[1]
+    alter vb2 dc = level[2]
+    alter vb3 dc = level[3]
+    alter vb4 dc = level[4]
+    let check[0] = t_first
+    let t_next = t_first
+
+    * Deleting the breakpoints deletes the saves with them, so the saves are given again.
+    delete all
+    save outp outn clk_adc
+    stop when time > $&t_next
+    tran 16p $&t_stop 0 16p
+    while check[0] > 0
+      let t_now = check[0]
+      let t_settled = t_now - 2e-9
+      let t_before = t_now - 4e-9
       let vd = v(outp) - v(outn)
 
       * AMPLITUDE, LAST TWO WINDOWS
       let v_max = 0
       let v_min = 0
-      meas tran v_max max vd from=$&t_settled to=$&t_stop
-      meas tran v_min min vd from=$&t_settled to=$&t_stop
+      meas tran v_max max vd from=$&t_settled to=$&t_now
+      meas tran v_min min vd from=$&t_settled to=$&t_now
       let amp = (v_max - v_min)/2
       let v_max = 0
       let v_min = 0
@@ -105,11 +113,17 @@ foreach vctrl_v 0.2 0.9 1.6
       * BUFFER OUTPUT
       let adc_high = 0
       let adc_low = vdd_level
-      meas tran adc_high max v(clk_adc) from=$&t_settled to=$&t_stop
-      meas tran adc_low min v(clk_adc) from=$&t_settled to=$&t_stop
+      meas tran adc_high max v(clk_adc) from=$&t_settled to=$&t_now
+      meas tran adc_low min v(clk_adc) from=$&t_settled to=$&t_now
+      let clocks = 0
+      if adc_high >= 0.9*vdd_level
+        if adc_low <= 0.1*vdd_level
+          let clocks = 1
+        end
+      end
 
       * START TIME
-      * From the kick to the first time vd reaches 90 % of the final amplitude, -1 where it never does.
+      * From the kick to the first time vd reaches 90 % of the latest amplitude, -1 where it never does.
       let level_90 = 0.9*amp
       let t_90 = -1
       if amp > 1e-3
@@ -120,27 +134,48 @@ foreach vctrl_v 0.2 0.9 1.6
         let start = t_90 - t_kick
       end
 
-      * A point whose amplitude falls and stays under 10 mV has not started, and is not run again.
-      let moved = abs(amp - amp_before)
-      let again = 0
-      if moved > 0.02*amp
-        let again = 1
-      end
-      if amp < amp_before
-        if amp < 10e-3
-          let again = 0
+      * A slow start also approaches its amplitude slowly, so a point is read no earlier than one and
+      * a half times its start time. A point whose amplitude falls and stays under 10 mV from 16 ns on
+      * has not started.
+      let done = 0
+      if abs(amp - amp_before) <= 0.01*amp
+        if t_now - t_kick >= 1.5*start
+          if clocks > 0
+            let done = 1
+          end
+          if t_now >= t_quiet
+            let done = 1
+          end
         end
       end
-      if again > 0
-        let attempt[0] = attempt[0] + 1
+      if t_now >= t_quiet
+        if amp < amp_before
+          if amp < 10e-3
+            let done = 1
+          end
+        end
+      end
+      if t_now >= t_stop - 1e-12
+        let done = 1
+      end
+
+      if done > 0
+        echo "$&code	$vctrl_v	$&vdd_level	$&t_now	$&amp	$&amp_before	$&adc_high	$&adc_low	$&start" >> start.tsv
+        let check[0] = 0
       else
-        let attempt[0] = 3
+        let t_next = t_now + t_check
+        delete all
+        save outp outn clk_adc
+        if t_next < t_stop - 1e-12
+          stop when time > $&t_next
+        else
+          let t_next = t_stop
+        end
+        let check[0] = t_next
+        resume
       end
-      if attempt[0] > 2
-        echo "$&code	$vctrl_v	$&vdd_level	$&t_stop	$&amp	$&amp_before	$&adc_high	$&adc_low	$&start" >> start.tsv
-      end
-      destroy all
     end
+    destroy all
     let code = code + 1
   end
 end

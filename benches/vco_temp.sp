@@ -63,8 +63,9 @@ let weights[4] = 1
 * Search state outlives destroy all only as elements of vectors made before the first run. Note
 * that vector(n) holds 0 to n-1, not zeros.
 let freqs = vector(64)*0
+let reads = vector(64)*0
 let chosen = vector(2)*0
-echo "chosen_c	code	vctrl_v	freq_hz" > search.tsv
+echo "chosen_c	code	vctrl_v	read_s	freq_hz" > search.tsv
 echo "chosen_c	run_c	code	vctrl_v	freq_hz" > sweep.tsv
 save outp outn
 
@@ -80,7 +81,8 @@ while side < 2
   * BAND SEARCH AT VDD/2
   * The sequencer's rule: trial bits from the top, each kept while the frequency is at or above
   * 2.4 GHz, then the code against code + 1 (30 for code 31), the second taken only when it is
-  * strictly nearer. Frequencies are kept by code, so no code runs twice.
+  * strictly nearer. Frequencies are kept by code, so no code runs twice, except that the last two
+  * steps run again in full a code that a trial read early.
   let chosen[side] = 0
   let step = 0
   while step < 7
@@ -96,8 +98,17 @@ while side < 2
       end
     end
     let index = side*32 + probe
+    let run_probe = 0
+    if reads[index] eq 0
+      let run_probe = 1
+    end
+    if step >= 5
+      if reads[index] < 40e-9
+        let run_probe = 1
+      end
+    end
 
-    if freqs[index] eq 0
+    if run_probe > 0
       let bits = probe
       let level = vector(5)
       let bit = 0
@@ -115,21 +126,55 @@ while side < 2
       alter vb4 dc = level[4]
       alter @vctrl[pwl] = [ 0 $&half 50n $&half ]
 
+      * EARLY READ
+      * A trial is paused at 20 ns and ten periods are read from 14 ns. There the frequency is up to
+      * 6 MHz below its value at 41 ns and still rising (ss, code 16, -40 C), so a trial more than
+      * 30 MHz from 2.4 GHz is decided there and not run on. Deleting the breakpoints deletes the
+      * saves with them, so the saves are given again.
+      delete all
+      save outp outn
+      if step < 5
+        stop when time > 20n
+      end
+      tran 8.333p 48n 0 8.333p
+      let t_read = 41e-9
+      let freq = 0
+      if step < 5
+        let vd = v(outp) - v(outn)
+        let t_first = 0
+        let t_last = 0
+        meas tran t_first when vd=0 rise=1 td=14n
+        meas tran t_last when vd=0 rise=11 td=14n
+        if t_last > t_first
+          let f_early = 10/(t_last - t_first)
+          if abs(f_early - target) > 30e6
+            let freq = f_early
+            let t_read = 14e-9
+          end
+        end
+        if freq eq 0
+          delete all
+          save outp outn
+          resume
+        end
+      end
+
       * The start-up kicks the varactor's gate bias, and the frequency is 25 MHz low 5 ns after the
       * kick (ss, code 10, -40 C). It comes within 2 MHz of its settled value by 40 ns, so ten
       * periods are read from 41 ns.
-      tran 8.333p 48n 0 8.333p
-      let vd = v(outp) - v(outn)
-      let t_first = 0
-      let t_last = 0
-      meas tran t_first when vd=0 rise=1 td=41n
-      meas tran t_last when vd=0 rise=11 td=41n
-      let freq = 0
-      if t_last > t_first
-        let freq = 10/(t_last - t_first)
+      if freq eq 0
+        let vd = v(outp) - v(outn)
+        let t_first = 0
+        let t_last = 0
+        meas tran t_first when vd=0 rise=1 td=41n
+        meas tran t_last when vd=0 rise=11 td=41n
+        if t_last > t_first
+          let freq = 10/(t_last - t_first)
+        end
       end
       let freqs[index] = freq
-      echo "$&chosen_c	$&probe	$&half	$&freq" >> search.tsv
+      let reads[index] = t_read
+      echo "$&chosen_c	$&probe	$&half	$&t_read	$&freq" >> search.tsv
       destroy all
     end
 
@@ -165,6 +210,10 @@ while side < 2
   alter vb2 dc = level[2]
   alter vb3 dc = level[3]
   alter vb4 dc = level[4]
+
+  * No pause of a trial may stop the sweep.
+  delete all
+  save outp outn
   tran 8.333p 167n 0 8.333p
   let vd = v(outp) - v(outn)
   let step = 0

@@ -74,26 +74,20 @@ let full_freqs = vector(codes*steps)
 let swept_full = vector(codes)*0
 
 * ORDER
-* The ends of every code but 0, 1, 15, 16 and 31, then the full sweep of those five, then the chosen
-* code and its neighbours.
-let queue = vector(40)*0
-let queue_full = vector(40)*0
+* The full sweep of codes 0, 1, 15, 16 and 31, then that of the code predicted nearest 2.4 GHz at
+* 0.9 V and its neighbours, then the ends of every other code, then the chosen code's neighbours
+* where they still lack a full sweep.
+let queue = vector(64)*0
+let queue_full = vector(64)*0
+let planned_full = vector(codes)*0
 let queued = 0
-let code = 2
-while code < 31
-  if code ne 15
-    if code ne 16
-      let queue[queued] = code
-      let queued = queued + 1
-    end
-  end
-  let code = code + 1
-end
 foreach code 0 1 15 16 31
   let queue[queued] = $code
   let queue_full[queued] = 1
+  let planned_full[$code] = 1
   let queued = queued + 1
 end
+let predicted = 0
 
 echo "code	vctrl_v	freq_hz	amp_v	cvctrl_f	full_sweep" > tune.tsv
 
@@ -259,13 +253,71 @@ while job < queued
   end
   destroy all
 
+  * PREDICTED CODE
+  * Once the five full sweeps are in, 1/f^2 at 0.9 V is taken as linear in the code within each
+  * half of the bank, between codes 0 and 15 and between 16 and 31. The code nearest 2.4 GHz by
+  * that line and its neighbours are swept in full before the ends of the others, so that no code
+  * near the choice is swept twice. A wrong guess costs time only, because the choice below is
+  * made on the measured frequencies.
+  let job = job + 1
+  let target = 2.4e9
+  if job eq queued
+    if predicted eq 0
+      let predicted = 1
+      let f_zero = full_freqs[7]
+      let f_fifteen = full_freqs[15*steps + 7]
+      let f_sixteen = full_freqs[16*steps + 7]
+      let f_top = full_freqs[31*steps + 7]
+      let g_zero = 1/(f_zero*f_zero)
+      let g_fifteen = 1/(f_fifteen*f_fifteen)
+      let g_sixteen = 1/(f_sixteen*f_sixteen)
+      let g_top = 1/(f_top*f_top)
+      let near_code = 0
+      let best_error = 1e99
+      let candidate = 0
+      while candidate < codes
+        if candidate < 16
+          let g_code = g_zero + (g_fifteen - g_zero)*candidate/15
+        else
+          let g_code = g_sixteen + (g_top - g_sixteen)*(candidate - 16)/15
+        end
+        let error = abs(1/sqrt(g_code) - target)
+        if error < best_error
+          let best_error = error
+          let near_code = candidate
+        end
+        let candidate = candidate + 1
+      end
+      let candidate = near_code - 1
+      while candidate <= near_code + 1
+        if candidate >= 0
+          if candidate < codes
+            if planned_full[candidate] eq 0
+              let queue[queued] = candidate
+              let queue_full[queued] = 1
+              let planned_full[candidate] = 1
+              let queued = queued + 1
+            end
+          end
+        end
+        let candidate = candidate + 1
+      end
+      let candidate = 0
+      while candidate < codes
+        if planned_full[candidate] eq 0
+          let queue[queued] = candidate
+          let queued = queued + 1
+        end
+        let candidate = candidate + 1
+      end
+    end
+  end
+
   * CHOICE OF CODE
   * Whenever the queue runs out, the code nearest 2.4 GHz at 0.9 V and its neighbours are queued
   * for the full sweep where they have none. The ends sweep reads up to 0.4 % low at 0.9 V, about
   * half the step between codes, so the choice is repeated on the full sweeps until it settles.
-  let job = job + 1
   if job eq queued
-    let target = 2.4e9
     let near_code = 0
     let best_error = 1e99
     let candidate = 0
@@ -299,7 +351,7 @@ end
 * removes the start-up drift. The fast window lies within half a reference period of the step,
 * and the slow one comes after the decoupled taps have followed the supply. The pair keeps steps of
 * 4 ps, because with 8 ps the step's corner at 30 ns fell on a time point and stopped the run
-* (timestep too small).
+* (timestep too small). Each run ends at 70 ns, which leaves room for the slow window down to 1.4 GHz.
 let code = 16
 let level = vector(5)
 let bits = code
@@ -326,7 +378,7 @@ while run < 2
   else
     alter @vdd[pwl] = [ 0 $&vdd_level 30n $&vdd_level 30.2n $&vdd_high 80n $&vdd_high ]
   end
-  tran 4p 75n 0 4p
+  tran 4p 70n 0 4p
   let vd = v(outp) - v(outn)
   let windows = vector(2)
   let windows[0] = 31e-9

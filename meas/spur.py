@@ -1,4 +1,3 @@
-import cmath
 import math
 import sys
 
@@ -15,15 +14,11 @@ ICP_RANGE = (1, 63)
 GRID = 1e-4             # volts within which a sweep point is taken as a trim point
 HARMONICS = 3           # fitted beside the line, so that the fundamental is read without leakage
 RESIDUAL_LIMIT_S = 10e-12  # phase error a cycle that the locked run may leave
-CURRENT_WINDOW = (7.5e-9, 9.5e-9)   # 2 to 4 ns after the single edge at 5.5 ns
-SETTLED = 0.02          # the two halves of the current window must agree this well
 
 GAIN_COLUMNS = ["vctrl_v", "freq_hz", "amp_v", "cvctrl_f"]
 SEARCH_COLUMNS = ["code", "freq_hz", "estimate_hz", "run_ns"]
 LOCK_NAMES = ["q0_c", "gain_a", "offset_s", "window_start_s", "window_end_s"]
 WAVE_COLUMNS = ["time", "v(vctrl)", "i(vmeter)"]
-CURRENT_COLUMNS = ["time", "i_pump"]
-REPLICA_COLUMNS = ["frequency", "loop_re", "loop_im"]
 
 
 def sweep(rows):
@@ -184,49 +179,6 @@ def integral(times, values):
                for earlier, later, low, high in zip(times, times[1:], values, values[1:]))
 
 
-def mean_current(rows, start, end):
-    inside = window(rows, start, end)
-    times = [row["time"] for row in inside]
-    return integral(times, [row["i_pump"] for row in inside]) / (times[-1] - times[0])
-
-
-def held_current(path):
-    """Current of one side alone, averaged over CURRENT_WINDOW; it must have settled there."""
-    rows = read(path, CURRENT_COLUMNS)
-    start, end = CURRENT_WINDOW
-    half = (start + end) / 2
-    early, late = mean_current(rows, start, half), mean_current(rows, half, end)
-    if abs(late - early) > SETTLED * max(abs(late), abs(early)):
-        raise MeasureError(f"{path}: the current is still moving ({early:.4g} then {late:.4g} A)")
-    return (early + late) / 2
-
-
-def margin(rows):
-    """(phase margin in degrees, crossover in Hz) of a loop gain that starts as negative feedback."""
-    freqs = [row["frequency"] for row in rows]
-    gains = [complex(row["loop_re"], row["loop_im"]) for row in rows]
-    if any(later <= earlier for earlier, later in zip(freqs, freqs[1:])):
-        raise MeasureError("the loop gain's frequencies do not increase")
-    if any(gain == 0 for gain in gains):
-        raise MeasureError("the loop gain is zero at a point")
-    phases = [math.degrees(cmath.phase(gains[0]))]
-    for gain in gains[1:]:
-        step = math.degrees(cmath.phase(gain)) - phases[-1]
-        phases.append(phases[-1] + (step + 180) % 360 - 180)
-    if abs(phases[0]) > 30:
-        raise MeasureError(f"the loop starts at {phases[0]:.1f} deg, not as negative feedback")
-    decibels = [20 * math.log10(abs(gain)) for gain in gains]
-    if decibels[0] <= 0:
-        raise MeasureError("the loop gain starts below unity")
-    crossings = [index for index in range(len(decibels) - 1) if decibels[index] >= 0 > decibels[index + 1]]
-    if len(crossings) != 1 or max(decibels[crossings[0] + 1:]) >= 0:
-        raise MeasureError("the loop gain does not cross unity exactly once")
-    index = crossings[0]
-    share = decibels[index] / (decibels[index] - decibels[index + 1])
-    crossover = freqs[index] * (freqs[index + 1] / freqs[index]) ** share
-    return 180 + phases[index] + share * (phases[index + 1] - phases[index]), crossover
-
-
 def lock_values(path):
     values = {}
     for name, value in read_values(path, LOCK_NAMES):
@@ -241,7 +193,7 @@ def lock_values(path):
     return values
 
 
-def spur_figures(gain_path, lock_path, wave_path, up_path, dn_path, replica_path):
+def spur_figures(gain_path, lock_path, wave_path):
     points = sweep(read(gain_path, GAIN_COLUMNS))
     _, kvco = lock(points)
     values = lock_values(lock_path)
@@ -255,13 +207,6 @@ def spur_figures(gain_path, lock_path, wave_path, up_path, dn_path, replica_path
     if abs(residual) > RESIDUAL_LIMIT_S:
         raise MeasureError(f"the locked run drifts: {residual * 1e12:.1f} ps of phase error a cycle remains")
 
-    # CURRENTS AND REPLICA LOOP
-    up = held_current(up_path)
-    down = -held_current(dn_path)
-    if not up > 0 or not down > 0:
-        raise MeasureError(f"UP gives {up:.3g} A and DN {down:.3g} A, both must flow")
-    phase_margin, crossover = margin(read(replica_path, REPLICA_COLUMNS))
-
     ripple = abs(amplitudes[0])
     return [
         figure("spur_dbc", spur_dbc(kvco, ripple)),
@@ -273,11 +218,6 @@ def spur_figures(gain_path, lock_path, wave_path, up_path, dn_path, replica_path
         figure("q0_fc", values["q0_c"] * 1e15),
         figure("pump_gain_ua", values["gain_a"] * 1e6),
         figure("static_offset_ps", values["offset_s"] * 1e12),
-        figure("up_ua", up * 1e6),
-        figure("dn_ua", down * 1e6),
-        figure("mismatch_pct", 200 * (up - down) / (up + down)),
-        figure("replica_pm_deg", phase_margin),
-        figure("replica_fc_mhz", crossover / 1e6),
     ]
 
 
@@ -285,8 +225,7 @@ def main(argv):
     if len(argv) > 1 and argv[1] == "point":
         return command(argv[1:], "spur", ["gain.tsv", "search.tsv", "code.txt", "vdd"], point_figures)
     if len(argv) > 1 and argv[1] == "spur":
-        return command(argv[1:], "spur", ["gain.tsv", "pump_lock.txt", "pump_vctrl.txt", "pump_up.txt",
-                                          "pump_dn.txt", "pump_replica.txt"], spur_figures)
+        return command(argv[1:], "spur", ["gain.tsv", "pump_lock.txt", "pump_vctrl.txt"], spur_figures)
     print("usage: python3 -m meas.spur point|spur FILES", file=sys.stderr)
     return 2
 

@@ -6,12 +6,20 @@ TARGET = 2.4e9
 EXTREMES = (-40, 125)
 SWEEP = (0.2, 1.6)
 GRID = 1e-6
-SEARCH_COLUMNS = ["chosen_c", "code", "vctrl_v", "freq_hz"]
+FULL_READ = 40e-9       # a search read that starts earlier is a trial decided early
+EARLY_MARGIN = 30e6     # least distance from the target of a trial decided early
+SEARCH_COLUMNS = ["chosen_c", "code", "vctrl_v", "read_s", "freq_hz"]
 SWEEP_COLUMNS = ["chosen_c", "run_c", "code", "vctrl_v", "freq_hz"]
 
 
 def search_code(freqs):
-    """The code the sequencer keeps, from frequencies at vdd/2 by code.
+    """The code the sequencer keeps, from frequencies at vdd/2 by code."""
+    code, other = search_pair(freqs)
+    return other if abs(freqs[other] - TARGET) < abs(freqs[code] - TARGET) else code
+
+
+def search_pair(freqs):
+    """The searched code and the code it is compared with.
 
     Trial bits from the top, each kept when the frequency is at or above the target, then the code against
     code + 1 (30 for code 31), the second taken only when it is strictly nearer."""
@@ -26,9 +34,28 @@ def search_code(freqs):
         if at(trial) >= TARGET:
             code = trial
     other = 30 if code == 31 else code + 1
-    if abs(at(other) - TARGET) < abs(at(code) - TARGET):
-        code = other
-    return code
+    at(code)
+    at(other)
+    return code, other
+
+
+def search_freqs(rows, chosen):
+    """{code: (freq, full)} of one search. A trial read early must lie clear of the target, and a code
+    read early may be read once more in full, which then replaces the early read."""
+    freqs = {}
+    for row in rows:
+        code = int(round(row["code"]))
+        where = f"code {code} at {chosen} C"
+        if not row["freq_hz"] > 0:
+            raise MeasureError(f"{where}: no frequency measured")
+        full = row["read_s"] >= FULL_READ
+        if not full and abs(row["freq_hz"] - TARGET) <= EARLY_MARGIN:
+            raise MeasureError(f"{where} was decided on an early read within {EARLY_MARGIN / 1e6:g} MHz "
+                               f"of the target")
+        if code in freqs and (freqs[code][1] or not full):
+            raise MeasureError(f"{where} is given twice")
+        freqs[code] = (row["freq_hz"], full)
+    return freqs
 
 
 def crossing(points):
@@ -77,15 +104,12 @@ def figures(search_rows, sweep_rows):
     lines, crossings = [], []
     for chosen in EXTREMES:
         other = EXTREMES[1] if chosen == EXTREMES[0] else EXTREMES[0]
-        freqs = {}
-        for row in searches[chosen]:
-            code = int(round(row["code"]))
-            if not row["freq_hz"] > 0:
-                raise MeasureError(f"code {code} at {chosen} C: no frequency measured")
-            if code in freqs:
-                raise MeasureError(f"code {code} at {chosen} C is given twice")
-            freqs[code] = row["freq_hz"]
-        code = search_code(freqs)
+        freqs = search_freqs(searches[chosen], chosen)
+        read = {code: freq for code, (freq, _) in freqs.items()}
+        code = search_code(read)
+        for compared in search_pair(read):
+            if not freqs[compared][1]:
+                raise MeasureError(f"code {compared} at {chosen} C was compared on an early read")
         runs = {(row["run_c"], row["code"]) for row in sweeps[chosen]}
         if runs != {(other, code)}:
             swept = ", ".join(f"code {code_swept:g} at {run:g} C" for run, code_swept in sorted(runs))
@@ -97,7 +121,7 @@ def figures(search_rows, sweep_rows):
         run_tag = "hot" if tag == "cold" else "cold"
         lines += [
             figure(f"code_{tag}", code),
-            figure(f"freq_{tag}_ghz", freqs[code] / 1e9, 5),
+            figure(f"freq_{tag}_ghz", freqs[code][0] / 1e9, 5),
             figure(f"vctrl_{run_tag}_v", volts, 4),
         ]
     return [figure("vctrl_min_v", min(crossings), 4), figure("vctrl_max_v", max(crossings), 4)] + lines

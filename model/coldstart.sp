@@ -9,17 +9,20 @@
 vtemp temp 0 {temp_c}
 
 * REFERENCE AND RESET
-* A 100 MHz crystal with 50 ps edges, built of the oscillator model so that a time point falls just after
-* each rising edge. Its falling edges, which nothing reads, fall between the oscillator's time points.
-.param ref_level=0.5
-.model crystal osc osc_cold_0=1e-16 osc_room_0=1e-16 osc_hot_0=1e-16 vdd={vdd} sharpness=100 lead=2p
-+ steps=1
-ncrystal refsrc crystal_f crystal_ctl temp 0 0 0 0 0 crystal
-vcrystal crystal_ctl 0 0.9
-rref refsrc ref 200
-vrst rst 0 pwl(0 0 95n 0 100n {vdd})
-arst [rst] [rst_d] rst_bridge
-.model rst_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* An ideal 100 MHz clock in the event domain, high from time zero as a crystal started at a quarter cycle,
+* with its rising edges at 7.503 ns and every 10 ns after, and reset released 1 ps before the tenth. The
+* clock places no analog time point, because a second $bound_step beside the oscillator's makes ngspice
+* reject a quarter of the steps. Each start bridge reads the top of its ramp, where a time point always
+* falls, so that both start at exact times whatever the step.
+vref_start ref_start 0 pwl(0 0 2.5n 0 2.501n {vdd})
+aref_start [ref_start] [ref_run] start_bridge
+aref_ring [~ref_run ref_ring] ref_ring ref_ring
+.model ref_ring d_nor(rise_delay=5n fall_delay=5n)
+aref_out [ref_ring ~ref_run] ref_d ref_out
+.model ref_out d_or(rise_delay=1p fall_delay=1p)
+vrst rst 0 pwl(0 0 97.5n 0 97.501n {vdd})
+arst [rst] [rst_d] start_bridge
+.model start_bridge adc_bridge(in_low={0.999*vdd} in_high={0.999*vdd} rise_delay=1p fall_delay=1p)
 
 * CONTROLLER
 actrl [rst_d ref_d fb_d cmp_lo_d cmp_hi_d]

@@ -19,6 +19,7 @@ LEGS = 6
 NOMINAL_CODE = 40           # pump code of the zero-error charge run
 WIRE_VCTRL_F = 50e-15       # wire estimate that the parent places on vctrl
 CODES_READ_S = 5e-9         # the code runs are read from here to their end
+DIVIDER_READ_S = 10e-9      # feedback edges of the divider runs are read from here
 STEP_SKIP_S = 0.6e-9        # carrier periods of a step are used from this long after its edge
 PLATEAU_V = 0.5e-3          # vctrl within this of a step's level belongs to the step
 PLATEAU_S = 3e-9            # shortest step
@@ -26,7 +27,7 @@ DEGREES = range(2, 7)       # orders tried for the curve
 CAP_DEGREE = 4
 LAG_HZ = 2e6                # loop bandwidth, where the bias pole's lag is quoted
 NEAR_HZ = 100e6             # codes within this of 2.4 GHz carry the bank fit
-STOPS = {"osc_codes.txt": 8e-9, "osc_curve.txt": 166e-9, "pump_charge.txt": 32e-9,
+STOPS = {"osc_codes.txt": 8e-9, "osc_curve.txt": 166e-9, "divider_edges.txt": 32e-9, "pump_charge.txt": 32e-9,
          "wincmp_ramp.txt": 370e-6, "lpf_ac.txt": 100e6}      # where each deck's runs end
 
 
@@ -432,24 +433,30 @@ def bias_pole(steps):
     return tau, tau * ratio, min(lags), max(lags)
 
 
-def divider_delay(run, steps_window):
-    """Mean delay from the oscillator's rising zero crossing to the feedback edge, traced stage by stage."""
-    times = run["time"]
-    supply = run["supply_v"][0]
-    half = supply / 2
-    carrier = crossings(times, run["vd"], 0.0)
-    stages = [crossings(times, run[name], half) for name in ("ck1", "ck2", "ck4", "ck8")]
-    delays = []
-    for edge in crossings(times, run["ck24"], half):
-        if not any(start <= edge <= end for start, end in steps_window):
-            continue
-        moment = edge
-        for stage in reversed(stages):
-            moment = last_before(stage, moment)
-        delays.append(edge - last_before(carrier, moment))
-    if len(delays) < 3:
-        raise MeasureError(f"{len(delays)} feedback edges inside the locked window")
-    return sum(delays) / len(delays), max(delays) - min(delays)
+def divider_delays(path, reference, temps=TEMPS):
+    """{temp: mean delay from the oscillator's rising zero crossing to the feedback edge}, traced stage by stage."""
+    runs = by_temperature(read_runs(path, ["time", "vd", "ck1", "ck2", "ck4", "ck8", "ck24", "temp_c", "code_n",
+                                           "supply_v"]), path, temps)
+    result = {}
+    for celsius, run in runs.items():
+        code = int(round(constant(run, "code_n", path)))
+        if code != reference:
+            raise MeasureError(f"{path}: the divider ran code {code}, the code nearest 2.4 GHz is {reference}")
+        times, half = run["time"], run["supply_v"][0] / 2
+        carrier = crossings(times, run["vd"], 0.0)
+        stages = [crossings(times, run[name], half) for name in ("ck1", "ck2", "ck4", "ck8")]
+        delays = []
+        for edge in crossings(times, run["ck24"], half):
+            if edge < DIVIDER_READ_S:
+                continue
+            moment = edge
+            for stage in reversed(stages):
+                moment = last_before(stage, moment)
+            delays.append(edge - last_before(carrier, moment))
+        if len(delays) < 2:
+            raise MeasureError(f"{path}: {len(delays)} feedback edges after {DIVIDER_READ_S * 1e9:g} ns at {celsius} C")
+        result[celsius] = sum(delays) / len(delays)
+    return result
 
 
 # PUMP, PHASE DETECTOR, FILTER, COMPARATORS
@@ -633,9 +640,10 @@ def fit_all(folder, corner, corner_temp, own=False):
     supply = 2 * codes[reference][0]
     weights, bank_residual, bank_near = bank_weights(codes, reference)
 
-    runs = by_temperature(read_runs(path("osc_curve.txt"), ["time", "vd", "vctrl_v", "ivctrl", "ck1", "ck2", "ck4",
-                                                            "ck8", "ck24", "temp_c", "code_n", "supply_v"]),
+    runs = by_temperature(read_runs(path("osc_curve.txt"), ["time", "vd", "vctrl_v", "ivctrl", "temp_c", "code_n",
+                                                            "supply_v"]),
                           path("osc_curve.txt"), temps)
+    delays = divider_delays(path("divider_edges.txt"), reference, temps)
     curves = {}
     for celsius in temps:
         run = runs[celsius]
@@ -646,12 +654,9 @@ def fit_all(folder, corner, corner_temp, own=False):
         coefficients, degree = fit_curve(steps)
         cap, cap_residual = fit_capacitance(steps)
         tau_pole, tau_zero, lag_low, lag_high = bias_pole(steps)
-        window = [(level_start, level_end) for level_start, level_end, level in plateaus(run["time"], run["vctrl_v"])
-                  if LOCKED[0] - 1e-6 <= level <= LOCKED[1] + 1e-6]
-        delay, delay_spread = divider_delay(run, window)
         curves[celsius] = {"steps": steps, "poly": coefficients, "degree": degree, "cap": cap,
                            "cap_residual": cap_residual, "tau_pole": tau_pole, "tau_zero": tau_zero,
-                           "lag": (lag_low, lag_high), "delay": delay, "delay_spread": delay_spread}
+                           "lag": (lag_low, lag_high), "delay": delays[celsius]}
 
     legs = pump_legs(path("pump_legs.txt"), temps)
     presets = preset_drive(path("pump_preset.txt"), temps)

@@ -29,10 +29,7 @@ adivider carrier_d fb_d divider
 + rise_delay={max(div_delay - lead - 1p, 1p)} fall_delay={max(div_delay - lead - 1p, 1p)})
 
 * PHASE DETECTOR
-* The bridge reads the reference at ref_level. A pulse source is read at the top of its edge, where
-* a time point always falls, and the oscillator model's reference at its midpoint.
-aref [ref] [ref_d] ref_bridge
-.model ref_bridge adc_bridge(in_low={ref_level*vdd} in_high={ref_level*vdd} rise_delay=1p fall_delay=1p)
+* Each deck drives the reference ref_d itself.
 aup pfd_one ref_d pfd_zero pfd_reset up_d up_n pfd_flop
 adn pfd_one fb_d pfd_zero pfd_reset dn_d dn_n pfd_flop
 .model pfd_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)

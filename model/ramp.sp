@@ -1,7 +1,6 @@
 * Behavioural loop locked on a fixed code while the temperature ramps over 165 C and back
 .include model_run.spice
 .include loop_model.sp
-.param ref_level=0.5
 .csparam tstep_cs={tstep}
 .csparam tmax_cs={tmax}
 .csparam tstop_cs={tstop}
@@ -32,13 +31,18 @@ aen pump_en_d enable_high
 .model enable_high d_pullup(load=0)
 
 * REFERENCE
-* A 100 MHz crystal with 50 ps edges, built of the oscillator model so that a time point falls just after
-* each rising edge.
-.model crystal osc osc_cold_0=1e-16 osc_room_0=1e-16 osc_hot_0=1e-16 vdd={vdd} sharpness=100 lead=2p
-+ steps=1
-ncrystal refsrc crystal_f crystal_ctl temp 0 0 0 0 0 crystal
-vcrystal crystal_ctl 0 0.9
-rref refsrc ref 200
+* An ideal 100 MHz clock in the event domain, high from time zero as a crystal started at a quarter cycle,
+* with its rising edges at 7.503 ns and every 10 ns after. The clock places no analog time point, because
+* a second $bound_step beside the oscillator's makes ngspice reject a quarter of the steps. The start
+* bridge reads the top of its ramp, where a time point always falls, so that the clock starts at an exact
+* time whatever the step.
+vref_start ref_start 0 pwl(0 0 2.5n 0 2.501n {vdd})
+aref_start [ref_start] [ref_run] start_bridge
+.model start_bridge adc_bridge(in_low={0.999*vdd} in_high={0.999*vdd} rise_delay=1p fall_delay=1p)
+aref_ring [~ref_run ref_ring] ref_ring ref_ring
+.model ref_ring d_nor(rise_delay=5n fall_delay=5n)
+aref_out [ref_ring ~ref_run] ref_d ref_out
+.model ref_out d_or(rise_delay=1p fall_delay=1p)
 
 .ic v(vctrl)={vctrl_start} v(mid)={c1_start}
 

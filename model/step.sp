@@ -31,12 +31,17 @@ aen [pump_en] [pump_en_d] enable_bridge
 
 * REFERENCE
 * A 100 MHz crystal with 50 ps edges, built of the oscillator model so that a time point falls just after
-* each rising edge. Its phase at time zero puts a rising edge at tref.
+* each rising edge, and read at its midpoint. Its phase at time zero puts a rising edge at tref. The cold
+* start and the ramp use an ideal clock in the event domain, but this run keeps the crystal. Its settling
+* time and static offset follow the time points next to the pump's 10 ps edges, which the crystal's own
+* time points refine, and they move by several percent without them.
 .model crystal osc osc_cold_0=1e-16 osc_room_0=1e-16 osc_hot_0=1e-16 vdd={vdd} sharpness=100 lead=2p
 + steps=1
 ncrystal refsrc crystal_f crystal_ctl temp 0 0 0 0 0 crystal phase0={ceil(tref*1e8) - tref*1e8}
 vcrystal crystal_ctl 0 0.9
 rref refsrc ref 200
+aref [ref] [ref_d] ref_bridge
+.model ref_bridge adc_bridge(in_low={ref_level*vdd} in_high={ref_level*vdd} rise_delay=1p fall_delay=1p)
 
 .ic v(vctrl)={vctrl_start} v(mid)={c1_start}
 

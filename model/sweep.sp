@@ -1,7 +1,6 @@
 * Fitted oscillator over every code at the three hold voltages, and its resolved frequency on one code
 .include model_run.spice
 .include loop_model.sp
-.param ref_level=0.5
 .csparam vdd_cs={vdd}
 .csparam tstep_cs={tstep}
 .csparam tmax_cs={tmax}
@@ -23,7 +22,7 @@ vi0 icp0 0 0
 vpreset preset 0 1
 vsel1 sel1 0 0
 vsel0 sel0 0 0
-vref ref 0 0
+aref ref_d pfd_low
 aen pump_en_d enable_low
 .model enable_low d_pulldown(load=0)
 

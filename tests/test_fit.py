@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 from pathlib import Path
@@ -128,12 +129,11 @@ def staircase_run(temp):
     times, values = carrier(frequency, 166e-9, 12e-9)
     rows = []
     for moment, vd in zip(times, values):
-        rows.append((moment, vd, level(moment), current(moment), 0, 0, 0, 0, 0, temp, 16, 1.8))
+        rows.append((moment, vd, level(moment), current(moment), temp, 16, 1.8))
     return rows
 
 
-CURVE_COLUMNS = ["time", "vd", "vctrl_v", "ivctrl", "ck1", "ck2", "ck4", "ck8", "ck24", "temp_c", "code_n",
-                 "supply_v"]
+CURVE_COLUMNS = ["time", "vd", "vctrl_v", "ivctrl", "temp_c", "code_n", "supply_v"]
 
 
 @pytest.fixture(scope="module")
@@ -189,6 +189,77 @@ def test_staircase_short_run_fails(tmp_path):
     path = write_runs(tmp_path / "osc_curve.txt", CURVE_COLUMNS, [rows[: len(rows) // 2]])
     with pytest.raises(MeasureError, match="short of"):
         fit.read_runs(str(path), CURVE_COLUMNS)
+
+
+# DIVIDER DELAY
+
+DIVIDER_COLUMNS = ["time", "vd", "ck1", "ck2", "ck4", "ck8", "ck24", "temp_c", "code_n", "supply_v"]
+STAGE_DELAYS = {-40: (90e-12, 60e-12, 70e-12, 80e-12, 130e-12), 27: (95e-12, 62e-12, 72e-12, 83e-12, 140e-12),
+                125: (100e-12, 65e-12, 75e-12, 86e-12, 150e-12)}
+
+
+def clock_level(moment, rises, half_period, edge=40e-12):
+    """A 1.8 V clock with linear 40 ps edges that crosses mid-rail going up at each of rises."""
+    index = bisect.bisect_right(rises, moment + edge / 2) - 1
+    if index < 0:
+        return 0.0
+    since = moment - rises[index]
+    if since < half_period - edge / 2:
+        share = 0.5 + since / edge
+    else:
+        share = 0.5 - (since - half_period) / edge
+    return 1.8 * min(1.0, max(0.0, share))
+
+
+def divider_run(celsius, code=11, start=4e-9, stop=32e-9):
+    """Carrier at 2.4 GHz and each stage rising a fixed delay after the rising edge of its input that it divides."""
+    frequency = 2.4e9
+    delays = STAGE_DELAYS[celsius]
+    carrier_rises = [(index + 0.75) / frequency for index in range(int(stop * frequency) + 1)]
+    stages, rises, period = [], carrier_rises, 1 / frequency
+    for ratio, delay in zip((1, 2, 2, 2, 3), delays):
+        rises = [moment + delay for moment in rises[::ratio]]
+        period *= ratio
+        stages.append((rises, period / 2))
+    rows, count = [], round((stop - start) / STEP)
+    for index in range(count + 1):
+        moment = start + (stop - start) * index / count
+        vd = math.sin(2 * math.pi * (0.25 + frequency * moment))
+        levels = [clock_level(moment, rises, half) for rises, half in stages]
+        rows.append((moment, vd, *levels, celsius, code, 1.8))
+    return rows
+
+
+def test_divider_delay_known_answer(tmp_path):
+    path = write_runs(tmp_path / "divider_edges.txt", DIVIDER_COLUMNS,
+                      [divider_run(celsius) for celsius in fit.TEMPS])
+    delays = fit.divider_delays(str(path), 11)
+    for celsius in fit.TEMPS:
+        assert delays[celsius] == pytest.approx(sum(STAGE_DELAYS[celsius]), abs=1e-12)
+
+
+def test_divider_other_code_fails(tmp_path):
+    path = write_runs(tmp_path / "divider_edges.txt", DIVIDER_COLUMNS, [divider_run(27, code=12)])
+    with pytest.raises(MeasureError, match="the divider ran code 12"):
+        fit.divider_delays(str(path), 11, (27,))
+
+
+def test_divider_without_feedback_fails():
+    with pytest.raises(MeasureError, match="no column ck24"):
+        fit.divider_delays(str(CASES / "fit_divider_no_feedback.txt"), 11, (27,))
+
+
+def test_divider_too_few_edges_fails(tmp_path, monkeypatch):
+    path = write_runs(tmp_path / "divider_edges.txt", DIVIDER_COLUMNS, [divider_run(27)])
+    monkeypatch.setattr(fit, "DIVIDER_READ_S", 25e-9)
+    with pytest.raises(MeasureError, match="1 feedback edges after 25 ns at 27 C"):
+        fit.divider_delays(str(path), 11, (27,))
+
+
+def test_divider_short_run_fails(tmp_path):
+    path = write_runs(tmp_path / "divider_edges.txt", DIVIDER_COLUMNS, [divider_run(27, stop=16e-9)])
+    with pytest.raises(MeasureError, match="short of"):
+        fit.divider_delays(str(path), 11, (27,))
 
 
 # PUMP, PHASE DETECTOR, FILTER, COMPARATORS

@@ -1,4 +1,3 @@
-import cmath
 import math
 
 import pytest
@@ -39,38 +38,9 @@ def write_run(tmp_path, wave=ripple, current=lambda time: 0.0, start=START, end=
                                        f"window_start_s = {start:.6e}\nwindow_end_s = {end:.6e}\n")
 
 
-def write_current(path, amps, settle=0.3e-9):
-    times = [index * STEP for index in range(951)]
-    values = [0.0 if time < 5.5e-9 else amps * (1 - math.exp(-(time - 5.5e-9) / settle)) for time in times]
-    path.write_text("\n".join([" time i_pump"] + [f" {t:.9e} {v:.9e}" for t, v in zip(times, values)]) + "\n")
-
-
-def write_loop(path, dc=1e3, first=1e4, second=20e6, sign=1):
-    lines = [" frequency loop_re loop_im"]
-    for index in range(190):
-        freq = 10 ** (index / 20)
-        gain = sign * dc / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
-        lines.append(f" {freq:.9e} {gain.real:.9e} {gain.imag:.9e}")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def two_pole_margin(dc=1e3, first=1e4, second=20e6):
-    low, high = first, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if dc / abs((1 + 1j * middle / first) * (1 + 1j * middle / second)) > 1:
-            low = middle
-        else:
-            high = middle
-    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second)), low
-
-
 def all_files(tmp_path):
     sweep_rows(tmp_path, linear)
-    write_current(tmp_path / "up.txt", 360e-6)
-    write_current(tmp_path / "dn.txt", -369e-6)
-    write_loop(tmp_path / "loop.txt")
-    return [str(tmp_path / name) for name in ("gain.tsv", "lock.txt", "wave.txt", "up.txt", "dn.txt", "loop.txt")]
+    return [str(tmp_path / name) for name in ("gain.tsv", "lock.txt", "wave.txt")]
 
 
 def values(lines):
@@ -168,26 +138,6 @@ def test_point_from_a_bench_table():
     assert 2.3 < got["c_tank_pf"] < 2.5
 
 
-def test_margin_of_a_two_pole_loop(tmp_path):
-    write_loop(tmp_path / "loop.txt")
-    margin, crossover = spur.margin(read(tmp_path / "loop.txt", spur.REPLICA_COLUMNS))
-    expected, frequency = two_pole_margin()
-    assert margin == pytest.approx(expected, abs=0.3)
-    assert crossover == pytest.approx(frequency, rel=0.01)
-
-
-def test_positive_feedback_fails(tmp_path):
-    write_loop(tmp_path / "loop.txt", sign=-1)
-    with pytest.raises(MeasureError, match="negative feedback"):
-        spur.margin(read(tmp_path / "loop.txt", spur.REPLICA_COLUMNS))
-
-
-def test_unsettled_current_fails(tmp_path):
-    write_current(tmp_path / "up.txt", 360e-6, settle=2e-9)
-    with pytest.raises(MeasureError, match="still moving"):
-        spur.held_current(str(tmp_path / "up.txt"))
-
-
 def test_whole_measurement(tmp_path):
     files = all_files(tmp_path)
     write_run(tmp_path)
@@ -199,19 +149,7 @@ def test_whole_measurement(tmp_path):
     assert got["drift_uv_per_cycle"] == pytest.approx(20, rel=1e-3)
     assert got["static_offset_ps"] == pytest.approx(20, rel=1e-3)
     assert got["q0_fc"] == pytest.approx(-8, rel=1e-3)
-    assert got["up_ua"] == pytest.approx(360, rel=1e-3)
-    assert got["dn_ua"] == pytest.approx(369, rel=1e-3)
-    assert got["mismatch_pct"] == pytest.approx(200 * (360 - 369) / 729, rel=1e-3)
-
-
-@pytest.mark.parametrize("up, down", [(360e-6, -369e-6), (369e-6, -360e-6)])
-def test_mismatch_sign_follows_the_larger_side(tmp_path, up, down):
-    files = all_files(tmp_path)
-    write_run(tmp_path)
-    write_current(tmp_path / "up.txt", up)
-    write_current(tmp_path / "dn.txt", down)
-    got = values(spur.spur_figures(*files))
-    assert got["mismatch_pct"] == pytest.approx(200 * (up + down) / (up - down), rel=1e-3)
+    assert got["pump_gain_ua"] == pytest.approx(400, rel=1e-3)
 
 
 def test_drifting_lock_fails(tmp_path):

@@ -27,8 +27,10 @@ def sequencer_trail(frequency):
     return list(dict.fromkeys(seen))
 
 
-def search_lines(chosen, frequency):
-    return [line(chosen, code, 0.9, frequency(code)) for code in sequencer_trail(frequency)]
+def search_lines(chosen, frequency, early=()):
+    """One row a code, read from 41 ns, or from 14 ns for the codes in early."""
+    return [line(chosen, code, 0.9, 14e-9 if code in early else 41e-9, frequency(code))
+            for code in sequencer_trail(frequency)]
 
 
 def sweep_lines(chosen, run, code, frequency):
@@ -144,18 +146,82 @@ def test_missing_extreme_fails(tmp_path):
         temp.figures(*tables(tmp_path, search, sweep))
 
 
+def test_trials_decided_early_give_the_same_code(tmp_path):
+    # codes 16, 24 and 20 at 2.447, 2.287 and 2.367 GHz lie clear of the target; 18 and 19 are read in full
+    search = search_lines(-40, bank(47e6), early=(16, 24, 20)) + search_lines(125, bank(27e6))
+    sweep = (sweep_lines(-40, 125, 18, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
+             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    got = values(temp.figures(*tables(tmp_path, search, sweep)))
+    assert (got["code_cold"], got["code_hot"]) == (18, 17)
+    assert got["freq_cold_ghz"] == pytest.approx(2.407)
+
+
+def test_code_taken_over_the_searched_one(tmp_path):
+    # 2.413 and 2.393 GHz: the search stops at 16 and takes 17, so 16 and 17 are the compared pair
+    assert temp.search_pair({code: bank(13e6)(code) for code in range(32)}) == (16, 17)
+    search = search_lines(-40, bank(13e6), early=(24, 20)) + search_lines(125, bank(27e6))
+    sweep = (sweep_lines(-40, 125, 17, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
+             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    got = values(temp.figures(*tables(tmp_path, search, sweep)))
+    assert got["code_cold"] == 17
+    assert got["freq_cold_ghz"] == pytest.approx(2.393)
+
+
+def test_early_read_near_the_target_fails(tmp_path):
+    # code 18 at 2.387 GHz is 13 MHz from the target, too near to be decided early
+    search = search_lines(-40, bank(27e6), early=(18,)) + search_lines(125, bank(27e6))
+    sweep = (sweep_lines(-40, 125, 17, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
+             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    with pytest.raises(MeasureError, match="code 18 at -40 C was decided on an early read"):
+        temp.figures(*tables(tmp_path, search, sweep))
+
+
+def test_code_compared_on_an_early_read_fails(tmp_path):
+    # 100 MHz a code: code 16 at 2.44 GHz is kept early and then compared with code 17 at 2.34 GHz
+    def steep(code):
+        return 2.44e9 - 100e6 * (code - 16)
+    search = search_lines(-40, steep, early=(16,)) + search_lines(125, bank(27e6))
+    sweep = (sweep_lines(-40, 125, 16, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
+             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    with pytest.raises(MeasureError, match="code 16 at -40 C was compared on an early read"):
+        temp.figures(*tables(tmp_path, search, sweep))
+
+
+def test_full_read_replaces_an_early_one(tmp_path):
+    def steep(code):
+        return 2.44e9 - 100e6 * (code - 16)
+    search = (search_lines(-40, steep, early=(16,)) + [line(-40, 16, 0.9, 41e-9, 2.441e9)]
+              + search_lines(125, bank(27e6)))
+    sweep = (sweep_lines(-40, 125, 16, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
+             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    got = values(temp.figures(*tables(tmp_path, search, sweep)))
+    assert got["code_cold"] == 16
+    assert got["freq_cold_ghz"] == pytest.approx(2.441)
+
+
+def test_code_read_twice_in_full_fails(tmp_path):
+    search = (search_lines(-40, bank(27e6)) + [line(-40, 17, 0.9, 41e-9, 2.407e9)]
+              + search_lines(125, bank(27e6)))
+    sweep = (sweep_lines(-40, 125, 17, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
+             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    with pytest.raises(MeasureError, match="code 17 at -40 C is given twice"):
+        temp.figures(*tables(tmp_path, search, sweep))
+
+
 def test_garbled_case_fails():
     with pytest.raises(MeasureError, match="not a number"):
         temp.measure("tests/cases/temp_search_good.tsv", "tests/cases/temp_sweep_garbled.tsv")
 
 
 def test_good_case_from_the_bench():
-    # tt: code 17 (8.45 MHz above) beats code 18 (8.66 MHz below) at -40 C and crosses between 0.6 and
-    # 0.7 V at 125 C; code 19 crosses between 1.0 and 1.1 V at -40 C
+    # tt: codes 16 and 8 are decided on their early reads at both extremes. Code 11 (2.95 MHz above) beats
+    # code 12 (14.95 MHz below) at -40 C and crosses between 0.7 and 0.8 V at 125 C; code 12 crosses
+    # between 0.9 and 1.0 V at -40 C
     got = values(temp.measure("tests/cases/temp_search_good.tsv", "tests/cases/temp_sweep_good.tsv"))
-    assert (got["code_cold"], got["code_hot"]) == (17, 19)
-    assert got["vctrl_min_v"] == pytest.approx(0.6 + 0.1 * (2.4e9 - 2.38443e9) / (2.40142e9 - 2.38443e9), abs=6e-4)
-    assert got["vctrl_max_v"] == pytest.approx(1.0 + 0.1 * (2.4e9 - 2.39158e9) / (2.40828e9 - 2.39158e9), abs=6e-4)
+    assert (got["code_cold"], got["code_hot"]) == (11, 12)
+    assert got["freq_cold_ghz"] == pytest.approx(2.40295, abs=1e-4)
+    assert got["vctrl_min_v"] == pytest.approx(0.7 + 0.1 * (2.4e9 - 2.3924e9) / (2.4083e9 - 2.3924e9), abs=6e-4)
+    assert got["vctrl_max_v"] == pytest.approx(0.9 + 0.1 * (2.4e9 - 2.38398e9) / (2.40038e9 - 2.38398e9), abs=6e-4)
 
 
 def test_missing_file_fails(tmp_path):

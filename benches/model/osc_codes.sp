@@ -2,14 +2,16 @@
 .include header.spice
 .include cells.spice
 .include circuits/vco.spice
-.include circuits/divider.spice
 
 .option method=trap
+* Gmin stepping is skipped for source stepping where plain Newton fails, as in most code runs at ff.
+* It often failed there as well and took four times the iterations or more, for the same point.
+.option gminsteps=0
 .csparam vdd_level={vdd}
 
 * SUPPLY AND BIAS
-* The oscillator sees the loop's own bias block, buffer, divider and ADC load. The bias outputs
-* that the pump and comparators use are held by diode-connected loads.
+* The oscillator sees the loop's own bias block, buffer and ADC load. The bias outputs that the
+* pump and comparators use are held by diode-connected loads.
 vdd vdd 0 {vdd}
 vpd pd 0 0
 xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
@@ -30,9 +32,10 @@ ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 
 xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
 
-* BUFFER, DIVIDER AND ADC INPUT
+* BUFFER AND ADC INPUT
+* The divider is left out, because its operating point needs gmin stepping and its devices take more
+* than half the transient, while it moves a code's frequency by at most 2 kHz.
 xbuf vdd 0 outp outn i_buf clk_adc clk_div cml2cmos
-xdiv vdd 0 clk_div fb divider
 cw_clkdiv clk_div 0 10f
 cw_adc clk_adc 0 20f
 cadc clk_adc 0 150f

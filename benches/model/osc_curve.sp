@@ -3,13 +3,15 @@
 .include cells.spice
 .include osc_code.spice
 .include circuits/vco.spice
-.include circuits/divider.spice
 * blocks_temps.spice gives either all three temperatures or the corner's own alone.
 .include blocks_temps.spice
 .csparam temps_all_cs={temps_all}
 .csparam temp_own_cs={temp_own}
 
 .option method=trap
+* Gmin stepping is skipped for source stepping where plain Newton fails, as in most code runs at ff.
+* It often failed there as well and took four times the iterations or more, for the same point.
+.option gminsteps=0
 .csparam code_ref={code}
 .csparam vdd_level={vdd}
 
@@ -42,9 +44,9 @@ ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 
 xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
 
-* BUFFER, DIVIDER AND ADC INPUT
+* BUFFER AND ADC INPUT
+* The divider is left out, as in the code runs, and its delay is measured by the divider deck.
 xbuf vdd 0 outp outn i_buf clk_adc clk_div cml2cmos
-xdiv vdd 0 clk_div fb divider
 cw_clkdiv clk_div 0 10f
 cw_adc clk_adc 0 20f
 cadc clk_adc 0 150f
@@ -54,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-save outp outn vctrl vctrl#branch clk_div xdiv.ck2 xdiv.ck4 xdiv.ck8 fb
+save outp outn vctrl vctrl#branch
 
 * STAIRCASE AT EACH TEMPERATURE
 * The temperature option moves every device model, the bias block's included.
@@ -65,15 +67,10 @@ foreach celsius -40 27 125
     let vd = v(outp) - v(outn)
     let vctrl_v = v(vctrl)
     let ivctrl = i(vctrl)
-    let ck1 = v(clk_div)
-    let ck2 = v(xdiv.ck2)
-    let ck4 = v(xdiv.ck4)
-    let ck8 = v(xdiv.ck8)
-    let ck24 = v(fb)
     let temp_c = vd*0 + $celsius
     let code_n = vd*0 + code_ref
     let supply_v = vd*0 + vdd_level
-    wrdata osc_curve.txt vd vctrl_v ivctrl ck1 ck2 ck4 ck8 ck24 temp_c code_n supply_v
+    wrdata osc_curve.txt vd vctrl_v ivctrl temp_c code_n supply_v
     destroy all
   end
 end

@@ -37,15 +37,26 @@ crossing. The bridge therefore sees every edge 0.5 ps late whatever the step, an
 shortened by `lead`. This is 0.25 time points a carrier cycle. Resolving the carrier itself
 (prescale 1, XSPICE /24) needs 2 a carrier cycle and about three times the CPU.
 
-The reference is built of the same oscillator model at 100 MHz with 50 ps edges, with one time point a
-cycle just after its rising edge. Its falling edges, which nothing reads, fall between the oscillator's
-time points. A pulse source was tried first: its corners restart the time step at every edge, and a bridge
-that reads between corners is late by up to one step, which showed as 116 ps jumps of the reference edge in
-the step run.
+In the cold start and the ramp the reference is an ideal 100 MHz clock in the event domain: a NOR gate
+with 5 ns delays that feeds back on itself, started by a bridge that reads the top of a 1 ps ramp, where a
+time point always falls. Its rising edges come 3 ps after those of a crystal started at a quarter cycle
+(7.503 ns and every 10 ns after) and need no analog time point. The reset is released 1 ps before the tenth
+rising edge in the same way.
 
-Note that ngspice rejects a step whenever the model's bound at the new point is below 0.9 of the step just
-taken. That happens whenever a reference edge or a pump edge falls between two crossings, and 27 to 30 % of
-all steps in a cold start are rejected. The CPU figures below include them.
+A reference built of the oscillator model itself, with one time point just after each rising edge, costs
+five times the CPU. ngspice rejects a step whenever the model's bound at the new point is below 0.9 of the
+step just taken, and with two such bounds the step that lands on one crossing often leaves less than that
+to the other. A cold start then rejected 27 % of its steps, and after each rejection the step grew back
+from a fraction of a picosecond. With the clock in the event domain a cold start rejects about 5 % of its
+steps, nearly all of them after the pump is released. A pulse source was tried before the crystal: its
+corners restart the time step at every edge, and a bridge that reads between corners is late by up to one
+step, which showed as 116 ps jumps of the reference edge in the step run.
+
+The step run (`step.sp`) keeps the crystal. Its settling time and static offset follow the time points
+next to the pump's 10 ps edges, which the crystal's own time points refine. With the event-domain clock the
+settling time moved from 1590 to 1700 ns at ss and from 540 to 490 ns at ff, and the static offset by 3 ps.
+A run with a time point every 20 ps settles in 1580 ns at ss and 550 ns at ff, and its static offset is
+4.7 ps (ss) and 1.4 ps (ff) above that of the production step run.
 
 ## Accuracy and cost
 
@@ -72,15 +83,19 @@ settling and the first search codes) with the hand-set parameters in `tests/case
 | 2 | 1 | 236,000 and 79,000 | 28.1 s |
 | 4 | 0.5 | 173,000 and 73,000 | 21.6 s |
 | 8 | 0.25 | 132,000 and 57,000 | 16.6 s |
-| 8, reference falling edges left free (production) | 0.25 | 92,000 and 37,000 | 10.1 s |
+| 8, crystal reference with its falling edges left free | 0.25 | 92,000 and 37,000 | 10.1 s |
+| 8, reference in the event domain (production) | 0.25 | 23,500 and 13 | 3.2 s |
 
-The saving is smaller than the step count suggests, because the rejected steps around the reference and pump
-edges do not scale with the prescaler. In the model bench on the schematic blocks, a whole cold start to
-2 µs past lock (about 253 µs) took 54 to 65 s at tt, with 27 % of its steps rejected, and 63 to 69 s at
-ff. The bench took 457 CPU seconds at tt (243 of them in the block measurements), 362 at ss (228) and 469
-at ff (300).
+The last two rows were measured again side by side on a loaded machine, where the crystal run took 18.6 s
+and the event-domain run 3.2 s. The saving is smaller than the step count suggests, because the rejected
+steps around the pump edges do not scale with the prescaler. In the model bench of the CI of 56bac7d, on the
+fitted blocks of the extracted tank, a whole cold start to 2 µs past lock (about 253 µs) took 110 to 122 s
+with the crystal. On the same parameter files it took 19 to 26 s with the event-domain clock at every
+corner. The cold starts, ramps, sweep and controller build of the bench took 421 CPU seconds at tt with
+the crystal and 120 with the event-domain clock, 303 and 99 at ss, and 301 and 96 at ff.
 
-The remaining error is in what the model leaves out, not in the integration:
+Apart from the static offset of the step run (see Resolution), the remaining error is in what the model
+leaves out, not in the integration:
 
 - The pump currents, the zero-error charge, the filter and the comparators take the values of the parameter
   file's own temperature. Only the oscillator follows the temperature node, so the ramp moves the oscillator
