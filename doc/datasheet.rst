@@ -11,7 +11,7 @@ Every figure below names its source and the run that made it. "Extracted" means 
 netlist (capacitance only, parallel fingers merged) with the schematics of the other blocks, "schematic" the
 transistor schematics alone, "model" the behavioural loop fitted to block benches at the same corner, and
 "flow" the controller's routed layout from the stock OpenROAD flow. Unless a row says otherwise, the figures
-come from the whole run of commit 56bac7d (``.ci/run`` on a clean clone, "CI of 56bac7d"). The corners are tt
+come from the whole run of commit 9d2b006 (``.ci/run`` on a clean clone, "CI of 9d2b006"). The corners are tt
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high, coil Q 10) and ff (1.89 V, -40 °C,
 resistors and capacitors low, coil Q 12).
 
@@ -316,9 +316,8 @@ Every count is of the feedback clock over a window of reference cycles.
 5. A 320-cycle hold at vdd/2, then release with the pump on.
 6. ``locked`` after four 256-cycle windows in a row within 256 ± 1 with both comparators inside.
 
-The cold start takes 252.5 to 255.2 µs from reset release to ``locked`` at tt, 252.5 µs at ss and up to
-255.2 µs at ff (model, with the production windows, at -40, 27 and 125 °C). The RTL bench reaches ``cal_done``
-after 24,150 reference cycles.
+The cold start takes 252.5 to 255.2 µs from reset release to ``locked`` at every corner (model, with the
+production windows, at -40, 27 and 125 °C). The RTL bench reaches ``cal_done`` after 24,150 reference cycles.
 
 Host actions
 ~~~~~~~~~~~~
@@ -367,9 +366,9 @@ Performance
      - extracted tank, ``vco_tune``
    * - start
      - ≥ 0.3 V
-     - 0.705
-     - 0.421
-     - 1.025
+     - 0.704
+     - 0.422
+     - 1.030
      - extracted tank, ``vco_start``
    * - temp_vctrl_low, temp_vctrl_high
      - 0.4 to 1.4 V
@@ -379,9 +378,9 @@ Performance
      - extracted tank, ``vco_temp``
    * - ref_spur, 5 samples
      - ≤ -42 dBc
-     - -71.6
-     - -73.0
-     - -71.8
+     - -71.5
+     - -73.1
+     - -71.2
      - extracted tank, ``pump`` (worst sample, code by the band search)
    * - duty, 10 samples
      - 45 to 55 %
@@ -391,15 +390,15 @@ Performance
      - schematic, ``buffer`` (driven at the extracted tank's amplitudes)
    * - lock_typical, lock_corners
      - ≤ 5 ps
-     - 0.116
-     - 0.206
-     - 0.185
+     - 0.510
+     - 0.632
+     - 0.476
      - extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (``loop``)
    * - power
      - ≤ 36 mW
      - 13.2
-     - 
-     - 
+     -
+     -
      - extracted tank, ``loop``, last 200 ns in lock
    * - bandwidth_low
      - ≥ 1 MHz
@@ -415,7 +414,7 @@ Performance
      - model, ``model``
    * - phase_margin
      - ≥ 50°
-     - 53.9
+     - 53.8
      - 53.5
      - 52.1
      - model, ``model``
@@ -427,54 +426,54 @@ Performance
      - model, ``model``
    * - model_settling
      - ≤ 20 %
-     - 0.0
-     - 8.9
+     - 0.9
+     - 9.7
      - 12.5
      - model against transistors, ``loop``
    * - model_overshoot
      - ≤ 20 %
-     - 14.2
-     - 0.3
-     - 4.7
+     - 15.4
+     - 0.1
+     - 4.9
      - model against transistors, ``loop``
    * - jitter (stretch ≤ 1.2 ps)
      - ≤ 1.5 ps
      - 0.465
-     - 
-     - 
+     -
+     -
      - estimate from sensitivities and ``.noise``, extracted tank, ``noise``
    * - logic_bench
      - 0 failures
      - 0
-     - 
-     - 
+     -
+     -
      - model at tt and RTL, ``logic``
    * - logic_reset
      - 0 unknown
      - 0
-     - 
-     - 
+     -
+     -
      - RTL in Icarus, ``logic_reset``
    * - flow_setup
      - ≥ 0 ns
      - 0.91
-     - 
-     - 
+     -
+     -
      - routed controller, worst of its slow and fast corners, ``flow``
    * - flow_hold
      - ≥ 0 ns
      - 0.09
-     - 
-     - 
+     -
+     -
      - routed controller, ``flow``
    * - flow_violations
      - 0
      - 0
-     - 
-     - 
+     -
+     -
      - routed controller, ``flow``
 
-The project holds three bounds of its own from the design review:
+The project holds four bounds of its own, three from the design review and the pump's mirror accuracy:
 
 .. list-table::
    :header-rows: 1
@@ -504,12 +503,18 @@ The project holds three bounds of its own from the design review:
      - 0.10
      - 0.10
      - schematic, ``block_buffer``
+   * - pump_mirror (pump's UP and DN outputs against code times the unit current)
+     - ≤ 10 %
+     - 3.97
+     - 5.58
+     - 4.26
+     - schematic, ``pump_mirror``
 
 Loop dynamics
 ~~~~~~~~~~~~~
 
 The rows define bandwidth as the open-loop unity-gain frequency. The closed-loop -3 dB bandwidth is larger,
-and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of 56bac7d).
+and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of 9d2b006).
 
 .. list-table::
    :header-rows: 1
@@ -527,7 +532,7 @@ and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, fro
      - 1.03, 4.25 MHz
      - 1.48, 3.78 MHz
    * - phase margin, lowest
-     - 53.9°
+     - 53.8°
      - 53.5°
      - 52.1°
 
@@ -541,11 +546,36 @@ The random jitter is an estimate, not a noise transient, because ngspice's devic
 bench ``noise`` takes the oscillator's impulse sensitivity from 36 charge kicks and each source's density from
 ``.noise``, shapes them by the loop at its own trimmed point, and integrates from 10 kHz to 20 MHz. The
 reference is an assumed profile, -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor, and the divider and
-buffer are edge-rate estimates. From the CI of 56bac7d:
+buffer are edge-rate estimates. From the CI of 9d2b006:
 
 .. list-table::
    :header-rows: 1
    :widths: 60 40
+
+   * - Figure
+     - tt
+   * - locked code, icp and vctrl
+     - 12, 40, 0.919 V
+   * - oscillator gain and capacitance on vctrl
+     - 155 MHz/V, 3.42 pF
+   * - pump current, UP and DN
+     - 389, 399 µA
+   * - noise duty of the pump, UP and DN (phase detector overlap)
+     - 3.08, 3.26 % (327 ps)
+   * - steering nodes' capacitance, src_p and src_n
+     - 0.39, 0.26 pF
+   * - loop crossover and closed-loop -3 dB
+     - 2.03, 3.38 MHz
+   * - oscillator phase noise at 1 and 10 MHz
+     - -114.0, -142.0 dBc/Hz
+   * - sensitivity rms
+     - 0.378
+   * - **jitter, 10 kHz to 20 MHz**
+     - **0.465 ps**
+   * - shares of the variance: pump, replica by charge sharing, reference, oscillator, filter resistor, divider, buffer
+     - 52.0, 21.1, 13.0, 9.9, 3.4, 0.5, 0.03 %
+   * - bench CPU
+     - 376 s
 
    * - Figure
      - tt
@@ -620,3 +650,6 @@ Every item below is also in ``signoff/pending`` with its figure and reason.
   1.08 to 1.23 times Icp at the corners and up to 1.62 times at ss with low passives (design review T3).
 - The crossings of the specification's ranges are to be rerun on the final tank and core.
 - There is no netlist of the joined top level, and no layout of any block but the tank.
+- The model step's settling time and static offset follow the time points at the pump's 10 ps edges, so
+  ``model_settling`` is read to about 7 % at ss and ff.
+- The whole sign-off run took 209.5 CPU minutes in the CI of 9d2b006 against the project's budget of 200.

@@ -265,6 +265,31 @@ Last point of the ends sweep past the end of the run
    three-period window at 1.6 V ran past it and wrote 0, which the measurement refused. The transient now runs
    1 ns past the last point, as the full sweep does.
 
+Oscillator benches repeating work
+   In the CI of 56bac7d ``vco_tune``, ``vco_start`` and ``vco_temp`` took 3,401 CPU s over the three corners.
+   The tuning bench swept the ends of every code before it knew the chosen one, so the chosen code and its
+   neighbours were swept twice, and at tt and ss the ends' low reading at 0.9 V added a fourth full sweep.
+   The start-up bench ran a point again from rest for 36 ns when it had not settled at 16 ns (38 points at
+   ss) and ran every other point to 16 ns. The temperature bench ran every trial of the band search to 48 ns,
+   although the first trials lie 40 to 180 MHz from 2.4 GHz. The tuning bench now sweeps codes 0, 1, 15, 16
+   and 31 first and predicts the chosen code from them. The start-up bench pauses each point every nanosecond
+   from 8 ns and reads it once settled. The temperature bench decides a trial more than 30 MHz from 2.4 GHz
+   on ten periods from 14 ns, where the frequency is at most 6 MHz low. At tt the three benches took 655, 181
+   and 172 CPU s against 755, 252 and 208 s for the old decks (development runs). Every row figure holds. The
+   start amplitude at ff reads 1.030 V against 1.025 V, because its weakest point is now read at 11 ns, where
+   the amplitude is still sinking after its overshoot.
+
+Settle test read a slow start early
+   A first paused start-up bench read a point as soon as its amplitude moved by no more than 1 % between two
+   2 ns windows. At ss, 1.71 V and -40 °C code 31 at 0.2 V grows so slowly near its top that this passed at
+   112 ns at 0.300 V, 3.9 % below its reading at 200 ns. A point is now read no earlier than 1.5 times its
+   start time, which gives 0.313 V at 157 ns against 0.3126 V at 200 ns (development runs of that point).
+
+Supply pushing at 8 ps steps
+   At 8 ps steps the pushing pair stopped at the supply step's corner (timestep too small). With the corner
+   moved to 30.004 ns it ran, but the fast window read -70.0 against -65.8 MHz/V at 4 ps at tt, so the pair
+   keeps 4 ps steps.
+
 Buffer
 ------
 
@@ -361,6 +386,31 @@ Last gain point lost at ff
    The spur bench's oscillator run stopped at the end of its last step, so 2 of 5 ff samples had no frequency
    at 1.26 V. The run now goes 1 ns past the last step.
 
+Pump fault caught only through the loop model
+   The planted fault ``pump_unit_mirror`` was caught by ``phase_margin``, so it reran the model bench at
+   every corner (35 CPU minutes in the CI of 56bac7d), and no bench held the pump's outputs to their setting.
+   ``pump_mirror`` now measures each UP and DN output at DC, with the pump on its own bias block, at every bit
+   alone and at code 63 with vctrl at 0.4, 0.9 and 1.4 V, against the code times the reference diode's
+   current. The pump reads 3.97, 5.58 and 4.26 % worst at tt, ss and ff, always at code 63 at an end of the
+   vctrl range, and the fault 93.9, 95.5 and 93.4 %. Every DC point needs gmin stepping because of the replica
+   buffer's gain, so a corner takes 10 to 18 CPU s (development runs).
+
+Spur bench repeated other benches' work
+   A sample of ``pump`` took 81 to 98 CPU s at tt in the CI of 56bac7d, 55 to 70 s of it in the locked deck.
+   That deck also ran the replica's AC margin, which ``replica_margin`` holds at every corner, and the held
+   UP and DN currents, which ``pump_mirror`` now covers, each after about 1.7 CPU s of gmin stepping. The deck
+   now drops both, reads each charge run over one cycle after one to settle, and judges two cycles of the
+   locked run instead of four. It takes 21 to 30 CPU s a sample. The worst sample's spur reads -71.54, -73.08
+   and -71.21 dBc at tt, ss and ff against -71.61, -72.95 and -71.76. The pump gain reads up to 1.3 % lower,
+   because vctrl rises while it is held and the gain is now read a cycle earlier (development runs of the
+   same samples).
+
+Locked run at coarse steps left the lock
+   With the locked run at steps of up to 50 ps and the charge runs at 20 ps, nominal tt moved by only
+   0.04 dB, but over five samples the run kept -2.7 to -10.6 ps of phase error a cycle, failed the drift check
+   in one sample and moved the spur by up to 3.8 dB. The offset that zeroes the charge at 20 ps steps does not
+   zero it at 50 ps. The locked run takes 20 ps steps like the charge runs.
+
 Loop filter
 -----------
 
@@ -433,6 +483,44 @@ Short code runs read low
    The 8 ns runs of every code read 7.6 to 11 MHz below the settled frequency, so the bank weights are taken
    relative to the measured code and the absolute level comes from the staircase.
 
+Reference time points made the model reject a quarter of its steps
+   A model cold start took 110 to 122 CPU s (CI of 56bac7d), with 784,000 time points of which 212,000 were
+   rejected and five Newton iterations a point, although the oscillator's bound needs about six time points
+   a reference cycle. The reference was the oscillator model itself with its own ``$bound_step``. ngspice
+   rejects a step whenever the bound at the new point is below 0.9 of the step just taken, so a step that
+   landed on one oscillator's crossing was rejected whenever the other's next crossing lay closer, and the
+   step then grew back by doubling from a fraction of a picosecond. The cold start and the ramp now take an
+   ideal clock in the event domain with the same rising edges (7.503 ns and every 10 ns after), high from
+   time zero as the crystal was, and reset is released 1 ps before the tenth edge, which the crystal's deck
+   reached by an exact tie. A first version started the clock low. The controller's reset outputs then came
+   7.5 ns later, the feedback edges moved by 0.5 ns and icp at tt went from 40 to 41, because the count
+   difference lies within one count of the rounding boundary. On the fitted blocks of 56bac7d a cold start
+   now takes 19 to 26 CPU s, with the same code, icp and times at every corner, vctrl within 0.06 mV and
+   the ramps' vctrl within 0.6 mV.
+
+Model step's settling rides on the time points at the pump edges
+   With the event-domain clock in the step run the settling time moved from 1590 to 1700 ns at ss and from
+   540 to 490 ns at ff, and the static offset by 3 ps, while the reference edges in lock stayed within 1 fs.
+   A run with a time point every 20 ps settles in 1580 and 550 ns, with static offsets of 29.5 and 12.6 ps
+   against 24.8 and 11.2 ps in production. With 1 ps pump edges in place of 10 ps the production and fine
+   runs agree within 0.2 ps, so the error lies in the integration around the pump's 10 ps edges, which the
+   crystal's time points just before each pulse happen to refine. The step run keeps the crystal and its
+   figures. The model's static offset is uncertain by up to about 5 ps and its settling time at ss and ff by
+   about 7 % from this alone (open, ``model_step_numerics`` in the pending list).
+
+Divider in the oscillator's fit runs
+   The code runs and the tuning staircase of the model's block fit took 3,900 of the whole run's 18,700 CPU
+   seconds (CI of 56bac7d). Both carried the divider, although only its delay is read, and its devices took
+   more than half of every transient. Its operating point also needed about 1,900 iterations of gmin stepping
+   in every code run. Both decks now run without the divider, which moves a code's frequency by at most
+   2 kHz and the fitted curve by at most 25 kHz. The divider delay comes from a deck of its own, 32 ns of the
+   chosen code at vctrl 0.9 V at each temperature, with the feedback edges read from 10 ns. It lies within
+   0.3 % of the staircase's mean over the locked window. Without the divider, plain Newton still fails in most
+   code runs at ff (-40 °C), where gmin stepping failed as well before source stepping found the point, so
+   the two decks go straight to source stepping, which takes a quarter of the iterations or fewer and lands
+   within 11 µV. In development runs of the model bench the three decks took 273, 255 and 280 CPU seconds at
+   tt, ss and ff, against 452, 414 and 483 for the two decks before.
+
 Two-run form
 ------------
 
@@ -460,13 +548,24 @@ Loop bench silent for most of its run
    Over 150 ns at tt with one pause, feedback offsets moved by at most 0.013 ps and vctrl by 2 µV.
 
 Whole run over its CPU budget (open)
-   With the flow and noise benches in it, the whole run of 56bac7d took 311 CPU minutes of timed tool runs
-   against the project's 200, although the tuning bench, the loop bench and the tank's own bench were cut.
-   The benches that did not change took about 2.3 times their CPU seconds of the run of 0ccea62 (``vco_start``
-   14.1 against 6.0 minutes), so most of the rise is the machine and its load. The spur bench's band search
-   added about a minute a sample, and the loop at tt alone took 42 minutes. The largest items left are the
-   loop (81), the model bench (46) and the planted pump fault, which reruns the model bench at every corner
-   (35).
+   With the flow and noise benches in it, the whole ``.ci/run`` of 56bac7d took 317 CPU minutes (311 in its
+   timed tool runs) against the project's 200. The largest items were the loop (81), the model bench (46),
+   the planted pump fault, which reran the model bench at every corner (35), and the fit's oscillator decks,
+   which ran in eleven places (65 in all). The second attempt (9d2b006) took 209.5 CPU minutes by the same
+   count, 54 minutes wall: the model's reference in the event domain, the fit's decks without the divider,
+   the logic bench fitted at its own temperature, the pump fault caught by the pump's own mirror row, lighter
+   spur, tuning, start-up, temperature and tank benches, jemalloc under the flow, and the transistor runs
+   ended 25 % past the model's settling instead of 50 %. What is left is mostly transistor time that rows read:
+   the whole loop at tt (38 CPU minutes), the tuning bench (33 over three corners), the two-run form at ss and
+   ff (30) and the model bench (24). Ending each transistor run a fixed count of cycles after its own settling
+   would save about 9 minutes more.
+
+Lock figure read nearer the settling
+   Ending the transistor runs 25 % past the model's settling instead of 50 % moved the judged window of 20
+   reference cycles closer to the settling, and the lock figure rose from 0.116, 0.206 and 0.185 ps to 0.510,
+   0.632 and 0.476 ps at tt, ss and ff (CI of 56bac7d against CI of 9d2b006), still a tenth of the 5 ps row. A
+   transistor run that settles more than 25 % later than the model fails the bench as too short to settle,
+   and more than 20 % already fails ``model_settling``.
 
 Transistor operating point lost its start voltage
    In the first ten-cycle check at ff, gmin and source stepping failed and vctrl started at 0.386 V instead of
@@ -564,6 +663,12 @@ Margin lost to the extracted tank's capacitance on vctrl
    The model bench then gives 53.9 / 53.5 / 52.1°, and bandwidth_low stays where it was (0.831 / 0.696 /
    0.974 MHz against 0.827 / 0.692 / 0.973 MHz before the change).
 
+Tank bench at a finer step than the loop's
+   The tank configuration's own bench ran its two oscillators at 3 ps steps, 169 CPU s at tt in the CI of
+   56bac7d, while every PLL bench reads the oscillator at about 8 ps. At 8.333 ps it takes 87 CPU s and gives
+   2.696 GHz against 2.700 GHz at the top of the range, the 0.15 % that trapezoidal integration takes off an
+   LC period at 50 points, and the extraction shift moves from -6.98 to -6.95 % (development run at tt).
+
 Controller through the stock flow
 ---------------------------------
 
@@ -615,7 +720,10 @@ Flow CPU
    5 % use. A free site beside every cell brought pin access to about 3 CPU minutes, and less of met1 and
    met2 for global routing brought the first pass to 668 markers, cleared in three passes. The flow now
    takes 945 CPU seconds (development run). The two pin access runs are 364 s of it, and reusing global
-   routing's access points fails (see above).
+   routing's access points fails (see above). About half of pin access went to the C library's malloc and
+   free, so the flow now runs with jemalloc loaded ahead of it, which took one pin access run from 191 to
+   115 CPU s and the whole flow to 776 CPU s on a loaded machine, with the same slack, area and cell count
+   (development runs).
 
 Jitter estimate
 ---------------

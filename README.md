@@ -21,7 +21,7 @@ measured oscillator gain, releases the loop and watches its lock. The datasheet 
 ## Results
 
 Every figure below comes from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of
-commit 56bac7d (CI of 56bac7d). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
+commit 9d2b006 (CI of 9d2b006). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
 capacitance only, with its parallel fingers merged by `make pex`) and the schematics of the other blocks, or
 the model fitted to them. signoff labels these figures `schematic` because the other blocks have no layout.
 The extracted figures leave out the resistance of the tank's output buses, which the capacitance-only
@@ -33,18 +33,18 @@ yet met are listed in `signoff/pending` with their reason.
 | tune_low | ≤ 2.34 GHz | 2.063 | 1.974 | 2.153 | extracted tank, `vco_tune` |
 | tune_high | ≥ 2.46 GHz | 2.697 | 2.615 | 2.765 | extracted tank, `vco_tune` |
 | code_overlap | ≥ 20 % | 88.2 | 83.8 | 89.8 | extracted tank, `vco_tune` |
-| start | ≥ 0.3 V | 0.705 | 0.421 | 1.025 | extracted tank, `vco_start` |
+| start | ≥ 0.3 V | 0.704 | 0.422 | 1.030 | extracted tank, `vco_start` |
 | temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.748, 0.998 | 0.694, 0.978 | 0.834, 1.047 | extracted tank, `vco_temp` |
-| ref_spur, 5 samples | ≤ -42 dBc | -71.6 | -73.0 | -71.8 | extracted tank, `pump` (worst sample, code by the band search) |
+| ref_spur, 5 samples | ≤ -42 dBc | -71.5 | -73.1 | -71.2 | extracted tank, `pump` (worst sample, code by the band search) |
 | duty, 10 samples | 45 to 55 % | 48.4 to 51.0 | 48.4 to 53.7 | 48.0 to 49.7 | schematic, `buffer` (driven at the extracted tank's amplitudes) |
-| lock_typical, lock_corners | ≤ 5 ps | 0.116 | 0.206 | 0.185 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| lock_typical, lock_corners | ≤ 5 ps | 0.510 | 0.632 | 0.476 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
 | power | ≤ 36 mW | 13.2 |  |  | extracted tank, `loop`, last 200 ns in lock |
 | bandwidth_low | ≥ 1 MHz | **0.831** | **0.696** | **0.974** | model of the extracted tank, `model` (open) |
 | bandwidth_high | ≤ 4 MHz | 2.29 | 2.45 | 2.25 | model, `model` |
-| phase_margin | ≥ 50° | 53.9 | 53.5 | 52.1 | model, `model` |
+| phase_margin | ≥ 50° | 53.8 | 53.5 | 52.1 | model, `model` |
 | temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
-| model_settling | ≤ 20 % | 0.0 | 8.9 | 12.5 | model against transistors, `loop` |
-| model_overshoot | ≤ 20 % | 14.2 | 0.3 | 4.7 | model against transistors, `loop` |
+| model_settling | ≤ 20 % | 0.9 | 9.7 | 12.5 | model against transistors, `loop` |
+| model_overshoot | ≤ 20 % | 15.4 | 0.1 | 4.9 | model against transistors, `loop` |
 | jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 0.465 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
 | logic_bench | 0 failures | 0 |  |  | model at tt and RTL, `logic` |
 | logic_reset | 0 unknown | 0 |  |  | RTL in Icarus, `logic_reset` |
@@ -59,6 +59,7 @@ The project holds three bounds of its own from the design review as rows:
 | oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.848 | 1.754 | 1.933 | extracted tank, `vco_tune` |
 | replica_margin (pump's replica buffer) | ≥ 60° | 77.7 | 76.4 | 78.0 | schematic, AC run in `model` |
 | buffer_clock (smallest input a side that clocks rail to rail) | ≤ 0.15 V | 0.10 | 0.10 | 0.10 | schematic, `block_buffer` |
+| pump_mirror (pump's UP and DN outputs against code times the unit current) | ≤ 10 % | 3.97 | 5.58 | 4.26 | schematic, `pump_mirror` |
 
 Beside the rows the benches print, in the same run:
 
@@ -66,7 +67,7 @@ Beside the rows the benches print, in the same run:
 |---|---|---|---|---|
 | bank code and icp chosen by the cold start at -40 °C | 11, 39 | 6, 36 | 17, 40 | `model` |
 | bank code and icp chosen by the cold start at 125 °C | 12, 45 | 7, 44 | 18, 47 | `model` |
-| cold start from reset to `locked`, longest | 255.2 µs | 252.5 µs | 255.2 µs | `model` |
+| cold start from reset to `locked`, longest | 255.2 µs | 255.2 µs | 255.2 µs | `model` |
 | pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 18.0, 13.9 | 19.5, 15.8 | 15.7, 12.1 | `model` |
 | worst margin, per-cycle model | 56.4° | 57.3° | 53.8° | `model` |
 | closed-loop -3 dB bandwidth, lowest and highest | 1.24, 3.87 MHz | 1.03, 4.25 MHz | 1.48, 3.78 MHz | `model` |
@@ -75,11 +76,12 @@ Beside the rows the benches print, in the same run:
 | supply pushing within 5 ns of a step | -66 MHz/V | -51 MHz/V | -68 MHz/V | `vco_tune` |
 | capacitance on vctrl at 0.9 V | 3.65 pF | 3.41 pF | 3.78 pF | `vco_tune` |
 | bank code by the band search, 5 samples | 12, 12, 12, 12, 12 | 8, 7, 8, 7, 7 | 17, 17, 17, 17, 17 | `pump` |
+| pump UP/DN mismatch, worst over every bit and code 63 at 0.4 to 1.4 V | 4.84 % | 6.41 % | 5.08 % | `pump_mirror` |
 | bank code and icp by the controller's rules, transistor run's locked vctrl | 12, 40, 0.918 V (27 °C) | 7, 44, 0.788 V (125 °C) | 17, 40, 0.937 V (-40 °C) | `loop` |
-| settling, model and transistors | 1090, 1090 ns | 1590, 1460 ns | 540, 480 ns | `loop` |
-| overshoot, model and transistors | 57.4, 50.3 % | 71.6, 71.9 % | 55.8, 58.5 % | `loop` |
-| static phase offset at tt | -2.1 ps |  |  | `loop` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 671, 1002, 2543 | 625, 845, 1151 | 685, 910, 1176 |  |
+| settling, model and transistors | 1080, 1070 ns | 1590, 1450 ns | 540, 480 ns | `loop` |
+| overshoot, model and transistors | 57.7, 50.0 % | 71.6, 71.7 % | 55.8, 58.6 % | `loop` |
+| static phase offset at tt | -2.3 ps |  |  | `loop` |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 658, 490, 2285 | 622, 465, 923 | 709, 479, 893 |  |
 
 The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C, where the oscillator's local gain is
 lowest, and the worst phase margin at ff (52.1°, trimmed at -40 °C and run at 125 °C) lies at the same vctrl.
@@ -125,14 +127,13 @@ The project needs `signoff`, which is installed on the machine and judges every 
 Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run ends `SIGNOFF OPEN`, which lists
 what is pending and why.
 
-A whole `.ci/run` of commit 56bac7d took 81 minutes on 8 cores. Its timed tool runs (every ngspice run, the
-flow and the other tools that the benches time) add up to 311 CPU minutes, both configurations and their four
-faults included, against the 200 that the project allows itself (`signoff/pending`, whole_run_cpu). signoff
-runs the benches side by side, so the load average stayed at 8 to 9 while they ran together and 1 to 3 while
-the tt loop and the faults ran on their own. A bench's CPU seconds move with the load: `vco_temp` at tt took
-186 s in that run and 117 s alone at a load of 2, and the benches that did not change took about 2.3 times
-their CPU seconds of the run of 0ccea62 (193 CPU minutes in all). The longest bench is `loop` at tt (42 CPU
-minutes, most of it the whole transistor loop).
+A whole `.ci/run` of commit 9d2b006 took 54 minutes on 8 cores and 209.5 CPU minutes (GNU time over the
+whole `.ci/run`, both configurations and their four faults included), against the 200 that the project
+allows itself (`signoff/pending`, whole_run_cpu). The run of 56bac7d took 317 by the same count. signoff runs
+the benches side by side, so the load average stayed near 8 for the first half hour and near 1 while the tt
+loop and the faults ran on their own. A bench's CPU seconds move with the load by up to about a third. The
+longest bench is `loop` at tt (38 CPU minutes, most of it the whole transistor loop), then `vco_tune` (33 over
+three corners) and the loop's two-run form at ss and ff (30).
 
 | Target | What it runs | Results in |
 |---|---|---|
@@ -144,6 +145,7 @@ minutes, most of it the whole transistor loop).
 | `make rtl`, `make reset` | the RTL cases alone, the reset test | `build/signoff/pll.sim.logic_rtl/...`, `build/signoff/pll.sim.logic_reset/...` |
 | `make tune CORNER=ss` | tuning curves, oxide voltages, pushing and Q at one corner | `build/signoff/pll.sim.vco_tune/...` |
 | `make fm CORNER=ss` | vctrl to frequency at 1 to 4 MHz | `build/signoff/pll.sim.vco_fm/...` |
+| `make mirror CORNER=ss` | the pump's UP and DN outputs against their setting, every bit alone and code 63 at vctrl 0.4, 0.9 and 1.4 V | `build/signoff/pll.sim.pump_mirror/...` |
 | `make replica CORNER=ss` | the pump's replica loop margin | `build/signoff/pll.sim.pump_replica/...` |
 | `make start CORNER=ss`, `make temp CORNER=ss` | start-up from rest at every code, the lock window of one code across temperature | `build/signoff/pll.sim.vco_start/...`, `build/signoff/pll.sim.vco_temp/...` |
 | `make spur CORNER=ss`, `make duty CORNER=ss` | the reference spur and the buffer's duty over their mismatch samples | `build/signoff/pll.sim.pump/...`, `build/signoff/pll.sim.buffer/...` |
@@ -184,9 +186,9 @@ floor. The loop shapes each source, and the result is integrated from 10 kHz to 
 | sensitivity rms | 0.378 |
 | **jitter, 10 kHz to 20 MHz** | **0.465 ps** |
 | shares of the variance: pump, replica by charge sharing, reference, oscillator, filter resistor, divider, buffer | 52.0, 21.1, 13.0, 9.9, 3.4, 0.5, 0.03 % |
-| bench CPU | 395 s |
+| bench CPU | 376 s |
 
-The figures come from the whole run of 56bac7d. The stretch row (1.2 ps) is met too.
+The figures come from the whole run of 9d2b006. The stretch row (1.2 ps) is met too.
 
 ## Controller
 
@@ -218,7 +220,7 @@ is decided while the next one counts. The divider takes two cycles a quotient bi
 difference, and icp is half the quotient plus one, rounded down, which equals round(TRIM_K / difference).
 
 The model's cold start at production windows takes 252.5 to 255.2 µs from reset release to `locked` at tt
-(model bench, CI of 56bac7d), within 0.2 % of the 254.8 µs before the controller's timing was closed, and the RTL
+(model bench, CI of 9d2b006), within 0.2 % of the 254.8 µs before the controller's timing was closed, and the RTL
 bench reaches `cal_done` after 24,150 reference cycles.
 
 ### Through the stock flow
@@ -237,7 +239,7 @@ It then times the routed layout with its extracted parasitics in one OpenROAD se
 power at the typical library in a third and counts the layout's figures in a fourth. A missing or unparsed
 report, a driver without parasitics, a corner without a timed path and an unconstrained endpoint or input each
 fail the bench. The power is OpenROAD's estimate with both clocks at 100 MHz, the inputs held and every other
-net toggling once in ten cycles. In the whole run of 56bac7d it printed:
+net toggling once in ten cycles. In the whole run of 9d2b006 it printed:
 
 | Figure | Value |
 |---|---|
@@ -246,7 +248,7 @@ net toggling once in ten cycles. In the whole run of 56bac7d it printed:
 | router DRC markers, antenna nets, unrouted nets | 0, 0, 0 |
 | core area and cells | 65,746 µm², 2940 |
 | power at 100 MHz in lock (the flow's estimate, tt) | 4.99 mW |
-| CPU of the bench, of which the flow | 990 s, 974 s |
+| CPU of the bench, of which the flow | 808 s, 789 s |
 
 ## Model
 
@@ -258,6 +260,12 @@ code's curve and capacitance on vctrl at -40, 27 and 125 °C with the varactor's
 the zero-error charge, the preset drive, the phase detector's reset overlap, the divider delay, the filter
 and the comparators. `model/loop.py` holds the loop equations and takes the rows' worst case over trim at
 either temperature extreme with the loop running at the other, at every locked vctrl from 0.4 to 1.4 V.
+
+The code runs and the curve leave the divider out, and its delay comes from a 32 ns run of the chosen code at
+vctrl 0.9 V at each temperature. The cold starts and ramps take their reference from an ideal clock in the
+event domain, which places no analog time point and cut a cold start from about 120 to 20 to 26 CPU s. The
+step run keeps the oscillator model as its reference, because its settling time follows the time points at the
+pump's edges (`doc/failures.rst`).
 
 The loop bench repeats only what its own runs need: the block benches at the corner's own temperature, the
 fit, and the code and icp that the controller's rules give on the fitted oscillator at the measured taps. It
@@ -276,11 +284,12 @@ LVS.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tank_tune_high, extracted (≥ 2.46 GHz) | 2.700 | 2.619 | 2.769 |
-| the same deck with the schematic tank | 2.903 | 2.808 | 2.983 |
+| tank_tune_high, extracted (≥ 2.46 GHz) | 2.696 | 2.615 | 2.764 |
+| the same deck with the schematic tank | 2.898 | 2.803 | 2.978 |
 
-The figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit 56bac7d, which ended
-SIGNOFF PASS.
+The figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit 9d2b006, which ended
+SIGNOFF PASS. The deck runs at the loop's 8.333 ps step, which reads the top of the range about 0.15 % below
+the 3 ps step of earlier runs.
 
 The cell covers 105,352 µm² (about 650 by 163 µm), and extraction adds 3.8 pF of wiring in all. Extraction
 lowers the top of the range by 7 %. The outputs run as single metal4 strips 1.6 µm wide and 570 µm long with
@@ -303,7 +312,7 @@ Against the schematic tank (CI of 27e8b5e), the extracted tank (CI of 0ccea62) m
 | tune_high, schematic and extracted tank | 2.893, 2.700 GHz | 2.799, 2.618 GHz | 2.973, 2.768 GHz |
 | shift of tune_high | -6.7 % | -6.5 % | -6.9 % |
 | bank code and locked vctrl in the loop bench, schematic tank (CI of 27e8b5e) | 18, 0.854 V | 13, 0.795 V | 24, 0.905 V |
-| bank code and the transistor run's locked vctrl, extracted tank (CI of 56bac7d) | 12, 0.918 V | 7, 0.788 V | 17, 0.937 V |
+| bank code and the transistor run's locked vctrl, extracted tank (CI of 9d2b006) | 12, 0.918 V | 7, 0.788 V | 17, 0.937 V |
 | capacitance on vctrl at 0.9 V, schematic and extracted tank | 2.35, 3.64 pF | 2.07, 3.40 pF | 2.54, 3.77 pF |
 
 The drawn tank puts about 1.3 pF more on vctrl, so C2's MIM was cut from 1.475 to 0.2 pF and C1 raised by a
