@@ -37,6 +37,16 @@ def sweep_lines(chosen, run, code, frequency):
     return [line(chosen, run, code, volts, frequency(volts)) for volts in VOLTS]
 
 
+def straight_sweeps(code_cold, code_hot):
+    """Both sweeps at 150 MHz/V, reaching 2.4 GHz at 0.7 V hot and at 1.1 V cold."""
+    return (sweep_lines(-40, 125, code_cold, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
+            + sweep_lines(125, -40, code_hot, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+
+
+def steep_bank(code):
+    return 2.44e9 - 100e6 * (code - 16)
+
+
 def tables(tmp_path, search, sweep):
     return (write(tmp_path / "search.tsv", temp.SEARCH_COLUMNS, search),
             write(tmp_path / "sweep.tsv", temp.SWEEP_COLUMNS, sweep))
@@ -67,8 +77,7 @@ def test_search_follows_the_sequencer():
 def test_known_answer(tmp_path):
     # 150 MHz/V through 2.4 GHz at 0.7 V (hot, on the cold code) and at 1.1 V (cold, on the hot code)
     search = search_lines(-40, bank(7e6)) + search_lines(125, bank(27e6))
-    sweep = (sweep_lines(-40, 125, 16, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
-             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    sweep = straight_sweeps(16, 17)
     got = values(temp.figures(*tables(tmp_path, search, sweep)))
     assert got["code_cold"] == 16
     assert got["code_hot"] == 17
@@ -125,16 +134,14 @@ def test_short_sweep_fails():
 
 def test_sweep_on_another_code_fails(tmp_path):
     search = search_lines(-40, bank(7e6)) + search_lines(125, bank(7e6))
-    sweep = (sweep_lines(-40, 125, 17, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
-             + sweep_lines(125, -40, 16, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    sweep = straight_sweeps(17, 16)
     with pytest.raises(MeasureError, match="chosen at -40 C is 16"):
         temp.figures(*tables(tmp_path, search, sweep))
 
 
 def test_search_missing_a_code_fails(tmp_path):
     search = search_lines(-40, bank(7e6))[1:] + search_lines(125, bank(7e6))
-    sweep = (sweep_lines(-40, 125, 16, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
-             + sweep_lines(125, -40, 16, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    sweep = straight_sweeps(16, 16)
     with pytest.raises(MeasureError, match="no frequency for code 16"):
         temp.figures(*tables(tmp_path, search, sweep))
 
@@ -149,8 +156,7 @@ def test_missing_extreme_fails(tmp_path):
 def test_trials_decided_early_give_the_same_code(tmp_path):
     # codes 16, 24 and 20 at 2.447, 2.287 and 2.367 GHz lie clear of the target; 18 and 19 are read in full
     search = search_lines(-40, bank(47e6), early=(16, 24, 20)) + search_lines(125, bank(27e6))
-    sweep = (sweep_lines(-40, 125, 18, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
-             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    sweep = straight_sweeps(18, 17)
     got = values(temp.figures(*tables(tmp_path, search, sweep)))
     assert (got["code_cold"], got["code_hot"]) == (18, 17)
     assert got["freq_cold_ghz"] == pytest.approx(2.407)
@@ -160,8 +166,7 @@ def test_code_taken_over_the_searched_one(tmp_path):
     # 2.413 and 2.393 GHz: the search stops at 16 and takes 17, so 16 and 17 are the compared pair
     assert temp.search_pair({code: bank(13e6)(code) for code in range(32)}) == (16, 17)
     search = search_lines(-40, bank(13e6), early=(24, 20)) + search_lines(125, bank(27e6))
-    sweep = (sweep_lines(-40, 125, 17, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
-             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    sweep = straight_sweeps(17, 17)
     got = values(temp.figures(*tables(tmp_path, search, sweep)))
     assert got["code_cold"] == 17
     assert got["freq_cold_ghz"] == pytest.approx(2.393)
@@ -170,30 +175,23 @@ def test_code_taken_over_the_searched_one(tmp_path):
 def test_early_read_near_the_target_fails(tmp_path):
     # code 18 at 2.387 GHz is 13 MHz from the target, too near to be decided early
     search = search_lines(-40, bank(27e6), early=(18,)) + search_lines(125, bank(27e6))
-    sweep = (sweep_lines(-40, 125, 17, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
-             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    sweep = straight_sweeps(17, 17)
     with pytest.raises(MeasureError, match="code 18 at -40 C was decided on an early read"):
         temp.figures(*tables(tmp_path, search, sweep))
 
 
 def test_code_compared_on_an_early_read_fails(tmp_path):
     # 100 MHz a code: code 16 at 2.44 GHz is kept early and then compared with code 17 at 2.34 GHz
-    def steep(code):
-        return 2.44e9 - 100e6 * (code - 16)
-    search = search_lines(-40, steep, early=(16,)) + search_lines(125, bank(27e6))
-    sweep = (sweep_lines(-40, 125, 16, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
-             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    search = search_lines(-40, steep_bank, early=(16,)) + search_lines(125, bank(27e6))
+    sweep = straight_sweeps(16, 17)
     with pytest.raises(MeasureError, match="code 16 at -40 C was compared on an early read"):
         temp.figures(*tables(tmp_path, search, sweep))
 
 
 def test_full_read_replaces_an_early_one(tmp_path):
-    def steep(code):
-        return 2.44e9 - 100e6 * (code - 16)
-    search = (search_lines(-40, steep, early=(16,)) + [line(-40, 16, 0.9, 41e-9, 2.441e9)]
+    search = (search_lines(-40, steep_bank, early=(16,)) + [line(-40, 16, 0.9, 41e-9, 2.441e9)]
               + search_lines(125, bank(27e6)))
-    sweep = (sweep_lines(-40, 125, 16, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
-             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    sweep = straight_sweeps(16, 17)
     got = values(temp.figures(*tables(tmp_path, search, sweep)))
     assert got["code_cold"] == 16
     assert got["freq_cold_ghz"] == pytest.approx(2.441)
@@ -202,8 +200,7 @@ def test_full_read_replaces_an_early_one(tmp_path):
 def test_code_read_twice_in_full_fails(tmp_path):
     search = (search_lines(-40, bank(27e6)) + [line(-40, 17, 0.9, 41e-9, 2.407e9)]
               + search_lines(125, bank(27e6)))
-    sweep = (sweep_lines(-40, 125, 17, lambda volts: 2.4e9 + 150e6 * (volts - 0.7))
-             + sweep_lines(125, -40, 17, lambda volts: 2.4e9 + 150e6 * (volts - 1.1)))
+    sweep = straight_sweeps(17, 17)
     with pytest.raises(MeasureError, match="code 17 at -40 C is given twice"):
         temp.figures(*tables(tmp_path, search, sweep))
 
