@@ -268,8 +268,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The CPU seconds each bench prints; the sum is given with each landing. It was 193 CPU minutes of timed
        tool runs for both configurations and four faults in the CI of 0ccea62, and 311 in the CI of 56bac7d,
        which added the flow and noise benches. The whole ``.ci/run`` of 9d2b006 took 209.5 CPU minutes
-       against 317 for 56bac7d by the same count, with the planted pump fault on the pump's own mirror row.
-       The budget of 200 is not held yet (``signoff/pending``, whole_run_cpu).
+       against 317 for 56bac7d by the same count, with the planted pump fault on the pump's own mirror row,
+       and the same benches took 198.5 in the run of 72244aa. The budget of 200 is not held with any margin
+       (``signoff/pending``, whole_run_cpu).
    * - P2
      - A settling run fully on the model would compare the model with itself.
      - serious

@@ -555,7 +555,8 @@ Whole run over its CPU budget (open)
    count, 54 minutes wall: the model's reference in the event domain, the fit's decks without the divider,
    the logic bench fitted at its own temperature, the pump fault caught by the pump's own mirror row, lighter
    spur, tuning, start-up, temperature and tank benches, jemalloc under the flow, and the transistor runs
-   ended 25 % past the model's settling instead of 50 %. What is left is mostly transistor time that rows read:
+   ended 25 % past the model's settling instead of 50 %. The same benches took 198.5 CPU minutes in the
+   run of 72244aa, so the budget is met in one run and missed in the other. What is left is mostly transistor time that rows read:
    the whole loop at tt (38 CPU minutes), the tuning bench (33 over three corners), the two-run form at ss and
    ff (30) and the model bench (24). Ending each transistor run a fixed count of cycles after its own settling
    would save about 9 minutes more.

@@ -128,12 +128,14 @@ Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run en
 what is pending and why.
 
 A whole `.ci/run` of commit 9d2b006 took 54 minutes on 8 cores and 209.5 CPU minutes (GNU time over the
-whole `.ci/run`, both configurations and their four faults included), against the 200 that the project
-allows itself (`signoff/pending`, whole_run_cpu). The run of 56bac7d took 317 by the same count. signoff runs
-the benches side by side, so the load average stayed near 8 for the first half hour and near 1 while the tt
-loop and the faults ran on their own. A bench's CPU seconds move with the load by up to about a third. The
-longest bench is `loop` at tt (38 CPU minutes, most of it the whole transistor loop), then `vco_tune` (33 over
-three corners) and the loop's two-run form at ss and ff (30).
+whole `.ci/run`, both configurations and their four faults included), and one of commit 72244aa, which
+changed only text, plots and a test helper, took 51 minutes and 198.5 CPU minutes. The project allows itself
+200 (`signoff/pending`, whole_run_cpu), so the same work lies either side of it, and the run of 56bac7d took
+317 by the same count. signoff runs the benches side by side, so the load average stayed near 8 for the first
+half hour and near 1 while the tt loop and the faults ran on their own. The same deck's CPU seconds differ by
+up to about a tenth between runs (the whole transistor loop at tt took 2,121 and 1,938 s). The longest bench
+is `loop` at tt (35 to 38 CPU minutes), then `vco_tune` (33 over three corners) and the loop's two-run form at
+ss and ff (26 to 30).
 
 | Target | What it runs | Results in |
 |---|---|---|
