@@ -651,6 +651,6 @@ Every item below is also in ``signoff/pending`` with its figure and reason.
 - The crossings of the specification's ranges are to be rerun on the final tank and core.
 - There is no netlist of the joined top level, and no layout of any block but the tank.
 - The model step's settling time and static offset follow the time points at the pump's 10 ps edges, so
-  ``model_settling`` is read to about 7 % at ss and ff.
+  ``model_settling`` is read to about 7 % at ss and ff (model, development runs of the step at ss and ff).
 - The whole sign-off run took 209.5 CPU minutes in the CI of 9d2b006 and 198.5 in that of 72244aa with the
   same benches, against the project's budget of 200.

@@ -265,8 +265,8 @@ either temperature extreme with the loop running at the other, at every locked v
 
 The code runs and the curve leave the divider out, and its delay comes from a 32 ns run of the chosen code at
 vctrl 0.9 V at each temperature. The cold starts and ramps take their reference from an ideal clock in the
-event domain, which places no analog time point and cut a cold start from about 120 to 20 to 26 CPU s. The
-step run keeps the oscillator model as its reference, because its settling time follows the time points at the
+event domain, which places no analog time point and cut a model cold start from about 120 to 20 to 26 CPU s
+(model, development runs on the fitted blocks of the CI of 56bac7d). The step run keeps the oscillator model as its reference, because its settling time follows the time points at the
 pump's edges (`doc/failures.rst`).
 
 The loop bench repeats only what its own runs need: the block benches at the corner's own temperature, the
