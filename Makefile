@@ -176,12 +176,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# what CI runs
+# what CI runs; each configuration's run is timed for the CPU budget
+TIMED := /usr/bin/time -f "%e %U %S" -o
 test: unit
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory pex
-	signoff run signoff/tank.toml
-	signoff run $(CONFIG)
+	$(TIMED) build/cpu_tank.time signoff run signoff/tank.toml
+	$(TIMED) build/cpu_pll.time signoff run $(CONFIG)
+	tclsh benches/budget.tcl signoff/pending build/cpu_tank.time build/cpu_pll.time
 
 clean:
 	rm -rf build

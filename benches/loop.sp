@@ -6,11 +6,13 @@
 .include circuits/divider.spice
 .include circuits/pll.spice
 
-.param tstep=8.333p
+* 10 ps steps, 42 a carrier cycle, as in the fit's oscillator decks, so that the fitted and the simulated
+* oscillator share the 0.2 % that trapezoidal integration takes off an LC period.
+.param tstep=10p
 .param phase_error=0.5n
 .csparam vdd_cs={vdd}
 .csparam tstep_cs={tstep}
-.csparam tstop_cs={tstop}
+.csparam run_cs={run}
 .csparam phase_cs={phase_error}
 .csparam vctrl0_cs={vctrl0}
 .csparam fgoal_cs={fgoal}
@@ -19,8 +21,8 @@
 
 * SUPPLY AND CONTROL LEVELS
 * The bank and pump codes are fixed levels here, as the sequencer leaves them after calibration.
-* loop_start.spice gives the codes, the start vctrl, the run length, and the model's frequency and
-* slope at the start.
+* loop_start.spice gives the codes, the start vctrl, the run length from the first reference edge,
+* and the model's frequency and slope at the start.
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vb4 bank4 0 {b4*vdd}
@@ -64,7 +66,8 @@ ikick 0 xpll.outp pulse(0 200u 0 10p 10p 200p)
 * Vectors made after a run belong to that run's plot, so values carried across runs are variables.
 set vdd_v = "$&vdd_cs"
 set tstep_v = "$&tstep_cs"
-set tstop_v = "$&tstop_cs"
+let half = vdd_cs/2
+set half_v = "$&half"
 set phase_v = "$&phase_cs"
 save ref fb vctrl vdd#branch
 save v.xpll.vfeed_bias#branch v.xpll.vfeed_core#branch v.xpll.vfeed_buffer#branch v.xpll.vfeed_divider#branch
@@ -74,7 +77,23 @@ save v.xpll.vfeed_pfd#branch v.xpll.vfeed_pump#branch v.xpll.vfeed_comparator#br
 * The fitted curve and the transistor oscillator differ by a few MHz at the same vctrl, so the start is
 * moved along the model's slope until the free-running feedback period gives the model's own frequency
 * error. Both runs then start the same step away from their own lock.
+* Each run before the whole one pauses just past the feedback edges it needs, from 20 ns on.
+delete all
+save fb
+stop when time > 20n when v(fb) < $half_v
 tran $tstep_v 45n 0 $tstep_v
+delete all
+save fb
+stop when v(fb) > $half_v
+resume
+delete all
+save fb
+stop when v(fb) < $half_v
+resume
+delete all
+save fb
+stop when v(fb) > $half_v
+resume
 let fb_one = 0
 let fb_two = 0
 meas tran fb_one when v(fb)=$vdd_v/2 rise=1 td=20n
@@ -90,8 +109,14 @@ print vctrl_moved >> start.txt
 set moved_v = "$&vctrl_moved"
 alterparam vctrl0 = $moved_v
 reset
-
+delete all
+save fb
+stop when time > 20n when v(fb) < $half_v
 tran $tstep_v 45n 0 $tstep_v
+delete all
+save fb
+stop when v(fb) > $half_v
+resume
 let first = 0
 meas tran first when v(fb)=$vdd_v/2 rise=1 td=20n
 if first <= 0
@@ -100,7 +125,9 @@ if first <= 0
 end
 let tref = first + $phase_v
 let tpump = tref + 1e-9
+let tstop = tref + run_cs + 5e-9
 set tref_v = "$&tref"
+set tstop_v = "$&tstop"
 set tpump_v = "$&tpump"
 echo "feedback edge $&first s, first reference edge $tref_v s, pump on at $tpump_v s"
 alter @vrefsrc[pulse] = [ 0 $vdd_v $tref_v 50p 50p 4.95n 10n ]
@@ -109,7 +136,11 @@ destroy all
 
 * WHOLE RUN
 * The run pauses every 100 ns of simulated time to note its progress in loop_progress.txt and resumes
-* the same analysis. delete all also clears the save list, which this last run no longer needs.
+* the same analysis. delete all also clears the save list, so it is given again before the run.
+delete all
+save ref fb vctrl vdd#branch
+save v.xpll.vfeed_bias#branch v.xpll.vfeed_core#branch v.xpll.vfeed_buffer#branch v.xpll.vfeed_divider#branch
+save v.xpll.vfeed_pfd#branch v.xpll.vfeed_pump#branch v.xpll.vfeed_comparator#branch
 let mark = 100e-9
 echo "" > loop_progress.txt
 stop when time > $&mark

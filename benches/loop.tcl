@@ -36,8 +36,8 @@ dict set results model_overshoot_pct [dict get $step overshoot_pct]
 dict set results model_vctrl_v [dict get $step vctrl_final_v]
 dict set results model_step_cpu_s [format %.1f [dict get $step cpu_s]]
 
-# The transistor run ends a fixed count of cycles past the model's settling, with room for the two to differ
-# by the model_settling row's 20 % and a little more. A later settling fails that row in any case.
+# The transistor run ends the lock figure's judged cycles past the model's settling, with room for the two
+# to differ by the model_settling row's 20 % and a little more. A later settling fails that row in any case.
 set run_ns [expr {$margin * [dict get $step settle_ns] + ([dict get $step run_ns] - [dict get $step settle_ns])}]
 set tstop [format %.4g [expr {45e-9 + $run_ns * 1e-9}]]
 dict set results start_vctrl_v $vstart
@@ -47,10 +47,10 @@ if {$env(SIGNOFF_CORNER) in $whole_corners} {
     # WHOLE TRANSISTOR LOOP
     set stream [open loop_start.spice w]
     forms_codes $stream $code $icp
-    puts $stream ".param vctrl0=$vstart tstop=$tstop"
+    puts $stream ".param vctrl0=$vstart run=[format %.4g [expr {$run_ns * 1e-9}]]"
     puts $stream ".param fgoal=[dict get $start f_start_hz] kstart=[dict get $start kvco_start_hz_per_v]"
     close $stream
-    puts stderr "loop: whole transistor loop, [format %.0f [expr {$tstop * 1e9}]] ns"
+    puts stderr "loop: whole transistor loop, [format %.0f $run_ns] ns from the first reference edge"
     set seconds [spice_watched benches/loop.sp loop.log loop_progress.txt "whole transistor loop"]
     set moved [split [string trim [read_file start.txt]] "\n"]
     if {[llength $moved] != 2 || ![regexp {=\s*(\S+)} [lindex $moved 0] -> free]

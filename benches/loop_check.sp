@@ -6,7 +6,8 @@
 .include circuits/divider.spice
 .include circuits/pll.spice
 
-.param tstep=8.333p
+* The loop's step, as in the fit's oscillator decks.
+.param tstep=10p
 .csparam vdd_cs={vdd}
 .csparam tstep_cs={tstep}
 .csparam lock_cs={lock_offset}
@@ -63,10 +64,18 @@ set error_v = "$&error_cs"
 set cycles_v = "$&cycles_cs"
 set wr_singlescale
 set wr_vecnames
-save ref fb vctrl xpll.clk_div vdd#branch
-save v.xpll.vfeed_bias#branch v.xpll.vfeed_core#branch v.xpll.vfeed_buffer#branch v.xpll.vfeed_divider#branch
-save v.xpll.vfeed_pfd#branch v.xpll.vfeed_pump#branch v.xpll.vfeed_comparator#branch
+let half = vdd_cs/2
+set half_v = "$&half"
+
+* FIRST FEEDBACK EDGE
+* The run pauses just past the first feedback edge from 20 ns on.
+save fb
+stop when time > 20n when v(fb) < $half_v
 tran $tstep_v 45n 0 $tstep_v
+delete all
+save fb
+stop when v(fb) > $half_v
+resume
 let first = 0
 meas tran first when v(fb)=$vdd_v/2 rise=1 td=20n
 if first <= 0
@@ -97,6 +106,10 @@ echo "feedback edge $&first s, reference edges from $tlate_v s (late) and $tearl
 
 * REFERENCE LATE
 destroy all
+delete all
+save ref fb vctrl xpll.clk_div vdd#branch
+save v.xpll.vfeed_bias#branch v.xpll.vfeed_core#branch v.xpll.vfeed_buffer#branch v.xpll.vfeed_divider#branch
+save v.xpll.vfeed_pfd#branch v.xpll.vfeed_pump#branch v.xpll.vfeed_comparator#branch
 alter @vrefsrc[pulse] = [ 0 $vdd_v $tlate_v 50p 50p 4.95n 10n ]
 alter @ven[pulse] = [ 0 $vdd_v $pump_late_v 50p 50p 1 2 ]
 tran $tstep_v $tstop_v 0 $tstep_v

@@ -347,10 +347,10 @@ end
 
 * SUPPLY PUSHING
 * Code 16 at vctrl 0.9 V, run twice from the same operating point: once with vdd held and once
-* with vdd 50 mV higher from 30 ns. The held run's frequency is subtracted in each window, which
+* with vdd 50 mV higher from 30.1 ns. The held run's frequency is subtracted in each window, which
 * removes the start-up drift. The fast window lies within half a reference period of the step,
-* and the slow one comes after the decoupled taps have followed the supply. The pair keeps steps of
-* 4 ps, because with 8 ps the step's corner at 30 ns fell on a time point and stopped the run
+* and the slow one comes after the decoupled taps have followed the supply. The step starts at
+* 30.1 ns, because at 30 ns its corner fell on a time point of the 8 ps steps and stopped the run
 * (timestep too small). Each run ends at 70 ns, which leaves room for the slow window down to 1.4 GHz.
 let code = 16
 let level = vector(5)
@@ -376,13 +376,13 @@ while run < 2
   if run eq 0
     alter @vdd[pwl] = [ 0 $&vdd_level 80n $&vdd_level ]
   else
-    alter @vdd[pwl] = [ 0 $&vdd_level 30n $&vdd_level 30.2n $&vdd_high 80n $&vdd_high ]
+    alter @vdd[pwl] = [ 0 $&vdd_level 30.1n $&vdd_level 30.3n $&vdd_high 80n $&vdd_high ]
   end
-  tran 4p 70n 0 4p
+  tran 8p 70n 0 8p
   let vd = v(outp) - v(outn)
   let windows = vector(2)
-  let windows[0] = 31e-9
-  let windows[1] = 62e-9
+  let windows[0] = 31.1e-9
+  let windows[1] = 62.1e-9
   let window = 0
   while window < 2
     let t_from = windows[window]

@@ -4,8 +4,6 @@ from meas.lock import SETTLED_PS, WINDOW, offsets, times
 from meas.ramp import read_vcd, rising
 from meas.table import MeasureError, figure, read_values
 
-SPARE_CYCLES = 10       # beyond the judged window, in the transistor run sized from the model
-
 
 def edge_lines(changes, start=0.0):
     """The edge file of benches/loop.sp from the digital reference and feedback edges: each reference edge from
@@ -58,7 +56,7 @@ def overshoot(samples):
 def figures(edges, samples):
     settle_ns, offset_ps, period = settling(edges)
     overshoot_pct, final, start = overshoot(samples)
-    run_ns = settle_ns + (WINDOW + SPARE_CYCLES) * period * 1e9
+    run_ns = settle_ns + WINDOW * period * 1e9
     return [figure("settle_ns", settle_ns), figure("overshoot_pct", overshoot_pct), figure("offset_ps", offset_ps),
             figure("vctrl_start_v", start), figure("vctrl_final_v", final), figure("run_ns", run_ns)]
 

@@ -62,7 +62,7 @@ def test_figures_and_run_length(tmp_path):
     rows = edges(tmp_path / "e.txt", lambda k: 30e-12 - 530e-12 * math.exp(-k * PERIOD / 80e-9))
     got = values(step.figures(rows, samples(tmp_path / "v.txt", [1.0, 0.85] + [0.9] * 40)))
     assert got["overshoot_pct"] == pytest.approx(50, abs=1e-3)
-    assert got["run_ns"] == pytest.approx(got["settle_ns"] + 300, abs=0.1)
+    assert got["run_ns"] == pytest.approx(got["settle_ns"] + 200, abs=0.1)
 
 
 def test_unsettled_run_fails(tmp_path):

@@ -57,7 +57,7 @@ save outp outn clk_div xdiv.ck2 xdiv.ck4 xdiv.ck8 fb
 foreach celsius -40 27 125
   if temps_all_cs > 0 or temp_own_cs = $celsius
     option temp=$celsius
-    tran 8.333p 32n 4n 8.333p
+    tran 10p 32n 4n 10p
     let vd = v(outp) - v(outn)
     let ck1 = v(clk_div)
     let ck2 = v(xdiv.ck2)

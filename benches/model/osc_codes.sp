@@ -65,7 +65,7 @@ while code < 32
   alter vb2 dc = level[2]
   alter vb3 dc = level[3]
   alter vb4 dc = level[4]
-  tran 8.333p 8n 4n 8.333p
+  tran 10p 8n 4n 10p
   let vd = v(outp) - v(outn)
   let vctrl_v = v(vctrl)
   let code_n = vd*0 + code

@@ -63,7 +63,7 @@ save outp outn vctrl vctrl#branch
 foreach celsius -40 27 125
   if temps_all_cs > 0 or temp_own_cs = $celsius
     option temp=$celsius
-    tran 8.333p 166n 12n 8.333p
+    tran 10p 166n 12n 10p
     let vd = v(outp) - v(outn)
     let vctrl_v = v(vctrl)
     let ivctrl = i(vctrl)
