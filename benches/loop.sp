@@ -69,9 +69,6 @@ set tstep_v = "$&tstep_cs"
 let half = vdd_cs/2
 set half_v = "$&half"
 set phase_v = "$&phase_cs"
-save ref fb vctrl vdd#branch
-save v.xpll.vfeed_bias#branch v.xpll.vfeed_core#branch v.xpll.vfeed_buffer#branch v.xpll.vfeed_divider#branch
-save v.xpll.vfeed_pfd#branch v.xpll.vfeed_pump#branch v.xpll.vfeed_comparator#branch
 
 * START CALIBRATION
 * The fitted curve and the transistor oscillator differ by a few MHz at the same vctrl, so the start is

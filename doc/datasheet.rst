@@ -11,7 +11,7 @@ Every figure below names its source and the run that made it. "Extracted" means 
 netlist (capacitance only, parallel fingers merged) with the schematics of the other blocks, "schematic" the
 transistor schematics alone, "model" the behavioural loop fitted to block benches at the same corner, and
 "flow" the controller's routed layout from the stock OpenROAD flow. Unless a row says otherwise, the figures
-come from the whole run of commit 9d2b006 (``.ci/run`` on a clean clone, "CI of 9d2b006"). The corners are tt
+come from the whole run of commit e45bb15 (``.ci/run`` on a clean clone, "CI of e45bb15"). The corners are tt
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high, coil Q 10) and ff (1.89 V, -40 °C,
 resistors and capacitors low, coil Q 12).
 
@@ -162,9 +162,9 @@ macro's supply is read in the loop bench, and the controller's from the flow's e
      - ff
      - Source
    * - ``vdd`` of ``pll``, current and power
-     - 7.33 mA, 13.19 mW
-     - 6.66 mA, 11.39 mW
-     - 8.42 mA, 15.92 mW
+     - 7.34 mA, 13.21 mW
+     - 6.66 mA, 11.40 mW
+     - 8.43 mA, 15.93 mW
      - extracted tank, ``loop``
    * - ``vccd1`` of ``pll_ctrl``, power
      - 4.99 mW
@@ -200,9 +200,9 @@ current is drawn through the feed of the block it biases. The blocks add up to t
      - 2.916, 4.986
      - 3.931, 7.430
    * - buffer with the ADC load
-     - 2.464, 4.435
-     - 2.291, 3.918
-     - 2.630, 4.971
+     - 2.465, 4.437
+     - 2.292, 3.920
+     - 2.632, 4.974
    * - dividers
      - 0.143, 0.257
      - 0.141, 0.242
@@ -212,17 +212,17 @@ current is drawn through the feed of the block it biases. The blocks add up to t
      - 0.059, 0.100
      - 0.063, 0.120
    * - pump with replica buffer
-     - 1.328, 2.390
-     - 1.190, 2.036
-     - 1.580, 2.986
+     - 1.339, 2.409
+     - 1.191, 2.037
+     - 1.581, 2.988
    * - comparators
      - 0.033, 0.060
      - 0.037, 0.062
      - 0.037, 0.069
    * - total
-     - 7.33, 13.19
-     - 6.66, 11.39
-     - 8.42, 15.92
+     - 7.34, 13.21
+     - 6.66, 11.40
+     - 8.43, 15.93
 
 Registers
 ---------
@@ -316,7 +316,7 @@ Every count is of the feedback clock over a window of reference cycles.
 5. A 320-cycle hold at vdd/2, then release with the pump on.
 6. ``locked`` after four 256-cycle windows in a row within 256 ± 1 with both comparators inside.
 
-The cold start takes 252.5 to 255.2 µs from reset release to ``locked`` at every corner (model, with the
+The cold start takes 252.5 to 255.3 µs from reset release to ``locked`` at every corner (model, with the
 production windows, at -40, 27 and 125 °C). The RTL bench reaches ``cal_done`` after 24,150 reference cycles.
 
 Host actions
@@ -390,9 +390,9 @@ Performance
      - schematic, ``buffer`` (driven at the extracted tank's amplitudes)
    * - lock_typical, lock_corners
      - ≤ 5 ps
-     - 0.510
-     - 0.632
-     - 0.476
+     - 0.855
+     - 0.893
+     - 0.900
      - extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (``loop``)
    * - power
      - ≤ 36 mW
@@ -402,21 +402,21 @@ Performance
      - extracted tank, ``loop``, last 200 ns in lock
    * - bandwidth_low
      - ≥ 1 MHz
-     - **0.831**
-     - **0.696**
-     - **0.974**
+     - **0.829**
+     - **0.712**
+     - **0.975**
      - model of the extracted tank, ``model`` (open)
    * - bandwidth_high
      - ≤ 4 MHz
-     - 2.29
-     - 2.45
+     - 2.33
+     - 2.44
      - 2.25
      - model, ``model``
    * - phase_margin
      - ≥ 50°
-     - 53.8
+     - 53.7
      - 53.5
-     - 52.1
+     - 52.2
      - model, ``model``
    * - temp_ramp
      - 0 slips
@@ -426,15 +426,15 @@ Performance
      - model, ``model``
    * - model_settling
      - ≤ 20 %
-     - 0.9
-     - 9.7
-     - 12.5
+     - 4.7
+     - 12.0
+     - 14.6
      - model against transistors, ``loop``
    * - model_overshoot
      - ≤ 20 %
-     - 15.4
-     - 0.1
-     - 4.9
+     - 15.6
+     - 0.4
+     - 4.3
      - model against transistors, ``loop``
    * - jitter (stretch ≤ 1.2 ps)
      - ≤ 1.5 ps
@@ -514,7 +514,7 @@ Loop dynamics
 ~~~~~~~~~~~~~
 
 The rows define bandwidth as the open-loop unity-gain frequency. The closed-loop -3 dB bandwidth is larger,
-and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of 9d2b006).
+and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of e45bb15).
 
 .. list-table::
    :header-rows: 1
@@ -524,17 +524,17 @@ and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, fro
      - ss
      - ff
    * - open-loop crossover, lowest and highest (rows ``bandwidth_low`` and ``bandwidth_high``)
-     - 0.831, 2.29 MHz
-     - 0.696, 2.45 MHz
-     - 0.974, 2.25 MHz
+     - 0.829, 2.33 MHz
+     - 0.712, 2.44 MHz
+     - 0.975, 2.25 MHz
    * - closed-loop -3 dB bandwidth, lowest and highest
-     - 1.24, 3.87 MHz
-     - 1.03, 4.25 MHz
-     - 1.48, 3.78 MHz
+     - 1.24, 3.93 MHz
+     - 1.05, 4.24 MHz
+     - 1.48, 3.77 MHz
    * - phase margin, lowest
-     - 53.8°
+     - 53.7°
      - 53.5°
-     - 52.1°
+     - 52.2°
 
 At the trimmed point of tt's noise bench (code 12, icp 40, vctrl 0.919 V) the crossover is 2.03 MHz and the
 closed-loop -3 dB bandwidth 3.38 MHz.
@@ -546,7 +546,7 @@ The random jitter is an estimate, not a noise transient, because ngspice's devic
 bench ``noise`` takes the oscillator's impulse sensitivity from 36 charge kicks and each source's density from
 ``.noise``, shapes them by the loop at its own trimmed point, and integrates from 10 kHz to 20 MHz. The
 reference is an assumed profile, -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor, and the divider and
-buffer are edge-rate estimates. From the CI of 9d2b006:
+buffer are edge-rate estimates. From the CI of e45bb15:
 
 .. list-table::
    :header-rows: 1
@@ -575,32 +575,7 @@ buffer are edge-rate estimates. From the CI of 9d2b006:
    * - shares of the variance: pump, replica by charge sharing, reference, oscillator, filter resistor, divider, buffer
      - 52.0, 21.1, 13.0, 9.9, 3.4, 0.5, 0.03 %
    * - bench CPU
-     - 376 s
-
-   * - Figure
-     - tt
-   * - locked code, icp and vctrl
-     - 12, 40, 0.919 V
-   * - oscillator gain and capacitance on vctrl
-     - 155 MHz/V, 3.42 pF
-   * - pump current, UP and DN
-     - 389, 399 µA
-   * - noise duty of the pump, UP and DN (phase detector overlap)
-     - 3.08, 3.26 % (327 ps)
-   * - steering nodes' capacitance, src_p and src_n
-     - 0.39, 0.26 pF
-   * - loop crossover and closed-loop -3 dB
-     - 2.03, 3.38 MHz
-   * - oscillator phase noise at 1 and 10 MHz
-     - -114.0, -142.0 dBc/Hz
-   * - sensitivity rms
-     - 0.378
-   * - **jitter, 10 kHz to 20 MHz**
-     - **0.465 ps**
-   * - shares of the variance: pump, replica by charge sharing, reference, oscillator, filter resistor, divider, buffer
-     - 52.0, 21.1, 13.0, 9.9, 3.4, 0.5, 0.03 %
-   * - bench CPU
-     - 395 s
+     - 337 s
 
 .. image:: noise_tt.png
    :alt: Phase noise by source at tt
@@ -636,7 +611,7 @@ Not met or not built
 
 Every item below is also in ``signoff/pending`` with its figure and reason.
 
-- ``bandwidth_low`` is missed at every corner (0.831, 0.696 and 0.974 MHz against at least 1 MHz, model).
+- ``bandwidth_low`` is missed at every corner (0.829, 0.712 and 0.975 MHz against at least 1 MHz, model).
   The local gain of the tuning curve falls to about 0.4 of the chord near 1.4 V at 125 °C, because the top
   varactor tap was lowered to hold the oxide bound. No trim law closes it. The fix is a flat tuning curve with
   varactor taps from a supply-independent reference (design review T1 and T2).
@@ -644,7 +619,7 @@ Every item below is also in ``signoff/pending`` with its figure and reason.
   then not start (design review T10). The tank is to be redrawn around the coil's feed, with the buses'
   resistance carried in every bench.
 - The transistor oscillator in motion has not been compared with the model at ss and ff (design review T5).
-- The varactor taps are fractions of vdd, so the supply pushes the frequency by -66, -51 and -68 MHz/V, and no bench
+- The varactor taps are fractions of vdd, so the supply pushes the frequency by -67, -52 and -68 MHz/V, and no bench
   applies reference-rate ripple on vdd (design review T8).
 - The phase detector's reset overlap is to be retuned. With the tank on vctrl the pump's gain near lock is
   1.08 to 1.23 times Icp at the corners and up to 1.62 times at ss with low passives (design review T3).
@@ -652,5 +627,4 @@ Every item below is also in ``signoff/pending`` with its figure and reason.
 - There is no netlist of the joined top level, and no layout of any block but the tank.
 - The model step's settling time and static offset follow the time points at the pump's 10 ps edges, so
   ``model_settling`` is read to about 7 % at ss and ff (model, development runs of the step at ss and ff).
-- The whole sign-off run took 209.5 CPU minutes in the CI of 9d2b006 and 198.5 in that of 72244aa with the
-  same benches, against the project's budget of 200.
+

@@ -37,7 +37,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Three varactor sections with staggered gate bias, local gain held to 0.88 to 1.12 of the chord.
      - ``vco_tune.gain_ratio_min`` and ``gain_ratio_max``; ``bandwidth_low`` and ``phase_margin`` in the model
        bench. Since the oxide repair (L3) the ratio is 0.39 to 1.34 at ss on the extracted tank's fully swept
-       codes (CI of 9d2b006), and ``bandwidth_low`` is open (T2).
+       codes (CI of e45bb15), and ``bandwidth_low`` is open (T2).
    * - S3
      - A pfet varactor with its diffusions on vctrl forms a channel above about 1.1 V at ss, so its gain collapses
        or reverses.
@@ -85,9 +85,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - minor
      - The mismatch is printed as a figure with a 10 % target; the spur stays far below its row.
      - ``block_pump`` gives 4.9 to 5.5 % over 0.4 to 1.4 V at 1.71 V. ``ref_spur`` (``pump``, 5 mismatch
-       samples a corner): -71.5, -73.1 and -71.2 dBc worst at tt, ss and ff (CI of 9d2b006).
+       samples a corner): -71.5, -73.1 and -71.2 dBc worst at tt, ss and ff (CI of e45bb15).
        ``pump_mirror`` holds each UP and DN output to its setting: 3.97, 5.58 and 4.26 % worst, with UP/DN
-       mismatch 4.84, 6.41 and 5.08 % (CI of 9d2b006).
+       mismatch 4.84, 6.41 and 5.08 % (CI of e45bb15).
    * - M4
      - The tank had no vdd, so off-state bank switches could not be pulled up.
      - minor
@@ -114,7 +114,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - minor
      - Not changed. The IP has no bandgap and the supply ratio is the stablest voltage on chip. The effect is
        carried in the vctrl and gain budgets.
-     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``, extracted tank): 0.694 to 1.047 V over tt, ss and ff (CI of 9d2b006). The supply
+     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``, extracted tank): 0.694 to 1.047 V over tt, ss and ff (CI of e45bb15). The supply
        ratio also makes vdd act on the tuning through the varactor taps (T8).
    * - M9
      - The closed-loop -3 dB point is about 1.6 times the open-loop unity-gain frequency.
@@ -203,13 +203,13 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - serious
      - Off switch nodes parked at vdd/2, top tap at 1.25 V, a flatter ``i_vco``, tail at 85 times its diode.
      - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.848, 1.754 and
-       1.933 V at tt, ss and ff on the extracted tank (CI of 9d2b006). The amplitude still spans 0.40 to 1.37 V.
+       1.933 V at tt, ss and ff on the extracted tank (CI of e45bb15). The amplitude still spans 0.40 to 1.37 V.
    * - L4
      - 670 Ω gate resistors cost a third of the tank's Q.
      - serious
      - 2 kΩ gate resistors: tank Q at 2.4 GHz from 6.6 to 8.2 with the coil at tt, lag at 2.5 MHz under 1°.
      - ``vco_fm`` at tt, ss and ff (0.79 to 0.89° at 2.5 MHz, schematic tank) and ``vco_tune.q_total`` (8.0,
-       7.3 and 8.8 on the extracted tank, CI of 9d2b006, without the buses' resistance, T10); the model bench fits the bias pole and zero at every corner and
+       7.3 and 8.8 on the extracted tank, CI of e45bb15, without the buses' resistance, T10); the model bench fits the bias pole and zero at every corner and
        ``model/loop.py`` carries it.
    * - L5
      - The replica buffer had 43 to 48° of margin, and its 100 µA sink was below the largest pump current.
@@ -221,7 +221,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The ladder taps had no decoupling, and +20 mV on vdd moved code 16 by -62 MHz/V.
      - moderate
      - A 10 pF MIM on each tap.
-     - ``vco_tune`` prints the supply pushing within 5 ns of a step: -66, -51 and -68 MHz/V at tt, ss and ff (CI of 9d2b006). No bench puts
+     - ``vco_tune`` prints the supply pushing within 5 ns of a step: -67, -52 and -68 MHz/V at tt, ss and ff (CI of e45bb15). No bench puts
        reference-rate ripple on the supply yet (T8).
    * - L7
      - CI took 58 to 67 minutes, most of it three 50-minute transistor loops.
@@ -267,10 +267,10 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Two-run form at ss and ff, thin block measurements in the model, faults aimed at short benches.
      - The CPU seconds each bench prints; the sum is given with each landing. It was 193 CPU minutes of timed
        tool runs for both configurations and four faults in the CI of 0ccea62, and 311 in the CI of 56bac7d,
-       which added the flow and noise benches. The whole ``.ci/run`` of 9d2b006 took 209.5 CPU minutes
-       against 317 for 56bac7d by the same count, with the planted pump fault on the pump's own mirror row,
-       and the same benches took 198.5 in the run of 72244aa. The budget of 200 is not held with any margin
-       (``signoff/pending``, whole_run_cpu).
+       which added the flow and noise benches. The whole ``.ci/run`` took 317 CPU minutes for 56bac7d,
+       209.5 for 9d2b006 and 198.5 for 72244aa. In that of e45bb15 the two runs of ``signoff run`` took 167.2 CPU
+       minutes against the budget of 200 (168.8 for the whole ``.ci/run``), and ``make test`` now holds
+       their sum to the budget.
    * - P2
      - A settling run fully on the model would compare the model with itself.
      - serious
@@ -332,7 +332,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Window targets held as registers, a finished count only captured with its comparisons and the decision
        taken over the next cycles, the lock window likewise, the divider at two cycles a quotient bit with a
        16-bit remainder. No multicycle or false path.
-     - ``flow_setup`` in the ``flow`` bench: +0.91 ns of setup and +0.09 ns of hold at the worse of the slow and fast corners, no violation (CI of 9d2b006).
+     - ``flow_setup`` in the ``flow`` bench: +0.91 ns of setup and +0.09 ns of hold at the worse of the slow and fast corners, no violation (CI of e45bb15).
    * - T5
      - At ss and ff the settling run uses the model's own oscillator, so the model is never compared with the
        transistor oscillator in motion.
@@ -353,7 +353,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - moderate
      - The noise bench measures the steering nodes' capacitance and the current pulse, carries the replica's
        noise, and takes the plan's reference profile as a stated assumption.
-     - The ``jitter`` row in the ``noise`` bench: 0.465 ps at tt, with the replica's share 21 %, the pump's noise duty 3.1 to 3.3 % and the reference 13 % (CI of 9d2b006).
+     - The ``jitter`` row in the ``noise`` bench: 0.465 ps at tt, with the replica's share 21 %, the pump's noise duty 3.1 to 3.3 % and the reference 13 % (CI of e45bb15).
    * - T8
      - The taps are fractions of vdd, so vdd acts on the tuning (-51 to -76 MHz/V), and no bench applies
        reference-rate ripple on vdd.
@@ -365,7 +365,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The spur bench typed in code 8 at ss, where the loop chose 7.
      - minor
      - The spur bench takes its code by the sequencer's own search at vdd/2, measured in the bench.
-     - ``pump`` at every corner: code 12 at tt and 17 at ff in every sample, 7 or 8 at ss, where vdd/2 lies almost halfway between the two codes (CI of 9d2b006).
+     - ``pump`` at every corner: code 12 at tt and 17 at ff in every sample, 7 or 8 at ss, where vdd/2 lies almost halfway between the two codes (CI of e45bb15).
    * - T10
      - The drawn tank's buses (1.6 µm metal4 strips 570 µm long, the coil fed at one end) cost most of its Q,
        which the capacitance-only extraction hides: Q falls from 8.5 to about 1.4 with their resistance, and

@@ -288,7 +288,10 @@ Settle test read a slow start early
 Supply pushing at 8 ps steps
    At 8 ps steps the pushing pair stopped at the supply step's corner (timestep too small). With the corner
    moved to 30.004 ns it ran, but the fast window read -70.0 against -65.8 MHz/V at 4 ps at tt, so the pair
-   keeps 4 ps steps.
+   kept 4 ps steps at first. The fast window depends on where it starts after the step: with the step at
+   30.1 ns and the windows left at 31 and 62 ns it read -71.2 MHz/V. With both windows moved by the same
+   0.1 ns it reads -66.4 and -70.6 MHz/V against -65.8 and -70.8 at 4 ps, in 31 CPU s against 48 for the
+   pair (development runs of the pair alone at tt). The pair now runs at 8 ps in that form.
 
 Buffer
 ------
@@ -547,7 +550,7 @@ Loop bench silent for most of its run
    every 100 and 200 ns of simulated time, note their progress and resume, and the bench shows it on stderr.
    Over 150 ns at tt with one pause, feedback offsets moved by at most 0.013 ps and vctrl by 2 µV.
 
-Whole run over its CPU budget (open)
+Whole run over its CPU budget
    With the flow and noise benches in it, the whole ``.ci/run`` of 56bac7d took 317 CPU minutes (311 in its
    timed tool runs) against the project's 200. The largest items were the loop (81), the model bench (46),
    the planted pump fault, which reran the model bench at every corner (35), and the fit's oscillator decks,
@@ -556,17 +559,34 @@ Whole run over its CPU budget (open)
    the logic bench fitted at its own temperature, the pump fault caught by the pump's own mirror row, lighter
    spur, tuning, start-up, temperature and tank benches, jemalloc under the flow, and the transistor runs
    ended 25 % past the model's settling instead of 50 %. The same benches took 198.5 CPU minutes in the
-   run of 72244aa, so the budget is met in one run and missed in the other. What is left is mostly transistor time that rows read:
-   the whole loop at tt (38 CPU minutes), the tuning bench (33 over three corners), the two-run form at ss and
-   ff (30) and the model bench (24). Ending each transistor run a fixed count of cycles after its own settling
-   would save about 9 minutes more.
+   run of 72244aa, so the budget was met in one run and missed in the other.
+
+   The third attempt (e45bb15) cut what was left in the loop. Its oscillator decks and those of the fit run
+   at 10 ps, the transistor runs end the 20 judged cycles after 1.25 times the model's settling counted from
+   the first reference edge, and the runs before them pause just past the feedback edges they need. The
+   pushing pair runs at 8 ps. The two runs of ``signoff run`` took 167.2 CPU minutes (168.8 for the whole
+   ``.ci/run``, 40 minutes wall). Benches whose work did not change took 9 to 13 % less CPU than in the two
+   earlier runs, so this commit would have taken about 185 and 193 CPU minutes in those machine states.
+   ``make test`` now fails a run over 200 unless ``signoff/pending`` lists it.
 
 Lock figure read nearer the settling
    Ending the transistor runs 25 % past the model's settling instead of 50 % moved the judged window of 20
    reference cycles closer to the settling, and the lock figure rose from 0.116, 0.206 and 0.185 ps to 0.510,
    0.632 and 0.476 ps at tt, ss and ff (CI of 56bac7d against CI of 9d2b006), still a tenth of the 5 ps row. A
    transistor run that settles more than 25 % later than the model fails the bench as too short to settle,
-   and more than 20 % already fails ``model_settling``.
+   and more than 20 % already fails ``model_settling``. Ending the runs at the judged cycles, without ten
+   spare cycles and the 15 to 25 ns that a fixed 45 ns start left, gives 0.855, 0.893 and 0.900 ps (CI of
+   e45bb15).
+
+Loop at 10 ps against a fit at 8.333 ps
+   With the transistor loop at 10 ps steps and the fit's oscillator decks still at 8.333 ps, the free-running
+   start lay 1.57 MHz off the model's frequency instead of 0.10 MHz, and the overshoot mismatch at tt rose
+   from 15.4 to 17.3 % (development run at tt against the CI of 72244aa). Trapezoidal integration takes
+   about 0.19 % off an LC period at 42 points a cycle and 0.11 % at 50, so the fitted and the simulated
+   oscillator no longer matched. The fit's code, curve and divider decks now run at 10 ps as well. The start
+   then lies 0.15 MHz off, the overshoot mismatch is 15.6 %, and the ten cycles at ss correct vctrl by
+   -7.85 mV against -7.96 mV at 8.333 ps (development runs at tt, ss and ff). Over the same run at tt the
+   10 ps loop takes 14 % fewer Newton iterations (702,118 against 812,656).
 
 Transistor operating point lost its start voltage
    In the first ten-cycle check at ff, gmin and source stepping failed and vctrl started at 0.386 V instead of

@@ -21,7 +21,7 @@ measured oscillator gain, releases the loop and watches its lock. The datasheet 
 ## Results
 
 Every figure below comes from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of
-commit 9d2b006 (CI of 9d2b006). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
+commit e45bb15 (CI of e45bb15). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
 capacitance only, with its parallel fingers merged by `make pex`) and the schematics of the other blocks, or
 the model fitted to them. signoff labels these figures `schematic` because the other blocks have no layout.
 The extracted figures leave out the resistance of the tank's output buses, which the capacitance-only
@@ -37,14 +37,14 @@ yet met are listed in `signoff/pending` with their reason.
 | temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.748, 0.998 | 0.694, 0.978 | 0.834, 1.047 | extracted tank, `vco_temp` |
 | ref_spur, 5 samples | ≤ -42 dBc | -71.5 | -73.1 | -71.2 | extracted tank, `pump` (worst sample, code by the band search) |
 | duty, 10 samples | 45 to 55 % | 48.4 to 51.0 | 48.4 to 53.7 | 48.0 to 49.7 | schematic, `buffer` (driven at the extracted tank's amplitudes) |
-| lock_typical, lock_corners | ≤ 5 ps | 0.510 | 0.632 | 0.476 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| lock_typical, lock_corners | ≤ 5 ps | 0.855 | 0.893 | 0.900 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
 | power | ≤ 36 mW | 13.2 |  |  | extracted tank, `loop`, last 200 ns in lock |
-| bandwidth_low | ≥ 1 MHz | **0.831** | **0.696** | **0.974** | model of the extracted tank, `model` (open) |
-| bandwidth_high | ≤ 4 MHz | 2.29 | 2.45 | 2.25 | model, `model` |
-| phase_margin | ≥ 50° | 53.8 | 53.5 | 52.1 | model, `model` |
+| bandwidth_low | ≥ 1 MHz | **0.829** | **0.712** | **0.975** | model of the extracted tank, `model` (open) |
+| bandwidth_high | ≤ 4 MHz | 2.33 | 2.44 | 2.25 | model, `model` |
+| phase_margin | ≥ 50° | 53.7 | 53.5 | 52.2 | model, `model` |
 | temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
-| model_settling | ≤ 20 % | 0.9 | 9.7 | 12.5 | model against transistors, `loop` |
-| model_overshoot | ≤ 20 % | 15.4 | 0.1 | 4.9 | model against transistors, `loop` |
+| model_settling | ≤ 20 % | 4.7 | 12.0 | 14.6 | model against transistors, `loop` |
+| model_overshoot | ≤ 20 % | 15.6 | 0.4 | 4.3 | model against transistors, `loop` |
 | jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 0.465 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
 | logic_bench | 0 failures | 0 |  |  | model at tt and RTL, `logic` |
 | logic_reset | 0 unknown | 0 |  |  | RTL in Icarus, `logic_reset` |
@@ -65,26 +65,26 @@ Beside the rows the benches print, in the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| bank code and icp chosen by the cold start at -40 °C | 11, 39 | 6, 36 | 17, 40 | `model` |
-| bank code and icp chosen by the cold start at 125 °C | 12, 45 | 7, 44 | 18, 47 | `model` |
-| cold start from reset to `locked`, longest | 255.2 µs | 255.2 µs | 255.2 µs | `model` |
-| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 18.0, 13.9 | 19.5, 15.8 | 15.7, 12.1 | `model` |
+| bank code and icp chosen by the cold start at -40 °C | 11, 39 | 6, 37 | 17, 40 | `model` |
+| bank code and icp chosen by the cold start at 125 °C | 12, 46 | 7, 44 | 18, 47 | `model` |
+| cold start from reset to `locked`, longest | 255.2 µs | 252.5 µs | 255.3 µs | `model` |
+| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 18.1, 13.9 | 19.6, 15.8 | 15.8, 12.1 | `model` |
 | worst margin, per-cycle model | 56.4° | 57.3° | 53.8° | `model` |
-| closed-loop -3 dB bandwidth, lowest and highest | 1.24, 3.87 MHz | 1.03, 4.25 MHz | 1.48, 3.78 MHz | `model` |
+| closed-loop -3 dB bandwidth, lowest and highest | 1.24, 3.93 MHz | 1.05, 4.24 MHz | 1.48, 3.77 MHz | `model` |
 | local gain over the chord, 0.4 to 1.4 V, fully swept codes | 0.61 to 1.10 | 0.39 to 1.34 | 0.85 to 1.07 | `vco_tune` |
 | tank and coil Q at the locked point | 8.0 | 7.3 | 8.8 | `vco_tune` |
-| supply pushing within 5 ns of a step | -66 MHz/V | -51 MHz/V | -68 MHz/V | `vco_tune` |
+| supply pushing within 5 ns of a step | -67 MHz/V | -52 MHz/V | -68 MHz/V | `vco_tune` |
 | capacitance on vctrl at 0.9 V | 3.65 pF | 3.41 pF | 3.78 pF | `vco_tune` |
 | bank code by the band search, 5 samples | 12, 12, 12, 12, 12 | 8, 7, 8, 7, 7 | 17, 17, 17, 17, 17 | `pump` |
 | pump UP/DN mismatch, worst over every bit and code 63 at 0.4 to 1.4 V | 4.84 % | 6.41 % | 5.08 % | `pump_mirror` |
-| bank code and icp by the controller's rules, transistor run's locked vctrl | 12, 40, 0.918 V (27 °C) | 7, 44, 0.788 V (125 °C) | 17, 40, 0.937 V (-40 °C) | `loop` |
-| settling, model and transistors | 1080, 1070 ns | 1590, 1450 ns | 540, 480 ns | `loop` |
-| overshoot, model and transistors | 57.7, 50.0 % | 71.6, 71.7 % | 55.8, 58.6 % | `loop` |
-| static phase offset at tt | -2.3 ps |  |  | `loop` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 658, 490, 2285 | 622, 465, 923 | 709, 479, 893 |  |
+| bank code and icp by the controller's rules, transistor run's locked vctrl | 12, 41, 0.927 V (27 °C) | 7, 44, 0.797 V (125 °C) | 17, 40, 0.947 V (-40 °C) | `loop` |
+| settling, model and transistors | 1110, 1060 ns | 1590, 1420 ns | 550, 480 ns | `loop` |
+| overshoot, model and transistors | 59.1, 51.1 % | 70.5, 70.8 % | 56.8, 59.4 % | `loop` |
+| static phase offset at tt | -2.0 ps |  |  | `loop` |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 538, 390, 1561 | 480, 388, 712 | 569, 390, 681 |  |
 
 The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C, where the oscillator's local gain is
-lowest, and the worst phase margin at ff (52.1°, trimmed at -40 °C and run at 125 °C) lies at the same vctrl.
+lowest, and the worst phase margin at ff (52.2°, trimmed at -40 °C and run at 125 °C) lies at the same vctrl.
 At ss and ff the transistor loop would take well over 30 CPU minutes, so the two-run form stands in there: a
 settling run with the oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter,
 bias and comparators on transistors, then ten reference cycles on the whole transistor deck started in lock.
@@ -114,7 +114,9 @@ holds `sky130A`:
 - `make test` is what CI runs: the unit tests, the pending list, the tank's layout and its merged extraction
   (`make pex`), `signoff run signoff/tank.toml`, and `signoff run signoff/pll.toml` at every corner with its
   faults. Each whole run lands in `build/signoff/tank/` or `build/signoff/pll/` (`report.json`, and each
-  bench's files under `spec/BENCH/CORNER/`).
+  bench's files under `spec/BENCH/CORNER/`). GNU time records each run's CPU in `build/cpu_tank.time` and
+  `build/cpu_pll.time`, and `benches/budget.tcl` prints their sum and fails it over the project's budget of
+  200 CPU minutes.
 
 Tools: ngspice 45, OpenVAF, Verilator 5, Icarus Verilog 13, Magic, netgen, KLayout, OpenROAD and Yosys with
 the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6, GNU time (`/usr/bin/time`), GNU make, patch, Python 3
@@ -127,15 +129,15 @@ The project needs `signoff`, which is installed on the machine and judges every 
 Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run ends `SIGNOFF OPEN`, which lists
 what is pending and why.
 
-A whole `.ci/run` of commit 9d2b006 took 54 minutes on 8 cores and 209.5 CPU minutes (GNU time over the
-whole `.ci/run`, both configurations and their four faults included), and one of commit 72244aa, which
-changed only text, plots and a test helper, took 51 minutes and 198.5 CPU minutes. The project allows itself
-200 (`signoff/pending`, whole_run_cpu), so the same work lies either side of it, and the run of 56bac7d took
-317 by the same count. signoff runs the benches side by side, so the load average stayed near 8 for the first
-half hour and near 1 while the tt loop and the faults ran on their own. The same deck's CPU seconds differ by
-up to about a tenth between runs (the whole transistor loop at tt took 2,121 and 1,938 s). The longest bench
-is `loop` at tt (35 to 38 CPU minutes), then `vco_tune` (33 over three corners) and the loop's two-run form at
-ss and ff (26 to 30).
+The two `signoff run`s of the `.ci/run` of commit e45bb15 took 167.2 CPU minutes (4.4 for the tank's
+configuration and 162.8 for the PLL's with its faults, by GNU time in `make test`), against the project's
+budget of 200, and 38 minutes of wall time on 8 cores. The whole `.ci/run` took 168.8 CPU minutes and 40
+minutes. The same count over the whole `.ci/run` gave 317 CPU minutes for commit 56bac7d, 209.5 for 9d2b006
+and 198.5 for 72244aa. signoff runs the benches side by side, so the load average stayed near 8 for the
+first 15 minutes and near 1 while the tt loop and the faults ran on their own. The same deck's CPU seconds
+differ by up to about a fifth between runs: benches whose work did not change since 72244aa (`vco_start`,
+`vco_temp`, `pump`) took 15 to 21 % less CPU in this run. The longest bench is `loop` at tt (26 CPU minutes),
+then `vco_tune` (26.5 over three corners) and the loop's two-run form at ss and ff (23).
 
 | Target | What it runs | Results in |
 |---|---|---|
@@ -188,9 +190,9 @@ floor. The loop shapes each source, and the result is integrated from 10 kHz to 
 | sensitivity rms | 0.378 |
 | **jitter, 10 kHz to 20 MHz** | **0.465 ps** |
 | shares of the variance: pump, replica by charge sharing, reference, oscillator, filter resistor, divider, buffer | 52.0, 21.1, 13.0, 9.9, 3.4, 0.5, 0.03 % |
-| bench CPU | 376 s |
+| bench CPU | 337 s |
 
-The figures come from the whole run of 9d2b006. The stretch row (1.2 ps) is met too.
+The figures come from the whole run of e45bb15. The stretch row (1.2 ps) is met too.
 
 ## Controller
 
@@ -222,7 +224,7 @@ is decided while the next one counts. The divider takes two cycles a quotient bi
 difference, and icp is half the quotient plus one, rounded down, which equals round(TRIM_K / difference).
 
 The model's cold start at production windows takes 252.5 to 255.2 µs from reset release to `locked` at tt
-(model bench, CI of 9d2b006), within 0.2 % of the 254.8 µs before the controller's timing was closed, and the RTL
+(model bench, CI of e45bb15), within 0.2 % of the 254.8 µs before the controller's timing was closed, and the RTL
 bench reaches `cal_done` after 24,150 reference cycles.
 
 ### Through the stock flow
@@ -241,7 +243,7 @@ It then times the routed layout with its extracted parasitics in one OpenROAD se
 power at the typical library in a third and counts the layout's figures in a fourth. A missing or unparsed
 report, a driver without parasitics, a corner without a timed path and an unconstrained endpoint or input each
 fail the bench. The power is OpenROAD's estimate with both clocks at 100 MHz, the inputs held and every other
-net toggling once in ten cycles. In the whole run of 9d2b006 it printed:
+net toggling once in ten cycles. In the whole run of e45bb15 it printed:
 
 | Figure | Value |
 |---|---|
@@ -250,7 +252,7 @@ net toggling once in ten cycles. In the whole run of 9d2b006 it printed:
 | router DRC markers, antenna nets, unrouted nets | 0, 0, 0 |
 | core area and cells | 65,746 µm², 2940 |
 | power at 100 MHz in lock (the flow's estimate, tt) | 4.99 mW |
-| CPU of the bench, of which the flow | 808 s, 789 s |
+| CPU of the bench, of which the flow | 745 s, 728 s |
 
 ## Model
 
@@ -289,8 +291,8 @@ LVS.
 | tank_tune_high, extracted (≥ 2.46 GHz) | 2.696 | 2.615 | 2.764 |
 | the same deck with the schematic tank | 2.898 | 2.803 | 2.978 |
 
-The figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit 9d2b006, which ended
-SIGNOFF PASS. The deck runs at the loop's 8.333 ps step, which reads the top of the range about 0.15 % below
+The figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit e45bb15, which ended
+SIGNOFF PASS. The deck runs at 8.333 ps steps, which read the top of the range about 0.15 % below
 the 3 ps step of earlier runs.
 
 The cell covers 105,352 µm² (about 650 by 163 µm), and extraction adds 3.8 pF of wiring in all. Extraction
@@ -314,7 +316,7 @@ Against the schematic tank (CI of 27e8b5e), the extracted tank (CI of 0ccea62) m
 | tune_high, schematic and extracted tank | 2.893, 2.700 GHz | 2.799, 2.618 GHz | 2.973, 2.768 GHz |
 | shift of tune_high | -6.7 % | -6.5 % | -6.9 % |
 | bank code and locked vctrl in the loop bench, schematic tank (CI of 27e8b5e) | 18, 0.854 V | 13, 0.795 V | 24, 0.905 V |
-| bank code and the transistor run's locked vctrl, extracted tank (CI of 9d2b006) | 12, 0.918 V | 7, 0.788 V | 17, 0.937 V |
+| bank code and the transistor run's locked vctrl, extracted tank (CI of e45bb15) | 12, 0.927 V | 7, 0.797 V | 17, 0.947 V |
 | capacitance on vctrl at 0.9 V, schematic and extracted tank | 2.35, 3.64 pF | 2.07, 3.40 pF | 2.54, 3.77 pF |
 
 The drawn tank puts about 1.3 pF more on vctrl, so C2's MIM was cut from 1.475 to 0.2 pF and C1 raised by a
