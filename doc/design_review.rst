@@ -269,8 +269,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        tool runs for both configurations and four faults in the CI of 0ccea62, and 311 in the CI of 56bac7d,
        which added the flow and noise benches. The whole ``.ci/run`` took 317 CPU minutes for 56bac7d,
        209.5 for 9d2b006 and 198.5 for 72244aa. In that of e45bb15 the two runs of ``signoff run`` took 167.2 CPU
-       minutes against the budget of 200 (168.8 for the whole ``.ci/run``), and ``make test`` now holds
-       their sum to the budget.
+       minutes against the budget of 200 (168.8 for the whole ``.ci/run``), and 170.4 in that of b28d74b.
+       ``make test`` now holds their sum to the budget.
    * - P2
      - A settling run fully on the model would compare the model with itself.
      - serious

@@ -565,8 +565,9 @@ Whole run over its CPU budget
    at 10 ps, the transistor runs end the 20 judged cycles after 1.25 times the model's settling counted from
    the first reference edge, and the runs before them pause just past the feedback edges they need. The
    pushing pair runs at 8 ps. The two runs of ``signoff run`` took 167.2 CPU minutes (168.8 for the whole
-   ``.ci/run``, 40 minutes wall). Benches whose work did not change took 9 to 13 % less CPU than in the two
-   earlier runs, so this commit would have taken about 185 and 193 CPU minutes in those machine states.
+   ``.ci/run``, 40 minutes wall), and 170.4 with the same figures in the run of b28d74b. Benches whose work
+   did not change took 9 to 13 % less CPU in the run of e45bb15 than in the two earlier runs, so that commit
+   would have taken about 185 and 193 CPU minutes in those machine states.
    ``make test`` now fails a run over 200 unless ``signoff/pending`` lists it.
 
 Lock figure read nearer the settling

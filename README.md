@@ -132,7 +132,8 @@ what is pending and why.
 The two `signoff run`s of the `.ci/run` of commit e45bb15 took 167.2 CPU minutes (4.4 for the tank's
 configuration and 162.8 for the PLL's with its faults, by GNU time in `make test`), against the project's
 budget of 200, and 38 minutes of wall time on 8 cores. The whole `.ci/run` took 168.8 CPU minutes and 40
-minutes. The same count over the whole `.ci/run` gave 317 CPU minutes for commit 56bac7d, 209.5 for 9d2b006
+minutes. The run of b28d74b, which changed text and removed three unused save lines, gave the same figures
+in 170.4 CPU minutes (171.9 for its `.ci/run`, 39 minutes). The same count over the whole `.ci/run` gave 317 CPU minutes for commit 56bac7d, 209.5 for 9d2b006
 and 198.5 for 72244aa. signoff runs the benches side by side, so the load average stayed near 8 for the
 first 15 minutes and near 1 while the tt loop and the faults ran on their own. The same deck's CPU seconds
 differ by up to about a fifth between runs: benches whose work did not change since 72244aa (`vco_start`,
