@@ -6,6 +6,7 @@
 .include circuits/coil.spice
 .include circuits/bias.spice
 .include circuits/cml2cmos.spice
+.include circuits/tank_buses.spice
 
 .option method=trap
 
@@ -29,9 +30,9 @@ vctrl vctrl 0 pwl(0 0.2 4n 0.2 4.2n 0.3 13.0n 0.3 13.2n 0.4 22.0n 0.4 22.2n 0.5 
 
 * OSCILLATORS
 * Two complete oscillators, each with its own bias block, buffer and load: one on the extracted tank
-* of cells.spice with its fingers merged, and one on the renamed schematic copy. Neither carries an
-* estimate of wiring, so that their difference is the extraction alone. The bias outputs that the
-* pump and comparators use are held by diode-connected loads as in the loop.
+* of cells.spice with its fingers merged and its buses' resistance, which the capacitance-only
+* extraction leaves out, and one on the renamed schematic copy with no wiring at all. The bias
+* outputs that the pump and comparators use are held by diode-connected loads as in the loop.
 .subckt tank_oscillator vdd vctrl bank4 bank3 bank2 bank1 bank0 pd outp outn
 xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
 xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -47,7 +48,8 @@ cadc clk_adc 0 150f
 .ends tank_oscillator
 
 xosc_extracted vdd vctrl bank4 bank3 bank2 bank1 bank0 pd outp_extracted outn_extracted tank_oscillator
-xtank_extracted vdd 0 outp_extracted outn_extracted vctrl bank4 bank3 bank2 bank1 bank0 tank
+xbuses_extracted outp_extracted outn_extracted pin_p pin_n tank_buses
+xtank_extracted vdd 0 pin_p pin_n vctrl bank4 bank3 bank2 bank1 bank0 tank
 ikick_extracted 0 outp_extracted pulse(0 200u 0 10p 10p 200p)
 
 xosc_schematic vdd vctrl bank4 bank3 bank2 bank1 bank0 pd outp_schematic outn_schematic tank_oscillator

@@ -461,10 +461,12 @@ echo "tank_vctrl_v = $&lock_vctrl" >> tank.txt
 
 * TANK Q AT 2.4 GHZ
 * The tank and the coil are driven apart by 1 A differential AC currents at the locked point, so
-* the core's negative resistance and the buffer stay out of the figure.
+* the core's negative resistance and the buffer stay out of the figure. The tank is driven once at
+* its pins and once through its buses from the coil's feed, which gives the Q that the buses cost.
 circbyline * tank and coil at the locked point
 circbyline .include header.spice
 circbyline .include cells.spice
+circbyline .include circuits/tank_buses.spice
 circbyline vdd vdd 0 $&vdd_level
 circbyline vctrl vctrl 0 $&lock_vctrl
 circbyline vb4 bank4 0 $&level4
@@ -474,16 +476,23 @@ circbyline vb1 bank1 0 $&level1
 circbyline vb0 bank0 0 $&level0
 circbyline xtank vdd 0 tank_p tank_n vctrl bank4 bank3 bank2 bank1 bank0 tank
 circbyline itank tank_n tank_p dc 0 ac 1
+circbyline xbuses feed_p feed_n bused_p bused_n tank_buses
+circbyline xtank_bused vdd 0 bused_p bused_n vctrl bank4 bank3 bank2 bank1 bank0 tank
+circbyline ifeed feed_n feed_p dc 0 ac 1
 circbyline xcoil coil_p coil_n 0 coil
 circbyline icoil coil_n coil_p dc 0 ac 1
 circbyline .end
 ac lin 1 2.4e9 2.4e9
 let tank_g_s = real(1/(v(tank_p) - v(tank_n)))
 let tank_b_s = imag(1/(v(tank_p) - v(tank_n)))
+let bused_g_s = real(1/(v(feed_p) - v(feed_n)))
+let bused_b_s = imag(1/(v(feed_p) - v(feed_n)))
 let coil_g_s = real(1/(v(coil_p) - v(coil_n)))
 let coil_b_s = imag(1/(v(coil_p) - v(coil_n)))
 echo "tank_g_s = $&tank_g_s" >> tank.txt
 echo "tank_b_s = $&tank_b_s" >> tank.txt
+echo "bused_g_s = $&bused_g_s" >> tank.txt
+echo "bused_b_s = $&bused_b_s" >> tank.txt
 echo "coil_g_s = $&coil_g_s" >> tank.txt
 echo "coil_b_s = $&coil_b_s" >> tank.txt
 .endc

@@ -5,7 +5,8 @@ The plan was reviewed before design by reading and arithmetic on the kit's model
 A second reading of the plan raised one more case (R1), checked here by simulation. The first closed loop was
 then reviewed from its netlists and short block runs (L1 to L12), and the revised plan once more (P1 to P5).
 The corners, the drawn tank, the controller and the model were reviewed from the landed files with short runs
-at one corner each (T1 to T10), and the revised tank plan once more (Q1 to Q5).
+at one corner each (T1 to T10), the revised tank plan once more (Q1 to Q5), and the controller's timing,
+the jitter estimate and the datasheet after that (U1 to U5).
 Each finding below names its failing case, its severity, the fix taken, and the test or run that covers it.
 Where that test belongs to a part that is not built yet, the part is named and the item stays in
 ``signoff/pending``. Every figure here is from the transistor schematics, or from the fitted model where a row
@@ -406,3 +407,40 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The calculation at each temperature with the via and plate stacks counted, compared once with Magic's
        resistance extraction. Part of the tank's redraw, not built yet.
      - The calculation's tests and the recorded comparison (to be built).
+   * - U1
+     - The transistor run ends 1.25 times the model's settling plus the judged cycles, and each settling is
+       read against its own run's last offset, so a transistor loop slower than that is read on a truncated
+       tail and ``model_settling`` can pass while the window has not settled.
+     - serious
+     - A run long enough for a settling up to 1.5 times the model's, or both read on the same run length, and
+       a judged window whose first and last offsets differ by more than about 1 ps fails. Not built yet
+       (``signoff/pending``, review_u1).
+     - The loop bench, with a test of a slow tail (to be built).
+   * - U2
+     - No planted fault moves a row of the model, because the pump's mirror fault was retargeted to the
+       project's own schematic row.
+     - serious
+     - A circuit fault whose ``fails`` names a row of the model, budgeted in the whole run. Not built yet
+       (``signoff/pending``, review_u2).
+     - The faults of the whole run (to be built).
+   * - U3
+     - The oscillator's slow noise is taken on the density summed over devices, so sources of opposite
+       effective sensitivity cancel or add wrongly.
+     - moderate
+     - Slow noise per device or per group of one effective sensitivity, each squared on its own. Not built yet
+       (``signoff/pending``, review_u3).
+     - A test with that known answer and the noise bench (to be built).
+   * - U4
+     - The pending list still held plan figures that the plan no longer states, and the tuning bench reads
+       bits 2 to 4 of the bank before their switch nodes settle.
+     - minor
+     - The pending list follows the plan, and the bench reads the bank settled. Not built yet
+       (``signoff/pending``, review_u4).
+     - ``vco_tune`` (to be built).
+   * - U5
+     - The duty row holds on its ten samples, but at ss the samples' mean plus three σ is 56.6 %, so about 2 %
+       of parts would leave 45 to 55 %.
+     - serious
+     - The buffer's trip point centred and its input mismatch cut, checked at the final tank's amplitudes,
+       with an own row on the duty's 3σ statistic. Not built yet (``signoff/pending``, review_u5).
+     - The ``buffer`` bench with ``statistic = "3sigma"`` at every corner (to be built).

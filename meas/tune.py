@@ -12,7 +12,7 @@ FULL = tuple(round(0.2 + 0.1 * step, 1) for step in range(15))  # points of a fu
 ENDS = (0.2, 0.3, 1.5, 1.6)  # points of every sweep
 TUNE_COLUMNS = ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f", "full_sweep"]
 TANK_NAMES = ["push_step_v", "push_hold_fast_hz", "push_step_fast_hz", "push_hold_slow_hz", "push_step_slow_hz",
-              "tank_code", "tank_vctrl_v", "tank_g_s", "tank_b_s", "coil_g_s", "coil_b_s"]
+              "tank_code", "tank_vctrl_v", "tank_g_s", "tank_b_s", "bused_g_s", "bused_b_s", "coil_g_s", "coil_b_s"]
 
 
 def sweeps(rows):
@@ -182,10 +182,15 @@ def tank_figures(pairs):
             raise MeasureError(f"{name}: no frequency measured")
     if not values["tank_g_s"] > 0 or not values["coil_g_s"] > 0:
         raise MeasureError("the tank and the coil must both have loss")
-    if not values["tank_b_s"] > 0:
+    if not values["tank_b_s"] > 0 or not values["bused_b_s"] > 0:
         raise MeasureError("the tank is not capacitive at 2.4 GHz")
+    if not values["bused_g_s"] >= values["tank_g_s"]:
+        raise MeasureError("the tank through its buses has less loss than at its pins")
     if not values["coil_b_s"] < 0:
         raise MeasureError("the coil is not inductive at 2.4 GHz")
+    coil_loss = -values["coil_g_s"] / values["coil_b_s"]
+    q_total = 1 / (values["tank_g_s"] / values["tank_b_s"] + coil_loss)
+    q_total_buses = 1 / (values["bused_g_s"] / values["bused_b_s"] + coil_loss)
     step = values["push_step_v"]
     fast = (values["push_step_fast_hz"] - values["push_hold_fast_hz"]) / step
     slow = (values["push_step_slow_hz"] - values["push_hold_slow_hz"]) / step
@@ -196,7 +201,10 @@ def tank_figures(pairs):
         figure("q_vctrl_v", values["tank_vctrl_v"], 3),
         figure("q_tank", values["tank_b_s"] / values["tank_g_s"]),
         figure("q_coil", -values["coil_b_s"] / values["coil_g_s"]),
-        figure("q_total", 1 / (values["tank_g_s"] / values["tank_b_s"] - values["coil_g_s"] / values["coil_b_s"])),
+        figure("q_total", q_total),
+        figure("q_tank_buses", values["bused_b_s"] / values["bused_g_s"]),
+        figure("q_total_buses", q_total_buses),
+        figure("q_bus_cost_pct", 100 * (1 - q_total_buses / q_total), 3),
     ]
 
 

@@ -7,7 +7,8 @@ VOLTS = [round(0.2 + 0.1 * step, 3) for step in range(15)]
 ENDS = [0.2, 0.3, 0.9, 1.5, 1.6]
 TANK = {"push_step_v": 0.05, "push_hold_fast_hz": 2.40e9, "push_step_fast_hz": 2.40e9 - 1.5e6,
         "push_hold_slow_hz": 2.41e9, "push_step_slow_hz": 2.41e9 + 2e6, "tank_code": 16, "tank_vctrl_v": 0.87,
-        "tank_g_s": 1e-3, "tank_b_s": 3e-2, "coil_g_s": 2e-3, "coil_b_s": -3.1e-2}
+        "tank_g_s": 1e-3, "tank_b_s": 3e-2, "bused_g_s": 1.5e-3, "bused_b_s": 3e-2, "coil_g_s": 2e-3,
+        "coil_b_s": -3.1e-2}
 
 
 def table(path, frequency, codes=2, cap=lambda code, volts: 1e-12, amp=lambda code, volts: 0.8, ends=()):
@@ -192,6 +193,15 @@ def test_pushing_and_q_known_answer(tmp_path):
     assert got["q_coil"] == pytest.approx(15.5)
     assert got["q_total"] == pytest.approx(1 / (1 / 30 + 1 / 15.5), rel=1e-3)
     assert got["q_code"] == 16
+    assert got["q_tank_buses"] == pytest.approx(20)
+    q_total_buses = 1 / (1 / 20 + 1 / 15.5)
+    assert got["q_total_buses"] == pytest.approx(q_total_buses, rel=1e-3)
+    assert got["q_bus_cost_pct"] == pytest.approx(100 * (1 - q_total_buses * (1 / 30 + 1 / 15.5)), abs=0.05)
+
+
+def test_buses_that_lower_loss_fail(tmp_path):
+    with pytest.raises(MeasureError, match="less loss"):
+        tune.tank_figures(tank_file(tmp_path / "tank.txt", bused_g_s=0.5e-3))
 
 
 @pytest.mark.parametrize("change, message", [
@@ -199,6 +209,8 @@ def test_pushing_and_q_known_answer(tmp_path):
     ({"coil_b_s": 3.1e-2}, "not inductive"),
     ({"push_step_fast_hz": 0}, "no frequency"),
     ({"coil_g_s": None}, "no coil_g_s"),
+    ({"bused_g_s": None}, "no bused_g_s"),
+    ({"bused_b_s": -3e-2}, "not capacitive"),
 ])
 def test_bad_tank_values_fail(tmp_path, change, message):
     with pytest.raises(MeasureError, match=message):

@@ -1,6 +1,7 @@
 Phase detector, charge pump and loop filter with aligned and offset edges, tank on vctrl
 .include header.spice
 .include cells.spice
+.include circuits/tank_buses.spice
 .option method=trap
 .param toff=0 feedback_low=0 reference_low=0
 .csparam vdd_level={vdd}
@@ -44,7 +45,8 @@ cw vctrl 0 50f
 vout_p out_p 0 {vdd/2}
 vout_n out_n 0 {vdd/2}
 vtank vctrl tank_v 0
-xtank vdd 0 out_p out_n tank_v lo lo lo lo lo tank
+xbuses out_p out_n pin_p pin_n tank_buses
+xtank vdd 0 pin_p pin_n tank_v lo lo lo lo lo tank
 
 * VCTRL HOLD
 * 1 ohm for the capacitance and the held currents, 1 GOhm otherwise.
