@@ -6,14 +6,16 @@ cd $out
 drc off
 
 # HELPERS
-# Coordinates are microns, snapped to the 5 nm grid.
+# Coordinates are microns, snapped to the 5 nm grid. The coil's feed is at the origin, outp above the
+# x axis and outn below it.
 
 proc um {value} {
     return [format "%.3fum" [expr {round($value * 200) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -60,20 +62,113 @@ proc device {name args} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__$name {*}$args]
 }
 
+# CUT COUNTS
+# Magic fills a contact area with squares (border, size, space from the kit's cifoutput rules); the
+# counts below follow the same rule, so the record holds the cuts that reach the GDS.
+
+array set grid {
+    licon {0 0.17 0.17}
+    mcon {0 0.17 0.19}
+    via1 {0.055 0.15 0.17}
+    via2 {0.04 0.2 0.2}
+    via3 {0.06 0.2 0.2}
+    via4 {0.19 0.8 0.8}
+}
+
+proc cuts {type length} {
+    global grid
+    lassign $grid($type) border size space
+    return [expr {max(0, int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-6)))}]
+}
+
+proc cut_area {type x1 y1 x2 y2} {
+    return [expr {[cuts $type [expr {abs($x2 - $x1)}]] * [cuts $type [expr {abs($y2 - $y1)}]]}]
+}
+
+# BUS RECORD
+# build/layout/tank_buses.tsv: the outp and outn straps and the capacitor groups along them, for the
+# buses' resistance calculation.
+
+set record [open tank_buses.tsv w]
+puts $record "# drawn tank's outp and outn buses: um along x, fF to the virtual ground, cuts and squares"
+puts $record "# feed SIDE X | strap SIDE X1 X2 WIDTH LAYERS CUTS | group SIDE NAME X1 X2 COUNT UNIT_CAP_FF STACK"
+
+proc record {args} {
+    global record
+    puts $record [join $args "\t"]
+}
+
+proc fmt {value} {
+    return [format "%.3f" $value]
+}
+
+proc stack_text {pairs} {
+    set items {}
+    foreach {layer value} $pairs {
+        lappend items "$layer=[expr {[string is integer $value] ? $value : [fmt $value]}]"
+    }
+    return [join $items ","]
+}
+
+# Straps are metal4 and metal5, painted and recorded together, outp over the axis and outn its mirror
+# image under it. Magic will not stack via4 on a MIM's top-plate contact, so the via4 areas are
+# separate rectangles clear of every plate (given here as upper-half boxes for each side).
+proc strap {x1 x2 y1 y2 stitches} {
+    foreach {side sign} {outp 1 outn -1} {
+        rect metal4 $x1 [expr {$sign * $y1}] $x2 [expr {$sign * $y2}]
+        rect metal5 $x1 [expr {$sign * $y1}] $x2 [expr {$sign * $y2}]
+        set count 0
+        foreach box [dict get $stitches $side] {
+            lassign $box sx1 sy1 sx2 sy2
+            rect via4 $sx1 [expr {$sign * $sy1}] $sx2 [expr {$sign * $sy2}]
+            incr count [cut_area via4 $sx1 $sy1 $sx2 $sy2]
+        }
+        record strap $side [fmt $x1] [fmt $x2] [fmt [expr {$y2 - $y1}]] metal4,metal5 $count
+    }
+}
+
+# MIM capacitors
+# C from the kit's own area and perimeter densities, read off the parameterised cell.
+proc mim_ff {cell} {
+    array set p [cellname property $cell parameters]
+    return [expr {$p(carea) * $p(w) * $p(l) + $p(cperi) * 2 * ($p(w) + $p(l))}]
+}
+
+# The kit's cell has its top-plate contact over the whole plate less 0.2 um, and a bottom-plate via3
+# column on its right side. Every MIM on a strap is turned so that column faces the x axis, clear of
+# the strap, with the top-plate contact starting 0.5 um inside the strap's inner edge.
+proc mim_top_cuts {side} {
+    set contact [expr {$side - 0.4}]
+    return [cut_area via3 0 0 $contact $contact]
+}
+
+set strap_inner 2.6
+proc mim_y {side} {
+    global strap_inner
+    return [expr {$strap_inner + $side / 2.0 - 0.93 + 0.5}]
+}
+
 # DEVICES
 # The kit's own parameterised cells, one per size. Resistors are drawn without guard rings, because
 # Magic adds every p+ tap on vss to the source area of one varactor, which would put a false p+ to
 # n-well junction on vctrl. The switch and select rings tie the substrate.
 
-set cap_unit [device cap_mim_m3_1 w 5.8 l 5.8]
-set cap_fixed [device cap_mim_m3_1 w 21 l 21]
-set cap_couple [device cap_mim_m3_1 w 26 l 26]
+set fixed_side 14.8        ;# each half of the fixed MIM, w = l, as in circuits/tank.spice
+set unit_side 5.8
+set couple_side 26.0
+set switch_width 9.0
+set varactor_w 5.0
+set varactor_l 0.5
+
+set cap_unit [device cap_mim_m3_1 w $unit_side l $unit_side]
+set cap_fixed [device cap_mim_m3_1 w $fixed_side l $fixed_side]
+set cap_couple [device cap_mim_m3_1 w $couple_side l $couple_side]
 set cap_tap [device cap_mim_m3_1 w 70 l 70]
 set cap_park [device cap_mim_m3_1 w 30 l 30]
-set switch [device nfet_01v8 w 9 l 0.15]
+set switch [device nfet_01v8 w $switch_width l 0.15]
 set select_p [device pfet_01v8 w 0.42 l 0.15]
 set select_n [device nfet_01v8 w 0.42 l 0.15]
-set varactor [device pfet_01v8 w 5 l 0.5 botc 0 viagt 100]
+set varactor [device pfet_01v8 w $varactor_w l $varactor_l botc 0 viagt 100]
 set res_leg [device res_high_po_0p35 w 0.35 l 50 guard 0]
 set res_gate [device res_high_po_0p69 w 0.69 l 3.0 guard 0]
 set res_ladder(3) [device res_high_po_2p85 w 2.85 l 4.78 guard 0]
@@ -82,29 +177,47 @@ set res_ladder(1) [device res_high_po_2p85 w 2.85 l 3.68 guard 0]
 set res_ladder(0) $res_ladder(1)
 
 # BANK UNIT
-# Switch in the middle, turned so that its drain strip faces c_p and its source strip c_n.
+# Switch on the axis, turned so that its drain strip faces c_p and its source strip c_n. The plates
+# sit on the straps, and each bottom plate drops to the switch through a two-row via2 and via1 bar.
+
+set unit_y [mim_y $unit_side]
+set bar_y 0.85
+set bar_half 0.4
 
 load tank_bank_unit
 place $switch 0 0 90
-place $cap_unit 0 4.4
-place $cap_unit 0 -4.4
+place $cap_unit 0 $unit_y 90
+place $cap_unit 0 [expr {-$unit_y}] 270
 
 rect metal1 -4.5 0.105 4.5 1.5
 rect metal1 -4.5 -1.5 4.5 -0.105
-foreach y {1.1 -1.1} {
-    rect metal2 -3.6 [expr {$y - 0.3}] 3.6 [expr {$y + 0.3}]
-    rect metal3 -3.6 [expr {$y - 0.3}] 3.6 [expr {$y + 0.3}]
-    rect via1 -3.5 [expr {$y - 0.2}] 3.5 [expr {$y + 0.2}]
-    rect via2 -3.5 [expr {$y - 0.2}] 3.5 [expr {$y + 0.2}]
+foreach y [list $bar_y [expr {-$bar_y}]] {
+    rect metal2 -3.6 [expr {$y - $bar_half - 0.1}] 3.6 [expr {$y + $bar_half + 0.1}]
+    rect metal3 -3.6 [expr {$y - $bar_half - 0.1}] 3.6 [expr {$y + $bar_half + 0.1}]
+    rect via1 -3.5 [expr {$y - $bar_half}] 3.5 [expr {$y + $bar_half}]
+    rect via2 -3.5 [expr {$y - $bar_half}] 3.5 [expr {$y + $bar_half}]
 }
-
-# top plates reach the outp and outn buses on metal4
-rect metal4 -3.0 7.0 1.5 8.6
-rect metal4 -3.0 -8.6 1.5 -7.0
 save tank_bank_unit
 
+# unit's own path: top-plate contact, bottom plate down to the bar, the bar's cuts, metal1 to the
+# drain strip, and the switch's contact strip (mcon and licon over the width less 0.06 um a side)
+set plate_width [expr {$unit_side + 0.4}]
+set plate_bottom [expr {$unit_y - $unit_side / 2.0 + 0.73}]
+set plate_squares [expr {($plate_bottom - $bar_y - $bar_half) / $plate_width + $unit_side / (3 * $plate_width)}]
+set strip [expr {$switch_width - 0.12}]
+set unit_stack [stack_text [list \
+    via3 [mim_top_cuts $unit_side] \
+    metal3 $plate_squares \
+    via2 [cut_area via2 -3.5 0 3.5 [expr {2 * $bar_half}]] \
+    via1 [cut_area via1 -3.5 0 3.5 [expr {2 * $bar_half}]] \
+    metal1 [expr {($bar_y - $bar_half - 0.22) / $switch_width}] \
+    mcon [expr {[cuts mcon $strip] * [cuts mcon 0.17]}] \
+    licon [expr {[cuts licon $strip] * [cuts licon 0.17]}]]]
+set unit_ff [mim_ff $cap_unit]
+
 # VARACTOR UNIT
-# Source and drain on vss below, gate bar and the vctrl well tap above, all abutting in a row.
+# Source and drain on vss, gate bar and the vctrl well tap on the other side, all abutting in a row.
+# Rows under outn use it as drawn (gate bar towards the axis), rows over outp flipped.
 
 load tank_varactor_unit
 place $varactor 0 0
@@ -146,62 +259,307 @@ save tank_select
 # TOP CELL
 load tank
 
-# BUS LEVELS
-set outp_bus {8.0 9.6}
-set outn_bus {-9.6 -8.0}
-set vss_bus -80.0
-set park_bus -83.0
-set vdd_bus -86.0
-set bus_end 650
-
-# SWITCHED BANK
-# Each bit is a slot with its bias column, followed by its units at a 12 um pitch.
+# FLOORPLAN ALONG X
+# Out from the feed on each side: one half of the fixed MIM, the coupling capacitors, a service gap
+# for the row verticals, then the bank. Section a and bit 4 go left, sections c and b and bits 3 to 0
+# right, so that the two sides carry the same capacitance within one unit.
 
 set pitch 12.0
-set index 0
-foreach bit {0 1 2 3 4} {
-    set slot($bit) [expr {6 + $pitch * $index}]
-    incr index
-    set first($bit) [expr {6 + $pitch * $index}]
-    for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
-        place tank_bank_unit [expr {6 + $pitch * $index}] 0
-        incr index
-    }
-    set last($bit) [expr {6 + $pitch * ($index - 1)}]
+set plate_gap 1.6          ;# between the bottom plates of neighbouring MIMs
+set feed_gap 1.0           ;# each side of the feed
+set fixed_plate [expr {$fixed_side + 0.4}]
+set couple_plate [expr {$couple_side + 0.4}]
+
+set fixed_x(left) [expr {-$feed_gap - $fixed_plate / 2.0}]
+set fixed_x(right) [expr {-$fixed_x(left)}]
+set couple_x(a) [expr {-$feed_gap - $fixed_plate - $plate_gap - $couple_plate / 2.0}]
+set couple_x(c) [expr {$feed_gap + $fixed_plate + $plate_gap + $couple_plate / 2.0}]
+set couple_x(b) [expr {$couple_x(c) + $couple_plate + $plate_gap}]
+set wide_left [expr {$couple_x(a) - $couple_plate / 2.0 - 0.6}]
+set wide_right [expr {$couple_x(b) + $couple_plate / 2.0 + 0.6}]
+
+# service verticals: vss, vctrl (and tap_c on the right)
+set service_vss(left) [expr {$wide_left - 1.5}]
+set service_vctrl(left) [expr {$wide_left - 0.4}]
+set service_vss(right) [expr {$wide_right + 0.4}]
+set service_vctrl(right) [expr {$wide_right + 1.5}]
+set tap_x(c) [expr {$wide_right + 5.6}]
+
+# bank: bit 4 ends at the left service gap, bit 3 starts after the right one
+set bank_edge 4.9
+set unit_x(4) [expr {$service_vss(left) - 0.75 - $bank_edge - $pitch * 15}]
+set slot_x(4) [expr {$unit_x(4) - $pitch}]
+set next [expr {$tap_x(c) + 0.75 + $bank_edge}]
+foreach bit {3 2 1 0} {
+    set unit_x($bit) $next
+    set slot_x($bit) [expr {$next + $pitch * (1 << $bit)}]
+    set next [expr {$slot_x($bit) + $pitch}]
 }
-set bank_end [expr {$pitch * $index}]
+set left_end [expr {$slot_x(4) - $pitch / 2.0}]
+set right_end [expr {$slot_x(0) + $pitch / 2.0}]
 
-rect metal4 0 [lindex $outp_bus 0] 570 [lindex $outp_bus 1]
-rect metal4 0 [lindex $outn_bus 0] 570 [lindex $outn_bus 1]
+# STRAPS
+# Wide over the fixed and coupling capacitors, narrower over the bank, where the plates are 5.8 um.
+# A row of via4 runs along each strap beyond the plates, and a via4 block sits over the fixed half's
+# return next to the feed, where no plate is under the strap.
 
-# BIAS COLUMNS
-# Each 200 um bias resistor is four 50 um legs in series under its bit, joined alternately at the
-# top and bottom so that both of its ends come out at the bottom.
-set leg_y -40.0
+set couple_y [mim_y $couple_side]
+set band 1.6
+set bank_band [expr {[mim_y $unit_side] + $unit_side / 2.0 + 0.53 + 0.3}]
+set bank_outer [expr {$bank_band + $band + 0.4}]
+set wide_band [expr {$couple_y + $couple_side / 2.0 + 0.53 + 0.3}]
+set wide_outer [expr {$wide_band + $band + 0.4}]
+set block_x [expr {$feed_gap + $fixed_plate + 0.6}]
+
+proc row_of_cuts {x1 x2 y} {
+    global band
+    return [list [expr {$x1 + 0.4}] $y [expr {$x2 - 0.4}] [expr {$y + $band}]]
+}
+set block [list 0.4 [expr {$strap_inner + 0.4}] $block_x [expr {$wide_band - 0.8}]]
+set left_row [row_of_cuts $wide_left 0 $wide_band]
+set right_row [row_of_cuts 0 $wide_right $wide_band]
+
+foreach {x1 x2} [list $left_end $wide_left $wide_right $right_end] {
+    set row [row_of_cuts $x1 $x2 $bank_band]
+    strap $x1 $x2 $strap_inner $bank_outer [dict create outp [list $row] outn [list $row]]
+}
+set mirrored [list [expr {-[lindex $block 2]}] [lindex $block 1] [expr {-[lindex $block 0]}] [lindex $block 3]]
+strap $wide_left 0 $strap_inner $wide_outer [dict create outp [list $left_row] outn [list $left_row $mirrored]]
+strap 0 $wide_right $strap_inner $wide_outer [dict create outp [list $right_row $block] outn [list $right_row]]
+set feed_y [expr {($strap_inner + $wide_outer) / 2.0}]
+foreach {side sign} {outp 1 outn -1} {
+    record feed $side 0.000
+    pin $side metal5 -1 [expr {$sign * ($feed_y - 1)}] 1 [expr {$sign * ($feed_y + 1)}]
+}
+
+# FIXED CAPACITANCE
+# Two halves of opposite orientation: the left one has its top plate on outp, the right one on outn.
+# Each bottom plate crosses the axis and rises through a via3 array into the other strap, so the two
+# buses are mirror images except that these halves are swapped left to right.
+
+set fixed_y [mim_y $fixed_side]
+set fixed_ff [mim_ff $cap_fixed]
+set return_depth 4.0
+place $cap_fixed $fixed_x(left) $fixed_y 90
+place $cap_fixed $fixed_x(right) [expr {-$fixed_y}] 270
+foreach {half sign} {left 1 right -1} {
+    set x1 [expr {$fixed_x($half) - $fixed_plate / 2.0}]
+    set x2 [expr {$fixed_x($half) + $fixed_plate / 2.0}]
+    set y_plate [expr {$sign * ($fixed_y - $fixed_side / 2.0 - 0.93)}]
+    set y_far [expr {-$sign * ($strap_inner + 0.3 + $return_depth + 0.2)}]
+    rect metal3 $x1 $y_plate $x2 $y_far
+    set v1 [expr {$strap_inner + 0.3}]
+    set v2 [expr {$v1 + $return_depth}]
+    rect via3 [expr {$x1 + 0.2}] [expr {-$sign * $v1}] [expr {$x2 - 0.2}] [expr {-$sign * $v2}]
+    set return_cuts($half) [cut_area via3 [expr {$x1 + 0.2}] $v1 [expr {$x2 - 0.2}] $v2]
+    set return_squares($half) [expr {($fixed_y - $fixed_side / 2.0 + 0.73 + $v1 + $return_depth / 2.0) / $fixed_plate \
+        + $fixed_side / (3 * $fixed_plate)}]
+}
+foreach {side top bottom} {outp left right outn right left} {
+    record group $side fixed_top [fmt $fixed_x($top)] [fmt $fixed_x($top)] 1 [fmt [expr {2 * $fixed_ff}]] \
+        [stack_text [list via3 [mim_top_cuts $fixed_side]]]
+    record group $side fixed_bottom [fmt $fixed_x($bottom)] [fmt $fixed_x($bottom)] 1 [fmt [expr {2 * $fixed_ff}]] \
+        [stack_text [list metal3 $return_squares($bottom) via3 $return_cuts($bottom)]]
+}
+
+# SWITCHED BANK
+# Bit 4 has its slot at its outer end before its units; bits 3 to 0 each end in their own slot. A slot
+# holds the drops of sw_p, sw_n and the gate to the bias column below.
+
+set sw_y 1.1
+proc bank_bit {bit xs first last} {
+    global pitch sw_y
+    set x_gate [expr {$xs - 3.25}]
+    set x_p [expr {$xs + 3.0}]
+    set x_n [expr {$xs + 5.5}]
+    for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
+        place tank_bank_unit [expr {$first + $pitch * $unit}] 0
+    }
+
+    # switch nodes and gate along the bit
+    if {$xs < $first} {
+        rect metal1 [expr {$x_p - 0.4}] 0.7 [expr {$last + 4.5}] 1.5
+        rect metal1 [expr {$x_n - 0.3}] -1.5 [expr {$last + 4.5}] -0.7
+        rect metal1 [expr {$xs - 3.6}] -0.2 [expr {$first - 4.66}] 0.2
+        rect metal1 [expr {$last + 4.66}] -0.3 [expr {$last + 4.89}] 0.3
+    } else {
+        rect metal1 [expr {$first - 4.5}] 0.7 [expr {$x_p + 0.4}] 1.5
+        rect metal1 [expr {$first - 4.5}] -1.5 [expr {$x_n + 0.3}] -0.7
+        rect metal1 [expr {$last + 4.66}] -0.2 [expr {$x_gate + 0.35}] 0.2
+        rect metal1 [expr {$first - 4.89}] -0.3 [expr {$first - 4.66}] 0.3
+    }
+    for {set x $first} {$x < $last} {set x [expr {$x + $pitch}]} {
+        rect metal1 [expr {$x + 4.66}] -0.145 [expr {$x + $pitch - 4.66}] 0.145
+    }
+    pin bank$bit metal1 [expr {$xs - 3.6}] -0.2 [expr {$xs - 2.9}] 0.2
+    via via1 $x_gate 0
+    via via1 $x_p $sw_y
+    via via1 $x_n [expr {-$sw_y}]
+}
+
+foreach bit {4 3 2 1 0} {
+    set count [expr {1 << $bit}]
+    set last_x($bit) [expr {$unit_x($bit) + $pitch * ($count - 1)}]
+    bank_bit $bit $slot_x($bit) $unit_x($bit) $last_x($bit)
+    foreach side {outp outn} {
+        record group $side bit$bit [fmt $unit_x($bit)] [fmt $last_x($bit)] $count [fmt $unit_ff] $unit_stack
+    }
+}
+
+# VARACTOR ROWS
+# Each section is one row over outp and its mirror under outn. Row a lies over bit 4, row b over
+# bit 3 and row c over the coupling capacitors, one tier out. The coupling capacitor's bottom plate
+# runs into a metal3 rail along the row, which meets the gate bar at every unit boundary, so the gate
+# current never runs far along the thin metal1 bar.
+
+set row_pitch 2.6
+array set units {a 46 b 20 c 24}
+set rail_width 2.0
+set tier(1) [expr {$unit_y + $unit_side / 2.0 + 0.73 + 1.4}]
+set tier(2) [expr {$wide_outer + 0.4}]
+array set row_tier {a 1 b 1 c 2}
+
+# first unit and direction of each row: a runs left from the left service gap, b right from the
+# right one, c ends at the right service gap
+set row_start(a) [expr {$service_vss(left) - 1.55}]
+set row_step(a) -1
+set row_start(b) [expr {$tap_x(c) + 2.3}]
+set row_step(b) 1
+set row_start(c) [expr {$service_vss(right) - 1.55}]
+set row_step(c) -1
+
+# gate resistor and tap vertical at the far end of a and b, at the service gap for c; a tap vertical
+# in the bank sits on a unit boundary
+foreach section {a b c} {
+    set row_end($section) [expr {$row_start($section) + $row_step($section) * $row_pitch * ($units($section) - 1)}]
+}
+set tap_x(a) [expr {$unit_x(4) - $pitch / 2.0}]
+while {$tap_x(a) + $pitch < $row_end(a) - 5.0} {
+    set tap_x(a) [expr {$tap_x(a) + $pitch}]
+}
+set tap_x(b) [expr {$unit_x(3) + $pitch / 2.0}]
+while {$tap_x(b) < $row_end(b) + 5.0} {
+    set tap_x(b) [expr {$tap_x(b) + $pitch}]
+}
+set gate_res_x(a) [expr {$row_end(a) - 3.0}]
+set gate_res_x(b) [expr {$row_end(b) + 3.0}]
+set gate_res_x(c) [expr {$tap_x(c) - 2.0}]
+array set service {a left b right c right}
+
+# series value of coupling capacitor and section at mid-range
+set varactor_density 8.5
+set couple_ff [mim_ff $cap_couple]
+
+foreach section {a b c} {
+    set count $units($section)
+    set x_low [expr {min($row_start($section), $row_end($section))}]
+    set x_high [expr {max($row_start($section), $row_end($section))}]
+    set step $row_step($section)
+    set cx $couple_x($section)
+    set vss_x $service_vss($service($section))
+    set vctrl_x $service_vctrl($service($section))
+
+    set y_gate_p [expr {$tier($row_tier($section)) + $rail_width - 0.3}]
+    set y_row_p [expr {$y_gate_p + 2.64}]
+    foreach {side sign flip} {outp 1 v outn -1 ""} {
+        set y [expr {$sign * $y_row_p}]
+        set cy [expr {$sign * $couple_y}]
+        # local offsets towards the axis are negative for the flipped rows over outp
+        set toward [expr {-$sign}]
+        place $cap_couple $cx $cy [expr {$sign > 0 ? 90 : 270}]
+
+        for {set i 0} {$i < $count} {incr i} {
+            place tank_varactor_unit [expr {$x_low + $row_pitch * $i}] $y $flip
+        }
+        rect nwell [expr {$x_low - 1.23}] [expr {$y - 3.42}] [expr {$x_high + 1.23}] [expr {$y + 3.42}]
+
+        # rail from the bottom plate along the row, stacks at the unit boundaries
+        set y_gate [expr {$y + $toward * 2.64}]
+        set rail_near [expr {$sign * $tier($row_tier($section))}]
+        set rail_x1 [expr {$x_low - 1.3}]
+        set rail_x2 [expr {$x_high + 1.3}]
+        if {$section eq "a"} {
+            set rail_x2 [expr {$cx - $couple_plate / 2.0 + 0.5}]
+        } elseif {$section eq "b"} {
+            set rail_x1 [expr {$cx + $couple_plate / 2.0 - 0.5}]
+        } else {
+            set plate_top [expr {$sign * ($couple_y + $couple_side / 2.0 + 0.93)}]
+            rect metal3 [expr {$cx - $couple_plate / 2.0}] [expr {$plate_top - $sign * 0.5}] \
+                [expr {$cx + $couple_plate / 2.0}] $rail_near
+        }
+        rect metal3 $rail_x1 $rail_near $rail_x2 [expr {$rail_near + $sign * $rail_width}]
+        for {set i 0} {$i < $count - 1} {incr i} {
+            stack [expr {$x_low + $row_pitch * $i + 1.3}] $y_gate 1 3
+        }
+
+        # gate resistor from the gate bar to its tap vertical
+        set rx $gate_res_x($section)
+        place $res_gate $rx $y
+        set bar_end [expr {$step > 0 ? $x_high + 1.3 : $x_low - 1.3}]
+        if {$section eq "c"} {
+            set bar_end [expr {$x_high + 1.3}]
+        }
+        rect metal1 $bar_end [expr {$y + $toward * 2.525}] [expr {$rx + 0.295 * ($rx > $bar_end ? 1 : -1)}] \
+            [expr {$y + $toward * 2.755}]
+        set y_tap [expr {$y - $toward * 2.45}]
+        rect metal1 [expr {$rx - 0.295}] [expr {$y - $toward * 2.2}] $tap_x($section) [expr {$y - $toward * 2.7}]
+        via via1 $tap_x($section) $y_tap
+
+        # vss and vctrl of the row to the service verticals
+        set near_end [expr {$section eq "a" ? $x_high + 1.3 : ($section eq "b" ? $x_low - 1.3 : $x_high + 1.3)}]
+        rect metal1 $near_end [expr {$y - $toward * 3.9}] [expr {$vss_x + 0.25 * ($vss_x > $near_end ? 1 : -1)}] \
+            [expr {$y - $toward * 4.6}]
+        via via1 $vss_x [expr {$y - $toward * 4.25}]
+        rect metal1 $near_end [expr {$y + $toward * 3.04}] [expr {$vctrl_x + 0.25 * ($vctrl_x > $near_end ? 1 : -1)}] \
+            [expr {$y + $toward * 3.27}]
+        via via1 $vctrl_x [expr {$y + $toward * 3.155}]
+        set vertical_top($section) [expr {$y_row_p + 4.6}]
+    }
+
+    set area [expr {$count * $varactor_w * $varactor_l}]
+    set varactor_ff [expr {$varactor_density * $area}]
+    set series_ff [expr {$couple_ff * $varactor_ff / ($couple_ff + $varactor_ff)}]
+    foreach side {outp outn} {
+        record group $side couple_$section [fmt $cx] [fmt $cx] 1 [fmt $series_ff] \
+            [stack_text [list via3 [mim_top_cuts $couple_side]]]
+    }
+}
+close $record
+
+# LOWER BAND
+# Bias columns, service buses, ladder, park divider and the tap and park capacitors, all under the
+# outn rows, away from the straps. Verticals from the rows over outp reach it in metal2 under both
+# straps, crossing the axis between bank units.
+
+set band_top [expr {-$y_row_p - 4.6 - 4.5}]
+set leg_y [expr {$band_top - 27.0}]
 set leg_top [expr {$leg_y + 26.0}]
 set leg_bottom [expr {$leg_y - 26.0}]
-set select_y -76.0
-foreach bit {0 1 2 3 4} {
-    set xs $slot($bit)
+set select_y [expr {$leg_bottom - 10.0}]
+set vss_bus [expr {$select_y - 4.0}]
+set park_bus [expr {$vss_bus - 3.0}]
+set vdd_bus [expr {$vss_bus - 6.0}]
+array set tap_line_y [list a [expr {$vss_bus - 10.0}] b [expr {$vss_bus - 12.0}] c [expr {$vss_bus - 14.0}]]
+set vctrl_line [expr {$vss_bus - 16.0}]
+
+# SERVICE BUSES
+set bus_right [expr {$slot_x(0) + 14.0}]
+foreach y [list $vss_bus $park_bus $vdd_bus] {
+    rect metal3 $left_end [expr {$y - 0.75}] $bus_right [expr {$y + 0.75}]
+}
+pin vss metal3 $left_end [expr {$vss_bus - 0.75}] [expr {$left_end + 2}] [expr {$vss_bus + 0.75}]
+pin vdd metal3 $left_end [expr {$vdd_bus - 0.75}] [expr {$left_end + 2}] [expr {$vdd_bus + 0.75}]
+
+# BIAS COLUMNS
+# Each 200 um bias resistor is four 50 um legs in series under its slot, joined alternately at the
+# top and bottom so that both of its ends come out at the bottom.
+foreach bit {4 3 2 1 0} {
+    set xs $slot_x($bit)
     set x_gate [expr {$xs - 3.25}]
     set x_p [expr {$xs + 3.0}]
     set x_n [expr {$xs + 5.5}]
     set x_select [expr {$xs + 4.25}]
 
-    # switch nodes and gate along the bit
-    rect metal1 [expr {$x_p - 0.4}] 0.7 [expr {$last($bit) + 4.5}] 1.5
-    rect metal1 [expr {$x_n - 0.3}] -1.5 [expr {$last($bit) + 4.5}] -0.7
-    rect metal1 [expr {$xs - 3.6}] -0.2 [expr {$first($bit) - 4.66}] 0.2
-    for {set x $first($bit)} {$x < $last($bit)} {set x [expr {$x + $pitch}]} {
-        rect metal1 [expr {$x + 4.66}] -0.145 [expr {$x + $pitch - 4.66}] 0.145
-    }
-    rect metal1 [expr {$last($bit) + 4.66}] -0.3 [expr {$last($bit) + 4.89}] 0.3
-    pin bank$bit metal1 [expr {$xs - 3.6}] -0.2 [expr {$xs - 2.9}] 0.2
-    via via1 $x_gate 0
-    via via1 $x_p 1.1
-    via via1 $x_n -1.1
-
-    # resistor legs, r_p ending on the first and r_n on the last
     set legs {}
     foreach offset {-4.5 -2.0 0.5 3.0 5.5 8.0 10.5 13.0} {
         set x [expr {$xs + $offset}]
@@ -213,7 +571,7 @@ foreach bit {0 1 2 3 4} {
         set y [expr {$end eq "top" ? $leg_top : $leg_bottom}]
         rect metal1 [expr {[lindex $legs $left] - 0.125}] [expr {$y - 0.5}] [expr {[lindex $legs $right] + 0.125}] [expr {$y + 0.5}]
     }
-    foreach x [list $x_p $x_n] y [list 1.1 -1.1] {
+    foreach x [list $x_p $x_n] y [list $sw_y [expr {-$sw_y}]] {
         rect metal2 [expr {$x - 0.25}] $leg_bottom [expr {$x + 0.25}] $y
         via via1 $x $leg_bottom
     }
@@ -243,159 +601,95 @@ foreach bit {0 1 2 3 4} {
     stack $x_vss $vss_bus 1 3
 }
 
-# SERVICE BUSES
-foreach y [list $vss_bus $park_bus $vdd_bus] {
-    rect metal3 0 [expr {$y - 0.75}] $bus_end [expr {$y + 0.75}]
+# ROW VERTICALS
+foreach half {left right} {
+    set top [expr {$half eq "left" ? $vertical_top(a) : $vertical_top(c)}]
+    set x $service_vss($half)
+    rect metal2 [expr {$x - 0.25}] $vss_bus [expr {$x + 0.25}] $top
+    via via2 $x $vss_bus
+    set x $service_vctrl($half)
+    rect metal2 [expr {$x - 0.25}] $vctrl_line [expr {$x + 0.25}] $top
+    via via2 $x $vctrl_line
 }
-pin vss metal3 0 [expr {$vss_bus - 0.75}] 2 [expr {$vss_bus + 0.75}]
-pin vdd metal3 0 [expr {$vdd_bus - 0.75}] 2 [expr {$vdd_bus + 0.75}]
-pin outp metal4 0 [lindex $outp_bus 0] 2 [lindex $outp_bus 1]
-pin outn metal4 0 [lindex $outn_bus 0] 2 [lindex $outn_bus 1]
-
-# FIXED CAPACITANCE
-# Above the outp bus, its bottom plate jumps over that bus to outn on metal5.
-
-place $cap_fixed 448 23
-rect metal4 440 9.0 452 13.0
-rect metal4 458.93 14.0 461.2 17.0
-via via4 460.2 15.5
-rect metal5 459.4 -9.6 461.0 16.3
-via via4 460.2 -8.8
-
-# VARACTOR
-# Coupling capacitors sit against the buses (section c nearest the bank), the rows beyond them,
-# p rows above and n rows below.
-
-set row_x 470.0
-set row_pitch 2.6
-array set units {a 46 b 20 c 24}
-array set couple_x {c 490 b 522 a 554}
-array set row_y {a 44 b 53 c 62}
-array set tap_x {a 606 b 608 c 610}
-set gate_res_x 600.0
-set vss_x 464.75
-set vctrl_x 466.75
-
-foreach section {a b c} {
-    set cx $couple_x($section)
-    set count $units($section)
-    set row_end [expr {$row_x + $row_pitch * ($count - 1)}]
-
-    # gate via in the gap nearest the coupling capacitor's right side
-    set k [expr {int(round(($cx + 9.0 - $row_x - 1.3) / $row_pitch))}]
-    if {$k > $count - 2} {
-        set k [expr {$count - 2}]
-    }
-    set x_gate_via [expr {$row_x + $row_pitch * $k + 1.3}]
-
-    foreach sign {1 -1} {
-        set y [expr {$sign * $row_y($section)}]
-        set cy [expr {$sign * 23.8}]
-        place $cap_couple $cx $cy
-        if {$sign > 0} {
-            rect metal4 [expr {$cx - 10}] 9.0 [expr {$cx + 8}] 11.2
-        } else {
-            rect metal4 [expr {$cx - 10}] -11.2 [expr {$cx + 8}] -9.0
-        }
-
-        for {set i 0} {$i < $count} {incr i} {
-            place tank_varactor_unit [expr {$row_x + $row_pitch * $i}] $y
-        }
-        rect nwell [expr {$row_x - 1.23}] [expr {$y - 3.42}] [expr {$row_end + 1.23}] [expr {$y + 3.42}]
-
-        # coupling capacitor bottom plate up or down to the gate bar
-        set y_gate [expr {$y + 2.64}]
-        set plate_edge [expr {$cy + $sign * 12.7}]
-        if {$sign > 0} {
-            rect metal3 [expr {$x_gate_via - 0.3}] $plate_edge [expr {$x_gate_via + 0.3}] $y_gate
-        } else {
-            rect metal3 [expr {$x_gate_via - 0.3}] $y_gate [expr {$x_gate_via + 0.3}] $plate_edge
-        }
-        stack $x_gate_via $y_gate 1 3
-
-        # gate resistor from the gate bar to its tap
-        place $res_gate $gate_res_x $y
-        rect metal1 [expr {$row_end + 1.3}] [expr {$y + 2.525}] [expr {$gate_res_x + 0.295}] [expr {$y + 2.755}]
-        rect metal1 [expr {$gate_res_x - 0.295}] [expr {$y - 2.7}] [expr {$tap_x($section) + 0.25}] [expr {$y - 2.2}]
-        via via1 $tap_x($section) [expr {$y - 2.45}]
-
-        # vss and vctrl of the row to the verticals on its left
-        rect metal1 [expr {$vss_x - 0.25}] [expr {$y - 4.6}] [expr {$row_x - 1.3}] [expr {$y - 3.9}]
-        via via1 $vss_x [expr {$y - 4.25}]
-        rect metal1 [expr {$vctrl_x - 0.25}] [expr {$y + 3.04}] [expr {$row_x - 1.3}] [expr {$y + 3.27}]
-        via via1 $vctrl_x [expr {$y + 3.155}]
-    }
-}
-rect metal2 [expr {$vss_x - 0.25}] $vss_bus [expr {$vss_x + 0.25}] 62
-stack $vss_x $vss_bus 2 3
-rect metal2 [expr {$vctrl_x - 0.25}] -59 [expr {$vctrl_x + 0.25}] 65.5
+set vctrl_x $service_vctrl(left)
+rect metal3 $service_vctrl(left) [expr {$vctrl_line - 0.3}] $service_vctrl(right) [expr {$vctrl_line + 0.3}]
 pin vctrl metal2 [expr {$vctrl_x - 0.25}] -1 [expr {$vctrl_x + 0.25}] 1
 
 # GATE BIAS LADDER
-# One column right of the tap verticals: vdd, tap_c, tap_b, tap_a, vss from the top.
+# Left of the tap verticals of section a: vdd, tap_c, tap_b, tap_a, vss from the top.
 
-set ladder_x 625.0
-array set ladder_y {3 26 2 14 1 1 0 -12}
+set ladder_x [expr {$slot_x(4) + 30.0}]
+set ladder_top [expr {$band_top - 3.0}]
+array set ladder_y [list 3 $ladder_top 2 [expr {$ladder_top - 12}] 1 [expr {$ladder_top - 25}] 0 [expr {$ladder_top - 38}]]
 array set ladder_l {3 4.78 2 2.58 1 3.68 0 3.68}
+array set ladder_tap [list c [expr {$ladder_x + 5.0}] b [expr {$ladder_x + 7.0}] a [expr {$ladder_x + 9.0}]]
 foreach step {3 2 1 0} {
     place $res_ladder($step) $ladder_x $ladder_y($step)
     set head($step) [expr {$ladder_l($step) / 2.0 + 1.0}]
 }
-set x_vdd 643.0
-set x_vss 640.0
-foreach {upper lower section y_link} {3 2 c 19.25 2 1 b 7.75 1 0 a -5.25} {
+foreach {upper lower section} {3 2 c 2 1 b 1 0 a} {
     set y_from [expr {$ladder_y($lower) + $head($lower)}]
     set y_to [expr {$ladder_y($upper) - $head($upper)}]
+    set y_link [expr {($y_from + $y_to) / 2.0}]
     rect metal1 [expr {$ladder_x - 1.0}] $y_from [expr {$ladder_x + 1.0}] $y_to
-    rect metal1 [expr {$tap_x($section) - 0.25}] [expr {$y_link - 0.25}] $ladder_x [expr {$y_link + 0.25}]
-    via via1 $tap_x($section) $y_link
+    rect metal1 $ladder_x [expr {$y_link - 0.25}] [expr {$ladder_tap($section) + 0.25}] [expr {$y_link + 0.25}]
+    via via1 $ladder_tap($section) $y_link
+    rect metal2 [expr {$ladder_tap($section) - 0.25}] $tap_line_y($section) [expr {$ladder_tap($section) + 0.25}] $y_link
+    via via2 $ladder_tap($section) $tap_line_y($section)
 }
+set x_vdd [expr {$ladder_x - 3.0}]
+set x_vss [expr {$ladder_x - 5.0}]
 set y_top [expr {$ladder_y(3) + $head(3)}]
-rect metal1 $ladder_x [expr {$y_top - 0.4}] [expr {$x_vdd + 0.25}] [expr {$y_top + 0.4}]
+rect metal1 $x_vdd [expr {$y_top - 0.4}] $ladder_x [expr {$y_top + 0.4}]
 via via1 $x_vdd $y_top
 set y_bottom [expr {$ladder_y(0) - $head(0)}]
-rect metal1 $ladder_x [expr {$y_bottom - 0.4}] [expr {$x_vss + 0.25}] [expr {$y_bottom + 0.4}]
+rect metal1 $x_vss [expr {$y_bottom - 0.4}] $ladder_x [expr {$y_bottom + 0.4}]
 via via1 $x_vss $y_bottom
 rect metal2 [expr {$x_vdd - 0.25}] $vdd_bus [expr {$x_vdd + 0.25}] $y_top
 rect metal2 [expr {$x_vss - 0.25}] $vss_bus [expr {$x_vss + 0.25}] $y_bottom
 stack $x_vdd $vdd_bus 2 3
 stack $x_vss $vss_bus 2 3
 
-# TAP DECOUPLING
-# The capacitors sit under the bank with their bottom plates on the vss bus. Each tap vertical
-# turns onto its own metal3 line below the buses, and a metal4 drop rises to the top plate.
+# TAP LINES AND DECOUPLING
+# Each tap vertical turns onto its own metal3 line under the buses. The capacitors sit between the
+# ladder and the right service gap with their bottom plates on the vss bus, and a metal4 drop from
+# each top plate meets its line.
 
-array set tap_cap_x {a 285 b 362 c 185}
-array set tap_line_y {a -92 b -94 c -96}
-set tap_cap_y -45.5
+set tap_cap_pitch 75.0
+array set tap_cap_x [list a [expr {$tap_x(a) + 41.0}]]
+set tap_cap_x(b) [expr {$tap_cap_x(a) + $tap_cap_pitch}]
+set tap_cap_x(c) [expr {$tap_cap_x(b) + $tap_cap_pitch}]
+set tap_cap_y [expr {$vss_bus + 35.5}]
 foreach section {a b c} {
     set x $tap_x($section)
     set y $tap_line_y($section)
     set cx $tap_cap_x($section)
-    place $cap_tap $cx $tap_cap_y
-    rect metal2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] 64.0
+    rect metal2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $vertical_top($section)
     via via2 $x $y
-    rect metal3 $cx [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+    place $cap_tap $cx $tap_cap_y
+    set x1 [expr {min($x, $cx, $ladder_tap($section))}]
+    set x2 [expr {max($x, $cx, $ladder_tap($section))}]
+    rect metal3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     via via3 $cx $y
     rect metal4 [expr {$cx - 0.5}] $y [expr {$cx + 0.5}] [expr {$tap_cap_y - 34.5}]
 }
 
 # PARK LEVEL
-# Each park resistor is two 50 um legs joined at the top, so that both ends meet the buses.
+# Each park resistor is two 50 um legs joined at the top, so that both ends meet the buses. The
+# capacitor's bottom plate is on vss and its top plate drops to the park bus.
 
-set park_leg_y -45.0
-set park_top [expr {$park_leg_y + 26.0}]
-set park_bottom [expr {$park_leg_y - 26.0}]
-foreach x {440 442.5 445 447.5} bus [list $vdd_bus $park_bus $park_bus $vss_bus] {
-    place $res_leg $x $park_leg_y
-    rect metal1 [expr {$x - 0.15}] $bus [expr {$x + 0.15}] $park_bottom
+set park_leg_x [expr {$tap_x(c) + 16.0}]
+foreach offset {0 2.5 5 7.5} bus [list $vdd_bus $park_bus $park_bus $vss_bus] {
+    set x [expr {$park_leg_x + $offset}]
+    place $res_leg $x $leg_y
+    rect metal1 [expr {$x - 0.15}] $bus [expr {$x + 0.15}] $leg_bottom
     stack $x $bus 1 3
 }
-rect metal1 439.875 [expr {$park_top - 0.5}] 442.625 [expr {$park_top + 0.5}]
-rect metal1 444.875 [expr {$park_top - 0.5}] 447.625 [expr {$park_top + 0.5}]
+rect metal1 [expr {$park_leg_x - 0.125}] [expr {$leg_top - 0.5}] [expr {$park_leg_x + 2.625}] [expr {$leg_top + 0.5}]
+rect metal1 [expr {$park_leg_x + 4.875}] [expr {$leg_top - 0.5}] [expr {$park_leg_x + 7.625}] [expr {$leg_top + 0.5}]
 
-set park_cap_x 416.0
-set park_cap_y -30.0
+set park_cap_x [expr {$park_leg_x + 27.0}]
+set park_cap_y [expr {$leg_y + 5.0}]
 place $cap_park $park_cap_x $park_cap_y
 rect metal3 [expr {$park_cap_x - 4}] $vss_bus [expr {$park_cap_x + 4}] [expr {$park_cap_y - 15.0}]
 rect metal4 [expr {$park_cap_x - 14}] $park_bus [expr {$park_cap_x - 12}] [expr {$park_cap_y - 14.5}]
