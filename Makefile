@@ -39,11 +39,13 @@ $(PEX): layout/tank.tcl layout/merge_parallel.tcl circuits/tank.spice
 tank: layout
 	signoff run signoff/tank.toml
 
-# doc/tank_layout.png from the drawn tank; the plot needs a Python with the klayout module
+# doc/tank_layout.png from the drawn tank, named on the plot by RUN_NAME; the plot needs a Python with the
+# klayout module
 PYTHON_EXE ?= python3
 picture: layout
+	test -n "$(RUN_NAME)" || { echo "give RUN_NAME, for example RUN_NAME='commit 0ccea62'" >&2; exit 2; }
 	$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module: set PYTHON_EXE" >&2; exit 1; }
-	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py "$(RUN_NAME)"
 
 # area estimate of the blocks not drawn, from their schematics' device footprints
 AREA_BLOCKS := bias lc_core cml2cmos divider pfd pump lpf wincmp

@@ -1,17 +1,61 @@
+# usage: python layout/plot.py RUN_NAME (a Python with the klayout module)
+
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 1400, 560
-SHOWN = {"met1", "met2", "met3", "met4", "met5", "capm", "nwell", "poly", "li1", "diff", "tap"}
+GDS = "build/layout/tank.gds"
+RECORD = "build/layout/tank_buses.tsv"
+OUT = "doc/tank_layout.png"
+WIDTH, HEIGHT = 1400, 640
+SHOWN = {"met1", "met2", "met3", "met4", "capm", "nwell", "poly", "diff", "tap"}
+SCALE_UM = 50.0
+
+
+def groups(path):
+    found = {}
+    with open(path) as stream:
+        for line in stream:
+            words = line.rstrip("\n").split("\t")
+            if not line.strip() or line.startswith("#"):
+                continue
+            if words[0] == "group" and words[1] == "outp":
+                found[words[2]] = (float(words[3]), float(words[4]))
+    if not found:
+        raise SystemExit(f"plot: no groups in {path}")
+    return found
+
+
+def label(view, x, y, text, tip=None):
+    note = lay.Annotation()
+    note.p1 = db.DPoint(x, y) if tip is None else db.DPoint(*tip)
+    note.p2 = db.DPoint(x, y)
+    note.fmt = text
+    note.style = lay.Annotation.StyleLine if tip is None else lay.Annotation.StyleArrowStart
+    note.outline = lay.Annotation.OutlineDiag
+    note.main_position = lay.Annotation.PositionP2
+    note.main_xalign = lay.Annotation.AlignCenter
+    note.main_yalign = lay.Annotation.AlignBottom
+    view.insert_annotation(note)
 
 
 def main():
+    if len(sys.argv) != 2 or not sys.argv[1].strip():
+        raise SystemExit("usage: python layout/plot.py RUN_NAME")
+    run = sys.argv[1]
+    found = groups(RECORD)
+
     view = lay.LayoutView()
-    view.load_layout("build/layout/tank.gds")
+    view.load_layout(GDS)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("ruler-color", "#000000")
+    view.set_config("ruler-halo", "false")
+    view.set_config("grid-visible", "false")
+    view.set_config("grid-show-ruler", "false")
 
     # only the drawing layers that tell the floorplan apart
     layers = view.begin_layers()
@@ -21,8 +65,34 @@ def main():
         view.set_layer_properties(layers, props)
         layers.next()
 
-    view.zoom_fit()
-    view.save_image("doc/tank_layout.png", WIDTH, HEIGHT)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    top = box.top + 58
+    bottom = box.bottom - 25
+
+    label(view, (box.left + box.right) / 2, top - 10, f"Drawn tank, layout of {run}")
+    label(view, 0, box.top + 30, "coil feed (outp over the axis, outn under)", tip=(0, 18))
+    label(view, -70, box.top + 18, "fixed MIM halves", tip=(found["fixed_top"][0], 12))
+    texts = {"a": (-120, box.top + 6), "c": (40, box.top + 18), "b": (100, box.top + 6)}
+    for section, (x, y) in texts.items():
+        label(view, x, y, f"varactor {section}", tip=(found[f"couple_{section}"][0], 20))
+
+    # bits over the bank, clear of the varactor rows
+    for bit in range(5):
+        x1, x2 = found[f"bit{bit}"]
+        x = x1 + 30 if bit == 4 else (x2 - 10 if bit == 3 else (x1 + x2) / 2)
+        label(view, x, 24, f"bit {bit}", tip=(x, 6))
+
+    # scale bar under the lower left corner
+    bar = lay.Annotation()
+    bar.p1 = db.DPoint(box.left, bottom + 8)
+    bar.p2 = db.DPoint(box.left + SCALE_UM, bottom + 8)
+    bar.fmt = f"{SCALE_UM:g} um"
+    bar.style = lay.Annotation.StyleRuler
+    bar.outline = lay.Annotation.OutlineDiag
+    view.insert_annotation(bar)
+
+    view.zoom_box(db.DBox(box.left - 10, bottom, box.right + 10, top))
+    view.save_image(OUT, WIDTH, HEIGHT)
     return 0
 
 

@@ -414,7 +414,7 @@ foreach bit {4 3 2 1 0} {
 
 set row_pitch 2.6
 array set units {a 46 b 20 c 24}
-set rail_width 2.0
+set rail_width 4.0
 set tier(1) [expr {$unit_y + $unit_side / 2.0 + 0.73 + 1.4}]
 set tier(2) [expr {$wide_outer + 0.4}]
 array set row_tier {a 1 b 1 c 2}
@@ -450,6 +450,23 @@ array set service {a left b right c right}
 set varactor_density 8.5
 set couple_ff [mim_ff $cap_couple]
 
+# squares of a rail fed at one point with equal loads spread along it
+proc rail_squares {feed positions width} {
+    set total [llength $positions]
+    set squares 0.0
+    foreach direction {1 -1} {
+        set beyond [lsort -real [lmap x $positions {expr {$direction * ($x - $feed) > 0 ? abs($x - $feed) : [continue]}}]]
+        set count [llength $beyond]
+        set from 0.0
+        foreach distance $beyond {
+            set squares [expr {$squares + ($count / double($total)) ** 2 * ($distance - $from) / $width}]
+            set from $distance
+            incr count -1
+        }
+    }
+    return $squares
+}
+
 foreach section {a b c} {
     set count $units($section)
     set x_low [expr {min($row_start($section), $row_end($section))}]
@@ -459,7 +476,7 @@ foreach section {a b c} {
     set vss_x $service_vss($service($section))
     set vctrl_x $service_vctrl($service($section))
 
-    set y_gate_p [expr {$tier($row_tier($section)) + $rail_width - 0.3}]
+    set y_gate_p [expr {$tier($row_tier($section)) + 1.7}]
     set y_row_p [expr {$y_gate_p + 2.64}]
     foreach {side sign flip} {outp 1 v outn -1 ""} {
         set y [expr {$sign * $y_row_p}]
@@ -519,9 +536,22 @@ foreach section {a b c} {
     set area [expr {$count * $varactor_w * $varactor_l}]
     set varactor_ff [expr {$varactor_density * $area}]
     set series_ff [expr {$couple_ff * $varactor_ff / ($couple_ff + $varactor_ff)}]
+
+    # rail fed at the plate's edge (a, b) or over the plate (c); every unit reaches a stack 1.3 um
+    # each way along the gate bar
+    set positions {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend positions [expr {$x_low + $row_pitch * $i}]
+    }
+    set feed_x [expr {$section eq "a" ? $cx - $couple_plate / 2.0 : ($section eq "b" ? $cx + $couple_plate / 2.0 : $cx)}]
+    set couple_stack [stack_text [list \
+        via3 [mim_top_cuts $couple_side] \
+        metal3 [rail_squares $feed_x $positions $rail_width] \
+        via2 [expr {$count - 1}] \
+        via1 [expr {$count - 1}] \
+        metal1 [expr {1.3 / 0.23 / 2 / $count}]]]
     foreach side {outp outn} {
-        record group $side couple_$section [fmt $cx] [fmt $cx] 1 [fmt $series_ff] \
-            [stack_text [list via3 [mim_top_cuts $couple_side]]]
+        record group $side couple_$section [fmt $cx] [fmt $cx] 1 [fmt $series_ff] $couple_stack
     }
 }
 close $record
