@@ -127,7 +127,7 @@ proc strap {x1 x2 y1 y2 stitches} {
     }
 }
 
-# MIM capacitors
+# MIM CAPACITORS
 # C from the kit's own area and perimeter densities, read off the parameterised cell.
 proc mim_ff {cell} {
     array set p [cellname property $cell parameters]

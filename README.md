@@ -156,7 +156,7 @@ then `vco_tune` (26.5 over three corners) and the loop's two-run form at ss and 
 | `make spur CORNER=ss`, `make duty CORNER=ss` | the reference spur and the buffer's duty over their mismatch samples | `build/signoff/pll.sim.pump/...`, `build/signoff/pll.sim.buffer/...` |
 | `make noise` | the jitter estimate at tt, the whole run's `noise` bench on its own | `build/noise/spec/noise/tt/` |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, the whole run's `flow` bench on its own | `build/flow/spec/flow/tt/` |
-| `make layout`, `make pex`, `make tank`, `make picture` | the tank's GDS, its merged extraction for the PLL's benches, its own sign-off, and `doc/tank_layout.png` | `build/layout/`, `build/pex/`, `build/signoff/tank/`, `doc/` |
+| `make layout`, `make pex`, `make tank`, `make picture RUN_NAME=...` | the tank's GDS with its bus record `build/layout/tank_buses.tsv`, its merged extraction for the PLL's benches, its own sign-off, and `doc/tank_layout.png` named by RUN_NAME | `build/layout/`, `build/pex/`, `build/signoff/tank/`, `doc/` |
 | `make area` | the area estimate of the blocks not drawn, from their schematics' devices | the terminal |
 | `make crossings`, `make crossings_bench BENCH=block_pump` | each block's shortest bench at ss cold, ff hot at 1.71 V, and ff and ss with the passives the other way (`benches/crossings.toml`), or one bench again | `build/crossings/`, `doc/crossings.rst` (generated) |
 | `make plots RUN_NAME=...`, `make noise_plot RUN_NAME=...` | `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/noise_tt.png` from a whole run's spec folder (`RUN_SPEC`, default `build/signoff/pll/spec`) | `doc/` |
