@@ -8,7 +8,7 @@ PYTEST := python3 -m pytest -q -p no:cacheprovider
 BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
 SWAPS := step1_lpf step2_pfd step3_pump step4_divider
 
-.PHONY: area all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset mirror replica study crossings crossings_bench layout pex tank picture plots flow noise noise_plot start temp spur duty
+.PHONY: area all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset mirror replica study crossings crossings_bench layout pex tank buses buses_check bus_rc picture plots flow noise noise_plot start temp spur duty
 
 all: test
 
@@ -34,6 +34,34 @@ $(PEX): layout/tank.tcl layout/merge_parallel.tcl circuits/tank.spice
 	signoff extract signoff/tank.toml tank
 	mkdir -p build/pex
 	tclsh layout/merge_parallel.tcl build/extracted/tank.spice $(PEX)
+
+# the tank buses' series resistance from the geometry that the drawn tank records, as the subcircuit that
+# every bench carries beside the capacitance-only extraction
+BUSES := build/layout/tank_buses.tsv
+buses:
+	$(DRAW)
+	tclsh layout/bus_resistance.tcl $(BUSES) circuits/tank_buses.spice
+
+# the committed subcircuit against the layout as drawn now
+buses_check:
+	$(DRAW)
+	mkdir -p build/buses
+	tclsh layout/bus_resistance.tcl $(BUSES) build/buses/tank_buses.spice > build/buses/table.txt
+	cmp -s circuits/tank_buses.spice build/buses/tank_buses.spice || \
+		{ echo "circuits/tank_buses.spice differs from the drawn tank's buses: make buses" >&2; exit 1; }
+
+# the buses' resistance against Magic's resistance extraction, outside CI: the tank alone at tt, code 12
+# and 0.9 V, with the capacitance-only extraction with and without tank_buses and with Magic's RC netlist
+BUS_RC := build/bus_rc
+bus_rc: $(PEX)
+	rm -rf $(BUS_RC) && mkdir -p $(BUS_RC)
+	{ cat signoff/tank.toml; printf '\n[[cell]]\nname = "tank"\nparasitics = "rc"\n'; } > $(BUS_RC)/tank_rc.toml
+	signoff extract $(BUS_RC)/tank_rc.toml tank --out $(BUS_RC)/extract --to $(BUS_RC)/rc
+	sed 's/^\.subckt tank /.subckt tank_rc /; s/^\.ends tank$$/.ends tank_rc/' $(BUS_RC)/rc/tank.spice > $(BUS_RC)/tank_rc.spice
+	signoff sim $(CONFIG) pump_mirror --corner tt --out $(BUS_RC)/header_run > /dev/null
+	sed '/^\.include cells.spice/,$$d' $(BUS_RC)/header_run/spec/pump_mirror/tt/run.sp > $(BUS_RC)/header.spice
+	ngspice -b layout/bus_rc.sp > $(BUS_RC)/bus_rc.log 2>&1 || { tail -20 $(BUS_RC)/bus_rc.log >&2; exit 1; }
+	grep '^bus_rc' $(BUS_RC)/bus_rc.log
 
 # the drawn tank's own sign-off: DRC, LVS, extraction, tank_tune and the layout fault
 tank: layout
@@ -181,6 +209,7 @@ TIMED := /usr/bin/time -f "%e %U %S" -o
 test: unit
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory pex
+	$(MAKE) --no-print-directory buses_check
 	$(TIMED) build/cpu_tank.time signoff run signoff/tank.toml
 	$(TIMED) build/cpu_pll.time signoff run $(CONFIG)
 	tclsh benches/budget.tcl signoff/pending build/cpu_tank.time build/cpu_pll.time
