@@ -1,5 +1,4 @@
-# Series resistance of the tank's outp and outn buses from the geometry that layout/tank.tcl records,
-# with the kit's sheet and cut resistances, written as the subcircuit tank_buses for the benches.
+# Series resistance of the tank's outp and outn buses from the geometry that layout/tank.tcl records.
 # usage: tclsh layout/bus_resistance.tcl RECORD OUT.spice
 
 if {$argc != 2} {
