@@ -189,3 +189,8 @@ def test_a_missing_kit_parameter_fails(tmp_path):
     high.write_text(re.sub(r"(?m)^\+ rm5=.*\n", "", high.read_text()))
     run, _ = calculate("bus_end_one.tsv", tmp_path, env={**os.environ, "PDK_ROOT": str(kit)})
     assert run.returncode == 1 and "rm5" in run.stderr
+
+
+def test_a_unit_beyond_the_strap_fails(tmp_path):
+    run, _ = calculate("bus_gap.tsv", tmp_path)
+    assert run.returncode == 1 and "outn has no strap" in run.stderr
