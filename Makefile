@@ -39,12 +39,12 @@ $(PEX): layout/tank.tcl layout/merge_parallel.tcl circuits/tank.spice
 # every bench carries beside the capacitance-only extraction
 BUSES := build/layout/tank_buses.tsv
 buses:
-	$(DRAW)
+	rm -f $(BUSES) && $(DRAW)
 	tclsh layout/bus_resistance.tcl $(BUSES) circuits/tank_buses.spice
 
 # the committed subcircuit against the layout as drawn now
 buses_check:
-	$(DRAW)
+	rm -f $(BUSES) && $(DRAW)
 	mkdir -p build/buses
 	tclsh layout/bus_resistance.tcl $(BUSES) build/buses/tank_buses.spice > build/buses/table.txt
 	cmp -s circuits/tank_buses.spice build/buses/tank_buses.spice || \
