@@ -24,8 +24,8 @@ proc read_file {path} {
 
 # LAYERS
 # layer -> kind, the kit's resistance parameter, the kit's resistor model that carries its tc1, tc2 and
-# tref. licon is taken as the contact to n+ diffusion (rcn), because every licon in a tank unit lands
-# on an nfet switch's diffusion. The kit's rcp1 is the contact to poly.
+# tref. licon is the contact to n+ diffusion (rcn), because a unit's path ends on its switch's drain.
+# The kit's rcp1 is the contact to poly, which no unit's path crosses.
 set layers {
     li     {wire rl1    sky130_fd_pr__res_generic_l1}
     metal1 {wire rm1    sky130_fd_pr__res_generic_m1}
