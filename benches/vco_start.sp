@@ -1,4 +1,4 @@
-* vco_start: start-up of the oscillator from rest at every code and vctrl
+* vco_start: start-up of the oscillator from rest at every code and vctrl, at both temperature extremes
 .include header.spice
 .include cells.spice
 .include circuits/vco.spice
@@ -52,10 +52,19 @@ let t_check = 1e-9
 * A let after a run makes a new vector in that run's plot, which destroy all removes. The time of
 * the next check must outlive it, so it is element 0 of a vector made before the first run.
 let check = vector(2)
-echo "code	vctrl_v	vdd_v	stop_s	amp_v	amp_before_v	adc_high_v	adc_low_v	start_s" > start.tsv
+echo "temp_c	code	vctrl_v	vdd_v	stop_s	amp_v	amp_before_v	adc_high_v	adc_low_v	start_s" > start.tsv
 save outp outn clk_adc
 
-foreach vctrl_v 0.2 0.9 1.6
+* TEMPERATURE
+* Both extremes run at the corner's process and supply, because the tail has the least headroom at
+* -40 C and the tank's buses lose the most at 125 C. Each point sets its temperature after the
+* reset, which restores the header's .temp.
+foreach temp_c -40 125
+
+* The vctrl ends alone are run. Every code's amplitude at 0.9 V lay above both ends at both extremes of
+* tt, ss and ff (schematic core, extracted tank, vco_start runs of this core with the 0.9 V column), and
+* that column took a third of the CPU.
+foreach vctrl_v 0.2 1.6
   let code = 0
   while code < 32
     let bits = code
@@ -71,13 +80,14 @@ foreach vctrl_v 0.2 0.9 1.6
     * by no more than 1 % between the last two 2 ns windows, checked every nanosecond from 8 ns.
     * The run is paused at each check and resumed, so the transient never repeats. A point stops
     * before 16 ns only while clk_adc swings rail to rail, because a slow start can look flat
-    * at a tiny amplitude. The longest run serves the corner crossings: at ss, 1.71 V and -40 C the
-    * tail sits at 28 mV at rest, and on the extracted tank code 31 at 0.2 V takes about 94 ns to
-    * reach 90 % of its amplitude, which still moves by 3 % at 100 ns.
+    * at a tiny amplitude. The longest run is kept for a starved core. With the regular PMOS pair the
+    * tail sat at 28 mV at ss, 1.71 V and -40 C, and code 31 at 0.2 V took about 94 ns to reach 90 % of
+    * its amplitude.
     *
     * The start-up also kicks the tail's gate filter (about 200 ns), so the amplitude sinks by
     * another 2 to 5 % over the next few hundred ns, which these windows do not see.
     reset
+    option temp=$temp_c
     alter vctrl dc = $vctrl_v
     alter vb0 dc = level[0]
     alter vb1 dc = level[1]
@@ -160,7 +170,7 @@ foreach vctrl_v 0.2 0.9 1.6
       end
 
       if done > 0
-        echo "$&code	$vctrl_v	$&vdd_level	$&t_now	$&amp	$&amp_before	$&adc_high	$&adc_low	$&start" >> start.tsv
+        echo "$temp_c	$&code	$vctrl_v	$&vdd_level	$&t_now	$&amp	$&amp_before	$&adc_high	$&adc_low	$&start" >> start.tsv
         let check[0] = 0
       else
         let t_next = t_now + t_check
@@ -178,6 +188,7 @@ foreach vctrl_v 0.2 0.9 1.6
     destroy all
     let code = code + 1
   end
+end
 end
 .endc
 .end

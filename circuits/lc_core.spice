@@ -3,12 +3,15 @@
 * nmos low-Vt and wide for gm and tail headroom at 1.71 V
 xmn_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* pmos 2.5 times the nmos width, centres the output common mode
-xmp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The PMOS pair is low-Vt, which lifts the output common mode and leaves the tail 0.19 V at rest at ss,
+* 1.71 V and -40 C, where the regular pair left 28 mV. At its minimum length of 0.35 um it is 250 um wide
+* for the gm that ss at 125 C needs. Each further 50 um gave about 3 % more amplitude there and 1.6 % less
+* top frequency (development runs, extracted tank with the buses' placeholder).
+xmp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * TAIL
-xmt tail gate_tail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=170 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 85x the diode, 2.55 mA, sets the amplitude that the oxide limit allows at ff
+xmt tail gate_tail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=200 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100x the diode, 3.0 mA, for the start at ss and 125 C within the power budget
 
 * BIAS MIRROR
 xmp_in i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the 10 uA sink, long for matching
@@ -17,7 +20,7 @@ xmn_diode diode diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 ad=0.87 as=0
 
 * TAIL GATE FILTER
 * The corner sits near 0.8 MHz, below the loop bandwidth, to keep bias-block noise off the tail
-* current. The capacitor is large against the tail's gate capacitance (about 1.4 pF), so that the
+* current. The capacitor is large against the tail's gate capacitance (about 1.6 pF), so that the
 * tail node's step at oscillator start barely moves the gate.
 xr_filter diode gate_tail vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kOhm
 xc_filter gate_tail vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
