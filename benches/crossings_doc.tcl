@@ -27,7 +27,8 @@ set kept {
     block_buffer       {amp_min_v duty_pct duty_150mv_pct i_bias_ua}
     vco_tune           {f_low_ghz f_high_ghz overlap_min_pct gain_ratio_min gain_ratio_max amp_min_v
                         oxide_max_v oxide_max_code oxide_max_vctrl_v q_total}
-    vco_start          {amp_min_v amp_min_code amp_min_vctrl_v start_max_ns not_started}
+    vco_start          {amp_min_v amp_min_code amp_min_vctrl_v amp_min_temp_c amp_min_cold_v amp_min_hot_v
+                        start_max_ns not_started}
     vco_temp           {code_cold vctrl_hot_v code_hot vctrl_cold_v vctrl_min_v vctrl_max_v}
 }
 
