@@ -189,3 +189,14 @@ def test_bench_table_with_two_dead_points(tmp_path):
     assert got["not_started"] == 2
     assert got["start_max_ns"] == pytest.approx(9.218, abs=1e-3)
     assert (got["start_max_code"], got["start_max_vctrl_v"]) == (31, 0.2)
+
+
+def test_bench_table_at_both_extremes():
+    # tt table of the two-temperature bench, schematic core with the extracted tank
+    got = values(start.measure("tests/cases/start_tt_both.tsv"))
+    assert got["amp_min_v"] == pytest.approx(0.5761, abs=1e-4)
+    assert (got["amp_min_code"], got["amp_min_vctrl_v"], got["amp_min_temp_c"]) == (31, 0.2, 125)
+    assert got["amp_min_cold_v"] == pytest.approx(0.7579, abs=1e-4)
+    assert got["amp_min_hot_v"] == got["amp_min_v"]
+    assert got["not_started"] == 0
+    assert got["points"] == 128
