@@ -2,8 +2,8 @@
 * FIXED CAPACITANCE
 * Two halves of opposite orientation, one top plate on each side, so that outp and outn carry the
 * same plate parasitics. The layout draws them from the same size.
-xc_fixed_p outp outn sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ with its twin, sets the top code near 2.70 GHz
-xc_fixed_n outn outp sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+xc_fixed_p outp outn sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 $ with its twin, puts the band search at tt near code 14, mid-bank
+xc_fixed_n outn outp sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
 
 * SWITCHED BANK
 * Binary weights by units, passed to m of the capacitors and the switch, so the drawn bank is an

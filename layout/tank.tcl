@@ -153,7 +153,7 @@ proc mim_y {side} {
 # Magic adds every p+ tap on vss to the source area of one varactor, which would put a false p+ to
 # n-well junction on vctrl. The switch and select rings tie the substrate.
 
-set fixed_side 14.8        ;# each half of the fixed MIM, w = l, as in circuits/tank.spice
+set fixed_side 11.7        ;# each half of the fixed MIM, w = l, as in circuits/tank.spice
 set unit_side 5.8
 set couple_side 26.0
 set switch_width 9.0
