@@ -51,13 +51,15 @@ buses_check:
 		{ echo "circuits/tank_buses.spice differs from the drawn tank's buses: make buses" >&2; exit 1; }
 
 # the buses' resistance against Magic's resistance extraction, outside CI: the tank alone at tt, code 12
-# and 0.9 V, with the capacitance-only extraction with and without tank_buses and with Magic's RC netlist
+# and 0.9 V, with the capacitance-only extraction with and without tank_buses and with Magic's RC netlist,
+# whole and with one net group's wiring made ideal at a time
 BUS_RC := build/bus_rc
 bus_rc: $(PEX)
 	rm -rf $(BUS_RC) && mkdir -p $(BUS_RC)
 	{ cat signoff/tank.toml; printf '\n[[cell]]\nname = "tank"\nparasitics = "rc"\n'; } > $(BUS_RC)/tank_rc.toml
 	signoff extract $(BUS_RC)/tank_rc.toml tank --out $(BUS_RC)/extract --to $(BUS_RC)/rc
 	sed 's/^\.subckt tank /.subckt tank_rc /; s/^\.ends tank$$/.ends tank_rc/' $(BUS_RC)/rc/tank.spice > $(BUS_RC)/tank_rc.spice
+	python3 layout/bus_rc_groups.py $(BUS_RC)/tank_rc.spice $(BUS_RC)/tank_rc_groups.spice
 	signoff sim $(CONFIG) pump_mirror --corner tt --out $(BUS_RC)/header_run > /dev/null
 	sed '/^\.include cells.spice/,$$d' $(BUS_RC)/header_run/spec/pump_mirror/tt/run.sp > $(BUS_RC)/header.spice
 	ngspice -b layout/bus_rc.sp > $(BUS_RC)/bus_rc.log 2>&1 || { tail -20 $(BUS_RC)/bus_rc.log >&2; exit 1; }

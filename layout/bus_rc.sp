@@ -2,6 +2,7 @@
 .include build/bus_rc/header.spice
 .include build/pex/tank.spice
 .include build/bus_rc/tank_rc.spice
+.include build/bus_rc/tank_rc_groups.spice
 .include circuits/tank_buses.spice
 
 * SUPPLY, CODE 12 AND VCTRL
@@ -34,9 +35,51 @@ rmid_rc_p outp_rc mid 1g
 rmid_rc_n outn_rc mid 1g
 idrive_rc outn_rc outp_rc dc 0 ac 1
 
+* MAGIC'S RESISTANCE WITH ONE NET GROUP IDEAL
+* Each copy drops the wiring resistance of one group (none: of every net).
+xtank_outputs vdd 0 outp_outputs outn_outputs vctrl bank4 bank3 bank2 bank1 bank0 tank_rc_outputs
+rmid_outputs_p outp_outputs mid 1g
+rmid_outputs_n outn_outputs mid 1g
+idrive_outputs outn_outputs outp_outputs dc 0 ac 1
+
+xtank_switch vdd 0 outp_switch outn_switch vctrl bank4 bank3 bank2 bank1 bank0 tank_rc_switch
+rmid_switch_p outp_switch mid 1g
+rmid_switch_n outn_switch mid 1g
+idrive_switch outn_switch outp_switch dc 0 ac 1
+
+xtank_gates vdd 0 outp_gates outn_gates vctrl bank4 bank3 bank2 bank1 bank0 tank_rc_gates
+rmid_gates_p outp_gates mid 1g
+rmid_gates_n outn_gates mid 1g
+idrive_gates outn_gates outp_gates dc 0 ac 1
+
+xtank_vctrl vdd 0 outp_vctrl outn_vctrl vctrl bank4 bank3 bank2 bank1 bank0 tank_rc_vctrl
+rmid_vctrl_p outp_vctrl mid 1g
+rmid_vctrl_n outn_vctrl mid 1g
+idrive_vctrl outn_vctrl outp_vctrl dc 0 ac 1
+
+xtank_vss vdd 0 outp_vss outn_vss vctrl bank4 bank3 bank2 bank1 bank0 tank_rc_vss
+rmid_vss_p outp_vss mid 1g
+rmid_vss_n outn_vss mid 1g
+idrive_vss outn_vss outp_vss dc 0 ac 1
+
+xtank_taps vdd 0 outp_taps outn_taps vctrl bank4 bank3 bank2 bank1 bank0 tank_rc_taps
+rmid_taps_p outp_taps mid 1g
+rmid_taps_n outn_taps mid 1g
+idrive_taps outn_taps outp_taps dc 0 ac 1
+
+xtank_others vdd 0 outp_others outn_others vctrl bank4 bank3 bank2 bank1 bank0 tank_rc_others
+rmid_others_p outp_others mid 1g
+rmid_others_n outn_others mid 1g
+idrive_others outn_others outp_others dc 0 ac 1
+
+xtank_none vdd 0 outp_none outn_none vctrl bank4 bank3 bank2 bank1 bank0 tank_rc_none
+rmid_none_p outp_none mid 1g
+rmid_none_n outn_none mid 1g
+idrive_none outn_none outp_none dc 0 ac 1
+
 .control
 ac lin 1 2.4e9 2.4e9
-foreach tank buses c rc
+foreach tank buses c rc outputs switch gates vctrl vss taps others none
   let z = v(outp_{$tank}) - v(outn_{$tank})
   let r_ohm = real(z)
   let q = -imag(z)/real(z)

@@ -415,6 +415,8 @@ foreach bit {4 3 2 1 0} {
 set row_pitch 2.6
 array set units {a 46 b 20 c 24}
 set rail_width 4.0
+array set vctrl_extra {1 2.7 2 2.0}   ;# strips stay under 3 um, clear of the wide-metal spacing
+set return_width 3.0       ;# metal2 vctrl return right of each row vertical
 set tier(1) [expr {$unit_y + $unit_side / 2.0 + 0.73 + 1.4}]
 set tier(2) [expr {$wide_outer + 0.4}]
 array set row_tier {a 1 b 1 c 2}
@@ -531,6 +533,21 @@ foreach section {a b c} {
             [expr {$y + $toward * 3.27}]
         via via1 $vctrl_x [expr {$y + $toward * 3.155}]
         set vertical_top($section) [expr {$y_row_p + 4.6}]
+        set return_reach($section) [expr {$y_row_p - 3.04}]
+
+        # vctrl strip widened towards the axis and on to the return plate
+        set strip_x1 [expr {min($x_low - 1.3, $vctrl_x - 0.25)}]
+        set plate_end [expr {$vctrl_x + $return_width}]
+        if {$section eq "c"} {
+            # row c's gate resistor stands beside its vertical
+            set plate_end [expr {min($plate_end, $gate_res_x(c) - 0.6)}]
+        }
+        set strip_x2 [expr {max($x_high + 1.3, $plate_end)}]
+        set strip_inner [expr {$y + $toward * (3.27 + $vctrl_extra($row_tier($section)))}]
+        rect metal1 $strip_x1 [expr {$y + $toward * 3.04}] $strip_x2 $strip_inner
+        set return_cut($section,$side) [list [expr {$vctrl_x - 0.15}] [expr {$y + $toward * 3.14}] \
+            [expr {$plate_end - 0.1}] [expr {$strip_inner - $toward * 0.1}]]
+        rect via1 {*}$return_cut($section,$side)
     }
 
     set area [expr {$count * $varactor_w * $varactor_l}]
@@ -640,6 +657,11 @@ foreach half {left right} {
     set x $service_vctrl($half)
     rect metal2 [expr {$x - 0.25}] $vctrl_line [expr {$x + 0.25}] $top
     via via2 $x $vctrl_line
+
+    # The differential current of the varactors flows between the outp and outn rows through vctrl,
+    # so a wide metal2 plate joins the two rows' strips across the axis.
+    set reach [expr {$half eq "left" ? $return_reach(a) : $return_reach(c)}]
+    rect metal2 [expr {$x - 0.25}] [expr {-$reach}] [expr {$x + $return_width}] $reach
 }
 set vctrl_x $service_vctrl(left)
 rect metal3 $service_vctrl(left) [expr {$vctrl_line - 0.3}] $service_vctrl(right) [expr {$vctrl_line + 0.3}]
