@@ -168,7 +168,7 @@ set cap_park [device cap_mim_m3_1 w 30 l 30]
 set switch [device nfet_01v8 w $switch_width l 0.15]
 set select_p [device pfet_01v8 w 0.42 l 0.15]
 set select_n [device nfet_01v8 w 0.42 l 0.15]
-set varactor [device pfet_01v8 w $varactor_w l $varactor_l botc 0 viagt 100]
+set varactor [device pfet_01v8 w $varactor_w l $varactor_l viagt 100]
 set res_leg [device res_high_po_0p35 w 0.35 l 50 guard 0]
 set res_gate [device res_high_po_0p69 w 0.69 l 3.0 guard 0]
 set res_ladder(3) [device res_high_po_2p85 w 2.85 l 4.78 guard 0]
@@ -217,15 +217,26 @@ set unit_ff [mim_ff $cap_unit]
 
 # VARACTOR UNIT
 # Source and drain on vss, gate bar and the vctrl well tap on the other side, all abutting in a row.
-# Rows under outn use it as drawn (gate bar towards the axis), rows over outp flipped.
+# Rows under outn use it as drawn (gate bar towards the axis), rows over outp flipped. The gate is
+# contacted at both ends, because the kit's model has no gate resistance and a finger fed from one end
+# has four times the poly resistance. The device sits 0.18 um low so that its gate and top contact keep
+# the places they had with the top contact alone.
 
+set varactor_shift -0.18
 load tank_varactor_unit
-place $varactor 0 0
-rect metal1 -0.51 -4.2 -0.28 -2.6
-rect metal1 0.28 -4.2 0.51 -2.6
+place $varactor 0 $varactor_shift
+rect metal1 -0.63 -4.2 -0.40 -2.3
+rect metal1 0.40 -4.2 0.63 -2.3
 rect metal1 -1.3 -4.6 1.3 -3.9
 rect metal1 -1.3 2.525 1.3 2.755
 rect metal1 -1.3 3.04 1.3 3.27
+
+# bottom gate contact up to the gate bar in metal2
+rect metal1 -0.23 -3.205 0.23 -2.885
+rect metal1 -0.23 2.525 0.23 2.845
+rect via1 -0.13 -3.175 0.13 -2.915
+rect via1 -0.13 2.555 0.13 2.815
+rect metal2 -0.16 -3.205 0.16 2.845
 save tank_varactor_unit
 
 # BIAS SELECT
@@ -490,7 +501,8 @@ foreach section {a b c} {
         for {set i 0} {$i < $count} {incr i} {
             place tank_varactor_unit [expr {$x_low + $row_pitch * $i}] $y $flip
         }
-        rect nwell [expr {$x_low - 1.23}] [expr {$y - 3.42}] [expr {$x_high + 1.23}] [expr {$y + 3.42}]
+        rect nwell [expr {$x_low - 1.23}] [expr {$y + $toward * (3.595 + $varactor_shift)}] [expr {$x_high + 1.23}] \
+            [expr {$y + $toward * (-3.595 + $varactor_shift)}]
 
         # rail from the bottom plate along the row, stacks at the unit boundaries
         set y_gate [expr {$y + $toward * 2.64}]
