@@ -168,7 +168,7 @@ set cap_park [device cap_mim_m3_1 w 30 l 30]
 set switch [device nfet_01v8 w $switch_width l 0.15]
 set select_p [device pfet_01v8 w 0.42 l 0.15]
 set select_n [device nfet_01v8 w 0.42 l 0.15]
-set varactor [device pfet_01v8 w $varactor_w l $varactor_l viagt 100]
+set varactor [device pfet_01v8 w $varactor_w l $varactor_l viagt 100 viagl 90 viagr 90]
 set res_leg [device res_high_po_0p35 w 0.35 l 50 guard 0]
 set res_gate [device res_high_po_0p69 w 0.69 l 3.0 guard 0]
 set res_ladder(3) [device res_high_po_2p85 w 2.85 l 4.78 guard 0]
@@ -220,7 +220,8 @@ set unit_ff [mim_ff $cap_unit]
 # Rows under outn use it as drawn (gate bar towards the axis), rows over outp flipped. The gate is
 # contacted at both ends, because the kit's model has no gate resistance and a finger fed from one end
 # has four times the poly resistance. The device sits 0.18 um low so that its gate and top contact keep
-# the places they had with the top contact alone.
+# the places they had with the top contact alone. The well ring carries metal1 on its sides as well as
+# its top, so the tap current leaves the local interconnect at once. The gate bar is therefore metal2.
 
 set varactor_shift -0.18
 load tank_varactor_unit
@@ -228,8 +229,8 @@ place $varactor 0 $varactor_shift
 rect metal1 -0.63 -4.2 -0.40 -2.3
 rect metal1 0.40 -4.2 0.63 -2.3
 rect metal1 -1.3 -4.6 1.3 -3.9
-rect metal1 -1.3 2.525 1.3 2.755
 rect metal1 -1.3 3.04 1.3 3.27
+rect metal2 -1.1 2.525 1.1 2.845          ;# short of the unit's edge, clear of the verticals at the row ends
 
 # bottom gate contact up to the gate bar in metal2
 rect metal1 -0.23 -3.205 0.23 -2.885
@@ -520,18 +521,16 @@ foreach section {a b c} {
         }
         rect metal3 $rail_x1 $rail_near $rail_x2 [expr {$rail_near + $sign * $rail_width}]
         for {set i 0} {$i < $count - 1} {incr i} {
-            stack [expr {$x_low + $row_pitch * $i + 1.3}] $y_gate 1 3
+            stack [expr {$x_low + $row_pitch * $i + 1.3}] $y_gate 2 3
         }
 
-        # gate resistor from the gate bar to its tap vertical
+        # gate resistor from the rail, which runs on to it, to its tap vertical
         set rx $gate_res_x($section)
         place $res_gate $rx $y
-        set bar_end [expr {$step > 0 ? $x_high + 1.3 : $x_low - 1.3}]
-        if {$section eq "c"} {
-            set bar_end [expr {$x_high + 1.3}]
-        }
-        rect metal1 $bar_end [expr {$y + $toward * 2.525}] [expr {$rx + 0.295 * ($rx > $bar_end ? 1 : -1)}] \
-            [expr {$y + $toward * 2.755}]
+        set rail_reach [expr {$rx < $rail_x1 ? $rx - 0.4 : $rx + 0.4}]
+        rect metal3 $rail_reach $rail_near [expr {$rx < $rail_x1 ? $rail_x1 : $rail_x2}] \
+            [expr {$rail_near + $sign * $rail_width}]
+        stack $rx $y_gate 1 3
         set y_tap [expr {$y - $toward * 2.45}]
         rect metal1 [expr {$rx - 0.295}] [expr {$y - $toward * 2.2}] $tap_x($section) [expr {$y - $toward * 2.7}]
         via via1 $tap_x($section) $y_tap
@@ -672,8 +671,12 @@ foreach half {left right} {
 
     # The differential current of the varactors flows between the outp and outn rows through vctrl,
     # so a wide metal2 plate joins the two rows' strips across the axis.
-    set reach [expr {$half eq "left" ? $return_reach(a) : $return_reach(c)}]
-    rect metal2 [expr {$x - 0.25}] [expr {-$reach}] [expr {$x + $return_width}] $reach
+    if {$half eq "left"} {
+        rect metal2 [expr {$x - 0.25}] [expr {-$return_reach(a)}] [expr {$x + $return_width}] $return_reach(a)
+    } else {
+        rect metal2 [expr {$x - 0.25}] [expr {-$return_reach(b)}] [expr {$x + $return_width}] $return_reach(b)
+        rect metal2 [expr {$x - 0.25}] [expr {-$return_reach(c)}] [expr {$gate_res_x(c) - 0.6}] $return_reach(c)
+    }
 }
 set vctrl_x $service_vctrl(left)
 rect metal3 $service_vctrl(left) [expr {$vctrl_line - 0.3}] $service_vctrl(right) [expr {$vctrl_line + 0.3}]
