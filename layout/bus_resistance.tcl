@@ -24,22 +24,31 @@ proc read_file {path} {
 
 # LAYERS
 # layer -> kind, the kit's resistance parameter, the kit's resistor model that carries its tc1, tc2 and
-# tref. licon is the contact to n+ diffusion (rcn), because a unit's path ends on its switch's drain.
-# The kit's rcp1 is the contact to poly, which no unit's path crosses.
+# tref. Wires can make straps; device sheets (diffusion, poly, well) appear only in a unit's stack.
+# licon is the contact to n+ diffusion (rcn): a switch's drain or a varactor's n-well tap. polycont
+# is the contact to poly (rcp1).
 set layers {
-    li     {wire rl1    sky130_fd_pr__res_generic_l1}
-    metal1 {wire rm1    sky130_fd_pr__res_generic_m1}
-    metal2 {wire rm2    sky130_fd_pr__res_generic_m2}
-    metal3 {wire rm3    sky130_fd_pr__res_generic_m3}
-    metal4 {wire rm4    sky130_fd_pr__res_generic_m4}
-    metal5 {wire rm5    sky130_fd_pr__res_generic_m5}
-    licon  {cut  rcn    mrcn}
-    mcon   {cut  rcl1   mrcl1}
-    via1   {cut  rcvia  mrcvia}
-    via2   {cut  rcvia2 mrcvia2}
-    via3   {cut  rcvia3 mrcvia3}
-    via4   {cut  rcvia4 mrcvia4}
+    li       {wire   rl1    sky130_fd_pr__res_generic_l1}
+    metal1   {wire   rm1    sky130_fd_pr__res_generic_m1}
+    metal2   {wire   rm2    sky130_fd_pr__res_generic_m2}
+    metal3   {wire   rm3    sky130_fd_pr__res_generic_m3}
+    metal4   {wire   rm4    sky130_fd_pr__res_generic_m4}
+    metal5   {wire   rm5    sky130_fd_pr__res_generic_m5}
+    ndiff    {device rdn    rndiff}
+    nwell    {device rnw    rnwell}
+    poly     {device rp1    sky130_fd_pr__res_generic_po}
+    licon    {cut    rcn    mrcn}
+    polycont {cut    rcp1   mrcp1}
+    mcon     {cut    rcl1   mrcl1}
+    via1     {cut    rcvia  mrcvia}
+    via2     {cut    rcvia2 mrcvia2}
+    via3     {cut    rcvia3 mrcvia3}
+    via4     {cut    rcvia4 mrcvia4}
 }
+
+# A sheet drawn on uniformly along its length, fed from one end or both, has these fractions of its
+# end-to-end resistance.
+array set distributed [list 1 [expr {1.0 / 3}] 2 [expr {1.0 / 12}]]
 set corners {typical high}
 set temperatures {-40 27 125}
 set tnom 27.0
@@ -85,10 +94,23 @@ foreach corner $corners {
         set resistance($layer,$corner) $value
     }
 }
+
+# The kit has no resistor model for plain poly, only the subcircuit sky130_fd_pr__res_generic_po,
+# whose element takes its tc1 and tc2 from the subcircuit's .param line and, having no tnom, ngspice's
+# default of 27 C.
 dict for {layer spec} $layers {
     set model [lindex $spec 2]
     set lines [regexp -all -inline -line "^\\.model\\s+$model\\s+r\\s.*\$" $models_text]
-    if {[llength $lines] != 1} {
+    set subckt [regexp -all -inline -indices -line "^\\.subckt\\s+$model\\s" $models_text]
+    if {[llength $lines] == 0 && [llength $subckt] == 1} {
+        set body [string range $models_text [lindex $subckt 0 0] end]
+        set lines [regexp -inline -line {^\.param\s.*$} [string range $body 0 [string first ".ends" $body]]]
+        set tref 27
+    } elseif {[llength $lines] == 1} {
+        if {![regexp "\\mtref\\s*=\\s*($number)" [lindex $lines 0] -> tref]} {
+            fail "no tref on the model $model in $models_path"
+        }
+    } else {
         fail "[llength $lines] .model lines for $model in $models_path"
     }
     set line [lindex $lines 0]
@@ -97,9 +119,6 @@ dict for {layer spec} $layers {
             fail "no $key on the model $model in $models_path"
         }
         set coefficient($layer,$key) [kit_param $models_text $name $models_path]
-    }
-    if {![regexp "\\mtref\\s*=\\s*($number)" $line -> tref]} {
-        fail "no tref on the model $model in $models_path"
     }
     set reference($layer) [expr {double($tref)}]
 }
@@ -217,17 +236,28 @@ foreach line [split [read_file $record_path] "\n"] {
             set elements {}
             if {$stack ne "-"} {
                 foreach item [split $stack ,] {
-                    if {![regexp {^(\w+)=(.*)$} $item -> layer value]} {
-                        fail "line $line_number: stack element is not LAYER=VALUE: $item"
+                    if {![regexp {^(\w+)=([^@]*)(?:@(.*))?$} $item -> layer value ends]} {
+                        fail "line $line_number: stack element is not LAYER=VALUE or LAYER=SQUARES@ENDS: $item"
                     }
                     if {![dict exists $layers $layer]} {
                         fail "line $line_number: unknown stack layer $layer"
                     }
                     positive $value "$layer in the stack" $line_number
-                    if {[lindex [dict get $layers $layer] 0] eq "cut" && ![string is digit -strict $value]} {
+                    set kind [lindex [dict get $layers $layer] 0]
+                    if {$kind eq "cut" && ![string is digit -strict $value]} {
                         fail "line $line_number: $layer needs a count of cuts: $value"
                     }
-                    lappend elements $layer [expr {double($value)}]
+                    set factor 1.0
+                    if {$ends ne ""} {
+                        if {$kind eq "cut"} {
+                            fail "line $line_number: cuts are not drawn on along a length: $item"
+                        }
+                        if {![info exists distributed($ends)]} {
+                            fail "line $line_number: a sheet is fed from 1 or 2 ends, not $ends: $item"
+                        }
+                        set factor $distributed($ends)
+                    }
+                    lappend elements $layer [expr {$value * $factor}]
                 }
             }
             lappend groups($side) [list $name [expr {double($x1)}] [expr {double($x2)}] $count \
@@ -374,7 +404,7 @@ proc kinds {side} {
     global weight layers
     set strap_kinds [lsort [lsearch -all -inline -glob [array names weight] $side,strap,*]]
     set stack_kinds {}
-    foreach kind {wire cut} {
+    foreach kind {wire device cut} {
         dict for {layer spec} $layers {
             if {[lindex $spec 0] eq $kind && [info exists weight($side,$layer)]} {
                 lappend stack_kinds $side,$layer
@@ -514,8 +544,11 @@ set lines {}
 lappend lines "* Generated by layout/bus_resistance.tcl from the geometry that layout/tank.tcl records."
 lappend lines "* Do not edit by hand: make buses writes it again."
 lappend lines ".subckt tank_buses feed_p feed_n pin_p pin_n"
-lappend lines "* The capacitance-only extraction of the tank leaves out the resistance of its outp and outn"
-lappend lines "* buses, so it is carried here: one series resistor for each kind of element, current-weighted."
+lappend lines "* The capacitance-only extraction of the tank leaves out the series resistance between the coil's"
+lappend lines "* feed and its capacitors, so it is carried here: the outp and outn straps, each capacitor's plate,"
+lappend lines "* vias and contacts, the bank switches' drain diffusion, the varactors' gate poly, their n-well"
+lappend lines "* return to the taps, and the vctrl strips and plates that join the two sides' rows. One series"
+lappend lines "* resistor for each kind of element, current-weighted."
 foreach side $sides suffix {p n} {
     set keys [kinds $side]
     set node feed_$suffix

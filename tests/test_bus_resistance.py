@@ -32,6 +32,14 @@ def rm(layer, corner="typical", celsius=27):
     return sheet(f"rm{layer}", corner, celsius, f"sky130_fd_pr__res_generic_m{layer}")
 
 
+def poly(corner="typical", celsius=27):
+    """The kit's plain poly: its subcircuit's tc1rsgpu and tc2rsgpu about ngspice's default tnom of 27 C."""
+    delta = celsius - 27
+    tc1 = kit_value(MODELS, "tc1rsgpu")
+    tc2 = kit_value(MODELS, "tc2rsgpu")
+    return kit_value(CORNER_FILES[corner], "rp1") * (1 + tc1 * delta + tc2 * delta * delta)
+
+
 def calculate(name, tmp_path, env=None):
     out = tmp_path / "tank_buses.spice"
     run = subprocess.run(["tclsh", str(ROOT / "layout" / "bus_resistance.tcl"), str(CASES / name), str(out)],
@@ -99,6 +107,36 @@ def test_cuts_in_parallel_and_a_unit_stack_in_series(tmp_path):
         assert table["outn", corner][27] == pytest.approx(stack, rel=1e-4)
 
 
+def test_device_sheets_and_poly_contacts_take_the_kit_values(tmp_path):
+    table = table_of("bus_device.tsv", tmp_path)
+    for corner in CORNER_FILES:
+        for celsius in (-40, 27, 125):
+            diffusion = 0.5 * sheet("rdn", corner, celsius, "rsn") + sheet("rcp1", corner, celsius, "rcgp") / 4
+            well = 0.2 * sheet("rnw", corner, celsius, "rsnw") + 3 * poly(corner, celsius)
+            assert table["outp", corner][celsius] == pytest.approx(diffusion, rel=1e-4)
+            assert table["outn", corner][celsius] == pytest.approx(well, rel=1e-4)
+
+
+def test_a_sheet_drawn_on_along_its_length_is_a_twelfth_or_a_third(tmp_path):
+    table = table_of("bus_distributed.tsv", tmp_path)
+    for corner in CORNER_FILES:
+        for celsius in (-40, 27, 125):
+            assert table["outp", corner][celsius] == pytest.approx(12 / 12 * poly(corner, celsius), rel=1e-4)
+            well = (0.3 + 6 / 12) * sheet("rnw", corner, celsius, "rsnw")
+            assert table["outn", corner][celsius] == pytest.approx(12 / 3 * poly(corner, celsius) + well, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bus_bad_ends.tsv", "fed from 1 or 2 ends, not 3"),
+    ("bus_cut_ends.tsv", "cuts are not drawn on along a length"),
+    ("bus_device_strap.tsv", "unknown strap layer ndiff"),
+])
+def test_a_bad_device_or_distributed_element_fails(tmp_path, name, message):
+    run, out = calculate(name, tmp_path)
+    assert run.returncode == 1 and message in run.stderr
+    assert not out.exists()
+
+
 def test_temperature_follows_the_kit_coefficients(tmp_path):
     table = table_of("bus_end_one.tsv", tmp_path)
     for celsius in (-40, 125):
@@ -163,7 +201,7 @@ def test_a_garbled_line_fails(tmp_path):
 
 def test_an_unknown_layer_fails(tmp_path):
     run, _ = calculate("bus_unknown_layer.tsv", tmp_path)
-    assert run.returncode == 1 and "unknown stack layer poly" in run.stderr
+    assert run.returncode == 1 and "unknown stack layer metal7" in run.stderr
 
 
 def test_a_side_without_a_feed_fails(tmp_path):
@@ -189,6 +227,18 @@ def test_a_missing_kit_parameter_fails(tmp_path):
     high.write_text(re.sub(r"(?m)^\+ rm5=.*\n", "", high.read_text()))
     run, _ = calculate("bus_end_one.tsv", tmp_path, env={**os.environ, "PDK_ROOT": str(kit)})
     assert run.returncode == 1 and "rm5" in run.stderr
+
+
+def test_a_missing_poly_coefficient_fails(tmp_path):
+    kit = tmp_path / "kit"
+    combined = kit / "sky130A" / "libs.tech" / "combined"
+    for relative in (*CORNER_FILES.values(), MODELS):
+        (combined / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(KIT / relative, combined / relative)
+    models = combined / MODELS
+    models.write_text(re.sub(r"(?m)^\.param\s+tc2rsgpu\s*=.*\n", "", models.read_text()))
+    run, _ = calculate("bus_end_one.tsv", tmp_path, env={**os.environ, "PDK_ROOT": str(kit)})
+    assert run.returncode == 1 and "tc2rsgpu" in run.stderr
 
 
 def test_a_unit_beyond_the_strap_fails(tmp_path):
