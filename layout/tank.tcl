@@ -92,6 +92,7 @@ proc cut_area {type x1 y1 x2 y2} {
 set record [open tank_buses.tsv w]
 puts $record "# drawn tank's outp and outn buses: um along x, fF to the virtual ground, cuts and squares"
 puts $record "# feed SIDE X | strap SIDE X1 X2 WIDTH LAYERS CUTS | group SIDE NAME X1 X2 COUNT UNIT_CAP_FF STACK"
+puts $record "# STACK: LAYER=SQUARES or LAYER=CUTS in series, or LAYER=SQUARES@ENDS for a sheet drawn on along its length"
 
 proc record {args} {
     global record
@@ -102,10 +103,13 @@ proc fmt {value} {
     return [format "%.3f" $value]
 }
 
+# A value given as {SQUARES ENDS} is a sheet drawn on along its length and fed from 1 or 2 ends.
 proc stack_text {pairs} {
     set items {}
     foreach {layer value} $pairs {
-        lappend items "$layer=[expr {[string is integer $value] ? $value : [fmt $value]}]"
+        lassign $value amount ends
+        set text "$layer=[expr {[string is integer $amount] ? $amount : [format %.6g $amount]}]"
+        lappend items [expr {$ends eq "" ? $text : "$text@$ends"}]
     }
     return [join $items ","]
 }
@@ -157,8 +161,17 @@ set fixed_side 14.8        ;# each half of the fixed MIM, w = l, as in circuits/
 set unit_side 5.8
 set couple_side 26.0
 set switch_width 9.0
+set switch_gap 0.06        ;# drain's licon column from the gate's edge, in the kit's cell
 set varactor_w 5.0
 set varactor_l 0.5
+
+# varactor cell's own paths, from the kit's cell
+set gate_head 0.235        ;# poly from each gate contact to the gate's end
+set gate_strip 5.73        ;# metal2 from the bottom gate contact up to the gate bar
+set tap_gap 0.63           ;# n-well from the gate's edge to the ring's tap on each side
+set tap_column [expr {$varactor_w + 0.87}]        ;# ring's side licon column
+set tap_mcon_column [expr {$varactor_w + 0.84}]   ;# ring's side mcon column
+set column_rise 0.72       ;# ring's side metal1 from the gate's end to the vctrl strip
 
 set cap_unit [device cap_mim_m3_1 w $unit_side l $unit_side]
 set cap_fixed [device cap_mim_m3_1 w $fixed_side l $fixed_side]
@@ -212,7 +225,8 @@ set unit_stack [stack_text [list \
     via1 [cut_area via1 -3.5 0 3.5 [expr {2 * $bar_half}]] \
     metal1 [expr {($bar_y - $bar_half - 0.22) / $switch_width}] \
     mcon [expr {[cuts mcon $strip] * [cuts mcon 0.17]}] \
-    licon [expr {[cuts licon $strip] * [cuts licon 0.17]}]]]
+    licon [expr {[cuts licon $strip] * [cuts licon 0.17]}] \
+    ndiff [expr {$switch_gap / $switch_width}]]]
 set unit_ff [mim_ff $cap_unit]
 
 # VARACTOR UNIT
@@ -572,12 +586,41 @@ foreach section {a b c} {
         lappend positions [expr {$x_low + $row_pitch * $i}]
     }
     set feed_x [expr {$section eq "a" ? $cx - $couple_plate / 2.0 : ($section eq "b" ? $cx + $couple_plate / 2.0 : $cx)}]
+
+    # vctrl strip fed from its cuts onto the plate, and the plate to the axis, where the two sides'
+    # currents meet
+    lassign $return_cut($section,outn) cut_x1 cut_y1 cut_x2 cut_y2
+    set cut_x [expr {$section eq "b" ? $cut_x2 : $cut_x1}]
+    set strip_width [expr {0.23 + $vctrl_extra($row_tier($section))}]
+    set plate_mid [expr {(abs($cut_y1) + abs($cut_y2)) / 2.0}]
+    set vctrl_plate_squares [expr {$plate_mid / ($return_width + 0.25)}]
+    if {$section eq "c"} {
+        set narrow [expr {$gate_res_x(c) - 0.6 - ($service_vctrl(right) - 0.25)}]
+        set vctrl_plate_squares [expr {($plate_mid - $return_reach(b)) / $narrow + $return_reach(b) / ($return_width + 0.25)}]
+    }
+
+    # Each finger's gate is fed from a contact at each end, the bottom one through a metal2 strip;
+    # the well current leaves under the source and drain to the ring's sides, whose metal1 columns
+    # rise to the strip.
     set couple_stack [stack_text [list \
         via3 [mim_top_cuts $couple_side] \
         metal3 [rail_squares $feed_x $positions $rail_width] \
         via2 [expr {$count - 1}] \
-        via1 [expr {$count - 1}] \
-        metal1 [expr {1.3 / 0.23 / 2 / $count}]]]
+        metal2 [expr {(1.3 / 0.32 / 2 + $gate_strip / 0.32 / 4) / $count}] \
+        via1 [expr {2 * $count}] \
+        mcon [expr {2 * $count}] \
+        polycont [expr {2 * $count}] \
+        poly [expr {$gate_head / $varactor_l / 2 / $count}] \
+        poly [list [expr {$varactor_w / $varactor_l / $count}] 2] \
+        nwell [list [expr {$varactor_l / $varactor_w / $count}] 2] \
+        nwell [expr {$tap_gap / $varactor_w / 2 / $count}] \
+        licon [expr {2 * [cuts licon $tap_column] * $count}] \
+        mcon [expr {2 * [cuts mcon $tap_mcon_column] * $count}] \
+        metal1 [list [expr {$varactor_w / 0.23 / 2 / $count}] 1] \
+        metal1 [expr {$column_rise / 0.23 / 2 / $count}] \
+        metal1 [rail_squares $cut_x $positions $strip_width] \
+        via1 [cut_area via1 $cut_x1 $cut_y1 $cut_x2 $cut_y2] \
+        metal2 $vctrl_plate_squares]]
     foreach side {outp outn} {
         record group $side couple_$section [fmt $cx] [fmt $cx] 1 [fmt $series_ff] $couple_stack
     }
