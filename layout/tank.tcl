@@ -443,6 +443,7 @@ array set units {a 46 b 20 c 24}
 set rail_width 4.0
 array set vctrl_extra {1 2.7 2 2.0}   ;# strips stay under 3 um, clear of the wide-metal spacing
 set return_width 3.0       ;# metal2 vctrl return right of each row vertical
+set extra_return 2.9       ;# further returns along rows a and c, under the wide-metal width
 set tier(1) [expr {$unit_y + $unit_side / 2.0 + 0.73 + 1.4}]
 set tier(2) [expr {$wide_outer + 0.4}]
 array set row_tier {a 1 b 1 c 2}
@@ -493,6 +494,37 @@ proc rail_squares {feed positions width} {
         }
     }
     return $squares
+}
+
+# Squares of a rail fed at several points of one potential, each unit drawing from its nearest feed,
+# and of the plates and cuts behind the feeds, each carrying its own units' current. The cuts are
+# given as the whole count that has no more resistance.
+proc feed_squares {feeds plates cut_counts positions width} {
+    set total [llength $positions]
+    foreach feed $feeds {
+        set own($feed) {}
+    }
+    foreach x $positions {
+        set best [lindex $feeds 0]
+        foreach feed $feeds {
+            if {abs($x - $feed) < abs($x - $best)} {
+                set best $feed
+            }
+        }
+        lappend own($best) $x
+    }
+    set rail 0.0
+    set plate 0.0
+    set inverse 0.0
+    foreach feed $feeds squares $plates cuts $cut_counts {
+        set share [expr {[llength $own($feed)] / double($total)}]
+        if {$share > 0} {
+            set rail [expr {$rail + $share ** 2 * [rail_squares $feed $own($feed) $width]}]
+            set plate [expr {$plate + $share ** 2 * $squares}]
+            set inverse [expr {$inverse + $share ** 2 / $cuts}]
+        }
+    }
+    return [list $rail $plate [expr {int(1.0 / $inverse)}]]
 }
 
 foreach section {a b c} {
@@ -575,6 +607,28 @@ foreach section {a b c} {
         rect via1 {*}$return_cut($section,$side)
     }
 
+    # More returns across the axis along the long rows, so that each row's strip is fed at several
+    # points: row a's on bank unit boundaries, row c's over the capacitors, where metal2 is free.
+    set returns($section) {}
+    if {$section ne "b"} {
+        foreach fraction {0.0 0.333 0.667} {
+            set target [expr {$x_low + $fraction * ($x_high - $x_low)}]
+            if {$section eq "a"} {
+                set target [expr {$unit_x(4) + $pitch * (round(($target - $unit_x(4)) / $pitch - 0.5) + 0.5)}]
+            }
+            lappend returns($section) $target
+        }
+    }
+    foreach xr $returns($section) {
+        # stops at the cuts, clear of the gate bar's via2 pads
+        set reach [expr {$return_reach($section) - 0.1}]
+        rect metal2 [expr {$xr - $extra_return / 2.0}] [expr {-$reach}] [expr {$xr + $extra_return / 2.0}] $reach
+        foreach side {outp outn} {
+            lassign $return_cut($section,$side) - y1 - y2
+            rect via1 [expr {$xr - $extra_return / 2.0 + 0.1}] $y1 [expr {$xr + $extra_return / 2.0 - 0.1}] $y2
+        }
+    }
+
     set area [expr {$count * $varactor_w * $varactor_l}]
     set varactor_ff [expr {$varactor_density * $area}]
     set series_ff [expr {$couple_ff * $varactor_ff / ($couple_ff + $varactor_ff)}]
@@ -599,6 +653,17 @@ foreach section {a b c} {
         set vctrl_plate_squares [expr {($plate_mid - $return_reach(b)) / $narrow + $return_reach(b) / ($return_width + 0.25)}]
     }
 
+    set feeds [list $cut_x {*}$returns($section)]
+    set plates [list $vctrl_plate_squares]
+    set cut_counts [list [cut_area via1 $cut_x1 $cut_y1 $cut_x2 $cut_y2]]
+    foreach xr $returns($section) {
+        lappend plates [expr {$plate_mid / $extra_return}]
+        lappend cut_counts [cut_area via1 [expr {$xr - $extra_return / 2.0 + 0.1}] $cut_y1 \
+            [expr {$xr + $extra_return / 2.0 - 0.1}] $cut_y2]
+    }
+    set fed [feed_squares $feeds $plates $cut_counts $positions $strip_width]
+    set vctrl_cuts [lindex $fed 2]
+
     # Each finger's gate is fed from a contact at each end, the bottom one through a metal2 strip;
     # the well current leaves under the source and drain to the ring's sides, whose metal1 columns
     # rise to the strip.
@@ -618,9 +683,9 @@ foreach section {a b c} {
         mcon [expr {2 * [cuts mcon $tap_mcon_column] * $count}] \
         metal1 [list [expr {$varactor_w / 0.23 / 2 / $count}] 1] \
         metal1 [expr {$column_rise / 0.23 / 2 / $count}] \
-        metal1 [rail_squares $cut_x $positions $strip_width] \
-        via1 [cut_area via1 $cut_x1 $cut_y1 $cut_x2 $cut_y2] \
-        metal2 $vctrl_plate_squares]]
+        metal1 [lindex $fed 0] \
+        via1 $vctrl_cuts \
+        metal2 [lindex $fed 1]]]
     foreach side {outp outn} {
         record group $side couple_$section [fmt $cx] [fmt $cx] 1 [fmt $series_ff] $couple_stack
     }
