@@ -52,7 +52,8 @@ buses_check:
 
 # the buses' resistance against Magic's resistance extraction, outside CI: the tank alone at tt, code 12
 # and 0.9 V, with the capacitance-only extraction with and without tank_buses and with Magic's RC netlist,
-# whole and with one net group's wiring made ideal at a time
+# whole and with one net group's wiring made ideal at a time; then, per unit of Magic's network, each
+# device terminal where Magic puts it against the same current spread over the device's own sheet
 BUS_RC := build/bus_rc
 bus_rc: $(PEX)
 	rm -rf $(BUS_RC) && mkdir -p $(BUS_RC)
@@ -64,6 +65,7 @@ bus_rc: $(PEX)
 	sed '/^\.include cells.spice/,$$d' $(BUS_RC)/header_run/spec/pump_mirror/tt/run.sp > $(BUS_RC)/header.spice
 	ngspice -b layout/bus_rc.sp > $(BUS_RC)/bus_rc.log 2>&1 || { tail -20 $(BUS_RC)/bus_rc.log >&2; exit 1; }
 	grep '^bus_rc' $(BUS_RC)/bus_rc.log
+	OMP_NUM_THREADS=1 python3 layout/bus_rc_artefacts.py $(BUS_RC)/extract/cells/tank/rc/flat.res.ext
 
 # the drawn tank's own sign-off: DRC, LVS, extraction, tank_tune and the layout fault
 tank: layout
