@@ -168,6 +168,8 @@ set varactor_l 0.5
 # varactor cell's own paths, from the kit's cell
 set gate_head 0.235        ;# poly from each gate contact to the gate's end
 set gate_strip 5.73        ;# metal2 from the bottom gate contact up to the gate bar
+set gate_cuts 3            ;# licon at each gate end, the cell's own and one added each side
+set gate_li 1.0            ;# li squares from an added cut to the cell's mcon
 set tap_gap 0.63           ;# n-well from the gate's edge to the ring's tap on each side
 set tap_column [expr {$varactor_w + 0.87}]        ;# ring's side licon column
 set tap_mcon_column [expr {$varactor_w + 0.84}]   ;# ring's side mcon column
@@ -252,6 +254,18 @@ rect metal1 -0.23 2.525 0.23 2.845
 rect via1 -0.13 -3.175 0.13 -2.915
 rect via1 -0.13 2.555 0.13 2.815
 rect metal2 -0.16 -3.205 0.16 2.845
+
+# A gate contact of the kit's cell holds one licon (145 ohm), so a cut is added on each side of it at
+# both ends, on a widened poly head and joined in local interconnect. They stay clear of the cell's own
+# cut, which Magic cuts separately.
+foreach {y1 y2} {2.555 2.725 -3.085 -2.915} {
+    set below [expr {$y1 > 0 ? $y1 - 0.05 : $y1 - 0.08}]
+    set above [expr {$y1 > 0 ? $y2 + 0.08 : $y2 + 0.05}]
+    rect poly -0.505 $below 0.505 $above
+    rect locali -0.505 $y1 0.505 $y2
+    rect polycont -0.425 $y1 -0.255 $y2
+    rect polycont 0.255 $y1 0.425 $y2
+}
 save tank_varactor_unit
 
 # BIAS SELECT
@@ -664,7 +678,7 @@ foreach section {a b c} {
     set fed [feed_squares $feeds $plates $cut_counts $positions $strip_width]
     set vctrl_cuts [lindex $fed 2]
 
-    # Each finger's gate is fed from a contact at each end, the bottom one through a metal2 strip;
+    # Each finger's gate is fed from three cuts at each end, the bottom ones through a metal2 strip;
     # the well current leaves under the source and drain to the ring's sides, whose metal1 columns
     # rise to the strip.
     set couple_stack [stack_text [list \
@@ -674,7 +688,8 @@ foreach section {a b c} {
         metal2 [expr {(1.3 / 0.32 / 2 + $gate_strip / 0.32 / 4) / $count}] \
         via1 [expr {2 * $count}] \
         mcon [expr {2 * $count}] \
-        polycont [expr {2 * $count}] \
+        polycont [expr {2 * $gate_cuts * $count}] \
+        li [expr {($gate_cuts - 1) * (1.0 / $gate_cuts) ** 2 * $gate_li / 2 / $count}] \
         poly [expr {$gate_head / $varactor_l / 2 / $count}] \
         poly [list [expr {$varactor_w / $varactor_l / $count}] 2] \
         nwell [list [expr {$varactor_l / $varactor_w / $count}] 2] \
