@@ -399,7 +399,7 @@ foreach side $sides {
     }
 }
 
-# Weighted kinds of one side in a fixed order: strap combinations, stack wires, stack cuts
+# Weighted kinds of one side in a fixed order: strap combinations, stack wires, device sheets, stack cuts
 proc kinds {side} {
     global weight layers
     set strap_kinds [lsort [lsearch -all -inline -glob [array names weight] $side,strap,*]]

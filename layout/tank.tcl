@@ -255,7 +255,7 @@ rect via1 -0.13 -3.175 0.13 -2.915
 rect via1 -0.13 2.555 0.13 2.815
 rect metal2 -0.16 -3.205 0.16 2.845
 
-# A gate contact of the kit's cell holds one licon (145 ohm), so a cut is added on each side of it at
+# A gate contact of the kit's cell holds one licon (rcp1, 145 ohm), so a cut is added on each side of it at
 # both ends, on a widened poly head and joined in local interconnect. They stay clear of the cell's own
 # cut, which Magic cuts separately.
 foreach {y1 y2} {2.555 2.725 -3.085 -2.915} {
@@ -595,18 +595,15 @@ foreach section {a b c} {
         rect metal1 [expr {$rx - 0.295}] [expr {$y - $toward * 2.2}] $tap_x($section) [expr {$y - $toward * 2.7}]
         via via1 $tap_x($section) $y_tap
 
-        # vss and vctrl of the row to the service verticals
+        # vss of the row to its service vertical
         set near_end [expr {$section eq "a" ? $x_high + 1.3 : ($section eq "b" ? $x_low - 1.3 : $x_high + 1.3)}]
         rect metal1 $near_end [expr {$y - $toward * 3.9}] [expr {$vss_x + 0.25 * ($vss_x > $near_end ? 1 : -1)}] \
             [expr {$y - $toward * 4.6}]
         via via1 $vss_x [expr {$y - $toward * 4.25}]
-        rect metal1 $near_end [expr {$y + $toward * 3.04}] [expr {$vctrl_x + 0.25 * ($vctrl_x > $near_end ? 1 : -1)}] \
-            [expr {$y + $toward * 3.27}]
-        via via1 $vctrl_x [expr {$y + $toward * 3.155}]
         set vertical_top($section) [expr {$y_row_p + 4.6}]
         set return_reach($section) [expr {$y_row_p - 3.04}]
 
-        # vctrl strip widened towards the axis and on to the return plate
+        # vctrl strip widened towards the axis and on to its vertical and the return plate
         set strip_x1 [expr {min($x_low - 1.3, $vctrl_x - 0.25)}]
         set plate_end [expr {$vctrl_x + $return_width}]
         if {$section eq "c"} {
