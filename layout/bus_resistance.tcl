@@ -49,6 +49,7 @@ set layers {
 # A sheet drawn on uniformly along its length, fed from one end or both, has these fractions of its
 # end-to-end resistance.
 array set distributed [list 1 [expr {1.0 / 3}] 2 [expr {1.0 / 12}]]
+
 set corners {typical high}
 set temperatures {-40 27 125}
 set tnom 27.0
