@@ -92,6 +92,7 @@ proc cut_area {type x1 y1 x2 y2} {
 set record [open tank_buses.tsv w]
 puts $record "# drawn tank's outp and outn buses: um along x, fF to the virtual ground, cuts and squares"
 puts $record "# feed SIDE X | strap SIDE X1 X2 WIDTH LAYERS CUTS | group SIDE NAME X1 X2 COUNT UNIT_CAP_FF STACK"
+puts $record "# STACK: LAYER=SQUARES or LAYER=CUTS in series, or LAYER=SQUARES@ENDS for a sheet drawn on along its length"
 
 proc record {args} {
     global record
@@ -102,10 +103,13 @@ proc fmt {value} {
     return [format "%.3f" $value]
 }
 
+# A value given as {SQUARES ENDS} is a sheet drawn on along its length and fed from 1 or 2 ends.
 proc stack_text {pairs} {
     set items {}
     foreach {layer value} $pairs {
-        lappend items "$layer=[expr {[string is integer $value] ? $value : [fmt $value]}]"
+        lassign $value amount ends
+        set text "$layer=[expr {[string is integer $amount] ? $amount : [format %.6g $amount]}]"
+        lappend items [expr {$ends eq "" ? $text : "$text@$ends"}]
     }
     return [join $items ","]
 }
@@ -157,8 +161,19 @@ set fixed_side 11.7        ;# each half of the fixed MIM, w = l, as in circuits/
 set unit_side 5.8
 set couple_side 26.0
 set switch_width 9.0
+set switch_gap 0.06        ;# drain's licon column from the gate's edge, in the kit's cell
 set varactor_w 5.0
 set varactor_l 0.5
+
+# varactor cell's own paths, from the kit's cell
+set gate_head 0.235        ;# poly from each gate contact to the gate's end
+set gate_strip 5.73        ;# metal2 from the bottom gate contact up to the gate bar
+set gate_cuts 3            ;# licon at each gate end, the cell's own and one added each side
+set gate_li 1.0            ;# li squares from an added cut to the cell's mcon
+set tap_gap 0.63           ;# n-well from the gate's edge to the ring's tap on each side
+set tap_column [expr {$varactor_w + 0.87}]        ;# ring's side licon column
+set tap_mcon_column [expr {$varactor_w + 0.84}]   ;# ring's side mcon column
+set column_rise 0.72       ;# ring's side metal1 from the gate's end to the vctrl strip
 
 set cap_unit [device cap_mim_m3_1 w $unit_side l $unit_side]
 set cap_fixed [device cap_mim_m3_1 w $fixed_side l $fixed_side]
@@ -168,7 +183,7 @@ set cap_park [device cap_mim_m3_1 w 30 l 30]
 set switch [device nfet_01v8 w $switch_width l 0.15]
 set select_p [device pfet_01v8 w 0.42 l 0.15]
 set select_n [device nfet_01v8 w 0.42 l 0.15]
-set varactor [device pfet_01v8 w $varactor_w l $varactor_l botc 0 viagt 100]
+set varactor [device pfet_01v8 w $varactor_w l $varactor_l viagt 100 viagl 90 viagr 90]
 set res_leg [device res_high_po_0p35 w 0.35 l 50 guard 0]
 set res_gate [device res_high_po_0p69 w 0.69 l 3.0 guard 0]
 set res_ladder(3) [device res_high_po_2p85 w 2.85 l 4.78 guard 0]
@@ -212,20 +227,45 @@ set unit_stack [stack_text [list \
     via1 [cut_area via1 -3.5 0 3.5 [expr {2 * $bar_half}]] \
     metal1 [expr {($bar_y - $bar_half - 0.22) / $switch_width}] \
     mcon [expr {[cuts mcon $strip] * [cuts mcon 0.17]}] \
-    licon [expr {[cuts licon $strip] * [cuts licon 0.17]}]]]
+    licon [expr {[cuts licon $strip] * [cuts licon 0.17]}] \
+    ndiff [expr {$switch_gap / $switch_width}]]]
 set unit_ff [mim_ff $cap_unit]
 
 # VARACTOR UNIT
 # Source and drain on vss, gate bar and the vctrl well tap on the other side, all abutting in a row.
-# Rows under outn use it as drawn (gate bar towards the axis), rows over outp flipped.
+# Rows under outn use it as drawn (gate bar towards the axis), rows over outp flipped. The gate is
+# contacted at both ends, because the kit's model has no gate resistance and a finger fed from one end
+# has four times the poly resistance. The device sits 0.18 um low so that its gate and top contact keep
+# the places they had with the top contact alone. The well ring carries metal1 on its sides as well as
+# its top, so the tap current leaves the local interconnect at once. The gate bar is therefore metal2.
 
+set varactor_shift -0.18
 load tank_varactor_unit
-place $varactor 0 0
-rect metal1 -0.51 -4.2 -0.28 -2.6
-rect metal1 0.28 -4.2 0.51 -2.6
+place $varactor 0 $varactor_shift
+rect metal1 -0.63 -4.2 -0.40 -2.3
+rect metal1 0.40 -4.2 0.63 -2.3
 rect metal1 -1.3 -4.6 1.3 -3.9
-rect metal1 -1.3 2.525 1.3 2.755
 rect metal1 -1.3 3.04 1.3 3.27
+rect metal2 -1.1 2.525 1.1 2.845          ;# short of the unit's edge, clear of the verticals at the row ends
+
+# bottom gate contact up to the gate bar in metal2
+rect metal1 -0.23 -3.205 0.23 -2.885
+rect metal1 -0.23 2.525 0.23 2.845
+rect via1 -0.13 -3.175 0.13 -2.915
+rect via1 -0.13 2.555 0.13 2.815
+rect metal2 -0.16 -3.205 0.16 2.845
+
+# A gate contact of the kit's cell holds one licon (rcp1, 145 ohm), so a cut is added on each side of it at
+# both ends, on a widened poly head and joined in local interconnect. They stay clear of the cell's own
+# cut, which Magic cuts separately.
+foreach {y1 y2} {2.555 2.725 -3.085 -2.915} {
+    set below [expr {$y1 > 0 ? $y1 - 0.05 : $y1 - 0.08}]
+    set above [expr {$y1 > 0 ? $y2 + 0.08 : $y2 + 0.05}]
+    rect poly -0.505 $below 0.505 $above
+    rect locali -0.505 $y1 0.505 $y2
+    rect polycont -0.425 $y1 -0.255 $y2
+    rect polycont 0.255 $y1 0.425 $y2
+}
 save tank_varactor_unit
 
 # BIAS SELECT
@@ -415,6 +455,9 @@ foreach bit {4 3 2 1 0} {
 set row_pitch 2.6
 array set units {a 46 b 20 c 24}
 set rail_width 4.0
+array set vctrl_extra {1 2.7 2 2.0}   ;# strips stay under 3 um, clear of the wide-metal spacing
+set return_width 3.0       ;# metal2 vctrl return right of each row vertical
+set extra_return 2.9       ;# further returns along rows a and c, under the wide-metal width
 set tier(1) [expr {$unit_y + $unit_side / 2.0 + 0.73 + 1.4}]
 set tier(2) [expr {$wide_outer + 0.4}]
 array set row_tier {a 1 b 1 c 2}
@@ -467,6 +510,37 @@ proc rail_squares {feed positions width} {
     return $squares
 }
 
+# Squares of a rail fed at several points of one potential, each unit drawing from its nearest feed,
+# and of the plates and cuts behind the feeds, each carrying its own units' current. The cuts are
+# given as the whole count that has no more resistance.
+proc feed_squares {feeds plates cut_counts positions width} {
+    set total [llength $positions]
+    foreach feed $feeds {
+        set own($feed) {}
+    }
+    foreach x $positions {
+        set best [lindex $feeds 0]
+        foreach feed $feeds {
+            if {abs($x - $feed) < abs($x - $best)} {
+                set best $feed
+            }
+        }
+        lappend own($best) $x
+    }
+    set rail 0.0
+    set plate 0.0
+    set inverse 0.0
+    foreach feed $feeds squares $plates cuts $cut_counts {
+        set share [expr {[llength $own($feed)] / double($total)}]
+        if {$share > 0} {
+            set rail [expr {$rail + $share ** 2 * [rail_squares $feed $own($feed) $width]}]
+            set plate [expr {$plate + $share ** 2 * $squares}]
+            set inverse [expr {$inverse + $share ** 2 / $cuts}]
+        }
+    }
+    return [list $rail $plate [expr {int(1.0 / $inverse)}]]
+}
+
 foreach section {a b c} {
     set count $units($section)
     set x_low [expr {min($row_start($section), $row_end($section))}]
@@ -488,7 +562,8 @@ foreach section {a b c} {
         for {set i 0} {$i < $count} {incr i} {
             place tank_varactor_unit [expr {$x_low + $row_pitch * $i}] $y $flip
         }
-        rect nwell [expr {$x_low - 1.23}] [expr {$y - 3.42}] [expr {$x_high + 1.23}] [expr {$y + 3.42}]
+        rect nwell [expr {$x_low - 1.23}] [expr {$y + $toward * (3.595 + $varactor_shift)}] [expr {$x_high + 1.23}] \
+            [expr {$y + $toward * (-3.595 + $varactor_shift)}]
 
         # rail from the bottom plate along the row, stacks at the unit boundaries
         set y_gate [expr {$y + $toward * 2.64}]
@@ -506,31 +581,63 @@ foreach section {a b c} {
         }
         rect metal3 $rail_x1 $rail_near $rail_x2 [expr {$rail_near + $sign * $rail_width}]
         for {set i 0} {$i < $count - 1} {incr i} {
-            stack [expr {$x_low + $row_pitch * $i + 1.3}] $y_gate 1 3
+            stack [expr {$x_low + $row_pitch * $i + 1.3}] $y_gate 2 3
         }
 
-        # gate resistor from the gate bar to its tap vertical
+        # gate resistor from the rail, which runs on to it, to its tap vertical
         set rx $gate_res_x($section)
         place $res_gate $rx $y
-        set bar_end [expr {$step > 0 ? $x_high + 1.3 : $x_low - 1.3}]
-        if {$section eq "c"} {
-            set bar_end [expr {$x_high + 1.3}]
-        }
-        rect metal1 $bar_end [expr {$y + $toward * 2.525}] [expr {$rx + 0.295 * ($rx > $bar_end ? 1 : -1)}] \
-            [expr {$y + $toward * 2.755}]
+        set rail_reach [expr {$rx < $rail_x1 ? $rx - 0.4 : $rx + 0.4}]
+        rect metal3 $rail_reach $rail_near [expr {$rx < $rail_x1 ? $rail_x1 : $rail_x2}] \
+            [expr {$rail_near + $sign * $rail_width}]
+        stack $rx $y_gate 1 3
         set y_tap [expr {$y - $toward * 2.45}]
         rect metal1 [expr {$rx - 0.295}] [expr {$y - $toward * 2.2}] $tap_x($section) [expr {$y - $toward * 2.7}]
         via via1 $tap_x($section) $y_tap
 
-        # vss and vctrl of the row to the service verticals
+        # vss of the row to its service vertical
         set near_end [expr {$section eq "a" ? $x_high + 1.3 : ($section eq "b" ? $x_low - 1.3 : $x_high + 1.3)}]
         rect metal1 $near_end [expr {$y - $toward * 3.9}] [expr {$vss_x + 0.25 * ($vss_x > $near_end ? 1 : -1)}] \
             [expr {$y - $toward * 4.6}]
         via via1 $vss_x [expr {$y - $toward * 4.25}]
-        rect metal1 $near_end [expr {$y + $toward * 3.04}] [expr {$vctrl_x + 0.25 * ($vctrl_x > $near_end ? 1 : -1)}] \
-            [expr {$y + $toward * 3.27}]
-        via via1 $vctrl_x [expr {$y + $toward * 3.155}]
         set vertical_top($section) [expr {$y_row_p + 4.6}]
+        set return_reach($section) [expr {$y_row_p - 3.04}]
+
+        # vctrl strip widened towards the axis and on to its vertical and the return plate
+        set strip_x1 [expr {min($x_low - 1.3, $vctrl_x - 0.25)}]
+        set plate_end [expr {$vctrl_x + $return_width}]
+        if {$section eq "c"} {
+            # row c's gate resistor stands beside its vertical
+            set plate_end [expr {min($plate_end, $gate_res_x(c) - 0.6)}]
+        }
+        set strip_x2 [expr {max($x_high + 1.3, $plate_end)}]
+        set strip_inner [expr {$y + $toward * (3.27 + $vctrl_extra($row_tier($section)))}]
+        rect metal1 $strip_x1 [expr {$y + $toward * 3.04}] $strip_x2 $strip_inner
+        set return_cut($section,$side) [list [expr {$vctrl_x - 0.15}] [expr {$y + $toward * 3.14}] \
+            [expr {$plate_end - 0.1}] [expr {$strip_inner - $toward * 0.1}]]
+        rect via1 {*}$return_cut($section,$side)
+    }
+
+    # More returns across the axis along the long rows, so that each row's strip is fed at several
+    # points: row a's on bank unit boundaries, row c's over the capacitors, where metal2 is free.
+    set returns($section) {}
+    if {$section ne "b"} {
+        foreach fraction {0.0 0.333 0.667} {
+            set target [expr {$x_low + $fraction * ($x_high - $x_low)}]
+            if {$section eq "a"} {
+                set target [expr {$unit_x(4) + $pitch * (round(($target - $unit_x(4)) / $pitch - 0.5) + 0.5)}]
+            }
+            lappend returns($section) $target
+        }
+    }
+    foreach xr $returns($section) {
+        # stops at the cuts, clear of the gate bar's via2 pads
+        set reach [expr {$return_reach($section) - 0.1}]
+        rect metal2 [expr {$xr - $extra_return / 2.0}] [expr {-$reach}] [expr {$xr + $extra_return / 2.0}] $reach
+        foreach side {outp outn} {
+            lassign $return_cut($section,$side) - y1 - y2
+            rect via1 [expr {$xr - $extra_return / 2.0 + 0.1}] $y1 [expr {$xr + $extra_return / 2.0 - 0.1}] $y2
+        }
     }
 
     set area [expr {$count * $varactor_w * $varactor_l}]
@@ -544,12 +651,53 @@ foreach section {a b c} {
         lappend positions [expr {$x_low + $row_pitch * $i}]
     }
     set feed_x [expr {$section eq "a" ? $cx - $couple_plate / 2.0 : ($section eq "b" ? $cx + $couple_plate / 2.0 : $cx)}]
+
+    # vctrl strip fed from its cuts onto the plate, and the plate to the axis, where the two sides'
+    # currents meet
+    lassign $return_cut($section,outn) cut_x1 cut_y1 cut_x2 cut_y2
+    set cut_x [expr {$section eq "b" ? $cut_x2 : $cut_x1}]
+    set strip_width [expr {0.23 + $vctrl_extra($row_tier($section))}]
+    set plate_mid [expr {(abs($cut_y1) + abs($cut_y2)) / 2.0}]
+    set vctrl_plate_squares [expr {$plate_mid / ($return_width + 0.25)}]
+    if {$section eq "c"} {
+        set narrow [expr {$gate_res_x(c) - 0.6 - ($service_vctrl(right) - 0.25)}]
+        set vctrl_plate_squares [expr {($plate_mid - $return_reach(b)) / $narrow + $return_reach(b) / ($return_width + 0.25)}]
+    }
+
+    set feeds [list $cut_x {*}$returns($section)]
+    set plates [list $vctrl_plate_squares]
+    set cut_counts [list [cut_area via1 $cut_x1 $cut_y1 $cut_x2 $cut_y2]]
+    foreach xr $returns($section) {
+        lappend plates [expr {$plate_mid / $extra_return}]
+        lappend cut_counts [cut_area via1 [expr {$xr - $extra_return / 2.0 + 0.1}] $cut_y1 \
+            [expr {$xr + $extra_return / 2.0 - 0.1}] $cut_y2]
+    }
+    set fed [feed_squares $feeds $plates $cut_counts $positions $strip_width]
+    set vctrl_cuts [lindex $fed 2]
+
+    # Each finger's gate is fed from three cuts at each end, the bottom ones through a metal2 strip;
+    # the well current leaves under the source and drain to the ring's sides, whose metal1 columns
+    # rise to the strip.
     set couple_stack [stack_text [list \
         via3 [mim_top_cuts $couple_side] \
         metal3 [rail_squares $feed_x $positions $rail_width] \
         via2 [expr {$count - 1}] \
-        via1 [expr {$count - 1}] \
-        metal1 [expr {1.3 / 0.23 / 2 / $count}]]]
+        metal2 [expr {(1.3 / 0.32 / 2 + $gate_strip / 0.32 / 4) / $count}] \
+        via1 [expr {2 * $count}] \
+        mcon [expr {2 * $count}] \
+        polycont [expr {2 * $gate_cuts * $count}] \
+        li [expr {($gate_cuts - 1) * (1.0 / $gate_cuts) ** 2 * $gate_li / 2 / $count}] \
+        poly [expr {$gate_head / $varactor_l / 2 / $count}] \
+        poly [list [expr {$varactor_w / $varactor_l / $count}] 2] \
+        nwell [list [expr {$varactor_l / $varactor_w / $count}] 2] \
+        nwell [expr {$tap_gap / $varactor_w / 2 / $count}] \
+        licon [expr {2 * [cuts licon $tap_column] * $count}] \
+        mcon [expr {2 * [cuts mcon $tap_mcon_column] * $count}] \
+        metal1 [list [expr {$varactor_w / 0.23 / 2 / $count}] 1] \
+        metal1 [expr {$column_rise / 0.23 / 2 / $count}] \
+        metal1 [lindex $fed 0] \
+        via1 $vctrl_cuts \
+        metal2 [lindex $fed 1]]]
     foreach side {outp outn} {
         record group $side couple_$section [fmt $cx] [fmt $cx] 1 [fmt $series_ff] $couple_stack
     }
@@ -640,6 +788,15 @@ foreach half {left right} {
     set x $service_vctrl($half)
     rect metal2 [expr {$x - 0.25}] $vctrl_line [expr {$x + 0.25}] $top
     via via2 $x $vctrl_line
+
+    # The differential current of the varactors flows between the outp and outn rows through vctrl,
+    # so a wide metal2 plate joins the two rows' strips across the axis.
+    if {$half eq "left"} {
+        rect metal2 [expr {$x - 0.25}] [expr {-$return_reach(a)}] [expr {$x + $return_width}] $return_reach(a)
+    } else {
+        rect metal2 [expr {$x - 0.25}] [expr {-$return_reach(b)}] [expr {$x + $return_width}] $return_reach(b)
+        rect metal2 [expr {$x - 0.25}] [expr {-$return_reach(c)}] [expr {$gate_res_x(c) - 0.6}] $return_reach(c)
+    }
 }
 set vctrl_x $service_vctrl(left)
 rect metal3 $service_vctrl(left) [expr {$vctrl_line - 0.3}] $service_vctrl(right) [expr {$vctrl_line + 0.3}]
