@@ -10,10 +10,14 @@
 * oscillator share the 0.2 % that trapezoidal integration takes off an LC period.
 .param tstep=10p
 .param phase_error=0.5n
+.param settle=800n
 .csparam vdd_cs={vdd}
 .csparam tstep_cs={tstep}
 .csparam run_cs={run}
 .csparam phase_cs={phase_error}
+.csparam settle_cs={settle}
+.csparam find_cs={settle+20n}
+.csparam window_cs={settle+45n}
 .csparam vctrl0_cs={vctrl0}
 .csparam fgoal_cs={fgoal}
 .csparam kstart_cs={kstart}
@@ -74,11 +78,16 @@ set phase_v = "$&phase_cs"
 * The fitted curve and the transistor oscillator differ by a few MHz at the same vctrl, so the start is
 * moved along the model's slope until the free-running feedback period gives the model's own frequency
 * error. Both runs then start the same step away from their own lock.
-* Each run before the whole one pauses just past the feedback edges it needs, from 20 ns on.
+* The oscillator's start kicks the tail's gate filter by about 1 mV, which relaxes over about 260 ns and
+* pulls the carrier up by 1.2 MHz at tt on the low-Vt core. In the product the oscillator has run through
+* the whole calibration before the loop closes, so every run here lets it settle for 800 ns first, and
+* each run before the whole one pauses just past the feedback edges it needs from 20 ns after that.
+set find_v = "$&find_cs"
+set window_v = "$&window_cs"
 delete all
 save fb
-stop when time > 20n when v(fb) < $half_v
-tran $tstep_v 45n 0 $tstep_v
+stop when time > $find_v when v(fb) < $half_v
+tran $tstep_v $window_v 0 $tstep_v
 delete all
 save fb
 stop when v(fb) > $half_v
@@ -93,10 +102,10 @@ stop when v(fb) > $half_v
 resume
 let fb_one = 0
 let fb_two = 0
-meas tran fb_one when v(fb)=$vdd_v/2 rise=1 td=20n
-meas tran fb_two when v(fb)=$vdd_v/2 rise=2 td=20n
+meas tran fb_one when v(fb)=$vdd_v/2 rise=1 td=$find_v
+meas tran fb_two when v(fb)=$vdd_v/2 rise=2 td=$find_v
 if fb_one <= 0 or fb_two <= fb_one
-  echo "loop: fewer than two feedback edges from 20 to 45 ns"
+  echo "loop: fewer than two feedback edges in the calibration window"
   quit 1
 end
 let f_free = 24/(fb_two - fb_one)
@@ -108,16 +117,16 @@ alterparam vctrl0 = $moved_v
 reset
 delete all
 save fb
-stop when time > 20n when v(fb) < $half_v
-tran $tstep_v 45n 0 $tstep_v
+stop when time > $find_v when v(fb) < $half_v
+tran $tstep_v $window_v 0 $tstep_v
 delete all
 save fb
 stop when v(fb) > $half_v
 resume
 let first = 0
-meas tran first when v(fb)=$vdd_v/2 rise=1 td=20n
+meas tran first when v(fb)=$vdd_v/2 rise=1 td=$find_v
 if first <= 0
-  echo "loop: no feedback edge from 20 to 45 ns"
+  echo "loop: no feedback edge in the calibration window"
   quit 1
 end
 let tref = first + $phase_v

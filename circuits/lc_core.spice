@@ -19,9 +19,12 @@ xmp_mir diode i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 
 xmn_diode diode diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same cell as the tail
 
 * TAIL GATE FILTER
-* The corner sits near 0.8 MHz, below the loop bandwidth, to keep bias-block noise off the tail
-* current. The capacitor is large against the tail's gate capacitance (about 1.6 pF), so that the
-* tail node's step at oscillator start barely moves the gate.
-xr_filter diode gate_tail vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kOhm
-xc_filter gate_tail vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
+* The corner sits near 0.6 MHz, below the loop bandwidth, to keep bias-block noise off the tail
+* current. The oscillator's start moves the tail node, whose gate-drain capacitance kicks the gate,
+* and the low-Vt pair turns the tail current's slow recovery into a carrier drift of about 1.2 MHz
+* per mV at tt. So the capacitor is three times larger than the time constant needs and the resistor
+* small: the kick is a third of what 20 pF gave and the gate settles as fast as it did, about 260 ns
+* with the diode's own resistance, well inside the controller's bias settling.
+xr_filter diode gate_tail vss sky130_fd_pr__res_high_po w=0.69 l=4 $ 2 kOhm, the diode adds about 2.5 kOhm
+xc_filter gate_tail vss sky130_fd_pr__cap_mim_m3_1 w=173.2 l=173.2 $ 60 pF
 .ends lc_core

@@ -2,7 +2,7 @@
 Xr vctrl mid vss sky130_fd_pr__res_high_po w=2 l=31.6 $ 5.33 kOhm, 2 MHz crossover with 400 uA and 150 MHz/V
 * C1 STACK
 * The m3_2 plate is reversed because both MIMs share met4: mid sits on met4 between vss on met3 and met5.
-Xc1a mid vss sky130_fd_pr__cap_mim_m3_1 w=124.71 l=124.71 $ half of C1, 31.2 pF, zero at 2 MHz / 4.2 for margin at ff hot
-Xc1b vss mid sky130_fd_pr__cap_mim_m3_2 w=124.71 l=124.71 $ other half, same size, plates swapped
+Xc1a mid vss sky130_fd_pr__cap_mim_m3_1 w=130.8 l=130.8 $ half of C1, 34.3 pF, zero at 2 MHz / 4.6 for margin at ff hot
+Xc1b vss mid sky130_fd_pr__cap_mim_m3_2 w=130.8 l=130.8 $ other half, same size, plates swapped
 Xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93 $ 0.2 pF; the extracted tank's 3.5 pF on vctrl at 0.9 V is most of C2, the pole 12 to 14 times the zero
 .ends

@@ -372,11 +372,15 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        which the capacitance-only extraction hides: Q falls from 8.5 to about 1.4 with their resistance, and
        the oscillator then does not start.
      - serious
-     - A compact floorplan fed at the centre with wide buses, their resistance computed from the layout script
-       and carried in every bench, and the start margin restored. Not built yet (``signoff/pending``,
-       review_t10). The extracted figures here leave the buses' resistance out.
-     - The ``start`` row with the buses' resistance in the deck, and the tank's Q printed with and without it
-       (to be built).
+     - The tank is redrawn around the coil's feed: fixed MIM halves and coupling capacitors at the feed, the
+       bank's largest bits next, outp and outn as metal4 and metal5 straps 28.4 µm wide at the feed and
+       8.2 µm over the bank, varactor gates contacted at both ends and wide vctrl returns between the rows.
+       ``layout/bus_resistance.tcl`` computes the series resistance from the script's geometry record and
+       the kit's sheet, cut and device resistances, and every bench carries it (``circuits/tank_buses.spice``).
+       The core's PMOS pair is low-Vt and its tail 3.0 mA, so the start holds with that resistance at both
+       temperature extremes.
+     - ``vco_start`` at both temperature extremes with the carried resistance, and ``vco_tune`` printing the
+       tank's Q with and without it (RESULTS_T10).
    * - Q1
      - A varactor tap fed by a bias current through poly is slow (0.6 to 1.9 µs), which puts a doublet inside
        the loop and drags the taps in the tuning benches.
@@ -404,9 +408,19 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
    * - Q5
      - The buses' resistance needs the metal's temperature coefficient and each unit's via stacks, and a check.
      - moderate
-     - The calculation at each temperature with the via and plate stacks counted, compared once with Magic's
-       resistance extraction. Part of the tank's redraw, not built yet.
-     - The calculation's tests and the recorded comparison (to be built).
+     - The calculation takes each layer's sheet or cut resistance and its tc1 and tc2 from the kit's files,
+       counts every unit's plate, via and contact stack, and carries the switches' drain diffusion, the
+       varactors' gate poly and their n-well return, which neither the kit's models nor the extraction
+       hold. Magic's resistance extraction was compared once outside CI (``make bus_rc`` on the final
+       layout, tt, code 12, 0.9 V, tank alone): 1.284 Ω and Q 30.3 capacitance-only, 1.870 Ω and Q 20.8
+       with the carried resistance, 2.629 Ω and Q 14.9 in Magic's extraction. Of Magic's extra 1.345 Ω,
+       1.075 Ω sits on the bank's switch nodes, 91 % of it an artefact (each drain tied to one point of the
+       gate edge: 91 Ω a unit side against 8.3 Ω with the current spread along the gate), 0.151 Ω on the
+       varactor gates (each finger joined to one contact only), 0.064 Ω on outp and outn and 0.061 Ω on
+       vctrl. Magic has no n-well resistance, which is 35 % of what is carried. The calculation weights every
+       bank unit as on, so it carries more than the code 12 figure needs.
+     - The calculation's tests (``tests/test_bus_resistance.py``), ``make buses_check`` in every run, and
+       the recorded comparison.
    * - U1
      - The transistor run ends 1.25 times the model's settling plus the judged cycles, and each settling is
        read against its own run's last offset, so a transistor loop slower than that is read on a truncated

@@ -691,6 +691,120 @@ Tank bench at a finer step than the loop's
    2.696 GHz against 2.700 GHz at the top of the range, the 0.15 % that trapezoidal integration takes off an
    LC period at 50 points, and the extraction shift moves from -6.98 to -6.95 % (development run at tt).
 
+Tank redrawn around its feed
+----------------------------
+
+The first drawing ran outp and outn as 1.6 µm metal4 strips 570 µm long, fed at one end, which took most of
+the tank's Q once their resistance was counted (design review T10). The tank is now drawn around the coil's
+feed, and the buses' resistance is computed from the script's geometry and carried in every bench
+(``circuits/tank_buses.spice``). The notes below come from development runs of the redrawn tank.
+
+MIM contact under via4
+   Magic's DRC gave "MiM cap contact width < 0.32um" on every coupling capacitor. via4 had been painted over
+   the MIM's top-plate contacts, and Magic does not stack via4 on that contact. The straps' via4 now runs in
+   rows and blocks clear of every plate.
+
+Bottom-plate column under the strap
+   A metal4 strap over the MIMs would have shorted each MIM's bottom-plate via3 column to its top plate,
+   because the kit's MIM cell draws that column even with ``bconnect 0``. Every MIM is turned so that the
+   column faces the mirror axis, under the strap's inner edge.
+
+MIM against foreign metal3 and the vss bus
+   capm.11 flagged the varactor rails next to bank plates and another coupling capacitor (under 1.34 µm), and
+   capm.8 and met3.3c flagged a via2 under a tap capacitor's plate and narrow gaps between tap-capacitor
+   plates on the vss bus. The rails keep 1.4 µm from any plate they do not belong to, and the tap capacitors
+   moved 1 µm up to a 75 µm pitch.
+
+Last bit's select tied through the substrate
+   LVS found bit 0's select transistor reaching its net only through the substrate, because the service
+   buses ended before the last bias column's vss stack. The buses now run to the end of that column.
+
+Wider straps, lower top code
+   ``tank_tune_high`` fell by about 2 % at every corner on the redrawn tank with the old fixed MIM (2.642 /
+   2.561 / 2.709 GHz at tt / ss / ff against 2.696 / 2.615 / 2.764). The wide straps add about 22 fF between
+   outp and outn and 14 to 28 fF from each bus to the varactor gates. The fixed MIM was resized after the
+   core changed (below).
+
+Start lost to the buses' resistance
+   With 0.1 Ω a side of bus resistance in the deck, the old core gave 0.195 V at ss, 1.71 V, -40 °C, code 31
+   and vctrl 0.2 V, and 0.375 V at ss and 125 °C. The regular PMOS pair left the tail at 28 mV at ss cold, so
+   the core had no headroom, and the start bench ran ss only at 125 °C, where it could not see it. The bench
+   now runs both temperature extremes, and the PMOS pair is low-Vt, which leaves the tail 0.19 V at rest at
+   ss cold.
+
+Low-Vt pair at the old width lost the hot start
+   ``pfet_01v8_lvt`` at its minimum length of 0.35 µm and the old 200 µm gave 0.400 V at ss cold but 0.281 V
+   at ss hot, where the amplitude is set by gm and current. The pair is 250 µm wide and the tail 100 times
+   the diode (3.0 mA), which gave 0.392 V at ss hot with the 0.1 Ω placeholder buses.
+
+Codes pushed to the bottom of the bank
+   The low-Vt pair's capacitance lowered the top of the range by 5 to 6 % and the wider straps by 2 %, so
+   the band search at 0.9 V chose code 3 at tt and code 0 at ss, where 2.4 GHz lay just below code 0's reach
+   and ``tune_high`` read 2.444 GHz against 2.46. The fixed MIM halves went from 14.8 to 11.7 µm a side
+   (0.90 to 0.58 pF in all), which moved the codes by about 12 (28.6 fF a code at tt): the search now
+   chooses 15 / 12 / 17 at tt / ss / ff, and the top of the range is 2.746 / 2.690 / 2.770 GHz.
+
+Bus resistance over its aim
+   The calculation gave 0.156 Ω differential at tt and 27 °C for the redrawn tank, above the aim of about
+   0.13 Ω (3 % of Q). Half of it is each bank unit's licon cuts onto its switch's drain and source (26 cuts
+   at the kit's 182 Ω, 7 Ω a unit). The kit's transistor cell gives one contact column a side, and a second
+   finger would leave fewer cuts on the shared source, so the contacts stay as drawn.
+
+Magic's resistance extraction ten times the calculation
+   At tt, code 12 and 0.9 V the tank alone read 0.956 Ω and a Q of 34.6 capacitance-only, 1.112 Ω with the
+   calculated buses, and 2.53 Ω with a Q of 13.2 in Magic's resistance extraction (``make bus_rc``). Making
+   one group of nets ideal at a time put 0.05 Ω on outp and outn, 0.78 Ω on the bank's switch nodes, 0.30 Ω
+   on the varactor gates and 0.45 Ω on vctrl. Most of the switch nodes' share is an artefact: Magic ties each
+   drain to one point of the gate edge, so the current runs 4.5 µm along the diffusion (91 Ω a unit side
+   against 8.3 Ω with the current spread along the gate). It also joins each varactor finger's gate to one
+   of its end contacts only, and it models no n-well resistance. The vctrl share was real: the two rows'
+   differential current returned through 0.23 µm metal1 strips and a 0.5 µm metal2 wire.
+
+Varactor gates and returns
+   Each varactor finger's gate was contacted at one end through one poly contact (145 Ω), and the vctrl
+   return between the rows cost 0.45 Ω differential. The gates are now contacted at both ends with three
+   contacts each, and the vctrl strips are 2.9 µm wide with metal2 return plates across the axis (0.04 Ω
+   in Magic's extraction). The calculation now carries the device paths that neither the kit's models nor
+   the extraction hold: the switches' drain diffusion, each finger's gate poly fed from both ends, and the
+   n-well return from under each gate to its ring (the kit's 1700 Ω/sq over the cell's 0.63 µm gap, which
+   overlaps the pfet model's own 50 Ω body network and may read about 15 % high). Along the way the metal1
+   strips were kept under 3 µm (wide-metal spacing), ring contacts cover 90 % of a side, via1 is drawn at
+   Magic's 0.26 µm, and vctrl's strip stops 0.6 µm short of row c's gate resistor contact, which it shorted
+   in LVS. With the fixed MIM at 11.7 µm the carried resistance is 0.586 Ω differential at typical metal and
+   27 °C (0.884 Ω at high metal and 125 °C): the n-well return 35 %, the switches' contacts 19 %, the gate
+   poly 15 % and the straps 9 %. It costs 10.7 % of the tank-and-coil Q at tt and 14 % at ss
+   (``vco_tune``, development runs), against the aim of 3 %, which the straps alone would meet.
+
+Start margin with the device paths
+   Carrying the device paths took the smallest start at ss and 125 °C from 0.433 to 0.363 V (``vco_start``,
+   development run), still 21 % over the start row, with the low-Vt core. The old core had fallen from 0.368
+   to 0.304 V with the same change.
+
+Loop overshoot against the model at tt
+   With the low-Vt core the transistor loop at tt gave an overshoot of 46.5 % against the model's 59.9 %
+   (``model_overshoot`` 28.8 %, development run), though vctrl followed the model within 1 to 4 mV. The
+   oscillator's start kicks the tail's gate filter by about 1 mV, which relaxes over about 260 ns and pulls
+   the carrier up by 1.24 MHz at tt (0.6 MHz on the old core, whose amplitude moves the frequency less). The
+   start calibration read the free-running period during that drift, so the transistor loop locked 8 mV
+   lower relative to its start than the model. A 100 pF filter capacitor in a development deck cut the
+   drift to about 0.1 MHz, but its time constant would outlast the controller's bias settling, so the
+   core's filter is now 60 pF with 2 kΩ, which cuts the kick to a third (0.36 MHz) and keeps
+   the gate's settling near 270 ns with the diode's own resistance. The loop bench also lets the oscillator
+   settle for 800 ns before its calibration and run, as it has in the product after calibration.
+
+Phase margin at ff with the wider vctrl returns
+   The varactor rows' wider vctrl strips and return plates raised the capacitance on vctrl from 3.75 to
+   4.21 pF at 0.9 V at tt, which lowered the filter's pole, and ``phase_margin`` at ff fell to 49.9°
+   (trimmed at -40 °C, run at 125 °C, 1.4 V; ``model`` at ff, development run). C1 was raised by a tenth to
+   68.6 pF, which lowers the zero, and the margin is 51.9° there.
+
+Gate-bias fit undetermined at tt and -40 °C
+   With the low-Vt core the model bench failed at tt: "the staircase has no settling time constant inside
+   the search". At -40 °C each 10 ns step of the fit's staircase rose almost linearly, and the least-squares
+   cost fell monotonically up to the search's 100 ns end. A 1 µF tail filter and a 150 ns start-up before
+   the staircase left it so, and a drift term in the fit gave unphysical jump ratios above 1. With steps of 20 ns the fit finds
+   10.5 ns and jump ratios of 0.75 to 0.93 at the same point, so the staircase's steps are 20 ns.
+
 Controller through the stock flow
 ---------------------------------
 

@@ -27,7 +27,7 @@ DEGREES = range(2, 7)       # orders tried for the curve
 CAP_DEGREE = 4
 LAG_HZ = 2e6                # loop bandwidth, where the bias pole's lag is quoted
 NEAR_HZ = 100e6             # codes within this of 2.4 GHz carry the bank fit
-STOPS = {"osc_codes.txt": 8e-9, "osc_curve.txt": 166e-9, "divider_edges.txt": 32e-9, "pump_charge.txt": 32e-9,
+STOPS = {"osc_codes.txt": 8e-9, "osc_curve.txt": 316e-9, "divider_edges.txt": 32e-9, "pump_charge.txt": 32e-9,
          "wincmp_ramp.txt": 370e-6, "lpf_ac.txt": 100e6}      # where each deck's runs end
 
 

@@ -95,8 +95,8 @@ def capacitance(volts):
 
 
 def staircase_run(temp):
-    """vctrl staircase at 16 + 10 k ns, frequency through a lead-lag, charge drawn through the same one."""
-    starts = [16.2e-9 + 10e-9 * step for step in range(15)]
+    """vctrl staircase at 16 + 20 k ns, frequency through a lead-lag, charge drawn through the same one."""
+    starts = [16.2e-9 + 20e-9 * step for step in range(15)]
 
     def level(moment):
         volts = 0.1
@@ -126,7 +126,7 @@ def staircase_run(temp):
             previous = volts
         return value
 
-    times, values = carrier(frequency, 166e-9, 12e-9)
+    times, values = carrier(frequency, 316e-9 + STEP, 12e-9)
     rows = []
     for moment, vd in zip(times, values):
         rows.append((moment, vd, level(moment), current(moment), temp, 16, 1.8))

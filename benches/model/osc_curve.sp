@@ -31,13 +31,15 @@ vb1 bank1 0 {b1*vdd}
 vb0 bank0 0 {b0*vdd}
 
 * VCTRL STAIRCASE
-* 16 ns of start-up at 0.1 V, then 0.2 to 1.6 V in 0.1 V steps of 10 ns with 0.2 ns edges. The
+* 16 ns of start-up at 0.1 V, then 0.2 to 1.6 V in 0.1 V steps of 20 ns with 0.2 ns edges. The
 * varactor's gate bias is still settling when a step ends, so one lead-lag is fitted to the whole
-* staircase, which gives the settled curve and the gate network's time constants together.
-vctrl vctrl 0 pwl(0 0.1 16n 0.1 16.2n 0.2 26n 0.2 26.2n 0.3 36n 0.3 36.2n 0.4 46n 0.4 46.2n 0.5
-+ 56n 0.5 56.2n 0.6 66n 0.6 66.2n 0.7 76n 0.7 76.2n 0.8 86n 0.8 86.2n 0.9 96n 0.9 96.2n 1.0 106n 1.0
-+ 106.2n 1.1 116n 1.1 116.2n 1.2 126n 1.2 126.2n 1.3 136n 1.3 136.2n 1.4 146n 1.4 146.2n 1.5
-+ 156n 1.5 156.2n 1.6)
+* staircase, which gives the settled curve and the gate network's time constants together. Steps of
+* 10 ns left the lead-lag undetermined at tt and -40 C with the low-Vt core, whose steps rise almost
+* linearly through 10 ns; at 20 ns the fit finds 10.5 ns there.
+vctrl vctrl 0 pwl(0 0.1 16n 0.1 16.2n 0.2 36n 0.2 36.2n 0.3 56n 0.3 56.2n 0.4 76n 0.4 76.2n 0.5 96n
++ 0.5 96.2n 0.6 116n 0.6 116.2n 0.7 136n 0.7 136.2n 0.8 156n 0.8 156.2n 0.9 176n 0.9 176.2n 1.0 196n
++ 1.0 196.2n 1.1 216n 1.1 216.2n 1.2 236n 1.2 236.2n 1.3 256n 1.3 256.2n 1.4 276n 1.4 276.2n 1.5
++ 296n 1.5 296.2n 1.6 316n 1.6)
 
 * START-UP KICK
 ikick 0 outp pulse(0 200u 0 10p 10p 200p)
@@ -63,7 +65,7 @@ save outp outn vctrl vctrl#branch
 foreach celsius -40 27 125
   if temps_all_cs > 0 or temp_own_cs = $celsius
     option temp=$celsius
-    tran 10p 166n 12n 10p
+    tran 10p 316n 12n 10p
     let vd = v(outp) - v(outn)
     let vctrl_v = v(vctrl)
     let ivctrl = i(vctrl)
