@@ -24,11 +24,11 @@ vb1 bank1 0 {b1*vdd}
 vb0 bank0 0 {b0*vdd}
 
 * VCTRL STAIRCASE
-* 16 ns of start-up at 0.3 V, then 0.4 to 1.4 V in 0.1 V steps of 10 ns with 0.2 ns edges, the
+* 16 ns of start-up at 0.3 V, then 0.4 to 1.4 V in 0.1 V steps of 20 ns with 0.2 ns edges, the
 * model bench's staircase over the locked window alone.
-vctrl vctrl 0 pwl(0 0.3 16n 0.3 16.2n 0.4 26n 0.4 26.2n 0.5 36n 0.5 36.2n 0.6 46n 0.6 46.2n 0.7
-+ 56n 0.7 56.2n 0.8 66n 0.8 66.2n 0.9 76n 0.9 76.2n 1.0 86n 1.0 86.2n 1.1 96n 1.1 96.2n 1.2
-+ 106n 1.2 106.2n 1.3 116n 1.3 116.2n 1.4)
+vctrl vctrl 0 pwl(0 0.3 16n 0.3 16.2n 0.4 36n 0.4 36.2n 0.5 56n 0.5 56.2n 0.6 76n 0.6 76.2n 0.7 96n
++ 0.7 96.2n 0.8 116n 0.8 116.2n 0.9 136n 0.9 136.2n 1.0 156n 1.0 156.2n 1.1 176n 1.1 176.2n 1.2 196n
++ 1.2 196.2n 1.3 216n 1.3 216.2n 1.4 236n 1.4)
 
 * START-UP KICK
 ikick 0 outp pulse(0 200u 0 10p 10p 200p)
@@ -47,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn vctrl vctrl#branch
-tran 8.333p 126n 12n 8.333p
+tran 8.333p 236n 12n 8.333p
 let vd = v(outp) - v(outn)
 let vctrl_v = v(vctrl)
 let ivctrl = i(vctrl)

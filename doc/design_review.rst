@@ -411,8 +411,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The calculation takes each layer's sheet or cut resistance and its tc1 and tc2 from the kit's files,
        counts every unit's plate, via and contact stack, and carries the switches' drain diffusion, the
        varactors' gate poly and their n-well return, which neither the kit's models nor the extraction
-       hold. Magic's resistance extraction was compared once outside CI (``make bus_rc`` on the final
-       layout, tt, code 12, 0.9 V, tank alone): 1.284 Ω and Q 30.3 capacitance-only, 1.870 Ω and Q 20.8
+       hold. Magic's resistance extraction was compared once outside CI (``make bus_rc`` on the layout of
+       commit 534ac8c, tt, code 12, 0.9 V, tank alone): 1.284 Ω and Q 30.3 capacitance-only, 1.870 Ω and Q 20.8
        with the carried resistance, 2.629 Ω and Q 14.9 in Magic's extraction. Of Magic's extra 1.345 Ω,
        1.075 Ω sits on the bank's switch nodes, 91 % of it an artefact (each drain tied to one point of the
        gate edge: 91 Ω a unit side against 8.3 Ω with the current spread along the gate), 0.151 Ω on the

@@ -16,7 +16,7 @@ BASE_LOW, BASE_BINS = 1e4, 9   # baseband .noise from 10 kHz, two points a decad
 WIDEBAND = 1e8          # above this the pump's spectrum is taken as its wideband floor
 OFFSETS = (1e6, 10e6)   # offsets at which the oscillator's phase noise is printed
 CODE_READ, CODE_STOP = 30e-9, 40e-9     # each code run is read from here to its end
-CURVE_STOP = 126e-9     # end of the staircase
+CURVE_STOP = 236e-9     # end of the staircase
 
 # ASSUMED REFERENCE
 # A 100 MHz crystal oscillator at -130 dBc/Hz at 10 kHz, falling 20 dB a decade to a -150 dBc/Hz floor.
