@@ -6,7 +6,7 @@ xmn_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=16 ad=1.45 as=
 * The PMOS pair is low-Vt, which lifts the output common mode and leaves the tail 0.19 V at rest at ss,
 * 1.71 V and -40 C, where the regular pair left 28 mV. At its minimum length of 0.35 um it is 250 um wide
 * for the gm that ss at 125 C needs. Each further 50 um gave about 3 % more amplitude there and 1.6 % less
-* top frequency (development runs, extracted tank with the buses' placeholder).
+* top frequency (development runs on the first redrawn tank with 0.1 ohm a side of bus resistance).
 xmp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

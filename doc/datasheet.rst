@@ -11,14 +11,15 @@ Every figure below names its source and the run that made it. "Extracted" means 
 netlist (capacitance only, parallel fingers merged) with the schematics of the other blocks, "schematic" the
 transistor schematics alone, "model" the behavioural loop fitted to block benches at the same corner, and
 "flow" the controller's routed layout from the stock OpenROAD flow. Unless a row says otherwise, the figures
-come from the whole run of commit e45bb15 (``.ci/run`` on a clean clone, "CI of e45bb15"). The corners are tt
+come from the whole run of commit b7e760d (``.ci/run`` on a clean clone, "CI of b7e760d"). The corners are tt
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high, coil Q 10) and ff (1.89 V, -40 °C,
 resistors and capacitors low, coil Q 12).
 
-Note that the drawn tank's extracted figures leave out the resistance of its output buses, which the
-capacitance-only extraction does not see. Counted from the layout's geometry, those buses take the tank's Q
-from about 8.5 to 1.4, and the oscillator would not start. The tank is to be redrawn around the coil's feed
-before the IP can be used (see `Not met or not built`_).
+Every extracted figure carries the tank's series resistance between the coil's feed and its capacitors, which
+the capacitance-only extraction does not see: the buses, every unit's plates, vias and contacts, and the
+devices' own paths that the kit's models leave out (the varactors' n-well return and gate poly, the bank
+switches' contacts). It is computed from the layout's geometry with the kit's resistances at each corner's
+metal resistance and temperature (``layout/bus_resistance.tcl``, ``circuits/tank_buses.spice``).
 
 Top level
 ---------
@@ -162,9 +163,9 @@ macro's supply is read in the loop bench, and the controller's from the flow's e
      - ff
      - Source
    * - ``vdd`` of ``pll``, current and power
-     - 7.34 mA, 13.21 mW
-     - 6.66 mA, 11.40 mW
-     - 8.43 mA, 15.93 mW
+     - 7.83 mA, 14.09 mW
+     - 7.08 mA, 12.10 mW
+     - 8.99 mA, 17.00 mW
      - extracted tank, ``loop``
    * - ``vccd1`` of ``pll_ctrl``, power
      - 4.99 mW
@@ -174,7 +175,7 @@ macro's supply is read in the loop bench, and the controller's from the flow's e
        other net toggling once in ten cycles
 
 Only the typical figure of the controller is estimated. The specification's power row (at most 36 mW at tt,
-buffer included) is held on the analog macro alone, and the two together take 18.2 mW at tt.
+buffer included) is held on the analog macro alone, and the two together take 19.1 mW at tt.
 
 Power by block of the analog macro:
 
@@ -196,13 +197,13 @@ current is drawn through the feed of the block it biases. The blocks add up to t
      - 0.028, 0.048
      - 0.036, 0.067
    * - oscillator core with tank
-     - 3.270, 5.887
-     - 2.916, 4.986
-     - 3.931, 7.430
+     - 3.740, 6.731
+     - 3.308, 5.656
+     - 4.443, 8.397
    * - buffer with the ADC load
      - 2.465, 4.437
-     - 2.292, 3.920
-     - 2.632, 4.974
+     - 2.289, 3.914
+     - 2.633, 4.977
    * - dividers
      - 0.143, 0.257
      - 0.141, 0.242
@@ -212,17 +213,17 @@ current is drawn through the feed of the block it biases. The blocks add up to t
      - 0.059, 0.100
      - 0.063, 0.120
    * - pump with replica buffer
-     - 1.339, 2.409
-     - 1.191, 2.037
-     - 1.581, 2.988
+     - 1.358, 2.445
+     - 1.216, 2.080
+     - 1.635, 3.090
    * - comparators
      - 0.033, 0.060
-     - 0.037, 0.062
-     - 0.037, 0.069
+     - 0.037, 0.063
+     - 0.036, 0.069
    * - total
-     - 7.34, 13.21
-     - 6.66, 11.40
-     - 8.43, 15.93
+     - 7.83, 14.09
+     - 7.08, 12.10
+     - 8.99, 17.00
 
 Registers
 ---------
@@ -348,39 +349,39 @@ Performance
      - Source and bench
    * - tune_low
      - ≤ 2.34 GHz
-     - 2.063
-     - 1.974
-     - 2.153
+     - 2.098
+     - 2.009
+     - 2.165
      - extracted tank, ``vco_tune``
    * - tune_high
      - ≥ 2.46 GHz
-     - 2.697
-     - 2.615
-     - 2.765
+     - 2.713
+     - 2.658
+     - 2.736
      - extracted tank, ``vco_tune``
    * - code_overlap
      - ≥ 20 %
-     - 88.2
-     - 83.8
-     - 89.8
+     - 86.7
+     - 81.7
+     - 88.4
      - extracted tank, ``vco_tune``
    * - start
      - ≥ 0.3 V
-     - 0.704
-     - 0.422
-     - 1.030
+     - 0.560
+     - 0.361
+     - 0.733
      - extracted tank, ``vco_start``
    * - temp_vctrl_low, temp_vctrl_high
      - 0.4 to 1.4 V
-     - 0.748, 0.998
-     - 0.694, 0.978
-     - 0.834, 1.047
+     - 0.743, 1.224
+     - 0.739, 0.991
+     - 0.899, 1.148
      - extracted tank, ``vco_temp``
    * - ref_spur, 5 samples
      - ≤ -42 dBc
-     - -71.5
-     - -73.1
-     - -71.2
+     - -72.1
+     - -75.3
+     - -72.2
      - extracted tank, ``pump`` (worst sample, code by the band search)
    * - duty, 10 samples
      - 45 to 55 %
@@ -390,33 +391,33 @@ Performance
      - schematic, ``buffer`` (driven at the extracted tank's amplitudes)
    * - lock_typical, lock_corners
      - ≤ 5 ps
-     - 0.855
-     - 0.893
-     - 0.900
+     - 0.754
+     - 0.255
+     - 0.646
      - extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (``loop``)
    * - power
      - ≤ 36 mW
-     - 13.2
+     - 14.1
      -
      -
      - extracted tank, ``loop``, last 200 ns in lock
    * - bandwidth_low
      - ≥ 1 MHz
-     - **0.829**
-     - **0.712**
-     - **0.975**
+     - **0.737**
+     - **0.641**
+     - **0.887**
      - model of the extracted tank, ``model`` (open)
    * - bandwidth_high
      - ≤ 4 MHz
-     - 2.33
-     - 2.44
-     - 2.25
+     - 2.36
+     - 2.47
+     - 2.26
      - model, ``model``
    * - phase_margin
      - ≥ 50°
-     - 53.7
-     - 53.5
-     - 52.2
+     - 53.6
+     - 52.0
+     - 52.0
      - model, ``model``
    * - temp_ramp
      - 0 slips
@@ -426,19 +427,19 @@ Performance
      - model, ``model``
    * - model_settling
      - ≤ 20 %
-     - 4.7
-     - 12.0
-     - 14.6
+     - 8.8
+     - 7.6
+     - 9.8
      - model against transistors, ``loop``
    * - model_overshoot
      - ≤ 20 %
-     - 15.6
-     - 0.4
-     - 4.3
+     - 0.7
+     - 6.2
+     - 3.7
      - model against transistors, ``loop``
    * - jitter (stretch ≤ 1.2 ps)
      - ≤ 1.5 ps
-     - 0.465
+     - 0.570
      -
      -
      - estimate from sensitivities and ``.noise``, extracted tank, ``noise``
@@ -487,9 +488,9 @@ The project holds four bounds of its own, three from the design review and the p
      - Source and bench
    * - oxide (largest voltage across a gate oxide of tank or core)
      - ≤ 1.98 V
-     - 1.848
-     - 1.754
-     - 1.933
+     - 1.830
+     - 1.746
+     - 1.924
      - extracted tank, ``vco_tune``
    * - replica_margin (pump's replica buffer)
      - ≥ 60°
@@ -514,7 +515,7 @@ Loop dynamics
 ~~~~~~~~~~~~~
 
 The rows define bandwidth as the open-loop unity-gain frequency. The closed-loop -3 dB bandwidth is larger,
-and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of e45bb15).
+and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of b7e760d).
 
 .. list-table::
    :header-rows: 1
@@ -524,20 +525,20 @@ and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, fro
      - ss
      - ff
    * - open-loop crossover, lowest and highest (rows ``bandwidth_low`` and ``bandwidth_high``)
-     - 0.829, 2.33 MHz
-     - 0.712, 2.44 MHz
-     - 0.975, 2.25 MHz
+     - 0.737, 2.36 MHz
+     - 0.641, 2.47 MHz
+     - 0.887, 2.26 MHz
    * - closed-loop -3 dB bandwidth, lowest and highest
-     - 1.24, 3.93 MHz
-     - 1.05, 4.24 MHz
-     - 1.48, 3.77 MHz
+     - 1.11, 4.08 MHz
+     - 0.95, 4.32 MHz
+     - 1.35, 3.84 MHz
    * - phase margin, lowest
-     - 53.7°
-     - 53.5°
-     - 52.2°
+     - 53.6°
+     - 52.0°
+     - 52.0°
 
-At the trimmed point of tt's noise bench (code 12, icp 40, vctrl 0.919 V) the crossover is 2.03 MHz and the
-closed-loop -3 dB bandwidth 3.38 MHz.
+At the trimmed point of tt's noise bench (code 14, icp 43, vctrl 0.925 V) the crossover is 2.04 MHz and the
+closed-loop -3 dB bandwidth 3.43 MHz.
 
 Jitter
 ~~~~~~
@@ -546,7 +547,7 @@ The random jitter is an estimate, not a noise transient, because ngspice's devic
 bench ``noise`` takes the oscillator's impulse sensitivity from 36 charge kicks and each source's density from
 ``.noise``, shapes them by the loop at its own trimmed point, and integrates from 10 kHz to 20 MHz. The
 reference is an assumed profile, -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor, and the divider and
-buffer are edge-rate estimates. From the CI of e45bb15:
+buffer are edge-rate estimates. From the CI of b7e760d:
 
 .. list-table::
    :header-rows: 1
@@ -555,27 +556,27 @@ buffer are edge-rate estimates. From the CI of e45bb15:
    * - Figure
      - tt
    * - locked code, icp and vctrl
-     - 12, 40, 0.919 V
+     - 14, 43, 0.925 V
    * - oscillator gain and capacitance on vctrl
-     - 155 MHz/V, 3.42 pF
+     - 147 MHz/V, 3.99 pF
    * - pump current, UP and DN
-     - 389, 399 µA
+     - 418, 429 µA
    * - noise duty of the pump, UP and DN (phase detector overlap)
      - 3.08, 3.26 % (327 ps)
    * - steering nodes' capacitance, src_p and src_n
-     - 0.39, 0.26 pF
+     - 0.42, 0.27 pF
    * - loop crossover and closed-loop -3 dB
-     - 2.03, 3.38 MHz
+     - 2.04, 3.43 MHz
    * - oscillator phase noise at 1 and 10 MHz
-     - -114.0, -142.0 dBc/Hz
+     - -106.0, -138.9 dBc/Hz
    * - sensitivity rms
-     - 0.378
+     - 0.397
    * - **jitter, 10 kHz to 20 MHz**
-     - **0.465 ps**
-   * - shares of the variance: pump, replica by charge sharing, reference, oscillator, filter resistor, divider, buffer
-     - 52.0, 21.1, 13.0, 9.9, 3.4, 0.5, 0.03 %
+     - **0.570 ps**
+   * - shares of the variance: oscillator, pump, replica by charge sharing, reference, filter resistor, divider, buffer
+     - 41.5, 34.0, 13.5, 8.6, 2.0, 0.3, 0.02 %
    * - bench CPU
-     - 337 s
+     - 145 s
 
 .. image:: noise_tt.png
    :alt: Phase noise by source at tt
@@ -590,37 +591,43 @@ Area
      - Area
      - Source
    * - drawn tank
-     - 105,352 µm² (about 650 by 163 µm)
+     - 93,978 µm² (about 556 by 169 µm)
      - extracted layout (``signoff/tank.toml``)
    * - controller core
      - 65,746 µm², 2,940 cells
      - flow, routed on sky130hd
    * - bias, core, buffer, dividers, phase detector, pump, filter, comparators (not drawn)
-     - about 86,500 µm² (43,241 µm² of device footprints, doubled for wiring and spacing)
+     - about 131,000 µm² (65,501 µm² of device footprints, doubled for wiring and spacing)
      - estimate from the schematics' devices (``make area``), not a layout
    * - coil
      - not counted
      - a pi model outside the drawn tank
 
-The estimate's doubling is an assumption. The drawn tank covers 3.7 times its own device footprints
-(28,474 µm²), because it is spread out along its buses, and the redrawn tank is to be more compact. The filter's capacitors
-(32,539 µm² estimated) and the core's tail filter are the largest of the blocks not drawn.
+The estimate's doubling is an assumption. The drawn tank covers 3.3 times its own device footprints
+(28,320 µm²), because its bias columns, ladder and decoupling sit in a band beside the straps. The core's tail
+filter (30,000 µm² of MIM for its 60 pF, sized against the oscillator's start-up drift) and the loop filter's
+capacitors (35,700 µm² estimated) are the largest of the blocks not drawn. All areas are from the CI of
+b7e760d and ``make area`` on the same commit.
 
 Not met or not built
 --------------------
 
 Every item below is also in ``signoff/pending`` with its figure and reason.
 
-- ``bandwidth_low`` is missed at every corner (0.829, 0.712 and 0.975 MHz against at least 1 MHz, model).
+- ``bandwidth_low`` is missed at every corner (0.737, 0.641 and 0.887 MHz against at least 1 MHz, model).
   The local gain of the tuning curve falls to about 0.4 of the chord near 1.4 V at 125 °C, because the top
   varactor tap was lowered to hold the oxide bound. No trim law closes it. The fix is a flat tuning curve with
   varactor taps from a supply-independent reference (design review T1 and T2).
-- The drawn tank's output buses cost most of its Q once their resistance is counted, and the oscillator would
-  then not start (design review T10). The tank is to be redrawn around the coil's feed, with the buses'
-  resistance carried in every bench.
+- The tank's carried series resistance costs 10.7, 14 and 8.1 % of the tank-and-coil Q at the locked code at
+  tt, ss and ff (``vco_tune``), against the plan's 3 % for its buses. The straps and via stacks alone cost
+  about 1.2 %, and the rest is the devices' own paths (the varactors' n-well return and gate poly, the bank
+  switches' contacts). The start row holds with 20 % margin.
+- The oscillator's phase noise at 1 MHz rose from -114.0 to -106.0 dBc/Hz with the low-Vt core and the carried
+  resistance, and it is now 41.5 % of the jitter's variance (0.570 ps). The slow noise is still summed over
+  devices before the sensitivity (design review U3).
 - The transistor oscillator in motion has not been compared with the model at ss and ff (design review T5).
-- The varactor taps are fractions of vdd, so the supply pushes the frequency by -67, -52 and -68 MHz/V, and no bench
-  applies reference-rate ripple on vdd (design review T8).
+- The varactor taps are fractions of vdd, so the supply pushes the frequency by -78, -62 and -77 MHz/V, and no
+  bench applies reference-rate ripple on vdd (design review T8).
 - The phase detector's reset overlap is to be retuned. With the tank on vctrl the pump's gain near lock is
   1.08 to 1.23 times Icp at the corners and up to 1.62 times at ss with low passives (design review T3).
 - The crossings of the specification's ranges are to be rerun on the final tank and core.

@@ -37,8 +37,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - serious
      - Three varactor sections with staggered gate bias, local gain held to 0.88 to 1.12 of the chord.
      - ``vco_tune.gain_ratio_min`` and ``gain_ratio_max``; ``bandwidth_low`` and ``phase_margin`` in the model
-       bench. Since the oxide repair (L3) the ratio is 0.39 to 1.34 at ss on the extracted tank's fully swept
-       codes (CI of e45bb15), and ``bandwidth_low`` is open (T2).
+       bench. Since the oxide repair (L3) the ratio is 0.41 to 1.26 at ss on the extracted tank's fully swept
+       codes (CI of b7e760d), and ``bandwidth_low`` is open (T2).
    * - S3
      - A pfet varactor with its diffusions on vctrl forms a channel above about 1.1 V at ss, so its gain collapses
        or reverses.
@@ -86,9 +86,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - minor
      - The mismatch is printed as a figure with a 10 % target; the spur stays far below its row.
      - ``block_pump`` gives 4.9 to 5.5 % over 0.4 to 1.4 V at 1.71 V. ``ref_spur`` (``pump``, 5 mismatch
-       samples a corner): -71.5, -73.1 and -71.2 dBc worst at tt, ss and ff (CI of e45bb15).
+       samples a corner): -72.1, -75.3 and -72.2 dBc worst at tt, ss and ff (CI of b7e760d).
        ``pump_mirror`` holds each UP and DN output to its setting: 3.97, 5.58 and 4.26 % worst, with UP/DN
-       mismatch 4.84, 6.41 and 5.08 % (CI of e45bb15).
+       mismatch 4.84, 6.41 and 5.08 % (CI of b7e760d).
    * - M4
      - The tank had no vdd, so off-state bank switches could not be pulled up.
      - minor
@@ -115,7 +115,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - minor
      - Not changed. The IP has no bandgap and the supply ratio is the stablest voltage on chip. The effect is
        carried in the vctrl and gain budgets.
-     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``, extracted tank): 0.694 to 1.047 V over tt, ss and ff (CI of e45bb15). The supply
+     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``, extracted tank): 0.739 to 1.224 V over tt, ss and ff (CI of b7e760d). The supply
        ratio also makes vdd act on the tuning through the varactor taps (T8).
    * - M9
      - The closed-loop -3 dB point is about 1.6 times the open-loop unity-gain frequency.
@@ -203,14 +203,15 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Off bank switch nodes reached 2.45 to 2.55 V against a grounded gate, the top varactor gates 2.18 V.
      - serious
      - Off switch nodes parked at vdd/2, top tap at 1.25 V, a flatter ``i_vco``, tail at 85 times its diode.
-     - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.848, 1.754 and
-       1.933 V at tt, ss and ff on the extracted tank (CI of e45bb15). The amplitude still spans 0.40 to 1.37 V.
+     - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.830, 1.746 and
+       1.924 V at tt, ss and ff on the extracted tank (CI of b7e760d). The amplitude spans 0.34 to 1.24 V.
    * - L4
      - 670 Ω gate resistors cost a third of the tank's Q.
      - serious
      - 2 kΩ gate resistors: tank Q at 2.4 GHz from 6.6 to 8.2 with the coil at tt, lag at 2.5 MHz under 1°.
-     - ``vco_fm`` at tt, ss and ff (0.79 to 0.89° at 2.5 MHz, schematic tank) and ``vco_tune.q_total`` (8.0,
-       7.3 and 8.8 on the extracted tank, CI of e45bb15, without the buses' resistance, T10); the model bench fits the bias pole and zero at every corner and
+     - ``vco_fm`` at tt, ss and ff (0.79 to 0.89° at 2.5 MHz, schematic tank) and ``vco_tune.q_total`` (7.8,
+       7.0 and 8.6 on the extracted tank, and 6.9, 6.1 and 7.9 with its carried series resistance, CI of
+       b7e760d, T10); the model bench fits the bias pole and zero at every corner and
        ``model/loop.py`` carries it.
    * - L5
      - The replica buffer had 43 to 48° of margin, and its 100 µA sink was below the largest pump current.
@@ -222,7 +223,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The ladder taps had no decoupling, and +20 mV on vdd moved code 16 by -62 MHz/V.
      - moderate
      - A 10 pF MIM on each tap.
-     - ``vco_tune`` prints the supply pushing within 5 ns of a step: -67, -52 and -68 MHz/V at tt, ss and ff (CI of e45bb15). No bench puts
+     - ``vco_tune`` prints the supply pushing within 5 ns of a step: -78, -62 and -77 MHz/V at tt, ss and ff (CI of b7e760d). No bench puts
        reference-rate ripple on the supply yet (T8).
    * - L7
      - CI took 58 to 67 minutes, most of it three 50-minute transistor loops.
@@ -270,7 +271,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        tool runs for both configurations and four faults in the CI of 0ccea62, and 311 in the CI of 56bac7d,
        which added the flow and noise benches. The whole ``.ci/run`` took 317 CPU minutes for 56bac7d,
        209.5 for 9d2b006 and 198.5 for 72244aa. In that of e45bb15 the two runs of ``signoff run`` took 167.2 CPU
-       minutes against the budget of 200 (168.8 for the whole ``.ci/run``), and 170.4 in that of b28d74b.
+       minutes against the budget of 200 (168.8 for the whole ``.ci/run``), and 170.4 in that of b28d74b. In
+       that of b7e760d they took 84.7 CPU minutes (85.4 for the whole ``.ci/run``), with unchanged benches
+       about 2.5 times cheaper than in that of e45bb15.
        ``make test`` now holds their sum to the budget.
    * - P2
      - A settling run fully on the model would compare the model with itself.
@@ -333,7 +336,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Window targets held as registers, a finished count only captured with its comparisons and the decision
        taken over the next cycles, the lock window likewise, the divider at two cycles a quotient bit with a
        16-bit remainder. No multicycle or false path.
-     - ``flow_setup`` in the ``flow`` bench: +0.91 ns of setup and +0.09 ns of hold at the worse of the slow and fast corners, no violation (CI of e45bb15).
+     - ``flow_setup`` in the ``flow`` bench: +0.91 ns of setup and +0.09 ns of hold at the worse of the slow and fast corners, no violation (CI of b7e760d).
    * - T5
      - At ss and ff the settling run uses the model's own oscillator, so the model is never compared with the
        transistor oscillator in motion.
@@ -354,7 +357,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - moderate
      - The noise bench measures the steering nodes' capacitance and the current pulse, carries the replica's
        noise, and takes the plan's reference profile as a stated assumption.
-     - The ``jitter`` row in the ``noise`` bench: 0.465 ps at tt, with the replica's share 21 %, the pump's noise duty 3.1 to 3.3 % and the reference 13 % (CI of e45bb15).
+     - The ``jitter`` row in the ``noise`` bench: 0.570 ps at tt, with the replica's share 13.5 %, the pump's noise duty 3.1 to 3.3 % and the reference 8.6 % (CI of b7e760d).
    * - T8
      - The taps are fractions of vdd, so vdd acts on the tuning (-51 to -76 MHz/V), and no bench applies
        reference-rate ripple on vdd.
@@ -366,7 +369,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The spur bench typed in code 8 at ss, where the loop chose 7.
      - minor
      - The spur bench takes its code by the sequencer's own search at vdd/2, measured in the bench.
-     - ``pump`` at every corner: code 12 at tt and 17 at ff in every sample, 7 or 8 at ss, where vdd/2 lies almost halfway between the two codes (CI of e45bb15).
+     - ``pump`` at every corner: code 10 at ss in every sample, and 13 to 15 at tt and 16 to 18 at ff across the mismatch samples (CI of b7e760d).
    * - T10
      - The drawn tank's buses (1.6 µm metal4 strips 570 µm long, the coil fed at one end) cost most of its Q,
        which the capacitance-only extraction hides: Q falls from 8.5 to about 1.4 with their resistance, and
@@ -380,7 +383,10 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        The core's PMOS pair is low-Vt and its tail 3.0 mA, so the start holds with that resistance at both
        temperature extremes.
      - ``vco_start`` at both temperature extremes with the carried resistance, and ``vco_tune`` printing the
-       tank's Q with and without it (RESULTS_T10).
+       tank's Q with and without it. In the CI of b7e760d the smallest start is 0.560 / 0.361 / 0.733 V at
+       tt / ss / ff (0.737 / 0.484 / 0.959 V at -40 °C), and the carried resistance takes the tank-and-coil Q
+       at the locked code from 7.78 to 6.94 at tt, 7.04 to 6.06 at ss and 8.64 to 7.94 at ff, over the plan's
+       3 % (``signoff/pending``, tank_series_resistance).
    * - Q1
      - A varactor tap fed by a bias current through poly is slow (0.6 to 1.9 µs), which puts a doublet inside
        the loop and drags the taps in the tuning benches.

@@ -798,6 +798,14 @@ Phase margin at ff with the wider vctrl returns
    (trimmed at -40 °C, run at 125 °C, 1.4 V; ``model`` at ff, development run). C1 was raised by a tenth to
    68.6 pF, which lowers the zero, and the margin is 51.9° there.
 
+Oscillator phase noise up 8 dB
+   In the CI of b7e760d the free-running phase noise at 1 MHz is -106.0 dBc/Hz against -114.0 in the CI of
+   e45bb15, and the oscillator's share of the jitter variance went from 9.9 to 41.5 % (jitter 0.570 against
+   0.465 ps). The carried series resistance lowers the tank-and-coil Q at the locked code from 7.8 to 6.9, and
+   the low-Vt pair converts the tail current's slow noise into frequency about three times as strongly (the
+   start-up drift above). No fix is taken here: the jitter holds both its row and the stretch row, and the slow
+   noise is still summed over devices before the sensitivity (design review U3), which is to be redone first.
+
 Gate-bias fit undetermined at tt and -40 °C
    With the low-Vt core the model bench failed at tt: "the staircase has no settling time constant inside
    the search". At -40 °C each 10 ns step of the fit's staircase rose almost linearly, and the least-squares

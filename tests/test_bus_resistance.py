@@ -217,12 +217,18 @@ def test_a_missing_kit_file_fails(tmp_path):
     assert not out.exists()
 
 
-def test_a_missing_kit_parameter_fails(tmp_path):
+def copy_kit(tmp_path):
+    """A kit folder holding copies of the files the calculation reads; returns it and its combined folder."""
     kit = tmp_path / "kit"
     combined = kit / "sky130A" / "libs.tech" / "combined"
     for relative in (*CORNER_FILES.values(), MODELS):
         (combined / relative).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(KIT / relative, combined / relative)
+    return kit, combined
+
+
+def test_a_missing_kit_parameter_fails(tmp_path):
+    kit, combined = copy_kit(tmp_path)
     high = combined / CORNER_FILES["high"]
     high.write_text(re.sub(r"(?m)^\+ rm5=.*\n", "", high.read_text()))
     run, _ = calculate("bus_end_one.tsv", tmp_path, env={**os.environ, "PDK_ROOT": str(kit)})
@@ -230,11 +236,7 @@ def test_a_missing_kit_parameter_fails(tmp_path):
 
 
 def test_a_missing_poly_coefficient_fails(tmp_path):
-    kit = tmp_path / "kit"
-    combined = kit / "sky130A" / "libs.tech" / "combined"
-    for relative in (*CORNER_FILES.values(), MODELS):
-        (combined / relative).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(KIT / relative, combined / relative)
+    kit, combined = copy_kit(tmp_path)
     models = combined / MODELS
     models.write_text(re.sub(r"(?m)^\.param\s+tc2rsgpu\s*=.*\n", "", models.read_text()))
     run, _ = calculate("bus_end_one.tsv", tmp_path, env={**os.environ, "PDK_ROOT": str(kit)})

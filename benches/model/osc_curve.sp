@@ -34,8 +34,8 @@ vb0 bank0 0 {b0*vdd}
 * 16 ns of start-up at 0.1 V, then 0.2 to 1.6 V in 0.1 V steps of 20 ns with 0.2 ns edges. The
 * varactor's gate bias is still settling when a step ends, so one lead-lag is fitted to the whole
 * staircase, which gives the settled curve and the gate network's time constants together. Steps of
-* 10 ns left the lead-lag undetermined at tt and -40 C with the low-Vt core, whose steps rise almost
-* linearly through 10 ns; at 20 ns the fit finds 10.5 ns there.
+* 10 ns left the fitted lead-lag undetermined at tt and -40 C with the low-Vt core, whose steps rise
+* almost linearly through 10 ns. At 20 ns the fit finds 10.5 ns there.
 vctrl vctrl 0 pwl(0 0.1 16n 0.1 16.2n 0.2 36n 0.2 36.2n 0.3 56n 0.3 56.2n 0.4 76n 0.4 76.2n 0.5 96n
 + 0.5 96.2n 0.6 116n 0.6 116.2n 0.7 136n 0.7 136.2n 0.8 156n 0.8 156.2n 0.9 176n 0.9 176.2n 1.0 196n
 + 1.0 196.2n 1.1 216n 1.1 216.2n 1.2 236n 1.2 236.2n 1.3 256n 1.3 256.2n 1.4 276n 1.4 276.2n 1.5

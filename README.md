@@ -21,31 +21,30 @@ measured oscillator gain, releases the loop and watches its lock. The datasheet 
 ## Results
 
 Every figure below comes from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of
-commit e45bb15 (CI of e45bb15). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
-capacitance only, with its parallel fingers merged by `make pex`) and the schematics of the other blocks, or
-the model fitted to them. signoff labels these figures `schematic` because the other blocks have no layout.
-The extracted figures leave out the resistance of the tank's output buses, which the capacitance-only
-extraction does not see and which takes most of the tank's Q (design review T10, `signoff/pending`). Rows not
+commit b7e760d (CI of b7e760d). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
+capacitance only, with its parallel fingers merged by `make pex`) with its series resistance computed from the
+layout (`circuits/tank_buses.spice`, see Tank layout), and the schematics of the other blocks, or the model
+fitted to them. signoff labels these figures `schematic` because the other blocks have no layout. Rows not
 yet met are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| tune_low | ≤ 2.34 GHz | 2.063 | 1.974 | 2.153 | extracted tank, `vco_tune` |
-| tune_high | ≥ 2.46 GHz | 2.697 | 2.615 | 2.765 | extracted tank, `vco_tune` |
-| code_overlap | ≥ 20 % | 88.2 | 83.8 | 89.8 | extracted tank, `vco_tune` |
-| start | ≥ 0.3 V | 0.704 | 0.422 | 1.030 | extracted tank, `vco_start` |
-| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.748, 0.998 | 0.694, 0.978 | 0.834, 1.047 | extracted tank, `vco_temp` |
-| ref_spur, 5 samples | ≤ -42 dBc | -71.5 | -73.1 | -71.2 | extracted tank, `pump` (worst sample, code by the band search) |
+| tune_low | ≤ 2.34 GHz | 2.098 | 2.009 | 2.165 | extracted tank, `vco_tune` |
+| tune_high | ≥ 2.46 GHz | 2.713 | 2.658 | 2.736 | extracted tank, `vco_tune` |
+| code_overlap | ≥ 20 % | 86.7 | 81.7 | 88.4 | extracted tank, `vco_tune` |
+| start, smallest over -40 and 125 °C | ≥ 0.3 V | 0.560 | 0.361 | 0.733 | extracted tank, `vco_start` |
+| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.743, 1.224 | 0.739, 0.991 | 0.899, 1.148 | extracted tank, `vco_temp` |
+| ref_spur, 5 samples | ≤ -42 dBc | -72.1 | -75.3 | -72.2 | extracted tank, `pump` (worst sample, code by the band search) |
 | duty, 10 samples | 45 to 55 % | 48.4 to 51.0 | 48.4 to 53.7 | 48.0 to 49.7 | schematic, `buffer` (driven at the extracted tank's amplitudes) |
-| lock_typical, lock_corners | ≤ 5 ps | 0.855 | 0.893 | 0.900 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
-| power | ≤ 36 mW | 13.2 |  |  | extracted tank, `loop`, last 200 ns in lock |
-| bandwidth_low | ≥ 1 MHz | **0.829** | **0.712** | **0.975** | model of the extracted tank, `model` (open) |
-| bandwidth_high | ≤ 4 MHz | 2.33 | 2.44 | 2.25 | model, `model` |
-| phase_margin | ≥ 50° | 53.7 | 53.5 | 52.2 | model, `model` |
+| lock_typical, lock_corners | ≤ 5 ps | 0.754 | 0.255 | 0.646 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| power | ≤ 36 mW | 14.1 |  |  | extracted tank, `loop`, last 200 ns in lock |
+| bandwidth_low | ≥ 1 MHz | **0.737** | **0.641** | **0.887** | model of the extracted tank, `model` (open) |
+| bandwidth_high | ≤ 4 MHz | 2.36 | 2.47 | 2.26 | model, `model` |
+| phase_margin | ≥ 50° | 53.6 | 52.0 | 52.0 | model, `model` |
 | temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
-| model_settling | ≤ 20 % | 4.7 | 12.0 | 14.6 | model against transistors, `loop` |
-| model_overshoot | ≤ 20 % | 15.6 | 0.4 | 4.3 | model against transistors, `loop` |
-| jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 0.465 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
+| model_settling | ≤ 20 % | 8.8 | 7.6 | 9.8 | model against transistors, `loop` |
+| model_overshoot | ≤ 20 % | 0.7 | 6.2 | 3.7 | model against transistors, `loop` |
+| jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 0.570 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
 | logic_bench | 0 failures | 0 |  |  | model at tt and RTL, `logic` |
 | logic_reset | 0 unknown | 0 |  |  | RTL in Icarus, `logic_reset` |
 | flow_setup | ≥ 0 ns | 0.91 |  |  | routed controller, worst of its slow and fast corners, `flow` |
@@ -56,7 +55,7 @@ The project holds three bounds of its own from the design review as rows:
 
 | Own row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.848 | 1.754 | 1.933 | extracted tank, `vco_tune` |
+| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.830 | 1.746 | 1.924 | extracted tank, `vco_tune` |
 | replica_margin (pump's replica buffer) | ≥ 60° | 77.7 | 76.4 | 78.0 | schematic, AC run in `model` |
 | buffer_clock (smallest input a side that clocks rail to rail) | ≤ 0.15 V | 0.10 | 0.10 | 0.10 | schematic, `block_buffer` |
 | pump_mirror (pump's UP and DN outputs against code times the unit current) | ≤ 10 % | 3.97 | 5.58 | 4.26 | schematic, `pump_mirror` |
@@ -65,33 +64,34 @@ Beside the rows the benches print, in the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| bank code and icp chosen by the cold start at -40 °C | 11, 39 | 6, 37 | 17, 40 | `model` |
-| bank code and icp chosen by the cold start at 125 °C | 12, 46 | 7, 44 | 18, 47 | `model` |
-| cold start from reset to `locked`, longest | 255.2 µs | 252.5 µs | 255.3 µs | `model` |
-| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 18.1, 13.9 | 19.6, 15.8 | 15.8, 12.1 | `model` |
-| worst margin, per-cycle model | 56.4° | 57.3° | 53.8° | `model` |
-| closed-loop -3 dB bandwidth, lowest and highest | 1.24, 3.93 MHz | 1.05, 4.24 MHz | 1.48, 3.77 MHz | `model` |
-| local gain over the chord, 0.4 to 1.4 V, fully swept codes | 0.61 to 1.10 | 0.39 to 1.34 | 0.85 to 1.07 | `vco_tune` |
-| tank and coil Q at the locked point | 8.0 | 7.3 | 8.8 | `vco_tune` |
-| supply pushing within 5 ns of a step | -67 MHz/V | -52 MHz/V | -68 MHz/V | `vco_tune` |
-| capacitance on vctrl at 0.9 V | 3.65 pF | 3.41 pF | 3.78 pF | `vco_tune` |
-| bank code by the band search, 5 samples | 12, 12, 12, 12, 12 | 8, 7, 8, 7, 7 | 17, 17, 17, 17, 17 | `pump` |
+| bank code and icp chosen by the cold start at -40 °C | 15, 42 | 11, 39 | 17, 44 | `model` |
+| bank code and icp chosen by the cold start at 125 °C | 13, 48 | 10, 46 | 15, 49 | `model` |
+| cold start from reset to `locked`, longest | 252.5 µs | 255.2 µs | 255.2 µs | `model` |
+| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 17.3, 13.6 | 19.5, 15.6 | 15.4, 12.0 | `model` |
+| worst margin, per-cycle model | 55.7° | 55.9° | 53.5° | `model` |
+| closed-loop -3 dB bandwidth, lowest and highest | 1.11, 4.08 MHz | 0.95, 4.32 MHz | 1.35, 3.84 MHz | `model` |
+| local gain over the chord, 0.4 to 1.4 V, fully swept codes | 0.64 to 1.07 | 0.41 to 1.26 | 0.89 to 1.09 | `vco_tune` |
+| smallest start amplitude at -40 and at 125 °C | 0.737, 0.560 V | 0.484, 0.361 V | 0.959, 0.733 V | `vco_start` |
+| tank and coil Q at the locked code, without and with the tank's series resistance | 7.78, 6.94 (code 14) | 7.04, 6.06 (code 10) | 8.64, 7.94 (code 16) | `vco_tune` |
+| supply pushing within 5 ns of a step | -78 MHz/V | -62 MHz/V | -77 MHz/V | `vco_tune` |
+| capacitance on vctrl at 0.9 V | 4.20 pF | 3.93 pF | 4.40 pF | `vco_tune` |
+| bank code by the band search, 5 samples | 14, 14, 15, 13, 15 | 10, 10, 10, 10, 10 | 17, 17, 18, 16, 18 | `pump` |
 | pump UP/DN mismatch, worst over every bit and code 63 at 0.4 to 1.4 V | 4.84 % | 6.41 % | 5.08 % | `pump_mirror` |
-| bank code and icp by the controller's rules, transistor run's locked vctrl | 12, 41, 0.927 V (27 °C) | 7, 44, 0.797 V (125 °C) | 17, 40, 0.947 V (-40 °C) | `loop` |
-| settling, model and transistors | 1110, 1060 ns | 1590, 1420 ns | 550, 480 ns | `loop` |
-| overshoot, model and transistors | 59.1, 51.1 % | 70.5, 70.8 % | 56.8, 59.4 % | `loop` |
-| static phase offset at tt | -2.0 ps |  |  | `loop` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 538, 390, 1561 | 480, 388, 712 | 569, 390, 681 |  |
+| bank code and icp by the controller's rules, transistor run's locked vctrl | 14, 43, 0.925 V (27 °C) | 10, 46, 0.870 V (125 °C) | 17, 44, 0.985 V (-40 °C) | `loop` |
+| settling, model and transistors | 1240, 1140 ns | 1700, 1580 ns | 670, 610 ns | `loop` |
+| overshoot, model and transistors | 57.2, 57.6 % | 58.2, 62.0 % | 56.9, 59.1 % | `loop` |
+| static phase offset at tt | -1.8 ps |  |  | `loop` |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 216, 195, 1486 | 206, 182, 256 | 242, 196, 240 |  |
 
 The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C, where the oscillator's local gain is
-lowest, and the worst phase margin at ff (52.2°, trimmed at -40 °C and run at 125 °C) lies at the same vctrl.
-At ss and ff the transistor loop would take well over 30 CPU minutes, so the two-run form stands in there: a
-settling run with the oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter,
-bias and comparators on transistors, then ten reference cycles on the whole transistor deck started in lock.
-At both corners those cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and
-50 ps early, and corrected the error the right way. The ss and ff figures of `model_settling`,
-`model_overshoot` and `lock_corners` are the settling run's. The model's settling time at tt moves by about
-20 ns with numerical noise (`doc/failures.rst`), about 2 % of `model_settling`.
+lowest, and the worst phase margins (52.0° at ss and ff) lie at the same vctrl. At ss and ff the transistor
+loop would take well over 30 CPU minutes, so the two-run form stands in there: a settling run with the
+oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter, bias and comparators on
+transistors, then ten reference cycles on the whole transistor deck started in lock. At both corners those
+cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and 50 ps early, and
+corrected the error the right way. The ss and ff figures of `model_settling`, `model_overshoot` and
+`lock_corners` are the settling run's. The transistor loop at tt starts after 800 ns of free running, so that
+the oscillator's tail filter has settled from its start-up (`doc/failures.rst`).
 
 The plots come from the same run: every code's tuning curve at tt on the extracted tank and vctrl through the
 lock transient of the transistor loop at tt against the model (`make plots`, `doc/plots.py`), and the phase
@@ -129,16 +129,14 @@ The project needs `signoff`, which is installed on the machine and judges every 
 Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run ends `SIGNOFF OPEN`, which lists
 what is pending and why.
 
-The two `signoff run`s of the `.ci/run` of commit e45bb15 took 167.2 CPU minutes (4.4 for the tank's
-configuration and 162.8 for the PLL's with its faults, by GNU time in `make test`), against the project's
-budget of 200, and 38 minutes of wall time on 8 cores. The whole `.ci/run` took 168.8 CPU minutes and 40
-minutes. The run of b28d74b, which changed text and removed three unused save lines, gave the same figures
-in 170.4 CPU minutes (171.9 for its `.ci/run`, 39 minutes). The same count over the whole `.ci/run` gave 317 CPU minutes for commit 56bac7d, 209.5 for 9d2b006
-and 198.5 for 72244aa. signoff runs the benches side by side, so the load average stayed near 8 for the
-first 15 minutes and near 1 while the tt loop and the faults ran on their own. The same deck's CPU seconds
-differ by up to about a fifth between runs: benches whose work did not change since 72244aa (`vco_start`,
-`vco_temp`, `pump`) took 15 to 21 % less CPU in this run. The longest bench is `loop` at tt (26 CPU minutes),
-then `vco_tune` (26.5 over three corners) and the loop's two-run form at ss and ff (23).
+The two `signoff run`s of the `.ci/run` of commit b7e760d took 84.7 CPU minutes (1.7 for the tank's
+configuration and 82.9 for the PLL's with its faults, by GNU time in `make test`), against the project's
+budget of 200, and 30.5 minutes of wall time on 8 cores. The whole `.ci/run` took 85.4 CPU minutes and 31
+minutes. The longest bench is `loop` at tt (24.8 CPU minutes, with 800 ns of free running before each of its
+three runs), then `vco_tune` (11.1 over three corners) and `model` (9.5). Benches whose work did not change
+took about 2.5 times less CPU than in the run of e45bb15 (`flow` 281 against 745 s, `logic` 94 against
+228 s), so the machine, not the work, set most of that run's 167.2 CPU minutes. signoff runs the
+benches side by side, so the same deck's CPU seconds differ between runs.
 
 | Target | What it runs | Results in |
 |---|---|---|
@@ -181,19 +179,24 @@ floor. The loop shapes each source, and the result is integrated from 10 kHz to 
 
 | Figure | tt |
 |---|---|
-| locked code, icp and vctrl | 12, 40, 0.919 V |
-| oscillator gain and capacitance on vctrl | 155 MHz/V, 3.42 pF |
-| pump current, UP and DN | 389, 399 µA |
+| locked code, icp and vctrl | 14, 43, 0.925 V |
+| oscillator gain and capacitance on vctrl | 147 MHz/V, 3.99 pF |
+| pump current, UP and DN | 418, 429 µA |
 | noise duty of the pump, UP and DN (phase detector overlap) | 3.08, 3.26 % (327 ps) |
-| steering nodes' capacitance, src_p and src_n | 0.39, 0.26 pF |
-| loop crossover and closed-loop -3 dB | 2.03, 3.38 MHz |
-| oscillator phase noise at 1 and 10 MHz | -114.0, -142.0 dBc/Hz |
-| sensitivity rms | 0.378 |
-| **jitter, 10 kHz to 20 MHz** | **0.465 ps** |
-| shares of the variance: pump, replica by charge sharing, reference, oscillator, filter resistor, divider, buffer | 52.0, 21.1, 13.0, 9.9, 3.4, 0.5, 0.03 % |
-| bench CPU | 337 s |
+| steering nodes' capacitance, src_p and src_n | 0.42, 0.27 pF |
+| loop crossover and closed-loop -3 dB | 2.04, 3.43 MHz |
+| oscillator phase noise at 1 and 10 MHz | -106.0, -138.9 dBc/Hz |
+| sensitivity rms | 0.397 |
+| **jitter, 10 kHz to 20 MHz** | **0.570 ps** |
+| shares of the variance: oscillator, pump, replica by charge sharing, reference, filter resistor, divider, buffer | 41.5, 34.0, 13.5, 8.6, 2.0, 0.3, 0.02 % |
+| bench CPU | 145 s |
 
-The figures come from the whole run of e45bb15. The stretch row (1.2 ps) is met too.
+The figures come from the whole run of b7e760d. The stretch row (1.2 ps) is met too. The oscillator's phase
+noise at 1 MHz is 8 dB above that of the run of e45bb15 (-114.0 dBc/Hz), and its share of the variance went
+from 9.9 to 41.5 %. The tank's carried series resistance lowers the tank-and-coil Q at the locked code from
+7.8 to 6.9, and the low-Vt core turns its tail current's slow noise into frequency more strongly than
+the old core (about three times the carrier drift for the same tail-gate kick, `doc/failures.rst`). The slow noise is still summed over devices before
+the sensitivity (design review U3, `signoff/pending`).
 
 ## Controller
 
@@ -224,8 +227,9 @@ single flags, and the third changes the state. The lock windows follow each othe
 is decided while the next one counts. The divider takes two cycles a quotient bit and divides 2·TRIM_K by the
 difference, and icp is half the quotient plus one, rounded down, which equals round(TRIM_K / difference).
 
-The model's cold start at production windows takes 252.5 to 255.2 µs from reset release to `locked` at tt
-(model bench, CI of e45bb15), within 0.2 % of the 254.8 µs before the controller's timing was closed, and the RTL
+The model's cold start at production windows takes 252.5 µs from reset release to `locked` at tt and 252.5
+to 255.2 µs over the corners (model bench, CI of b7e760d), within 0.2 % of the 254.8 µs before the
+controller's timing was closed, and the RTL
 bench reaches `cal_done` after 24,150 reference cycles.
 
 ### Through the stock flow
@@ -244,7 +248,7 @@ It then times the routed layout with its extracted parasitics in one OpenROAD se
 power at the typical library in a third and counts the layout's figures in a fourth. A missing or unparsed
 report, a driver without parasitics, a corner without a timed path and an unconstrained endpoint or input each
 fail the bench. The power is OpenROAD's estimate with both clocks at 100 MHz, the inputs held and every other
-net toggling once in ten cycles. In the whole run of e45bb15 it printed:
+net toggling once in ten cycles. In the whole run of b7e760d it printed:
 
 | Figure | Value |
 |---|---|
@@ -253,7 +257,7 @@ net toggling once in ten cycles. In the whole run of e45bb15 it printed:
 | router DRC markers, antenna nets, unrouted nets | 0, 0, 0 |
 | core area and cells | 65,746 µm², 2940 |
 | power at 100 MHz in lock (the flow's estimate, tt) | 4.99 mW |
-| CPU of the bench, of which the flow | 745 s, 728 s |
+| CPU of the bench, of which the flow | 281 s, 275 s |
 
 ## Model
 
@@ -280,27 +284,74 @@ runs no cold start. At every corner these rules gave the model cold start's code
 
 The tank (fixed MIM, the five bank bits with their switches and bias, the three varactor sections with their
 coupling MIMs and gate resistors, the ladder and its decoupling) is drawn by `layout/tank.tcl` in Magic, which
-writes `build/layout/tank.gds`. The bank unit and the varactor unit are one cell each, placed in a loop, and
-the kit's own device cells are used. The coil stays a pi model outside the cell. `signoff/tank.toml` holds the
-drawn tank to DRC (Magic and the kit's KLayout deck), LVS against `circuits/tank.spice`, extraction and the row
-`tank_tune_high` (the tank's extracted netlist, its fingers merged by `layout/merge_parallel.tcl` in the bench,
-with the schematic core, coil and bias). Its planted fault moves one via of a bank switch and is caught by
-LVS.
+writes `build/layout/tank.gds`. It is drawn around the coil's feed: the outp and outn pins sit on metal5 at the
+centre, outp above the mirror axis and outn below. The two halves of the fixed MIM and the varactors'
+coupling capacitors sit next to the feed, bit 4 to one side and bits 3 to 0 to the other, so each side carries
+the same capacitance within one unit. outp and outn run as metal4 and metal5 straps stitched by via4 rows,
+28.4 µm wide over the fixed and coupling capacitors and 8.2 µm over the bank, and every MIM's top plate lands
+on the metal4 strap. Each varactor finger's gate is contacted at both ends, and the vctrl strips of the two
+sides' rows are joined across the axis by metal2 plates, because the varactors' differential current returns
+through them. The bias columns, ladder, park divider and decoupling sit in a band below, away from the straps.
+The bank unit and the varactor unit are one cell each, placed in loops, and the kit's own device cells are
+used. The coil stays a pi model outside the cell.
+
+`signoff/tank.toml` holds the drawn tank to DRC (Magic and the kit's KLayout deck), LVS against
+`circuits/tank.spice`, extraction and the row `tank_tune_high` (the tank's extracted netlist, its fingers merged
+by `layout/merge_parallel.tcl` in the bench, with its series resistance, the schematic core, coil and bias).
+Its planted fault moves the sw_n drop via of bit 4 onto its sw_p bar and is caught by LVS.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tank_tune_high, extracted (≥ 2.46 GHz) | 2.696 | 2.615 | 2.764 |
-| the same deck with the schematic tank | 2.898 | 2.803 | 2.978 |
+| tank_tune_high, extracted with the series resistance (≥ 2.46 GHz) | 2.713 | 2.658 | 2.736 |
+| the same deck with the schematic tank and no wiring | 3.005 | 2.937 | 3.033 |
 
-The figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit e45bb15, which ended
-SIGNOFF PASS. The deck runs at 8.333 ps steps, which read the top of the range about 0.15 % below
-the 3 ps step of earlier runs.
+The figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit b7e760d, which ended
+SIGNOFF PASS. The cell covers 93,978 µm² (about 556 by 169 µm, against 105,352 µm² for the first drawing),
+and extraction adds 4.75 pF of wiring in all, most of it the wide straps over the substrate and the vctrl
+returns. Extraction lowers the top of the range by 10 %. The fixed MIM halves (11.7 µm a side) were sized with
+the low-Vt core so that the band search chooses code 14 at tt, 10 at ss and 17 at ff, with 10 to 17 over the
+cold starts at both temperature extremes.
 
-The cell covers 105,352 µm² (about 650 by 163 µm), and extraction adds 3.8 pF of wiring in all. Extraction
-lowers the top of the range by 7 %. The outputs run as single metal4 strips 1.6 µm wide and 570 µm long with
-the coil's pins at one end. Their resistance is not extracted and no bench carries it yet, and counted from
-the script's geometry it takes the tank's Q from about 8.5 to 1.4 (design review T10). The tank is to be
-redrawn around the coil's feed (`signoff/pending`, review_t10).
+### Series resistance
+
+The extraction is capacitance only, so the resistance between the coil's feed and the capacitors is computed
+from the layout. As it draws, `layout/tank.tcl` writes a record of every strap (its stretch, width, layers and
+via4 count) and every capacitor group (where it joins its strap, its units, each unit's capacitance to the
+virtual ground, and each unit's own path of plates, vias, contacts, diffusion, gate poly and n-well). 
+`layout/bus_resistance.tcl` reads it with the kit's sheet and cut resistances and their temperature
+coefficients from the kit's files, and gives each group's series resistance and the current-weighted
+equivalent a side, P / I², with every bank unit counted as on. It writes `circuits/tank_buses.spice`, a
+generated file that `make test` checks against the drawn layout (`make buses_check`): one series resistor a
+side for each kind of element, each a coefficient times the kit's own parameter with that kind's tc1 and tc2,
+so every bench follows its corner's metal resistance and its own temperature. `circuits/vco.spice`, the tank's
+own bench and the pump block bench put it between the coil's feed and the tank's pins.
+
+| Carried series resistance (Ω) | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| a side, typical metal | 0.267 | 0.293 | 0.339 |
+| a side, high metal (ss) | 0.354 | 0.386 | 0.442 |
+| differential, typical metal | 0.534 | 0.586 | 0.678 |
+| differential, high metal | 0.707 | 0.772 | 0.884 |
+
+The table is the calculation's own output for the layout of commit 534ac8c (`make buses`).
+
+The straps and via stacks alone cost about 1.2 % of the tank-and-coil Q. The rest is the devices' own paths,
+which neither the kit's models nor the extraction hold: the varactors' n-well return from under each gate to
+its ring (35 % of the total, from the kit's 1700 Ω/sq, which overlaps the pfet model's own 50 Ω body network
+and may read about 15 % high), the bank switches' contacts (19 %) and the varactors' gate poly (15 %).
+`vco_tune` prints the tank's Q at the locked code with and without the carried resistance: 7.78 and 6.94 at
+tt (code 14, 10.7 % lost), 7.04 and 6.06 at ss (code 10, 14 %), 8.64 and 7.94 at ff (code 16, 8.1 %), in the CI
+of b7e760d. That misses the plan's 3 % (`signoff/pending`, tank_series_resistance), and the start row still
+holds with 20 % margin at its worst point (0.361 V at ss, 125 °C, code 31, vctrl 0.2 V).
+
+Magic's resistance extraction was compared once, outside CI (`make bus_rc`, layout of commit 534ac8c, tt, code
+12, vctrl 0.9 V, the tank alone driven differentially at 2.4 GHz). The capacitance-only netlist reads 1.284 Ω of
+series resistance and a Q of 30.3, with the carried resistance 1.870 Ω and 20.8, and Magic's extraction
+2.629 Ω and 14.9. Making one group of Magic's nets ideal at a time puts 1.075 Ω of its extra 1.345 Ω on the
+bank's switch nodes, 91 % of which is an artefact, because Magic ties each drain to one point of the gate edge
+(91 Ω a unit side against 8.3 Ω with the current spread along the gate). The varactor gates take 0.151 Ω
+(Magic joins each finger to one of its contacts), outp and outn 0.064 Ω and vctrl 0.061 Ω. Magic has no
+n-well resistance.
 
 The PLL's configuration gives the tank its layout, so that every bench of the PLL, the loop at every corner
 included, simulates the extracted tank in place of the schematic. Magic writes each finger of the drawn arrays
@@ -309,19 +360,6 @@ three times slower. `layout/merge_parallel.tcl` merges transistors with the same
 into one line with `m` and `mult`, which ngspice simulates exactly as the separate fingers, and every
 extracted capacitor stays. `make pex` writes that netlist to `build/pex/tank.spice`, and signoff holds it to
 the schematic and to Magic's own capacitance.
-
-Against the schematic tank (CI of 27e8b5e), the extracted tank (CI of 0ccea62) moved the PLL as follows:
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| tune_high, schematic and extracted tank | 2.893, 2.700 GHz | 2.799, 2.618 GHz | 2.973, 2.768 GHz |
-| shift of tune_high | -6.7 % | -6.5 % | -6.9 % |
-| bank code and locked vctrl in the loop bench, schematic tank (CI of 27e8b5e) | 18, 0.854 V | 13, 0.795 V | 24, 0.905 V |
-| bank code and the transistor run's locked vctrl, extracted tank (CI of e45bb15) | 12, 0.927 V | 7, 0.797 V | 17, 0.947 V |
-| capacitance on vctrl at 0.9 V, schematic and extracted tank | 2.35, 3.64 pF | 2.07, 3.40 pF | 2.54, 3.77 pF |
-
-The drawn tank puts about 1.3 pF more on vctrl, so C2's MIM was cut from 1.475 to 0.2 pF and C1 raised by a
-tenth to 62.4 pF, which brought the margin back (`doc/failures.rst`).
 
 ![Drawn tank](doc/tank_layout.png)
 
