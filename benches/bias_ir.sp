@@ -5,7 +5,7 @@
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 
 * CONSUMERS
 * Each pin is held by a diode-connected PMOS as in its block. i_cp returns through a copy of

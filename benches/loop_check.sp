@@ -22,6 +22,7 @@
 * SUPPLY AND CONTROL LEVELS
 vdd vdd 0 {vdd}
 vpd pd 0 0
+vtap_pre tap_pre 0 0
 vb4 bank4 0 {b4*vdd}
 vb3 bank3 0 {b3*vdd}
 vb2 bank2 0 {b2*vdd}
@@ -44,7 +45,7 @@ vs0 preset_sel0 0 0
 vrefsrc refsrc 0 pulse(0 {vdd} 1 50p 50p 4.95n 10n)
 rref refsrc ref 200
 
-xpll vdd 0 ref pd bank4 bank3 bank2 bank1 bank0 icp5 icp4 icp3 icp2 icp1 icp0 pump_en preset
+xpll vdd 0 ref pd tap_pre bank4 bank3 bank2 bank1 bank0 icp5 icp4 icp3 icp2 icp1 icp0 pump_en preset
 + preset_sel1 preset_sel0 clk_adc fb vctrl lo hi pll
 
 * ADC CLOCK INPUT

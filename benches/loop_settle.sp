@@ -39,7 +39,7 @@ vrefsrc refsrc 0 pulse(0 {vdd} 1 50p 50p 4.95n 10n)
 rref refsrc ref 200
 
 * BIAS
-xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 * The core's and the buffer's mirror inputs stand in for the behavioural oscillator's bias loads.
 xload_vco i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_buf i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

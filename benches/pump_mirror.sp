@@ -5,7 +5,7 @@ Pump mirror accuracy, each UP and DN output against its code times the reference
 * vunit carries the unit current, the reference diode's own, from the pump to the bias sink.
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd vdd i_cp_bias i_amp vdd vdd bias
+xbias vdd 0 pd vdd i_cp_bias i_amp vdd vdd vdd bias
 vunit i_cp i_cp_bias 0
 
 * PUMP CODE AND SIDE

@@ -18,14 +18,14 @@ vinj inj 0 dc 0 ac 1
 
 * NORMAL OPERATION
 * Code 63, both switches steering into the replica.
-xb1 vdd 0 pd vdd i_cp_1 i_amp_1 vdd vdd bias
+xb1 vdd 0 pd vdd i_cp_1 i_amp_1 vdd vdd vdd bias
 x1 vdd 0 lo hi lo hi vin i_cp_1 i_amp_1 hi hi hi hi hi hi hi lo lo hi vin rep_1 fbk_1 pump_core
 l1 rep_1 fbk_1 1g
 c1 fbk_1 inj 1
 
 * NORMAL OPERATION WITH DN ON
 * The replica node gets the whole UP current, so the output device runs at its lowest current.
-xb2 vdd 0 pd vdd i_cp_2 i_amp_2 vdd vdd bias
+xb2 vdd 0 pd vdd i_cp_2 i_amp_2 vdd vdd vdd bias
 x2 vdd 0 lo hi hi lo vin i_cp_2 i_amp_2 hi hi hi hi hi hi hi lo lo hi vin rep_2 fbk_2 pump_core
 l2 rep_2 fbk_2 1g
 c2 fbk_2 inj 1
@@ -33,7 +33,7 @@ c2 fbk_2 inj 1
 * PRESET ON THE FILTER
 * The tank's capacitance on vctrl stands as a MIM capacitor, 2 pF in one copy and 4 pF in the
 * other, with the 50 fF wire estimate.
-xb3 vdd 0 pd vdd i_cp_3 i_amp_3 vdd vdd bias
+xb3 vdd 0 pd vdd i_cp_3 i_amp_3 vdd vdd vdd bias
 x3 vdd 0 lo hi lo hi vctrl_3 i_cp_3 i_amp_3 hi hi hi hi hi hi lo hi hi lo vin rep_3 fbk_3 pump_core
 xf3 vctrl_3 0 lpf
 xt3 vctrl_3 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -41,7 +41,7 @@ cw3 vctrl_3 0 50f
 l3 rep_3 fbk_3 1g
 c3 fbk_3 inj 1
 
-xb4 vdd 0 pd vdd i_cp_4 i_amp_4 vdd vdd bias
+xb4 vdd 0 pd vdd i_cp_4 i_amp_4 vdd vdd vdd bias
 x4 vdd 0 lo hi lo hi vctrl_4 i_cp_4 i_amp_4 hi hi hi hi hi hi lo hi hi lo vin rep_4 fbk_4 pump_core
 xf4 vctrl_4 0 lpf
 xt4 vctrl_4 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7

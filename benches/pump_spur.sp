@@ -13,7 +13,7 @@ Reference spur of the phase detector, pump and filter locked at their static off
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd vdd i_cp i_amp vdd i_cmp bias
+xbias vdd 0 pd vdd i_cp i_amp vdd i_cmp vdd bias
 vhi hi 0 {vdd}
 vlo lo 0 0
 

@@ -34,7 +34,7 @@ vctrl vctrl 0 pwl(0 0.2 4n 0.2 4.2n 0.3 13.0n 0.3 13.2n 0.4 22.0n 0.4 22.2n 0.5 
 * extraction leaves out, and one on the renamed schematic copy with no wiring at all. The bias
 * outputs that the pump and comparators use are held by diode-connected loads as in the loop.
 .subckt tank_oscillator vdd vctrl bank4 bank3 bank2 bank1 bank0 pd outp outn
-xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_amp i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_cmp i_cmp i_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -22,7 +22,8 @@ vctrl vctrl 0 dc 0.97 sin(0.97 0 1meg 0 0 0)
 * START-UP KICK
 ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 
-xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
+xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn vco
+vpre tap_pre 0 0
 
 * BUFFER INPUT LOAD
 cbuf_p outp 0 25f

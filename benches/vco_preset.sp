@@ -13,7 +13,7 @@
 * are held by diode-connected PMOS loads.
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_amp i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_cmp i_cmp i_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -27,7 +27,8 @@ vb0 bank0 0 0
 * START-UP KICK
 ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 
-xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
+xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn vco
+vpre tap_pre 0 0
 
 * BUFFER, DIVIDER AND ADC INPUT
 xbuf vdd 0 outp outn i_buf clk_adc clk_div cml2cmos

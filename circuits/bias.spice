@@ -1,4 +1,4 @@
-.subckt bias vdd vss pd i_vco i_cp i_amp i_buf i_cmp
+.subckt bias vdd vss pd i_vco i_cp i_amp i_buf i_cmp i_tap
 
 * CONSTANT-GM CORE
 Xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; W/L 40 keeps 2.5 uA in weak inversion
@@ -43,6 +43,7 @@ Xmo2 i_amp nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.5
 Xmo3 i_buf nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units, 10 uA
 Xmo4 i_cmp nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units, 10 uA
 Xmo5 i_cp nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 with mn11
+Xmo7 i_tap nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; varactor taps' reference, its I*R flat like the pump's
 
 * POWER-DOWN
 * y must be pulled low as well, otherwise mn6 conducts from the raised z into x.

@@ -1,4 +1,4 @@
-.subckt pll vdd vss ref pd bank4 bank3 bank2 bank1 bank0 icp5 icp4 icp3 icp2 icp1 icp0 pump_en preset
+.subckt pll vdd vss ref pd tap_pre bank4 bank3 bank2 bank1 bank0 icp5 icp4 icp3 icp2 icp1 icp0 pump_en preset
 + preset_sel1 preset_sel0 clk_adc fb vctrl lo hi
 
 * SUPPLY FEEDS
@@ -12,10 +12,10 @@ vfeed_pump vdd vdd_pump 0
 vfeed_comparator vdd vdd_comparator 0
 
 * BIAS
-xbias vdd_bias vss pd i_vco i_cp i_amp i_buf i_cmp bias
+xbias vdd_bias vss pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 
 * OSCILLATOR AND BUFFER
-xvco vdd_core vss vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
+xvco vdd_core vss vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn vco
 xbuf vdd_buffer vss outp outn i_buf clk_adc clk_div cml2cmos
 xdiv vdd_divider vss clk_div fb divider
 

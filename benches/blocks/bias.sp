@@ -8,7 +8,7 @@ vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vcore vdd vddb 0
 vpd pd 0 dc 0 pwl(0 0 6u 0 6.01u {vdd} 10u {vdd} 10.01u 0)
 
-xbias vddb 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xbias vddb 0 pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 
 * CONSUMER LOADS
 vm_vco i_vco_d i_vco 0
@@ -16,10 +16,12 @@ vm_amp i_amp_d i_amp 0
 vm_buf i_buf_d i_buf 0
 vm_cmp i_cmp_d i_cmp 0
 vm_cp i_cp_d i_cp 0
+vm_tap i_tap_d i_tap 0
 xl_vco i_vco_d i_vco_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_amp i_amp_d i_amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_buf i_buf_d i_buf_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_cmp i_cmp_d i_cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl_tap i_tap_d i_tap_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * i_cp passes through a filter-sized resistor so its drop is I*R
 xr_cp vdd cp_s 0 sky130_fd_pr__res_high_po w=1 l=16
@@ -41,7 +43,8 @@ let i_amp = i(vm_amp)
 let i_buf = i(vm_buf)
 let i_cmp = i(vm_cmp)
 let i_cp = i(vm_cp)
-print vsupply i_vco i_amp i_buf i_cmp i_cp
+let i_tap = i(vm_tap)
+print vsupply i_vco i_amp i_buf i_cmp i_cp i_tap
 print icp_r pcore ptotal
 print v(i_vco_d) v(i_cp_d) v(cp_s) v(xbias.vn) v(xbias.vp) v(xbias.x) v(xbias.y) v(xbias.z) v(xbias.st) v(xbias.nc)
 

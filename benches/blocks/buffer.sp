@@ -21,7 +21,7 @@ Rn srcn inn {rsrc}
 * BIAS BLOCK
 * The buffer takes its current from the bias block, so the bias's own spread over corners and
 * temperature (7.3 uA at slow and cold) reaches the buffer.
-Xbias vdd 0 pd i_vco i_cp i_amp i_buf_meter i_cmp bias
+Xbias vdd 0 pd i_vco i_cp i_amp i_buf_meter i_cmp i_tap bias
 Vmeter i_buf i_buf_meter 0
 Xl_vco i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

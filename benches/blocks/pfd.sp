@@ -8,7 +8,7 @@ Phase-frequency detector block bench
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd vdd i_cp i_amp vdd vdd bias
+xbias vdd 0 pd vdd i_cp i_amp vdd vdd vdd bias
 vhi hi 0 {vdd}
 vlo lo 0 0
 

@@ -9,7 +9,7 @@ Phase detector, charge pump and loop filter with aligned and offset edges, tank 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd vdd i_cp i_amp vdd vdd bias
+xbias vdd 0 pd vdd i_cp i_amp vdd vdd i_tap bias
 vhi hi 0 {vdd}
 vlo lo 0 0
 
@@ -46,7 +46,8 @@ vout_p out_p 0 {vdd/2}
 vout_n out_n 0 {vdd/2}
 vtank vctrl tank_v 0
 xbuses out_p out_n pin_p pin_n tank_buses
-xtank vdd 0 pin_p pin_n tank_v lo lo lo lo lo tank
+xtank vdd 0 pin_p pin_n tank_v lo lo lo lo lo vtap tap_b tank
+xtaps vdd 0 i_tap lo vtap tap_b tapref
 
 * VCTRL HOLD
 * 1 ohm for the capacitance and the held currents, 1 GOhm otherwise.

@@ -33,7 +33,7 @@ vpre pre 0 0
 vs1 s1 0 0
 vs0 s0 0 0
 vv vctrl 0 0.9
-xb1 vddb 0 pd vddb i_cp1 i_amp1 vddb vddb bias
+xb1 vddb 0 pd vddb i_cp1 i_amp1 vddb vddb vddb bias
 x1 vddp 0 up upb dn dnb vctrl i_cp1 i_amp1 b5 b4 b3 b2 b1 b0 en pre s1 s0 pump
 
 * PUMP IN PRESET ON THE FILTER
@@ -41,7 +41,7 @@ x1 vddp 0 up upb dn dnb vctrl i_cp1 i_amp1 b5 b4 b3 b2 b1 b0 en pre s1 s0 pump
 vpre2 pre2 0 pwl(0 0 100n 0 100.1n {vdd})
 vs1b s1b 0 0
 vs0b s0b 0 0
-xb2 vddb 0 pd vddb i_cp2 i_amp2 vddb vddb bias
+xb2 vddb 0 pd vddb i_cp2 i_amp2 vddb vddb vddb bias
 x2 vddq 0 low vddq low vddq vctrl2 i_cp2 i_amp2 b5 b4 b3 b2 b1 b0 low pre2 s1b s0b pump
 x3 vctrl2 0 lpf
 cw2 vctrl2 0 50f

@@ -6,7 +6,7 @@
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 xl_vco i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_amp i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

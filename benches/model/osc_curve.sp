@@ -18,7 +18,7 @@
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_amp i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_cmp i_cmp i_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -44,7 +44,8 @@ vctrl vctrl 0 pwl(0 0.1 16n 0.1 16.2n 0.2 36n 0.2 36.2n 0.3 56n 0.3 56.2n 0.4 76
 * START-UP KICK
 ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 
-xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco outp outn vco
+xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn vco
+vpre tap_pre 0 0
 
 * BUFFER AND ADC INPUT
 * The divider is left out, as in the code runs, and its delay is measured by the divider deck.

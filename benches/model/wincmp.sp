@@ -13,12 +13,12 @@
 * Each comparator gets its own bias block and its own ramp.
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias_lo vdd 0 pd i_vco_lo i_cp_lo i_amp_lo i_buf_lo i_cmp_lo bias
+xbias_lo vdd 0 pd i_vco_lo i_cp_lo i_amp_lo i_buf_lo i_cmp_lo i_tap_lo bias
 xl_vco_lo i_vco_lo i_vco_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_cp_lo i_cp_lo i_cp_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_amp_lo i_amp_lo i_amp_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_buf_lo i_buf_lo i_buf_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias_hi vdd 0 pd i_vco_hi i_cp_hi i_amp_hi i_buf_hi i_cmp_hi bias
+xbias_hi vdd 0 pd i_vco_hi i_cp_hi i_amp_hi i_buf_hi i_cmp_hi i_tap_hi bias
 xl_vco_hi i_vco_hi i_vco_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_cp_hi i_cp_hi i_cp_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_amp_hi i_amp_hi i_amp_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -60,7 +60,7 @@ cw_dn dn 0 10f
 cw_dnb dnb 0 10f
 
 * BIAS
-xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp bias
+xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 * Outputs of the blocks that are not in this loop, each held by a diode-connected PMOS as its consumer holds it
 xload_vco i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_buf i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
