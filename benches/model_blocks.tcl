@@ -14,7 +14,7 @@ proc measure_blocks_own {} {
 
 proc measure_blocks_at {all} {
     global env
-    set outputs {osc_codes.txt osc_code.spice osc_curve.txt divider_edges.txt pump_legs.txt pump_preset.txt
+    set outputs {osc_codes.txt osc_code.spice osc_curve.txt osc_taps.tsv divider_edges.txt pump_legs.txt pump_preset.txt
         pump_charge.txt lpf_ac.txt wincmp_ramp.txt model_params_cold.spice model_params_room.spice
         model_params_hot.spice blocks.json blocks_temps.spice}
     foreach output $outputs {
@@ -41,6 +41,7 @@ proc measure_blocks_at {all} {
         puts [format "blocks_%s_cpu_s = %.1f" $deck $seconds]
         set total [expr {$total + $seconds}]
     }
+    measure meas.taps osc_taps.tsv
 
     # FIT
     set scope [expr {$all ? {} : {--own}}]

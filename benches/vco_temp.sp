@@ -68,6 +68,7 @@ let reads = vector(64)*0
 let chosen = vector(2)*0
 echo "chosen_c	code	vctrl_v	read_s	freq_hz" > search.tsv
 echo "chosen_c	run_c	code	vctrl_v	freq_hz" > sweep.tsv
+echo "code	vctrl_v	vtap_v	tap_b_v	tap_a_v	tap_d_v" > sweep_taps.tsv
 save outp outn
 
 * TEMPERATURE
@@ -214,9 +215,14 @@ while side < 2
 
   * No pause of a trial may stop the sweep.
   delete all
-  save outp outn
+  save outp outn xvco.vtap xvco.tap_b xvco.xtank.tap_a xvco.xtank.tap_d
   tran 8.333p 167n 0 8.333p
   let vd = v(outp) - v(outn)
+  let tap_c_op = v(xvco.vtap)[0]
+  let tap_b_op = v(xvco.tap_b)[0]
+  let tap_a_op = v(xvco.xtank.tap_a)[0]
+  let tap_d_op = v(xvco.xtank.tap_d)[0]
+  echo "$&code	-1	$&tap_c_op	$&tap_b_op	$&tap_a_op	$&tap_d_op" >> sweep_taps.tsv
   let step = 0
   while step < steps
     let t_end = 40e-9 + step*9e-9
@@ -231,6 +237,15 @@ while side < 2
       let freq = 3/(t_last - t_first)
     end
     echo "$&chosen_c	$&run_c	$&code	$&vctrl_v	$&freq" >> sweep.tsv
+    let tap_c_avg = 0
+    let tap_b_avg = 0
+    let tap_a_avg = 0
+    let tap_d_avg = 0
+    meas tran tap_c_avg avg v(xvco.vtap) from=$&t_window to=$&t_end
+    meas tran tap_b_avg avg v(xvco.tap_b) from=$&t_window to=$&t_end
+    meas tran tap_a_avg avg v(xvco.xtank.tap_a) from=$&t_window to=$&t_end
+    meas tran tap_d_avg avg v(xvco.xtank.tap_d) from=$&t_window to=$&t_end
+    echo "$&code	$&vctrl_v	$&tap_c_avg	$&tap_b_avg	$&tap_a_avg	$&tap_d_avg" >> sweep_taps.tsv
     let step = step + 1
   end
   destroy all

@@ -91,6 +91,7 @@ end
 let predicted = 0
 
 echo "code	vctrl_v	freq_hz	amp_v	cvctrl_f	full_sweep" > tune.tsv
+echo "code	vctrl_v	vtap_v	tap_b_v	tap_a_v	tap_d_v" > taps.tsv
 
 * OXIDE COLUMNS
 * One column for every gate oxide of the core and tank, gate to source, drain and bulk.
@@ -112,6 +113,7 @@ echo "$header" > oxide.tsv
 save outp outn vctrl vdd vctrl#branch i_vco bank0 bank1 bank2 bank3 bank4
 * Tank nodes carry the flat names of the extracted netlist that the benches simulate (xsec_a_gate_p
 * for xsec_a.gate_p).
+save xvco.vtap xvco.tap_b xvco.xtank.tap_a xvco.xtank.tap_d
 save xvco.xcore.tail xvco.xcore.gate_tail xvco.xcore.diode xvco.xtank.park
 save xvco.xtank.xsec_a_gate_p xvco.xtank.xsec_a_gate_n xvco.xtank.xsec_b_gate_p
 save xvco.xtank.xsec_b_gate_n xvco.xtank.xsec_c_gate_p xvco.xtank.xsec_c_gate_n
@@ -165,7 +167,7 @@ while job < queued
   let core_mirror_gs = abs(v(vdd) - v(i_vco))
   let core_mirror_gd = abs(v(i_vco) - v(xvco.xcore.diode))
   let core_diode_gs = abs(v(xvco.xcore.diode))
-  * Varactors: diffusions on vss, well on vctrl.
+  * Varactors: diffusions on vss (sections a and b) or tap_d (section c), well on vctrl.
   let sec_a_p_gd = abs(v(xvco.xtank.xsec_a_gate_p))
   let sec_a_n_gd = abs(v(xvco.xtank.xsec_a_gate_n))
   let sec_a_p_gb = abs(v(xvco.xtank.xsec_a_gate_p) - v(vctrl))
@@ -174,8 +176,8 @@ while job < queued
   let sec_b_n_gd = abs(v(xvco.xtank.xsec_b_gate_n))
   let sec_b_p_gb = abs(v(xvco.xtank.xsec_b_gate_p) - v(vctrl))
   let sec_b_n_gb = abs(v(xvco.xtank.xsec_b_gate_n) - v(vctrl))
-  let sec_c_p_gd = abs(v(xvco.xtank.xsec_c_gate_p))
-  let sec_c_n_gd = abs(v(xvco.xtank.xsec_c_gate_n))
+  let sec_c_p_gd = abs(v(xvco.xtank.xsec_c_gate_p) - v(xvco.xtank.tap_d))
+  let sec_c_n_gd = abs(v(xvco.xtank.xsec_c_gate_n) - v(xvco.xtank.tap_d))
   let sec_c_p_gb = abs(v(xvco.xtank.xsec_c_gate_p) - v(vctrl))
   let sec_c_n_gb = abs(v(xvco.xtank.xsec_c_gate_n) - v(vctrl))
   * Bank: series switch (drain sw_p, source sw_n, bulk vss) and bias select (source park, bulk vdd).
@@ -231,6 +233,24 @@ while job < queued
     let cvctrl = -charge/(vctrl_v - previous)
 
     echo "$&code	$&vctrl_v	$&freq	$&amp	$&cvctrl	$&full" >> tune.tsv
+    if full
+      if step eq 0
+        let tap_c_op = v(xvco.vtap)[0]
+        let tap_b_op = v(xvco.tap_b)[0]
+        let tap_a_op = v(xvco.xtank.tap_a)[0]
+        let tap_d_op = v(xvco.xtank.tap_d)[0]
+        echo "$&code	-1	$&tap_c_op	$&tap_b_op	$&tap_a_op	$&tap_d_op" >> taps.tsv
+      end
+      let tap_c_avg = 0
+      let tap_b_avg = 0
+      let tap_a_avg = 0
+      let tap_d_avg = 0
+      meas tran tap_c_avg avg v(xvco.vtap) from=$&t_window to=$&t_end
+      meas tran tap_b_avg avg v(xvco.tap_b) from=$&t_window to=$&t_end
+      meas tran tap_a_avg avg v(xvco.xtank.tap_a) from=$&t_window to=$&t_end
+      meas tran tap_d_avg avg v(xvco.xtank.tap_d) from=$&t_window to=$&t_end
+      echo "$&code	$&vctrl_v	$&tap_c_avg	$&tap_b_avg	$&tap_a_avg	$&tap_d_avg" >> taps.tsv
+    end
 
     * The 0.6 V jumps of the ends sweep throw the varactor gates by up to 0.5 V for a few ns, which
     * a slowly moving vctrl never does, so after a jump the oxide is read over the last 4 ns of the
@@ -353,6 +373,8 @@ end
 * and the slow one comes after the decoupled taps have followed the supply. The step starts at
 * 30.1 ns, because at 30 ns its corner fell on a time point of the 8 ps steps and stopped the run
 * (timestep too small). Each run ends at 70 ns, which leaves room for the slow window down to 1.4 GHz.
+* The taps' reference follows the supply only through its 9 kHz filter, so a third run starts from the
+* operating point at the higher supply and gives the static pushing in the slow window.
 let code = 16
 let level = vector(5)
 let bits = code
@@ -366,7 +388,7 @@ let push_step_v = 0.05
 let vdd_high = vdd_level + push_step_v
 echo "push_step_v = $&push_step_v" > tank.txt
 let run = 0
-while run < 2
+while run < 3
   reset
   alter vb0 dc = level[0]
   alter vb1 dc = level[1]
@@ -376,8 +398,12 @@ while run < 2
   alter @vctrl[pwl] = [ 0 0.9 80n 0.9 ]
   if run eq 0
     alter @vdd[pwl] = [ 0 $&vdd_level 80n $&vdd_level ]
-  else
+  end
+  if run eq 1
     alter @vdd[pwl] = [ 0 $&vdd_level 30.1n $&vdd_level 30.3n $&vdd_high 80n $&vdd_high ]
+  end
+  if run eq 2
+    alter @vdd[pwl] = [ 0 $&vdd_high 80n $&vdd_high ]
   end
   tran 8p 70n 0 8p
   let vd = v(outp) - v(outn)
@@ -399,15 +425,20 @@ while run < 2
       let push_fast_hz = freq
       if run eq 0
         echo "push_hold_fast_hz = $&push_fast_hz" >> tank.txt
-      else
+      end
+      if run eq 1
         echo "push_step_fast_hz = $&push_fast_hz" >> tank.txt
       end
     else
       let push_slow_hz = freq
       if run eq 0
         echo "push_hold_slow_hz = $&push_slow_hz" >> tank.txt
-      else
+      end
+      if run eq 1
         echo "push_step_slow_hz = $&push_slow_hz" >> tank.txt
+      end
+      if run eq 2
+        echo "push_static_hz = $&push_slow_hz" >> tank.txt
       end
     end
     let window = window + 1
@@ -415,6 +446,7 @@ while run < 2
   destroy all
   let run = run + 1
 end
+alter @vdd[pwl] = [ 0 $&vdd_level 80n $&vdd_level ]
 
 * LOCKED POINT
 * The code of the full sweeps whose frequency at 0.9 V lies nearest 2.4 GHz, and the vctrl that
@@ -459,6 +491,50 @@ let level1 = level[1]
 let level0 = level[0]
 echo "tank_code = $&lock_code" >> tank.txt
 echo "tank_vctrl_v = $&lock_vctrl" >> tank.txt
+
+* LOCKED CODE AT THE TEMPERATURE EXTREMES
+* The code is held over temperature, so its full sweep is repeated at -40 and 125 C where the corner
+* runs at neither or only one of them.
+let corner_temp = @r.xvco.xcoil.rs_p[temp]
+echo "temp_c	code	vctrl_v	freq_hz" > tune_temps.tsv
+let step = 0
+while step < steps
+  let vctrl_v = full_levels[step]
+  let freq = full_freqs[lock_code*steps + step]
+  echo "$&corner_temp	$&lock_code	$&vctrl_v	$&freq" >> tune_temps.tsv
+  let step = step + 1
+end
+foreach extreme -40 125
+  if abs($extreme - corner_temp) > 1
+    option temp = $extreme
+    reset
+    alter vb0 dc = level0
+    alter vb1 dc = level1
+    alter vb2 dc = level2
+    alter vb3 dc = level3
+    alter vb4 dc = level4
+    alter @vctrl[pwl] = [ $full_pwl ]
+    tran 8p 140n 0 8p
+    let vd = v(outp) - v(outn)
+    let step = 0
+    while step < steps
+      let t_window = 4e-9 + (step + 1)*9e-9 - 1.6e-9
+      let vctrl_v = full_levels[step]
+      let t_first = 0
+      let t_last = 0
+      meas tran t_first when vd=0 rise=1 td=$&t_window
+      meas tran t_last when vd=0 rise=4 td=$&t_window
+      let freq = 0
+      if t_last > t_first
+        let freq = 3/(t_last - t_first)
+      end
+      echo "$extreme	$&lock_code	$&vctrl_v	$&freq" >> tune_temps.tsv
+      let step = step + 1
+    end
+    destroy all
+  end
+end
+option temp = $&corner_temp
 
 * TANK Q AT 2.4 GHZ
 * The tank and the coil are driven apart by 1 A differential AC currents at the locked point, so

@@ -8,13 +8,13 @@ xmp_ref ref i_tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=10 ad=1.16 as=1.
 xr_ref ref vss vss sky130_fd_pr__res_high_po w=1 l=54.3 $ 18 kOhm for 0.9 V
 
 * FILTER
-* A 9 kHz pole, far below the loop bandwidth, keeps the bias block's noise off the taps.
-xr_filter ref filt vss sky130_fd_pr__res_xhigh_po w=0.35 l=350 $ 2.1 MOhm
+* A 7.7 kHz pole, far below the loop bandwidth, keeps the bias block's noise off the taps.
+xr_filter ref filt vss sky130_fd_pr__res_xhigh_po w=0.35 l=350 $ 2.6 MOhm with the narrow-line correction
 xc_filter filt vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF
 
 * PRECHARGE
 * tap_pre is asserted by the controller during bias settling and shorts the filter resistor, so
-* the filter settles with the reference's 18 kOhm instead of 2.1 MOhm.
+* the filter settles with the reference's 18 kOhm instead of 2.6 MOhm.
 xmp_pre ref tap_pre_b filt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_pre ref tap_pre filt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_inv tap_pre_b tap_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,18 +23,18 @@ xmn_inv tap_pre_b tap_pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 * FOLLOWER
 * Unity gain from the filtered reference to the middle tap (tap_fb). The output stage drives the top of
 * the ladder, so the top tap is the reference times the ladder's ratio, 1.45 V.
-xmp_bias nbias i_tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA
-xmn_bias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_in_p first filt tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um by 1 um, weak inversion for noise and flicker
-xmn_in_n mirror tap_fb tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmp_load_n mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_load_p first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_bias nbias i_tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
+xmn_bias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_in_p first filt tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 160 um by 1 um at 50 uA, 10 nV/rtHz at 1 MHz
+xmn_in_n mirror tap_fb tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp_load_n mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_load_p first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_out vtap first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.75 mA of ladder current with 0.26 V across it at 1.71 V
 
 * COMPENSATION
 * The top tap's 10 pF sets the second pole near 300 MHz. Miller compensation with a nulling resistor
-* leaves at least 72 degrees over corners, supply and temperature.
-xc_comp first comp sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF
-xr_comp comp vtap vss sky130_fd_pr__res_high_po w=1 l=8 $ 2.6 kOhm
+* gives 7 to 26 MHz of loop bandwidth and at least 84 degrees over corners, supply and temperature.
+xc_comp first comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xr_comp comp vtap vss sky130_fd_pr__res_high_po w=1 l=6 $ 2 kOhm
 .ends tapref

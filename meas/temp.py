@@ -1,5 +1,6 @@
 import sys
 
+from meas import tune
 from meas.table import MeasureError, command, figure, read
 
 TARGET = 2.4e9
@@ -127,12 +128,13 @@ def figures(search_rows, sweep_rows):
     return [figure("vctrl_min_v", min(crossings), 4), figure("vctrl_max_v", max(crossings), 4)] + lines
 
 
-def measure(search_path, sweep_path):
-    return figures(read(search_path, SEARCH_COLUMNS), read(sweep_path, SWEEP_COLUMNS))
+def measure(search_path, sweep_path, taps_path):
+    return (figures(read(search_path, SEARCH_COLUMNS), read(sweep_path, SWEEP_COLUMNS))
+            + tune.tap_figures(read(taps_path, tune.TAP_COLUMNS)))
 
 
 def main(argv):
-    return command(argv, "temp", ["search.tsv", "sweep.tsv"], measure)
+    return command(argv, "temp", ["search.tsv", "sweep.tsv", "sweep_taps.tsv"], measure)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,10 @@ GRID = 1e-6
 FULL = tuple(round(0.2 + 0.1 * step, 1) for step in range(15))  # points of a full sweep
 ENDS = (0.2, 0.3, 1.5, 1.6)  # points of every sweep
 TUNE_COLUMNS = ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f", "full_sweep"]
+TAP_COLUMNS = ["code", "vctrl_v", "vtap_v", "tap_b_v", "tap_a_v", "tap_d_v"]
+TEMP_COLUMNS = ["temp_c", "code", "vctrl_v", "freq_hz"]
 TANK_NAMES = ["push_step_v", "push_hold_fast_hz", "push_step_fast_hz", "push_hold_slow_hz", "push_step_slow_hz",
+              "push_static_hz",
               "tank_code", "tank_vctrl_v", "tank_g_s", "tank_b_s", "bused_g_s", "bused_b_s", "coil_g_s", "coil_b_s"]
 
 
@@ -165,6 +168,51 @@ def oxide_figures(rows, tune_rows=None):
     ]
 
 
+def tap_figures(rows):
+    """Largest departure of each tap from its operating point over the read windows of the full sweeps. Each
+    sweep starts with its operating point, given at vctrl -1."""
+    names = TAP_COLUMNS[2:]
+    start, departures = None, {name: 0.0 for name in names}
+    for row in rows:
+        if row["vctrl_v"] < 0:
+            start = row
+            continue
+        if start is None or int(round(start["code"])) != int(round(row["code"])):
+            raise MeasureError(f"code {row['code']:g}: a tap reading before its operating point")
+        for name in names:
+            departures[name] = max(departures[name], abs(row[name] - start[name]))
+    if start is None:
+        raise MeasureError("no tap readings")
+    found = [figure(f"{name[:-2]}_departure_mv", departures[name] * 1e3) for name in names]
+    return found + [figure("tap_departure_max_mv", max(departures.values()) * 1e3)]
+
+
+def temperature_figures(rows):
+    """Local gain over the chord of the locked code at the corner's temperature and at -40 and 125 C."""
+    curves = {}
+    for row in rows:
+        if not row["freq_hz"] > 0:
+            raise MeasureError(f"{row['temp_c']:g} C at vctrl {row['vctrl_v']:g} V: no frequency measured")
+        curves.setdefault((round(row["temp_c"]), int(round(row["code"]))), []).append(
+            (row["vctrl_v"], row["freq_hz"]))
+    if len({code for _, code in curves}) != 1:
+        raise MeasureError("the temperature sweeps hold more than one code")
+    temps = sorted(temp for temp, _ in curves)
+    if -40 not in temps or 125 not in temps:
+        raise MeasureError("the locked code needs sweeps at -40 and 125 C")
+    found, everywhere = [], []
+    for (temp, code), points in sorted(curves.items()):
+        points.sort()
+        chord = (at(points, CHORD[1]) - at(points, CHORD[0])) / (CHORD[1] - CHORD[0])
+        ratios = [gain / chord for gain in local_gains(points)]
+        everywhere += ratios
+        tag = {-40: "cold", 125: "hot"}.get(temp, "room")
+        found += [figure(f"locked_gain_ratio_min_{tag}", min(ratios)), figure(f"locked_gain_ratio_max_{tag}", max(ratios)),
+                  figure(f"locked_chord_mhz_per_v_{tag}", chord / 1e6)]
+    return [figure("locked_code", code), *found, figure("locked_gain_ratio_min", min(everywhere)),
+            figure("locked_gain_ratio_max", max(everywhere))]
+
+
 def tank_figures(pairs):
     """Supply pushing at the middle code and the tank's Q at 2.4 GHz at the locked point."""
     values = {}
@@ -177,7 +225,7 @@ def tank_figures(pairs):
         raise MeasureError(f"no {', '.join(missing)}")
     if not values["push_step_v"] > 0:
         raise MeasureError("the supply step must be positive")
-    for name in ("push_hold_fast_hz", "push_step_fast_hz", "push_hold_slow_hz", "push_step_slow_hz"):
+    for name in ("push_hold_fast_hz", "push_step_fast_hz", "push_hold_slow_hz", "push_step_slow_hz", "push_static_hz"):
         if not values[name] > 0:
             raise MeasureError(f"{name}: no frequency measured")
     if not values["tank_g_s"] > 0 or not values["coil_g_s"] > 0:
@@ -194,9 +242,11 @@ def tank_figures(pairs):
     step = values["push_step_v"]
     fast = (values["push_step_fast_hz"] - values["push_hold_fast_hz"]) / step
     slow = (values["push_step_slow_hz"] - values["push_hold_slow_hz"]) / step
+    static = (values["push_static_hz"] - values["push_hold_slow_hz"]) / step
     return [
         figure("pushing_fast_mhz_per_v", fast / 1e6),
         figure("pushing_slow_mhz_per_v", slow / 1e6),
+        figure("pushing_static_mhz_per_v", static / 1e6),
         figure("q_code", values["tank_code"]),
         figure("q_vctrl_v", values["tank_vctrl_v"], 3),
         figure("q_tank", values["tank_b_s"] / values["tank_g_s"]),
@@ -208,14 +258,15 @@ def tank_figures(pairs):
     ]
 
 
-def measure(tune_path, oxide_path, tank_path):
+def measure(tune_path, oxide_path, tank_path, taps_path, temps_path):
     rows = read(tune_path, TUNE_COLUMNS)
     return (figures(rows) + oxide_figures(read(oxide_path, ["code", "vctrl_v"]), rows)
-            + tank_figures(read_values(tank_path, TANK_NAMES)))
+            + tank_figures(read_values(tank_path, TANK_NAMES)) + tap_figures(read(taps_path, TAP_COLUMNS))
+            + temperature_figures(read(temps_path, TEMP_COLUMNS)))
 
 
 def main(argv):
-    return command(argv, "tune", ["tune.tsv", "oxide.tsv", "tank.txt"], measure)
+    return command(argv, "tune", ["tune.tsv", "oxide.tsv", "tank.txt", "taps.tsv", "tune_temps.tsv"], measure)
 
 
 if __name__ == "__main__":

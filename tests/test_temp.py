@@ -207,19 +207,25 @@ def test_code_read_twice_in_full_fails(tmp_path):
 
 def test_garbled_case_fails():
     with pytest.raises(MeasureError, match="not a number"):
-        temp.measure("tests/cases/temp_search_good.tsv", "tests/cases/temp_sweep_garbled.tsv")
+        temp.measure("tests/cases/temp_search_good.tsv", "tests/cases/temp_sweep_garbled.tsv",
+                     "tests/cases/taps_good.tsv")
 
 
 def test_good_case_from_the_bench():
     # tt: codes 16 and 8 are decided on their early reads at both extremes. Code 11 (2.95 MHz above) beats
     # code 12 (14.95 MHz below) at -40 C and crosses between 0.7 and 0.8 V at 125 C; code 12 crosses
     # between 0.9 and 1.0 V at -40 C
-    got = values(temp.measure("tests/cases/temp_search_good.tsv", "tests/cases/temp_sweep_good.tsv"))
+    got = values(temp.measure("tests/cases/temp_search_good.tsv", "tests/cases/temp_sweep_good.tsv",
+                              "tests/cases/taps_good.tsv"))
     assert (got["code_cold"], got["code_hot"]) == (11, 12)
     assert got["freq_cold_ghz"] == pytest.approx(2.40295, abs=1e-4)
     assert got["vctrl_min_v"] == pytest.approx(0.7 + 0.1 * (2.4e9 - 2.3924e9) / (2.4083e9 - 2.3924e9), abs=6e-4)
     assert got["vctrl_max_v"] == pytest.approx(0.9 + 0.1 * (2.4e9 - 2.38398e9) / (2.40038e9 - 2.38398e9), abs=6e-4)
+    assert got["tap_departure_max_mv"] == pytest.approx(6)
 
 
 def test_missing_file_fails(tmp_path):
-    assert temp.main(["temp", str(tmp_path / "none.tsv"), "tests/cases/temp_sweep_good.tsv"]) == 1
+    assert temp.main(["temp", str(tmp_path / "none.tsv"), "tests/cases/temp_sweep_good.tsv",
+                      "tests/cases/taps_good.tsv"]) == 1
+    assert temp.main(["temp", "tests/cases/temp_search_good.tsv", "tests/cases/temp_sweep_good.tsv",
+                      str(tmp_path / "none.tsv")]) == 1

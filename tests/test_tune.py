@@ -6,7 +6,7 @@ from meas.table import MeasureError, read, read_values
 VOLTS = [round(0.2 + 0.1 * step, 3) for step in range(15)]
 ENDS = [0.2, 0.3, 0.9, 1.5, 1.6]
 TANK = {"push_step_v": 0.05, "push_hold_fast_hz": 2.40e9, "push_step_fast_hz": 2.40e9 - 1.5e6,
-        "push_hold_slow_hz": 2.41e9, "push_step_slow_hz": 2.41e9 + 2e6, "tank_code": 16, "tank_vctrl_v": 0.87,
+        "push_hold_slow_hz": 2.41e9, "push_step_slow_hz": 2.41e9 + 2e6, "push_static_hz": 2.41e9 - 1e6, "tank_code": 16, "tank_vctrl_v": 0.87,
         "tank_g_s": 1e-3, "tank_b_s": 3e-2, "bused_g_s": 1.5e-3, "bused_b_s": 3e-2, "coil_g_s": 2e-3,
         "coil_b_s": -3.1e-2}
 
@@ -189,6 +189,7 @@ def test_pushing_and_q_known_answer(tmp_path):
     got = values(tune.tank_figures(tank_file(tmp_path / "tank.txt")))
     assert got["pushing_fast_mhz_per_v"] == pytest.approx(-30)
     assert got["pushing_slow_mhz_per_v"] == pytest.approx(40)
+    assert got["pushing_static_mhz_per_v"] == pytest.approx(-20)
     assert got["q_tank"] == pytest.approx(30)
     assert got["q_coil"] == pytest.approx(15.5)
     assert got["q_total"] == pytest.approx(1 / (1 / 30 + 1 / 15.5), rel=1e-3)
@@ -225,13 +226,79 @@ def test_value_given_twice_fails(tmp_path):
         tune.tank_figures(read_values(path, tune.TANK_NAMES))
 
 
+GOOD = ["tune_good.tsv", "oxide_good.tsv", "tank_good.txt", "taps_good.tsv", "tune_temps_good.tsv"]
+
+
+def tap_rows(tmp_path, lines):
+    path = tmp_path / "taps.tsv"
+    path.write_text("code vctrl_v vtap_v tap_b_v tap_a_v tap_d_v\n" + "\n".join(lines) + "\n")
+    return read(path, tune.TAP_COLUMNS)
+
+
+def test_tap_departure_known_answer(tmp_path):
+    rows = tap_rows(tmp_path, ["3 -1 1.45 0.9 0.45 0.15", "3 0.2 1.452 0.897 0.45 0.15", "3 0.3 1.449 0.9 0.46 0.15",
+                               "4 -1 1.44 0.9 0.45 0.15", "4 0.2 1.44 0.9 0.45 0.141"])
+    got = values(tune.tap_figures(rows))
+    assert got["vtap_departure_mv"] == pytest.approx(2)
+    assert got["tap_b_departure_mv"] == pytest.approx(3)
+    assert got["tap_a_departure_mv"] == pytest.approx(10)
+    assert got["tap_d_departure_mv"] == pytest.approx(9)
+    assert got["tap_departure_max_mv"] == pytest.approx(10)
+
+
+def test_tap_reading_before_its_operating_point_fails(tmp_path):
+    with pytest.raises(MeasureError, match="before its operating point"):
+        tune.tap_figures(tap_rows(tmp_path, ["3 -1 1.45 0.9 0.45 0.15", "4 0.2 1.45 0.9 0.45 0.15"]))
+
+
+def temp_rows(tmp_path, frequency, temps=(27, -40, 125), codes=(14,)):
+    lines = ["temp_c code vctrl_v freq_hz"]
+    for temp in temps:
+        for code in codes:
+            lines += [f"{temp} {code} {volts} {frequency(temp, volts):.9e}" for volts in VOLTS]
+    path = tmp_path / "temps.tsv"
+    path.write_text("\n".join(lines) + "\n")
+    return read(path, tune.TEMP_COLUMNS)
+
+
+def test_locked_gain_ratio_at_each_temperature(tmp_path):
+    # linear at 27 and -40 C; at 125 C the gain halves above 1.0 V, so the chord (0.6 to 1.2 V) is 5/6 of
+    # the low gain and the ratios are 1.2 below and 0.6 above the bend
+    def frequency(temp, volts):
+        if temp != 125 or volts <= 1.0:
+            return 2.3e9 + 150e6 * volts
+        return 2.3e9 + 150e6 * 1.0 + 75e6 * (volts - 1.0)
+    got = values(tune.temperature_figures(temp_rows(tmp_path, frequency)))
+    assert got["locked_code"] == 14
+    assert got["locked_gain_ratio_min_room"] == pytest.approx(1.0)
+    assert got["locked_gain_ratio_max_cold"] == pytest.approx(1.0)
+    assert got["locked_gain_ratio_max_hot"] == pytest.approx(1.2)
+    assert got["locked_gain_ratio_min_hot"] == pytest.approx(0.6)
+    assert got["locked_gain_ratio_min"] == pytest.approx(0.6)
+    assert got["locked_gain_ratio_max"] == pytest.approx(1.2)
+
+
+def test_locked_code_without_a_temperature_extreme_fails(tmp_path):
+    with pytest.raises(MeasureError, match="-40 and 125"):
+        tune.temperature_figures(temp_rows(tmp_path, lambda temp, volts: 2.3e9 + 150e6 * volts, temps=(27, 125)))
+
+
+def test_temperature_sweeps_of_two_codes_fail(tmp_path):
+    with pytest.raises(MeasureError, match="more than one code"):
+        tune.temperature_figures(temp_rows(tmp_path, lambda temp, volts: 2.3e9 + 150e6 * volts, codes=(14, 15)))
+
+
 @pytest.mark.parametrize("files", [
-    ["tune_garbled.tsv", "oxide_good.tsv", "tank_good.txt"],
-    ["tune_no_cap_column.tsv", "oxide_good.tsv", "tank_good.txt"],
-    ["absent.tsv", "oxide_good.tsv", "tank_good.txt"],
-    ["tune_good.tsv", "oxide_garbled.tsv", "tank_good.txt"],
-    ["tune_good.tsv", "oxide_good.tsv", "tank_garbled.txt"],
-    ["tune_good.tsv", "oxide_good.tsv", "absent.txt"],
+    ["tune_garbled.tsv"] + GOOD[1:],
+    ["tune_no_cap_column.tsv"] + GOOD[1:],
+    ["absent.tsv"] + GOOD[1:],
+    GOOD[:1] + ["oxide_garbled.tsv"] + GOOD[2:],
+    GOOD[:2] + ["tank_garbled.txt"] + GOOD[3:],
+    GOOD[:2] + ["absent.txt"] + GOOD[3:],
+    GOOD[:3] + ["taps_garbled.tsv", GOOD[4]],
+    GOOD[:3] + ["absent.tsv", GOOD[4]],
+    GOOD[:4] + ["tune_temps_no_hot.tsv"],
+    GOOD[:4] + ["absent.tsv"],
 ])
 def test_bad_input_fails(files, capsys):
     assert tune.main(["tune"] + [f"tests/cases/{name}" for name in files]) == 1
@@ -239,8 +306,9 @@ def test_bad_input_fails(files, capsys):
 
 
 def test_good_case_files_pass(capsys):
-    files = ["tune_good.tsv", "oxide_good.tsv", "tank_good.txt"]
-    assert tune.main(["tune"] + [f"tests/cases/{name}" for name in files]) == 0
+    assert tune.main(["tune"] + [f"tests/cases/{name}" for name in GOOD]) == 0
     got = values(line for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert got["oxide_max_v"] == pytest.approx(1.71)
     assert got["q_total"] == pytest.approx(1 / (1 / 30 + 1 / 15.5), rel=1e-3)
+    assert got["vtap_departure_mv"] == pytest.approx(6)
+    assert got["locked_gain_ratio_min_room"] == pytest.approx(1.0)

@@ -59,14 +59,35 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-save outp outn vctrl vctrl#branch
+echo "code	vctrl_v	vtap_v	tap_b_v	tap_a_v	tap_d_v" > osc_taps.tsv
 
 * STAIRCASE AT EACH TEMPERATURE
-* The temperature option moves every device model, the bias block's included.
+* The temperature option moves every device model, the bias block's included. Each tap's operating
+* point is written ahead of its readings, which are averaged over the last 4 ns of every step.
 foreach celsius -40 27 125
   if temps_all_cs > 0 or temp_own_cs = $celsius
     option temp=$celsius
+    op
+    echo "$&code_ref	-1	$&v(xvco.vtap)	$&v(xvco.tap_b)	$&v(xvco.xtank.tap_a)	$&v(xvco.xtank.tap_d)" >> osc_taps.tsv
+    destroy all
+    save outp outn vctrl vctrl#branch xvco.vtap xvco.tap_b xvco.xtank.tap_a xvco.xtank.tap_d
     tran 10p 316n 12n 10p
+    let step = 0
+    while step < 15
+      let t_end = 36e-9 + step*20e-9
+      let t_window = t_end - 4e-9
+      let level = 0.2 + 0.1*step
+      let tap_c_avg = 0
+      let tap_b_avg = 0
+      let tap_a_avg = 0
+      let tap_d_avg = 0
+      meas tran tap_c_avg avg v(xvco.vtap) from=$&t_window to=$&t_end
+      meas tran tap_b_avg avg v(xvco.tap_b) from=$&t_window to=$&t_end
+      meas tran tap_a_avg avg v(xvco.xtank.tap_a) from=$&t_window to=$&t_end
+      meas tran tap_d_avg avg v(xvco.xtank.tap_d) from=$&t_window to=$&t_end
+      echo "$&code_ref	$&level	$&tap_c_avg	$&tap_b_avg	$&tap_a_avg	$&tap_d_avg" >> osc_taps.tsv
+      let step = step + 1
+    end
     let vd = v(outp) - v(outn)
     let vctrl_v = v(vctrl)
     let ivctrl = i(vctrl)
