@@ -71,6 +71,13 @@ step meas.isf locked kicks.spice kicks.tsv
 part isf benches/noise_isf.sp noise_isf.log
 step meas.isf measure isf_wave.txt kicks.tsv isf.tsv noise_points.spice
 
+# VARACTOR TAPS
+# The carrier's gain from each tap at the locked point, then the taps' noise through those gains.
+part taps benches/noise_taps_gain.sp noise_taps_gain.log
+step meas.noise tap_gain noise_taps_gain.txt lock.json taps_gain.spice
+part taps benches/noise_taps.sp noise_taps.log
+step meas.noise taps . taps_noise.tsv taps_parts.tsv
+
 # DEVICE NOISE, PUMP PULSES AND STEERING NODES
 part osc_noise benches/noise_osc.sp noise_osc.log
 part pump benches/noise_pump.sp noise_pump.log

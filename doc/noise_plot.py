@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from meas.noise import SOURCES  # noqa: E402
 from meas.table import MeasureError, read  # noqa: E402
 
-LABELS = {"osc": "oscillator", "pump": "pump legs", "steer": "replica by charge sharing", "filter": "filter resistor",
+LABELS = {"osc": "oscillator", "taps": "varactor taps", "pump": "pump legs", "steer": "replica by charge sharing", "filter": "filter resistor",
           "ref": "reference (assumed)", "div": "divider", "buf": "buffer"}
 
 

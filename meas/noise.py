@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 import os
@@ -394,9 +395,322 @@ def slew_rate(wave_path, vdd):
     return slopes[len(slopes) // 2]
 
 
+# VARACTOR TAPS
+
+TAPS = ["vtap", "tap_b", "tap_a", "tap_d"]
+TAP_START, TAP_WINDOW, TAP_READ = 60e-9, 70e-9, 20e-9   # the gain deck's windows; each read at its end
+TAP_STEP_V = 10e-3      # series step at the follower's input
+# Each odd window applies one excitation, given as its column in the gain deck's table and its level there.
+EXCITATIONS = [("step_v", TAP_STEP_V), ("sel_b_v", 1.0), ("sel_a_v", 1.0), ("sel_d_v", 1.0)]
+TAP_OUTPUTS = TAPS + ["carrier"]
+PART_FREQS = (1e5, 1e6)
+PARTS = ["reference", "filter", "follower", "ladder", "other"]
+PRECHARGE = ("xmp_pre", "xmn_pre", "xmp_inv", "xmn_inv")
+REFERENCE = ("xmp_diode", "xmp_ref", "xr_ref")
+SUM_TOLERANCE = 0.02    # the devices' noise powers against the output's
+
+
+def solve(matrix, vector):
+    """x with matrix x = vector, by elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
+    scale = max(abs(value) for row in matrix for value in row)
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
+        if not scale > 0 or abs(rows[pivot][column]) < 1e-9 * scale:
+            raise MeasureError("the taps' moves are not independent, so their gains cannot be told apart")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for index in range(column + 1, size):
+            ratio = rows[index][column] / rows[column][column]
+            rows[index] = [a - ratio * b for a, b in zip(rows[index], rows[column])]
+    found = [0.0] * size
+    for column in reversed(range(size)):
+        rest = sum(rows[column][index] * found[index] for index in range(column + 1, size))
+        found[column] = (rows[column][size] - rest) / rows[column][column]
+    return found
+
+
+def tap_windows(path):
+    """Carrier frequency and mean tap voltages over the read part of each window of the gain deck."""
+    columns = ["time", "vd"] + [f"{tap}_v" for tap in TAPS] + [name for name, _ in EXCITATIONS]
+    runs = fit.read_runs(path, columns)
+    if len(runs) != 1:
+        raise MeasureError(f"{path}: {len(runs)} runs, one expected")
+    run = runs[0]
+    times = run["time"]
+    count = 2 * len(EXCITATIONS) + 1
+    end = TAP_START + count * TAP_WINDOW
+    if times[-1] < end * (1 - 1e-6) or times[0] > TAP_START + TAP_WINDOW - TAP_READ:
+        raise MeasureError(f"{path}: the run covers {times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns, "
+                           f"the windows {(TAP_START + TAP_WINDOW - TAP_READ) * 1e9:g} to {end * 1e9:g} ns")
+    edges = fit.crossings(times, run["vd"], 0.0)
+    windows = []
+    for window in range(count):
+        stop = TAP_START + (window + 1) * TAP_WINDOW
+        start = stop - TAP_READ
+        first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
+        for number, (name, level) in enumerate(EXCITATIONS):
+            expected = level if window == 2 * number + 1 else 0.0
+            values = run[name][first:last]
+            if not values or max(abs(value - expected) for value in values) > 1e-3 * level:
+                raise MeasureError(f"{path}: {name} is not {expected:g} in window {window} "
+                                   f"({start * 1e9:g} to {stop * 1e9:g} ns)")
+        inside = [edge for edge in edges if start <= edge <= stop]
+        if len(inside) < 10:
+            raise MeasureError(f"{path}: {len(inside)} rising crossings in window {window}, the oscillator is not running")
+        windows.append({"f": (len(inside) - 1) / (inside[-1] - inside[0]),
+                        "taps": [fit.integrate(times, run[f"{tap}_v"], start, stop) / TAP_READ for tap in TAPS]})
+    return windows
+
+
+def tap_moves(windows):
+    """(tap moves, frequency moves) of each excitation against the mean of its neighbouring windows."""
+    moves, shifts = [], []
+    for number in range(len(EXCITATIONS)):
+        before, during, after = windows[2 * number:2 * number + 3]
+        moves.append([during["taps"][index] - (before["taps"][index] + after["taps"][index]) / 2
+                      for index in range(len(TAPS))])
+        shifts.append(during["f"] - (before["f"] + after["f"]) / 2)
+    return moves, shifts
+
+
+def tap_gain(table_path, lock_path, spice_path):
+    """Carrier frequency per volt on each tap, from the moves of the four excitations."""
+    point = read_point(lock_path)
+    moves, shifts = tap_moves(tap_windows(table_path))
+    series = moves[0]
+    if max(series) >= 0:
+        raise MeasureError(f"{table_path}: the series step does not lower every tap "
+                           f"({', '.join(f'{move * 1e3:.2f}' for move in series)} mV)")
+    for number, tap in ((2, "tap_a"), (3, "tap_d")):
+        if moves[number][TAPS.index(tap)] <= 0:
+            raise MeasureError(f"{table_path}: the current into {tap} does not raise it")
+    gains = solve(moves, shifts)
+    ratio = sum(gains) / point["kvco_hz_per_v"]
+    # Moving every tap by one volt is moving vctrl by minus one volt, so the gains must add up to about -Kvco.
+    if not -2 < ratio < -0.5:
+        raise MeasureError(f"{table_path}: the taps' gains add up to {ratio:.3f} times Kvco, where about -1 is expected")
+    try:
+        with open(spice_path, "w") as stream:
+            stream.write(".param " + " ".join(f"k_{tap}={gain / 1e6:.6e}" for tap, gain in zip(TAPS, gains)) + "\n")
+    except OSError as error:
+        raise MeasureError(f"cannot write {spice_path}: {error.strerror}") from None
+    lines = [figure(f"taps_gain_{tap}_mhz_per_v", gain / 1e6) for tap, gain in zip(TAPS, gains)]
+    lines += [figure("taps_gain_sum_over_kvco", ratio),
+              figure("taps_step_mhz_per_v", shifts[0] / -series[TAPS.index("tap_b")] / 1e6),
+              figure("taps_step_tap_b_mv", series[TAPS.index("tap_b")] * 1e3)]
+    return lines
+
+
+def read_raw(path):
+    """{name: values} of an ngspice ASCII raw file."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    counts = {}
+    for line in lines:
+        for key in ("No. Variables", "No. Points"):
+            if line.startswith(key + ":"):
+                try:
+                    counts[key] = int(line.split(":", 1)[1])
+                except ValueError:
+                    raise MeasureError(f"{path}: {line!r} is not a count") from None
+    try:
+        names_at, values_at = lines.index("Variables:") + 1, lines.index("Values:") + 1
+    except ValueError:
+        raise MeasureError(f"{path}: not an ngspice ASCII raw file") from None
+    if len(counts) != 2 or min(counts.values()) < 1:
+        raise MeasureError(f"{path}: no variable or point count")
+    if "Flags: real" not in lines:
+        raise MeasureError(f"{path}: not a table of real values")
+    variables, points = counts["No. Variables"], counts["No. Points"]
+    names = []
+    for line in lines[names_at:names_at + variables]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise MeasureError(f"{path}: variable line {line!r}")
+        names.append(words[1])
+    if values_at != names_at + variables + 1 or len(set(names)) != variables:
+        raise MeasureError(f"{path}: {variables} variables announced, the list differs")
+    words = " ".join(lines[values_at:]).split()
+    if len(words) != points * (variables + 1):
+        raise MeasureError(f"{path}: {len(words)} values, {points * (variables + 1)} expected")
+    table = {name: [] for name in names}
+    for point in range(points):
+        block = words[point * (variables + 1):(point + 1) * (variables + 1)]
+        if block[0] != str(point):
+            raise MeasureError(f"{path}: point {point} is numbered {block[0]}")
+        for name, word in zip(names, block[1:]):
+            try:
+                table[name].append(float(word))
+            except ValueError:
+                raise MeasureError(f"{path}: point {point} of {name} is not a number: {word}") from None
+    return table
+
+
+def filter_resistance(path):
+    """(whole, heads) resistance of the taps' filter resistor, from the deck's forced current."""
+    pairs = read_values(path, ["vtap_v", "tap_b_v", "tap_a_v", "tap_d_v", "filter_idle_v", "filter_forced_v",
+                               "filter_forced_a", "filter_head_ohm"])
+    values = dict(pairs)
+    heads = [value for name, value in pairs if name == "filter_head_ohm"]
+    missing = [name for name in ("filter_idle_v", "filter_forced_v", "filter_forced_a") if name not in values]
+    if missing or len(heads) != 2:
+        raise MeasureError(f"{path}: needs filter_idle_v, filter_forced_v, filter_forced_a and two filter_head_ohm")
+    if not values["filter_forced_a"] > 0:
+        raise MeasureError(f"{path}: the forced current must be above zero")
+    whole = (values["filter_forced_v"] - values["filter_idle_v"]) / values["filter_forced_a"]
+    if not 0 < sum(heads) < whole:
+        raise MeasureError(f"{path}: the filter resistor reads {whole:g} Ohm with heads of {sum(heads):g} Ohm")
+    return whole, sum(heads)
+
+
+def part_of(name):
+    """The part of the taps' circuit that a device's noise vector belongs to."""
+    if ".xtaps.xr_filter." in name:
+        return "filter"
+    if ".xbias." in name or any(f".xtaps.{device}." in name for device in REFERENCE):
+        return "reference"
+    if any(f".xtaps.{device}." in name for device in PRECHARGE):
+        return "other"
+    if ".xtaps." in name:
+        return "follower"
+    # Every resistor of the tank counts as the ladder's, because an extracted tank names its devices afresh.
+    if name.startswith("onoise_r.") and ".xtank." in name:
+        return "ladder"
+    return "other"
+
+
+def tap_parts(table, resistance, where):
+    """(frequencies, total power, {part: power}) of one .noise output, the filter body's noise added.
+
+    A device's own vector is the one whose name begins every one of its generators' vectors. The kit's
+    res_xhigh_po has no noisy body in ngspice, so the taps' filter resistor gets its body's thermal noise
+    from its heads' noise times the body's share of the resistance, because heads and body carry the
+    same current.
+    """
+    freqs = table.get("frequency")
+    if not freqs or "onoise_spectrum" not in table:
+        raise MeasureError(f"{where}: no frequency or onoise_spectrum")
+    if any(not after > before > 0 for before, after in zip(freqs, freqs[1:])):
+        raise MeasureError(f"{where}: the frequencies do not rise from above zero")
+    names = [name for name in table if name.startswith("onoise") and name != "onoise_spectrum"]
+    for name in names + ["onoise_spectrum"]:
+        if not all(math.isfinite(value) and value >= 0 for value in table[name]):
+            raise MeasureError(f"{where}: {name} has a density that is negative or not finite")
+    devices = [name for name in names if any(other.startswith(name + sep) for other in names for sep in "._")]
+    if not devices:
+        raise MeasureError(f"{where}: no device's noise")
+    whole, heads = resistance
+    parts = {part: [0.0] * len(freqs) for part in PARTS}
+    for name in devices:
+        part = part_of(name)
+        if re.search(r"\.rend[12]$", name) and part != "filter":
+            raise MeasureError(f"{where}: {name} is a resistor whose body ngspice leaves silent")
+        for index, density in enumerate(table[name]):
+            parts[part][index] += density ** 2
+    for index, density in enumerate(table["onoise_spectrum"]):
+        listed = sum(parts[part][index] for part in PARTS)
+        if abs(listed - density ** 2) > SUM_TOLERANCE * density ** 2:
+            raise MeasureError(f"{where}: the devices' noise at {freqs[index]:g} Hz adds up to "
+                               f"{math.sqrt(listed):g}, the output's is {density:g}")
+    heads_power = [sum(table[name][index] ** 2 for name in devices if re.search(r"\.xtaps\.xr_filter\.rend[12]$", name))
+                   for index in range(len(freqs))]
+    if not any(heads_power):
+        raise MeasureError(f"{where}: no noise from the filter resistor's heads")
+    body = [(whole - heads) / heads * power for power in heads_power]
+    parts["filter"] = [value + extra for value, extra in zip(parts["filter"], body)]
+    total = [density ** 2 + extra for density, extra in zip(table["onoise_spectrum"], body)]
+    return freqs, total, parts
+
+
+def at_frequency(freqs, values, freq, where):
+    index = min(range(len(freqs)), key=lambda number: abs(math.log(freqs[number] / freq)))
+    if abs(freqs[index] / freq - 1) > 0.01:
+        raise MeasureError(f"{where}: no point at {freq:g} Hz")
+    return values[index]
+
+
+def tap_spectra(folder):
+    """{output: (frequencies, total power, parts)} of the four taps (V^2/Hz) and the carrier (Hz^2/Hz)."""
+    resistance = filter_resistance(os.path.join(folder, "taps_op.txt"))
+    spectra = {}
+    for output in TAP_OUTPUTS:
+        path = os.path.join(folder, f"taps_{output}.raw")
+        freqs, total, parts = tap_parts(read_raw(path), resistance, path)
+        if output == "carrier":
+            # the deck gives the carrier in MHz
+            total = [value * 1e12 for value in total]
+            parts = {part: [value * 1e12 for value in values] for part, values in parts.items()}
+        spectra[output] = (freqs, total, parts)
+    reference = spectra[TAP_OUTPUTS[0]][0]
+    if any(freqs != reference for freqs, _, _ in spectra.values()):
+        raise MeasureError(f"{folder}: the taps' spectra are not on one frequency grid")
+    return spectra, resistance
+
+
+def taps_source(spectra):
+    """Free-running L(f) of the oscillator from the taps' frequency noise, S_f / (2 f^2)."""
+    freqs, total, _ = spectra["carrier"]
+    points = list(zip(freqs, total))
+
+    def ssb(freq):
+        return log_interpolate(points, freq) / (2 * freq ** 2)
+    return ssb
+
+
+def taps_by_part(spectra):
+    """Oscillator sources of the taps' frequency noise, one for each part."""
+    freqs, _, parts = spectra["carrier"]
+    sources = {}
+    for part in PARTS:
+        points = list(zip(freqs, parts[part]))
+        sources[part] = ("oscillator", lambda freq, points=points: log_interpolate(points, freq) / (2 * freq ** 2))
+    return sources
+
+
+def taps(folder, noise_path, parts_path):
+    spectra, (whole, heads) = tap_spectra(folder)
+    freqs = spectra["carrier"][0]
+    lines = ["freq_hz\t" + "\t".join(f"{tap}_v_rthz" for tap in TAPS) + "\tcarrier_hz_rthz"]
+    for index, freq in enumerate(freqs):
+        lines.append(f"{freq:.6e}\t" + "\t".join(f"{math.sqrt(spectra[output][1][index]):.6e}" for output in TAP_OUTPUTS))
+    table = ["output\tfreq_hz\t" + "\t".join(PARTS) + "\ttotal"]
+    for output in TAP_OUTPUTS:
+        _, total, parts = spectra[output]
+        for freq in PART_FREQS:
+            values = [at_frequency(freqs, parts[part], freq, output) for part in PARTS]
+            values.append(at_frequency(freqs, total, freq, output))
+            table.append(f"{output}\t{freq:.6e}\t" + "\t".join(f"{math.sqrt(value):.6e}" for value in values))
+    try:
+        with open(noise_path, "w") as stream:
+            stream.write("\n".join(lines) + "\n")
+        with open(parts_path, "w") as stream:
+            stream.write("\n".join(table) + "\n")
+    except OSError as error:
+        raise MeasureError(f"cannot write the taps' tables: {error.strerror}") from None
+
+    figures = [figure("taps_filter_mohm", whole / 1e6)]
+    for freq in PART_FREQS:
+        label = f"{freq / 1e6:g}mhz"
+        for tap in TAPS:
+            figures.append(figure(f"taps_{tap}_{label}_nv_rthz", 1e9 * math.sqrt(at_frequency(freqs, spectra[tap][1], freq, tap))))
+        _, total, parts = spectra["carrier"]
+        power = at_frequency(freqs, total, freq, "carrier")
+        figures.append(figure(f"taps_carrier_{label}_hz_rthz", math.sqrt(power)))
+        for part in PARTS:
+            figures.append(figure(f"taps_part_{part}_{label}_pct", 100 * at_frequency(freqs, parts[part], freq, "carrier") / power))
+    ssb = taps_source(spectra)
+    for offset in OFFSETS:
+        figures.append(figure(f"taps_pn_{offset / 1e6:g}mhz_dbc", 10 * math.log10(ssb(offset))))
+    return figures
+
+
 # BUDGET
 
-SOURCES = ["osc", "pump", "steer", "filter", "ref", "div", "buf"]
+SOURCES = ["osc", "taps", "pump", "steer", "filter", "ref", "div", "buf"]
 
 
 def write_spectra(path, freqs, shaped, free):
@@ -430,6 +744,8 @@ def budget(folder, temp_c, spectra_path):
 
     kicks = sensitivity(path("isf.tsv"))
     oscillator_ssb, white_ssb = oscillator(kicks, device_noise(path("noise_osc.tsv")))
+    tap_noise = tap_spectra(folder)[0]
+    taps_ssb = taps_source(tap_noise)
     pump, wideband = pump_density(spectrum(path("pump_on.txt")), spectrum(path("pump_off.txt")), duty, square)
     shared = shared_density(spectrum(path("replica.txt")), steer_p + steer_n, temp_c)
     slew = slew_rate(path("isf_wave.txt"), point["vdd"])
@@ -438,6 +754,7 @@ def budget(folder, temp_c, spectra_path):
 
     sources = {
         "osc": ("oscillator", oscillator_ssb),
+        "taps": ("oscillator", taps_ssb),
         "pump": ("pump", pump),
         "steer": ("pump", shared),
         "filter": ("resistor", None),
@@ -452,6 +769,9 @@ def budget(folder, temp_c, spectra_path):
     for name in SOURCES:
         lines.append(figure(f"jitter_{name}_ps", parts[name] * 1e12))
         lines.append(figure(f"share_{name}_pct", 100 * parts[name] ** 2 / total ** 2))
+    _, tap_parts_jitter, _, _ = loop.jitter_budget(shaped_loop, taps_by_part(tap_noise), CARRIER, temp_c)
+    for part in PARTS:
+        lines.append(figure(f"jitter_taps_{part}_ps", tap_parts_jitter[part] * 1e12))
     for offset in OFFSETS:
         lines.append(figure(f"osc_pn_{offset / 1e6:g}mhz_dbc", 10 * math.log10(oscillator_ssb(offset))))
         lines.append(figure(f"osc_slow_share_{offset / 1e6:g}mhz_pct", 100 * (1 - white_ssb(offset) / oscillator_ssb(offset))))
@@ -482,8 +802,11 @@ def budget(folder, temp_c, spectra_path):
 def main(argv):
     usage = ("usage: python3 -m meas.noise search noise_codes.txt noise_code.spice\n"
              "       python3 -m meas.noise locked noise_curve.txt noise_code.spice lock.json lock.spice pump_code.spice\n"
+             "       python3 -m meas.noise tap_gain noise_taps_gain.txt lock.json taps_gain.spice\n"
+             "       python3 -m meas.noise taps FOLDER taps_noise.tsv taps_parts.tsv\n"
              "       python3 -m meas.noise budget FOLDER TEMP_C noise_spectra.tsv")
-    jobs = {"search": (search, 2), "locked": (locked, 5), "budget": (budget, 3)}
+    jobs = {"search": (search, 2), "locked": (locked, 5), "tap_gain": (tap_gain, 3), "taps": (taps, 3),
+            "budget": (budget, 3)}
     if len(argv) < 2 or argv[1] not in jobs or len(argv) != jobs[argv[1]][1] + 2:
         print(usage, file=sys.stderr)
         return 2

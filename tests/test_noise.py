@@ -315,3 +315,237 @@ def test_search_on_a_short_run_fails(tmp_path):
         noise.search(table, tmp_path / "noise_code.spice")
     with pytest.raises(MeasureError, match="cannot read"):
         noise.search(tmp_path / "missing.txt", tmp_path / "noise_code.spice")
+
+
+# VARACTOR TAPS
+
+def white_carrier(level, low=1e3, high=1e9):
+    freqs = loop.log_grid(low, high, 10)
+    return {"carrier": (freqs, [level] * len(freqs), {})}
+
+
+def test_white_frequency_noise_above_the_loop_gives_its_closed_form():
+    # S_f = 100 Hz^2/Hz: L(f) = S_f / (2 f^2), and the phase variance over f1 to f2 is S_f (1/f1 - 1/f2)
+    ssb = noise.taps_source(white_carrier(100.0))
+    assert ssb(1e6) == pytest.approx(100.0 / 2e12, rel=1e-9)
+    _, parts, _, _ = loop.jitter_budget(type_two(), {"taps": ("oscillator", ssb)}, CARRIER, 27, band=(200e6, 400e6))
+    expected = math.sqrt(100.0 * (1 / 200e6 - 1 / 400e6)) / (2 * math.pi * CARRIER)
+    assert parts["taps"] == pytest.approx(expected, rel=0.01)
+
+
+def test_white_frequency_noise_through_a_known_loop():
+    # the type-two loop written out from its parts, integrated on its own grid
+    icp, kvco, r_ohm, c1, c2, divide, ref = 400e-6, 150e6, 5.3e3, 62e-12, 3.7e-12, 24, 1e8
+
+    def high_pass(freq):
+        s = 2j * math.pi * freq
+        impedance = (1 + s * r_ohm * c1) / (s * (c1 + c2) * (1 + s * r_ohm * c1 * c2 / (c1 + c2)))
+        gain = icp * kvco * impedance / (divide * s) * math.e ** (-s / (2 * ref))
+        return abs(1 / (1 + gain)) ** 2
+
+    level = 100.0
+    grid = [1e4 * 2000 ** (index / 40000) for index in range(40001)]
+    values = [high_pass(freq) * level / freq ** 2 for freq in grid]
+    variance = sum((f1 - f0) * (v0 + v1) / 2 for f0, f1, v0, v1 in zip(grid, grid[1:], values, values[1:]))
+    expected = math.sqrt(variance) / (2 * math.pi * CARRIER)
+
+    ssb = noise.taps_source(white_carrier(level))
+    _, parts, _, _ = loop.jitter_budget(type_two(), {"taps": ("oscillator", ssb)}, CARRIER, 27)
+    assert parts["taps"] == pytest.approx(expected, rel=2e-3)
+    # the loop takes out most of the open-loop variance
+    assert parts["taps"] < 0.5 * math.sqrt(level * (1 / 1e4 - 1 / 20e6)) / (2 * math.pi * CARRIER)
+
+
+GAINS = [-27e6, -69e6, -40e6, -1e6]    # Hz/V on vtap, tap_b, tap_a and tap_d
+MOVES = [[-16e-3, -9.5e-3, -4.6e-3, -1.5e-3], [-21e-3, 2.5e-3, 1.8e-3, 0.6e-3],
+         [-6e-3, 1.9e-3, 7.6e-3, 2.6e-3], [-2e-3, 0.8e-3, 2.6e-3, 3.7e-3]]
+
+
+def write_gain_run(path, gains=GAINS, moves=MOVES, windows=None, step=8e-12):
+    """The gain deck's table: taps and excitations held in each window, the carrier following the taps
+    plus a drift of 1 MHz/us."""
+    windows = windows or [None, 0, None, 1, None, 2, None, 3, None]
+    levels = [1.45, 0.9, 0.45, 0.15]
+    lines = ["time vd vtap_v tap_b_v tap_a_v tap_d_v step_v sel_b_v sel_a_v sel_d_v"]
+    phase = 0.0
+    for index in range(int(round(590e-9 / step)) + 1):
+        at = 100e-9 + index * step
+        # each window holds up to and including its end, as the deck's edges start there
+        window = min(8, math.ceil((at - 60e-9) / 70e-9 - 1e-6) - 1)
+        active = windows[window]
+        taps = [level + (moves[active][index] if active is not None else 0.0) for index, level in enumerate(levels)]
+        excitation = [0.0] * 4
+        if active is not None:
+            excitation[active] = 10e-3 if active == 0 else 1.0
+        freq = 2.4e9 + 1e12 * at + sum(gain * (tap - level) for gain, tap, level in zip(gains, taps, levels))
+        lines.append(f"{at:.9e} {math.sin(2 * math.pi * phase + 0.3):.9f} " +
+                     " ".join(f"{value:.9e}" for value in taps + excitation))
+        phase += freq * step
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_lock(path, kvco=137e6):
+    point = {"code": 23, "icp": 45, "vctrl_v": 0.86, "kvco_hz_per_v": kvco, "cvco_f": 2.4e-12,
+             "tau_pole_s": 7.6e-9, "tau_zero_s": 6.7e-9, "vdd": 1.8}
+    path.write_text(json.dumps(point))
+
+
+def test_tap_gains_from_known_moves(tmp_path):
+    write_gain_run(tmp_path / "gain.txt")
+    write_lock(tmp_path / "lock.json")
+    lines = noise.tap_gain(tmp_path / "gain.txt", tmp_path / "lock.json", tmp_path / "gains.spice")
+    found = dict(line.split(" = ") for line in lines)
+    for tap, gain in zip(noise.TAPS, GAINS):
+        assert float(found[f"taps_gain_{tap}_mhz_per_v"]) == pytest.approx(gain / 1e6, rel=0.01, abs=0.05)
+    assert float(found["taps_gain_sum_over_kvco"]) == pytest.approx(-1, rel=0.01)
+    words = (tmp_path / "gains.spice").read_text().split()
+    assert words[0] == ".param"
+    params = dict(word.split("=") for word in words[1:])
+    assert float(params["k_vtap"]) == pytest.approx(-27, rel=0.01)
+    assert float(params["k_tap_b"]) == pytest.approx(-69, rel=0.01)
+
+
+def test_tap_gain_solve_takes_the_moves_as_rows():
+    # unequal moves in both orders give the same gains
+    shifts = [sum(gain * move for gain, move in zip(GAINS, row)) for row in MOVES]
+    assert noise.solve(MOVES, shifts) == pytest.approx(GAINS, rel=1e-9)
+    assert noise.solve(MOVES[::-1], shifts[::-1]) == pytest.approx(GAINS, rel=1e-9)
+    with pytest.raises(MeasureError, match="independent"):
+        noise.solve([MOVES[0], MOVES[0], MOVES[2], MOVES[3]], shifts)
+
+
+def test_tap_gain_fails_on_a_wrong_run(tmp_path):
+    write_lock(tmp_path / "lock.json")
+    # an excitation in the wrong window
+    write_gain_run(tmp_path / "gain.txt", windows=[None, 0, None, 2, None, 1, None, 3, None])
+    with pytest.raises(MeasureError, match="sel_b_v is not"):
+        noise.tap_gain(tmp_path / "gain.txt", tmp_path / "lock.json", tmp_path / "gains.spice")
+    # gains whose sum has the sign of Kvco
+    write_gain_run(tmp_path / "gain.txt", gains=[-gain for gain in GAINS])
+    with pytest.raises(MeasureError, match="add up"):
+        noise.tap_gain(tmp_path / "gain.txt", tmp_path / "lock.json", tmp_path / "gains.spice")
+    # a run cut short
+    write_gain_run(tmp_path / "gain.txt")
+    text = (tmp_path / "gain.txt").read_text().splitlines()
+    (tmp_path / "gain.txt").write_text("\n".join(text[:60000]) + "\n")
+    with pytest.raises(MeasureError, match="covers"):
+        noise.tap_gain(tmp_path / "gain.txt", tmp_path / "lock.json", tmp_path / "gains.spice")
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise.tap_gain(tmp_path / "missing.txt", tmp_path / "lock.json", tmp_path / "gains.spice")
+
+
+def write_raw(path, columns, spoil=None):
+    """An ngspice ASCII raw file of real vectors, given as (name, values) pairs."""
+    points = len(columns[0][1])
+    lines = ["Title: * test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(columns)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(columns)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[0][1][point]:.15e}")
+        lines += [f"\t{values[point]:.15e}" for _, values in columns[1:]]
+    text = "\n".join(lines) + "\n"
+    if spoil:
+        text = text.replace(*spoil)
+    path.write_text(text)
+
+
+MOS = "msky130_fd_pr__nfet_01v8"
+HEAD = 3e-9     # each of the filter resistor's heads at the output, V/rtHz
+WHOLE, HEADS = 2.58e6, 2 * 112.0
+
+
+def device_columns(onoise_scale=1.0, extra=()):
+    """Devices of every part, each with its generators, at 100 kHz and 1 MHz."""
+    devices = [(f"onoise.m.xbias.xmn1.{MOS}", [4e-8, 3e-9], ".id"),
+               ("onoise_r.xtaps.xr_ref.rbody", [1e-8, 1e-9], "_thermal"),
+               (f"onoise.m.xtaps.xmn_in_p.{MOS}", [3e-8, 2e-8], ".id"),
+               ("onoise_r.xtaps.xr_filter.rend1", [HEAD, HEAD], "_thermal"),
+               ("onoise_r.xtaps.xr_filter.rend2", [HEAD, HEAD], "_thermal"),
+               ("onoise_r.xtank.xr_ladder_0.rbody", [2e-9, 2e-9], "_thermal"),
+               (f"onoise.m.xtaps.xmp_pre.{MOS}", [1e-12, 1e-12], ".id")] + list(extra)
+    columns = [("frequency", [1e5, 1e6]), ("inoise_spectrum", [float("inf"), 1.0])]
+    for name, values, generator in devices:
+        columns += [(name, values), (name + generator, values), (name + generator.replace("id", "1overf").replace("thermal", "1overf"), [0.0, 0.0])]
+    total = [onoise_scale * math.sqrt(sum(values[index] ** 2 for _, values, _ in devices)) for index in range(2)]
+    return columns + [("onoise_spectrum", total)]
+
+
+def test_raw_file_reads_back(tmp_path):
+    write_raw(tmp_path / "taps.raw", device_columns())
+    table = noise.read_raw(tmp_path / "taps.raw")
+    assert table["frequency"] == [1e5, 1e6]
+    assert table[f"onoise.m.xtaps.xmn_in_p.{MOS}"] == pytest.approx([3e-8, 2e-8])
+
+
+def test_garbled_or_missing_raw_file_fails(tmp_path):
+    write_raw(tmp_path / "taps.raw", device_columns(), spoil=("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(MeasureError, match="expected"):
+        noise.read_raw(tmp_path / "taps.raw")
+    write_raw(tmp_path / "taps.raw", device_columns(), spoil=("3.000000000000000e-08", "3.0000000x0000000e-08"))
+    with pytest.raises(MeasureError, match="not a number"):
+        noise.read_raw(tmp_path / "taps.raw")
+    (tmp_path / "taps.raw").write_text("Error: no such vector\n")
+    with pytest.raises(MeasureError, match="not an ngspice"):
+        noise.read_raw(tmp_path / "taps.raw")
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise.read_raw(tmp_path / "missing.raw")
+
+
+def test_parts_with_the_filter_body_added(tmp_path):
+    write_raw(tmp_path / "taps.raw", device_columns())
+    freqs, total, parts = noise.tap_parts(noise.read_raw(tmp_path / "taps.raw"), (WHOLE, HEADS), "taps.raw")
+    body = (WHOLE - HEADS) / HEADS * 2 * HEAD ** 2
+    assert freqs == [1e5, 1e6]
+    assert parts["reference"][0] == pytest.approx(4e-8 ** 2 + 1e-8 ** 2)
+    assert parts["follower"] == pytest.approx([3e-8 ** 2, 2e-8 ** 2])
+    assert parts["filter"][1] == pytest.approx(2 * HEAD ** 2 + body)
+    assert parts["ladder"][1] == pytest.approx(2e-9 ** 2)
+    assert parts["other"][0] == pytest.approx(1e-24)
+    assert total[1] == pytest.approx(sum(values[1] for values in parts.values()), rel=1e-9)
+
+
+def test_parts_that_do_not_add_up_or_a_silent_body_fail(tmp_path):
+    write_raw(tmp_path / "taps.raw", device_columns(onoise_scale=1.1))
+    with pytest.raises(MeasureError, match="adds up"):
+        noise.tap_parts(noise.read_raw(tmp_path / "taps.raw"), (WHOLE, HEADS), "taps.raw")
+    write_raw(tmp_path / "taps.raw", device_columns(extra=[("onoise_r.xbias.xr9.rend1", [1e-9, 1e-9], "_thermal")]))
+    with pytest.raises(MeasureError, match="silent"):
+        noise.tap_parts(noise.read_raw(tmp_path / "taps.raw"), (WHOLE, HEADS), "taps.raw")
+
+
+def write_taps_op(path, drop=None):
+    lines = ["vtap_v = 1.4492", "tap_b_v = 0.900172", "tap_a_v = 0.450781", "tap_d_v = 0.150445",
+             "filter_idle_v = 1.5E-09", "filter_head_ohm = 112", "filter_head_ohm = 112",
+             "filter_forced_v = 0.0258", "filter_forced_a = 1e-8"]
+    path.write_text("\n".join(line for line in lines if line != drop) + "\n")
+
+
+def test_filter_resistance_from_the_forced_current(tmp_path):
+    write_taps_op(tmp_path / "taps_op.txt")
+    whole, heads = noise.filter_resistance(tmp_path / "taps_op.txt")
+    assert whole == pytest.approx(2.58e6, rel=1e-6) and heads == pytest.approx(224)
+    write_taps_op(tmp_path / "taps_op.txt", drop="filter_head_ohm = 112")
+    with pytest.raises(MeasureError, match="two filter_head_ohm"):
+        noise.filter_resistance(tmp_path / "taps_op.txt")
+
+
+def test_tap_spectra_read_the_carrier_in_mhz(tmp_path):
+    # 1e-6 MHz/rtHz on the carrier is 1 Hz^2/Hz, so L(1 MHz) is -123 dBc/Hz
+    write_taps_op(tmp_path / "taps_op.txt")
+    for output in noise.TAP_OUTPUTS:
+        write_raw(tmp_path / f"taps_{output}.raw", device_columns())
+    columns = [("frequency", [1e5, 1e6]), (f"onoise.m.xtaps.xmn_in_p.{MOS}", [1e-6, 1e-6]),
+               (f"onoise.m.xtaps.xmn_in_p.{MOS}.id", [1e-6, 1e-6]), ("onoise_r.xtaps.xr_filter.rend1", [0.0, 0.0]),
+               ("onoise_r.xtaps.xr_filter.rend1_thermal", [0.0, 1e-30]), ("onoise_spectrum", [1e-6, 1e-6])]
+    write_raw(tmp_path / "taps_carrier.raw", columns)
+    with pytest.raises(MeasureError, match="heads"):
+        noise.tap_spectra(tmp_path)
+    columns[3] = ("onoise_r.xtaps.xr_filter.rend1", [1e-12, 1e-12])
+    write_raw(tmp_path / "taps_carrier.raw", columns)
+    spectra, _ = noise.tap_spectra(tmp_path)
+    assert spectra["carrier"][1][1] == pytest.approx(1.0, rel=1e-3)
+    assert 10 * math.log10(noise.taps_source(spectra)(1e6)) == pytest.approx(-123.01, abs=0.01)
+    (tmp_path / "taps_tap_a.raw").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise.tap_spectra(tmp_path)

@@ -173,8 +173,17 @@ rises for about 60 ns after start-up. The oscillator's impulse sensitivity comes
 transient and its noise from `.noise` at 16 bias points of the cycle. The pump's noise comes from `.noise` in
 lock, gated by the current pulse through its steering switches in a transient of the phase detector, pump,
 filter and the tank's capacitance. The replica buffer's noise reaches vctrl through the charge of the steering
-nodes at every reference edge, and their capacitance is read at 1 GHz. The divider and buffer enter as
-edge-rate estimates. The reference is assumed at -130 dBc/Hz at 10 kHz, falling 20 dB a decade to a -150 dBc/Hz
+nodes at every reference edge, and their capacitance is read at 1 GHz. The varactor taps are a source of
+their own, shaped by the loop like the oscillator's noise. A transient at the locked point steps the
+follower's input by 10 mV and then forces small currents into tap_b, tap_a and tap_d, one at a time, and
+the carrier's gain from each tap is solved from the four sets of moves, each read against the windows on
+either side. Those gains must add up to about minus the oscillator gain, because moving every tap is moving
+vctrl the other way. `.noise` of the bias block, the taps' reference, filter and follower and the whole tank
+with its outputs held then gives each tap's density from 1 kHz to 100 MHz and the carrier's frequency noise
+through those gains, with every device's share. ngspice leaves the body of a res_xhigh_po silent, so the
+filter resistor's thermal noise is added from its heads' noise, scaled by its resistance as read with 10 nA
+forced through it. Both decks reach tap_a and tap_d inside the tank by name, so the drawn tank must keep
+those net names. The divider and buffer enter as edge-rate estimates. The reference is assumed at -130 dBc/Hz at 10 kHz, falling 20 dB a decade to a -150 dBc/Hz
 floor. The loop shapes each source, and the result is integrated from 10 kHz to 20 MHz.
 
 | Figure | tt |
