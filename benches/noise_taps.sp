@@ -32,7 +32,8 @@ xtaps vdd 0 i_tap tap_pre vtap tap_b tapref
 vpre tap_pre 0 0
 
 * CARRIER FREQUENCY FROM THE TAPS
-* Each tap times its measured gain, in MHz.
+* Each tap times its measured gain, in MHz. The gates' own RC between the taps and the varactors is left
+* out, which overstates the noise somewhat above about 20 MHz.
 bcarrier carrier 0 v = k_vtap*v(vtap) + k_tap_b*v(tap_b) + k_tap_a*v(xtank.tap_a) + k_tap_d*v(xtank.tap_d)
 
 * FILTER RESISTOR PROBE
