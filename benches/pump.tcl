@@ -27,7 +27,12 @@ set stream [open operating.spice w]
 puts $stream $line
 close $stream
 
-# LOCKED PUMP
+# LOCKED PUMP, QUIET AND WITH SUPPLY RIPPLE
 set seconds [expr {$seconds + [spice benches/pump_spur.sp pump_spur.log]}]
 measure meas.spur spur gain.tsv pump_lock.txt pump_vctrl.txt
+
+# OSCILLATOR, TAPS AND BUFFER WITH SUPPLY RIPPLE
+set seconds [expr {$seconds + [spice benches/pump_supply.sp pump_supply.log]}]
+measure meas.supply gain.tsv pump_lock.txt pump_vctrl.txt supply_lock.txt supply_vctrl.txt \
+    supply_quiet.txt supply_ripple.txt $env(SIGNOFF_VDD)
 puts [format "cpu_s = %.1f" $seconds]

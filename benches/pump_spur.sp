@@ -11,7 +11,8 @@ Reference spur of the phase detector, pump and filter locked at their static off
 .csparam vdd_level={vdd} lock_v={v_lock}
 
 * SUPPLIES AND BIAS
-vdd vdd 0 {vdd}
+* The sine on vdd has no amplitude until the supply ripple run.
+vdd vdd 0 dc {vdd} sin({vdd} 0 100meg 0 0 0)
 vpd pd 0 0
 xbias vdd 0 pd vdd i_cp i_amp vdd i_cmp vdd bias
 vhi hi 0 {vdd}
@@ -87,11 +88,11 @@ let q_aligned = 0
 let q_late = 0
 let q_start = t_first + settle*period - 1.5e-9
 let q_end = q_start + counted*period
-let t_stop = q_end + 0.1e-9
+let q_stop = q_end + 0.1e-9
 foreach offset 0 100e-12
   let delay = 0.5e-9 + $offset
   alter @vfb[pulse] = [ $&vdd_level 0 $&delay 50p 50p 4.95n 10n ]
-  tran 20p $&const.t_stop 0 20p
+  tran 20p $&const.q_stop 0 20p
   if abs(v(vctrl)[0] - const.lock_v) > 0.02 or v(up)[0] > const.vdd_level/2 or v(dn)[0] > const.vdd_level/2
     echo "error: the run with the feedback $offset s late did not start idle at the locked vctrl"
     quit 1
@@ -139,6 +140,43 @@ linearize v(vctrl) i(vmeter)
 echo "window_start_s = $&const.w_start" >> pump_lock.txt
 echo "window_end_s = $&const.w_end" >> pump_lock.txt
 wrdata pump_vctrl.txt v(vctrl) i(vmeter)
+destroy all
+
+* SUPPLY RIPPLE
+* 10 mV at the reference rate on vdd, zero phase at t = 0 as in the oscillator's ripple run, so that
+* the two runs' sidebands add with their phases. The ripple moves the charge at zero phase error, so
+* the aligned charge is measured again and the lock offset set from it with the gain found above.
+alter @vdd[sin] = [ $&vdd_level 10m 100meg 0 0 0 ]
+alter @vfb[pulse] = [ $&vdd_level 0 0.5n 50p 50p 4.95n 10n ]
+tran 20p $&const.q_stop 0 20p
+if abs(v(vctrl)[0] - const.lock_v) > 0.02 or v(up)[0] > const.vdd_level/2 or v(dn)[0] > const.vdd_level/2
+  echo "error: the aligned run with supply ripple did not start idle at the locked vctrl"
+  quit 1
+end
+let q = 1
+meas tran q integ i(vmeter) from=$&const.q_start to=$&const.q_end
+if q eq 1
+  echo "error: no charge measured with supply ripple"
+  quit 1
+end
+let const.q_aligned = q/const.counted
+destroy all
+let q0 = q_aligned
+let offset = -q0/gain
+echo "q0_c = $&q0" > supply_lock.txt
+echo "gain_a = $&gain" >> supply_lock.txt
+echo "offset_s = $&offset" >> supply_lock.txt
+let delay = 0.5e-9 + offset
+alter @vfb[pulse] = [ $&vdd_level 0 $&delay 50p 50p 4.95n 10n ]
+tran 10p $&t_stop 0 20p
+if abs(v(vctrl)[0] - const.lock_v) > 0.02 or v(up)[0] > const.vdd_level/2 or v(dn)[0] > const.vdd_level/2
+  echo "error: the locked run with supply ripple did not start idle at the locked vctrl"
+  quit 1
+end
+linearize v(vctrl) i(vmeter) v(vdd)
+echo "window_start_s = $&const.w_start" >> supply_lock.txt
+echo "window_end_s = $&const.w_end" >> supply_lock.txt
+wrdata supply_vctrl.txt v(vctrl) i(vmeter) v(vdd)
 quit 0
 .endc
 .end
