@@ -11,6 +11,7 @@ RIPPLE_V = 10e-3            # peak, at F_REF on vdd
 RIPPLE_TOLERANCE = 0.02     # the run's own ripple against RIPPLE_V
 PHASE_TOLERANCE_DEG = 1.0   # between the oscillator's and the pump's ripple
 OSC_WINDOW = (30e-9, 60e-9)
+EDGE_MARGIN = 0.8e-9
 DEGREE = 2                  # polynomial beside the harmonics, for the carrier's drift after the kick
 HARMONICS = 2
 
@@ -101,7 +102,9 @@ def oscillator(path, vdd):
         raise MeasureError(f"{path} ({times[0]:.4g} to {times[-1]:.4g} s) does not cover the judged window")
     result = {}
     for name, column, level in (("carrier", "vd", 0.0), ("adc", "v(clk_adc)", vdd / 2)):
-        edges = rising(times, [row[column] for row in rows], level)
+        # The buffer passes its first cycles only as the amplitude grows, so edges are taken near the window.
+        edges = [edge for edge in rising(times, [row[column] for row in rows], level)
+                 if OSC_WINDOW[0] - EDGE_MARGIN <= edge <= OSC_WINDOW[1] + EDGE_MARGIN]
         try:
             per_cycle = cycles(edges)
         except MeasureError as error:

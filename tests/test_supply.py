@@ -152,3 +152,9 @@ def test_bad_supply_argument_fails(tmp_path, capsys):
     arguments = files(tmp_path, beta=3e-3)
     assert supply.main(["supply", *arguments[:-1], "1.8 V"]) == 1
     assert "supply:" in capsys.readouterr().err
+
+
+def test_cycles_before_the_window_are_not_read(tmp_path):
+    rippled = oscillator_file(tmp_path / "late.txt", beta=3e-3, ripple=10e-3, missing=(2e-9, 4e-9))
+    got = values(supply.supply_figures(*files(tmp_path, rippled=rippled)))
+    assert got["supply_spur_dbc"] == pytest.approx(20 * math.log10(1.5e-3), abs=0.1)
