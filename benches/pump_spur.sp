@@ -146,6 +146,8 @@ destroy all
 * 10 mV at the reference rate on vdd, zero phase at t = 0 as in the oscillator's ripple run, so that
 * the two runs' sidebands add with their phases. The ripple moves the charge at zero phase error, so
 * the aligned charge is measured again and the lock offset set from it with the gain found above.
+* The reference edges meet the ripple at 198 degrees, one phase only. The pump's code and enable
+* sources stay steady.
 alter @vdd[sin] = [ $&vdd_level 10m 100meg 0 0 0 ]
 alter @vfb[pulse] = [ $&vdd_level 0 0.5n 50p 50p 4.95n 10n ]
 tran 20p $&const.q_stop 0 20p
