@@ -20,6 +20,11 @@ vb2 bank2 0 0
 vb1 bank1 0 0
 vb0 bank0 0 0
 
+* TAP DRIVE
+* The tank's own configuration holds no taps' reference and follower, so an ideal source holds vtap at
+* the reference's nominal 1.45 V, shared by both tanks, and each ladder sets its own tap_b.
+vtap vtap 0 1.45
+
 * VCTRL STAIRCASE
 * 4 ns start-up at 0.2 V, then 0.3 to 1.5 V in 0.1 V steps of 9 ns with 0.2 ns edges. Each point is
 * read over the last 1.6 ns of its step, after the gate bias has settled.
@@ -49,11 +54,11 @@ cadc clk_adc 0 150f
 
 xosc_extracted vdd vctrl bank4 bank3 bank2 bank1 bank0 pd outp_extracted outn_extracted tank_oscillator
 xbuses_extracted outp_extracted outn_extracted pin_p pin_n tank_buses
-xtank_extracted vdd 0 pin_p pin_n vctrl bank4 bank3 bank2 bank1 bank0 tank
+xtank_extracted vdd 0 pin_p pin_n vctrl bank4 bank3 bank2 bank1 bank0 vtap tap_b_extracted tank
 ikick_extracted 0 outp_extracted pulse(0 200u 0 10p 10p 200p)
 
 xosc_schematic vdd vctrl bank4 bank3 bank2 bank1 bank0 pd outp_schematic outn_schematic tank_oscillator
-xtank_schematic vdd 0 outp_schematic outn_schematic vctrl bank4 bank3 bank2 bank1 bank0 tank_schematic
+xtank_schematic vdd 0 outp_schematic outn_schematic vctrl bank4 bank3 bank2 bank1 bank0 vtap tap_b_schematic tank_schematic
 ikick_schematic 0 outp_schematic pulse(0 200u 0 10p 10p 200p)
 
 .control

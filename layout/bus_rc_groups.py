@@ -9,8 +9,8 @@ GROUPS = {
     "gates": r"xsec_[abc]_gate_[pn]",
     "vctrl": r"vctrl",
     "vss": r"vss",
-    "taps": r"tap_[abc]",
-    "others": r"(?!outp|outn|xbit\d_sw_[pn]|xsec_[abc]_gate_[pn]|vctrl|vss|tap_[abc]).*",
+    "taps": r"vtap|tap_[abd]",
+    "others": r"(?!outp|outn|xbit\d_sw_[pn]|xsec_[abc]_gate_[pn]|vctrl|vss|vtap|tap_[abd]).*",
 }
 
 

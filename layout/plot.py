@@ -8,6 +8,7 @@ import klayout.lay as lay
 
 GDS = "build/layout/tank.gds"
 RECORD = "build/layout/tank_buses.tsv"
+PARTS = "build/layout/tank_parts.tsv"
 OUT = "doc/tank_layout.png"
 WIDTH, HEIGHT = 1400, 640
 SHOWN = {"met1", "met2", "met3", "met4", "capm", "nwell", "poly", "diff", "tap"}
@@ -25,6 +26,22 @@ def groups(path):
                 found[words[2]] = (float(words[3]), float(words[4]))
     if not found:
         raise SystemExit(f"plot: no groups in {path}")
+    return found
+
+
+def parts(path):
+    found = {}
+    with open(path) as stream:
+        for line in stream:
+            if not line.strip() or line.startswith("#"):
+                continue
+            words = line.split()
+            if len(words) != 5:
+                raise SystemExit(f"plot: not NAME X1 Y1 X2 Y2 in {path}: {line.rstrip()}")
+            found[words[0]] = tuple(float(word) for word in words[1:])
+    needed = {"ladder", "decap_vtap", "decap_tap_b", "decap_tap_a", "decap_tap_d"}
+    if not needed <= found.keys():
+        raise SystemExit(f"plot: {path} lacks {', '.join(sorted(needed - found.keys()))}")
     return found
 
 
@@ -46,6 +63,7 @@ def main():
         raise SystemExit("usage: python layout/plot.py RUN_NAME")
     run = sys.argv[1]
     found = groups(RECORD)
+    lower = parts(PARTS)
 
     view = lay.LayoutView()
     view.load_layout(GDS)
@@ -81,6 +99,13 @@ def main():
         x1, x2 = found[f"bit{bit}"]
         x = x1 + 30 if bit == 4 else (x2 - 10 if bit == 3 else (x1 + x2) / 2)
         label(view, x, 24, f"bit {bit}", tip=(x, 6))
+
+    # ladder and tap decoupling in the lower band
+    x1, y1, x2, y2 = lower["ladder"]
+    label(view, x2 + 50, box.bottom - 16, "gate bias ladder", tip=(x2, (y1 + y2) / 2))
+    for name, (x1, y1, x2, y2) in lower.items():
+        if name.startswith("decap_"):
+            label(view, (x1 + x2) / 2, (y1 + y2) / 2, f"{name[6:]} decoupling")
 
     # scale bar under the lower left corner
     bar = lay.Annotation()

@@ -46,6 +46,16 @@ proc via {type x y} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# cut area with a pad on each metal
+proc via_area {type x1 y1 x2 y2} {
+    global cut
+    lassign $cut($type) lower upper size margin
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    }
+    rect $type $x1 $y1 $x2 $y2
+}
+
 # cuts from one metal level up to another
 proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
@@ -186,10 +196,14 @@ set select_n [device nfet_01v8 w 0.42 l 0.15]
 set varactor [device pfet_01v8 w $varactor_w l $varactor_l viagt 100 viagl 90 viagr 90]
 set res_leg [device res_high_po_0p35 w 0.35 l 50 guard 0]
 set res_gate [device res_high_po_0p69 w 0.69 l 3.0 guard 0]
-set res_ladder(3) [device res_high_po_2p85 w 2.85 l 4.78 guard 0]
-set res_ladder(2) [device res_high_po_2p85 w 2.85 l 2.58 guard 0]
-set res_ladder(1) [device res_high_po_2p85 w 2.85 l 3.68 guard 0]
-set res_ladder(0) $res_ladder(1)
+
+# ladder, xr_ladder_3 (top, from vtap) to xr_ladder_0 (to vss) in circuits/tank.spice
+array set ladder_w {3 2.85 2 2.85 1 2.85 0 5.73}
+array set ladder_l {3 5.52 2 4.29 1 2.45 0 2.45}
+foreach step {3 2 1 0} {
+    set width $ladder_w($step)
+    set res_ladder($step) [device res_high_po_[string map {. p} [format %.2f $width]] w $width l $ladder_l($step) guard 0]
+}
 
 # BANK UNIT
 # Switch on the axis, turned so that its drain strip faces c_p and its source strip c_n. The plates
@@ -318,16 +332,17 @@ set couple_x(b) [expr {$couple_x(c) + $couple_plate + $plate_gap}]
 set wide_left [expr {$couple_x(a) - $couple_plate / 2.0 - 0.6}]
 set wide_right [expr {$couple_x(b) + $couple_plate / 2.0 + 0.6}]
 
-# service verticals: vss, vctrl (and tap_c on the right)
-set service_vss(left) [expr {$wide_left - 1.5}]
+# service verticals: the rows' diffusions (vss on the left, tap_d on the right), vctrl, and vtap on the
+# right
+set service_diff(left) [expr {$wide_left - 1.5}]
 set service_vctrl(left) [expr {$wide_left - 0.4}]
-set service_vss(right) [expr {$wide_right + 0.4}]
+set service_diff(right) [expr {$wide_right + 0.4}]
 set service_vctrl(right) [expr {$wide_right + 1.5}]
 set tap_x(c) [expr {$wide_right + 5.6}]
 
 # bank: bit 4 ends at the left service gap, bit 3 starts after the right one
 set bank_edge 4.9
-set unit_x(4) [expr {$service_vss(left) - 0.75 - $bank_edge - $pitch * 15}]
+set unit_x(4) [expr {$service_diff(left) - 0.75 - $bank_edge - $pitch * 15}]
 set slot_x(4) [expr {$unit_x(4) - $pitch}]
 set next [expr {$tap_x(c) + 0.75 + $bank_edge}]
 foreach bit {3 2 1 0} {
@@ -464,11 +479,11 @@ array set row_tier {a 1 b 1 c 2}
 
 # first unit and direction of each row: a runs left from the left service gap, b right from the
 # right one, c ends at the right service gap
-set row_start(a) [expr {$service_vss(left) - 1.55}]
+set row_start(a) [expr {$service_diff(left) - 1.55}]
 set row_step(a) -1
 set row_start(b) [expr {$tap_x(c) + 2.3}]
 set row_step(b) 1
-set row_start(c) [expr {$service_vss(right) - 1.55}]
+set row_start(c) [expr {$service_diff(right) - 1.55}]
 set row_step(c) -1
 
 # gate resistor and tap vertical at the far end of a and b, at the service gap for c; a tap vertical
@@ -488,6 +503,12 @@ set gate_res_x(a) [expr {$row_end(a) - 3.0}]
 set gate_res_x(b) [expr {$row_end(b) + 3.0}]
 set gate_res_x(c) [expr {$tap_x(c) - 2.0}]
 array set service {a left b right c right}
+
+# Row c's diffusions sit on tap_d, so they take the right service gap's diffusion vertical, and row
+# b's, on vss, go on past its tap vertical to a vertical of their own on the next unit boundary.
+set diff_x(a) $service_diff(left)
+set diff_x(b) [expr {$tap_x(b) + $pitch}]
+set diff_x(c) $service_diff(right)
 
 # series value of coupling capacitor and section at mid-range
 set varactor_density 8.5
@@ -547,7 +568,6 @@ foreach section {a b c} {
     set x_high [expr {max($row_start($section), $row_end($section))}]
     set step $row_step($section)
     set cx $couple_x($section)
-    set vss_x $service_vss($service($section))
     set vctrl_x $service_vctrl($service($section))
 
     set y_gate_p [expr {$tier($row_tier($section)) + 1.7}]
@@ -595,11 +615,10 @@ foreach section {a b c} {
         rect metal1 [expr {$rx - 0.295}] [expr {$y - $toward * 2.2}] $tap_x($section) [expr {$y - $toward * 2.7}]
         via via1 $tap_x($section) $y_tap
 
-        # vss of the row to its service vertical
-        set near_end [expr {$section eq "a" ? $x_high + 1.3 : ($section eq "b" ? $x_low - 1.3 : $x_high + 1.3)}]
-        rect metal1 $near_end [expr {$y - $toward * 3.9}] [expr {$vss_x + 0.25 * ($vss_x > $near_end ? 1 : -1)}] \
+        # diffusions of the row to their vertical
+        rect metal1 [expr {$x_high + 1.3}] [expr {$y - $toward * 3.9}] [expr {$diff_x($section) + 0.25}] \
             [expr {$y - $toward * 4.6}]
-        via via1 $vss_x [expr {$y - $toward * 4.25}]
+        via via1 $diff_x($section) [expr {$y - $toward * 4.25}]
         set vertical_top($section) [expr {$y_row_p + 4.6}]
         set return_reach($section) [expr {$y_row_p - 3.04}]
 
@@ -707,7 +726,7 @@ close $record
 # LOWER BAND
 # Bias columns, service buses, ladder, park divider and the tap and park capacitors, all under the
 # outn rows, away from the straps. Verticals from the rows over outp reach it in metal2 under both
-# straps, crossing the axis between bank units.
+# straps, crossing the axis between bank units. The tap lines run under the buses, vtap's lowest.
 
 set band_top [expr {-$y_row_p - 4.6 - 4.5}]
 set leg_y [expr {$band_top - 27.0}]
@@ -717,8 +736,10 @@ set select_y [expr {$leg_bottom - 10.0}]
 set vss_bus [expr {$select_y - 4.0}]
 set park_bus [expr {$vss_bus - 3.0}]
 set vdd_bus [expr {$vss_bus - 6.0}]
-array set tap_line_y [list a [expr {$vss_bus - 10.0}] b [expr {$vss_bus - 12.0}] c [expr {$vss_bus - 14.0}]]
-set vctrl_line [expr {$vss_bus - 16.0}]
+set vctrl_line [expr {$vss_bus - 10.0}]
+array set tap_line_y [list a [expr {$vss_bus - 12.0}] d [expr {$vss_bus - 14.0}] b [expr {$vss_bus - 16.0}] \
+    c [expr {$vss_bus - 18.0}]]
+set pin_bottom [expr {$tap_line_y(c) - 2.0}]
 
 # SERVICE BUSES
 set bus_right [expr {$slot_x(0) + 14.0}]
@@ -780,11 +801,13 @@ foreach bit {4 3 2 1 0} {
 }
 
 # ROW VERTICALS
+# The right gap's diffusion vertical is tap_d's and ends on its line.
 foreach half {left right} {
     set top [expr {$half eq "left" ? $vertical_top(a) : $vertical_top(c)}]
-    set x $service_vss($half)
-    rect metal2 [expr {$x - 0.25}] $vss_bus [expr {$x + 0.25}] $top
-    via via2 $x $vss_bus
+    set x $service_diff($half)
+    set y [expr {$half eq "left" ? $vss_bus : $tap_line_y(d)}]
+    rect metal2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $top
+    via via2 $x $y
     set x $service_vctrl($half)
     rect metal2 [expr {$x - 0.25}] $vctrl_line [expr {$x + 0.25}] $top
     via via2 $x $vctrl_line
@@ -802,70 +825,91 @@ set vctrl_x $service_vctrl(left)
 rect metal3 $service_vctrl(left) [expr {$vctrl_line - 0.3}] $service_vctrl(right) [expr {$vctrl_line + 0.3}]
 pin vctrl metal2 [expr {$vctrl_x - 0.25}] -1 [expr {$vctrl_x + 0.25}] 1
 
+rect metal2 [expr {$diff_x(b) - 0.25}] $vss_bus [expr {$diff_x(b) + 0.25}] $vertical_top(b)
+via via2 $diff_x(b) $vss_bus
+
 # GATE BIAS LADDER
-# Left of the tap verticals of section a: vdd, tap_c, tap_b, tap_a, vss from the top.
+# Left of the tap verticals of section a: vtap, tap_b, tap_a, tap_d and vss from the top. The taps'
+# follower drives the top and senses tap_b, so both pins sit right under the ladder on the lower edge.
+# The vtap feed and the vss return carry the ladder's 0.75 mA and are drawn wide, with cut arrays.
 
 set ladder_x [expr {$slot_x(4) + 30.0}]
-set ladder_top [expr {$band_top - 3.0}]
-array set ladder_y [list 3 $ladder_top 2 [expr {$ladder_top - 12}] 1 [expr {$ladder_top - 25}] 0 [expr {$ladder_top - 38}]]
-array set ladder_l {3 4.78 2 2.58 1 3.68 0 3.68}
-array set ladder_tap [list c [expr {$ladder_x + 5.0}] b [expr {$ladder_x + 7.0}] a [expr {$ladder_x + 9.0}]]
+set ladder_head 2.16       ;# poly contact beyond the body, in the kit's cell
+set ladder_space 3.0       ;# between the contacts of neighbouring resistors
+array set ladder_tap [list b [expr {$ladder_x + 5.0}] a [expr {$ladder_x + 7.0}] d [expr {$ladder_x + 9.0}]]
+set y [expr {$band_top - 2.0}]
 foreach step {3 2 1 0} {
+    set reach [expr {$ladder_l($step) / 2.0 + $ladder_head}]
+    set ladder_y($step) [expr {$y - $reach}]
+    set y [expr {$ladder_y($step) - $reach - $ladder_space}]
     place $res_ladder($step) $ladder_x $ladder_y($step)
     set head($step) [expr {$ladder_l($step) / 2.0 + 1.0}]
 }
-foreach {upper lower section} {3 2 c 2 1 b 1 0 a} {
+foreach {upper lower tap} {3 2 b 2 1 a 1 0 d} {
     set y_from [expr {$ladder_y($lower) + $head($lower)}]
     set y_to [expr {$ladder_y($upper) - $head($upper)}]
     set y_link [expr {($y_from + $y_to) / 2.0}]
     rect metal1 [expr {$ladder_x - 1.0}] $y_from [expr {$ladder_x + 1.0}] $y_to
-    rect metal1 $ladder_x [expr {$y_link - 0.25}] [expr {$ladder_tap($section) + 0.25}] [expr {$y_link + 0.25}]
-    via via1 $ladder_tap($section) $y_link
-    rect metal2 [expr {$ladder_tap($section) - 0.25}] $tap_line_y($section) [expr {$ladder_tap($section) + 0.25}] $y_link
-    via via2 $ladder_tap($section) $tap_line_y($section)
+    rect metal1 $ladder_x [expr {$y_link - 0.25}] [expr {$ladder_tap($tap) + 0.25}] [expr {$y_link + 0.25}]
+    via via1 $ladder_tap($tap) $y_link
+    set y_end [expr {$tap eq "b" ? $pin_bottom : $tap_line_y($tap)}]
+    rect metal2 [expr {$ladder_tap($tap) - 0.25}] $y_end [expr {$ladder_tap($tap) + 0.25}] $y_link
+    via via2 $ladder_tap($tap) $tap_line_y($tap)
 }
-set x_vdd [expr {$ladder_x - 3.0}]
-set x_vss [expr {$ladder_x - 5.0}]
+
+set x_vtap [expr {$ladder_x - 3.0}]
+set x_vss [expr {$ladder_x - 5.5}]
 set y_top [expr {$ladder_y(3) + $head(3)}]
-rect metal1 $x_vdd [expr {$y_top - 0.4}] $ladder_x [expr {$y_top + 0.4}]
-via via1 $x_vdd $y_top
 set y_bottom [expr {$ladder_y(0) - $head(0)}]
-rect metal1 $x_vss [expr {$y_bottom - 0.4}] $ladder_x [expr {$y_bottom + 0.4}]
-via via1 $x_vss $y_bottom
-rect metal2 [expr {$x_vdd - 0.25}] $vdd_bus [expr {$x_vdd + 0.25}] $y_top
-rect metal2 [expr {$x_vss - 0.25}] $vss_bus [expr {$x_vss + 0.25}] $y_bottom
-stack $x_vdd $vdd_bus 2 3
-stack $x_vss $vss_bus 2 3
+foreach {x y} [list $x_vtap $y_top $x_vss $y_bottom] {
+    rect metal1 [expr {$x - 0.6}] [expr {$y - 0.6}] $ladder_x [expr {$y + 0.6}]
+    via_area via1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+}
+rect metal2 [expr {$x_vtap - 0.5}] $pin_bottom [expr {$x_vtap + 0.5}] $y_top
+via_area via2 [expr {$x_vtap - 0.4}] [expr {$tap_line_y(c) - 0.2}] [expr {$x_vtap + 0.4}] [expr {$tap_line_y(c) + 0.2}]
+rect metal2 [expr {$x_vss - 0.5}] $vss_bus [expr {$x_vss + 0.5}] $y_bottom
+via_area via2 [expr {$x_vss - 0.4}] [expr {$vss_bus - 0.6}] [expr {$x_vss + 0.4}] [expr {$vss_bus + 0.6}]
+
+pin vtap metal2 [expr {$x_vtap - 0.5}] $pin_bottom [expr {$x_vtap + 0.5}] [expr {$pin_bottom + 1.0}]
+rect metal2 [expr {$ladder_tap(b) - 0.5}] $pin_bottom [expr {$ladder_tap(b) + 0.5}] [expr {$pin_bottom + 1.0}]
+pin tap_b metal2 [expr {$ladder_tap(b) - 0.5}] $pin_bottom [expr {$ladder_tap(b) + 0.5}] [expr {$pin_bottom + 1.0}]
 
 # TAP LINES AND DECOUPLING
-# Each tap vertical turns onto its own metal3 line under the buses. The capacitors sit between the
-# ladder and the right service gap with their bottom plates on the vss bus, and a metal4 drop from
+# Each tap turns onto its own metal3 line under the buses: vtap (c), tap_b and tap_a from their
+# sections' verticals, and tap_d from the right gap's diffusion vertical. The capacitors sit between
+# the ladder and the park divider with their bottom plates on the vss bus, and a metal4 drop from
 # each top plate meets its line.
 
 set tap_cap_pitch 75.0
-array set tap_cap_x [list a [expr {$tap_x(a) + 41.0}]]
+set tap_cap_y [expr {$vss_bus + 35.5}]
+set tap_cap_x(a) [expr {$tap_x(a) + 41.0}]
 set tap_cap_x(b) [expr {$tap_cap_x(a) + $tap_cap_pitch}]
 set tap_cap_x(c) [expr {$tap_cap_x(b) + $tap_cap_pitch}]
-set tap_cap_y [expr {$vss_bus + 35.5}]
-foreach section {a b c} {
-    set x $tap_x($section)
-    set y $tap_line_y($section)
-    set cx $tap_cap_x($section)
-    rect metal2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $vertical_top($section)
-    via via2 $x $y
+set tap_cap_x(d) [expr {$tap_cap_x(c) + $tap_cap_pitch}]
+array set tap_vertical [list a $tap_x(a) b $tap_x(b) c $tap_x(c) d $diff_x(c)]
+array set ladder_end [list a $ladder_tap(a) b $ladder_tap(b) c $x_vtap d $ladder_tap(d)]
+foreach tap {a b c d} {
+    set y $tap_line_y($tap)
+    set cx $tap_cap_x($tap)
     place $cap_tap $cx $tap_cap_y
-    set x1 [expr {min($x, $cx, $ladder_tap($section))}]
-    set x2 [expr {max($x, $cx, $ladder_tap($section))}]
+    set x1 [expr {min($tap_vertical($tap), $cx, $ladder_end($tap))}]
+    set x2 [expr {max($tap_vertical($tap), $cx, $ladder_end($tap))}]
     rect metal3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     via via3 $cx $y
     rect metal4 [expr {$cx - 0.5}] $y [expr {$cx + 0.5}] [expr {$tap_cap_y - 34.5}]
 }
+foreach section {a b c} {
+    set x $tap_x($section)
+    rect metal2 [expr {$x - 0.25}] $tap_line_y($section) [expr {$x + 0.25}] $vertical_top($section)
+    via via2 $x $tap_line_y($section)
+}
 
 # PARK LEVEL
-# Each park resistor is two 50 um legs joined at the top, so that both ends meet the buses. The
-# capacitor's bottom plate is on vss and its top plate drops to the park bus.
+# Each park resistor is two 50 um legs joined at the top, so that both ends meet the buses. The legs
+# stand beside row b's diffusion vertical and the capacitor between the bias columns of bits 3 and 2,
+# clear of the tap capacitors. Its bottom plate is on vss and its top plate drops to the park bus.
 
-set park_leg_x [expr {$tap_x(c) + 16.0}]
+set park_leg_x [expr {$diff_x(b) + 4.0}]
 foreach offset {0 2.5 5 7.5} bus [list $vdd_bus $park_bus $park_bus $vss_bus] {
     set x [expr {$park_leg_x + $offset}]
     place $res_leg $x $leg_y
@@ -875,12 +919,27 @@ foreach offset {0 2.5 5 7.5} bus [list $vdd_bus $park_bus $park_bus $vss_bus] {
 rect metal1 [expr {$park_leg_x - 0.125}] [expr {$leg_top - 0.5}] [expr {$park_leg_x + 2.625}] [expr {$leg_top + 0.5}]
 rect metal1 [expr {$park_leg_x + 4.875}] [expr {$leg_top - 0.5}] [expr {$park_leg_x + 7.625}] [expr {$leg_top + 0.5}]
 
-set park_cap_x [expr {$park_leg_x + 27.0}]
+set park_cap_x [expr {($slot_x(3) + $slot_x(2)) / 2.0 + 4.25}]
 set park_cap_y [expr {$leg_y + 5.0}]
 place $cap_park $park_cap_x $park_cap_y
 rect metal3 [expr {$park_cap_x - 4}] $vss_bus [expr {$park_cap_x + 4}] [expr {$park_cap_y - 15.0}]
 rect metal4 [expr {$park_cap_x - 14}] $park_bus [expr {$park_cap_x - 12}] [expr {$park_cap_y - 14.5}]
 via via3 [expr {$park_cap_x - 13}] $park_bus
+
+# PARTS RECORD
+# build/layout/tank_parts.tsv: the ladder and the tap capacitors, for the layout picture
+
+set parts [open tank_parts.tsv w]
+puts $parts "# NAME X1 Y1 X2 Y2, um"
+set ladder_box [list [expr {$ladder_x - 3.0}] [expr {$ladder_y(0) - $ladder_l(0) / 2.0 - $ladder_head}] \
+    [expr {$ladder_x + 3.0}] [expr {$ladder_y(3) + $ladder_l(3) / 2.0 + $ladder_head}]]
+puts $parts [join [list ladder {*}[lmap value $ladder_box {fmt $value}]] "\t"]
+foreach tap {a b c d} net {tap_a tap_b vtap tap_d} {
+    set cx $tap_cap_x($tap)
+    puts $parts [join [list decap_$net [fmt [expr {$cx - 35.0}]] [fmt [expr {$tap_cap_y - 35.0}]] \
+        [fmt [expr {$cx + 35.0}]] [fmt [expr {$tap_cap_y + 35.0}]]] "\t"]
+}
+close $parts
 
 # OUTPUT
 cellname delete (UNNAMED)
