@@ -332,8 +332,7 @@ set couple_x(b) [expr {$couple_x(c) + $couple_plate + $plate_gap}]
 set wide_left [expr {$couple_x(a) - $couple_plate / 2.0 - 0.6}]
 set wide_right [expr {$couple_x(b) + $couple_plate / 2.0 + 0.6}]
 
-# service verticals: the rows' diffusions (vss on the left, tap_d on the right), vctrl, and vtap on the
-# right
+# service verticals: diffusions (vss left, tap_d right) and vctrl, then vtap on the right
 set service_diff(left) [expr {$wide_left - 1.5}]
 set service_vctrl(left) [expr {$wide_left - 0.4}]
 set service_diff(right) [expr {$wide_right + 0.4}]
