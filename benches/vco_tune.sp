@@ -240,6 +240,7 @@ while job < queued
         let tap_a_op = v(xvco.xtank.tap_a)[0]
         let tap_d_op = v(xvco.xtank.tap_d)[0]
         echo "$&code	-1	$&tap_c_op	$&tap_b_op	$&tap_a_op	$&tap_d_op" >> taps.tsv
+        set tap_level = "$&tap_c_op"
       end
       let tap_c_avg = 0
       let tap_b_avg = 0
@@ -494,7 +495,8 @@ echo "tank_vctrl_v = $&lock_vctrl" >> tank.txt
 
 * LOCKED CODE AT THE TEMPERATURE EXTREMES
 * The code is held over temperature, so its full sweep is repeated at -40 and 125 C where the corner
-* runs at neither or only one of them.
+* runs at neither or only one of them. The temperature option is set after the reset, which would
+* otherwise take the netlist's own back.
 let corner_temp = @r.xvco.xcoil.rs_p[temp]
 echo "temp_c	code	vctrl_v	freq_hz" > tune_temps.tsv
 let step = 0
@@ -506,8 +508,8 @@ while step < steps
 end
 foreach extreme -40 125
   if abs($extreme - corner_temp) > 1
-    option temp = $extreme
     reset
+    option temp = $extreme
     alter vb0 dc = level0
     alter vb1 dc = level1
     alter vb2 dc = level2
@@ -538,7 +540,8 @@ option temp = $&corner_temp
 
 * TANK Q AT 2.4 GHZ
 * The tank and the coil are driven apart by 1 A differential AC currents at the locked point, so
-* the core's negative resistance and the buffer stay out of the figure. The tank is driven once at
+* the core's negative resistance and the buffer stay out of the figure. The ladder's top is held at the
+* follower's output from the sweeps. The tank is driven once at
 * its pins and once through its buses from the coil's feed, which gives the Q that the buses cost.
 circbyline * tank and coil at the locked point
 circbyline .include header.spice
@@ -551,10 +554,11 @@ circbyline vb3 bank3 0 $&level3
 circbyline vb2 bank2 0 $&level2
 circbyline vb1 bank1 0 $&level1
 circbyline vb0 bank0 0 $&level0
-circbyline xtank vdd 0 tank_p tank_n vctrl bank4 bank3 bank2 bank1 bank0 tank
+circbyline vtap vtap 0 $tap_level
+circbyline xtank vdd 0 tank_p tank_n vctrl bank4 bank3 bank2 bank1 bank0 vtap tap_b tank
 circbyline itank tank_n tank_p dc 0 ac 1
 circbyline xbuses feed_p feed_n bused_p bused_n tank_buses
-circbyline xtank_bused vdd 0 bused_p bused_n vctrl bank4 bank3 bank2 bank1 bank0 tank
+circbyline xtank_bused vdd 0 bused_p bused_n vctrl bank4 bank3 bank2 bank1 bank0 vtap tap_b_bused tank
 circbyline ifeed feed_n feed_p dc 0 ac 1
 circbyline xcoil coil_p coil_n 0 coil
 circbyline icoil coil_n coil_p dc 0 ac 1
