@@ -40,6 +40,7 @@ module ctrl_sequencer (
     output logic        preset,
     output logic [1:0]  preset_sel,
     output logic        pump_en,
+    output logic        tap_pre,
 
     // status and results
     output logic [3:0]  state,
@@ -210,6 +211,7 @@ module ctrl_sequencer (
       preset         <= 1'b1;
       preset_sel     <= SelMid;
       pump_en        <= 1'b0;
+      tap_pre        <= 1'b1;
       locked         <= 1'b0;
       lol            <= 1'b0;
       cal_done       <= 1'b0;
@@ -238,6 +240,7 @@ module ctrl_sequencer (
         preset         <= 1'b1;
         preset_sel     <= SelMid;
         pump_en        <= 1'b0;
+        tap_pre        <= 1'b1;
         locked         <= 1'b0;
         lol            <= 1'b0;
         cal_done       <= 1'b0;
@@ -245,10 +248,12 @@ module ctrl_sequencer (
       end else begin
         case (state)
           // BIAS SETTLING
+          // tap_pre falls on the same edge as the state leaves Bias, so it is high for exactly the settling.
           Bias: begin
             if (wait_count == BiasCycles - 1'b1) begin
               state      <= Centre;
               wait_count <= '0;
+              tap_pre    <= 1'b0;
             end else begin
               wait_count <= wait_count + 1'b1;
             end

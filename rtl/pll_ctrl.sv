@@ -11,6 +11,7 @@ module pll_ctrl (
     output logic [1:0] preset_sel,
     output logic       pump_en,
     output logic       pd,
+    output logic       tap_pre,        // shorts the taps' reference filter, analog switch
     output logic       locked,
     output logic       lol,
     output logic       cal_done,
@@ -78,6 +79,7 @@ module pll_ctrl (
       .div_start(div_start), .div_numerator(div_numerator), .div_denominator(div_denominator),
       .div_done(div_done), .div_quotient(div_quotient),
       .bank(bank_cal), .icp(icp_cal), .preset(preset), .preset_sel(preset_sel), .pump_en(pump_en),
+      .tap_pre(tap_pre),
       .state(state), .locked(locked_ref), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
       .trim_diff(trim_diff), .code_step(code_step), .code_error(code_error), .lock_error(lock_error)
   );

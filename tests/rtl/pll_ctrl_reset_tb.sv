@@ -10,24 +10,24 @@ module pll_ctrl_reset_tb;
   logic [5:0] icp;
   logic [1:0] preset_sel;
   logic [7:0] reg_rdata;
-  logic       preset, pump_en, pd, locked, lol, cal_done, cal_fail;
-  logic [27:0] outputs, unknown;
+  logic       preset, pump_en, pd, tap_pre, locked, lol, cal_done, cal_fail;
+  logic [28:0] outputs, unknown;
 
   pll_ctrl dut (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb_clk(fb_clk), .cmp_lo(1'b0), .cmp_hi(1'b0),
       .bank(bank), .icp(icp), .preset(preset), .preset_sel(preset_sel), .pump_en(pump_en), .pd(pd),
-      .locked(locked), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
+      .tap_pre(tap_pre), .locked(locked), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
       .reg_addr(4'd0), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata(reg_rdata)
   );
 
-  assign outputs = {bank, icp, preset, preset_sel, pump_en, pd, locked, lol, cal_done, cal_fail, reg_rdata};
+  assign outputs = {bank, icp, preset, preset_sel, pump_en, pd, tap_pre, locked, lol, cal_done, cal_fail, reg_rdata};
 
   always #5 clk_ref = !clk_ref;
   always #4.9 if (fb_running) fb_clk = !fb_clk;
 
   task automatic sample(input string when);
     int count = 0;
-    for (int index = 0; index < 28; index++) begin
+    for (int index = 0; index < 29; index++) begin
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
         unknown[index] = 1'b1;
         count++;

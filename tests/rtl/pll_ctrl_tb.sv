@@ -14,12 +14,12 @@ module pll_ctrl_tb;
   logic [5:0] icp;
   logic [1:0] preset_sel;
   logic [7:0] reg_rdata;
-  logic       preset, pump_en, pd, locked, lol, cal_done, cal_fail;
+  logic       preset, pump_en, pd, tap_pre, locked, lol, cal_done, cal_fail;
 
   pll_ctrl dut (
       .clk_ref(clk_ref), .rst_n(rst_n), .fb_clk(fb_clk), .cmp_lo(cmp_lo), .cmp_hi(cmp_hi),
       .bank(bank), .icp(icp), .preset(preset), .preset_sel(preset_sel), .pump_en(pump_en), .pd(pd),
-      .locked(locked), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
+      .tap_pre(tap_pre), .locked(locked), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
       .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata)
   );
 
@@ -119,6 +119,17 @@ module pll_ctrl_tb;
   bit  locked_seen;
 
   always @(posedge locked) locked_seen = 1'b1;
+
+  // TAP PRECHARGE EDGES
+  // tap_pre drives an analog switch, so every edge outside reset must fall on a reference edge.
+  realtime ref_edge_at, released_at, tap_rose_at, tap_fell_at;
+  int      tap_pre_stray = 0;
+
+  always @(posedge clk_ref) ref_edge_at = $realtime;
+  always @(posedge rst_n) released_at = $realtime;
+  always @(posedge tap_pre) tap_rose_at = $realtime;
+  always @(negedge tap_pre) tap_fell_at = $realtime;
+  always @(tap_pre) if (rst_n === 1'b1 && $realtime != ref_edge_at) tap_pre_stray++;
 
   task automatic check(input string what, input bit pass);
     if (pass) begin
@@ -651,6 +662,99 @@ module pll_ctrl_tb;
     end_case();
   endtask
 
+  // Follows tap_pre cycle by cycle until calibration ends. It must be high exactly while the sequencer is in
+  // Bias and low while the counter is busy. Returns the cycles from the fall of tap_pre to the first count's
+  // enable, and from that enable to the first rise of bank bit 3, which ends the first search count.
+  task automatic follow_precharge(output bit follows_state, output bit low_in_counts, output int fall_to_count,
+                                  output int count_to_decision);
+    int  taken;
+    bit  fallen, counting, decided;
+    follows_state = 1'b1;
+    low_in_counts = 1'b1;
+    fall_to_count = -1;
+    count_to_decision = -1;
+    fallen = 1'b0;
+    counting = 1'b0;
+    decided = 1'b0;
+    taken = 0;
+    while (taken < 40000 && !cal_done && !cal_fail) begin
+      if (tap_pre !== (dut.sequencer.state == 4'd0)) follows_state = 1'b0;
+      if (tap_pre !== 1'b0 && dut.counter.phase != 2'd0) low_in_counts = 1'b0;
+      if (fallen && !counting && dut.counter.count_en) begin
+        counting = 1'b1;
+        count_to_decision = 0;
+      end
+      if (fallen && !counting) fall_to_count++;
+      if (counting && !decided) begin
+        if (bank[3]) decided = 1'b1;
+        else count_to_decision++;
+      end
+      if (!fallen && !tap_pre) begin
+        fallen = 1'b1;
+        fall_to_count = 0;
+      end
+      cycles(1);
+      taken++;
+    end
+  endtask
+
+  // tap_pre after reset release, through calibration and lock, and after a restart and a power-down.
+  task automatic case_tap_precharge;
+    bit  follows_state, low_in_counts, ok;
+    int  fall_to_count, count_to_decision, taken;
+    real high_cycles;
+    realtime written_at;
+    start_case("tap_precharge");
+    linear_codes(2.70e9, 17.0e6);
+    tap_pre_stray = 0;
+    reset_all(150.0e6);
+    check("tap_pre high at reset release", tap_pre === 1'b1 && tap_rose_at <= released_at);
+    follow_precharge(follows_state, low_in_counts, fall_to_count, count_to_decision);
+    high_cycles = (tap_fell_at - released_at) / 10.0;
+    check($sformatf("tap_pre high for %0.1f cycles from reset release", high_cycles),
+          high_cycles >= 128.0 && high_cycles <= 132.0);
+    check("tap_pre high exactly while the sequencer is in Bias", follows_state);
+    check("tap_pre low in every calibration count", low_in_counts);
+    check($sformatf("first count %0d cycles after tap_pre fell", fall_to_count), fall_to_count >= 200);
+    $display("tap_precharge: first search count decided %0d cycles after its enable", count_to_decision);
+    check($sformatf("first count decided %0d cycles after its enable (1024 cycles and 5 to 12 more)",
+                    count_to_decision), count_to_decision >= 1029 && count_to_decision <= 1036);
+    wait_locked(5000, taken);
+    check("locked", locked && !tap_pre);
+    low_in_counts = 1'b1;
+    for (int cycle = 0; cycle < 3000; cycle++) begin
+      if (tap_pre !== 1'b0) low_in_counts = 1'b0;
+      cycles(1);
+    end
+    check("tap_pre low through the lock windows", low_in_counts && locked);
+
+    write_reg(RegRestart, 8'd0);
+    cycles(2);
+    check("tap_pre high after a restart", tap_pre === 1'b1 && dut.sequencer.state == 4'd0);
+    follow_precharge(follows_state, low_in_counts, fall_to_count, count_to_decision);
+    high_cycles = (tap_fell_at - tap_rose_at) / 10.0;
+    check($sformatf("tap_pre high for %0.1f cycles after the restart", high_cycles),
+          high_cycles >= 128.0 && high_cycles <= 130.0);
+    check("after the restart: high exactly in Bias, low in every count", follows_state && low_in_counts);
+    check($sformatf("after the restart: first count %0d cycles after tap_pre fell", fall_to_count),
+          fall_to_count >= 200);
+    check("calibrated again", cal_done && !cal_fail);
+
+    write_reg(RegControl, 8'h01);
+    cycles(500);
+    check("tap_pre high while pd holds the sequencer in Bias", pd && tap_pre === 1'b1);
+    write_reg(RegControl, 8'h00);
+    written_at = $realtime;
+    follow_precharge(follows_state, low_in_counts, fall_to_count, count_to_decision);
+    high_cycles = (tap_fell_at - written_at) / 10.0;
+    check($sformatf("tap_pre high for %0.1f cycles after the power-down write", high_cycles),
+          high_cycles >= 127.0 && high_cycles <= 130.0);
+    check("after power-down: high exactly in Bias, low in every count, first count 200 cycles on",
+          follows_state && low_in_counts && fall_to_count >= 200 && cal_done);
+    check($sformatf("%0d edges of tap_pre off the reference edges", tap_pre_stray), tap_pre_stray == 0);
+    end_case();
+  endtask
+
   // RUN
   initial begin
     seed = 1;
@@ -684,6 +788,7 @@ module pll_ctrl_tb;
     case_override_during_calibration();
     case_trim_quotient_clamped();
     case_comparator();
+    case_tap_precharge();
 
     $display("rtl_cases = %0d", cases);
     $display("rtl_failures = %0d", failed_cases);
