@@ -96,12 +96,52 @@ proc model_sweep {params temp code} {
     return [model_figures meas.step resolution sweep.vcd fitted.txt]
 }
 
-# Cold start from reset; fscale below 1 shifts the oscillator out of reach.
+# TAPS' REFERENCE
+# The taps' block bench at this corner. Its filter values go into every cold start, and its figures are
+# returned for printing.
+set model_taps {}
+
+proc model_tapref {} {
+    global model_cpu model_taps
+    set model_cpu [expr {$model_cpu + [spice benches/blocks/tapref.sp tapref.log]}]
+    set figures [dict create]
+    foreach line [split [read_file tapref.log] "\n"] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s+=\s+([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    set names {ref_final_v vtap_final_v tapref_power_mw follower_pm_deg tap_error_3u28 tap_error_13u5
+        tap_r_source_ohm tap_r_filter_ohm tap_c_filter_pf}
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            model_fail "tapref.sp printed no $name: see [file join [pwd] tapref.log]"
+        }
+    }
+    if {!([dict get $figures tap_r_source_ohm] > 0 && [dict get $figures tap_r_filter_ohm] > 0
+            && [dict get $figures tap_c_filter_pf] > 0 && [dict get $figures ref_final_v] > 0)} {
+        model_fail "the taps' filter values are not all above zero: see [file join [pwd] tapref.log]"
+    }
+    set model_taps [dict create tap_ref_v [dict get $figures ref_final_v] \
+        tap_r_source [dict get $figures tap_r_source_ohm] tap_r_filter [dict get $figures tap_r_filter_ohm] \
+        tap_c_filter [expr {[dict get $figures tap_c_filter_pf] * 1e-12}]]
+    set results [dict create]
+    foreach name $names {
+        dict set results tapref_$name [dict get $figures $name]
+    }
+    return $results
+}
+
+# Cold start from reset; fscale below 1 shifts the oscillator out of reach. Needs model_tapref first.
 proc model_coldstart {params temp tag {fscale 1}} {
-    model_settings $params [dict create temp_c $temp fscale $fscale tstop 320u tafter 2u]
+    global model_taps
+    if {![dict size $model_taps]} {
+        model_fail "the cold start needs the taps' filter values: run model_tapref first"
+    }
+    model_settings $params [dict merge $model_taps [dict create temp_c $temp fscale $fscale tstop 320u tafter 2u]]
     set seconds [model_spice coldstart.sp coldstart_$tag.log]
     file rename -force coldstart.txt coldstart_$tag.txt
     file rename -force coldstart.vcd coldstart_$tag.vcd
+    file rename -force coldstart_taps.txt coldstart_taps_$tag.txt
     return $seconds
 }
 
@@ -206,6 +246,8 @@ proc model_scenarios {own} {
     }
 
     set results [model_sweep model_params_$own_tag.spice $own [model_param model_params_$own_tag.spice osc_code_ref]]
+    set results [dict merge $results [model_tapref]]
+    set top_tap [dict get $results tapref_vtap_final_v]
 
     set choices {}
     foreach tag $order {
@@ -213,6 +255,8 @@ proc model_scenarios {own} {
         model_coldstart model_params_$tag.spice $temp $tag
         set lock($tag) [model_figures meas.coldstart lock $tag coldstart_$tag.txt coldstart_$tag.vcd]
         set results [dict merge $results $lock($tag)]
+        set results [dict merge $results [model_figures meas.coldstart taps $tag coldstart_taps_$tag.txt \
+            model_params_$tag.spice $top_tap]]
         lappend choices $temp coldstart_$tag.txt coldstart_$tag.vcd
     }
     dict set results coldstart_us [dict get $lock($own_tag) coldstart_${own_tag}_us]
@@ -244,6 +288,7 @@ proc logic_model_cases {{params ""}} {
     }
     model_build
     model_sweep $params 27 [model_param $params osc_code_ref]
+    model_tapref
     model_coldstart $params 27 case_lock
     set shift [model_figures meas.coldstart shift sweep.txt]
     model_coldstart $params 27 case_fail [dict get $shift fscale]

@@ -3,7 +3,7 @@ import math
 import sys
 
 from meas.ramp import read_vcd
-from meas.step import frequency, parameters
+from meas.step import frequency, parameters, slope
 from meas.table import MeasureError, figure, read_values
 
 RECORD_NAMES = ["end_s", "release_s", "cal_done_s", "cal_fail_s", "locked_s", "release_vctrl_v", "final_vctrl_v"]
@@ -17,6 +17,7 @@ SEARCH_WINDOW = 1024    # cycles of each search count
 TRIM_K = 6144
 REF_HZ = 1e8
 DIVIDE = 24
+TAP_NAMES = ["tap_pre_fall_s", "tap_count_start_s", "tap_error_start", "tap_error_count_max"]
 
 
 def final(changes, name, end):
@@ -200,9 +201,46 @@ def case_lines(checks, prefix):
     return lines, sum(1 for _, passed, _ in checks if not passed)
 
 
+# TAPS AT THE FIRST COUNT
+# A relative error e of the taps' reference moves every tap by e times its voltage, so e times the top tap
+# times the largest local gain bounds the oscillator's error. One count of a search window is f_ref * N / window.
+
+def largest_gain(values, low=0.2, high=1.6, points=57):
+    """Largest local gain of the fitted oscillator over every code and vctrl low to high, in Hz/V."""
+    grid = [low + (high - low) * index / (points - 1) for index in range(points)]
+    return max(abs(slope(values, code, volts)) for code in range(32) for volts in grid)
+
+
+def tap_lines(tag, pairs, values, top_tap_v):
+    found = dict(pairs)
+    if len(pairs) != len(TAP_NAMES) or set(found) != set(TAP_NAMES):
+        raise MeasureError(f"the taps' records need each of {', '.join(TAP_NAMES)} once")
+    if not top_tap_v > 0:
+        raise MeasureError(f"top tap of {top_tap_v} V")
+    if not found["tap_pre_fall_s"] > 0 or not found["tap_count_start_s"] > found["tap_pre_fall_s"]:
+        raise MeasureError(f"tap_pre fell at {found['tap_pre_fall_s']:g} s and the first count began at "
+                           f"{found['tap_count_start_s']:g} s")
+    if not (found["tap_error_start"] >= 0 and found["tap_error_count_max"] >= 0):
+        raise MeasureError(f"taps' error {found['tap_error_start']:g} at the count's start and "
+                           f"{found['tap_error_count_max']:g} over it")
+    # The largest over the count is read between time points and can fall just below the start's value.
+    largest = max(found["tap_error_start"], found["tap_error_count_max"])
+    gain = largest_gain(values)
+    error_hz = largest * top_tap_v * gain
+    count_hz = REF_HZ * DIVIDE / SEARCH_WINDOW
+    return [figure(f"tap_pre_fall_{tag}_us", found["tap_pre_fall_s"] * 1e6),
+            figure(f"tap_count_start_{tag}_us", found["tap_count_start_s"] * 1e6),
+            figure(f"tap_error_start_{tag}", found["tap_error_start"]),
+            figure(f"tap_error_count_{tag}", largest),
+            figure(f"tap_gain_max_{tag}_mhz_v", gain / 1e6),
+            figure(f"tap_freq_error_{tag}_mhz", error_hz / 1e6),
+            figure(f"tap_freq_error_{tag}_counts", error_hz / count_hz)]
+
+
 USAGE = """usage: python3 -m meas.coldstart lock TAG coldstart.txt coldstart.vcd
        python3 -m meas.coldstart choices choices.json TEMP coldstart.txt coldstart.vcd [TEMP ...]
        python3 -m meas.coldstart rules TAG model_params.spice
+       python3 -m meas.coldstart taps TAG coldstart_taps.txt model_params.spice TOP_TAP_V
        python3 -m meas.coldstart shift sweep.txt
        python3 -m meas.coldstart cases sweep.txt lock.txt lock.vcd fail.txt fail.vcd"""
 
@@ -225,6 +263,13 @@ def main(argv):
             return 0
         if len(argv) == 4 and argv[1] == "rules":
             print("\n".join(rule_lines(argv[2], argv[3])))
+            return 0
+        if len(argv) == 6 and argv[1] == "taps":
+            try:
+                top_tap_v = float(argv[5])
+            except ValueError:
+                raise MeasureError(f"not a voltage: {argv[5]}") from None
+            print("\n".join(tap_lines(argv[2], read_values(argv[3], TAP_NAMES), parameters(argv[4]), top_tap_v)))
             return 0
         if len(argv) == 3 and argv[1] == "shift":
             print(figure("fscale", shift(sweep(read_values(argv[2], SWEEP_NAMES))), 6))

@@ -4,6 +4,8 @@
 .csparam tstep_cs={tstep}
 .csparam tstop_cs={tstop}
 .csparam tmax_cs={tmax}
+.csparam half_vdd_cs={vdd/2}
+.csparam tap_ref_cs={tap_ref_v}
 .option method=trap
 
 vtemp temp 0 {temp_c}
@@ -27,13 +29,23 @@ arst [rst] [rst_d] start_bridge
 * CONTROLLER
 actrl [rst_d ref_d fb_d cmp_lo_d cmp_hi_d]
 + [bank4_d bank3_d bank2_d bank1_d bank0_d icp5_d icp4_d icp3_d icp2_d icp1_d icp0_d
-+ preset_d sel1_d sel0_d pump_en_d pd_d locked_d lol_d cal_done_d cal_fail_d] controller
++ preset_d sel1_d sel0_d pump_en_d pd_d tap_pre_d locked_d lol_d cal_done_d cal_fail_d] controller
 .model controller d_cosim simulation="./ctrl_cosim.so" delay=100p
 abank [bank4_d bank3_d bank2_d bank1_d bank0_d] [bank4 bank3 bank2 bank1 bank0] bank_dac
 .model bank_dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-acodes [icp5_d icp4_d icp3_d icp2_d icp1_d icp0_d preset_d sel1_d sel0_d]
-+ [icp5 icp4 icp3 icp2 icp1 icp0 preset sel1 sel0] code_dac
+acodes [icp5_d icp4_d icp3_d icp2_d icp1_d icp0_d preset_d sel1_d sel0_d tap_pre_d]
++ [icp5 icp4 icp3 icp2 icp1 icp0 preset sel1 sel0 tap_pre] code_dac
 .model code_dac dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
+
+* TAPS' REFERENCE
+* The filter ahead of the taps' follower, with the values that the taps' block bench measured at this corner.
+* The reference steps on at reset release, and tap_pre shorts the filter resistor.
+vtap_on tap_source 0 pwl(0 0 97.5n 0 97.501n {tap_ref_v})
+rtap_source tap_source tap_ref {tap_r_source}
+rtap_filter tap_ref tap_filt {tap_r_filter}
+ctap_filter tap_filt 0 {tap_c_filter}
+stap_pre tap_ref tap_filt tap_pre 0 tap_switch
+.model tap_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
 * STATUS COPIES
 * The late copies cross half way tafter after lock or failure, where the run stops.
@@ -51,12 +63,12 @@ set num_threads=1
 set tstep_v = "$&tstep_cs"
 set tstop_v = "$&tstop_cs"
 set tmax_v = "$&tmax_cs"
-save vctrl pump_en_a locked_a cal_done_a cal_fail_a locked_late cal_fail_late
+save vctrl pump_en_a locked_a cal_done_a cal_fail_a locked_late cal_fail_late bank3 tap_pre tap_filt
 stop when v(locked_late) > 0.5
 stop when v(cal_fail_late) > 0.5
 tran $tstep_v $tstop_v 0 $tmax_v
 eprvcd -t 1e-15 bank4_d bank3_d bank2_d bank1_d bank0_d icp5_d icp4_d icp3_d icp2_d icp1_d icp0_d
-+ preset_d sel1_d sel0_d pump_en_d locked_d lol_d cal_done_d cal_fail_d > coldstart.vcd
++ preset_d sel1_d sel0_d pump_en_d tap_pre_d locked_d lol_d cal_done_d cal_fail_d > coldstart.vcd
 
 * RECORDS
 * Every figure starts at -1, which a failed measure leaves in place.
@@ -84,6 +96,28 @@ print cal_fail_s >> coldstart.txt
 print locked_s >> coldstart.txt
 print release_vctrl_v >> coldstart.txt
 print final_vctrl_v >> coldstart.txt
+
+* TAPS AT THE FIRST COUNT
+* Bank bit 3 first rises when the first search count is decided, 1032 reference cycles after its enable
+* rose (the RTL case tap_precharge holds that latency).
+let decision_s = -1
+let tap_pre_fall_s = -1
+let tap_count_start_s = -1
+let tap_error_start = -1
+let tap_error_count_max = -1
+meas tran tap_pre_fall_s when v(tap_pre)=0.5 fall=1
+meas tran decision_s when v(bank3)=$&half_vdd_cs rise=1
+if decision_s > 0
+  let tap_count_start_s = decision_s - 10.32u
+  let tap_count_end_s = tap_count_start_s + 10.24u
+  let tap_error = abs(v(tap_filt) / $&tap_ref_cs - 1)
+  meas tran tap_error_start find tap_error at=$&tap_count_start_s
+  meas tran tap_error_count_max max tap_error from=$&tap_count_start_s to=$&tap_count_end_s
+end
+print tap_pre_fall_s > coldstart_taps.txt
+print tap_count_start_s >> coldstart_taps.txt
+print tap_error_start >> coldstart_taps.txt
+print tap_error_count_max >> coldstart_taps.txt
 rusage all
 .endc
 .end

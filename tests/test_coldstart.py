@@ -3,6 +3,7 @@ import json
 import pytest
 
 from meas import coldstart
+from meas.step import slope
 from meas.table import MeasureError, read_values
 from tests.test_ramp import vcd
 
@@ -150,3 +151,72 @@ def test_rules_from_a_parameter_file(tmp_path, capsys):
     assert coldstart.main(["coldstart", "rules", "room", str(tmp_path / "p.spice")]) == 1
     assert "preset_v3" in capsys.readouterr().err
     assert coldstart.main(["coldstart", "rules", "room", str(tmp_path / "none.spice")]) == 1
+
+
+# TAPS AT THE FIRST COUNT
+
+def linear_inverse(gain_at_centre=150e6, f_centre=2.4e9):
+    """Fitted values at 27 C whose 1/f^2 falls linearly with vctrl, the same on every code."""
+    values = {"model_temp": 27.0, "osc_code_ref": 16.0}
+    for name in ("cold", "room", "hot"):
+        for order in range(7):
+            values[f"osc_{name}_{order}"] = 0.0
+    for bit in range(5):
+        values[f"osc_kb{bit}"] = 0.0
+    values["osc_room_0"] = f_centre ** -2
+    values["osc_room_1"] = -2 * gain_at_centre * f_centre ** -3
+    return values
+
+
+def test_largest_gain_at_the_top_of_the_span():
+    # 1/f^2 = c0 + c1 u gives df/du = -c1 / 2 (c0 + c1 u)^-1.5, rising with u: the largest lies at 1.575 V,
+    # the last grid point whose central difference is not clamped at 1.6 V
+    values = linear_inverse()
+    c0, c1 = values["osc_room_0"], values["osc_room_1"]
+    expected = -c1 / 2 * (c0 + c1 * 0.675) ** -1.5
+    assert coldstart.largest_gain(values) == pytest.approx(expected, rel=1e-3)
+    assert slope(values, 5, 0.9) == pytest.approx(150e6, rel=1e-3)
+
+
+def tap_pairs(**changes):
+    found = dict({"tap_pre_fall_s": 1.4e-6, "tap_count_start_s": 5.5e-6, "tap_error_start": 2.5e-3,
+                  "tap_error_count_max": 2.5e-3}, **changes)
+    return list(found.items())
+
+
+def test_tap_bound_known_answer(monkeypatch):
+    # 0.004 of 1.45 V at 400 MHz/V is 2.32 MHz, 0.99 of a 1024-cycle count (2.34375 MHz)
+    monkeypatch.setattr(coldstart, "largest_gain", lambda values: 400e6)
+    lines = coldstart.tap_lines("room", tap_pairs(tap_error_start=0.003, tap_error_count_max=0.004), {}, 1.45)
+    found = dict(line.split(" = ") for line in lines)
+    assert float(found["tap_count_start_room_us"]) == pytest.approx(5.5)
+    assert float(found["tap_freq_error_room_mhz"]) == pytest.approx(2.32, rel=1e-3)
+    assert float(found["tap_freq_error_room_counts"]) == pytest.approx(0.98987, rel=1e-3)
+    assert float(found["tap_error_count_room"]) == pytest.approx(0.004)
+    # the start's value counts when the count's largest reads lower, in either order
+    lines = coldstart.tap_lines("room", tap_pairs(tap_error_start=0.004, tap_error_count_max=0.003), {}, 1.45)
+    found = dict(line.split(" = ") for line in lines)
+    assert float(found["tap_error_count_room"]) == pytest.approx(0.004)
+    assert float(found["tap_freq_error_room_mhz"]) == pytest.approx(2.32, rel=1e-3)
+
+
+def test_tap_records_must_be_whole_and_ordered(monkeypatch):
+    monkeypatch.setattr(coldstart, "largest_gain", lambda values: 400e6)
+    with pytest.raises(MeasureError, match="once"):
+        coldstart.tap_lines("room", tap_pairs()[:3], {}, 1.45)
+    with pytest.raises(MeasureError, match="first count"):
+        coldstart.tap_lines("room", tap_pairs(tap_count_start_s=-1), {}, 1.45)
+    with pytest.raises(MeasureError, match="first count"):
+        coldstart.tap_lines("room", tap_pairs(tap_pre_fall_s=6e-6), {}, 1.45)
+    with pytest.raises(MeasureError, match="error"):
+        coldstart.tap_lines("room", tap_pairs(tap_error_start=-1), {}, 1.45)
+    with pytest.raises(MeasureError, match="top tap"):
+        coldstart.tap_lines("room", tap_pairs(), {}, 0)
+
+
+def test_tap_command_rejects_a_garbled_file(tmp_path, capsys):
+    (tmp_path / "taps.txt").write_text("tap_pre_fall_s = 1.4e-06\ntap_count_start_s = oops\n")
+    assert coldstart.main(["coldstart", "taps", "room", str(tmp_path / "taps.txt"),
+                           "tests/cases/model_params_room.spice", "1.45"]) == 1
+    assert coldstart.main(["coldstart", "taps", "room", str(tmp_path / "missing.txt"),
+                           "tests/cases/model_params_room.spice", "1.45"]) == 1

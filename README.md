@@ -14,7 +14,7 @@ measured oscillator gain, releases the loop and watches its lock. The datasheet 
               │    └─ fb ◄─ /3 ◄─ /2 ◄─ /2 ◄─ /2 ◄──────┼──────────────────── clk_div
               │                  │ │        └─► WINCMP ──┼─► lo, hi
               └──────────────► CONTROLLER (sequencer, band search, gain trim, lock, registers)
-                                 icp[5:0], preset, preset_sel, pump_en, bank[4:0], pd
+                                 icp[5:0], preset, preset_sel, pump_en, bank[4:0], pd, tap_pre
  BIAS (constant-gm core, start-up leg, V_GS/R term) feeds the core tail, pump, replica buffer, buffer and comparators.
 ```
 

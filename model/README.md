@@ -9,7 +9,7 @@ sources and measurements.
 
 | Deck | Run | Writes |
 |---|---|---|
-| `coldstart.sp` | reset, calibration at production windows and lock through the controller, stopped 2 µs after `locked` or `cal_fail` (320 µs at most) | `coldstart.txt`, `coldstart.vcd` |
+| `coldstart.sp` | reset, calibration at production windows and lock through the controller, stopped 2 µs after `locked` or `cal_fail` (320 µs at most), with the taps' reference filter | `coldstart.txt`, `coldstart.vcd`, `coldstart_taps.txt` |
 | `step.sp` | fixed code and icp, vctrl and C1 preset, reference 0.5 ns behind the feedback clock, pump on from the first reference edge | `step.vcd` (turned into `model_edges.txt`), `vctrl.txt` |
 | `ramp.sp` | locked on a fixed code, temperature to the other extreme over 20 µs and back | `ramp.vcd`, `ramp_window.txt` |
 | `sweep.sp` | every code at the three hold voltages, and 2 µs on one code at two resolutions | `sweep.txt`, `sweep.vcd`, `fitted.txt` |
@@ -25,6 +25,23 @@ source. vctrl reaches u through the measured pole and zero of the varactor gates
 vctrl is a nonlinear capacitor from vctrl to ground. u is held inside the fitted span of 0.2 to 1.6 V, which
 matters only while the filter charges from zero after reset. The phase is `idt(f)` in carrier cycles.
 OpenVAF ignores the initial condition of `idt`, so a start phase is added outside the integral.
+
+## Taps' reference
+
+The cold start carries a copy of the filter ahead of the taps' follower: a source at the reference's final
+value behind the reference's own resistance, the filter resistor with a switch across it that `tap_pre`
+closes, and the capacitance on the filter node. The taps' block bench (`benches/blocks/tapref.sp`) runs in
+the same bench at the same corner and gives the four values from the filter node's impedance at 10 Hz and
+1 MHz with `tap_pre` low and high. The source steps on at reset release, so the bias block's own start-up
+is left to the block bench, which powers the bias, the reference, the follower and the ladder up from 0 V.
+The values come from the corner's own temperature and serve the cold starts at both extremes.
+
+The deck takes the first search count's start from the first rise of bank bit 3, which comes 1032 reference
+cycles after the count's enable (the RTL case `tap_precharge` checks that latency). It records the filter
+node's relative error at that start and its largest value over the count. `meas.coldstart taps` turns the
+largest into a bound on the oscillator's error: the error times the top tap's voltage times the largest local
+gain of the fitted oscillator over every code and 0.2 to 1.6 V, printed in MHz and in counts of a 1024-cycle
+search window (2.34 MHz).
 
 ## Resolution
 
