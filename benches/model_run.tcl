@@ -125,8 +125,10 @@ proc model_tapref {} {
         tap_r_source [dict get $figures tap_r_source_ohm] tap_r_filter [dict get $figures tap_r_filter_ohm] \
         tap_c_filter [expr {[dict get $figures tap_c_filter_pf] * 1e-12}]]
     set results [dict create]
-    foreach name $names {
-        dict set results tapref_$name [dict get $figures $name]
+    foreach {name printed} {ref_final_v tapref_final_v vtap_final_v tapref_top_tap_v tapref_power_mw tapref_power_mw
+            follower_pm_deg tapref_follower_pm_deg tap_error_3u28 tapref_error_3u28
+            tap_error_13u5 tapref_error_13u5} {
+        dict set results $printed [dict get $figures $name]
     }
     return $results
 }
@@ -247,7 +249,7 @@ proc model_scenarios {own} {
 
     set results [model_sweep model_params_$own_tag.spice $own [model_param model_params_$own_tag.spice osc_code_ref]]
     set results [dict merge $results [model_tapref]]
-    set top_tap [dict get $results tapref_vtap_final_v]
+    set top_tap [dict get $results tapref_top_tap_v]
 
     set choices {}
     foreach tag $order {
