@@ -4,19 +4,21 @@
 * process and temperature, about 0.9 V. It is taken at 0.9 V and not at the top tap, because a mirror
 * from 1.71 V cannot source into 1.45 V without leaving saturation.
 xmp_diode i_tap i_tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 10 uA sink
-xmp_ref ref i_tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 uA, so the reference's own resistance precharges the filter in 0.15 us
+xmp_ref ref i_tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 uA, so that the reference's own resistance can precharge the filter
 xr_ref ref vss vss sky130_fd_pr__res_high_po w=1 l=54.3 $ 18 kOhm for 0.9 V
 
 * FILTER
-* A 7.7 kHz pole, far below the loop bandwidth, keeps the bias block's noise off the taps.
-xr_filter ref filt vss sky130_fd_pr__res_xhigh_po w=0.35 l=350 $ 2.6 MOhm with the narrow-line correction
-xc_filter filt vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF
+* A 7.7 kHz pole, far below the loop bandwidth, keeps the bias block's noise off the taps. The capacitor
+* is small and the resistor large, so that the precharge settles in about 0.1 us at ss, where 8 pF left
+* 1.5 % at the end of bias settling.
+xr_filter ref filt vss sky130_fd_pr__res_xhigh_po w=0.35 l=933 $ 6.9 MOhm with the narrow-line correction
+xc_filter filt vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
 
 * PRECHARGE
 * tap_pre is asserted by the controller during bias settling and shorts the filter resistor, so
-* the filter settles with the reference's 18 kOhm instead of 2.6 MOhm.
-xmp_pre ref tap_pre_b filt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_pre ref tap_pre filt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the filter settles with the reference's 18 kOhm instead of 6.9 MOhm.
+xmp_pre ref tap_pre_b filt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_pre ref tap_pre filt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_inv tap_pre_b tap_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_inv tap_pre_b tap_pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
