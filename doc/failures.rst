@@ -930,3 +930,77 @@ Second .noise stopped ngspice
    before it and alters its sources again, because the reset undoes every alter. The replica node is a port
    of the pump core, so it is named by the pump (xpump.rep); a source on xpump.xcore.rep made a new floating
    node.
+
+Varactor taps off the supply
+----------------------------
+
+The taps now come from the bias block's pump reference current times a poly resistor, low-pass filtered and
+buffered by a follower into the tank's ladder, and the top section's diffusions sit on their own tap (design
+review T1, T8, Q1 to Q4). The notes below come from development runs, on the schematic tank unless they say
+otherwise.
+
+Reference at the top tap out of saturation
+   A 50 µA mirror into 29 kΩ was to give the 1.45 V top tap directly. At 1.71 V the mirror kept only 0.26 V
+   across it, and the reference followed the supply at 0.37 V/V (1.36 to 1.43 V at tt, -40 °C). The reference
+   is now taken at 0.9 V, where the mirror stays saturated, and the follower holds the middle tap (tap_b) at it
+   by driving the top of the ladder. The top tap is the reference times the ladder's ratio, which the poly
+   holds over corners.
+
+Follower noise above the review's figure
+   With a 25 µA tail the follower gave 20 nV/√Hz at 1 MHz on tap_b and took 0.157 ps (7.4 % of the variance)
+   in the noise bench, against about 0.1 ps in design review Q2, so the oscillator and the taps together came
+   to 0.409 ps against the plan's 0.4 ps. The follower's first stage now runs at 100 µA with input devices
+   twice as large, which halves its thermal noise (10 nV/√Hz at 1 MHz on tap_b), and its compensation was
+   doubled to 5 pF for the higher gain.
+
+Filter resistor noiseless in .noise
+   The kit writes the res_xhigh_po body as a voltage-dependent expression, which ngspice treats as
+   noiseless, so only the filter's two heads showed in the noise bench. The bench adds the body's thermal
+   noise as the heads' noise times the body-to-heads resistance ratio, read by forcing 10 nA through the
+   resistor, and fails on any other res_xhigh_po whose body is missing.
+
+Filter resistor above its nominal value
+   The filter's res_xhigh_po at 0.35 µm reads 2.57 MΩ at tt where its length gave 2.1 MΩ, because of the
+   kit's narrow-line correction. The pole was 7.7 kHz, not 9 kHz. The comments give the measured value.
+
+Precharge too short at ss
+   With an 8 pF filter, 128 cycles of ``tap_pre`` from power-up left the taps 1.47 % short at 3.28 µs and
+   1.0 % at 13.5 µs at ss (``block_tapref``), because the precharge runs through the reference's own 31 kΩ and
+   the switch and the bias takes about 0.3 µs to start. The filter is now 3 pF with 6.9 MΩ (the same pole),
+   with a switch twice as wide. The taps are then within 0.012, 0.019 and 0.019 % at 3.28 µs at tt, ss and ff.
+
+Tap gain read before the follower settled
+   The noise bench's first tap-gain run used 30 ns windows, and the follower takes about 20 ns to settle after
+   a step. The windows are now 70 ns, read over their last 20 ns, each step against the windows on either side.
+
+Temperature sweeps at the corner's temperature
+   The locked code's sweeps at -40 and 125 °C in ``vco_tune`` gave the corner's own curve, because the deck set
+   the temperature option before ``reset``, which takes the netlist's ``.temp`` back. The option is now set
+   after the reset.
+
+Tank Q deck on the old ports
+   ``vco_tune`` failed on ``tank_g_s =`` with no number, because its AC deck still instantiated the tank with
+   the ports it had before the ladder moved to vtap. The deck now holds the ladder's top at the follower's
+   level from the sweeps.
+
+Phase margin at ss on the flat curve
+   The flatter curve raised the local gain at 0.4 V on the code trimmed at 125 °C and run at -40 °C, and the
+   margin at ss fell to 50.75° at 2.49 MHz (model, extracted tank). The filter's R came down 3 % and C1 went
+   up 20 %, which the loop equations on the fitted blocks put at 52.6° with 1.11 MHz of lowest bandwidth at
+   ss.
+
+Supply ripple deck held vctrl low
+   The supply-ripple deck held vctrl through 1 GΩ, and the varactor wells' leakage pulled it 0.24 V low. It
+   now holds vctrl through 1 MΩ, which leaves 0.3 mV of offset beside about 650 Ω on vctrl at 100 MHz.
+
+ADC clock cycle missing in the supply measurement
+   Some mismatch samples lost an ADC clock cycle, because the buffer passes its first cycles only as the
+   amplitude grows after the kick. Edges are read only within 0.8 ns of the judged window.
+
+Supply still pushes through the core
+   With the taps off vdd the pushing at tt is -68 MHz/V within 1 ns of a step and -33 MHz/V static (extracted
+   tank, development run), against -78 MHz/V before. At 100 MHz the core's common mode, which follows vdd
+   through its PMOS pair, couples onto vctrl, a high-impedance node there with 0.2 pF of MIM, and gives
+   0.79 MHz of FM for 10 mV at tt. The tap follower passes half the ripple to vtap but gives only 77 kHz. The
+   spur from 10 mV of reference-rate ripple is -44.6 dBc at the oscillator and -32 to -37 dBc at the ADC clock,
+   where the buffer's delay modulation adds about 2.7 ps peak for 10 mV (``signoff/pending``).
