@@ -35,7 +35,7 @@ controller's RTL runs through d_cosim.
              ▲       ▲ ▲      │ LPF        ▲ bank[4:0]                │
              └─ fb ◄─┼─┼──── /24 ◄────────┼─────────────────────── clk_div
                      │ │      └─► WINCMP ─┼─► lo, hi
-    ref ─────────► pll_ctrl: icp[5:0], preset, preset_sel[1:0], pump_en, bank[4:0], pd
+    ref ─────────► pll_ctrl: icp[5:0], preset, preset_sel[1:0], pump_en, bank[4:0], pd, tap_pre
 
 Pins of the joined IP
 ~~~~~~~~~~~~~~~~~~~~~
@@ -115,6 +115,11 @@ The nets that join the two macros:
      - ``pd``
      - 1
      - bias power-down
+   * - ``tap_pre``
+     - ``tap_pre``
+     - 1
+     - shorts the varactor taps' reference filter while asserted, through the controller's bias settling
+       (and while ``pd`` holds the controller there)
    * - ``vctrl``
      -
      - 1
