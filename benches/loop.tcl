@@ -75,22 +75,40 @@ if {$env(SIGNOFF_CORNER) in $whole_corners} {
     set settle [settle_run $params $code $icp $vstart $tstop]
     set transistor [model_figures meas.step settle_edges.txt settle_vctrl.txt]
     puts stderr "loop: ten cycles on transistors from [dict get $settle settle_vctrl_final_v] V"
-    set check [check_run $code $icp [dict get $settle settle_vctrl_final_v] [dict get $settle settle_offset_ps]e-12]
+    set check [check_run $params $code $icp [dict get $settle settle_vctrl_final_v] \
+        [dict get $settle settle_offset_ps]e-12]
     set results [dict merge $results $settle $check]
     dict set results transistor_vctrl_v [dict get $check check_vctrl_final_v]
-    # The lock figure stands only where the transistor cycles counted right and corrected the right way.
-    if {[dict get $check check_count_ok] == 1 && [dict get $check check_sign_ok] == 1} {
+    # The lock figure stands only where the transistor cycles counted right and corrected the right way, by
+    # the model's amount within 25 %.
+    if {[dict get $check check_count_ok] == 1 && [dict get $check check_sign_ok] == 1
+            && [dict get $check check_size_ok] == 1} {
         dict set results lock_error_ps [dict get $settle settle_lock_error_ps]
     } else {
-        puts stderr "loop: the ten transistor cycles failed their count or sign check, so no lock figure is given"
+        puts stderr "loop: the ten transistor cycles failed their count, sign or size check, so no lock figure is given"
     }
     set seconds [expr {[dict get $settle settle_cpu_s] + [dict get $check check_cpu_s]}]
     dict set results form 2
 }
 
+# OSCILLATOR IN MOTION
+set vlock [dict get $results transistor_vctrl_v]
+puts stderr "loop: oscillator in motion on transistors and on the model, code $code around $vlock V"
+set motion [motion_run $params $code $icp $vlock]
+set results [dict merge $results $motion]
+set seconds [expr {$seconds + [dict get $motion motion_cpu_s]}]
+
 # MODEL AGAINST TRANSISTORS
-dict set results transistor_settle_ns [dict get $transistor settle_ns]
-dict set results transistor_overshoot_pct [dict get $transistor overshoot_pct]
+# In the two-run form the settling and overshoot set against the model's are the settling run's, whose
+# oscillator and divider are the model's own, and they are printed under that run's name.
+if {[dict get $results form] == 2} {
+    puts stderr "loop: two-run form at $env(SIGNOFF_CORNER): settle_mismatch_pct, overshoot_mismatch_pct and\
+        lock_error_ps come from the settling run on the fitted oscillator and divider; the transistor oscillator\
+        is judged by the ten check_ cycles and the motion_ figures"
+}
+set against [expr {[dict get $results form] == 1 ? "transistor" : "settle_run"}]
+dict set results ${against}_settle_ns [dict get $transistor settle_ns]
+dict set results ${against}_overshoot_pct [dict get $transistor overshoot_pct]
 dict set results settle_mismatch_pct [mismatch_pct [dict get $step settle_ns] [dict get $transistor settle_ns]]
 dict set results overshoot_mismatch_pct \
     [mismatch_pct [dict get $step overshoot_pct] [dict get $transistor overshoot_pct]]

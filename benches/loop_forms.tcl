@@ -128,7 +128,7 @@ proc settle_run {params code icp vctrl0 tstop} {
 # placed where the locked offset (lock_offset, s, feedback after reference) puts it, phase_error (s) late
 # in one run and early in the other. The first reference edge runs with the pump off and the next cycles
 # are judged.
-proc check_run {code icp vlock lock_offset {phase_error 50e-12} {cycles 10}} {
+proc check_run {params code icp vlock lock_offset {phase_error 50e-12} {cycles 10}} {
     global env
     if {![info exists env(SIGNOFF_VDD)]} {
         forms_fail "SIGNOFF_VDD is not set"
@@ -140,8 +140,71 @@ proc check_run {code icp vlock lock_offset {phase_error 50e-12} {cycles 10}} {
 
     file delete check_late.txt check_early.txt check_supply.txt
     set seconds [spice benches/loop_check.sp loop_check.log]
-    set figures [model_figures meas.check check_late.txt check_early.txt $env(SIGNOFF_VDD) $lock_offset $cycles]
+    set model [check_model $params $code $icp $vlock $lock_offset $phase_error $cycles]
+    set figures [model_figures meas.check check_late.txt check_early.txt $env(SIGNOFF_VDD) $lock_offset $cycles \
+        check_model_late.txt check_model_early.txt {*}[dict get $model refs]]
     set figures [dict merge $figures [model_figures meas.lock supply check_supply.txt $env(SIGNOFF_VDD)]]
-    dict set figures check_cpu_s [format %.1f $seconds]
+    dict set figures check_model_cpu_s [format %.1f [dict get $model cpu_s]]
+    dict set figures check_cpu_s [format %.1f [expr {$seconds + [dict get $model cpu_s]}]]
+    return $figures
+}
+
+# The same ten cycles on the model: its step run from vlock, the reference placed as in the transistor runs
+# against the model's own first feedback edge. Leaves check_model_late.txt and check_model_early.txt.
+proc check_model {params code icp vlock lock_offset phase_error cycles} {
+    set temp [model_param $params model_temp]
+    set values [dict merge [code_bits $code $icp] [dict create temp_c $temp vctrl_start $vlock c1_start $vlock \
+        tstep 50p tstop 45n tref 0]]
+    model_settings $params $values
+    set seconds [model_spice step.sp check_model_first.log]
+    set first [dict get [model_figures meas.step first step_first.vcd 20e-9] first_fb_s]
+    set refs {}
+    foreach {name sign} {late 1 early -1} {
+        set tref [expr {$first - $lock_offset + $sign * $phase_error}]
+        dict set values tref $tref
+        dict set values tstop [expr {$tref + $cycles * 10e-9 + 4e-9}]
+        model_settings $params $values
+        file delete step_wave.txt
+        set seconds [expr {$seconds + [model_spice step.sp check_model_$name.log]}]
+        file rename -force step_wave.txt check_model_$name.txt
+        lappend refs $tref
+    }
+    return [dict create refs $refs cpu_s $seconds]
+}
+
+# OSCILLATOR IN MOTION
+# The transistor oscillator with its bias, taps, buffer and divider at the locked code, vctrl stepped by
+# twice the step from vlock - step up and down around vlock, then the fitted oscillator on the same
+# waveform. Each level is held five of the fitted pole's time constants or more.
+proc motion_run {params code icp vlock {step 0.05} {hold 50e-9} {start 30e-9}} {
+    set low [format %.6g [expr {$vlock - $step}]]
+    set high [format %.6g [expr {$vlock + $step}]]
+    set points [list 0 $vlock]
+    set moment $start
+    foreach level [list $low $high $low $high] {
+        lappend points [format %.6g $moment] [lindex $points end] [format %.6g [expr {$moment + 0.2e-9}]] $level
+        set moment [expr {$moment + $hold}]
+    }
+    set tstop [format %.6g $moment]
+    set stream [open motion_vctrl.spice w]
+    puts $stream "vmotion vctrl 0 pwl([join $points])"
+    close $stream
+    set stream [open motion_start.spice w]
+    forms_codes $stream $code $icp
+    puts $stream ".param vlock=$vlock tstop=$tstop"
+    close $stream
+
+    file delete motion_steps.txt motion_held.txt motion_model_steps.txt motion_model_held.txt
+    set seconds [spice benches/loop_motion.sp loop_motion.log]
+    # The model runs at the transistors' 10 ps, so that its current on vctrl integrates to its charge between
+    # the carrier's crossings as theirs does.
+    set temp [model_param $params model_temp]
+    model_settings $params [dict merge [code_bits $code $icp] \
+        [dict create temp_c $temp vlock $vlock tstop $tstop tstep 10p tmax 10p]]
+    set model_seconds [model_spice motion.sp motion_model.log]
+    set figures [model_figures meas.motion motion_steps.txt motion_held.txt motion_model_steps.txt \
+        motion_model_held.txt]
+    dict set figures motion_step_mv [format %.4g [expr {2e3 * $step}]]
+    dict set figures motion_cpu_s [format %.1f [expr {$seconds + $model_seconds}]]
     return $figures
 }

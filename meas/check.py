@@ -3,9 +3,12 @@ import sys
 from meas.table import MeasureError, figure, read
 
 COLUMNS = ["time", "v(ref)", "v(fb)", "v(xpll.clk_div)", "v(vctrl)"]
+MODEL_COLUMNS = ["time", "v(vctrl)"]
 CARRIER_CYCLES = 24     # carrier cycles per feedback cycle
 WINDOW_S = 0.5e-9       # averaging window of a vctrl reading at the end of a run, over the carrier ripple
 AFTER_S = 1.5e-9        # vctrl is read this far from a reference edge, clear of the pump pulses
+REF_PERIOD_S = 10e-9
+SIZE_PCT = 25           # largest mismatch of the correction against the model's
 
 
 def rising(times, values, level):
@@ -61,6 +64,41 @@ def run(rows, vdd, cycles):
             "count": sum(counts), "count_ok": None not in matched and all(count == CARRIER_CYCLES for count in counts)}
 
 
+def correction(times, vctrl, first, last):
+    """vctrl just after the last judged reference edge less vctrl just before the first."""
+    return (mean(times, vctrl, last + AFTER_S, last + AFTER_S + WINDOW_S)
+            - mean(times, vctrl, first - AFTER_S - WINDOW_S, first - AFTER_S))
+
+
+def size_figures(late_rows, early_rows, model_late_rows, model_early_rows, vdd, cycles, model_refs):
+    """The correction of the late run less that of the early run, against the same from the model's runs.
+
+    Taking the difference removes what both runs share: the oscillator's own error at the start vctrl and the
+    pump's transients. The model's reference edges lie every 10 ns from the given first edge, which runs with
+    the pump off as the transistors' first edge does."""
+    corrections = []
+    for rows in (late_rows, early_rows):
+        one = run(rows, vdd, cycles)
+        corrections.append(correction(one["times"], one["vctrl"], one["ref"][1], one["ref"][-1]))
+    model = []
+    for rows, first in zip((model_late_rows, model_early_rows), model_refs):
+        times = [row["time"] for row in rows]
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise MeasureError("time does not increase through the model's run")
+        model.append(correction(times, [row["v(vctrl)"] for row in rows], first + REF_PERIOD_S,
+                                first + cycles * REF_PERIOD_S))
+    transistor, predicted = corrections[0] - corrections[1], model[0] - model[1]
+    if transistor == 0:
+        raise MeasureError("the late and early runs end with the same correction")
+    mismatch = abs(predicted - transistor) / abs(transistor) * 100
+    return [figure("check_correction_late_mv", corrections[0] * 1e3),
+            figure("check_correction_early_mv", corrections[1] * 1e3),
+            figure("check_correction_mv", transistor * 1e3),
+            figure("check_model_correction_mv", predicted * 1e3),
+            figure("check_correction_mismatch_pct", mismatch),
+            figure("check_size_ok", int(mismatch <= SIZE_PCT))]
+
+
 def figures(late_rows, early_rows, vdd, lock_offset, cycles):
     """The reference runs phase_error behind the locked position in one run and ahead of it in the other.
 
@@ -114,8 +152,9 @@ def number(text, name):
 
 
 def main(argv):
-    if len(argv) != 6:
-        print("usage: python3 -m meas.check check_late.txt check_early.txt VDD LOCK_OFFSET_S CYCLES", file=sys.stderr)
+    if len(argv) != 10:
+        print("usage: python3 -m meas.check check_late.txt check_early.txt VDD LOCK_OFFSET_S CYCLES "
+              "model_late.txt model_early.txt MODEL_REF_LATE_S MODEL_REF_EARLY_S", file=sys.stderr)
         return 2
     try:
         vdd = number(argv[3], "VDD")
@@ -123,7 +162,11 @@ def main(argv):
         cycles = number(argv[5], "CYCLES")
         if cycles != int(cycles) or cycles < 1:
             raise MeasureError(f"CYCLES must be a positive whole number: {argv[5]}")
-        lines = figures(read(argv[1], COLUMNS), read(argv[2], COLUMNS), vdd, lock_offset, int(cycles))
+        model_refs = [number(argv[8], "MODEL_REF_LATE_S"), number(argv[9], "MODEL_REF_EARLY_S")]
+        late, early = read(argv[1], COLUMNS), read(argv[2], COLUMNS)
+        lines = figures(late, early, vdd, lock_offset, int(cycles))
+        lines += size_figures(late, early, read(argv[6], MODEL_COLUMNS), read(argv[7], MODEL_COLUMNS), vdd,
+                              int(cycles), model_refs)
     except MeasureError as error:
         print(f"check: {error}", file=sys.stderr)
         return 1

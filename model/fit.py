@@ -324,6 +324,12 @@ def curve(run, path):
     levels = plateaus(times, volts)[1:]
     if len(levels) < 6:
         raise MeasureError(f"{path}: {len(levels)} vctrl steps found")
+    return staircase_steps(edges, times, current, levels, path)
+
+
+def staircase_steps(edges, times, current, levels, path, drift=None):
+    """Steps of curve() from the carrier's rising crossings, the vctrl current and the levels after the
+    first. drift(t), if given, is taken off every period's frequency."""
     starts = [start for start, _, _ in levels]
     mids, freqs = [], []
     for (start, end, level) in levels:
@@ -331,7 +337,7 @@ def curve(run, path):
         if len(chosen) < 8:
             raise MeasureError(f"{path}: {len(chosen)} carrier periods on the {level:.3f} V step")
         mids += [(t0 + t1) / 2 for t0, t1 in chosen]
-        freqs += [1 / (t1 - t0) for t0, t1 in chosen]
+        freqs += [1 / (t1 - t0) - (drift((t0 + t1) / 2) if drift else 0.0) for t0, t1 in chosen]
     tau, solution, at_edge = staircase(mids, freqs, starts)
 
     samples = [t for t in edges if any(start + STEP_SKIP_S <= t <= end for start, end, _ in levels)]

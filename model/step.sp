@@ -67,6 +67,10 @@ end
 save vctrl
 tran $tstep_v $tstop_v 0 $tmax_v
 eprvcd -t 1e-15 ref_d fb_d > step.vcd
+* The loop bench's ten-cycle check reads vctrl at its own times.
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.txt v(vctrl)
 
 * VCTRL
 * Averaged over each reference cycle from the first reference edge of the step.

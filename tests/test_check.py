@@ -1,5 +1,6 @@
 from bisect import bisect_right
 import math
+from pathlib import Path
 
 import pytest
 
@@ -153,13 +154,64 @@ def test_bad_wave_file_fails(name):
         read(f"tests/cases/{name}", check.COLUMNS)
 
 
+def model_wave(path, rows, shift=0.0):
+    """The model's record of a run: vctrl alone, its reference edges moved by shift."""
+    lines = ["time v(vctrl)"] + [f"{row['time'] + shift:.6e} {row['v(vctrl)']:.7f}" for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return read(path, check.MODEL_COLUMNS)
+
+
+def sizes(tmp_path, model_gain=1e8, shift=2e-9, late_by=0.0):
+    """Transistor pair at 1e8 V/s of phase error, the model's pair at model_gain with its edges shift later;
+    late_by moves the model's reference edges as given to the measurement."""
+    rows = pair(tmp_path, shrinking(-50e-12), shrinking(50e-12))
+    model = pair(tmp_path / "model", shrinking(-50e-12), shrinking(50e-12), gain=model_gain)
+    model = [model_wave(tmp_path / f"model_{name}.txt", one, shift) for name, one in zip(("late", "early"), model)]
+    lines = check.size_figures(*rows, *model, VDD, 10, [FIRST_REF + shift + late_by] * 2)
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def test_correction_known_size(tmp_path):
+    (tmp_path / "model").mkdir()
+    got = sizes(tmp_path)
+    # every cycle steps vctrl by 1e8 V/s times its error; the late and early runs differ by twice the sum
+    expected = 2 * sum(shrinking(-50e-12)) * 1e8 * 1e3
+    assert got["check_correction_mv"] == pytest.approx(expected, rel=0.01)
+    assert got["check_correction_late_mv"] == pytest.approx(expected / 2, rel=0.01)
+    assert got["check_model_correction_mv"] == pytest.approx(expected, rel=0.01)
+    assert got["check_correction_mismatch_pct"] < 1
+    assert got["check_size_ok"] == 1
+
+
+@pytest.mark.parametrize("model_gain, mismatch, ok", [(1.2e8, 20, 1), (1.3e8, 30, 0), (0.7e8, 30, 0)])
+def test_correction_size_against_the_model(tmp_path, model_gain, mismatch, ok):
+    (tmp_path / "model").mkdir()
+    got = sizes(tmp_path, model_gain)
+    assert got["check_correction_mismatch_pct"] == pytest.approx(mismatch, abs=0.5)
+    assert got["check_size_ok"] == ok
+
+
+def test_model_run_too_short_fails(tmp_path):
+    (tmp_path / "model").mkdir()
+    with pytest.raises(MeasureError, match="outside the run"):
+        sizes(tmp_path, late_by=PERIOD)
+
+
 def test_command_line_rejects_bad_input(tmp_path):
     pair(tmp_path, shrinking(-50e-12), shrinking(50e-12))
     late, early = str(tmp_path / "late.txt"), str(tmp_path / "early.txt")
-    assert check.main(["check", late, early, "1.8", "0", "10"]) == 0
-    assert check.main(["check", late, early, "1.8", "0", "ten"]) != 0
-    assert check.main(["check", late, early, "vdd", "0", "10"]) != 0
-    assert check.main(["check", late, "tests/cases/check_garbled.txt", "1.8", "0", "10"]) != 0
+    model = [str(tmp_path / "model_late.txt"), str(tmp_path / "model_early.txt")]
+    for path, source in zip(model, (late, early)):
+        model_wave(Path(path), read(source, check.COLUMNS))
+    refs = [f"{FIRST_REF:g}"] * 2
+    assert check.main(["check", late, early, "1.8", "0", "10", *model, *refs]) == 0
+    assert check.main(["check", late, early, "1.8", "0", "10"]) != 0
+    assert check.main(["check", late, early, "1.8", "0", "ten", *model, *refs]) != 0
+    assert check.main(["check", late, early, "vdd", "0", "10", *model, *refs]) != 0
+    assert check.main(["check", late, "tests/cases/check_garbled.txt", "1.8", "0", "10", *model, *refs]) != 0
+    assert check.main(["check", late, early, "1.8", "0", "10", model[0], "tests/cases/check_garbled.txt", *refs]) != 0
+    assert check.main(["check", late, early, "1.8", "0", "10", model[0], str(tmp_path / "none.txt"), *refs]) != 0
+    assert check.main(["check", late, early, "1.8", "0", "10", *model, "5e-9", "soon"]) != 0
 
 
 def test_final_vctrl_is_the_last_cycle_of_both_runs(tmp_path):
