@@ -92,7 +92,8 @@ if {$env(SIGNOFF_CORNER) in $whole_corners} {
 }
 
 # OSCILLATOR IN MOTION
-set vlock [dict get $results transistor_vctrl_v]
+# Around the vctrl where the loop locked: the whole transistor loop's, or the settling run's in the two-run form.
+set vlock [dict get $results [expr {[dict get $results form] == 1 ? "transistor_vctrl_v" : "settle_vctrl_final_v"}]]
 puts stderr "loop: oscillator in motion on transistors and on the model, code $code around $vlock V"
 set motion [motion_run $params $code $icp $vlock]
 set results [dict merge $results $motion]

@@ -15,9 +15,10 @@
 .csparam cycles_cs={cycles}
 .option method=trap
 * The dynamic nodes of the TSPC dividers float at DC, so the operating point fails and the start
-* levels of vctrl and C1 are lost. 100 MOhm from every node to ground lets it converge at every corner,
-* and it takes about 40 uV from vctrl over the two runs.
-.option rshunt=1e8
+* levels of vctrl and C1 are lost. A shunt from every node to ground lets it converge. It must stay far
+* above the taps' 2.1 MOhm filter resistor: 100 MOhm pulled the reference 2 % low and ran the oscillator
+* 15 MHz fast at ss, so the cycles started far from lock.
+.option rshunt=1e11
 
 * SUPPLY AND CONTROL LEVELS
 vdd vdd 0 {vdd}

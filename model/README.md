@@ -10,11 +10,13 @@ sources and measurements.
 | Deck | Run | Writes |
 |---|---|---|
 | `coldstart.sp` | reset, calibration at production windows and lock through the controller, stopped 2 µs after `locked` or `cal_fail` (320 µs at most) | `coldstart.txt`, `coldstart.vcd` |
-| `step.sp` | fixed code and icp, vctrl and C1 preset, reference 0.5 ns behind the feedback clock, pump on from the first reference edge | `step.vcd` (turned into `model_edges.txt`), `vctrl.txt` |
+| `step.sp` | fixed code and icp, vctrl and C1 preset, reference 0.5 ns behind the feedback clock, pump on from the first reference edge | `step.vcd` (turned into `model_edges.txt`), `vctrl.txt`, `step_wave.txt` |
 | `ramp.sp` | locked on a fixed code, temperature to the other extreme over 20 µs and back | `ramp.vcd`, `ramp_window.txt` |
+| `motion.sp` | the oscillator alone on vctrl at a fixed code, driven with the loop bench's vctrl steps and then held, at 10 ps steps | `motion_model_steps.txt`, `motion_model_held.txt` |
 | `sweep.sp` | every code at the three hold voltages, and 2 µs on one code at two resolutions | `sweep.txt`, `sweep.vcd`, `fitted.txt` |
 
-`benches/model_run.tcl` drives them. The measurements are `meas/coldstart.py`, `meas/step.py` and
+`benches/model_run.tcl` drives them, and the loop bench runs `step.sp` and `motion.sp` for its checks against
+the transistor oscillator (`benches/loop_forms.tcl`). The measurements are `meas/coldstart.py`, `meas/step.py` and
 `meas/ramp.py`.
 
 ## Oscillator
