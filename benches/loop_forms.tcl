@@ -1,7 +1,7 @@
-# TWO-RUN FORM OF THE CLOSED-LOOP CHECK
+# TWO-RUN FORM OF THE CLOSED-LOOP CHECK AND THE OSCILLATOR IN MOTION
 # Procs for the loop bench, called after benches/run.tcl and benches/model_run.tcl in the bench's folder.
 # Every figure they return names its run: settle_ for the settling run, check_ for the ten cycles on
-# transistors.
+# transistors and the model's prediction of them, motion_ for the oscillator in motion.
 
 proc forms_fail {message} {
     puts stderr "loop_forms: $message"
@@ -173,9 +173,11 @@ proc check_model {params code icp vlock lock_offset phase_error cycles} {
 }
 
 # OSCILLATOR IN MOTION
-# The transistor oscillator with its bias, taps, buffer and divider at the locked code, vctrl stepped by
-# twice the step from vlock - step up and down around vlock, then the fitted oscillator on the same
-# waveform. Each level is held five of the fitted pole's time constants or more.
+# The transistor oscillator with its bias, taps, buffer and divider at the locked code, then the fitted
+# oscillator, both driven with the same vctrl: vlock while the oscillator starts, then vlock - step,
+# vlock + step, vlock - step and vlock + step, each held for `hold`. The steps after the first are judged.
+# A hold of 50 ns also covers the ladder taps' recovery from each step, 15 to 20 ns in a development run at
+# ss on the schematic tank, which the model's 20 ns staircase largely misses.
 proc motion_run {params code icp vlock {step 0.05} {hold 50e-9} {start 30e-9}} {
     set low [format %.6g [expr {$vlock - $step}]]
     set high [format %.6g [expr {$vlock + $step}]]

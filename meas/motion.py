@@ -12,7 +12,10 @@ LEVEL_S = 20e-9         # the held run's frequency is read over its last 20 ns
 
 
 def columns(rows, names):
-    return [[row[name] for row in rows] for name in names]
+    found = [[row[name] for row in rows] for name in names]
+    if not all(math.isfinite(value) for column in found for value in column):
+        raise MeasureError(f"a value of {', '.join(names)} is not a finite number")
+    return found
 
 
 def increasing(times, path):

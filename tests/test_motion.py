@@ -177,3 +177,13 @@ def test_oscillator_that_stops_fails(files, tmp_path):
     dead.write_text("time vd vctrl_v ivctrl fb_v\n" + "".join(f"{k * 1e-9:.6e} 0.0 0.9 0 0\n" for k in range(230)))
     with pytest.raises(MeasureError, match="did not start"):
         motion.figures(str(dead), files["held"], files["model_steps"], files["model_held"])
+
+
+def test_nan_fails(files, tmp_path):
+    text = open(files["model_held"]).read().splitlines()
+    words = text[50].split()
+    text[50] = " ".join([words[0], "nan"] + words[2:])
+    bad = tmp_path / "nan.txt"
+    bad.write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError, match="not a finite number"):
+        motion.figures(files["steps"], files["held"], files["model_steps"], str(bad))
