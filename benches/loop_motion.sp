@@ -11,6 +11,10 @@
 .csparam tstop_cs={tstop}
 .csparam vlock_cs={vlock}
 .option method=trap
+* The dynamic nodes of the TSPC dividers float at DC, and the operating point fails at ff without a shunt
+* from every node to ground. The precharge switch holds the taps' filter at the reference against it, as
+* in the ten-cycle check.
+.option rshunt=1e8
 
 * SUPPLY AND BIAS
 * The pump's and comparators' mirror inputs stand in for those blocks' bias loads.
@@ -36,7 +40,7 @@ vb0 bank0 0 {b0*vdd}
 ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 
 xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn vco
-vpre tap_pre 0 0
+vpre tap_pre 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 * BUFFER, DIVIDER AND ADC INPUT
 xbuf vdd 0 outp outn i_buf clk_adc clk_div cml2cmos
