@@ -15,17 +15,16 @@
 .csparam cycles_cs={cycles}
 .option method=trap
 * The dynamic nodes of the TSPC dividers float at DC, so the operating point fails and the start
-* levels of vctrl and C1 are lost. 100 MOhm from every node to ground lets it converge at every corner,
-* and it takes about 40 uV from vctrl over the two runs.
-.option rshunt=1e8
+* levels of vctrl and C1 are lost. 1 GOhm from every node to ground lets it converge at ss and ff with the
+* taps' precharge on. 100 MOhm failed at ff in that case and moved the bias block's currents by about 1 %.
+.option rshunt=1e9
 
 * SUPPLY AND CONTROL LEVELS
 vdd vdd 0 {vdd}
 vpd pd 0 0
-* The shunt on the taps' filter node would pull the taps' reference several percent low against the
-* filter's 2.1 MOhm, and the oscillator ran 15 MHz fast at ss. The precharge switch holds the filter at
-* the reference through the operating point and opens at 1 ns, after which the shunt moves it by about
-* 1 mV a microsecond.
+* The shunt on the taps' filter node pulls the taps' reference low against the filter's 2.1 MOhm (2 % at
+* ss with 100 MOhm, where the oscillator then ran 15 MHz fast). The precharge switch holds the filter at
+* the reference through the operating point and opens at 1 ns, and the filter holds its level over the run.
 vtap_pre tap_pre 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 vb4 bank4 0 {b4*vdd}
 vb3 bank3 0 {b3*vdd}
