@@ -36,7 +36,8 @@ xmp_out vtap first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=20 ad=1.45 a
 
 * COMPENSATION
 * The top tap's 10 pF sets the second pole near 300 MHz. Miller compensation with a nulling resistor
-* gives 7 to 26 MHz of loop bandwidth and at least 84 degrees over corners, supply and temperature.
-xc_comp first comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+* gives 11 to 35 MHz of loop bandwidth and at least 58 degrees over corners, supply and temperature, so
+* that the top tap recovers from the varactors' charge within about 15 ns at ss.
+xc_comp first comp sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF
 xr_comp comp vtap vss sky130_fd_pr__res_high_po w=1 l=6 $ 2 kOhm
 .ends tapref

@@ -1004,3 +1004,26 @@ Supply still pushes through the core
    0.79 MHz of FM for 10 mV at tt. The tap follower passes half the ripple to vtap but gives only 77 kHz. The
    spur from 10 mV of reference-rate ripple is -44.6 dBc at the oscillator and -32 to -37 dBc at the ADC clock,
    where the buffer's delay modulation adds about 2.7 ps peak for 10 mV (``signoff/pending``).
+
+Ten-cycle check started out of lock
+   At ss the ten transistor cycles began with a -116.5 ps error for a -50 ps placement, and vctrl fell 114 mV
+   in both runs. The check deck's 100 MΩ node shunt loaded the taps' filter node, so the reference sat 2 % low
+   at ss and 8 % low at ff and the oscillator ran 15.4 MHz fast at ss. The precharge switch now holds the
+   filter at the reference through the operating point and opens at 1 ns, and the shunt is 1 GΩ, where the
+   operating point converges at ff with the dividers' floating nodes (1e7 moved the reference 7 %, 3e8
+   failed). The first error is then -51.3 ps and the correction within 5.6 % of the model's at ss.
+
+Motion run at ff without a shunt
+   The first motion run at ff read 43 % of gain mismatch and 57 % of capacitance mismatch. Its operating point
+   had failed with the divider in the deck, and the transient fallback left the taps' filter at 0.58 V against
+   a 0.91 V reference, so the oscillator ran at 2479 MHz. The motion deck takes the check deck's shunt and
+   precharge.
+
+Model's lead-lag against the oscillator in motion
+   The fitted pole and zero of the varactors' bias network missed the transistor oscillator's by 16.2 % at ss
+   and 18.7 % at ff (loop bench, schematic tank). Each 100 mV step of vctrl kicked the top tap by 1 to 2 mV,
+   and the follower, with a loop bandwidth of 7 MHz at ss, pulled it back over 15 to 20 ns, so the
+   transistors' step was not one lead-lag and its fitted pole moved with the hold (6.06 ns over 20 ns and
+   7.37 ns over 50 ns at ss), while the model's comes from 20 ns steps. The follower's compensation came down
+   from 5 to 2.5 pF, which doubles its loop bandwidth (11 to 35 MHz, at least 58°), and the mismatch at ss
+   fell to 4.5 % (loop bench, extracted tank, development run).
