@@ -15,14 +15,16 @@
 .csparam cycles_cs={cycles}
 .option method=trap
 * The dynamic nodes of the TSPC dividers float at DC, so the operating point fails and the start
-* levels of vctrl and C1 are lost. 1 GOhm from every node to ground lets it converge at ss and ff with the
-* taps' precharge on. 100 MOhm failed at ff in that case and moved the bias block's currents by about 1 %.
-.option rshunt=1e9
+* levels of vctrl and C1 are lost. A shunt from every node to ground lets it converge, but erratically in
+* its value: at ff with the taps' precharge on, 0.5, 1 and 2 GOhm each fell through to a transient
+* operating point that ran for over 15 CPU minutes at one locked vctrl or another, where 10 GOhm converged
+* in seconds. 100 MOhm also moved the bias block's currents by about 1 %.
+.option rshunt=1e10
 
 * SUPPLY AND CONTROL LEVELS
 vdd vdd 0 {vdd}
 vpd pd 0 0
-* The shunt on the taps' filter node pulls the taps' reference low against the filter's 2.1 MOhm (2 % at
+* The shunt on the taps' filter node pulls the taps' reference low against the filter's megohms (2 % at
 * ss with 100 MOhm, where the oscillator then ran 15 MHz fast). The precharge switch holds the filter at
 * the reference through the operating point and opens at 1 ns, and the filter holds its level over the run.
 vtap_pre tap_pre 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)

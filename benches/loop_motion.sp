@@ -14,7 +14,7 @@
 * The dynamic nodes of the TSPC dividers float at DC, and the operating point fails at ff without a shunt
 * from every node to ground. The precharge switch holds the taps' filter at the reference against it, as
 * in the ten-cycle check.
-.option rshunt=1e9
+.option rshunt=1e10
 
 * SUPPLY AND BIAS
 * The pump's and comparators' mirror inputs stand in for those blocks' bias loads.
