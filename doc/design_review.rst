@@ -37,8 +37,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - serious
      - Three varactor sections with staggered gate bias, local gain held to 0.88 to 1.12 of the chord.
      - ``vco_tune.gain_ratio_min`` and ``gain_ratio_max``; ``bandwidth_low`` and ``phase_margin`` in the model
-       bench. Since the oxide repair (L3) the ratio is 0.41 to 1.26 at ss on the extracted tank's fully swept
-       codes (CI of b7e760d), and ``bandwidth_low`` is open (T2).
+       bench. The oxide repair (L3) took the ratio to 0.41 to 1.26 at ss (CI of b7e760d), and the taps moved off
+       the supply (T1, T2) brought the locked code back to 0.77 to 1.24 at ss over both temperature extremes,
+       with ``bandwidth_low`` met at every corner (CI of ff2f106).
    * - S3
      - A pfet varactor with its diffusions on vctrl forms a channel above about 1.1 V at ss, so its gain collapses
        or reverses.
@@ -203,8 +204,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Off bank switch nodes reached 2.45 to 2.55 V against a grounded gate, the top varactor gates 2.18 V.
      - serious
      - Off switch nodes parked at vdd/2, top tap at 1.25 V, a flatter ``i_vco``, tail at 85 times its diode.
-     - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.830, 1.746 and
-       1.924 V at tt, ss and ff on the extracted tank (CI of b7e760d). The amplitude spans 0.34 to 1.24 V.
+       The top tap is now 1.45 V from the taps' own reference, with section c's diffusions on tap_d (T1).
+     - The project's row ``oxide`` and its goal (``vco_tune.oxide_max_v`` at most 1.98 V): 1.829, 1.746 and
+       1.924 V at tt, ss and ff on the extracted tank (CI of ff2f106). The amplitude spans 0.33 to 1.24 V.
    * - L4
      - 670 Ω gate resistors cost a third of the tank's Q.
      - serious
@@ -223,8 +225,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The ladder taps had no decoupling, and +20 mV on vdd moved code 16 by -62 MHz/V.
      - moderate
      - A 10 pF MIM on each tap.
-     - ``vco_tune`` prints the supply pushing within 5 ns of a step: -78, -62 and -77 MHz/V at tt, ss and ff (CI of b7e760d). No bench puts
-       reference-rate ripple on the supply yet (T8).
+     - ``vco_tune`` prints the supply pushing within 1 ns of a step and from the operating point at the higher
+       supply: -68, -51 and -68 MHz/V, and -32, -17 and -44 MHz/V, at tt, ss and ff (CI of ff2f106). The taps
+       now come from their own reference, and the pump bench applies reference-rate ripple to vdd (T8).
    * - L7
      - CI took 58 to 67 minutes, most of it three 50-minute transistor loops.
      - moderate
@@ -306,18 +309,26 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The planned fix for ``bandwidth_low`` (top tap at 1.45 V) takes the top varactor section's gate to about
        2.09 V against its own diffusions at ff cold, because the ladder is a fraction of vdd.
      - serious
-     - Varactor taps from a supply-independent reference, the top section's diffusions on a node that holds the
-       oxide, the amplitude capped near 1.0 V differential at tt and ff. Part of the flat tuning curve, not built
-       yet (``signoff/pending``, review_t1).
-     - The ``oxide`` row and its goal in ``vco_tune``, and the crossings at ff cold and hot.
+     - Varactor taps from a supply-independent reference (``circuits/tapref.spice``): the bias block's pump
+       reference current times the same poly gives 0.9 V, low-pass filtered and buffered by a follower that
+       drives the ladder's top, so the top tap sits at 1.45 V over corners and supply. Section c's diffusions
+       sit on their own tap (tap_d, 0.15 V). No regulated tail was needed: the largest oxide is a bank switch's,
+       and section c's gate reaches 1.80 V against its diffusions at ff (development run on the extracted tank).
+     - The ``oxide`` row and its goal in ``vco_tune``: 1.829, 1.746 and 1.924 V at tt, ss and ff (CI of
+       ff2f106). The crossings at ff cold and hot are to be rerun on the final blocks (``signoff/pending``,
+       corner_crossings).
    * - T2
      - No trim law closes ``bandwidth_low`` at ss: the local gain falls to 0.36 of the chord at 1.4 V and
        125 °C.
      - serious
-     - A flatter tuning curve (local gain at or above about 0.45 of the chord), after T1's tank change; the filter
-       and trim constant rechecked. Not built yet.
-     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner (``bandwidth_low`` open,
-       ``signoff/pending``).
+     - The flat tuning curve of T1's taps: the locked code's local gain over the chord stays within 0.82 to
+       1.17, 0.77 to 1.24 and 0.83 to 1.13 at tt, ss and ff over the corner's temperature and both extremes.
+       The filter's R came down 3 % and C1 went up 20 % for margin on the new curve; the trim constant is
+       unchanged.
+     - ``bandwidth_low`` 1.169, 1.132 and 1.262 MHz, lowest at 1.4 V trimmed at -40 °C and run at 125 °C;
+       ``bandwidth_high`` 2.37, 2.50 and 2.28 MHz; ``phase_margin`` 54.2, 52.3 and 55.3°, lowest at 0.4 to 0.5 V
+       trimmed at 125 °C and run at -40 °C (model, CI of ff2f106). The own rows ``gain_ratio_low`` and
+       ``gain_ratio_high`` with their goals hold the band of 0.5 to 1.3.
    * - T3
      - The pump-gain figures near lock came from a bench with 0.25 pF on vctrl where the loop has 2.8 to 7 pF,
        and the reset overlap was set on them. The overlap is the pump's noise duty.
@@ -341,10 +352,15 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - At ss and ff the settling run uses the model's own oscillator, so the model is never compared with the
        transistor oscillator in motion.
      - serious
-     - A transistor run of the oscillator in motion at each corner against ``osc.va``, and the ten transistor
-       cycles comparing the size of the correction. Part of the flat tuning curve, not built yet
-       (``signoff/pending``, review_t5).
-     - The loop bench at ss and ff (to be built).
+     - The loop bench runs the transistor oscillator in motion at every corner (bias, taps, buffer and divider at
+       the locked code, vctrl stepped 100 mV up and down with 50 ns holds) against ``osc.va`` driven by the
+       same steps, and fits local gain, pole, zero and capacitance on vctrl to both alike. The ten transistor
+       cycles compare the size of the vctrl correction with the model's step from the same start (within
+       25 %), and the two-run form prints its settling figures as the settling run's (``settle_run_``).
+     - The own row ``model_motion`` (at most 10 %): 71.5, 5.1 and 79.1 % at tt, ss and ff (CI of
+       ff2f106), missed at tt and ff in the pole and zero, whose fit is ill-conditioned where they lie within
+       about 15 % of each other; gain and capacitance agree within 2.4 and 1.3 % (``signoff/pending``). The
+       ten cycles' correction is within 8.1 and 7.9 % of the model's at ss and ff.
    * - T6
      - ``locked`` never came back after a stopped reference whose stop fell in the lock counter's arm phase.
      - moderate
@@ -362,9 +378,14 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The taps are fractions of vdd, so vdd acts on the tuning (-51 to -76 MHz/V), and no bench applies
        reference-rate ripple on vdd.
      - moderate
-     - Supply-independent taps (T1) and a spur figure with ripple on vdd. Not built yet
-       (``signoff/pending``, vco_supply_pushing).
-     - The pump or tuning bench at every corner (to be built).
+     - The taps come from the supply-independent reference (T1). The pump bench applies 10 mV of sine at
+       100 MHz to every block's vdd and gives the reference spur from the oscillator's FM and AM and the pump's
+       vctrl ripple, and ``vco_tune`` prints the pushing within 1 ns of a step, after 32 ns and from the
+       operating point at the higher supply.
+     - The own row ``supply_spur`` with its goal: -43.5, -44.0 and -43.6 dBc at tt, ss and ff (worst
+       sample, CI of ff2f106). Pushing -68, -51 and -68 MHz/V within 1 ns and -32, -17 and -44 MHz/V static,
+       now set by the core. At the ADC clock the buffer's delay modulation gives -32 to -37 dBc
+       (``signoff/pending``, supply_spur_adc).
    * - T9
      - The spur bench typed in code 8 at ss, where the loop chose 7.
      - minor
@@ -391,26 +412,35 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - A varactor tap fed by a bias current through poly is slow (0.6 to 1.9 µs), which puts a doublet inside
        the loop and drags the taps in the tuning benches.
      - serious
-     - A filtered reference buffered by a follower into a low-impedance ladder. Part of the flat tuning curve,
-       not built yet (``signoff/pending``, review_q1).
-     - A bench printing each tap's departure during the vctrl staircase (to be built).
+     - The filtered reference is buffered by a two-stage follower (11 to 35 MHz of loop bandwidth, at least
+       58°) into a ladder of 1.9 kΩ (0.75 mA) with 10 pF on each of its four taps.
+     - ``vco_tune``, ``vco_temp`` and the model's tuning deck print each tap's largest departure from its
+       operating point over the vctrl staircase: at most 19.9, 14.3 and 18.0 mV on the top tap and 7.6 mV on
+       the others in ``vco_tune`` at tt, ss and ff (CI of ff2f106). The motion check (T5) sees the rest.
    * - Q2
      - A fast tap taken straight from the bias block adds 0.25 to 2 ps of jitter.
      - serious
-     - As Q1, with the low-pass ahead of the follower. Not built yet (``signoff/pending``, review_q2).
-     - The noise bench with the taps' reference and follower among its sources (to be built).
+     - The low-pass (6.9 MΩ, 3 pF, 7.7 kHz) sits ahead of the follower, and the follower's first stage runs
+       at 100 µA, which gives 10 nV/√Hz at 1 MHz on tap_b.
+     - The ``noise`` bench carries the taps' reference, filter, follower and ladder as a source of their own:
+       0.099 ps, 2.7 % of the variance, in a jitter estimate of 0.607 ps (CI of ff2f106).
    * - Q3
      - The taps are still charging when the band search starts, so the search can end one code high.
      - serious
-     - The reference's low-pass precharged during bias settling. Not built yet (``signoff/pending``,
-       review_q3).
-     - A logic case and a model cold start with the taps' settling (to be built).
+     - The controller asserts ``tap_pre`` through its 128 cycles of bias settling, which shorts the filter's
+       resistor so that the filter settles through the reference's own resistance. The filter is 3 pF with
+       6.9 MΩ, because 8 pF left 1.5 % at ss.
+     - The RTL case ``tap_precharge`` (``logic``); ``block_tapref`` from power-up, with the taps within
+       0.012, 0.020 and 0.019 % at 3.28 µs at tt, ss and ff; the model's cold starts, whose first count
+       starts at 5.49 µs with the taps within 1.6e-6 of their value, under 0.0003 of a count (model, CI of
+       ff2f106).
    * - Q4
      - No bench would see a regulated amplitude, and the moved diffusions may make it unnecessary.
      - moderate
-     - Hold the oxide with the taps and the diffusion node; a regulated tail only if still needed, then
-       started in its held state in the benches. Not built yet.
-     - ``vco_tune`` and ``vco_start`` with the held amplitude printed (to be built).
+     - The oxide is held by the taps and section c's diffusion node, so no regulated tail was added and no
+       bench needs a held state. The buffer's duty at the smallest amplitudes is left to U5.
+     - The ``oxide`` row (T1) and ``vco_start`` at both temperature extremes: 0.559, 0.360 and 0.733 V at
+       tt, ss and ff (CI of ff2f106).
    * - Q5
      - The buses' resistance needs the metal's temperature coefficient and each unit's via stacks, and a check.
      - moderate
