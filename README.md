@@ -4,7 +4,9 @@ An integer-N charge-pump PLL that multiplies a 100 MHz reference by 24 and drive
 a high-speed ADC at 2.4 GHz. It runs from 1.8 V ±5 % over -40 to 125 °C. A cross-coupled LC oscillator with a
 5-bit switched MIM bank and a three-section accumulation varactor is centred by a fixed MIM, so that one bank
 code chosen at start-up holds lock over the whole temperature range. The pump's unit current is a PTAT plus
-a V_GS/R current through the same poly as the filter resistor, so its I·R stays flat over corners. A
+a V_GS/R current through the same poly as the filter resistor, so its I·R stays flat over corners. The same
+current through that poly, filtered and buffered, sets the varactor's gate taps, so the supply does not tune the
+oscillator through them and the tuning curve stays flat enough for one loop bandwidth at every corner. A
 controller clocked by the reference picks the bank code at vdd/2, trims the pump current against the
 measured oscillator gain, releases the loop and watches its lock. The datasheet is `doc/datasheet.rst`.
 
@@ -15,47 +17,52 @@ measured oscillator gain, releases the loop and watches its lock. The datasheet 
               │                  │ │        └─► WINCMP ──┼─► lo, hi
               └──────────────► CONTROLLER (sequencer, band search, gain trim, lock, registers)
                                  icp[5:0], preset, preset_sel, pump_en, bank[4:0], pd, tap_pre
- BIAS (constant-gm core, start-up leg, V_GS/R term) feeds the core tail, pump, replica buffer, buffer and comparators.
+ BIAS (constant-gm core, start-up leg, V_GS/R term) feeds the core tail, pump, replica buffer, buffer, comparators
+ and TAPREF (reference, precharged filter, follower), which drives the tank's varactor ladder.
 ```
 
 ## Results
 
 Every figure below comes from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of
-commit b7e760d (CI of b7e760d). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
+commit ff2f106 (CI of ff2f106). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
 capacitance only, with its parallel fingers merged by `make pex`) with its series resistance computed from the
 layout (`circuits/tank_buses.spice`, see Tank layout), and the schematics of the other blocks, or the model
-fitted to them. signoff labels these figures `schematic` because the other blocks have no layout. Rows not
-yet met are listed in `signoff/pending` with their reason.
+fitted to them. signoff labels these figures `schematic` because the other blocks have no layout. That run
+ended SIGNOFF FAIL on two rows that `signoff/pending` now lists with their reasons: `duty` at one ss sample and
+the project's `model_motion`.
 
 | Row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| tune_low | ≤ 2.34 GHz | 2.098 | 2.009 | 2.165 | extracted tank, `vco_tune` |
-| tune_high | ≥ 2.46 GHz | 2.713 | 2.658 | 2.736 | extracted tank, `vco_tune` |
-| code_overlap | ≥ 20 % | 86.7 | 81.7 | 88.4 | extracted tank, `vco_tune` |
-| start, smallest over -40 and 125 °C | ≥ 0.3 V | 0.560 | 0.361 | 0.733 | extracted tank, `vco_start` |
-| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.743, 1.224 | 0.739, 0.991 | 0.899, 1.148 | extracted tank, `vco_temp` |
-| ref_spur, 5 samples | ≤ -42 dBc | -72.1 | -75.3 | -72.2 | extracted tank, `pump` (worst sample, code by the band search) |
-| duty, 10 samples | 45 to 55 % | 48.4 to 51.0 | 48.4 to 53.7 | 48.0 to 49.7 | schematic, `buffer` (driven at the extracted tank's amplitudes) |
-| lock_typical, lock_corners | ≤ 5 ps | 0.754 | 0.255 | 0.646 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
-| power | ≤ 36 mW | 14.1 |  |  | extracted tank, `loop`, last 200 ns in lock |
-| bandwidth_low | ≥ 1 MHz | **0.737** | **0.641** | **0.887** | model of the extracted tank, `model` (open) |
-| bandwidth_high | ≤ 4 MHz | 2.36 | 2.47 | 2.26 | model, `model` |
-| phase_margin | ≥ 50° | 53.6 | 52.0 | 52.0 | model, `model` |
+| tune_low | ≤ 2.34 GHz | 2.097 | 2.004 | 2.167 | extracted tank, `vco_tune` |
+| tune_high | ≥ 2.46 GHz | 2.700 | 2.648 | 2.725 | extracted tank, `vco_tune` |
+| code_overlap | ≥ 20 % | 85.9 | 82.3 | 87.5 | extracted tank, `vco_tune` |
+| start, smallest over -40 and 125 °C | ≥ 0.3 V | 0.559 | 0.360 | 0.733 | extracted tank, `vco_start` |
+| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.659, 1.223 | 0.651, 1.181 | 0.739, 1.154 | extracted tank, `vco_temp` |
+| ref_spur, 5 samples | ≤ -42 dBc | -72.4 | -75.3 | -71.9 | extracted tank, `pump` (worst sample, code by the band search) |
+| duty, 10 samples | 45 to 55 % | 48.7 to 52.2 | **48.2 to 55.6** | 48.4 to 50.6 | schematic, `buffer` (driven at the extracted tank's amplitudes; open) |
+| lock_typical, lock_corners | ≤ 5 ps | 0.527 | 0.206 | 0.452 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| power | ≤ 36 mW | 14.5 |  |  | extracted tank, `loop`, last 200 ns in lock |
+| bandwidth_low | ≥ 1 MHz | 1.169 | 1.132 | 1.262 | model of the extracted tank, `model` |
+| bandwidth_high | ≤ 4 MHz | 2.37 | 2.50 | 2.28 | model, `model` |
+| phase_margin | ≥ 50° | 54.2 | 52.3 | 55.3 | model, `model` |
 | temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
-| model_settling | ≤ 20 % | 8.8 | 7.6 | 9.8 | model against transistors, `loop` |
-| model_overshoot | ≤ 20 % | 0.7 | 6.2 | 3.7 | model against transistors, `loop` |
-| jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 0.570 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
+| model_settling | ≤ 20 % | 10.1 | 13.2 | 4.5 | model against transistors, `loop` |
+| model_overshoot | ≤ 20 % | 0.2 | 7.7 | 4.0 | model against transistors, `loop` |
+| jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 0.607 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
 | logic_bench | 0 failures | 0 |  |  | model at tt and RTL, `logic` |
 | logic_reset | 0 unknown | 0 |  |  | RTL in Icarus, `logic_reset` |
-| flow_setup | ≥ 0 ns | 0.91 |  |  | routed controller, worst of its slow and fast corners, `flow` |
-| flow_hold | ≥ 0 ns | 0.09 |  |  | routed controller, `flow` |
+| flow_setup | ≥ 0 ns | 0.89 |  |  | routed controller, worst of its slow and fast corners, `flow` |
+| flow_hold | ≥ 0 ns | 0.10 |  |  | routed controller, `flow` |
 | flow_violations | 0 | 0 |  |  | routed controller, `flow` |
 
-The project holds three bounds of its own from the design review as rows:
+The project holds bounds of its own from the design review as rows, each with a goal:
 
 | Own row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.830 | 1.746 | 1.924 | extracted tank, `vco_tune` |
+| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.829 | 1.746 | 1.924 | extracted tank, `vco_tune` |
+| gain_ratio_low, gain_ratio_high (local gain over the chord of the locked code, corner and both temperature extremes) | 0.5 to 1.3 | 0.82, 1.17 | 0.77, 1.24 | 0.83, 1.13 | extracted tank, `vco_tune` |
+| supply_spur (10 mV at 100 MHz on vdd, worst of 5 samples) | ≤ -42 dBc | -43.5 | -44.0 | -43.6 | extracted tank, `pump` |
+| model_motion (fitted oscillator against the transistor oscillator in motion) | ≤ 10 % | **71.5** | 5.1 | **79.1** | model against transistors, `loop` (open) |
 | replica_margin (pump's replica buffer) | ≥ 60° | 77.7 | 76.4 | 78.0 | schematic, AC run in `model` |
 | buffer_clock (smallest input a side that clocks rail to rail) | ≤ 0.15 V | 0.10 | 0.10 | 0.10 | schematic, `block_buffer` |
 | pump_mirror (pump's UP and DN outputs against code times the unit current) | ≤ 10 % | 3.97 | 5.58 | 4.26 | schematic, `pump_mirror` |
@@ -64,34 +71,39 @@ Beside the rows the benches print, in the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| bank code and icp chosen by the cold start at -40 °C | 15, 42 | 11, 39 | 17, 44 | `model` |
-| bank code and icp chosen by the cold start at 125 °C | 13, 48 | 10, 46 | 15, 49 | `model` |
+| bank code and icp chosen by the cold start at -40 °C | 14, 48 | 11, 47 | 16, 49 | `model` |
+| bank code and icp chosen by the cold start at 125 °C | 12, 53 | 9, 52 | 15, 54 | `model` |
 | cold start from reset to `locked`, longest | 252.5 µs | 255.2 µs | 255.2 µs | `model` |
-| pole over zero at the locked vctrl, lowest over 0.4 to 1.4 V | 17.3, 13.6 | 19.5, 15.6 | 15.4, 12.0 | `model` |
-| worst margin, per-cycle model | 55.7° | 55.9° | 53.5° | `model` |
-| closed-loop -3 dB bandwidth, lowest and highest | 1.11, 4.08 MHz | 0.95, 4.32 MHz | 1.35, 3.84 MHz | `model` |
-| local gain over the chord, 0.4 to 1.4 V, fully swept codes | 0.64 to 1.07 | 0.41 to 1.26 | 0.89 to 1.09 | `vco_tune` |
-| smallest start amplitude at -40 and at 125 °C | 0.737, 0.560 V | 0.484, 0.361 V | 0.959, 0.733 V | `vco_start` |
-| tank and coil Q at the locked code, without and with the tank's series resistance | 7.78, 6.94 (code 14) | 7.04, 6.06 (code 10) | 8.64, 7.94 (code 16) | `vco_tune` |
-| supply pushing within 5 ns of a step | -78 MHz/V | -62 MHz/V | -77 MHz/V | `vco_tune` |
-| capacitance on vctrl at 0.9 V | 4.20 pF | 3.93 pF | 4.40 pF | `vco_tune` |
-| bank code by the band search, 5 samples | 14, 14, 15, 13, 15 | 10, 10, 10, 10, 10 | 17, 17, 18, 16, 18 | `pump` |
-| pump UP/DN mismatch, worst over every bit and code 63 at 0.4 to 1.4 V | 4.84 % | 6.41 % | 5.08 % | `pump_mirror` |
-| bank code and icp by the controller's rules, transistor run's locked vctrl | 14, 43, 0.925 V (27 °C) | 10, 46, 0.870 V (125 °C) | 17, 44, 0.985 V (-40 °C) | `loop` |
-| settling, model and transistors | 1240, 1140 ns | 1700, 1580 ns | 670, 610 ns | `loop` |
-| overshoot, model and transistors | 57.2, 57.6 % | 58.2, 62.0 % | 56.9, 59.1 % | `loop` |
-| static phase offset at tt | -1.8 ps |  |  | `loop` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 216, 195, 1486 | 206, 182, 256 | 242, 196, 240 |  |
+| where the lowest bandwidth and the lowest margin lie | 1.4 V, trimmed at -40 °C and run at 125 °C; 0.5 V, trimmed at 125 °C and run at -40 °C | the same | the same, the margin at 0.4 V | `model` |
+| worst margin, per-cycle model | 58.2° | 56.4° | 58.9° | `model` |
+| closed-loop -3 dB bandwidth, lowest and highest | 1.75, 4.15 MHz | 1.68, 4.39 MHz | 1.90, 3.96 MHz | `model` |
+| local gain over the chord, 0.4 to 1.4 V, every fully swept code | 0.85 to 1.17 | 0.69 to 1.33 | 0.91 to 1.17 | `vco_tune` |
+| smallest start amplitude at -40 and at 125 °C | 0.738, 0.559 V | 0.483, 0.360 V | 0.960, 0.733 V | `vco_start` |
+| tank and coil Q at the locked code, without and with the tank's series resistance | 7.86, 7.01 (code 13) | 7.18, 6.16 (code 9) | 8.63, 7.93 (code 16) | `vco_tune` |
+| supply pushing within 1 ns of a step, and static | -68, -32 MHz/V | -51, -17 MHz/V | -68, -44 MHz/V | `vco_tune` |
+| capacitance on vctrl at 0.9 V | 4.28 pF | 4.18 pF | 4.39 pF | `vco_tune` |
+| bank code by the band search, 5 samples | 14, 13, 13, 12, 14 | 9, 9, 9, 8, 9 | 17, 17, 17, 15, 18 | `pump` |
+| bank code and icp by the controller's rules, transistor run's locked vctrl | 13, 50, 0.892 V (27 °C) | 9, 51, 0.909 V (125 °C) | 16, 49, 0.783 V (-40 °C) | `loop` |
+| settling, model and transistors (settling run at ss and ff) | 1520, 1380 ns | 2140, 1890 ns | 920, 880 ns | `loop` |
+| overshoot, model and transistors (settling run at ss and ff) | 49.5, 49.6 % | 58.2, 63.0 % | 46.6, 48.5 % | `loop` |
+| ten transistor cycles' vctrl correction against the model's |  | 8.1 % | 7.9 % | `loop` |
+| static phase offset at tt | -3.9 ps |  |  | `loop` |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 375, 239, 1941 | 333, 226, 397 | 374, 238, 401 |  |
 
-The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C, where the oscillator's local gain is
-lowest, and the worst phase margins (52.0° at ss and ff) lie at the same vctrl. At ss and ff the transistor
-loop would take well over 30 CPU minutes, so the two-run form stands in there: a settling run with the
-oscillator and dividers behavioural (fitted at that corner) and the PFD, pump, filter, bias and comparators on
-transistors, then ten reference cycles on the whole transistor deck started in lock. At both corners those
-cycles counted 24 carrier cycles a reference cycle with the reference 50 ps late and 50 ps early, and
-corrected the error the right way. The ss and ff figures of `model_settling`, `model_overshoot` and
-`lock_corners` are the settling run's. The transistor loop at tt starts after 800 ns of free running, so that
-the oscillator's tail filter has settled from its start-up (`doc/failures.rst`).
+The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C on the code trimmed at -40 °C, and the lowest
+margin at 0.4 to 0.5 V at -40 °C on the code trimmed at 125 °C, where the flat curve's local gain is
+highest. At ss and ff the transistor loop would take well over 30 CPU minutes, so the two-run form stands in
+there: a settling run with the oscillator and dividers behavioural (fitted at that corner) and the PFD,
+pump, filter, bias and comparators on transistors, then ten reference cycles on the whole transistor deck
+started in lock. At both corners those cycles counted 24 carrier cycles a reference cycle with the reference
+50 ps late and 50 ps early, and corrected the error the right way and within 8.1 and 7.9 % of the size the
+model predicts. The ss and ff figures of `model_settling`, `model_overshoot` and `lock_corners` are the
+settling run's, and the bench prints them as `settle_run_`. A short run of the transistor oscillator in
+motion at every corner checks the fitted oscillator that the settling run uses (row `model_motion`): its
+local gain and capacitance on vctrl agree within 2.4 and 1.3 %, and its bias network's pole and zero agree
+at ss (5.1 %) but not at tt and ff, where they lie within about 15 % of each other and the model's fit of them
+is ill-conditioned (`signoff/pending`). The transistor loop at tt starts after 800 ns of free running, so
+that the oscillator's tail filter has settled from its start-up (`doc/failures.rst`).
 
 The plots come from the same run: every code's tuning curve at tt on the extracted tank and vctrl through the
 lock transient of the transistor loop at tt against the model (`make plots`, `doc/plots.py`), and the phase
@@ -129,14 +141,14 @@ The project needs `signoff`, which is installed on the machine and judges every 
 Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run ends `SIGNOFF OPEN`, which lists
 what is pending and why.
 
-The two `signoff run`s of the `.ci/run` of commit b7e760d took 84.7 CPU minutes (1.7 for the tank's
-configuration and 82.9 for the PLL's with its faults, by GNU time in `make test`), against the project's
-budget of 200, and 30.5 minutes of wall time on 8 cores. The whole `.ci/run` took 85.4 CPU minutes and 31
-minutes. The longest bench is `loop` at tt (24.8 CPU minutes, with 800 ns of free running before each of its
-three runs), then `vco_tune` (11.1 over three corners) and `model` (9.5). Benches whose work did not change
-took about 2.5 times less CPU than in the run of e45bb15 (`flow` 281 against 745 s, `logic` 94 against
-228 s), so the machine, not the work, set most of that run's 167.2 CPU minutes. signoff runs the
-benches side by side, so the same deck's CPU seconds differ between runs.
+The two `signoff run`s of the `.ci/run` of commit ff2f106 took 125.8 CPU minutes (2.1 for the tank's
+configuration and 123.7 for the PLL's with its faults, by GNU time in `make test`), against the project's
+budget of 200, and 42 minutes of wall time on 8 cores for the whole `.ci/run`. The longest bench is `loop` at tt
+(32.3 CPU minutes, with 800 ns of free running before each of its runs), then `vco_tune` (18.1 over three
+corners, with the locked code swept at both temperature extremes), `model` (11.7) and `pump` (with its supply
+ripple run). signoff runs the benches side by side, so the same deck's CPU seconds differ between runs, and
+the machine matters as much: the run of e45bb15 took 167.2 CPU minutes where unchanged benches took about
+2.5 times their CPU in the run of b7e760d (`flow` 745 against 281 s).
 
 | Target | What it runs | Results in |
 |---|---|---|
@@ -188,24 +200,59 @@ floor. The loop shapes each source, and the result is integrated from 10 kHz to 
 
 | Figure | tt |
 |---|---|
-| locked code, icp and vctrl | 14, 43, 0.925 V |
-| oscillator gain and capacitance on vctrl | 147 MHz/V, 3.99 pF |
-| pump current, UP and DN | 418, 429 µA |
-| noise duty of the pump, UP and DN (phase detector overlap) | 3.08, 3.26 % (327 ps) |
-| steering nodes' capacitance, src_p and src_n | 0.42, 0.27 pF |
-| loop crossover and closed-loop -3 dB | 2.04, 3.43 MHz |
-| oscillator phase noise at 1 and 10 MHz | -106.0, -138.9 dBc/Hz |
-| sensitivity rms | 0.397 |
-| **jitter, 10 kHz to 20 MHz** | **0.570 ps** |
-| shares of the variance: oscillator, pump, replica by charge sharing, reference, filter resistor, divider, buffer | 41.5, 34.0, 13.5, 8.6, 2.0, 0.3, 0.02 % |
-| bench CPU | 145 s |
+| locked code, icp and vctrl | 13, 50, 0.883 V |
+| oscillator gain | 119.8 MHz/V |
+| pump current, UP and DN | 486, 498 µA |
+| noise duty of the pump, UP and DN (phase detector overlap) | 3.08, 3.22 % (327 ps) |
+| steering nodes' capacitance, src_p and src_n | 0.37, 0.31 pF |
+| loop crossover and closed-loop -3 dB | 1.89, 3.13 MHz |
+| oscillator phase noise at 1 and 10 MHz | -105.3, -138.5 dBc/Hz |
+| sensitivity rms | 0.403 |
+| **jitter, 10 kHz to 20 MHz** | **0.607 ps** |
+| shares of the variance: oscillator, pump, replica by charge sharing, reference, varactor taps, filter resistor, divider, buffer | 53.9, 26.7, 8.2, 7.0, 2.7, 1.2, 0.3, 0.02 % |
+| varactor taps by part: follower, reference, filter, ladder | 0.092, 0.027, 0.022, 0.012 ps |
+| bench CPU | 266 s |
 
-The figures come from the whole run of b7e760d. The stretch row (1.2 ps) is met too. The oscillator's phase
-noise at 1 MHz is 8 dB above that of the run of e45bb15 (-114.0 dBc/Hz), and its share of the variance went
-from 9.9 to 41.5 %. The tank's carried series resistance lowers the tank-and-coil Q at the locked code from
-7.8 to 6.9, and the low-Vt core turns its tail current's slow noise into frequency more strongly than
-the old core (about three times the carrier drift for the same tail-gate kick, `doc/failures.rst`). The slow noise is still summed over devices before
-the sensitivity (design review U3, `signoff/pending`).
+The figures come from the whole run of ff2f106. The stretch row (1.2 ps) is met too. The oscillator's share
+went from 41.5 % in the run of b7e760d to 53.9 %, because the larger C1 and the flatter curve put the loop's
+crossover at the noise bench's locked point at 1.89 MHz where it was 2.04 MHz, so the loop suppresses less of
+the oscillator's noise, and the oscillator and the taps together (0.456 ps) are over the plan's 0.4 ps. The
+taps' follower is most of their share, at 10 nV/√Hz on tap_b at 1 MHz. The slow noise is still summed over
+devices before the sensitivity (design review U3, `signoff/pending`).
+
+## Varactor taps
+
+The varactor's three sections take their gate bias from a poly ladder in the tank: vtap (1.45 V, section c),
+tap_b (0.9 V, section b), tap_a (0.45 V, section a) and tap_d (0.15 V), each with 10 pF of MIM. Section c's
+p+ diffusions sit on tap_d, so its gate, at 1.45 V plus most of the single-ended swing, stays under 1.98 V
+against them while they stay below the well at vctrl 0.2 V. Sections a and b keep theirs on vss.
+
+The ladder is driven from `circuits/tapref.spice`, not from vdd. The bias block's pump reference current
+(PTAT plus V_GS/R, 10 µA on the new `i_tap` sink) is mirrored five times into 18 kΩ of the same poly, which
+gives a reference of about 0.9 V that is flat over process and temperature. A 6.9 MΩ and 3 pF low-pass
+(7.7 kHz) keeps the bias block's noise off the taps, and a transmission gate shorts its resistor while the
+controller asserts `tap_pre` during its 128 cycles of bias settling, so the filter settles through the
+reference's own resistance. A two-stage follower holds tap_b at the filtered reference by driving the top of
+the ladder, so vtap is the reference times the ladder's ratio. The reference is taken at 0.9 V because a
+mirror from 1.71 V cannot source into 1.45 V and stay saturated.
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| reference and top tap | 0.900, 1.449 V | 0.905, 1.459 V | 0.908, 1.460 V | `block_tapref` in `model` |
+| power of the reference, follower and ladder | 1.74 mW | 1.40 mW | 2.19 mW | `block_tapref` in `model` |
+| follower's loop margin | 63.0° | 69.3° | 60.5° | `block_tapref` in `model` |
+| taps' error from power-up at 3.28 µs | 0.012 % | 0.020 % | 0.019 % | `block_tapref` in `model` |
+| taps' error at the first search count (5.49 µs) in the cold start | 1.2e-7 | 1.6e-6 | 1.0e-7 | `model` |
+| largest departure over the vctrl staircase, top tap and others | 19.9, 7.6 mV | 14.3, 6.4 mV | 18.0, 4.8 mV | `vco_tune` |
+| local gain over the chord of the locked code at -40, the corner's and 125 °C | 0.94 to 1.17, 0.93 to 1.16, 0.82 to 1.10 | 0.96 to 1.24, 0.77 to 1.12 | 0.91 to 1.13, 0.83 to 1.08 | `vco_tune` |
+| spur from 10 mV at 100 MHz on vdd at the oscillator and at the ADC clock | -43.5, -33.9 dBc | -44.0, -31.6 dBc | -43.6, -37.4 dBc | `pump` |
+| taps' jitter at tt | 0.099 ps, 2.7 % |  |  | `noise` |
+
+The reference still follows the bias block's own supply sensitivity, about 3 % over 1.71 to 1.89 V, which
+sets the static pushing together with the core. At the reference rate the core dominates: its common mode
+follows vdd through the PMOS pair and couples onto vctrl, so the supply spur is set there and not by the taps
+(`doc/failures.rst`). The figures come from the whole run of ff2f106. The plan's 2 mW is exceeded at ff,
+where the ladder's low-resistance corner draws more current (`signoff/pending`).
 
 ## Controller
 
@@ -311,15 +358,16 @@ Its planted fault moves the sw_n drop via of bit 4 onto its sw_p bar and is caug
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tank_tune_high, extracted with the series resistance (≥ 2.46 GHz) | 2.713 | 2.658 | 2.736 |
-| the same deck with the schematic tank and no wiring | 3.005 | 2.937 | 3.033 |
+| tank_tune_high, extracted with the series resistance (≥ 2.46 GHz) | 2.699 | 2.648 | 2.726 |
+| the same deck with the schematic tank and no wiring | 2.984 | 2.921 | 3.019 |
 
-The figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit b7e760d, which ended
-SIGNOFF PASS. The cell covers 93,978 µm² (about 556 by 169 µm, against 105,352 µm² for the first drawing),
-and extraction adds 4.75 pF of wiring in all, most of it the wide straps over the substrate and the vctrl
-returns. Extraction lowers the top of the range by 10 %. The fixed MIM halves (11.7 µm a side) were sized with
-the low-Vt core so that the band search chooses code 14 at tt, 10 at ss and 17 at ff, with 10 to 17 over the
-cold starts at both temperature extremes.
+The figures come from the `signoff run signoff/tank.toml` in the `.ci/run` of commit ff2f106, which ended
+SIGNOFF PASS. The cell covers 96,042 µm² (93,978 µm² before the ladder moved to the taps' follower and gained
+tap_d and its decoupling, and 105,352 µm² for the first drawing), and extraction adds 5.25 pF of wiring in
+all, most of it the wide straps over the substrate, the vctrl returns and the tap lines. Extraction lowers the
+top of the range by 10 %. The fixed MIM halves (11.7 µm a side) put the band search at code 13 at tt, 9 at ss
+and 16 at ff, with 9 to 16 over the cold starts at both temperature extremes. The ladder's pins vtap and tap_b
+sit on metal2 at the bottom edge under the ladder, away from the straps.
 
 ### Series resistance
 
@@ -356,7 +404,8 @@ holds with 20 % margin at its worst point (0.361 V at ss, 125 °C, code 31, vctr
 Magic's resistance extraction was compared once, outside CI (`make bus_rc`, layout of commit 534ac8c, tt, code
 12, vctrl 0.9 V, the tank alone driven differentially at 2.4 GHz). The capacitance-only netlist reads 1.284 Ω of
 series resistance and a Q of 30.3, with the carried resistance 1.870 Ω and 20.8, and Magic's extraction
-2.629 Ω and 14.9. Making one group of Magic's nets ideal at a time puts 1.075 Ω of its extra 1.345 Ω on the
+2.629 Ω and 14.9. The same comparison on the layout with the new ladder (commit c3b8ac0) gave 1.255 Ω and 30.8,
+1.841 Ω and 21.0, and 2.608 Ω and 14.9. Making one group of Magic's nets ideal at a time puts 1.075 Ω of its extra 1.345 Ω on the
 bank's switch nodes, 91 % of which is an artefact, because Magic ties each drain to one point of the gate edge
 (91 Ω a unit side against 8.3 Ω with the current spread along the gate). The varactor gates take 0.151 Ω
 (Magic joins each finger to one of its contacts), outp and outn 0.064 Ω and vctrl 0.061 Ω. Magic has no
