@@ -80,7 +80,7 @@ picture: layout
 	$(PYTHON_EXE) layout/plot.py "$(RUN_NAME)"
 
 # area estimate of the blocks not drawn, from their schematics' device footprints
-AREA_BLOCKS := bias lc_core cml2cmos divider pfd pump lpf wincmp
+AREA_BLOCKS := bias lc_core tapref cml2cmos divider pfd pump lpf wincmp
 area:
 	python3 -m meas.area $(wildcard circuits/*.spice) -- $(AREA_BLOCKS)
 

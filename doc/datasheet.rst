@@ -11,7 +11,7 @@ Every figure below names its source and the run that made it. "Extracted" means 
 netlist (capacitance only, parallel fingers merged) with the schematics of the other blocks, "schematic" the
 transistor schematics alone, "model" the behavioural loop fitted to block benches at the same corner, and
 "flow" the controller's routed layout from the stock OpenROAD flow. Unless a row says otherwise, the figures
-come from the whole run of commit b7e760d (``.ci/run`` on a clean clone, "CI of b7e760d"). The corners are tt
+come from the whole run of commit ff2f106 (``.ci/run`` on a clean clone, "CI of ff2f106"). The corners are tt
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high, coil Q 10) and ff (1.89 V, -40 °C,
 resistors and capacitors low, coil Q 12).
 
@@ -168,9 +168,9 @@ macro's supply is read in the loop bench, and the controller's from the flow's e
      - ff
      - Source
    * - ``vdd`` of ``pll``, current and power
-     - 7.83 mA, 14.09 mW
-     - 7.08 mA, 12.10 mW
-     - 8.99 mA, 17.00 mW
+     - 8.06 mA, 14.51 mW
+     - 7.24 mA, 12.39 mW
+     - 9.11 mA, 17.22 mW
      - extracted tank, ``loop``
    * - ``vccd1`` of ``pll_ctrl``, power
      - 4.99 mW
@@ -180,7 +180,7 @@ macro's supply is read in the loop bench, and the controller's from the flow's e
        other net toggling once in ten cycles
 
 Only the typical figure of the controller is estimated. The specification's power row (at most 36 mW at tt,
-buffer included) is held on the analog macro alone, and the two together take 19.1 mW at tt.
+buffer included) is held on the analog macro alone, and the two together take 19.5 mW at tt.
 
 Power by block of the analog macro:
 
@@ -199,36 +199,36 @@ current is drawn through the feed of the block it biases. The blocks add up to t
      - ff
    * - bias
      - 0.030, 0.053
-     - 0.028, 0.048
-     - 0.036, 0.067
-   * - oscillator core with tank
-     - 3.740, 6.731
-     - 3.308, 5.656
-     - 4.443, 8.397
+     - 0.027, 0.046
+     - 0.034, 0.065
+   * - oscillator core with tank and the taps' reference, follower and ladder
+     - 3.905, 7.030
+     - 3.456, 5.909
+     - 4.565, 8.627
    * - buffer with the ADC load
      - 2.465, 4.437
-     - 2.289, 3.914
-     - 2.633, 4.977
+     - 2.287, 3.911
+     - 2.602, 4.917
    * - dividers
      - 0.143, 0.257
-     - 0.141, 0.242
-     - 0.149, 0.281
+     - 0.139, 0.238
+     - 0.144, 0.272
    * - phase detector
      - 0.058, 0.105
-     - 0.059, 0.100
-     - 0.063, 0.120
+     - 0.056, 0.095
+     - 0.061, 0.115
    * - pump with replica buffer
-     - 1.358, 2.445
-     - 1.216, 2.080
-     - 1.635, 3.090
+     - 1.425, 2.564
+     - 1.244, 2.128
+     - 1.677, 3.169
    * - comparators
      - 0.033, 0.060
-     - 0.037, 0.063
-     - 0.036, 0.069
+     - 0.035, 0.059
+     - 0.032, 0.060
    * - total
-     - 7.83, 14.09
-     - 7.08, 12.10
-     - 8.99, 17.00
+     - 8.06, 14.51
+     - 7.24, 12.39
+     - 9.11, 17.22
 
 Registers
 ---------
@@ -354,75 +354,75 @@ Performance
      - Source and bench
    * - tune_low
      - ≤ 2.34 GHz
-     - 2.098
-     - 2.009
-     - 2.165
+     - 2.097
+     - 2.004
+     - 2.167
      - extracted tank, ``vco_tune``
    * - tune_high
      - ≥ 2.46 GHz
-     - 2.713
-     - 2.658
-     - 2.736
+     - 2.700
+     - 2.648
+     - 2.725
      - extracted tank, ``vco_tune``
    * - code_overlap
      - ≥ 20 %
-     - 86.7
-     - 81.7
-     - 88.4
+     - 85.9
+     - 82.3
+     - 87.5
      - extracted tank, ``vco_tune``
    * - start
      - ≥ 0.3 V
-     - 0.560
-     - 0.361
+     - 0.559
+     - 0.360
      - 0.733
      - extracted tank, ``vco_start``
    * - temp_vctrl_low, temp_vctrl_high
      - 0.4 to 1.4 V
-     - 0.743, 1.224
-     - 0.739, 0.991
-     - 0.899, 1.148
+     - 0.659, 1.223
+     - 0.651, 1.181
+     - 0.739, 1.154
      - extracted tank, ``vco_temp``
    * - ref_spur, 5 samples
      - ≤ -42 dBc
-     - -72.1
+     - -72.4
      - -75.3
-     - -72.2
+     - -71.9
      - extracted tank, ``pump`` (worst sample, code by the band search)
    * - duty, 10 samples
      - 45 to 55 %
-     - 48.4 to 51.0
-     - 48.4 to 53.7
-     - 48.0 to 49.7
-     - schematic, ``buffer`` (driven at the extracted tank's amplitudes)
+     - 48.7 to 52.2
+     - **48.2 to 55.6**
+     - 48.4 to 50.6
+     - schematic, ``buffer`` (driven at the extracted tank's amplitudes; open)
    * - lock_typical, lock_corners
      - ≤ 5 ps
-     - 0.754
-     - 0.255
-     - 0.646
+     - 0.527
+     - 0.206
+     - 0.452
      - extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (``loop``)
    * - power
      - ≤ 36 mW
-     - 14.1
+     - 14.5
      -
      -
      - extracted tank, ``loop``, last 200 ns in lock
    * - bandwidth_low
      - ≥ 1 MHz
-     - **0.737**
-     - **0.641**
-     - **0.887**
-     - model of the extracted tank, ``model`` (open)
+     - 1.169
+     - 1.132
+     - 1.262
+     - model of the extracted tank, ``model``
    * - bandwidth_high
      - ≤ 4 MHz
-     - 2.36
-     - 2.47
-     - 2.26
+     - 2.37
+     - 2.50
+     - 2.28
      - model, ``model``
    * - phase_margin
      - ≥ 50°
-     - 53.6
-     - 52.0
-     - 52.0
+     - 54.2
+     - 52.3
+     - 55.3
      - model, ``model``
    * - temp_ramp
      - 0 slips
@@ -432,19 +432,19 @@ Performance
      - model, ``model``
    * - model_settling
      - ≤ 20 %
-     - 8.8
-     - 7.6
-     - 9.8
-     - model against transistors, ``loop``
+     - 10.1
+     - 13.2
+     - 4.5
+     - model against transistors, ``loop`` (settling run at ss and ff)
    * - model_overshoot
      - ≤ 20 %
-     - 0.7
-     - 6.2
-     - 3.7
-     - model against transistors, ``loop``
+     - 0.2
+     - 7.7
+     - 4.0
+     - model against transistors, ``loop`` (settling run at ss and ff)
    * - jitter (stretch ≤ 1.2 ps)
      - ≤ 1.5 ps
-     - 0.570
+     - 0.607
      -
      -
      - estimate from sensitivities and ``.noise``, extracted tank, ``noise``
@@ -462,13 +462,13 @@ Performance
      - RTL in Icarus, ``logic_reset``
    * - flow_setup
      - ≥ 0 ns
-     - 0.91
+     - 0.89
      -
      -
      - routed controller, worst of its slow and fast corners, ``flow``
    * - flow_hold
      - ≥ 0 ns
-     - 0.09
+     - 0.10
      -
      -
      - routed controller, ``flow``
@@ -479,7 +479,7 @@ Performance
      -
      - routed controller, ``flow``
 
-The project holds four bounds of its own, three from the design review and the pump's mirror accuracy:
+The project holds bounds of its own from the design review and the pump's mirror accuracy, each with a goal:
 
 .. list-table::
    :header-rows: 1
@@ -493,10 +493,29 @@ The project holds four bounds of its own, three from the design review and the p
      - Source and bench
    * - oxide (largest voltage across a gate oxide of tank or core)
      - ≤ 1.98 V
-     - 1.830
+     - 1.829
      - 1.746
      - 1.924
      - extracted tank, ``vco_tune``
+   * - gain_ratio_low, gain_ratio_high (local gain over the chord of the locked code at the corner and both
+       temperature extremes)
+     - 0.5 to 1.3
+     - 0.82, 1.17
+     - 0.77, 1.24
+     - 0.83, 1.13
+     - extracted tank, ``vco_tune``
+   * - supply_spur (10 mV at 100 MHz on vdd, worst of 5 samples)
+     - ≤ -42 dBc
+     - -43.5
+     - -44.0
+     - -43.6
+     - extracted tank, ``pump``
+   * - model_motion (fitted oscillator against the transistor oscillator in motion)
+     - ≤ 10 %
+     - **71.5**
+     - 5.1
+     - **79.1**
+     - model against transistors, ``loop`` (open)
    * - replica_margin (pump's replica buffer)
      - ≥ 60°
      - 77.7
@@ -520,7 +539,9 @@ Loop dynamics
 ~~~~~~~~~~~~~
 
 The rows define bandwidth as the open-loop unity-gain frequency. The closed-loop -3 dB bandwidth is larger,
-and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of b7e760d).
+and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of ff2f106).
+The lowest bandwidth lies at 1.4 V on the code trimmed at -40 °C and run at 125 °C, and the lowest margin at
+0.4 to 0.5 V on the code trimmed at 125 °C and run at -40 °C.
 
 .. list-table::
    :header-rows: 1
@@ -530,20 +551,24 @@ and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, fro
      - ss
      - ff
    * - open-loop crossover, lowest and highest (rows ``bandwidth_low`` and ``bandwidth_high``)
-     - 0.737, 2.36 MHz
-     - 0.641, 2.47 MHz
-     - 0.887, 2.26 MHz
+     - 1.169, 2.37 MHz
+     - 1.132, 2.50 MHz
+     - 1.262, 2.28 MHz
    * - closed-loop -3 dB bandwidth, lowest and highest
-     - 1.11, 4.08 MHz
-     - 0.95, 4.32 MHz
-     - 1.35, 3.84 MHz
+     - 1.75, 4.15 MHz
+     - 1.68, 4.39 MHz
+     - 1.90, 3.96 MHz
    * - phase margin, lowest
-     - 53.6°
-     - 52.0°
-     - 52.0°
+     - 54.2°
+     - 52.3°
+     - 55.3°
+   * - local gain over the chord of the locked code, corner and both temperature extremes
+     - 0.82 to 1.17
+     - 0.77 to 1.24
+     - 0.83 to 1.13
 
-At the trimmed point of tt's noise bench (code 14, icp 43, vctrl 0.925 V) the crossover is 2.04 MHz and the
-closed-loop -3 dB bandwidth 3.43 MHz.
+At the trimmed point of tt's noise bench (code 13, icp 50, vctrl 0.883 V) the crossover is 1.89 MHz and the
+closed-loop -3 dB bandwidth 3.13 MHz.
 
 Jitter
 ~~~~~~
@@ -551,8 +576,9 @@ Jitter
 The random jitter is an estimate, not a noise transient, because ngspice's devices are silent in transient. The
 bench ``noise`` takes the oscillator's impulse sensitivity from 36 charge kicks and each source's density from
 ``.noise``, shapes them by the loop at its own trimmed point, and integrates from 10 kHz to 20 MHz. The
-reference is an assumed profile, -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor, and the divider and
-buffer are edge-rate estimates. From the CI of b7e760d:
+varactor taps' reference, filter, follower and ladder are a source of their own. The reference is an assumed
+profile, -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor, and the divider and buffer are edge-rate
+estimates. From the CI of ff2f106:
 
 .. list-table::
    :header-rows: 1
@@ -561,27 +587,28 @@ buffer are edge-rate estimates. From the CI of b7e760d:
    * - Figure
      - tt
    * - locked code, icp and vctrl
-     - 14, 43, 0.925 V
-   * - oscillator gain and capacitance on vctrl
-     - 147 MHz/V, 3.99 pF
+     - 13, 50, 0.883 V
+   * - oscillator gain
+     - 119.8 MHz/V
    * - pump current, UP and DN
-     - 418, 429 µA
+     - 486, 498 µA
    * - noise duty of the pump, UP and DN (phase detector overlap)
-     - 3.08, 3.26 % (327 ps)
+     - 3.08, 3.22 % (327 ps)
    * - steering nodes' capacitance, src_p and src_n
-     - 0.42, 0.27 pF
+     - 0.37, 0.31 pF
    * - loop crossover and closed-loop -3 dB
-     - 2.04, 3.43 MHz
+     - 1.89, 3.13 MHz
    * - oscillator phase noise at 1 and 10 MHz
-     - -106.0, -138.9 dBc/Hz
+     - -105.3, -138.5 dBc/Hz
    * - sensitivity rms
-     - 0.397
+     - 0.403
    * - **jitter, 10 kHz to 20 MHz**
-     - **0.570 ps**
-   * - shares of the variance: oscillator, pump, replica by charge sharing, reference, filter resistor, divider, buffer
-     - 41.5, 34.0, 13.5, 8.6, 2.0, 0.3, 0.02 %
+     - **0.607 ps**
+   * - shares of the variance: oscillator, pump, replica by charge sharing, reference, varactor taps, filter
+       resistor, divider, buffer
+     - 53.9, 26.7, 8.2, 7.0, 2.7, 1.2, 0.3, 0.02 %
    * - bench CPU
-     - 145 s
+     - 266 s
 
 .. image:: noise_tt.png
    :alt: Phase noise by source at tt
@@ -596,13 +623,14 @@ Area
      - Area
      - Source
    * - drawn tank
-     - 93,978 µm² (about 556 by 169 µm)
+     - 96,042 µm²
      - extracted layout (``signoff/tank.toml``)
    * - controller core
-     - 65,746 µm², 2,940 cells
+     - 64,813 µm², 2,897 cells
      - flow, routed on sky130hd
-   * - bias, core, buffer, dividers, phase detector, pump, filter, comparators (not drawn)
-     - about 131,000 µm² (65,501 µm² of device footprints, doubled for wiring and spacing)
+   * - bias, core, taps' reference and follower, buffer, dividers, phase detector, pump, filter, comparators
+       (not drawn)
+     - about 149,000 µm² (74,361 µm² of device footprints, doubled for wiring and spacing)
      - estimate from the schematics' devices (``make area``), not a layout
    * - coil
      - not counted
@@ -611,32 +639,38 @@ Area
 The estimate's doubling is an assumption. The drawn tank covers 3.3 times its own device footprints
 (28,320 µm²), because its bias columns, ladder and decoupling sit in a band beside the straps. The core's tail
 filter (30,000 µm² of MIM for its 60 pF, sized against the oscillator's start-up drift) and the loop filter's
-capacitors (35,700 µm² estimated) are the largest of the blocks not drawn. All areas are from the CI of
-b7e760d and ``make area`` on the same commit.
+capacitors (42,600 µm² estimated) are the largest of the blocks not drawn. All areas are from the CI of
+ff2f106 and ``make area`` on the commit after it, which adds the taps' reference to the estimate.
 
 Not met or not built
 --------------------
 
 Every item below is also in ``signoff/pending`` with its figure and reason.
 
-- ``bandwidth_low`` is missed at every corner (0.737, 0.641 and 0.887 MHz against at least 1 MHz, model).
-  The local gain of the tuning curve falls to about 0.4 of the chord near 1.4 V at 125 °C, because the top
-  varactor tap was lowered to hold the oxide bound. No trim law closes it. The fix is a flat tuning curve with
-  varactor taps from a supply-independent reference (design review T1 and T2).
-- The tank's carried series resistance costs 10.7, 14 and 8.1 % of the tank-and-coil Q at the locked code at
+- ``duty`` is missed at ss in one of its ten samples (55.55 %, sample 6). The ss samples' spread (design review
+  U5: mean 51.7 %, σ 1.6) leaves about 2 % of parts outside 45 to 55 %, and the new tap sink in the bias block
+  changed the buffer bench's mismatch draws so that a sample now shows it. The repair is U5's: a centred trip
+  point and less input mismatch.
+- The project's ``model_motion`` row is missed at tt and ff (71.5 and 79.1 %, 5.1 % at ss). The fitted
+  oscillator's local gain and capacitance on vctrl match the transistors in motion within 2.4 and 1.3 %, but
+  its bias network's pole and zero do not where they lie within about 15 % of each other, so the fit of each
+  is ill-conditioned. Their difference, which sets the lag at the loop's crossover, differs by under 0.4°.
+- The tank's carried series resistance costs 10.8, 14.3 and 8.05 % of the tank-and-coil Q at the locked code at
   tt, ss and ff (``vco_tune``), against the plan's 3 % for its buses. The straps and via stacks alone cost
   about 1.2 %, and the rest is the devices' own paths (the varactors' n-well return and gate poly, the bank
   switches' contacts). The start row holds with 20 % margin.
-- The oscillator's phase noise at 1 MHz rose from -114.0 to -106.0 dBc/Hz with the low-Vt core and the carried
-  resistance, and it is now 41.5 % of the jitter's variance (0.570 ps). The slow noise is still summed over
-  devices before the sensitivity (design review U3).
-- The transistor oscillator in motion has not been compared with the model at ss and ff (design review T5).
-- The varactor taps are fractions of vdd, so the supply pushes the frequency by -78, -62 and -77 MHz/V, and no
-  bench applies reference-rate ripple on vdd (design review T8).
+- The oscillator is 53.9 % of the jitter's variance (0.607 ps), and the oscillator with the taps is 0.456 ps
+  against the plan's 0.4 ps. The slow noise is still summed over devices before the sensitivity (design
+  review U3).
+- 10 mV of reference-rate ripple on vdd gives -43.5 to -44.0 dBc at the oscillator but -31.6 to -37.4 dBc at the
+  ADC clock, where the buffer's delay follows the supply. No row reads the spur at the ADC clock.
+- The taps' reference, follower and ladder take 2.19 mW at ff, over the plan's 2 mW (1.74 mW at tt).
+- The locked code's local gain is within the plan's band of 0.5 to 1.3 of the chord at every corner and
+  temperature extreme, but misses its aim of 0.8 to 1.2 at ss (0.77 to 1.24).
 - The phase detector's reset overlap is to be retuned. With the tank on vctrl the pump's gain near lock is
   1.08 to 1.23 times Icp at the corners and up to 1.62 times at ss with low passives (design review T3).
-- The crossings of the specification's ranges are to be rerun on the final tank and core.
+- The crossings of the specification's ranges are to be rerun on the final blocks; the tuning bench was
+  rerun on them, with the largest oxide 1.909 V.
 - There is no netlist of the joined top level, and no layout of any block but the tank.
 - The model step's settling time and static offset follow the time points at the pump's 10 ps edges, so
   ``model_settling`` is read to about 7 % at ss and ff (model, development runs of the step at ss and ff).
-

@@ -35,6 +35,7 @@ FOOTPRINTS = {
     "sky130_fd_pr__cap_mim_m3_1": mim,
     "sky130_fd_pr__cap_mim_m3_2": lambda width, length: 0.0,
     "sky130_fd_pr__res_high_po": poly,
+    "sky130_fd_pr__res_xhigh_po": poly,
 }
 
 
