@@ -1027,3 +1027,17 @@ Model's lead-lag against the oscillator in motion
    7.37 ns over 50 ns at ss), while the model's comes from 20 ns steps. The follower's compensation came down
    from 5 to 2.5 pF, which doubles its loop bandwidth (11 to 35 MHz, at least 58°), and the mismatch at ss
    fell to 4.5 % (loop bench, extracted tank, development run).
+
+Duty sample outside the row at ss
+   The whole run of ff2f106 gave 55.55 % at ss sample 6 of the buffer bench, where the run of b7e760d had
+   53.7 % at worst. The buffer and its drive did not change, but the bias block's new sink for the taps'
+   reference changed the order of the mismatch draws, so the ten samples are other parts. Design review U5
+   had found the ss spread behind it (mean 51.7 %, σ 1.6). The row stays open in ``signoff/pending`` until the
+   buffer's trip point is centred and its input mismatch cut.
+
+Motion check's pole and zero ill-conditioned at tt and ff
+   With the faster follower the motion run at ss agreed within 5.1 %, but tt and ff gave 71.5 and 79.1 %, with
+   the fitted pole and zero of the model at 11.2 and 9.8 ns against the transistors' 6.6 and 5.7 ns at tt (CI
+   of ff2f106). Where pole and zero lie within about 15 % of each other the lead-lag nearly cancels, and the
+   model's fit from its staircase places the pair anywhere along a line of equal difference. Their difference
+   (1.44 against 0.93 ns at tt) sets the lag at the loop's crossover, under 0.4° apart. The row stays open.
