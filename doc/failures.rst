@@ -1019,11 +1019,11 @@ Motion run at ff without a shunt
    a 0.91 V reference, so the oscillator ran at 2479 MHz. The motion deck takes the check deck's shunt and
    precharge.
 
-Model's lead-lag against the oscillator in motion
+Model's pole and zero against the oscillator in motion
    The fitted pole and zero of the varactors' bias network missed the transistor oscillator's by 16.2 % at ss
    and 18.7 % at ff (loop bench, schematic tank). Each 100 mV step of vctrl kicked the top tap by 1 to 2 mV,
    and the follower, with a loop bandwidth of 7 MHz at ss, pulled it back over 15 to 20 ns, so the
-   transistors' step was not one lead-lag and its fitted pole moved with the hold (6.06 ns over 20 ns and
+   transistors' step was not one pole-zero pair and its fitted pole moved with the hold (6.06 ns over 20 ns and
    7.37 ns over 50 ns at ss), while the model's comes from 20 ns steps. The follower's compensation came down
    from 5 to 2.5 pF, which doubles its loop bandwidth (11 to 35 MHz, at least 58°), and the mismatch at ss
    fell to 4.5 % (loop bench, extracted tank, development run).
@@ -1038,6 +1038,6 @@ Duty sample outside the row at ss
 Motion check's pole and zero ill-conditioned at tt and ff
    With the faster follower the motion run at ss agreed within 5.1 %, but tt and ff gave 71.5 and 79.1 %, with
    the fitted pole and zero of the model at 11.2 and 9.8 ns against the transistors' 6.6 and 5.7 ns at tt (CI
-   of ff2f106). Where pole and zero lie within about 15 % of each other the lead-lag nearly cancels, and the
+   of ff2f106). Where pole and zero lie within about 15 % of each other the pole-zero pair nearly cancels, and the
    model's fit from its staircase places the pair anywhere along a line of equal difference. Their difference
    (1.44 against 0.93 ns at tt) sets the lag at the loop's crossover, under 0.4° apart. The row stays open.

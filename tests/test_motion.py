@@ -37,7 +37,7 @@ def frequency(moment, levels, tau, ratio, gain, drift=True):
 
 
 def current(moment, levels, tau, ratio, cap):
-    """Charge C dV: a share ratio during the step's edge, the rest through the lead-lag; the sign is that of
+    """Charge C dV: a share ratio during the step's edge, the rest through the pole-zero pair; the sign is that of
     the current into the source."""
     value = 0.0
     for (start, volts), (_, before) in zip(levels[1:], levels):
