@@ -210,15 +210,16 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# what CI runs; each configuration's run is timed for the CPU budget
+# what CI runs; each configuration's run is timed for the CPU budget, and the calibration deck times the machine
 TIMED := /usr/bin/time -f "%e %U %S" -o
 test: unit
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory pex
 	$(MAKE) --no-print-directory buses_check
+	tclsh benches/calibrate.tcl build/cpu_calibration.time
 	$(TIMED) build/cpu_tank.time signoff run signoff/tank.toml
 	$(TIMED) build/cpu_pll.time signoff run $(CONFIG)
-	tclsh benches/budget.tcl signoff/pending build/cpu_tank.time build/cpu_pll.time
+	tclsh benches/budget.tcl signoff/pending build/cpu_calibration.time build/cpu_tank.time build/cpu_pll.time
 
 clean:
 	rm -rf build
