@@ -1,18 +1,21 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and arithmetic on the kit's model files, with no simulation.
-A second reading of the plan raised one more case (R1), checked here by simulation. The first closed loop was
-then reviewed from its netlists and short block runs (L1 to L12), and the revised plan once more (P1 to P5).
-The corners, the drawn tank, the controller and the model were reviewed from the landed files with short runs
-at one corner each (T1 to T10), the revised tank plan once more (Q1 to Q5), and the controller's timing,
-the jitter estimate and the datasheet after that (U1 to U5).
-Each finding below names its failing case, its severity, the fix taken, and the test or run that covers it.
-Where that test belongs to a part that is not built yet, the part is named and the item stays in
-``signoff/pending``. Every figure here is from the transistor schematics, or from the fitted model where a row
-of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``block_buffer`` come from the whole
-``signoff run`` that ``.ci/run`` made of the revision that added them; those marked development runs come from
-``signoff sim`` of one bench at tt, ss and ff outside that run.
+We reviewed the plan before design by reading and arithmetic on the kit's model files, with no simulation. A
+second reading of the plan raised one more case (R1), which we checked here by simulation. We then reviewed
+the first closed loop from its netlists and short block runs (L1 to L12), and the revised plan once more
+(P1 to P5). Next we reviewed the corners, the drawn tank, the controller and the model from the landed files,
+with short runs at one corner each (T1 to T10), and the revised tank plan once more (Q1 to Q5). The
+controller's timing, the jitter estimate and the datasheet came after that (U1 to U5).
+
+Each finding names its failing case, its severity, the fix we took and the test or run that covers it. Where
+that test belongs to a part that is not built yet, the finding names the part and stays in
+``signoff/pending``.
+
+Every figure here is from the transistor schematics, or from the fitted model where a row of the model is
+named. Figures from ``vco_tune``, ``model``, ``loop`` and ``block_buffer`` come from the whole ``signoff run``
+that ``.ci/run`` made of the revision that added them. Those marked development runs come from ``signoff sim``
+of one bench at tt, ss and ff outside that run.
 
 .. list-table::
    :header-rows: 1
@@ -36,10 +39,10 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        at ff.
      - serious
      - Three varactor sections with staggered gate bias, local gain held to 0.88 to 1.12 of the chord.
-     - ``vco_tune.gain_ratio_min`` and ``gain_ratio_max``; ``bandwidth_low`` and ``phase_margin`` in the model
-       bench. The oxide repair (L3) took the ratio to 0.41 to 1.26 at ss (CI of b7e760d), and the taps moved off
-       the supply (T1, T2) brought the locked code back to 0.77 to 1.24 at ss over both temperature extremes,
-       with ``bandwidth_low`` met at every corner (CI of ff2f106).
+     - ``vco_tune.gain_ratio_min`` and ``gain_ratio_max``, and ``bandwidth_low`` and ``phase_margin`` in the
+       model bench. The oxide repair (L3) took the ratio to 0.41 to 1.26 at ss (CI of b7e760d). With the taps
+       off the supply (T1, T2) the locked code is back to 0.77 to 1.24 at ss over both temperature extremes,
+       and ``bandwidth_low`` is met at every corner (CI of ff2f106).
    * - S3
      - A pfet varactor with its diffusions on vctrl forms a channel above about 1.1 V at ss, so its gain collapses
        or reverses.
@@ -116,8 +119,9 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - minor
      - Not changed. The IP has no bandgap and the supply ratio is the stablest voltage on chip. The effect is
        carried in the vctrl and gain budgets.
-     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``, extracted tank): 0.739 to 1.224 V over tt, ss and ff (CI of b7e760d). The supply
-       ratio also makes vdd act on the tuning through the varactor taps (T8).
+     - ``temp_vctrl_low`` and ``temp_vctrl_high`` (``vco_temp``, extracted tank): 0.739 to 1.224 V over tt, ss
+       and ff (CI of b7e760d). The supply ratio also makes vdd act on the tuning through the varactor taps
+       (T8).
    * - M9
      - The closed-loop -3 dB point is about 1.6 times the open-loop unity-gain frequency.
      - minor
@@ -133,7 +137,7 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Trap at 50 steps a cycle lowers the tank frequency by 0.13 %.
      - minor
      - Frequency rows ran at 100 steps a cycle. To fit the whole run's CPU budget, ``vco_tune`` now runs at 50
-       steps (8 ps), which reads about 0.1 % low against margins of 6 to 12 % on its rows; its supply-pushing
+       steps (8 ps), which reads about 0.1 % low against margins of 6 to 12 % on its rows. Its supply-pushing
        pair keeps 100 steps. The loop's preset search runs at the loop's own 50 steps.
      - ``benches/vco_tune.sp`` and ``benches/vco_preset.sp``.
    * - M12
@@ -270,14 +274,13 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The benches summed to about 280 CPU minutes, about 140 minutes on a 2-core machine.
      - serious
      - Two-run form at ss and ff, thin block measurements in the model, faults aimed at short benches.
-     - The CPU seconds each bench prints; the sum is given with each landing. It was 193 CPU minutes of timed
-       tool runs for both configurations and four faults in the CI of 0ccea62, and 311 in the CI of 56bac7d,
-       which added the flow and noise benches. The whole ``.ci/run`` took 317 CPU minutes for 56bac7d,
-       209.5 for 9d2b006 and 198.5 for 72244aa. In that of e45bb15 the two runs of ``signoff run`` took 167.2 CPU
-       minutes against the budget of 200 (168.8 for the whole ``.ci/run``), and 170.4 in that of b28d74b. In
-       that of b7e760d they took 84.7 CPU minutes (85.4 for the whole ``.ci/run``), with unchanged benches
-       about 2.5 times cheaper than in that of e45bb15.
-       ``make test`` now holds their sum to the budget.
+     - The CPU seconds each bench prints, with the sum given at each landing. The timed tool runs of both
+       configurations and four faults took 193 CPU minutes in the CI of 0ccea62, and 311 in the CI of 56bac7d,
+       which added the flow and noise benches. The whole ``.ci/run`` took 317 CPU minutes for 56bac7d, 209.5
+       for 9d2b006 and 198.5 for 72244aa. The two runs of ``signoff run`` took 167.2 CPU minutes for e45bb15
+       against the budget of 200 (168.8 for the whole ``.ci/run``), and 170.4 for b28d74b. For b7e760d they
+       took 84.7 CPU minutes (85.4 for the whole ``.ci/run``), with unchanged benches about 2.5 times cheaper
+       than for e45bb15. ``make test`` now holds their sum to the budget.
    * - P2
      - A settling run fully on the model would compare the model with itself.
      - serious
@@ -309,11 +312,12 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - The planned fix for ``bandwidth_low`` (top tap at 1.45 V) takes the top varactor section's gate to about
        2.09 V against its own diffusions at ff cold, because the ladder is a fraction of vdd.
      - serious
-     - Varactor taps from a supply-independent reference (``circuits/tapref.spice``): the bias block's pump
-       reference current times the same poly gives 0.9 V, low-pass filtered and buffered by a follower that
-       drives the ladder's top, so the top tap sits at 1.45 V over corners and supply. Section c's diffusions
-       sit on their own tap (tap_d, 0.15 V). No regulated tail was needed: the largest oxide is a bank switch's,
-       and section c's gate reaches 1.80 V against its diffusions at ff (development run on the extracted tank).
+     - Varactor taps from a supply-independent reference (``circuits/tapref.spice``). The bias block's pump
+       reference current times the same poly gives 0.9 V, which is low-pass filtered and buffered by a
+       follower that drives the top of the ladder. The top tap then sits at 1.45 V over corners and supply.
+       Section c's diffusions sit on their own tap (tap_d, 0.15 V). No regulated tail was needed, because the
+       largest oxide is a bank switch's, and section c's gate reaches 1.80 V against its diffusions at ff
+       (development run on the extracted tank).
      - The ``oxide`` row and its goal in ``vco_tune``: 1.829, 1.746 and 1.924 V at tt, ss and ff (CI of
        ff2f106). The crossings at ff cold and hot are to be rerun on the final blocks (``signoff/pending``,
        corner_crossings).
@@ -334,10 +338,10 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        and the reset overlap was set on them. The overlap is the pump's noise duty.
      - serious
      - ``block_pfd_pump_lpf`` carries the tank's capacitance on vctrl at the locked point, and the figures in
-       ``doc/failures.rst`` and ``doc/crossings.rst`` are corrected: the gain near lock is 1.08, 1.23 and
-       1.01 times the bench's own Icp at tt, ss and ff, and 0.94 to 1.62 at the crossings (development runs). The noise bench takes the
-       pump's noise duty from the steering current's pulse. Retuning the overlap is not done yet
-       (``signoff/pending``, pfd_reset_delay).
+       ``doc/failures.rst`` and ``doc/crossings.rst`` are corrected. The gain near lock is 1.08, 1.23 and 1.01
+       times the bench's own Icp at tt, ss and ff, and 0.94 to 1.62 at the crossings (development runs). The
+       noise bench takes the pump's noise duty from the steering current's pulse. Retuning the overlap is not
+       done yet (``signoff/pending``, pfd_reset_delay).
      - ``block_pfd_pump_lpf`` at every corner and at the crossings with the passives the other way; the
        ``noise`` bench.
    * - T4
@@ -347,20 +351,21 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - Window targets held as registers, a finished count only captured with its comparisons and the decision
        taken over the next cycles, the lock window likewise, the divider at two cycles a quotient bit with a
        16-bit remainder. No multicycle or false path.
-     - ``flow_setup`` in the ``flow`` bench: +0.91 ns of setup and +0.09 ns of hold at the worse of the slow and fast corners, no violation (CI of b7e760d).
+     - ``flow_setup`` in the ``flow`` bench: +0.91 ns of setup and +0.09 ns of hold at the worse of the slow
+       and fast corners, no violation (CI of b7e760d).
    * - T5
      - At ss and ff the settling run uses the model's own oscillator, so the model is never compared with the
        transistor oscillator in motion.
      - serious
-     - The loop bench runs the transistor oscillator in motion at every corner (bias, taps, buffer and divider at
-       the locked code, vctrl stepped 100 mV up and down with 50 ns holds) against ``osc.va`` driven by the
-       same steps, and fits local gain, pole, zero and capacitance on vctrl to both alike. The ten transistor
-       cycles compare the size of the vctrl correction with the model's step from the same start (within
-       25 %), and the two-run form prints its settling figures as the settling run's (``settle_run_``).
-     - The own row ``model_motion`` (at most 10 %): 71.5, 5.1 and 79.1 % at tt, ss and ff (CI of
-       ff2f106), missed at tt and ff in the pole and zero, whose fit is ill-conditioned where they lie within
-       about 15 % of each other; gain and capacitance agree within 2.4 and 1.3 % (``signoff/pending``). The
-       ten cycles' correction is within 8.1 and 7.9 % of the model's at ss and ff.
+     - The loop bench runs the transistor oscillator in motion at every corner against ``osc.va`` driven by
+       the same steps (bias, taps, buffer and divider at the locked code, vctrl stepped 100 mV up and down
+       with 50 ns holds). It fits local gain, pole, zero and capacitance on vctrl to both alike. The ten
+       transistor cycles compare the size of the vctrl correction with the model's step from the same start
+       (within 25 %). The two-run form prints its settling figures as the settling run's (``settle_run_``).
+     - The own row ``model_motion`` (at most 10 %) reads 71.5, 5.1 and 79.1 % at tt, ss and ff (CI of
+       ff2f106). It is missed at tt and ff in the pole and zero, whose fit is ill-conditioned where they lie
+       within about 15 % of each other, while gain and capacitance agree within 2.4 and 1.3 %
+       (``signoff/pending``). The ten cycles' correction is within 8.1 and 7.9 % of the model's at ss and ff.
    * - T6
      - ``locked`` never came back after a stopped reference whose stop fell in the lock counter's arm phase.
      - moderate
@@ -373,7 +378,8 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - moderate
      - The noise bench measures the steering nodes' capacitance and the current pulse, carries the replica's
        noise, and takes the plan's reference profile as a stated assumption.
-     - The ``jitter`` row in the ``noise`` bench: 0.570 ps at tt, with the replica's share 13.5 %, the pump's noise duty 3.1 to 3.3 % and the reference 8.6 % (CI of b7e760d).
+     - The ``jitter`` row in the ``noise`` bench: 0.570 ps at tt, with the replica's share 13.5 %, the pump's
+       noise duty 3.1 to 3.3 % and the reference 8.6 % (CI of b7e760d).
    * - T8
      - The taps are fractions of vdd, so vdd acts on the tuning (-51 to -76 MHz/V), and no bench applies
        reference-rate ripple on vdd.
@@ -382,15 +388,16 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
        100 MHz to every block's vdd and gives the reference spur from the oscillator's FM and AM and the pump's
        vctrl ripple, and ``vco_tune`` prints the pushing within 1 ns of a step, after 32 ns and from the
        operating point at the higher supply.
-     - The own row ``supply_spur`` with its goal: -43.5, -44.0 and -43.6 dBc at tt, ss and ff (worst
-       sample, CI of ff2f106). Pushing -68, -51 and -68 MHz/V within 1 ns and -32, -17 and -44 MHz/V static,
-       now set by the core. At the ADC clock the buffer's delay modulation gives -32 to -37 dBc
+     - The own row ``supply_spur`` with its goal reads -43.5, -44.0 and -43.6 dBc at tt, ss and ff (worst
+       sample, CI of ff2f106). The pushing is -68, -51 and -68 MHz/V within 1 ns and -32, -17 and -44 MHz/V
+       static, now set by the core. At the ADC clock the buffer's delay modulation gives -32 to -37 dBc
        (``signoff/pending``, supply_spur_adc).
    * - T9
      - The spur bench typed in code 8 at ss, where the loop chose 7.
      - minor
      - The spur bench takes its code by the sequencer's own search at vdd/2, measured in the bench.
-     - ``pump`` at every corner: code 10 at ss in every sample, and 13 to 15 at tt and 16 to 18 at ff across the mismatch samples (CI of b7e760d).
+     - ``pump`` at every corner: code 10 at ss in every sample, and 13 to 15 at tt and 16 to 18 at ff across
+       the mismatch samples (CI of b7e760d).
    * - T10
      - The drawn tank's buses (1.6 µm metal4 strips 570 µm long, the coil fed at one end) cost most of its Q,
        which the capacitance-only extraction hides: Q falls from 8.5 to about 1.4 with their resistance, and
@@ -446,15 +453,15 @@ of the model is named. Figures from ``vco_tune``, ``model``, ``loop`` and ``bloc
      - moderate
      - The calculation takes each layer's sheet or cut resistance and its tc1 and tc2 from the kit's files,
        counts every unit's plate, via and contact stack, and carries the switches' drain diffusion, the
-       varactors' gate poly and their n-well return, which neither the kit's models nor the extraction
-       hold. Magic's resistance extraction was compared once outside CI (``make bus_rc`` on the layout of
-       commit 534ac8c, tt, code 12, 0.9 V, tank alone): 1.284 Ω and Q 30.3 capacitance-only, 1.870 Ω and Q 20.8
-       with the carried resistance, 2.629 Ω and Q 14.9 in Magic's extraction. Of Magic's extra 1.345 Ω,
-       1.075 Ω sits on the bank's switch nodes, 91 % of it an artefact (each drain tied to one point of the
-       gate edge: 91 Ω a unit side against 8.3 Ω with the current spread along the gate), 0.151 Ω on the
-       varactor gates (each finger joined to one contact only), 0.064 Ω on outp and outn and 0.061 Ω on
-       vctrl. Magic has no n-well resistance, which is 35 % of what is carried. The calculation weights every
-       bank unit as on, so it carries more than the code 12 figure needs.
+       varactors' gate poly and their n-well return, which neither the kit's models nor the extraction hold.
+       We compared Magic's resistance extraction once outside CI (``make bus_rc`` on the layout of commit
+       534ac8c, tt, code 12, 0.9 V, tank alone). It gave 1.284 Ω and Q 30.3 capacitance-only, 1.870 Ω and Q
+       20.8 with the carried resistance, and 2.629 Ω and Q 14.9 in Magic's extraction. Of Magic's extra
+       1.345 Ω, 1.075 Ω sits on the bank's switch nodes, 91 % of it an artefact, because Magic ties each drain
+       to one point of the gate edge (91 Ω a unit side against 8.3 Ω with the current spread along the gate).
+       The varactor gates take 0.151 Ω (each finger joined to one contact only), outp and outn 0.064 Ω and
+       vctrl 0.061 Ω. Magic has no n-well resistance, which is 35 % of what is carried. The calculation
+       weights every bank unit as on, so it carries more than the code 12 figure needs.
      - The calculation's tests (``tests/test_bus_resistance.py``), ``make buses_check`` in every run, and
        the recorded comparison.
    * - U1

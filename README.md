@@ -126,9 +126,7 @@ holds `sky130A`:
 - `make test` is what CI runs: the unit tests, the pending list, the tank's layout and its merged extraction
   (`make pex`), `signoff run signoff/tank.toml`, and `signoff run signoff/pll.toml` at every corner with its
   faults. Each whole run lands in `build/signoff/tank/` or `build/signoff/pll/` (`report.json`, and each
-  bench's files under `spec/BENCH/CORNER/`). GNU time records each run's CPU in `build/cpu_tank.time` and
-  `build/cpu_pll.time`, and `benches/budget.tcl` prints their sum and fails it over the project's budget of
-  200 CPU minutes.
+  bench's files under `spec/BENCH/CORNER/`). The two runs are held to the CPU budget below.
 
 Tools: ngspice 45, OpenVAF, Verilator 5, Icarus Verilog 13, Magic, netgen, KLayout, OpenROAD and Yosys with
 the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6, GNU time (`/usr/bin/time`), GNU make, patch, Python 3
@@ -141,14 +139,14 @@ The project needs `signoff`, which is installed on the machine and judges every 
 Only its last line `SIGNOFF PASS` is a sign-off. While rows stay open the run ends `SIGNOFF OPEN`, which lists
 what is pending and why.
 
-The two `signoff run`s of the `.ci/run` of commit ff2f106 took 125.8 CPU minutes (2.1 for the tank's
-configuration and 123.7 for the PLL's with its faults, by GNU time in `make test`), against the project's
-budget of 200, and 42 minutes of wall time on 8 cores for the whole `.ci/run`. The longest bench is `loop` at tt
-(32.3 CPU minutes, with 800 ns of free running before each of its runs), then `vco_tune` (18.1 over three
-corners, with the locked code swept at both temperature extremes), `model` (11.7) and `pump` (with its supply
-ripple run). signoff runs the benches side by side, so the same deck's CPU seconds differ between runs, and
-the machine matters as much: the run of e45bb15 took 167.2 CPU minutes where unchanged benches took about
-2.5 times their CPU in the run of b7e760d (`flow` 745 against 281 s).
+The project's CPU budget is 200 minutes for the two `signoff run`s of `make test`, faults included, on the
+8-core machine that set it. GNU time records each run's CPU in `build/cpu_tank.time` and `build/cpu_pll.time`,
+and `benches/calibrate.tcl` times the calibration deck `benches/calibration.sp` into
+`build/cpu_calibration.time` in the same `make test`. `benches/budget.tcl` then scales the runs' minutes by the
+deck's CPU on the budget's machine over its CPU here, prints both figures, and fails a scaled figure over 200
+minutes unless `signoff/pending` lists `whole_run_cpu`. In the CI of NEXT the two runs took NEXT_CPU CPU
+minutes here and NEXT_SCALED scaled to the budget's machine. Earlier runs' figures are kept in the design
+failures (Run time).
 
 | Target | What it runs | Results in |
 |---|---|---|
@@ -328,9 +326,8 @@ either temperature extreme with the loop running at the other, at every locked v
 
 The code runs and the curve leave the divider out, and its delay comes from a 32 ns run of the chosen code at
 vctrl 0.9 V at each temperature. The cold starts and ramps take their reference from an ideal clock in the
-event domain, which places no analog time point and cut a model cold start from about 120 to 20 to 26 CPU s
-(model, development runs on the fitted blocks of the CI of 56bac7d). The step run keeps the oscillator model as its reference, because its settling time follows the time points at the
-pump's edges (`doc/failures.rst`).
+event domain, which places no analog time point. The step run keeps the oscillator model as its reference,
+because its settling time follows the time points at the pump's edges (`doc/failures.rst`).
 
 The loop bench repeats only what its own runs need: the block benches at the corner's own temperature, the
 fit, and the code and icp that the controller's rules give on the fitted oscillator at the measured taps. It
