@@ -210,7 +210,7 @@ Operating point stalled between codes
    At ff the operating point of code 12 failed, because it started from the oscillating state of the last
    code. The tuning bench now resets before each code.
 
-Gain above 1.3 V at ss (open)
+Gain above 1.3 V at ss
    With the top tap at 1.19 V at ss, the local gain at 1.4 V falls to 0.40 of the chord (0.66 at tt). The loop
    bandwidth at a locked vctrl of 1.4 V then falls below 1 MHz in the model at tt and ss. The top tap had been
    lowered for the oxide limit at ff, which has 40 mV of margin left. This is the open cause of
@@ -234,6 +234,10 @@ Gain above 1.3 V at ss (open)
    current, and the margin falls below 50° first at 0.4 V, where the local gain and the tank's capacitance on
    vctrl are both largest. The row needs a flatter tuning curve, with the top tap back near 1.45 V and the
    amplitude held by a regulated tail, and less capacitance on vctrl.
+
+   We closed it with the taps moved off the supply and section c's diffusions on their own node, with no
+   regulated tail (design review T1, T2 and Q4). ``bandwidth_low`` is 1.169, 1.132 and 1.262 MHz at tt, ss
+   and ff in the CI of ff2f106 (model).
 
 Band search read before the gate bias settled
    The first ``vco_temp`` read each searched code 5.5 to 9 ns after the kick, while the start-up still
@@ -673,7 +677,7 @@ Tuning bench read the start-up at ss cold
    ``vco_start`` at the same crossing gives 0.47 V once started, and every point clocks ``clk_adc``. The start
    row holds, and the amplitude of the tuning bench at that crossing is not a figure to read.
 
-Start amplitude at ss cold on the extracted tank (open)
+Start amplitude at ss cold on the extracted tank
    With the extracted tank, ``vco_start`` at ss, 1.71 V and -40 °C first failed, because code 31 at 0.2 V
    still grew by 3 % at the end of the 100 ns window. That window is now 200 ns. The point then takes 103 ns
    to reach 90 % and reads 0.313 V at 200 ns, 13 mV above the start row's 0.3 V (0.415 V on the schematic
@@ -682,6 +686,10 @@ Start amplitude at ss cold on the extracted tank (open)
    The drawn tank's extra 1.3 pF on vctrl and its wiring lower the impedance of the tank at the top codes, and
    the tail sits at 28 mV at rest there. The row holds at the crossing with little margin. The fix is a
    regulated tail, which would also flatten the amplitude over corners.
+
+   The low-Vt pair and the redrawn tank gave the margin back without a regulated tail. ``vco_start`` now runs
+   both temperature extremes of its corner, and at ss it gives 0.483 V at -40 °C and 0.360 V at 125 °C in
+   the CI of ff2f106 (extracted tank with its buses' resistance).
 
 Comparator input in triode at ff hot (open)
    At ff, 1.71 V and 125 °C one PMOS input of the low comparator sits 20 mV inside triode at its trip point
