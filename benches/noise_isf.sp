@@ -42,8 +42,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save outp outn clk_adc
+save outp outn clk_adc @m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
+save @m.xvco.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvco.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xvco.xcore.xmp_in.msky130_fd_pr__pfet_01v8[id] @m.xvco.xcore.xmp_mir.msky130_fd_pr__pfet_01v8[id]
 tran $&tstep $&tstop 0 $&tstep
-wrdata isf_wave.txt v(outp) v(outn) v(clk_adc)
+
+* CORE CURRENT
+* The core's supply current for the figure of merit, as the tail and the mirror's two legs. The PMOS
+* pair's current is kept beside it as a check on the tail.
+let i_tail = @m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
+let i_pair = @m.xvco.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xvco.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_mirror = @m.xvco.xcore.xmp_in.msky130_fd_pr__pfet_01v8[id] + @m.xvco.xcore.xmp_mir.msky130_fd_pr__pfet_01v8[id]
+wrdata isf_wave.txt v(outp) v(outn) v(clk_adc) i_tail i_pair i_mirror
 .endc
 .end

@@ -34,20 +34,24 @@ cadc clk_adc 0 150f
 * HELD TANK NODES
 * The differential short-circuit current (i(vp) - i(vn))/2 is read as a voltage, because .noise
 * takes a voltage as its output.
-vp outp 0 dc 0.9 ac 1
+vp outp 0 0.9
 vn outn 0 0.9
 hdiff idiff 0 poly(2) vp vn 0 0.5 -0.5
 
+* TAIL PROBE
+* The tail's current reaches idiff through whichever side of the pair conducts, so its transfer turns
+* over between the half-cycles. A small AC run gives its sign at each bias point. .noise ignores it.
+itail_probe 0 xvco.xcore.tail dc 0 ac 1
+
+* NOISE INPUT
+* .noise needs an input source with an AC value. It stands alone, so that it leaves the AC run alone.
+vsource source 0 dc 0 ac 1
+
 .control
 set num_threads=1
-set header = "phase_rad vp_v vn_v white_a2hz"
-let bins = 9
-let bin = 0
-while bin < bins
-  set header = "$header base_$&bin"
-  let bin = bin + 1
-end
-echo "$header" > noise_osc.tsv
+set filetype=ascii
+option numdgt=10
+echo "point phase_rad vp_v vn_v tail_v_per_a" > noise_osc.tsv
 
 let count = points
 let index = 0
@@ -58,29 +62,18 @@ while index < count
   alter vp dc = $&level_p
   alter vn dc = $&level_n
 
-  * WHITE PART AT THE CARRIER
-  * The coil's loss shows here as its parallel resistance. A failed analysis would leave the last
-  * point's text behind, so the row is started afresh.
-  set row = "$&phase $&level_p $&level_n"
-  noise v(idiff) vp lin 2 2.4e9 2.401e9
-  setplot previous
-  let white = onoise_spectrum[0]^2
-  set row = "$row $&white"
+  * TAIL SIGN
+  ac lin 1 1e4 1e4
+  let tail = real(v(idiff))
+  echo "$&index $&phase $&level_p $&level_n $&tail" >> noise_osc.tsv
+  destroy all
 
-  * BASEBAND, TWO POINTS A DECADE FROM 10 KHZ TO 100 MHZ
-  noise v(idiff) vp dec 2 1e4 1e8
+  * EVERY DEVICE'S SHARE, 7.6 KHZ TO THE CARRIER
+  * Two points a decade, placed so that the last is 2.4 GHz, where the white part is read. The
+  * coil's loss shows there as its parallel resistance.
+  noise v(idiff) vsource dec 2 7.58946638e3 2.5e9 1
   setplot previous
-  if length(onoise_spectrum) = bins
-    let bin = 0
-    while bin < bins
-      let value = onoise_spectrum[bin]^2
-      set row = "$row $&value"
-      let bin = bin + 1
-    end
-  end
-
-  setplot const
-  echo "$row" >> noise_osc.tsv
+  write noise_osc_{$&index}.raw
   destroy all
   setplot const
   let index = index + 1

@@ -13,7 +13,9 @@ from model import fit, loop
 CARRIER = 2.4e9
 REF_HZ = 1e8
 DIVIDE = 24
-BASE_LOW, BASE_BINS = 1e4, 9   # baseband .noise from 10 kHz, two points a decade
+OSC_LOW, OSC_BINS = CARRIER / 10 ** 5.5, 12     # the oscillator's .noise, two points a decade up to the carrier
+BASEBAND_TOP = 1e8      # the oscillator's bins below this are baseband, the highest of them its thermal level
+CORE_CHECK = 0.05       # the PMOS pair's mean current against the tail's
 WIDEBAND = 1e8          # above this the pump's spectrum is taken as its wideband floor
 OFFSETS = (1e6, 10e6)   # offsets at which the oscillator's phase noise is printed
 CODE_READ, CODE_STOP = 30e-9, 40e-9     # each code run is read from here to its end
@@ -181,43 +183,220 @@ def sensitivity(table_path):
     return points
 
 
-def device_noise(table_path):
-    """Rows of the .noise table, each with its baseband spectrum less its top bin as (frequency, A^2/Hz)."""
-    columns = [f"base_{index}" for index in range(BASE_BINS)]
-    rows = read(table_path, ["phase_rad", "white_a2hz"] + columns)
+def device_vectors(table, where):
+    """Every device's own vector of an ngspice .noise table: the one whose name begins its generators' vectors."""
+    names = [name for name in table if name.startswith("onoise") and name != "onoise_spectrum"]
+    present = set(names)
+    devices = sorted({parent for name in names for parent in (name.rsplit(separator, 1)[0] for separator in "._")
+                      if parent != name and parent in present})
+    if not devices:
+        raise MeasureError(f"{where}: no device's noise")
+    return devices
+
+
+def device_path(name):
+    """Instance path of a device's noise vector, without the device letter ngspice puts in front."""
+    parts = re.sub(r"^onoise[._]", "", name).lower().split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:]
+    return parts
+
+
+# OSCILLATOR GROUPS
+# Devices whose noise reaches the tank with the same modulation over the cycle. The two sides of the pair and
+# of each varactor section are kept apart, because their sensitivities have opposite signs.
+CORE = {"xmn_p": "nmos_p", "xmn_n": "nmos_n", "xmp_p": "pmos_p", "xmp_n": "pmos_n", "xmt": "tail"}
+VARACTOR_GROUPS = [f"varactor_{section}_{side}" for section in "abc" for side in "pn"]
+OSC_GROUPS = (["nmos_p", "nmos_n", "pmos_p", "pmos_n", "tail", "tail_bias", "bias"] + VARACTOR_GROUPS
+              + ["bank", "taps", "coil", "buses", "buffer"])
+TAIL_FED = ("tail", "tail_bias", "bias")     # signed by the tail probe
+TANK_PORTS = {"vdd", "vss", "outp", "outn", "vctrl", "bank4", "bank3", "bank2", "bank1", "bank0", "vtap", "tap_b"}
+
+
+def tank_node_group(node):
+    found = re.fullmatch(r"xsec_([abc])_gate_([pn])", node)
+    if found:
+        return f"varactor_{found.group(1)}_{found.group(2)}"
+    if re.fullmatch(r"bank\d|xbit\d_.*|park", node):
+        return "bank"
+    if node in ("vtap", "tap_b", "tap_a", "tap_d"):
+        return "taps"
+    return None
+
+
+def tank_instances(cells_path):
+    """{instance: group} of every instance of the tank subcircuit in the bench's cells.
+
+    An extracted tank names its devices afresh, so each takes its group from the nets it touches. A device on
+    unnamed nets only (the segments of a bias resistor) takes the group of the devices it shares them with.
+    """
+    try:
+        with open(cells_path) as stream:
+            text = stream.read().lower()
+    except OSError as error:
+        raise MeasureError(f"cannot read {cells_path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, nodes = False, {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "tank"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            nodes[words[0]] = plain[:-1]
+    if not nodes:
+        raise MeasureError(f"{cells_path}: no tank subcircuit with instances")
+
+    groups = {}
+    for instance, nets in nodes.items():
+        named = {tank_node_group(net) for net in nets} - {None}
+        # Section c's diffusions sit on tap_d, so a varactor's gate net outranks the taps' nets.
+        if len(named) > 1:
+            named -= {"taps"}
+        if len(named) > 1:
+            raise MeasureError(f"{cells_path}: tank instance {instance} touches {', '.join(sorted(named))}")
+        if named:
+            groups[instance] = named.pop()
+    changed = True
+    while changed:
+        changed = False
+        for instance, nets in nodes.items():
+            if instance in groups:
+                continue
+            inner = {net for net in nets if net not in TANK_PORTS and tank_node_group(net) is None}
+            found = {groups[other] for other, others in nodes.items() if other in groups and inner & set(others)}
+            if len(found) == 1:
+                groups[instance] = found.pop()
+                changed = True
+    return groups
+
+
+def tank_group(parts, instances):
+    """Group of a device inside the tank, from the schematic's names or from an extracted instance's nets."""
+    schematic = re.fullmatch(r"xsec_([abc])", parts[0])
+    if schematic and len(parts) > 1:
+        side = re.fullmatch(r"x(?:mv|r_gate|c_couple)_([pn])", parts[1])
+        return f"varactor_{schematic.group(1)}_{side.group(1)}" if side else None
+    if re.fullmatch(r"xbit\d|xr_park_\w+|xc_park", parts[0]):
+        return "bank"
+    if re.fullmatch(r"xr_ladder_\d|xc_tap_\w", parts[0]):
+        return "taps"
+    return instances.get(parts[0])
+
+
+def osc_group(name, instances):
+    """Group of a device's noise vector in the oscillator's .noise deck, or None."""
+    parts = device_path(name)
+    if parts[0] == "xvco" and len(parts) > 2:
+        block, rest = parts[1], parts[2:]
+        if block == "xcore":
+            return CORE.get(rest[0], "tail_bias")
+        if block == "xtank":
+            return tank_group(rest, instances)
+        return {"xcoil": "coil", "xbuses": "buses", "xtaps": "taps"}.get(block)
+    if parts[0] == "xbias" or parts[0].startswith("xl_"):
+        return "bias"
+    if parts[0] == "xbuf":
+        return "buffer"
+    return None
+
+
+def osc_point(table, instances, where):
+    """{group: (white density at the carrier, [(frequency, slow density)])} of one bias point, in A^2/Hz.
+
+    The slow density is each group's baseband density less its own at the top baseband bin, which holds its
+    thermal noise. The coil shorts the held nodes at baseband, so its white noise stands there as a level
+    that the running oscillator does not see, and the coil gets no slow part.
+    """
+    freqs = table.get("frequency")
+    if not freqs or "onoise_spectrum" not in table:
+        raise MeasureError(f"{where}: no frequency or onoise_spectrum")
+    if len(freqs) != OSC_BINS or abs(freqs[-1] / CARRIER - 1) > 1e-3 or abs(freqs[0] / OSC_LOW - 1) > 1e-3:
+        raise MeasureError(f"{where}: {len(freqs)} points from {freqs[0]:g} to {freqs[-1]:g} Hz, "
+                           f"{OSC_BINS} from {OSC_LOW:g} Hz to the carrier expected")
+    baseband = [index for index, freq in enumerate(freqs) if freq < BASEBAND_TOP]
+    power = {group: [0.0] * len(freqs) for group in OSC_GROUPS}
+    for name in device_vectors(table, where):
+        group = osc_group(name, instances)
+        if group is None:
+            raise MeasureError(f"{where}: {name} belongs to no group of the oscillator")
+        if not all(math.isfinite(value) and value >= 0 for value in table[name]):
+            raise MeasureError(f"{where}: {name} has a density that is negative or not finite")
+        power[group] = [total + density ** 2 for total, density in zip(power[group], table[name])]
+    for index, density in enumerate(table["onoise_spectrum"]):
+        listed = sum(values[index] for values in power.values())
+        if not math.isfinite(density) or abs(listed - density ** 2) > SUM_TOLERANCE * density ** 2:
+            raise MeasureError(f"{where}: the devices' noise at {freqs[index]:g} Hz adds up to "
+                               f"{math.sqrt(listed):g}, the output's is {density:g}")
+    point = {}
+    for group, values in power.items():
+        floor = values[baseband[-1]]
+        slow = [(freqs[index], 0.0 if group == "coil" else max(0.0, values[index] - floor)) for index in baseband]
+        point[group] = (values[-1], slow)
+    return point
+
+
+def device_noise(folder):
+    """Bias points of the cycle, each with its phase, the tail's transfer and every group's noise."""
+    table_path = os.path.join(folder, "noise_osc.tsv")
+    rows = read(table_path, ["point", "phase_rad", "tail_v_per_a"])
     if len(rows) < 8:
         raise MeasureError(f"{table_path}: needs eight or more bias points")
-    for row in rows:
-        densities = [row[name] for name in ["white_a2hz"] + columns]
-        if not math.isfinite(row["phase_rad"]) or not all(math.isfinite(value) and value >= 0 for value in densities):
-            raise MeasureError(f"{table_path}: a density at phase {row['phase_rad']:g} is negative or not finite")
-        # The coil shorts the held nodes at baseband, so its white noise stands as a floor there that the
-        # running oscillator does not see. The top bin holds that floor and the devices' thermal noise.
-        floor = row[columns[-1]]
-        row["baseband"] = [(BASE_LOW * 10 ** (index / 2), max(0.0, row[name] - floor)) for index, name in enumerate(columns)]
+    instances = tank_instances(os.path.join(folder, "cells.spice"))
+    for number, row in enumerate(rows):
+        if row["point"] != number or not math.isfinite(row["phase_rad"]) or not math.isfinite(row["tail_v_per_a"]):
+            raise MeasureError(f"{table_path}: bias point {number} is garbled")
+        raw = os.path.join(folder, f"noise_osc_{number}.raw")
+        row["groups"] = osc_point(read_raw(raw), instances, raw)
+    # The probe into the tail node must move idiff, or the deck has reached a node that is not the tail.
+    peak = max(abs(row["tail_v_per_a"]) for row in rows)
+    if not peak > 0.05:
+        raise MeasureError(f"{table_path}: the tail probe moves idiff by {peak:g} V/A at most, the tail is not reached")
     return rows
 
 
 def oscillator(kicks, rows):
-    """The free-running L(f) of the oscillator.
+    """The free-running L(f) of the oscillator, in total, of its white part and of each group.
 
     A kick into outp alone moves the differential voltage by half of what the same charge moves it when it
     flows from outn to outp, so the differential noise current (i_p - i_n)/2 acts through twice the
     single-ended sensitivity h (rad/C). With cyclostationary sources (Hajimiri and Lee, A general theory of
     phase noise in electrical oscillators, section IV), white noise near the carrier acts through the mean of
-    h^2 S and slow noise through the mean of h sqrt(S) at the offset:
-        L(f) = 4 mean(h^2 S_white) / (2 (2 pi f)^2) + 4 mean(h sqrt(S_slow(f)))^2 / (2 (2 pi f)^2)
+    h^2 S and slow noise through the mean of h s sqrt(S) at the offset, where s is the sign of the group's
+    transfer to idiff. Groups are uncorrelated, so each one's slow term is squared on its own:
+        L(f) = sum over groups of 4 mean(h^2 S_white) / (2 (2 pi f)^2) + 4 mean(h s sqrt(S_slow(f)))^2 / (2 (2 pi f)^2)
+    The tail's transfer turns over with the side of the pair that conducts, so the groups fed through it take
+    the sign of the tail probe. Every other group reaches idiff through one side only.
     """
     gains = [isf.interpolate(kicks, row["phase_rad"]) for row in rows]
-    white = 4 * sum(gain ** 2 * row["white_a2hz"] for gain, row in zip(gains, rows)) / len(rows)
+    names = list(rows[0]["groups"])
+    signs = {name: [(-1.0 if row["tail_v_per_a"] < 0 else 1.0) if name in TAIL_FED else 1.0 for row in rows]
+             for name in names}
+    white = {name: 4 * sum(gain ** 2 * row["groups"][name][0] for gain, row in zip(gains, rows)) / len(rows)
+             for name in names}
+
+    def group_ssb(name, freq):
+        slow = sum(gain * sign * math.sqrt(log_interpolate(row["groups"][name][1], freq))
+                   for gain, sign, row in zip(gains, signs[name], rows)) / len(rows)
+        return (white[name] + 4 * slow ** 2) / (2 * (2 * math.pi * freq) ** 2)
 
     def ssb(freq):
-        slow = sum(gain * math.sqrt(log_interpolate(row["baseband"], freq)) for gain, row in zip(gains, rows)) / len(rows)
-        return (white + 4 * slow ** 2) / (2 * (2 * math.pi * freq) ** 2)
+        return sum(group_ssb(name, freq) for name in names)
 
     def white_ssb(freq):
-        return white / (2 * (2 * math.pi * freq) ** 2)
-    return ssb, white_ssb
+        return sum(white.values()) / (2 * (2 * math.pi * freq) ** 2)
+
+    groups = {name: (lambda freq, name=name: group_ssb(name, freq)) for name in names}
+    return ssb, white_ssb, groups
 
 
 # SPECTRA
@@ -393,6 +572,28 @@ def slew_rate(wave_path, vdd):
         raise MeasureError(f"{wave_path}: clk_adc crosses mid-supply {len(slopes)} times, the buffer does not clock")
     slopes.sort()
     return slopes[len(slopes) // 2]
+
+
+def core_current(wave_path, first_kick, cycles=10):
+    """Mean supply current of the core over the last whole cycles before the first kick, in A.
+
+    It is the tail's current and the two legs of its mirror. The PMOS pair carries the tail's current over
+    whole cycles, so the pair's mean is held to the tail's as a check that the currents are read whole.
+    """
+    time, (outp, outn, tail, pair, mirror) = isf.read_wave(wave_path, ("v(outp)", "v(outn)", "i_tail", "i_pair", "i_mirror"))
+    rises = [at for at, rising in isf.crossings(time, [p - n for p, n in zip(outp, outn)]) if rising and at < first_kick]
+    if len(rises) < cycles + 1:
+        raise MeasureError(f"{wave_path}: {len(rises) - 1} whole cycles before the first kick, {cycles} needed")
+    start, stop = rises[-cycles - 1], rises[-1]
+    means = [abs(fit.integrate(time, values, start, stop)) / (stop - start) for values in (tail, pair, mirror)]
+    if not means[0] > 0 or abs(means[1] / means[0] - 1) > CORE_CHECK:
+        raise MeasureError(f"{wave_path}: the PMOS pair carries {means[1] * 1e3:.4g} mA and the tail {means[0] * 1e3:.4g} mA")
+    return means[0] + means[2]
+
+
+def figure_of_merit(ssb, offset, power_w):
+    """The oscillator's FOM in dB: -L(offset) + 20 log10(f0 / offset) - 10 log10(P / 1 mW)."""
+    return -10 * math.log10(ssb) + 20 * math.log10(CARRIER / offset) - 10 * math.log10(power_w / 1e-3)
 
 
 # VARACTOR TAPS
@@ -713,11 +914,12 @@ def taps(folder, noise_path, parts_path):
 SOURCES = ["osc", "taps", "pump", "steer", "filter", "ref", "div", "buf"]
 
 
-def write_spectra(path, freqs, shaped, free):
-    lines = ["freq_hz\t" + "\t".join(SOURCES) + "\ttotal\tosc_free"]
+def write_spectra(path, freqs, shaped, free, groups):
+    """Each source's share of L(f) in the loop, their total, and the free-running oscillator in total and by group."""
+    lines = ["freq_hz\t" + "\t".join(SOURCES) + "\ttotal\tosc_free\t" + "\t".join(f"free_{name}" for name in groups)]
     for index, freq in enumerate(freqs):
         values = [shaped[name][index] for name in SOURCES]
-        values += [sum(values), free(freq)]
+        values += [sum(values), free(freq)] + [source(freq) for source in groups.values()]
         lines.append(f"{freq:.6e}\t" + "\t".join(f"{10 * math.log10(value):.3f}" if value > 0 else "-inf"
                                                   for value in values))
     try:
@@ -743,7 +945,8 @@ def budget(folder, temp_c, spectra_path):
     steer_p, steer_n = steering_capacitance(path("steer.txt"))
 
     kicks = sensitivity(path("isf.tsv"))
-    oscillator_ssb, white_ssb = oscillator(kicks, device_noise(path("noise_osc.tsv")))
+    oscillator_ssb, white_ssb, osc_groups = oscillator(kicks, device_noise(folder))
+    core_w = point["vdd"] * core_current(path("isf_wave.txt"), isf.read_schedule(path("kicks.tsv"))[0][0])
     tap_noise = tap_spectra(folder)[0]
     taps_ssb = taps_source(tap_noise)
     pump, wideband = pump_density(spectrum(path("pump_on.txt")), spectrum(path("pump_off.txt")), duty, square)
@@ -763,7 +966,7 @@ def budget(folder, temp_c, spectra_path):
         "buf": ("output", lambda freq: loop.white_from_jitter(buffer, CARRIER)),
     }
     total, parts, freqs, shaped = loop.jitter_budget(shaped_loop, sources, CARRIER, temp_c)
-    write_spectra(spectra_path, freqs, shaped, oscillator_ssb)
+    write_spectra(spectra_path, freqs, shaped, oscillator_ssb, osc_groups)
 
     lines = [figure("jitter_ps", total * 1e12)]
     for name in SOURCES:
@@ -772,9 +975,19 @@ def budget(folder, temp_c, spectra_path):
     _, tap_parts_jitter, _, _ = loop.jitter_budget(shaped_loop, taps_by_part(tap_noise), CARRIER, temp_c)
     for part in PARTS:
         lines.append(figure(f"jitter_taps_{part}_ps", tap_parts_jitter[part] * 1e12))
+    osc_sources = {name: ("oscillator", source) for name, source in osc_groups.items()}
+    _, osc_parts_jitter, _, _ = loop.jitter_budget(shaped_loop, osc_sources, CARRIER, temp_c)
+    for name in osc_groups:
+        lines.append(figure(f"jitter_osc_{name}_ps", osc_parts_jitter[name] * 1e12))
+    lines.append(figure("osc_core_mw", core_w * 1e3))
     for offset in OFFSETS:
-        lines.append(figure(f"osc_pn_{offset / 1e6:g}mhz_dbc", 10 * math.log10(oscillator_ssb(offset))))
-        lines.append(figure(f"osc_slow_share_{offset / 1e6:g}mhz_pct", 100 * (1 - white_ssb(offset) / oscillator_ssb(offset))))
+        label = f"{offset / 1e6:g}mhz"
+        free = oscillator_ssb(offset)
+        lines.append(figure(f"osc_pn_{label}_dbc", 10 * math.log10(free)))
+        lines.append(figure(f"osc_slow_share_{label}_pct", 100 * (1 - white_ssb(offset) / free)))
+        lines.append(figure(f"osc_fom_{label}_db", figure_of_merit(free, offset, core_w)))
+        for name, source in osc_groups.items():
+            lines.append(figure(f"osc_share_{name}_{label}_pct", 100 * source(offset) / free))
     lines += [
         figure("pump_up_ua", up * 1e6),
         figure("pump_dn_ua", down * 1e6),

@@ -97,47 +97,218 @@ def test_edge_jitter_white_level():
 
 # OSCILLATOR FROM ISF AND DEVICE NOISE
 
-def write_device_noise(path, white, slow, floor=6e-21, points=16, spoil=None):
-    """A .noise table whose baseband spectrum is slow(f) above a floor, the same at every bias point."""
-    header = "phase_rad vp_v vn_v white_a2hz " + " ".join(f"base_{index}" for index in range(noise.BASE_BINS))
-    lines = [header]
+def osc_rows(points, groups, tail=lambda phase: 1.0):
+    """Bias points over one cycle; groups maps a group to (white, slow(phase, freq)) in A^2/Hz."""
+    freqs = [1e4 * 10 ** (index / 2) for index in range(9)]
+    rows = []
     for point in range(points):
-        bins = [slow(noise.BASE_LOW * 10 ** (index / 2)) + floor for index in range(noise.BASE_BINS - 1)] + [floor]
-        lines.append(f"{2 * math.pi * point / points} 0.9 0.9 {white} " + " ".join(f"{value:.9e}" for value in bins))
+        phase = 2 * math.pi * point / points
+        rows.append({"phase_rad": phase, "tail_v_per_a": tail(phase),
+                     "groups": {name: (white, [(freq, slow(phase, freq)) for freq in freqs])
+                                for name, (white, slow) in groups.items()}})
+    return rows
+
+
+def isf_points(shape, points=64):
+    return [(2 * math.pi * index / points, shape(2 * math.pi * index / points)) for index in range(points)]
+
+
+def slow_ssb(mean, level, freq):
+    return 4 * mean ** 2 * level / freq / (2 * (2 * math.pi * freq) ** 2)
+
+
+def test_one_group_keeps_the_closed_form():
+    # h = cos(x) + 0.5 rad/C with flat sources: white sees the mean of h^2 (0.75), slow noise the mean of h (0.5)
+    kicks = isf_points(lambda phase: math.cos(phase) + 0.5, 32)
+    rows = osc_rows(16, {"nmos_p": (1e-22, lambda phase, freq: 1e-12 / freq)})
+    ssb, white_ssb, groups = noise.oscillator(kicks, rows)
+    white = 4 * 0.75 * 1e-22 / (2 * (2 * math.pi * 1e5) ** 2)
+    assert white_ssb(1e5) == pytest.approx(white, rel=0.01)
+    assert ssb(1e5) == pytest.approx(white + slow_ssb(0.5, 1e-12, 1e5), rel=0.01)
+    assert groups["nmos_p"](1e5) == pytest.approx(ssb(1e5))
+    # between the bins the slow part follows its power law
+    assert ssb(2e5) - white_ssb(2e5) == pytest.approx(slow_ssb(0.5, 1e-12, 2e5), rel=0.01)
+
+
+def test_one_device_gives_the_summed_answer():
+    # a single source noisy in the first half-cycle: mean(h sqrt(S)) over the cycle, as before
+    kicks = isf_points(math.sin)
+    half = lambda phase, freq: 1e-12 / freq if phase < math.pi else 0.0
+    ssb, _, _ = noise.oscillator(kicks, osc_rows(64, {"nmos_p": (0.0, half)}))
+    assert ssb(1e5) == pytest.approx(slow_ssb(1 / math.pi, 1e-12, 1e5), rel=0.01)
+
+
+def test_opposite_sensitivities_add_in_squares():
+    # Two devices on the two sides, each noisy in its own half-cycle, see +1/pi and -1/pi of h = sin(x).
+    # Summed before the square root they cancel, each squared on its own they add.
+    kicks = isf_points(math.sin)
+    first = lambda phase, freq: 1e-12 / freq if phase < math.pi else 0.0
+    second = lambda phase, freq: 1e-12 / freq if phase > math.pi else 0.0
+    ssb, _, groups = noise.oscillator(kicks, osc_rows(64, {"nmos_p": (0.0, first), "nmos_n": (0.0, second)}))
+    each = slow_ssb(1 / math.pi, 1e-12, 1e5)
+    assert groups["nmos_p"](1e5) == pytest.approx(each, rel=0.01)
+    assert groups["nmos_n"](1e5) == pytest.approx(each, rel=0.01)
+    assert ssb(1e5) == pytest.approx(2 * each, rel=0.01)
+    summed, _, _ = noise.oscillator(kicks, osc_rows(64, {"nmos_p": (0.0, lambda phase, freq: first(phase, freq) + second(phase, freq))}))
+    assert summed(1e5) < 1e-6 * ssb(1e5)
+
+
+def test_tail_group_takes_the_probe_sign():
+    # The tail's flat noise reaches idiff with the sign of sin(x): through h = sin(x) it sees mean |sin| = 2/pi,
+    # where a group of fixed sign sees nothing.
+    kicks = isf_points(math.sin)
+    flat = lambda phase, freq: 1e-12 / freq
+    rows = osc_rows(64, {"tail": (0.0, flat), "pmos_p": (0.0, flat)}, tail=lambda phase: -math.sin(phase))
+    _, _, groups = noise.oscillator(kicks, rows)
+    assert groups["tail"](1e5) == pytest.approx(slow_ssb(2 / math.pi, 1e-12, 1e5), rel=0.01)
+    assert groups["pmos_p"](1e5) < 1e-6 * groups["tail"](1e5)
+
+
+def test_figure_of_merit():
+    # -120 dBc/Hz at 1 MHz from 2.4 GHz on 5 mW: 120 + 67.60 - 6.99
+    assert noise.figure_of_merit(1e-12, 1e6, 5e-3) == pytest.approx(180.614, abs=1e-3)
+
+
+# OSCILLATOR GROUPS FROM .NOISE
+
+NFET = "msky130_fd_pr__nfet_01v8"
+TANK = """* tank, extracted
+.subckt tank vdd vss outp outn vctrl bank4 bank3 bank2 bank1 bank0 vtap tap_b
+X0 xbit3_sw_n bank3 xbit3_sw_p vss sky130_fd_pr__nfet_01v8 ad=2.61 as=2.61 l=0.15
++ w=9 m=8 mult=8
+X1 tap_d xsec_c_gate_p tap_d vctrl sky130_fd_pr__pfet_01v8 l=0.5 w=5
+X11 net_1 net_2 vss sky130_fd_pr__res_high_po_0p35 l=50
+X12 net_2 xbit3_bias vss sky130_fd_pr__res_high_po_0p35 l=50
+X22 xsec_a_gate_n tap_a vss sky130_fd_pr__res_high_po_0p69 l=3
+X51 tap_d vss vss sky130_fd_pr__res_high_po_5p73 l=2.45
+.ends
+.subckt lc_core vdd vss outp outn i_vco
+xmt tail gate_tail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=200
+.ends lc_core
+"""
+
+
+def test_tank_instances_from_their_nets(tmp_path):
+    (tmp_path / "cells.spice").write_text(TANK)
+    groups = noise.tank_instances(tmp_path / "cells.spice")
+    assert groups == {"x0": "bank", "x1": "varactor_c_p", "x11": "bank", "x12": "bank", "x22": "varactor_a_n",
+                      "x51": "taps"}
+    (tmp_path / "cells.spice").write_text(TANK.replace("X51 tap_d vss", "X51 xsec_b_gate_p bank2"))
+    with pytest.raises(MeasureError, match="touches"):
+        noise.tank_instances(tmp_path / "cells.spice")
+    (tmp_path / "cells.spice").write_text(TANK.replace(".subckt tank ", ".subckt other "))
+    with pytest.raises(MeasureError, match="no tank"):
+        noise.tank_instances(tmp_path / "cells.spice")
+
+
+def test_group_names():
+    extracted = {"x1": "varactor_c_p"}
+    cases = {f"onoise.m.xvco.xcore.xmn_p.{NFET}": "nmos_p", f"onoise.m.xvco.xcore.xmt.{NFET}": "tail",
+             f"onoise.m.xvco.xcore.xmn_diode.{NFET}": "tail_bias", "onoise_r.xvco.xcore.xr_filter.rbody": "tail_bias",
+             f"onoise.m.xbias.xmn1.{NFET}": "bias", f"onoise.m.xl_cp.{NFET}": "bias",
+             f"onoise.m.xvco.xtank.x1.{NFET}": "varactor_c_p", f"onoise.m.xvco.xtank.xsec_b.xmv_n.{NFET}": "varactor_b_n",
+             f"onoise.m.xvco.xtank.xbit2.xms.{NFET}": "bank", "onoise_r.xvco.xtank.xr_ladder_1.rbody": "taps",
+             f"onoise.m.xvco.xtaps.xmn_in_p.{NFET}": "taps", "onoise_r.xvco.xcoil.rs_p": "coil",
+             "onoise_r.xvco.xbuses.r_p1_strap_metal4": "buses", f"onoise.m.xbuf.xa1.xg.xn.{NFET}": "buffer",
+             f"onoise.m.xvco.xtank.x99.{NFET}": None, f"onoise.m.xpump.xmn.{NFET}": None}
+    for name, group in cases.items():
+        assert noise.osc_group(name, extracted) == group, name
+
+
+FREQS = [noise.OSC_LOW * 10 ** (index / 2) for index in range(noise.OSC_BINS)]
+
+
+def osc_columns(extra=(), scale=1.0):
+    """Devices of three groups at every bin: flicker on the pair's device, white on the tail, a falling coil."""
+    flicker = [math.sqrt(1e-20 + 1e-12 / freq) for freq in FREQS]
+    devices = [(f"onoise.m.xvco.xcore.xmn_p.{NFET}", flicker, ".id"),
+               (f"onoise.m.xvco.xcore.xmt.{NFET}", [1e-10] * len(FREQS), ".id"),
+               ("onoise_r.xvco.xcoil.rs_p", [1e-10 / (1 + freq / 1e8) for freq in FREQS], "_thermal")] + list(extra)
+    columns = [("frequency", FREQS), ("inoise_spectrum", [float("inf")] * len(FREQS))]
+    for name, values, generator in devices:
+        columns += [(name, values), (name + generator, values)]
+    total = [scale * math.sqrt(sum(values[index] ** 2 for _, values, _ in devices)) for index in range(len(FREQS))]
+    return columns + [("onoise_spectrum", total)]
+
+
+def test_osc_point_by_group(tmp_path):
+    write_raw(tmp_path / "point.raw", osc_columns())
+    point = noise.osc_point(noise.read_raw(tmp_path / "point.raw"), {}, "point.raw")
+    white, slow = point["nmos_p"]
+    assert white == pytest.approx(1e-20 + 1e-12 / FREQS[-1])
+    top = 1e-12 / FREQS[8]
+    assert slow[0] == (pytest.approx(FREQS[0]), pytest.approx(1e-12 / FREQS[0] - top))
+    assert slow[-1][1] == 0 and len(slow) == 9
+    assert point["tail"][0] == pytest.approx(1e-20) and not any(value for _, value in point["tail"][1])
+    assert not any(value for _, value in point["coil"][1])
+    assert point["varactor_a_p"][0] == 0 and not any(value for _, value in point["varactor_a_p"][1])
+
+
+def test_osc_point_fails_on_a_gap(tmp_path):
+    write_raw(tmp_path / "point.raw", osc_columns(scale=1.1))
+    with pytest.raises(MeasureError, match="adds up"):
+        noise.osc_point(noise.read_raw(tmp_path / "point.raw"), {}, "point.raw")
+    write_raw(tmp_path / "point.raw", osc_columns(extra=[(f"onoise.m.xpump.xmn.{NFET}", [1e-12] * len(FREQS), ".id")]))
+    with pytest.raises(MeasureError, match="no group"):
+        noise.osc_point(noise.read_raw(tmp_path / "point.raw"), {}, "point.raw")
+    columns = [(name, values[:-1]) for name, values in osc_columns()]
+    write_raw(tmp_path / "point.raw", columns)
+    with pytest.raises(MeasureError, match="to the carrier"):
+        noise.osc_point(noise.read_raw(tmp_path / "point.raw"), {}, "point.raw")
+
+
+def write_osc_folder(folder, points=8, tail=0.5, spoil=None):
+    (folder / "cells.spice").write_text(TANK)
+    lines = ["point phase_rad vp_v vn_v tail_v_per_a"]
+    for point in range(points):
+        lines.append(f"{point} {2 * math.pi * point / points} 1.3 1.0 {tail}")
+        write_raw(folder / f"noise_osc_{point}.raw", osc_columns())
     if spoil:
         lines[2] = lines[2].replace(*spoil)
+    (folder / "noise_osc.tsv").write_text("\n".join(lines) + "\n")
+
+
+def test_device_noise_reads_every_point(tmp_path):
+    write_osc_folder(tmp_path)
+    rows = noise.device_noise(tmp_path)
+    assert len(rows) == 8 and rows[3]["tail_v_per_a"] == 0.5
+    assert set(rows[7]["groups"]) == set(noise.OSC_GROUPS)
+
+
+def test_device_noise_fails_on_a_missing_or_silent_point(tmp_path):
+    write_osc_folder(tmp_path, tail=1e-6)
+    with pytest.raises(MeasureError, match="tail is not reached"):
+        noise.device_noise(tmp_path)
+    write_osc_folder(tmp_path, spoil=(" 0.5", " $&tail"))
+    with pytest.raises(MeasureError, match="not a number"):
+        noise.device_noise(tmp_path)
+    write_osc_folder(tmp_path)
+    (tmp_path / "noise_osc_5.raw").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise.device_noise(tmp_path)
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise.device_noise(tmp_path / "missing")
+
+
+def write_core_wave(path, tail=3e-3, pair=3e-3, mirror=40e-6, periods=30, period=1e-9):
+    lines = ["time v(outp) v(outn) v(clk_adc) i_tail i_pair i_mirror"]
+    steps = 200
+    for index in range(periods * steps + 1):
+        at = index * period / steps
+        swing = 0.4 * math.sin(2 * math.pi * at / period)
+        ripple = 1 + 0.3 * math.cos(4 * math.pi * at / period)
+        lines.append(f"{at:.6e} {0.9 + swing:.6f} {0.9 - swing:.6f} 0.9 {tail * ripple:.6e} {pair * ripple:.6e} {mirror:.6e}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_oscillator_white_and_slow_closed_form(tmp_path):
-    # h = cos(x) + 0.5 rad/C with flat sources: white sees the mean of h^2 (0.75), slow noise the mean of h (0.5)
-    kicks = [(2 * math.pi * index / 32, math.cos(2 * math.pi * index / 32) + 0.5) for index in range(32)]
-    write_device_noise(tmp_path / "noise_osc.tsv", 1e-22, lambda freq: 1e-12 / freq)
-    ssb, white_ssb = noise.oscillator(kicks, noise.device_noise(tmp_path / "noise_osc.tsv"))
-    white = 4 * 0.75 * 1e-22 / (2 * (2 * math.pi * 1e5) ** 2)
-    slow = 4 * 0.25 * 1e-12 / 1e5 / (2 * (2 * math.pi * 1e5) ** 2)
-    assert white_ssb(1e5) == pytest.approx(white, rel=0.01)
-    assert ssb(1e5) == pytest.approx(white + slow, rel=0.01)
-    # between the bins the slow part follows its power law
-    assert ssb(2e5) - white_ssb(2e5) == pytest.approx(4 * 0.25 * 1e-12 / 2e5 / (2 * (2 * math.pi * 2e5) ** 2), rel=0.01)
-
-
-def test_baseband_floor_is_removed(tmp_path):
-    write_device_noise(tmp_path / "noise_osc.tsv", 1e-22, lambda freq: 1e-12 / freq, floor=1e-19)
-    rows = noise.device_noise(tmp_path / "noise_osc.tsv")
-    assert rows[0]["baseband"][0] == (1e4, pytest.approx(1e-16, rel=1e-6))
-    assert rows[0]["baseband"][-1][1] == 0
-
-
-def test_garbled_device_noise_fails(tmp_path):
-    write_device_noise(tmp_path / "noise_osc.tsv", 1e-22, lambda freq: 1e-12 / freq, spoil=(" 0.9 0.9 ", " 0.9 0.9 -"))
-    with pytest.raises(MeasureError, match="negative"):
-        noise.device_noise(tmp_path / "noise_osc.tsv")
-    write_device_noise(tmp_path / "noise_osc.tsv", 1e-22, lambda freq: 1e-12 / freq, spoil=(" 0.9 0.9 ", " 0.9 0.9 failed "))
-    with pytest.raises(MeasureError):
-        noise.device_noise(tmp_path / "noise_osc.tsv")
-    with pytest.raises(MeasureError, match="cannot read"):
-        noise.device_noise(tmp_path / "missing.tsv")
+def test_core_current_over_whole_cycles(tmp_path):
+    write_core_wave(tmp_path / "wave.txt")
+    assert noise.core_current(tmp_path / "wave.txt", 25e-9) == pytest.approx(3.04e-3, rel=1e-4)
+    write_core_wave(tmp_path / "wave.txt", pair=2.5e-3)
+    with pytest.raises(MeasureError, match="PMOS pair"):
+        noise.core_current(tmp_path / "wave.txt", 25e-9)
+    with pytest.raises(MeasureError, match="whole cycles"):
+        noise.core_current(tmp_path / "wave.txt", 5e-9)
 
 
 def test_garbled_kick_table_fails():
