@@ -32,26 +32,39 @@ cw_adc clk_adc 0 20f
 cadc clk_adc 0 150f
 
 * HELD TANK NODES
-* The differential short-circuit current (i(vp) - i(vn))/2 is read as a voltage, because .noise
-* takes a voltage as its output.
+* Each device's short-circuit current into outp and outn is weighed by the sensitivity of that node at
+* the bias point (rad/pC, held by vgp and vgn), so that the output is the rate of phase that the device
+* drives. .noise takes a voltage as its output.
 vp outp 0 0.9
 vn outn 0 0.9
-hdiff idiff 0 poly(2) vp vn 0 0.5 -0.5
+vgp gp 0 0
+vgn gn 0 0
+bphase phase_rate 0 v = v(gp)*i(vp) + v(gn)*i(vn)
 
-* TAIL PROBE
-* The tail's current reaches idiff through whichever side of the pair conducts, so its transfer turns
-* over between the half-cycles. A small AC run gives its sign at each bias point. .noise ignores it.
-itail_probe 0 xvco.xcore.tail dc 0 ac 1
+* PROBES
+* .noise gives each device's density without its sign, and a device's effective sensitivity turns over
+* during the cycle. A small AC current at each group's own device gives that sign at each bias point.
+* The tail's probe serves its mirror and the bias block as well. .noise ignores the probes.
+iprobe_tail xvco.xcore.tail 0 dc 0 ac 0
+iprobe_nmos_p outp xvco.xcore.tail dc 0 ac 0
+iprobe_nmos_n outn xvco.xcore.tail dc 0 ac 0
+iprobe_pmos_p vdd outp dc 0 ac 0
+iprobe_pmos_n vdd outn dc 0 ac 0
 
 * NOISE INPUT
-* .noise needs an input source with an AC value. It stands alone, so that it leaves the AC run alone.
+* .noise needs an input source with an AC value. It stands alone, so that it leaves the AC runs alone.
 vsource source 0 dc 0 ac 1
 
 .control
 set num_threads=1
 set filetype=ascii
 option numdgt=10
-echo "point phase_rad vp_v vn_v tail_v_per_a" > noise_osc.tsv
+set probes = ( tail nmos_p nmos_n pmos_p pmos_n )
+set header = "point phase_rad vp_v vn_v"
+foreach probe $probes
+  set header = "$header $probe"
+end
+echo "$header" > noise_osc.tsv
 
 let count = points
 let index = 0
@@ -59,19 +72,30 @@ while index < count
   let phase = phase_{$&index}
   let level_p = vp_{$&index}
   let level_n = vn_{$&index}
+  let weight_p = gp_{$&index}
+  let weight_n = gn_{$&index}
   alter vp dc = $&level_p
   alter vn dc = $&level_n
+  alter vgp dc = $&weight_p
+  alter vgn dc = $&weight_n
 
-  * TAIL SIGN
-  ac lin 1 1e4 1e4
-  let tail = real(v(idiff))
-  echo "$&index $&phase $&level_p $&level_n $&tail" >> noise_osc.tsv
-  destroy all
+  * SIGNS
+  * A failed run leaves no transfer behind, so its row is short and the reading fails.
+  set row = "$&index $&phase $&level_p $&level_n"
+  foreach probe $probes
+    alter iprobe_$probe acmag = 1
+    ac lin 1 1e4 1e4
+    let transfer = real(v(phase_rate))
+    set row = "$row $&transfer"
+    destroy all
+    alter iprobe_$probe acmag = 0
+  end
+  echo "$row" >> noise_osc.tsv
 
   * EVERY DEVICE'S SHARE, 7.6 KHZ TO THE CARRIER
   * Two points a decade, placed so that the last is 2.4 GHz, where the white part is read. The
   * coil's loss shows there as its parallel resistance.
-  noise v(idiff) vsource dec 2 7.58946638e3 2.5e9 1
+  noise v(phase_rate) vsource dec 2 7.58946638e3 2.5e9 1
   setplot previous
   write noise_osc_{$&index}.raw
   destroy all

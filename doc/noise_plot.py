@@ -55,7 +55,7 @@ def plot(spec, run, out):
         loop_axes.semilogx(freqs, [row[name] for row in rows], linewidth=1, label=LABELS[name])
     loop_axes.semilogx(freqs, [row["total"] for row in rows], color="black", linewidth=1.6, label="total")
     loop_axes.set_title("PLL by source", fontsize=9)
-    loop_axes.set_ylim(-170, -80)
+    loop_axes.set_ylim(-170, -70)
     loop_axes.legend(fontsize=7, ncol=2, loc="upper right")
 
     shown = [name for name in groups

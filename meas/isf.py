@@ -18,6 +18,7 @@ AFTER = 10              # crossings fitted after that
 POINTS = 16             # bias points over one cycle for .noise
 LINEAR_FLOOR = 0.3      # doubles compared only where |gamma| is this share of its peak
 GUARD = 12e-12          # a crossing this near a kick is left out, its interpolation reaches the pulse
+WEIGHT_UNIT = 1e-12     # the noise deck weighs the held nodes' currents by the sensitivity in rad/pC
 
 
 # KICK SCHEDULE
@@ -309,10 +310,13 @@ def measure(wave_path, kicks_path, table_path, points_path):
     worst = linearity(units, doubles) if doubles else None
 
     # BIAS POINTS FOR .NOISE
+    # Each point carries the sensitivity of outp and of outn, which by symmetry is outp's half a cycle on.
     rows = []
     for index in range(POINTS):
         at = cycle[0] + index * (cycle[1] - cycle[0]) / POINTS
-        rows.append((2 * math.pi * index / POINTS, sample(time, outp, at), sample(time, outn, at)))
+        phase = 2 * math.pi * index / POINTS
+        weights = [interpolate(units, phase + shift) / q_max * WEIGHT_UNIT for shift in (0, math.pi)]
+        rows.append((phase, sample(time, outp, at), sample(time, outn, at), *weights))
 
     try:
         with open(table_path, "w") as stream:
@@ -322,8 +326,9 @@ def measure(wave_path, kicks_path, table_path, points_path):
                     stream.write(f"{kind}\t{phase:.6f}\t{shift:.6e}\t{charge:.6e}\t{gamma:.6f}\n")
         with open(points_path, "w") as stream:
             stream.write(f".csparam points={POINTS}\n")
-            for index, (phase, vp, vn) in enumerate(rows):
-                stream.write(f".csparam phase_{index}={phase:.6f} vp_{index}={vp:.6f} vn_{index}={vn:.6f}\n")
+            for index, (phase, vp, vn, weight_p, weight_n) in enumerate(rows):
+                stream.write(f".csparam phase_{index}={phase:.6f} vp_{index}={vp:.6f} vn_{index}={vn:.6f} "
+                             f"gp_{index}={weight_p:.6e} gn_{index}={weight_n:.6e}\n")
     except OSError as error:
         raise MeasureError(f"cannot write the ISF results: {error.strerror}") from None
 

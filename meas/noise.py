@@ -157,32 +157,6 @@ def read_point(path):
 
 # OSCILLATOR
 
-def sensitivity(table_path):
-    """(phase, phase shift per coulomb) of the unit kicks into outp."""
-    try:
-        with open(table_path) as stream:
-            lines = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {table_path}: {error.strerror}") from None
-    if not lines or lines[0] != ["kind", "phase_rad", "shift_rad", "charge_c", "gamma"]:
-        raise MeasureError(f"{table_path}: no header 'kind phase_rad shift_rad charge_c gamma'")
-    points = []
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            if len(words) != 5 or words[0] not in ("unit", "double"):
-                raise ValueError
-            phase, shift, charge = (float(word) for word in words[1:4])
-        except ValueError:
-            raise MeasureError(f"{table_path} line {number}: not a kick: {' '.join(words)}") from None
-        if not charge > 0 or not all(math.isfinite(value) for value in (phase, shift)):
-            raise MeasureError(f"{table_path} line {number}: charge at or below zero or a value not finite")
-        if words[0] == "unit":
-            points.append((phase, shift / charge))
-    if len(points) < 8:
-        raise MeasureError(f"{table_path}: needs eight or more unit kicks")
-    return points
-
-
 def device_vectors(table, where):
     """Every device's own vector of an ngspice .noise table: the one whose name begins its generators' vectors."""
     names = [name for name in table if name.startswith("onoise") and name != "onoise_spectrum"]
@@ -209,7 +183,12 @@ CORE = {"xmn_p": "nmos_p", "xmn_n": "nmos_n", "xmp_p": "pmos_p", "xmp_n": "pmos_
 VARACTOR_GROUPS = [f"varactor_{section}_{side}" for section in "abc" for side in "pn"]
 OSC_GROUPS = (["nmos_p", "nmos_n", "pmos_p", "pmos_n", "tail", "tail_bias", "bias"] + VARACTOR_GROUPS
               + ["bank", "taps", "coil", "buses", "buffer"])
-TAIL_FED = ("tail", "tail_bias", "bias")     # signed by the tail probe
+# The deck's probe at each group's own device, and the groups that take its sign. The other groups reach the tank
+# through capacitors or are resistors, so their slow noise is small, and it is taken at the mean of its
+# magnitude, which bounds it from above.
+PROBES = {"tail": ("tail", "tail_bias", "bias"), "nmos_p": ("nmos_p",), "nmos_n": ("nmos_n",),
+          "pmos_p": ("pmos_p",), "pmos_n": ("pmos_n",)}
+PROBE_FLOOR = 1e-3      # rad/pC per A; a probe on a node that the deck does not reach moves nothing
 TANK_PORTS = {"vdd", "vss", "outp", "outn", "vctrl", "bank4", "bank3", "bank2", "bank1", "bank0", "vtap", "tap_b"}
 
 
@@ -311,7 +290,10 @@ def osc_group(name, instances):
 
 
 def osc_point(table, instances, where):
-    """{group: (white density at the carrier, [(frequency, slow density)])} of one bias point, in A^2/Hz.
+    """{group: (white density at the carrier, [(frequency, slow density)])} of one bias point.
+
+    Densities are those of the deck's output, the held nodes' currents weighed by their sensitivities, in
+    (rad/pC)^2 A^2/Hz.
 
     The slow density is each group's baseband density less its own at the top baseband bin, which holds its
     thermal noise. The coil shorts the held nodes at baseband, so its white noise stands there as a level
@@ -346,48 +328,43 @@ def osc_point(table, instances, where):
 
 
 def device_noise(folder):
-    """Bias points of the cycle, each with its phase, the tail's transfer and every group's noise."""
+    """Bias points of the cycle, each with its phase, the sign of each probed group and every group's noise."""
     table_path = os.path.join(folder, "noise_osc.tsv")
-    rows = read(table_path, ["point", "phase_rad", "tail_v_per_a"])
+    rows = read(table_path, ["point", "phase_rad"] + list(PROBES))
     if len(rows) < 8:
         raise MeasureError(f"{table_path}: needs eight or more bias points")
     instances = tank_instances(os.path.join(folder, "cells.spice"))
     for number, row in enumerate(rows):
-        if row["point"] != number or not math.isfinite(row["phase_rad"]) or not math.isfinite(row["tail_v_per_a"]):
+        if row["point"] != number or not all(math.isfinite(row[name]) for name in ["phase_rad"] + list(PROBES)):
             raise MeasureError(f"{table_path}: bias point {number} is garbled")
         raw = os.path.join(folder, f"noise_osc_{number}.raw")
         row["groups"] = osc_point(read_raw(raw), instances, raw)
-    # The probe into the tail node must move idiff, or the deck has reached a node that is not the tail.
-    peak = max(abs(row["tail_v_per_a"]) for row in rows)
-    if not peak > 0.05:
-        raise MeasureError(f"{table_path}: the tail probe moves idiff by {peak:g} V/A at most, the tail is not reached")
+        row["signs"] = {group: -1.0 if row[probe] < 0 else 1.0 for probe, groups in PROBES.items() for group in groups}
+    for probe in PROBES:
+        peak = max(abs(row[probe]) for row in rows)
+        if not peak > PROBE_FLOOR:
+            raise MeasureError(f"{table_path}: the {probe} probe moves the output by {peak:g} at most, so it reaches no device")
     return rows
 
 
-def oscillator(kicks, rows):
+def oscillator(rows):
     """The free-running L(f) of the oscillator, in total, of its white part and of each group.
 
-    A kick into outp alone moves the differential voltage by half of what the same charge moves it when it
-    flows from outn to outp, so the differential noise current (i_p - i_n)/2 acts through twice the
-    single-ended sensitivity h (rad/C). With cyclostationary sources (Hajimiri and Lee, A general theory of
-    phase noise in electrical oscillators, section IV), white noise near the carrier acts through the mean of
-    h^2 S and slow noise through the mean of h s sqrt(S) at the offset, where s is the sign of the group's
-    transfer to idiff. Groups are uncorrelated, so each one's slow term is squared on its own:
-        L(f) = sum over groups of 4 mean(h^2 S_white) / (2 (2 pi f)^2) + 4 mean(h s sqrt(S_slow(f)))^2 / (2 (2 pi f)^2)
-    The tail's transfer turns over with the side of the pair that conducts, so the groups fed through it take
-    the sign of the tail probe. Every other group reaches idiff through one side only.
+    The deck weighs the current into outp and outn by each node's sensitivity (rad/pC), so every density S it
+    gives is already h^2 S_i of its source. With cyclostationary sources (Hajimiri and Lee, A general theory
+    of phase noise in electrical oscillators, section IV), white noise near the carrier acts through the mean
+    of h^2 S_i and slow noise through the mean of s h sqrt(S_i) at the offset, where s is the sign of the
+    group's probe. Groups are uncorrelated, so each one's slow term is squared on its own:
+        L(f) = sum over groups of (mean(S_white) + mean(s sqrt(S_slow(f)))^2) / (2 (2 pi f)^2)
     """
-    gains = [isf.interpolate(kicks, row["phase_rad"]) for row in rows]
     names = list(rows[0]["groups"])
-    signs = {name: [(-1.0 if row["tail_v_per_a"] < 0 else 1.0) if name in TAIL_FED else 1.0 for row in rows]
-             for name in names}
-    white = {name: 4 * sum(gain ** 2 * row["groups"][name][0] for gain, row in zip(gains, rows)) / len(rows)
-             for name in names}
+    scale = 1 / isf.WEIGHT_UNIT ** 2
+    white = {name: scale * sum(row["groups"][name][0] for row in rows) / len(rows) for name in names}
 
     def group_ssb(name, freq):
-        slow = sum(gain * sign * math.sqrt(log_interpolate(row["groups"][name][1], freq))
-                   for gain, sign, row in zip(gains, signs[name], rows)) / len(rows)
-        return (white[name] + 4 * slow ** 2) / (2 * (2 * math.pi * freq) ** 2)
+        slow = sum(row["signs"].get(name, 1.0) * math.sqrt(log_interpolate(row["groups"][name][1], freq))
+                   for row in rows) / len(rows)
+        return (white[name] + scale * slow ** 2) / (2 * (2 * math.pi * freq) ** 2)
 
     def ssb(freq):
         return sum(group_ssb(name, freq) for name in names)
@@ -944,8 +921,7 @@ def budget(folder, temp_c, spectra_path):
     duty, square = (duty_up + duty_dn) / 2, (square_up + square_dn) / 2
     steer_p, steer_n = steering_capacitance(path("steer.txt"))
 
-    kicks = sensitivity(path("isf.tsv"))
-    oscillator_ssb, white_ssb, osc_groups = oscillator(kicks, device_noise(folder))
+    oscillator_ssb, white_ssb, osc_groups = oscillator(device_noise(folder))
     core_w = point["vdd"] * core_current(path("isf_wave.txt"), isf.read_schedule(path("kicks.tsv"))[0][0])
     tap_noise = tap_spectra(folder)[0]
     taps_ssb = taps_source(tap_noise)

@@ -82,6 +82,15 @@ def test_bias_points_follow_the_wave(known):
     assert "vp_0=0.900" in text and "vp_4=1.500" in text and "vn_4=0.300" in text
 
 
+def test_bias_points_carry_both_nodes_sensitivity(known):
+    # outp's sensitivity at the point and outn's, half a cycle on, in rad/pC
+    folder, figures = known
+    text = open(folder / "points.spice").read()
+    weights = dict(word.split("=") for word in text.split() if word.startswith(("gp_", "gn_")))
+    assert float(weights["gp_0"]) == pytest.approx((1 + OFFSET) / figures["isf_q_max_pc"], rel=0.03)
+    assert float(weights["gn_0"]) == pytest.approx((-1 + OFFSET) / figures["isf_q_max_pc"], rel=0.03)
+
+
 def test_summary_closed_form():
     points = [(2 * math.pi * index / 64, math.sin(2 * math.pi * index / 64)) for index in range(64)]
     result = isf.summary(points)

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from meas import noise
+from meas import isf, noise
 from meas.table import MeasureError
 from model import loop
 
@@ -97,32 +97,38 @@ def test_edge_jitter_white_level():
 
 # OSCILLATOR FROM ISF AND DEVICE NOISE
 
-def osc_rows(points, groups, tail=lambda phase: 1.0):
-    """Bias points over one cycle; groups maps a group to (white, slow(phase, freq)) in A^2/Hz."""
+def osc_rows(points, groups):
+    """Bias points over one cycle as the deck gives them.
+
+    groups maps a group to (sensitivity(phase) in rad/C, white A^2/Hz, slow(phase, freq) A^2/Hz). Each density
+    is weighed by the square of the sensitivity, and the group's probe reads the sensitivity's sign.
+    """
     freqs = [1e4 * 10 ** (index / 2) for index in range(9)]
+    weight = lambda phase, name: (groups[name][0](phase) * isf.WEIGHT_UNIT) ** 2
     rows = []
     for point in range(points):
         phase = 2 * math.pi * point / points
-        rows.append({"phase_rad": phase, "tail_v_per_a": tail(phase),
-                     "groups": {name: (white, [(freq, slow(phase, freq)) for freq in freqs])
-                                for name, (white, slow) in groups.items()}})
+        rows.append({"phase_rad": phase,
+                     "signs": {name: math.copysign(1.0, sense(phase)) for name, (sense, _, _) in groups.items()},
+                     "groups": {name: (weight(phase, name) * white,
+                                       [(freq, weight(phase, name) * slow(phase, freq)) for freq in freqs])
+                                for name, (_, white, slow) in groups.items()}})
     return rows
 
 
-def isf_points(shape, points=64):
-    return [(2 * math.pi * index / points, shape(2 * math.pi * index / points)) for index in range(points)]
-
-
 def slow_ssb(mean, level, freq):
-    return 4 * mean ** 2 * level / freq / (2 * (2 * math.pi * freq) ** 2)
+    return mean ** 2 * level / freq / (2 * (2 * math.pi * freq) ** 2)
+
+
+def pink(phase, freq):
+    return 1e-12 / freq
 
 
 def test_one_group_keeps_the_closed_form():
     # h = cos(x) + 0.5 rad/C with flat sources: white sees the mean of h^2 (0.75), slow noise the mean of h (0.5)
-    kicks = isf_points(lambda phase: math.cos(phase) + 0.5, 32)
-    rows = osc_rows(16, {"nmos_p": (1e-22, lambda phase, freq: 1e-12 / freq)})
-    ssb, white_ssb, groups = noise.oscillator(kicks, rows)
-    white = 4 * 0.75 * 1e-22 / (2 * (2 * math.pi * 1e5) ** 2)
+    rows = osc_rows(32, {"nmos_p": (lambda phase: math.cos(phase) + 0.5, 1e-22, pink)})
+    ssb, white_ssb, groups = noise.oscillator(rows)
+    white = 0.75 * 1e-22 / (2 * (2 * math.pi * 1e5) ** 2)
     assert white_ssb(1e5) == pytest.approx(white, rel=0.01)
     assert ssb(1e5) == pytest.approx(white + slow_ssb(0.5, 1e-12, 1e5), rel=0.01)
     assert groups["nmos_p"](1e5) == pytest.approx(ssb(1e5))
@@ -131,37 +137,35 @@ def test_one_group_keeps_the_closed_form():
 
 
 def test_one_device_gives_the_summed_answer():
-    # a single source noisy in the first half-cycle: mean(h sqrt(S)) over the cycle, as before
-    kicks = isf_points(math.sin)
-    half = lambda phase, freq: 1e-12 / freq if phase < math.pi else 0.0
-    ssb, _, _ = noise.oscillator(kicks, osc_rows(64, {"nmos_p": (0.0, half)}))
+    # a single source noisy in the first half-cycle of h = sin(x): mean(h sqrt(S)) over the cycle, as before
+    first = lambda phase, freq: pink(phase, freq) if phase < math.pi else 0.0
+    ssb, _, _ = noise.oscillator(osc_rows(64, {"nmos_p": (math.sin, 0.0, first)}))
     assert ssb(1e5) == pytest.approx(slow_ssb(1 / math.pi, 1e-12, 1e5), rel=0.01)
 
 
 def test_opposite_sensitivities_add_in_squares():
-    # Two devices on the two sides, each noisy in its own half-cycle, see +1/pi and -1/pi of h = sin(x).
-    # Summed before the square root they cancel, each squared on its own they add.
-    kicks = isf_points(math.sin)
-    first = lambda phase, freq: 1e-12 / freq if phase < math.pi else 0.0
-    second = lambda phase, freq: 1e-12 / freq if phase > math.pi else 0.0
-    ssb, _, groups = noise.oscillator(kicks, osc_rows(64, {"nmos_p": (0.0, first), "nmos_n": (0.0, second)}))
+    # Two devices of opposite sensitivity, each noisy in its own half-cycle, see +1/pi and -1/pi. Summed
+    # before the square root they cancel, each squared on its own they add.
+    first = lambda phase, freq: pink(phase, freq) if phase < math.pi else 0.0
+    second = lambda phase, freq: pink(phase, freq) if phase > math.pi else 0.0
+    rows = osc_rows(64, {"nmos_p": (math.sin, 0.0, first), "nmos_n": (math.sin, 0.0, second)})
+    ssb, _, groups = noise.oscillator(rows)
     each = slow_ssb(1 / math.pi, 1e-12, 1e5)
     assert groups["nmos_p"](1e5) == pytest.approx(each, rel=0.01)
     assert groups["nmos_n"](1e5) == pytest.approx(each, rel=0.01)
     assert ssb(1e5) == pytest.approx(2 * each, rel=0.01)
-    summed, _, _ = noise.oscillator(kicks, osc_rows(64, {"nmos_p": (0.0, lambda phase, freq: first(phase, freq) + second(phase, freq))}))
+    both = lambda phase, freq: first(phase, freq) + second(phase, freq)
+    summed, _, _ = noise.oscillator(osc_rows(64, {"nmos_p": (math.sin, 0.0, both)}))
     assert summed(1e5) < 1e-6 * ssb(1e5)
 
 
-def test_tail_group_takes_the_probe_sign():
-    # The tail's flat noise reaches idiff with the sign of sin(x): through h = sin(x) it sees mean |sin| = 2/pi,
-    # where a group of fixed sign sees nothing.
-    kicks = isf_points(math.sin)
-    flat = lambda phase, freq: 1e-12 / freq
-    rows = osc_rows(64, {"tail": (0.0, flat), "pmos_p": (0.0, flat)}, tail=lambda phase: -math.sin(phase))
-    _, _, groups = noise.oscillator(kicks, rows)
-    assert groups["tail"](1e5) == pytest.approx(slow_ssb(2 / math.pi, 1e-12, 1e5), rel=0.01)
-    assert groups["pmos_p"](1e5) < 1e-6 * groups["tail"](1e5)
+def test_a_group_without_a_probe_is_bounded_from_above():
+    # with no sign the slow part is taken at the mean of its magnitude, 2/pi of a flat source through sin(x)
+    rows = osc_rows(64, {"bank": (math.sin, 0.0, pink)})
+    for row in rows:
+        del row["signs"]["bank"]
+    _, _, groups = noise.oscillator(rows)
+    assert groups["bank"](1e5) == pytest.approx(slow_ssb(2 / math.pi, 1e-12, 1e5), rel=0.01)
 
 
 def test_figure_of_merit():
@@ -257,11 +261,11 @@ def test_osc_point_fails_on_a_gap(tmp_path):
         noise.osc_point(noise.read_raw(tmp_path / "point.raw"), {}, "point.raw")
 
 
-def write_osc_folder(folder, points=8, tail=0.5, spoil=None):
+def write_osc_folder(folder, points=8, tail=0.25, spoil=None):
     (folder / "cells.spice").write_text(TANK)
-    lines = ["point phase_rad vp_v vn_v tail_v_per_a"]
+    lines = ["point phase_rad vp_v vn_v " + " ".join(noise.PROBES)]
     for point in range(points):
-        lines.append(f"{point} {2 * math.pi * point / points} 1.3 1.0 {tail}")
+        lines.append(f"{point} {2 * math.pi * point / points} 1.3 1.0 {tail} -0.3 0.3 -0.2 0.2")
         write_raw(folder / f"noise_osc_{point}.raw", osc_columns())
     if spoil:
         lines[2] = lines[2].replace(*spoil)
@@ -271,15 +275,15 @@ def write_osc_folder(folder, points=8, tail=0.5, spoil=None):
 def test_device_noise_reads_every_point(tmp_path):
     write_osc_folder(tmp_path)
     rows = noise.device_noise(tmp_path)
-    assert len(rows) == 8 and rows[3]["tail_v_per_a"] == 0.5
-    assert set(rows[7]["groups"]) == set(noise.OSC_GROUPS)
+    assert len(rows) == 8 and set(rows[7]["groups"]) == set(noise.OSC_GROUPS)
+    assert rows[3]["signs"] == {"tail": 1, "tail_bias": 1, "bias": 1, "nmos_p": -1, "nmos_n": 1, "pmos_p": -1, "pmos_n": 1}
 
 
 def test_device_noise_fails_on_a_missing_or_silent_point(tmp_path):
     write_osc_folder(tmp_path, tail=1e-6)
-    with pytest.raises(MeasureError, match="tail is not reached"):
+    with pytest.raises(MeasureError, match="tail probe"):
         noise.device_noise(tmp_path)
-    write_osc_folder(tmp_path, spoil=(" 0.5", " $&tail"))
+    write_osc_folder(tmp_path, spoil=(" 0.25", " $&transfer"))
     with pytest.raises(MeasureError, match="not a number"):
         noise.device_noise(tmp_path)
     write_osc_folder(tmp_path)
@@ -309,11 +313,6 @@ def test_core_current_over_whole_cycles(tmp_path):
         noise.core_current(tmp_path / "wave.txt", 25e-9)
     with pytest.raises(MeasureError, match="whole cycles"):
         noise.core_current(tmp_path / "wave.txt", 5e-9)
-
-
-def test_garbled_kick_table_fails():
-    with pytest.raises(MeasureError, match="not a kick"):
-        noise.sensitivity("tests/cases/noise_isf_garbled.tsv")
 
 
 # PUMP
