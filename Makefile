@@ -167,12 +167,14 @@ start: $(PEX)
 temp: $(PEX)
 	signoff sim $(CONFIG) vco_temp --corner $(CORNER)
 
-# reference spur of the locked pump over its mismatch samples, and the buffer's duty over its own
+# reference spur of the locked pump over its mismatch samples, and the buffer's duty over its own with
+# their mean and sigma
 spur: $(PEX)
 	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 5
 
 duty: $(PEX)
 	signoff sim $(CONFIG) buffer --corner $(CORNER) --samples 10
+	python3 -m meas.duty_spread build/signoff/pll.sim.buffer/spec/values.csv
 
 # the pump's outputs against their setting
 mirror:

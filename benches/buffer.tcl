@@ -1,13 +1,13 @@
 source [file join [pwd] benches/run.tcl]
 
 # OSCILLATOR AMPLITUDE AT EACH CORNER
-# Smallest and largest differential peak amplitude over every code and vctrl 0.4 to 1.4 V in the
-# tuning bench (amp_v of tune.tsv) on the extracted tank, halved for one side. The whole run of the
-# commit that gave the PLL's benches the extracted tank prints the same curves.
+# Smallest and largest differential peak amplitude of the drawn tank over every code, vctrl 0.2 to
+# 1.6 V and both temperature extremes (amp_v of start.tsv in vco_start, which loads the oscillator
+# with this buffer), halved for one side. Whole run of ff2f106, extracted tank.
 array set differential {
-    tt {0.708 1.155}
-    ss {0.429 0.954}
-    ff {1.027 1.365}
+    tt {0.559 1.132}
+    ss {0.360 1.015}
+    ff {0.733 1.239}
 }
 set corner $env(SIGNOFF_CORNER)
 if {![info exists differential($corner)]} {

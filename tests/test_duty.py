@@ -1,6 +1,6 @@
 import pytest
 
-from meas import duty
+from meas import duty, duty_spread
 from meas.table import MeasureError
 
 VDD = 1.8
@@ -89,3 +89,35 @@ def test_bad_input_fails(tmp_path, capsys, setup, wave):
     wave_path = f"tests/cases/{wave}" if wave else good
     assert duty.main(["duty", setup_path, good, wave_path]) == 1
     assert "duty:" in capsys.readouterr().err
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_spread_by_corner(tmp_path):
+    rows = [f"duty,ss sample {index + 1},{value},%,schematic" for index, value in enumerate([50, 51, 52])]
+    rows += [f"duty,tt sample {index + 1},{value},%,schematic" for index, value in enumerate([49, 49])]
+    rows.append('duty_yield,"ss, 3sigma of 3 samples",48.0,%,schematic')
+    got = duty_spread.samples(write_values(tmp_path / "values.csv", rows))
+    assert got == {"ss": [50, 51, 52], "tt": [49, 49]}
+    lines = duty_spread.spread(got)
+    assert lines[0].startswith("ss: mean 51.00 %, sigma 1.000 %, mean less and plus three sigma 48.00 to 54.00 %")
+    assert lines[1].startswith("tt: mean 49.00 %, sigma 0.000 %")
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["duty,ss sample 1,50,%,schematic"], "a sigma needs two"),
+    (["duty,ss sample 1,50,%,schematic", "duty,ss sample 2,fifty,%,schematic"], "not a number"),
+    (["duty,ss,50,%,schematic"], "not a sample"),
+    (["power,tt,14.5,mW,schematic"], "no sample"),
+])
+def test_spread_bad_input_fails(tmp_path, capsys, rows, message):
+    assert duty_spread.main(["duty_spread", write_values(tmp_path / "values.csv", rows)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_spread_missing_file_fails(tmp_path, capsys):
+    assert duty_spread.main(["duty_spread", str(tmp_path / "absent.csv")]) == 1
+    assert "cannot read" in capsys.readouterr().err
