@@ -8,7 +8,7 @@ ROW = "duty"
 
 
 def samples(path):
-    """Duty of every mismatch sample in signoff's values.csv, by corner."""
+    """Duty of every mismatch sample in signoff's values.csv, by corner and operating point."""
     try:
         with open(path, newline="") as stream:
             rows = list(csv.reader(stream))
@@ -21,10 +21,10 @@ def samples(path):
         if not fields or fields[0] != ROW:
             continue
         words = fields[1].split() if len(fields) > 2 else []
-        if len(words) != 3 or words[1] != "sample":
+        if len(words) < 3 or words[-2] != "sample" or not words[-1].isdigit():
             raise MeasureError(f"{path} line {number}: not a sample of {ROW}: {','.join(fields)}")
         try:
-            duties.setdefault(words[0], []).append(float(fields[2]))
+            duties.setdefault(" ".join(words[:-2]), []).append(float(fields[2]))
         except ValueError:
             raise MeasureError(f"{path} line {number}: not a number: {fields[2]}") from None
     if not duties:

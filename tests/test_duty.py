@@ -100,8 +100,10 @@ def test_spread_by_corner(tmp_path):
     rows = [f"duty,ss sample {index + 1},{value},%,schematic" for index, value in enumerate([50, 51, 52])]
     rows += [f"duty,tt sample {index + 1},{value},%,schematic" for index, value in enumerate([49, 49])]
     rows.append('duty_yield,"ss, 3sigma of 3 samples",48.0,%,schematic')
+    rows.append("duty,ss temp=-40.0 sample 1,47.5,%,schematic")
     got = duty_spread.samples(write_values(tmp_path / "values.csv", rows))
-    assert got == {"ss": [50, 51, 52], "tt": [49, 49]}
+    assert got == {"ss": [50, 51, 52], "tt": [49, 49], "ss temp=-40.0": [47.5]}
+    del got["ss temp=-40.0"]
     lines = duty_spread.spread(got)
     assert lines[0].startswith("ss: mean 51.00 %, sigma 1.000 %, mean less and plus three sigma 48.00 to 54.00 %")
     assert lines[1].startswith("tt: mean 49.00 %, sigma 0.000 %")
@@ -111,6 +113,7 @@ def test_spread_by_corner(tmp_path):
     (["duty,ss sample 1,50,%,schematic"], "a sigma needs two"),
     (["duty,ss sample 1,50,%,schematic", "duty,ss sample 2,fifty,%,schematic"], "not a number"),
     (["duty,ss,50,%,schematic"], "not a sample"),
+    (["duty,ss sample one,50,%,schematic"], "not a sample"),
     (["power,tt,14.5,mW,schematic"], "no sample"),
 ])
 def test_spread_bad_input_fails(tmp_path, capsys, rows, message):
