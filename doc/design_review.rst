@@ -481,12 +481,18 @@ of one bench at tt, ss and ff outside that run.
        (``signoff/pending``, review_u2).
      - The faults of the whole run (to be built).
    * - U3
-     - The oscillator's slow noise is taken on the density summed over devices, so sources of opposite
+     - The oscillator's slow noise was taken on the density summed over devices, so sources of opposite
        effective sensitivity cancel or add wrongly.
      - moderate
-     - Slow noise per device or per group of one effective sensitivity, each squared on its own. Not built yet
-       (``signoff/pending``, review_u3).
-     - A test with that known answer and the noise bench (to be built).
+     - ``meas/noise.py`` takes the slow noise per group of one effective sensitivity (each cross-coupled
+       device, the tail, the tail's mirror, the bias block, each varactor section, the bank, the taps,
+       the coil, the buses and the buffer). Each group's current is weighed by its own node's
+       sensitivity over the cycle, with the tail's sign from an AC probe, and the groups add in squares. The
+       oscillator's share is now 0.958 ps, 97 % of it at 1 MHz from the tail's mirror and the bias block
+       (``oscillator_jitter`` in ``signoff/pending``).
+     - ``tests/test_noise.py`` (two devices of opposite sensitivity add in squares, one group keeps the closed
+       form) and the ``noise`` bench: -98.8 and -137.1 dBc/Hz at 1 and 10 MHz, figure of merit 159.1 dB at
+       1 MHz, jitter estimate 1.043 ps (whole run of f43de6a, schematic).
    * - U4
      - The pending list still held plan figures that the plan no longer states, and the tuning bench reads
        bits 2 to 4 of the bank before their switch nodes settle.
@@ -495,9 +501,12 @@ of one bench at tt, ss and ff outside that run.
        (``signoff/pending``, review_u4).
      - ``vco_tune`` (to be built).
    * - U5
-     - The duty row holds on its ten samples, but at ss the samples' mean plus three σ is 56.6 %, so about 2 %
+     - The duty row held on its ten samples, but at ss the samples' mean plus three σ was 56.6 %, so about 2 %
        of parts would leave 45 to 55 %.
      - serious
-     - The buffer's trip point centred and its input mismatch cut, checked at the final tank's amplitudes,
-       with an own row on the duty's 3σ statistic. Not built yet (``signoff/pending``, review_u5).
-     - The ``buffer`` bench with ``statistic = "3sigma"`` at every corner (to be built).
+     - The slicer's inverters sit on 2 µm NMOS and 4.4 µm PMOS fingers, which centres the trip point and cuts
+       the kit's narrow-device mismatch, and the bench drives the buffer at the drawn tank's smallest start
+       amplitudes (0.180 V a side at ss). The project's row ``duty_yield`` holds the ten samples' mean less and
+       plus three σ within 45 to 55 % at every corner, with a goal on it.
+     - ``duty_yield`` on the ``buffer`` bench: mean 50.05, 50.83 and 49.82 % with σ 0.34, 0.49 and 0.23 at tt,
+       ss and ff, so 49.0 to 52.3 % within three σ (whole run of f43de6a, schematic).

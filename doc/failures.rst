@@ -1164,6 +1164,42 @@ Motion check's pole and zero ill-conditioned at tt and ff
    (1.44 against 0.93 ns at tt) sets the lag at the crossover of the loop, under 0.4° apart. The row stays
    open.
 
+Summed slow noise cancelled across devices
+   The oscillator's slow noise was taken as one baseband density summed over every device at each bias point
+   of the cycle, with one square root and one sensitivity. Two devices of opposite effective sensitivity,
+   each noisy in its own half of the cycle, would then read as the sum of their densities rather than their
+   own squares, and a pair whose sensitivities cancel in the mean would read as noisy (design review U3).
+
+   We now take the noise per group of one effective sensitivity, average each group's sensitivity over the
+   cycle on its own, square it and add the squares. A test holds the known answer of two such devices.
+
+Tail's noise read 6 dB low on the differential projection
+   Our first per-group deck projected every held node's noise current on the differential sensitivity of the
+   pair. The tail's current enters the tank through whichever side conducts, so that projection read the
+   tail's share about 6 dB low. The deck now weighs each held node's current by that node's own sensitivity,
+   with the sign of the tail's path taken from an AC probe at the pair, the PMOS loads and the tail.
+
+Oscillator noise set by the tail's mirror
+   With the noise taken per group the oscillator's share of the jitter estimate is 0.958 ps at tt (0.963 ps
+   with the taps) against the plan's 0.4 ps. At 1 MHz the tail's mirror gives 52.6 % of the oscillator's
+   phase noise, the bias block 44.7 % and the tail device 2.5 %. The jitter row (1.5 ps) and its stretch
+   (1.2 ps) are still met at 1.043 ps (noise bench, tt, schematic). A low-pass on the tail's gate well under
+   10 kHz would take most of it out, but the tail then settles slowly at power-up and the controller's bias
+   wait has to carry it. That fix is not made yet (``oscillator_jitter`` in ``signoff/pending``).
+
+Buffer's duty spread from narrow devices
+   The slicer's first inverters were drawn on narrow fingers, where the kit's mismatch of the threshold grows
+   about 3.6 times over that of wide devices. The ss samples spread with σ 1.6 % around 51.7 %. We moved the
+   inverters to 2 µm NMOS and 4.4 µm PMOS fingers, which also centres the trip point. The ten samples now give
+   σ 0.34, 0.49 and 0.23 % at tt, ss and ff around 50.05, 50.83 and 49.82 % (whole run of f43de6a,
+   schematic), and 48.86 % with σ 0.72 at ss and -40 °C (``make duty``, development run), for 0.25 mW more in
+   the buffer.
+
+Duty bench driven at the earlier tank's amplitudes
+   The buffer bench still drove the buffer at the start amplitudes of the tank before its redraw, which are
+   larger than those of the drawn tank at ss. The bench now takes its smallest and largest amplitudes from the
+   drawn tank's ``vco_start`` figures (0.180 V a side at ss).
+
 Run time
 --------
 
