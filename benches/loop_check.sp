@@ -16,10 +16,12 @@
 .option method=trap
 * The dynamic nodes of the TSPC dividers float at DC, so the operating point fails and the start
 * levels of vctrl and C1 are lost. A shunt from every node to ground lets it converge, but erratically in
-* its value: at ff with the taps' precharge on, 0.5, 1 and 2 GOhm each fell through to a transient
-* operating point that ran for over 15 CPU minutes at one locked vctrl or another, where 10 GOhm converged
-* in seconds. 100 MOhm also moved the bias block's currents by about 1 %.
-.option rshunt=1e10
+* its value. At ff and -40 C, 10 GOhm failed at one locked vctrl and fell through to a transient operating
+* point that ran for over 20 CPU minutes, or to a wrong state once that fallback was cut short, where
+* 100 MOhm converged by source stepping. 100 MOhm also moves the bias block's currents by about 1 %, so
+* the bench tries the higher shunts first and this deck quits with code 3 on a wrong start.
+.include check_shunt.spice
+.csparam vlock_cs={vlock}
 
 * SUPPLY AND CONTROL LEVELS
 vdd vdd 0 {vdd}
@@ -74,10 +76,24 @@ let half = vdd_cs/2
 set half_v = "$&half"
 
 * FIRST FEEDBACK EDGE
-* The run pauses just past the first feedback edge from 20 ns on.
-save fb
+* The run pauses just past the first feedback edge from 20 ns on. The transient fallback of the operating
+* point is held to 20 ps, so that a failed one ends here at once.
+optran 1 1 1 10p 20p 0
+save fb vctrl xpll.outp xpll.outn
 stop when time > 20n when v(fb) < $half_v
 tran $tstep_v 45n 0 $tstep_v
+
+* START CHECK
+let start_error = abs(v(vctrl)[0] - vlock_cs)
+let start_split = abs(v(xpll.outp)[0] - v(xpll.outn)[0])
+if start_error > 2e-3
+  echo "loop_check: no operating point at the locked vctrl with this shunt"
+  quit 3
+end
+if start_split > 5e-3
+  echo "loop_check: the tank's operating point is not balanced with this shunt"
+  quit 3
+end
 delete all
 save fb
 stop when v(fb) > $half_v

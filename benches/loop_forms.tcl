@@ -128,6 +128,35 @@ proc settle_run {params code icp vctrl0 tstop} {
 # placed where the locked offset (lock_offset, s, feedback after reference) puts it, phase_error (s) late
 # in one run and early in the other. The first reference edge runs with the pump off and the next cycles
 # are judged.
+# SHUNT FOR THE OPERATING POINT
+# One run of a deck that includes check_shunt.spice and quits with code 3 where the shunt gives a wrong
+# start. The shunts are tried from the highest, and the CPU seconds of every try are counted.
+proc shunted_run {deck stem vlock} {
+    global root
+    set seconds 0
+    foreach shunt {1e10 1e9 1e8} {
+        set stream [open check_shunt.spice w]
+        puts $stream ".option rshunt=$shunt"
+        close $stream
+        set code 0
+        if {[catch {exec /usr/bin/time -f "%U %S" -o $stem.log.time \
+                ngspice -b [file join $root $deck] >& ${stem}_$shunt.log}]} {
+            set code [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
+        }
+        set fields [split [lindex [split [string trim [read_file $stem.log.time]] "\n"] end]]
+        set seconds [expr {$seconds + [lindex $fields 0] + [lindex $fields 1]}]
+        if {$code == 0} {
+            file copy -force ${stem}_$shunt.log $stem.log
+            return [list $seconds $shunt]
+        }
+        if {$code != 3} {
+            forms_fail "$deck failed: see [file join [pwd] ${stem}_$shunt.log]"
+        }
+        puts stderr "loop: no start at vctrl $vlock with a shunt of $shunt ohm in $deck"
+    }
+    forms_fail "$deck found no operating point at vctrl $vlock with any shunt"
+}
+
 proc check_run {params code icp vlock lock_offset {phase_error 50e-12} {cycles 10}} {
     global env
     if {![info exists env(SIGNOFF_VDD)]} {
@@ -139,11 +168,12 @@ proc check_run {params code icp vlock lock_offset {phase_error 50e-12} {cycles 1
     close $stream
 
     file delete check_late.txt check_early.txt check_supply.txt
-    set seconds [spice benches/loop_check.sp loop_check.log]
+    lassign [shunted_run benches/loop_check.sp loop_check $vlock] seconds shunt
     set model [check_model $params $code $icp $vlock $lock_offset $phase_error $cycles]
     set figures [model_figures meas.check check_late.txt check_early.txt $env(SIGNOFF_VDD) $lock_offset $cycles \
         check_model_late.txt check_model_early.txt {*}[dict get $model refs]]
     set figures [dict merge $figures [model_figures meas.lock supply check_supply.txt $env(SIGNOFF_VDD)]]
+    dict set figures check_shunt_ohm $shunt
     dict set figures check_model_cpu_s [format %.1f [dict get $model cpu_s]]
     dict set figures check_cpu_s [format %.1f [expr {$seconds + [dict get $model cpu_s]}]]
     return $figures
@@ -197,7 +227,7 @@ proc motion_run {params code icp vlock {step 0.05} {hold 50e-9} {start 30e-9}} {
     close $stream
 
     file delete motion_steps.txt motion_held.txt motion_model_steps.txt motion_model_held.txt
-    set seconds [spice benches/loop_motion.sp loop_motion.log]
+    lassign [shunted_run benches/loop_motion.sp loop_motion $vlock] seconds shunt
     # The model runs at the transistors' 10 ps, so that its current on vctrl integrates to its charge between
     # the carrier's crossings as theirs does.
     set temp [model_param $params model_temp]
@@ -206,6 +236,7 @@ proc motion_run {params code icp vlock {step 0.05} {hold 50e-9} {start 30e-9}} {
     set model_seconds [model_spice motion.sp motion_model.log]
     set figures [model_figures meas.motion motion_steps.txt motion_held.txt motion_model_steps.txt \
         motion_model_held.txt]
+    dict set figures motion_shunt_ohm $shunt
     dict set figures motion_step_mv [format %.4g [expr {2e3 * $step}]]
     dict set figures motion_cpu_s [format %.1f [expr {$seconds + $model_seconds}]]
     return $figures

@@ -13,8 +13,8 @@
 .option method=trap
 * The dynamic nodes of the TSPC dividers float at DC, and the operating point fails at ff without a shunt
 * from every node to ground. The precharge switch holds the taps' filter at the reference against it, as
-* in the ten-cycle check.
-.option rshunt=1e10
+* in the ten-cycle check, and the bench tries the shunts as it does there.
+.include check_shunt.spice
 
 * SUPPLY AND BIAS
 * The pump's and comparators' mirror inputs stand in for those blocks' bias loads.
@@ -59,7 +59,14 @@ set vlock_v = "$&vlock_cs"
 save outp outn vctrl vmotion#branch fb
 
 * STEPPED
+* The transient fallback of the operating point is held to 20 ps, so that a failed one ends at once.
+optran 1 1 1 10p 20p 0
 tran $tstep_v $tstop_v 0 $tstep_v
+let start_split = abs(v(outp)[0] - v(outn)[0])
+if start_split > 5e-3
+  echo "loop_motion: the tank's operating point is not balanced with this shunt"
+  quit 3
+end
 let vd = v(outp) - v(outn)
 let vctrl_v = v(vctrl)
 let ivctrl = i(vmotion)
