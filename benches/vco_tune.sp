@@ -33,6 +33,34 @@ ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn vco
 vpre tap_pre 0 0
 
+* BANK SETTLING
+* The switch nodes, their bias nodes and park settle over several hundred ns, longer than a sweep, and the
+* oscillator's start lifts its common mode by 20 to 45 mV for them to follow. The pull holds each pair's
+* common mode at its operating point, kept on a 1 uF capacitor, through the start and the first point,
+* and lets go with the 0.3 V step, once the start is over. It acts on the common mode alone, so the
+* carrier's swing on the nodes is not loaded, and the read windows after it give the bank's departure.
+vbank_settle bank_settle 0 pwl(0 1 13.0n 1 13.2n 0)
+rsettle_ref0 settle_ref0 xvco.xtank.xbit0_bias 1g
+csettle_ref0 settle_ref0 0 1u
+bsettle0_p 0 xvco.xtank.xbit0_sw_p i = v(bank_settle)*0.0005*(v(settle_ref0) - 0.5*(v(xvco.xtank.xbit0_sw_p) + v(xvco.xtank.xbit0_sw_n)))
+bsettle0_n 0 xvco.xtank.xbit0_sw_n i = v(bank_settle)*0.0005*(v(settle_ref0) - 0.5*(v(xvco.xtank.xbit0_sw_p) + v(xvco.xtank.xbit0_sw_n)))
+rsettle_ref1 settle_ref1 xvco.xtank.xbit1_bias 1g
+csettle_ref1 settle_ref1 0 1u
+bsettle1_p 0 xvco.xtank.xbit1_sw_p i = v(bank_settle)*0.001*(v(settle_ref1) - 0.5*(v(xvco.xtank.xbit1_sw_p) + v(xvco.xtank.xbit1_sw_n)))
+bsettle1_n 0 xvco.xtank.xbit1_sw_n i = v(bank_settle)*0.001*(v(settle_ref1) - 0.5*(v(xvco.xtank.xbit1_sw_p) + v(xvco.xtank.xbit1_sw_n)))
+rsettle_ref2 settle_ref2 xvco.xtank.xbit2_bias 1g
+csettle_ref2 settle_ref2 0 1u
+bsettle2_p 0 xvco.xtank.xbit2_sw_p i = v(bank_settle)*0.002*(v(settle_ref2) - 0.5*(v(xvco.xtank.xbit2_sw_p) + v(xvco.xtank.xbit2_sw_n)))
+bsettle2_n 0 xvco.xtank.xbit2_sw_n i = v(bank_settle)*0.002*(v(settle_ref2) - 0.5*(v(xvco.xtank.xbit2_sw_p) + v(xvco.xtank.xbit2_sw_n)))
+rsettle_ref3 settle_ref3 xvco.xtank.xbit3_bias 1g
+csettle_ref3 settle_ref3 0 1u
+bsettle3_p 0 xvco.xtank.xbit3_sw_p i = v(bank_settle)*0.004*(v(settle_ref3) - 0.5*(v(xvco.xtank.xbit3_sw_p) + v(xvco.xtank.xbit3_sw_n)))
+bsettle3_n 0 xvco.xtank.xbit3_sw_n i = v(bank_settle)*0.004*(v(settle_ref3) - 0.5*(v(xvco.xtank.xbit3_sw_p) + v(xvco.xtank.xbit3_sw_n)))
+rsettle_ref4 settle_ref4 xvco.xtank.xbit4_bias 1g
+csettle_ref4 settle_ref4 0 1u
+bsettle4_p 0 xvco.xtank.xbit4_sw_p i = v(bank_settle)*0.008*(v(settle_ref4) - 0.5*(v(xvco.xtank.xbit4_sw_p) + v(xvco.xtank.xbit4_sw_n)))
+bsettle4_n 0 xvco.xtank.xbit4_sw_n i = v(bank_settle)*0.008*(v(settle_ref4) - 0.5*(v(xvco.xtank.xbit4_sw_p) + v(xvco.xtank.xbit4_sw_n)))
+
 * BUFFER AND ADC INPUT
 * The divider is stood in for by its clock input, 5 fF, because its toggling stages cost 40 % of the run
 * and reach the tank only through the buffer's divider branch.
@@ -52,12 +80,10 @@ let steps = 15
 * bias settles with a time constant of 3 to 6 ns, so each point is read over the last 1.6 ns of its
 * step. Ends: the same start and steps at 0.2, 0.3, 0.9, 1.5 and 1.6 V, which give the range, the
 * slope at both ends and the frequency at vdd/2 for the choice of code.
-* Codes 0, 1, 15, 16 and 31 and the chosen code with its neighbours get the full sweep and the others
+* Codes 0, 15, 16 and 31 and the chosen code with its neighbours get the full sweep and the others
 * the ends. The ends sweep reads 1.5 V up to 0.15 % low, because the 0.6 V jump before it lifts the
 * ladder taps, which narrows an overlap by up to 2.5 points. The smallest overlap is the one between
-* codes 15 and 16, where the bank's top bit takes over. The bank's switch nodes settle over about
-* 100 ns, so the ends read the bank's oxide 15 to 40 mV below the full sweep. That oxide falls with
-* the code, and code 1 has given the largest oxide voltage at every corner and crossing so far.
+* codes 15 and 16, where the bank's top bit takes over.
 * Steps of 8 ps are 50 a cycle. Frequencies read about 0.1 % below those of 4 ps steps, and the
 * largest oxide voltage moves by less than 1 mV.
 set full_pwl = ( 0 0.1 4n 0.1 4.2n 0.2 13.0n 0.2 13.2n 0.3 22.0n 0.3 22.2n 0.4 31.0n 0.4 )
@@ -75,14 +101,14 @@ let full_freqs = vector(codes*steps)
 let swept_full = vector(codes)*0
 
 * ORDER
-* The full sweep of codes 0, 1, 15, 16 and 31, then that of the code predicted nearest 2.4 GHz at
+* The full sweep of codes 0, 15, 16 and 31, then that of the code predicted nearest 2.4 GHz at
 * 0.9 V and its neighbours, then the ends of every other code, then the chosen code's neighbours
 * where they still lack a full sweep.
 let queue = vector(64)*0
 let queue_full = vector(64)*0
 let planned_full = vector(codes)*0
 let queued = 0
-foreach code 0 1 15 16 31
+foreach code 0 15 16 31
   let queue[queued] = $code
   let queue_full[queued] = 1
   let planned_full[$code] = 1
@@ -92,6 +118,12 @@ let predicted = 0
 
 echo "code	vctrl_v	freq_hz	amp_v	cvctrl_f	full_sweep" > tune.tsv
 echo "code	vctrl_v	vtap_v	tap_b_v	tap_a_v	tap_d_v" > taps.tsv
+set bank = ( bit0_sw_p bit0_sw_n bit1_sw_p bit1_sw_n bit2_sw_p bit2_sw_n bit3_sw_p bit3_sw_n bit4_sw_p bit4_sw_n )
+set header = "code vctrl_v"
+foreach column $bank
+  set header = "$header $column"
+end
+echo "$header" > bank.tsv
 
 * OXIDE COLUMNS
 * One column for every gate oxide of the core and tank, gate to source, drain and bulk.
@@ -152,6 +184,19 @@ while job < queued
     tran 8p 50n 0 8p
   end
   let vd = v(outp) - v(outn)
+
+  * BANK NODES
+  * Each sweep starts from the operating point, given at vctrl -1, which the pull holds.
+  set row = "$&code -1"
+  foreach bit 0 1 2 3 4
+    let bit{$bit}_sw_p = v(xvco.xtank.xbit{$bit}_sw_p)
+    let bit{$bit}_sw_n = v(xvco.xtank.xbit{$bit}_sw_n)
+    let node_op = bit{$bit}_sw_p[0]
+    set row = "$row $&node_op"
+    let node_op = bit{$bit}_sw_n[0]
+    set row = "$row $&node_op"
+  end
+  echo "$row" >> bank.tsv
 
   * OXIDE VOLTAGES
   * Core: cross-coupled NMOS (gate outn, drain outp, source tail), PMOS (source vdd), tail and mirror.
@@ -267,6 +312,14 @@ while job < queued
       set row = "$row $&peak"
     end
     echo "$row" >> oxide.tsv
+
+    set row = "$&code $&vctrl_v"
+    foreach column $bank
+      let node_avg = -1
+      meas tran node_avg avg $column from=$&t_window to=$&t_end
+      set row = "$row $&node_avg"
+    end
+    echo "$row" >> bank.tsv
     let previous = vctrl_v
     let step = step + 1
   end
@@ -375,7 +428,8 @@ end
 * 30.1 ns, because at 30 ns its corner fell on a time point of the 8 ps steps and stopped the run
 * (timestep too small). Each run ends at 70 ns, which leaves room for the slow window down to 1.4 GHz.
 * The taps' reference follows the supply only through its 9 kHz filter, so a third run starts from the
-* operating point at the higher supply and gives the static pushing in the slow window.
+* operating point at the higher supply and gives the static pushing in the slow window. In all three runs
+* the bank is held until the step, so that the step meets it settled.
 let code = 16
 let level = vector(5)
 let bits = code
@@ -397,6 +451,7 @@ while run < 3
   alter vb3 dc = level[3]
   alter vb4 dc = level[4]
   alter @vctrl[pwl] = [ 0 0.9 80n 0.9 ]
+  alter @vbank_settle[pwl] = [ 0 1 30.1n 1 30.3n 0 80n 0 ]
   if run eq 0
     alter @vdd[pwl] = [ 0 $&vdd_level 80n $&vdd_level ]
   end
@@ -496,8 +551,10 @@ echo "tank_vctrl_v = $&lock_vctrl" >> tank.txt
 * LOCKED CODE AT THE TEMPERATURE EXTREMES
 * The code is held over temperature, so its full sweep is repeated at -40 and 125 C where the corner
 * runs at neither or only one of them. The temperature option is set after the reset, which would
-* otherwise take the netlist's own back.
+* otherwise take the netlist's own back. These sweeps end past the 1.4 V point, the last that the
+* local gain reads.
 let corner_temp = @r.xvco.xcoil.rs_p[temp]
+let temp_steps = 13
 echo "temp_c	code	vctrl_v	freq_hz" > tune_temps.tsv
 let step = 0
 while step < steps
@@ -516,10 +573,10 @@ foreach extreme -40 125
     alter vb3 dc = level3
     alter vb4 dc = level4
     alter @vctrl[pwl] = [ $full_pwl ]
-    tran 8p 140n 0 8p
+    tran 8p 123n 0 8p
     let vd = v(outp) - v(outn)
     let step = 0
-    while step < steps
+    while step < temp_steps
       let t_window = 4e-9 + (step + 1)*9e-9 - 1.6e-9
       let vctrl_v = full_levels[step]
       let t_first = 0

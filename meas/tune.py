@@ -13,6 +13,7 @@ ENDS = (0.2, 0.3, 1.5, 1.6)  # points of every sweep
 TUNE_COLUMNS = ["code", "vctrl_v", "freq_hz", "amp_v", "cvctrl_f", "full_sweep"]
 TAP_COLUMNS = ["code", "vctrl_v", "vtap_v", "tap_b_v", "tap_a_v", "tap_d_v"]
 TEMP_COLUMNS = ["temp_c", "code", "vctrl_v", "freq_hz"]
+BANK_COLUMNS = ["code", "vctrl_v"] + [f"bit{bit}_sw_{side}" for bit in range(5) for side in "pn"]
 TANK_NAMES = ["push_step_v", "push_hold_fast_hz", "push_step_fast_hz", "push_hold_slow_hz", "push_step_slow_hz",
               "push_static_hz",
               "tank_code", "tank_vctrl_v", "tank_g_s", "tank_b_s", "bused_g_s", "bused_b_s", "coil_g_s", "coil_b_s"]
@@ -187,6 +188,40 @@ def tap_figures(rows):
     return found + [figure("tap_departure_max_mv", max(departures.values()) * 1e3)]
 
 
+def bank_figures(rows, tune_rows=None):
+    """Largest departure of a bank switch node from its operating point over the read windows. Each sweep starts
+    with its operating point, given at vctrl -1; the bench writes -1 where a window's measure failed."""
+    names = BANK_COLUMNS[2:]
+    start, worst, read_points = None, None, set()
+    for row in rows:
+        if row["vctrl_v"] < 0:
+            start = row
+            continue
+        code = int(round(row["code"]))
+        if start is None or int(round(start["code"])) != code:
+            raise MeasureError(f"code {row['code']:g}: a bank reading before its operating point")
+        for name in names:
+            if row[name] == -1:
+                raise MeasureError(f"bank node {name} at code {code}, vctrl {row['vctrl_v']:g} V was not measured")
+            departure = abs(row[name] - start[name])
+            if worst is None or departure > worst[0]:
+                worst = (departure, name, code, row["vctrl_v"])
+        read_points.add((code, round(row["vctrl_v"], 3)))
+    if worst is None:
+        raise MeasureError("no bank readings")
+    if tune_rows is not None:
+        for row in tune_rows:
+            if (int(round(row["code"])), round(row["vctrl_v"], 3)) not in read_points:
+                raise MeasureError(f"no bank reading for code {row['code']:g} at vctrl {row['vctrl_v']:g} V")
+    departure, name, code, vctrl = worst
+    return [
+        figure("bank_departure_max_mv", departure * 1e3),
+        figure("bank_departure_code", code),
+        figure("bank_departure_vctrl_v", vctrl, 3),
+        f"bank_departure_at: {name}",
+    ]
+
+
 def temperature_figures(rows):
     """Local gain over the chord of the locked code at the corner's temperature and at -40 and 125 C."""
     curves = {}
@@ -258,15 +293,16 @@ def tank_figures(pairs):
     ]
 
 
-def measure(tune_path, oxide_path, tank_path, taps_path, temps_path):
+def measure(tune_path, oxide_path, tank_path, taps_path, temps_path, bank_path):
     rows = read(tune_path, TUNE_COLUMNS)
     return (figures(rows) + oxide_figures(read(oxide_path, ["code", "vctrl_v"]), rows)
             + tank_figures(read_values(tank_path, TANK_NAMES)) + tap_figures(read(taps_path, TAP_COLUMNS))
-            + temperature_figures(read(temps_path, TEMP_COLUMNS)))
+            + temperature_figures(read(temps_path, TEMP_COLUMNS)) + bank_figures(read(bank_path, BANK_COLUMNS), rows))
 
 
 def main(argv):
-    return command(argv, "tune", ["tune.tsv", "oxide.tsv", "tank.txt", "taps.tsv", "tune_temps.tsv"], measure)
+    return command(argv, "tune", ["tune.tsv", "oxide.tsv", "tank.txt", "taps.tsv", "tune_temps.tsv", "bank.tsv"],
+                   measure)
 
 
 if __name__ == "__main__":

@@ -226,7 +226,7 @@ def test_value_given_twice_fails(tmp_path):
         tune.tank_figures(read_values(path, tune.TANK_NAMES))
 
 
-GOOD = ["tune_good.tsv", "oxide_good.tsv", "tank_good.txt", "taps_good.tsv", "tune_temps_good.tsv"]
+GOOD = ["tune_good.tsv", "oxide_good.tsv", "tank_good.txt", "taps_good.tsv", "tune_temps_good.tsv", "bank_good.tsv"]
 
 
 def tap_rows(tmp_path, lines):
@@ -295,10 +295,12 @@ def test_temperature_sweeps_of_two_codes_fail(tmp_path):
     GOOD[:1] + ["oxide_garbled.tsv"] + GOOD[2:],
     GOOD[:2] + ["tank_garbled.txt"] + GOOD[3:],
     GOOD[:2] + ["absent.txt"] + GOOD[3:],
-    GOOD[:3] + ["taps_garbled.tsv", GOOD[4]],
-    GOOD[:3] + ["absent.tsv", GOOD[4]],
-    GOOD[:4] + ["tune_temps_no_hot.tsv"],
-    GOOD[:4] + ["absent.tsv"],
+    GOOD[:3] + ["taps_garbled.tsv"] + GOOD[4:],
+    GOOD[:3] + ["absent.tsv"] + GOOD[4:],
+    GOOD[:4] + ["tune_temps_no_hot.tsv", GOOD[5]],
+    GOOD[:4] + ["absent.tsv", GOOD[5]],
+    GOOD[:5] + ["bank_garbled.tsv"],
+    GOOD[:5] + ["absent.tsv"],
 ])
 def test_bad_input_fails(files, capsys):
     assert tune.main(["tune"] + [f"tests/cases/{name}" for name in files]) == 1
@@ -312,3 +314,49 @@ def test_good_case_files_pass(capsys):
     assert got["q_total"] == pytest.approx(1 / (1 / 30 + 1 / 15.5), rel=1e-3)
     assert got["vtap_departure_mv"] == pytest.approx(6)
     assert got["locked_gain_ratio_min_room"] == pytest.approx(1.0)
+    assert got["bank_departure_max_mv"] == pytest.approx(4)
+
+
+def bank_rows(tmp_path, lines):
+    path = tmp_path / "bank.tsv"
+    path.write_text(" ".join(tune.BANK_COLUMNS) + "\n" + "\n".join(lines) + "\n")
+    return read(path, tune.BANK_COLUMNS)
+
+
+def test_bank_departure_known_answer(tmp_path):
+    # bit 4's n node of code 3 sits 7 mV under its operating point at 1.5 V; code 28's bits read 0 to 2 mV off
+    rows = bank_rows(tmp_path, ["3 -1 0 0 0 0 0.9 0.9 0.9 0.9 0.9 0.9",
+                                "3 0.2 0.001 0.001 0 0 0.902 0.902 0.9 0.9 0.9 0.9",
+                                "3 1.5 0 0 0 0 0.9 0.9 0.9 0.9 0.9 0.893",
+                                "28 -1 0.9 0.9 0.9 0.9 0 0 0 0 0 0",
+                                "28 0.2 0.9 0.9 0.9 0.9 0.002 0.002 -0.002 0 0 0"])
+    lines = tune.bank_figures(rows)
+    got = values(line for line in lines if " = " in line)
+    assert got["bank_departure_max_mv"] == pytest.approx(7)
+    assert got["bank_departure_code"] == 3
+    assert got["bank_departure_vctrl_v"] == pytest.approx(1.5)
+    assert "bank_departure_at: bit4_sw_n" in lines
+
+
+def test_bank_reading_before_its_operating_point_fails(tmp_path):
+    rows = bank_rows(tmp_path, ["3 -1 0 0 0 0 0.9 0.9 0.9 0.9 0.9 0.9", "4 0.2 0.9 0.9 0 0 0.9 0.9 0.9 0.9 0.9 0.9"])
+    with pytest.raises(MeasureError, match="before its operating point"):
+        tune.bank_figures(rows)
+
+
+def test_bank_failed_window_fails(tmp_path):
+    rows = bank_rows(tmp_path, ["3 -1 0 0 0 0 0.9 0.9 0.9 0.9 0.9 0.9", "3 0.2 0 0 0 0 0.9 -1 0.9 0.9 0.9 0.9"])
+    with pytest.raises(MeasureError, match="bit2_sw_n at code 3, vctrl 0.2 V was not measured"):
+        tune.bank_figures(rows)
+
+
+def test_bank_reading_missing_for_a_sweep_point(tmp_path):
+    tune_rows = table(tmp_path / "t.tsv", lambda code, volts: 2.4e9 + 1.5e8 * volts, codes=1)
+    lines = ["0 -1 " + " ".join(["0.9"] * 10)] + [f"0 {volts} " + " ".join(["0.9"] * 10) for volts in VOLTS[:-1]]
+    with pytest.raises(MeasureError, match="no bank reading for code 0 at vctrl 1.6"):
+        tune.bank_figures(bank_rows(tmp_path, lines), tune_rows)
+
+
+def test_bank_with_no_readings_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no bank readings"):
+        tune.bank_figures(bank_rows(tmp_path, ["3 -1 0 0 0 0 0.9 0.9 0.9 0.9 0.9 0.9"]))
