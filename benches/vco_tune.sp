@@ -313,10 +313,14 @@ while job < queued
     end
     echo "$row" >> oxide.tsv
 
+    * Over the three whole periods of the frequency reading, because the carrier's swing on the nodes
+    * leaves up to 10 mV in an average over a part period.
     set row = "$&code $&vctrl_v"
     foreach column $bank
       let node_avg = -1
-      meas tran node_avg avg $column from=$&t_window to=$&t_end
+      if t_last > t_first
+        meas tran node_avg avg $column from=$&t_first to=$&t_last
+      end
       set row = "$row $&node_avg"
     end
     echo "$row" >> bank.tsv
