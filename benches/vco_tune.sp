@@ -245,13 +245,24 @@ while job < queued
     let t_late = t_end - 0.5e-9
     let vctrl_v = levels[step]
 
+    * Below 2.5 GHz the first crossing and three periods can outlast the window and take in the next
+    * step's ramp, so such a reading is taken again one period earlier. One still past the step fails.
     let t_first = 0
     let t_last = 0
     meas tran t_first when vd=0 rise=1 td=$&t_window
     meas tran t_last when vd=0 rise=4 td=$&t_window
+    if t_last > t_end
+      let t_back = t_first - (t_last - t_first)/3 - 10e-12
+      let t_first = 0
+      let t_last = 0
+      meas tran t_first when vd=0 rise=1 td=$&t_back
+      meas tran t_last when vd=0 rise=4 td=$&t_back
+    end
     let freq = 0
     if t_last > t_first
-      let freq = 3/(t_last - t_first)
+      if t_last <= t_end
+        let freq = 3/(t_last - t_first)
+      end
     end
     if abs(vctrl_v - 0.9) < 1e-6
       let f_half[code] = freq
@@ -318,7 +329,7 @@ while job < queued
     set row = "$&code $&vctrl_v"
     foreach column $bank
       let node_avg = -1
-      if t_last > t_first
+      if freq > 0
         meas tran node_avg avg $column from=$&t_first to=$&t_last
       end
       set row = "$row $&node_avg"
@@ -581,15 +592,25 @@ foreach extreme -40 125
     let vd = v(outp) - v(outn)
     let step = 0
     while step < temp_steps
-      let t_window = 4e-9 + (step + 1)*9e-9 - 1.6e-9
+      let t_end = 4e-9 + (step + 1)*9e-9
+      let t_window = t_end - 1.6e-9
       let vctrl_v = full_levels[step]
       let t_first = 0
       let t_last = 0
       meas tran t_first when vd=0 rise=1 td=$&t_window
       meas tran t_last when vd=0 rise=4 td=$&t_window
+      if t_last > t_end
+        let t_back = t_first - (t_last - t_first)/3 - 10e-12
+        let t_first = 0
+        let t_last = 0
+        meas tran t_first when vd=0 rise=1 td=$&t_back
+        meas tran t_last when vd=0 rise=4 td=$&t_back
+      end
       let freq = 0
       if t_last > t_first
-        let freq = 3/(t_last - t_first)
+        if t_last <= t_end
+          let freq = 3/(t_last - t_first)
+        end
       end
       echo "$extreme	$&lock_code	$&vctrl_v	$&freq" >> tune_temps.tsv
       let step = step + 1
