@@ -246,13 +246,14 @@ while job < queued
     let vctrl_v = levels[step]
 
     * Below 2.5 GHz the first crossing and three periods can outlast the window and take in the next
-    * step's ramp, so such a reading is taken again one period earlier. One still past the step fails.
+    * step's ramp, so such a reading is taken again one period earlier, from half a period before that
+    * crossing, because a start just ahead of a crossing can miss it. One still past the step fails.
     let t_first = 0
     let t_last = 0
     meas tran t_first when vd=0 rise=1 td=$&t_window
     meas tran t_last when vd=0 rise=4 td=$&t_window
     if t_last > t_end
-      let t_back = t_first - (t_last - t_first)/3 - 10e-12
+      let t_back = t_first - (t_last - t_first)/2
       let t_first = 0
       let t_last = 0
       meas tran t_first when vd=0 rise=1 td=$&t_back
@@ -600,7 +601,7 @@ foreach extreme -40 125
       meas tran t_first when vd=0 rise=1 td=$&t_window
       meas tran t_last when vd=0 rise=4 td=$&t_window
       if t_last > t_end
-        let t_back = t_first - (t_last - t_first)/3 - 10e-12
+        let t_back = t_first - (t_last - t_first)/2
         let t_first = 0
         let t_last = 0
         meas tran t_first when vd=0 rise=1 td=$&t_back
