@@ -34,11 +34,12 @@ xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn vco
 vpre tap_pre 0 0
 
 * BANK SETTLING
-* The switch nodes, their bias nodes and park settle over several hundred ns, longer than a sweep, and the
-* oscillator's start lifts its common mode by 20 to 45 mV for them to follow. The pull holds each pair's
-* common mode at its operating point, kept on a 1 uF capacitor, through the start and the first point,
-* and lets go with the 0.3 V step, once the start is over. It acts on the common mode alone, so the
-* carrier's swing on the nodes is not loaded, and the read windows after it give the bank's departure.
+* The switch nodes, their bias nodes and park settle over several hundred ns, longer than a sweep. The
+* oscillator's start lifts the common mode of outp and outn by 20 to 45 mV, and the switch nodes follow it
+* through their capacitors. The pull holds each pair's common mode at its operating point, kept on a 1 uF
+* capacitor, through the start and the first point, and lets go with the 0.3 V step, once the start is
+* over. It acts on the common mode alone, so the carrier's swing on the nodes is not loaded, and the
+* read windows after it give the bank's departure.
 vbank_settle bank_settle 0 pwl(0 1 13.0n 1 13.2n 0)
 rsettle_ref0 settle_ref0 xvco.xtank.xbit0_bias 1g
 csettle_ref0 settle_ref0 0 1u
