@@ -494,7 +494,7 @@ of one bench at tt, ss and ff outside that run.
      - The pending list follows the plan. The tuning bench holds the common mode of each bit's switch nodes
        at its operating point through the oscillator's start and the first point, lets go with the 0.3 V
        step, and prints the largest departure of a switch node from that point over the read windows.
-     - ``vco_tune.bank_departure_max_mv``: 13.6, 11.8 and FF_DEPARTURE mV at tt, ss and ff, all after the
+     - ``vco_tune.bank_departure_max_mv``: 13.6, 11.8 and 12.5 mV at tt, ss and ff, all after the
        0.6 V jumps of the ends sweep, against 15 to 40 mV unsettled before (development runs).
    * - U5
      - The duty row holds on its ten samples, but at ss the samples' mean plus three σ is 56.6 %, so about 2 %
