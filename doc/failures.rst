@@ -1200,6 +1200,47 @@ Duty bench driven at the earlier tank's amplitudes
    larger than those of the drawn tank at ss. The bench now takes its smallest and largest amplitudes from the
    drawn tank's ``vco_start`` figures (0.180 V a side at ss).
 
+Tuning bench read the bank unsettled
+   Design review U4 found that ``vco_tune`` read bits 2 to 4 of the bank before their switch nodes settled,
+   and the ends sweep read the bank 15 to 40 mV low. The oscillator's start lifts the common mode of outp
+   and outn by 20 to 45 mV, the switch nodes follow it through their capacitors, and they return only
+   through 200 kΩ, the bias select and park, over several hundred ns.
+
+   The bench now pulls each bit's common mode to its operating point through the start and the first point
+   and lets go with the 0.3 V step. The largest departure over the read windows is 13.6, 11.8 and 12.5 mV at
+   tt, ss and ff, after the ends sweep's 0.6 V jumps (development runs). The row ``bank_settled`` holds it
+   under 20 mV.
+
+Bank let go before the start was over
+   A first cut let go of the bank at 4.2 ns. At tt the common mode of outp was still falling from its start
+   overshoot (1.251 V at 3 ns, 1.234 V at 6 ns), and the switch nodes settled 15 mV under their operating
+   point. Letting go at 13.2 ns leaves 3 to 5 mV.
+
+Bank nodes averaged over part periods
+   Averaged over the 1.6 ns read window, the two switch nodes of a bit read up to 14 mV apart, with a sign
+   that flipped from point to point, because the window holds 3.8 periods of the carrier. The nodes are now
+   averaged over the three whole periods of the frequency reading.
+
+Frequency reading past its step
+   Below 2.5 GHz the first rising crossing and three periods can outlast the 1.6 ns window, and the reading
+   ran into the next step's ramp. Code 28 at tt read 7 MHz high at 0.3 V, ahead of a 0.6 V jump. Such a
+   reading is now taken one period earlier. A first cut started 10 ps ahead of that crossing and missed it
+   at ss (code 25, 0.3 V, no frequency), so it now starts half a period ahead.
+
+Ten-cycle check hung at ff in its operating point
+   The ``.ci/run`` of f43de6a did not finish within the CI's 120 minutes. The loop bench's ten-cycle check at
+   ff and -40 °C found no operating point with its 10 GΩ shunt at the locked vctrl of 0.9033 V. Gmin and
+   source stepping failed, and ngspice fell through to its transient operating point, which runs 10 µs of an
+   oscillator that starts in it, at picosecond steps. The bench's 130-minute limit was longer than the CI's.
+   Cutting that fallback short gave wrong starts (vctrl 0.66 V, or the tank latched to one side), and node
+   sets on the tank and 1 or 100 GΩ behaved the same. 100 MΩ converged by source stepping.
+
+   The check and the motion run now hold the transient fallback to 20 ps, quit with their own exit code
+   where the start is off the locked vctrl by more than 2 mV or the tank is unbalanced by more than 5 mV,
+   and the bench tries 10 GΩ, 1 GΩ and 100 MΩ in turn. The shunt used is printed (``check_shunt_ohm``,
+   ``motion_shunt_ohm``). The check at ff then ran in 341 CPU s with 100 MΩ (development run on the
+   operating point of that whole run).
+
 Run time
 --------
 
