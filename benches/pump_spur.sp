@@ -78,18 +78,21 @@ setplot const
 let period = 10e-9
 let t_first = 5.5e-9
 
-* CHARGE AT ZERO PHASE ERROR AND PUMP GAIN
-* Aligned edges, then the feedback 100 ps late, each over one cycle after one to settle, at 20 ps
+* CHARGE AT ZERO PHASE ERROR AND PUMP GAIN NEAR LOCK
+* The feedback 50 ps early, aligned and 50 ps late, each over one cycle after one to settle, at 20 ps
 * steps. The charge is read between quiet points 1.5 ns ahead of a reference edge. The first cycle
-* after the operating point is up to 15 % off, and the next ones agree within 1 %.
+* after the operating point is up to 15 % off, and the next ones agree within 1 %. The aligned run
+* also gives the reset overlap, the narrower of the UP and DN pulses.
 let settle = 1
 let counted = 1
 let q_aligned = 0
+let q_early = 0
 let q_late = 0
+let overlap = 0
 let q_start = t_first + settle*period - 1.5e-9
 let q_end = q_start + counted*period
 let q_stop = q_end + 0.1e-9
-foreach offset 0 100e-12
+foreach offset -50e-12 0 50e-12
   let delay = 0.5e-9 + $offset
   alter @vfb[pulse] = [ $&vdd_level 0 $&delay 50p 50p 4.95n 10n ]
   tran 20p $&const.q_stop 0 20p
@@ -103,23 +106,76 @@ foreach offset 0 100e-12
     echo "error: no charge measured with the feedback $offset s late"
     quit 1
   end
+  if $offset lt 0
+    let const.q_early = q/const.counted
+  end
+  if $offset gt 0
+    let const.q_late = q/const.counted
+  end
   if $offset eq 0
     let const.q_aligned = q/const.counted
-  else
-    let const.q_late = q/const.counted
+    let half = const.vdd_level/2
+    let up_width = 0
+    let dn_width = 0
+    meas tran up_width trig v(up) val=$&half td=$&const.q_start rise=1 targ v(up) val=$&half td=$&const.q_start fall=1
+    meas tran dn_width trig v(dn) val=$&half td=$&const.q_start rise=1 targ v(dn) val=$&half td=$&const.q_start fall=1
+    if up_width < 1e-12 or dn_width < 1e-12
+      echo "error: no UP or DN pulse measured at aligned edges"
+      quit 1
+    end
+    let const.overlap = up_width
+    if dn_width < up_width
+      let const.overlap = dn_width
+    end
   end
   destroy all
 end
 let q0 = q_aligned
-let gain = (q_late - q_aligned)/100e-12
+let gain = (q_late - q_early)/100e-12
 if gain < 1e-4
-  echo "error: the pump gain from the 100 ps run is $&gain A"
+  echo "error: the pump gain from the runs 50 ps early and late is $&gain A"
   quit 1
 end
 let offset = -q0/gain
+
+* HELD CURRENTS
+* One clock is held high, so that its side never sets and the other side stays on from its first
+* edge (UP first). vctrl is held at the locked point through 1 ohm, and the current is averaged 2
+* to 4 ns after that edge.
+let up_held = 0
+let dn_held = 0
+let held_start = t_first + 2e-9
+let held_end = t_first + 4e-9
+alter rhold = 1
+foreach side 1 0
+  if $side eq 1
+    alter @vfb[pulse] = [ $&vdd_level $&vdd_level 0.5n 50p 50p 4.95n 10n ]
+  else
+    alter @vref[pulse] = [ $&vdd_level $&vdd_level 0.5n 50p 50p 4.95n 10n ]
+  end
+  tran 20p $&const.held_end 0 20p
+  let i_held = 0
+  meas tran i_held avg i(vmeter) from=$&const.held_start to=$&const.held_end
+  if $side eq 1
+    let const.up_held = i_held
+  else
+    let const.dn_held = -i_held
+  end
+  destroy all
+  alter @vfb[pulse] = [ $&vdd_level 0 0.5n 50p 50p 4.95n 10n ]
+  alter @vref[pulse] = [ $&vdd_level 0 0.5n 50p 50p 4.95n 10n ]
+end
+alter rhold = 1e9
+if up_held < 1e-6 or dn_held < 1e-6
+  echo "error: UP holds $&up_held A and DN $&dn_held A"
+  quit 1
+end
 echo "q0_c = $&q0" > pump_lock.txt
 echo "gain_a = $&gain" >> pump_lock.txt
 echo "offset_s = $&offset" >> pump_lock.txt
+echo "up_a = $&up_held" >> pump_lock.txt
+echo "dn_a = $&dn_held" >> pump_lock.txt
+echo "overlap_s = $&overlap" >> pump_lock.txt
 
 * LOCKED RUN
 * Two cycles to settle, then the judged cycles from a quiet point, written on a 10 ps grid. The run

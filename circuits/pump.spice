@@ -1,49 +1,50 @@
 * LOGIC GATES
+* mb sizes the b input's pair of a two-input gate on its own, so a gate given m needs mb too.
 .subckt pump_inv a y vdd vss m=1
 * minimum logic
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m}
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
 .ends pump_inv
 
-.subckt pump_nand2 a b y vdd vss m=1
+.subckt pump_nand2 a b y vdd vss m=1 mb=1
 * stacked nmos, twice the inverter
 Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
-Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
+Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={mb} mult={mb}
 * pmos as the inverter
 Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
-Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
+Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={mb} mult={mb}
 .ends pump_nand2
 
-.subckt pump_nor2 a b y vdd vss m=1
+.subckt pump_nor2 a b y vdd vss m=1 mb=1
 * stacked pmos, twice the inverter
 Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
-Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
+Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={mb} mult={mb}
 * nmos as the inverter
 Xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m}
-Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m}
+Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={mb} mult={mb}
 .ends pump_nor2
 
-.subckt pump_oai21 a b c y vdd vss m=1
+.subckt pump_oai21 a b c y vdd vss m=1 mb=1
 * y = not((a or b) and c): a NOR2 of a and b whose output c can hold high.
 * stacked pmos as the NOR2
 Xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
-Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
+Xpb y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={mb} mult={mb}
 Xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ static hold only
 * nmos twice the NOR2, over the series enable
 Xna y a z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
-Xnb y b z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
+Xnb y b z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={mb} mult={mb}
 Xnc z c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m} $ series enable, as wide as the pair above
 .ends pump_oai21
 
-.subckt pump_aoi21 a b c y vdd vss m=1
+.subckt pump_aoi21 a b c y vdd vss m=1 mb=1
 * y = not((a and b) or c): a NAND2 of a and b whose output c can hold low.
 * stacked nmos as the NAND2
 Xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
-Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={m} mult={m}
+Xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={mb} mult={mb}
 Xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={m} mult={m} $ static hold only
 * pmos twice the NAND2, under the series enable
 Xpa y a z vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
-Xpb y b z vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m}
+Xpb y b z vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={mb} mult={mb}
 Xpc z c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={m} mult={m} $ series enable, as wide as the pair below
 .ends pump_aoi21
 
@@ -147,10 +148,13 @@ Xleg5 vdd vss i_cp nbias l5 lb5 src_p src_n pump_leg m=32
 * and the nmos gates never both low, so the source nodes never float during a crossover. While en is
 * low the first gate of each pair holds its vctrl switch off and the twin then steers into rep. UP
 * and DN still pass one gate, so the pulses keep the timing of the plain pairs.
-Xnup up gb_rep en ga_out vdd vss pump_oai21 m=4
-Xnupr upb ga_out gb_rep vdd vss pump_nor2 m=4
-Xndn dnb gd_rep enb gc_out vdd vss pump_aoi21 m=4
-Xndnr dn gc_out gd_rep vdd vss pump_nand2 m=4
+* Each gate is four times as strong as the input that its twin presents, so that a switch gate
+* settles within about 100 ps. Equal gates loaded each other, and at ss the DN switch gate crept
+* up for 400 ps, the source node sagged and the leg's current overshot by 40 %.
+Xnup up gb_rep en ga_out vdd vss pump_oai21 m=16 mb=4
+Xnupr upb ga_out gb_rep vdd vss pump_nor2 m=16 mb=4
+Xndn dnb gd_rep enb gc_out vdd vss pump_aoi21 m=16 mb=4
+Xndnr dn gc_out gd_rep vdd vss pump_nand2 m=16 mb=4
 
 * STEERING
 * Each switch has a twin into rep; both are sized for a small drop at 630 uA.

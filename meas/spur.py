@@ -18,6 +18,7 @@ RESIDUAL_LIMIT_S = 10e-12  # phase error a cycle that the locked run may leave
 GAIN_COLUMNS = ["vctrl_v", "freq_hz", "amp_v", "cvctrl_f"]
 SEARCH_COLUMNS = ["code", "freq_hz", "estimate_hz", "run_ns"]
 LOCK_NAMES = ["q0_c", "gain_a", "offset_s", "window_start_s", "window_end_s"]
+PULSE_NAMES = ["up_a", "dn_a", "overlap_s"]  # the quiet run's own, beside LOCK_NAMES
 WAVE_COLUMNS = ["time", "v(vctrl)", "i(vmeter)"]
 
 
@@ -179,24 +180,33 @@ def integral(times, values):
                for earlier, later, low, high in zip(times, times[1:], values, values[1:]))
 
 
-def lock_values(path):
+def lock_values(path, extra=()):
+    names = LOCK_NAMES + list(extra)
     values = {}
-    for name, value in read_values(path, LOCK_NAMES):
+    for name, value in read_values(path, names):
         if name in values:
             raise MeasureError(f"{name} is given twice")
         values[name] = value
-    missing = [name for name in LOCK_NAMES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"no {', '.join(missing)}")
     if not values["gain_a"] > 0:
         raise MeasureError("the pump gain is not positive")
+    for name in extra:
+        if not values[name] > 0:
+            raise MeasureError(f"{name} is not positive")
     return values
+
+
+def gain_ratio(values):
+    """Pump gain near lock over Icp, the mean of the held UP and DN currents."""
+    return values["gain_a"] / ((values["up_a"] + values["dn_a"]) / 2)
 
 
 def spur_figures(gain_path, lock_path, wave_path):
     points = sweep(read(gain_path, GAIN_COLUMNS))
     _, kvco = lock(points)
-    values = lock_values(lock_path)
+    values = lock_values(lock_path, PULSE_NAMES)
 
     # RIPPLE OVER THE JUDGED CYCLES
     inside = window(read(wave_path, WAVE_COLUMNS), values["window_start_s"], values["window_end_s"])
@@ -217,6 +227,9 @@ def spur_figures(gain_path, lock_path, wave_path):
         figure("residual_offset_ps", residual * 1e12),
         figure("q0_fc", values["q0_c"] * 1e15),
         figure("pump_gain_ua", values["gain_a"] * 1e6),
+        figure("pump_icp_ua", (values["up_a"] + values["dn_a"]) / 2 * 1e6),
+        figure("pump_gain_ratio", gain_ratio(values)),
+        figure("reset_overlap_ps", values["overlap_s"] * 1e12),
         figure("static_offset_ps", values["offset_s"] * 1e12),
     ]
 

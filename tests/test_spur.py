@@ -30,12 +30,13 @@ def ripple(time, first=300e-6, second=80e-6, drift=2e3):
             + second * math.cos(2 * math.pi * 200e6 * time))
 
 
-def write_run(tmp_path, wave=ripple, current=lambda time: 0.0, start=START, end=END, offset=20e-12):
+def write_run(tmp_path, wave=ripple, current=lambda time: 0.0, start=START, end=END, offset=20e-12,
+              pulse="up_a = 3.9e-04\ndn_a = 4.1e-04\noverlap_s = 2.1e-10\n"):
     times = [index * STEP for index in range(int(round((end + 1e-9) / STEP)) + 1)]
     lines = [" time v(vctrl) i(vmeter)"] + [f" {time:.9e} {wave(time):.9e} {current(time):.9e}" for time in times]
     (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
     (tmp_path / "lock.txt").write_text(f"q0_c = {-offset * GAIN_A:.6e}\ngain_a = {GAIN_A:.6e}\noffset_s = {offset:.6e}\n"
-                                       f"window_start_s = {start:.6e}\nwindow_end_s = {end:.6e}\n")
+                                       f"window_start_s = {start:.6e}\nwindow_end_s = {end:.6e}\n" + pulse)
 
 
 def all_files(tmp_path):
@@ -150,6 +151,32 @@ def test_whole_measurement(tmp_path):
     assert got["static_offset_ps"] == pytest.approx(20, rel=1e-3)
     assert got["q0_fc"] == pytest.approx(-8, rel=1e-3)
     assert got["pump_gain_ua"] == pytest.approx(400, rel=1e-3)
+    assert got["pump_icp_ua"] == pytest.approx(400, rel=1e-3)
+    assert got["pump_gain_ratio"] == pytest.approx(1.0, rel=1e-3)
+    assert got["reset_overlap_ps"] == pytest.approx(210, rel=1e-3)
+
+
+def test_gain_ratio_divides_by_the_mean_held_current(tmp_path):
+    files = all_files(tmp_path)
+    write_run(tmp_path, pulse="up_a = 3.0e-04\ndn_a = 3.4e-04\noverlap_s = 2.0e-10\n")
+    got = values(spur.spur_figures(*files))
+    assert got["pump_gain_ratio"] == pytest.approx(400 / 320, rel=1e-3)
+
+
+@pytest.mark.parametrize("pulse, message", [("up_a = 3.9e-04\ndn_a = 4.1e-04\n", "no overlap_s"),
+                                            ("up_a = 3.9e-04\ndn_a = 0\noverlap_s = 2e-10\n", "dn_a is not positive"),
+                                            ("up_a = 3.9e-04\ndn_a = 4.1e-04\noverlap_s = 2e-10\nup_a = 1e-4\n",
+                                             "given twice")])
+def test_missing_or_bad_pulse_values_fail(tmp_path, pulse, message):
+    files = all_files(tmp_path)
+    write_run(tmp_path, pulse=pulse)
+    with pytest.raises(MeasureError, match=message):
+        spur.spur_figures(*files)
+
+
+def test_supply_lock_file_needs_no_pulse_values(tmp_path):
+    write_run(tmp_path, pulse="")
+    assert spur.lock_values(str(tmp_path / "lock.txt"))["gain_a"] == pytest.approx(GAIN_A)
 
 
 def test_drifting_lock_fails(tmp_path):

@@ -64,7 +64,9 @@ let c_tank = 0
 let up = 0
 let down = 0
 let q_aligned = 0
+let q_early = 0
 let q_late = 0
+let overlap = 0
 
 * TANK CAPACITANCE AT VDD/2
 alter rhold = 1
@@ -103,9 +105,10 @@ end
 let icp = (up + down)/2
 
 * CHARGE PER CYCLE
-* Nine cycles after three to settle, aligned edges first, then the feedback 100 ps late. The
-* window runs between quiet points 0.1 ns ahead of a reference edge.
-foreach offset 0 100e-12
+* Nine cycles after three to settle, with the feedback 50 ps early, aligned and 50 ps late. The
+* window runs between quiet points 0.1 ns ahead of a reference edge. The aligned run also gives the
+* reset overlap, the narrower of the UP and DN pulses.
+foreach offset -50e-12 0 50e-12
   alterparam toff = $offset
   reset
   tran 10p 122n 0 10p
@@ -119,17 +122,33 @@ foreach offset 0 100e-12
     echo "error: no charge measured with the feedback $offset s late"
     quit 1
   end
+  if $offset lt 0
+    let const.q_early = q/9
+  end
+  if $offset gt 0
+    let const.q_late = q/9
+  end
   if $offset eq 0
     let const.q_aligned = q/9
-  else
-    let const.q_late = q/9
+    let up_width = 0
+    let dn_width = 0
+    meas tran up_width trig v(up) val=$&const.half td=31.9n rise=1 targ v(up) val=$&const.half td=31.9n fall=1
+    meas tran dn_width trig v(dn) val=$&const.half td=31.9n rise=1 targ v(dn) val=$&const.half td=31.9n fall=1
+    if up_width < 1e-12 or dn_width < 1e-12
+      echo "error: no UP or DN pulse measured at aligned edges"
+      quit 1
+    end
+    let const.overlap = up_width
+    if dn_width < up_width
+      let const.overlap = dn_width
+    end
   end
   destroy all
 end
 let q0 = q_aligned
-let gain = (q_late - q_aligned)/100e-12
+let gain = (q_late - q_early)/100e-12
 if gain < 1e-4
-  echo "error: the pump gain from the 100 ps run is $&gain A"
+  echo "error: the pump gain from the runs 50 ps early and late is $&gain A"
   quit 1
 end
 let offset = -q0/gain
@@ -142,5 +161,6 @@ echo "pump_q0_c = $&q0"
 echo "pump_gain_a = $&gain"
 echo "pump_gain_ratio = $&ratio"
 echo "pump_static_offset_s = $&offset"
+echo "reset_overlap_s = $&overlap"
 .endc
 .end
