@@ -74,8 +74,8 @@ Xd0p r1 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 * The reset delay is mostly this resistor into the gate of d1, because that product moves
 * less over the corners than a gate delay does. The overlap must outlast the pump legs' switching.
 * A shorter one raises the pump's gain near lock, because the lagging pulse then ends while its
-* leg's current is still settling (1.21 times Icp at ss with 325 ps, 1.11 with 360 ps).
-Xrd r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ sets the reset pulse width, about 325 ps at tt and 360 ps at ss
+* leg's current is still settling (1.24 times Icp at ss with 315 ps, 1.10 with 365 ps).
+Xrd r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=18 $ sets the reset pulse width, about 310 ps at tt, 365 ps at ss and 255 ps at ff
 Xd1n rst r2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its gate is the delay capacitance, drives both resets
 Xd1p rst r2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its gate is the delay capacitance, drives both resets
 .ends
