@@ -180,10 +180,11 @@ def integral(times, values):
                for earlier, later, low, high in zip(times, times[1:], values, values[1:]))
 
 
-def lock_values(path, extra=()):
+def lock_values(path, extra=(), optional=()):
+    """The lock file's values: LOCK_NAMES and extra must be there, optional may be."""
     names = LOCK_NAMES + list(extra)
     values = {}
-    for name, value in read_values(path, names):
+    for name, value in read_values(path, names + list(optional)):
         if name in values:
             raise MeasureError(f"{name} is given twice")
         values[name] = value

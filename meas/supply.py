@@ -3,7 +3,7 @@ import math
 import sys
 
 from meas.fm import cycles, solve
-from meas.spur import (F_REF, GAIN_COLUMNS, RESIDUAL_LIMIT_S, WAVE_COLUMNS, fourier, integral, lock,
+from meas.spur import (F_REF, GAIN_COLUMNS, PULSE_NAMES, RESIDUAL_LIMIT_S, WAVE_COLUMNS, fourier, integral, lock,
                        lock_values, sweep, window)
 from meas.table import MeasureError, command, figure, read
 
@@ -131,7 +131,7 @@ def oscillator(path, vdd):
 def pump(lock_path, wave_path, columns=WAVE_COLUMNS):
     """Complex amplitudes of vctrl (and vdd where written) at F_REF over the locked run's judged cycles, which must
     leave no more than RESIDUAL_LIMIT_S of phase error a cycle."""
-    values = lock_values(lock_path)
+    values = lock_values(lock_path, optional=PULSE_NAMES)
     rows = window(read(wave_path, columns), values["window_start_s"], values["window_end_s"])
     times = [row["time"] for row in rows]
     cycles_judged = (times[-1] - times[0]) * F_REF

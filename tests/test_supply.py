@@ -61,6 +61,8 @@ def pump_files(tmp_path, name, vctrl_ripple=0.0, ripple=0.0, offset=20e-12):
 
 def files(tmp_path, beta=0.0, am=0.0, buffer_beta=0.0, vctrl_ripple=1e-6, ripple=10e-3, quiet=None, rippled=None):
     quiet_lock, quiet_wave = pump_files(tmp_path, "pump")
+    # the quiet run's lock file also carries its held currents and overlap, as the bench writes it
+    quiet_lock.write_text(quiet_lock.read_text() + "up_a = 3.9e-04\ndn_a = 4.1e-04\noverlap_s = 3.1e-10\n")
     ripple_lock, ripple_wave = pump_files(tmp_path, "supply", vctrl_ripple, ripple, 18e-12)
     quiet = quiet or oscillator_file(tmp_path / "supply_quiet.txt")
     rippled = rippled or oscillator_file(tmp_path / "supply_ripple.txt", beta, am, buffer_beta, ripple)
@@ -158,3 +160,11 @@ def test_cycles_before_the_window_are_not_read(tmp_path):
     rippled = oscillator_file(tmp_path / "late.txt", beta=3e-3, ripple=10e-3, missing=(2e-9, 4e-9))
     got = values(supply.supply_figures(*files(tmp_path, rippled=rippled)))
     assert got["supply_spur_dbc"] == pytest.approx(20 * math.log10(1.5e-3), abs=0.1)
+
+
+def test_lock_file_with_an_unknown_name_fails(tmp_path, capsys):
+    arguments = files(tmp_path)
+    quiet = tmp_path / "pump_lock.txt"
+    quiet.write_text(quiet.read_text() + "ripple_a = 1e-6\n")
+    assert supply.main(["supply", *arguments]) == 1
+    assert "not a value of" in capsys.readouterr().err
