@@ -1241,6 +1241,34 @@ Ten-cycle check hung at ff in its operating point
    ``motion_shunt_ohm``). The check at ff then ran in 341 CPU s with 100 MΩ (development run on the
    operating point of that whole run).
 
+Phase detector outputs that depended on their own width
+   With a 14 µm reset resistor (234 ps) and stronger pump drive, the gain near lock was 1.48 times Icp
+   (feedback 50 ps early to 50 ps late, hand deck, tt). At 50 ps of error the lagging pulse was 10 ps
+   shorter than at zero and the leading one 55 ps longer.
+
+   - Cause: the output inverters took about 250 ps from qb to ``up``, so a pulse ended before its rising
+     edge had settled. The reset NOR is also about 7 ps slower when both inputs fall together.
+   - Fix: the first inverter doubled, the output pair 1.6 times wider, the clocked discharge and the NOR's
+     pull-ups doubled. The second inverter keeps its size, because doubling it moved ``up`` from ``dnb``
+     and turned the static offset from +18 to -38 ps.
+
+DN switch gate creeping at ss
+   At ss the held DN current overshot Icp by 40 % for about 300 ps after turn-on, and the gain near lock
+   was 1.44 with 311 ps of overlap (hand deck).
+
+   - Cause: each drive gate was loaded by its twin's input as much as by its switch, so the DN switch gate
+     took 400 ps to reach vdd. With the switch's small overdrive at ss the source node sagged 90 mV, and
+     the legs' drains then recharged from vctrl.
+   - Fix: drive gates of 16 units with the twin's input at 4. Twice wider switches made it worse (1.41),
+     and low-Vt DN switches helped little (1.09 against 1.12).
+
+Hand deck at nominal resistors
+   Our hand deck read 360 ps and 1.12 at ss for a 20 µm resistor, but the corner takes the kit's high
+   resistor and capacitor parameters. With them we got 385 ps and 1.05, and the resistor is now 18 µm.
+   The pump bench gives 296 to 315, 347 to 371 and 249 to 262 ps at tt, ss and ff with the gain near lock
+   at 1.00 to 1.02, 1.08 to 1.10 and 0.91 to 0.97 (five samples, development runs). The plan's aim of 150
+   to 250 ps is not reached, because a shorter overlap lifts the gain at ss over 1.15.
+
 Run time
 --------
 
