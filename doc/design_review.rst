@@ -340,10 +340,14 @@ of one bench at tt, ss and ff outside that run.
      - ``block_pfd_pump_lpf`` carries the tank's capacitance on vctrl at the locked point, and the figures in
        ``doc/failures.rst`` and ``doc/crossings.rst`` are corrected. The gain near lock is 1.08, 1.23 and 1.01
        times the bench's own Icp at tt, ss and ff, and 0.94 to 1.62 at the crossings (development runs). The
-       noise bench takes the pump's noise duty from the steering current's pulse. Retuning the overlap is not
-       done yet (``signoff/pending``, pfd_reset_delay).
-     - ``block_pfd_pump_lpf`` at every corner and at the crossings with the passives the other way; the
-       ``noise`` bench.
+       noise bench takes the pump's noise duty from the steering current's pulse. The overlap is then retuned
+       on that bench: the pump's switch drive and the phase detector's outputs are faster and the reset
+       resistor is 18 µm, the shortest that holds the gain at ss. The overlap is 296 to 315, 347 to 371 and
+       249 to 262 ps at tt, ss and ff, against the plan's aim of 150 to 250 ps (``signoff/pending``,
+       pfd_reset_delay), and the crossings are not rerun on these blocks.
+     - The project's row ``pump_gain_near_lock`` (0.85 to 1.15, five samples at every corner, on the pump
+       bench, with a goal): 1.00 to 1.02, 1.08 to 1.10 and 0.91 to 0.97 (development runs of c8ea9a8);
+       ``block_pfd_pump_lpf`` prints the overlap and the gain; the ``noise`` bench.
    * - T4
      - The controller's decisions and the trim divider took more than one 10 ns reference cycle at the slow
        corner (-6.81 ns after the flow's repair).
