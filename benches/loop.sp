@@ -10,14 +10,14 @@
 * oscillator share the 0.2 % that trapezoidal integration takes off an LC period.
 .param tstep=10p
 .param phase_error=0.5n
+.param calibrate=700n
 .param settle=800n
 .csparam vdd_cs={vdd}
 .csparam tstep_cs={tstep}
 .csparam run_cs={run}
 .csparam phase_cs={phase_error}
+.csparam calibrate_cs={calibrate}
 .csparam settle_cs={settle}
-.csparam find_cs={settle+20n}
-.csparam window_cs={settle+45n}
 .csparam vctrl0_cs={vctrl0}
 .csparam fgoal_cs={fgoal}
 .csparam kstart_cs={kstart}
@@ -49,8 +49,7 @@ vs1 preset_sel1 0 0
 vs0 preset_sel0 0 0
 
 * REFERENCE
-* 50 ps edges through 200 ohm. The first run holds it low and the pump off, to find the feedback
-* edges of the free-running oscillator at the preset.
+* 50 ps edges through 200 ohm, held low until the run places the first edge.
 vrefsrc refsrc 0 pulse(0 {vdd} 1 50p 50p 4.95n 10n)
 rref refsrc ref 200
 
@@ -61,10 +60,14 @@ xpll vdd 0 ref pd tap_pre bank4 bank3 bank2 bank1 bank0 icp5 icp4 icp3 icp2 icp1
 cadc clk_adc 0 150f
 
 * START
-* vctrl and C1 at the start voltage, 0.5 % of frequency off the locked vctrl. A balanced tank never
-* leaves its operating point, so a 200 ps current pulse into one side starts the oscillator, as supply
-* noise would at power-up.
-.ic v(vctrl)={vctrl0} v(xpll.xlpf.mid)={vctrl0}
+* vctrl and C1 are held at the start voltage, 0.5 % of frequency off the locked vctrl, until the pump
+* is released. The hold lets the run move the start while the oscillator keeps running. A balanced tank
+* never leaves its operating point, so a 200 ps current pulse into one side starts the oscillator, as
+* supply noise would at power-up.
+vhold hold 0 {vctrl0}
+shold_vctrl hold vctrl 0 pump_en hold
+shold_mid hold xpll.xlpf.mid 0 pump_en hold
+.model hold sw vt=-0.9 vh=0.1 ron=10 roff=1e12
 ikick 0 xpll.outp pulse(0 200u 0 10p 10p 200p)
 
 .control
@@ -74,37 +77,40 @@ set tstep_v = "$&tstep_cs"
 let half = vdd_cs/2
 set half_v = "$&half"
 set phase_v = "$&phase_cs"
+set calibrate_v = "$&calibrate_cs"
+set settle_v = "$&settle_cs"
 
 * START CALIBRATION
-* The fitted curve and the transistor oscillator differ by a few MHz at the same vctrl, so the start is
-* moved along the model's slope until the free-running feedback period gives the model's own frequency
-* error. Both runs then start the same step away from their own lock.
+* One run from the oscillator's start to the end. The fitted curve and the transistor oscillator differ
+* by a few MHz at the same vctrl, so the run pauses after two feedback edges from 700 ns, moves the hold
+* along the model's slope until the free-running period gives the model's own frequency error, and goes
+* on. Both loops then start the same step away from their own lock.
 * The oscillator's start kicks the tail's gate filter by about 1 mV, which relaxes over about 260 ns and
 * pulls the carrier up by 1.2 MHz at tt on the low-Vt core. In the product the oscillator has run through
-* the whole calibration before the loop closes, so every run here lets it settle for 800 ns first, and
-* each run before the whole one pauses just past the feedback edges it needs from 20 ns after that.
-set find_v = "$&find_cs"
-set window_v = "$&window_cs"
+* the whole calibration before the loop closes, so the reference starts only after 800 ns, and the
+* varactor bias network has 100 ns to follow the moved hold.
+* The run ends at a pause, so the length given to tran is only an upper bound. The saves of the whole
+* run are given before it starts.
+let tbound = settle_cs + 40e-9 + run_cs
 delete all
-save fb
-stop when time > $find_v when v(fb) < $half_v
-tran $tstep_v $window_v 0 $tstep_v
+save ref fb vctrl vdd#branch
+save v.xpll.vfeed_bias#branch v.xpll.vfeed_core#branch v.xpll.vfeed_buffer#branch v.xpll.vfeed_divider#branch
+save v.xpll.vfeed_pfd#branch v.xpll.vfeed_pump#branch v.xpll.vfeed_comparator#branch
+stop when time > $calibrate_v when v(fb) < $half_v
+tran $tstep_v $&tbound 0 $tstep_v
 delete all
-save fb
 stop when v(fb) > $half_v
 resume
 delete all
-save fb
 stop when v(fb) < $half_v
 resume
 delete all
-save fb
 stop when v(fb) > $half_v
 resume
 let fb_one = 0
 let fb_two = 0
-meas tran fb_one when v(fb)=$vdd_v/2 rise=1 td=$find_v
-meas tran fb_two when v(fb)=$vdd_v/2 rise=2 td=$find_v
+meas tran fb_one when v(fb)=$vdd_v/2 rise=1 td=$calibrate_v
+meas tran fb_two when v(fb)=$vdd_v/2 rise=2 td=$calibrate_v
 if fb_one <= 0 or fb_two <= fb_one
   echo "loop: fewer than two feedback edges in the calibration window"
   quit 1
@@ -114,20 +120,21 @@ let vctrl_moved = vctrl0_cs + (fgoal_cs - f_free)/kstart_cs
 print f_free > start.txt
 print vctrl_moved >> start.txt
 set moved_v = "$&vctrl_moved"
-alterparam vctrl0 = $moved_v
-reset
+alter vhold dc = $moved_v
+
+* FIRST REFERENCE EDGE
+* Placed 0.5 ns behind the first feedback edge after 800 ns. The pump and the hold are released 1 ns
+* after it.
 delete all
-save fb
-stop when time > $find_v when v(fb) < $half_v
-tran $tstep_v $window_v 0 $tstep_v
+stop when time > $settle_v when v(fb) < $half_v
+resume
 delete all
-save fb
 stop when v(fb) > $half_v
 resume
 let first = 0
-meas tran first when v(fb)=$vdd_v/2 rise=1 td=$find_v
+meas tran first when v(fb)=$vdd_v/2 rise=1 td=$settle_v
 if first <= 0
-  echo "loop: no feedback edge in the calibration window"
+  echo "loop: no feedback edge after the calibration"
   quit 1
 end
 let tref = first + $phase_v
@@ -139,33 +146,30 @@ set tpump_v = "$&tpump"
 echo "feedback edge $&first s, first reference edge $tref_v s, pump on at $tpump_v s"
 alter @vrefsrc[pulse] = [ 0 $vdd_v $tref_v 50p 50p 4.95n 10n ]
 alter @ven[pulse] = [ 0 $vdd_v $tpump_v 50p 50p 1 2 ]
-destroy all
 
-* WHOLE RUN
-* The run pauses every 100 ns of simulated time to note its progress in loop_progress.txt and resumes
-* the same analysis. delete all also clears the save list, so it is given again before the run.
-delete all
-save ref fb vctrl vdd#branch
-save v.xpll.vfeed_bias#branch v.xpll.vfeed_core#branch v.xpll.vfeed_buffer#branch v.xpll.vfeed_divider#branch
-save v.xpll.vfeed_pfd#branch v.xpll.vfeed_pump#branch v.xpll.vfeed_comparator#branch
-let mark = 100e-9
+* CLOSED LOOP
+* The run pauses every 100 ns of simulated time to note its progress in loop_progress.txt, and stops
+* for good at tstop.
+let mark = 100e-9 * (floor(tref / 100e-9) + 1)
 echo "" > loop_progress.txt
-stop when time > $&mark
-tran $tstep_v $tstop_v 0 $tstep_v
 while mark < $tstop_v
+  delete all
+  stop when time > $&mark
+  resume
   echo "$&mark $tstop_v" >> loop_progress.txt
   let mark = mark + 100e-9
-  delete all
-  if mark < $tstop_v
-    stop when time > $&mark
-  end
-  resume
 end
+delete all
+stop when time > $tstop_v
+resume
 
 * EDGES
 * meas keeps seven digits, 1 ps at 2.5 us, so each offset from its reference edge is measured directly.
 * A missing feedback edge leaves the offset at 1 s. print keeps ten digits where echo keeps six.
+* Feedback edges are counted from half a period ahead of the first reference edge, so that the free
+* running oscillator gives no cycle slips.
 let count = floor(($tstop_v - $tref_v) / 10e-9)
+let fb_from = $tref_v - 5e-9
 echo "" > edges.txt
 let k = 1
 while k <= count + 3
@@ -179,7 +183,7 @@ while k <= count + 3
     print ref_edge >> edges.txt
     print fb_offset >> edges.txt
   end
-  meas tran fb_edge when v(fb)=$vdd_v/2 rise=$&k
+  meas tran fb_edge when v(fb)=$vdd_v/2 rise=$&k td=$&fb_from
   print fb_edge >> edges.txt
   let k = k + 1
 end

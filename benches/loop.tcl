@@ -7,11 +7,6 @@ source [file join $root benches/loop_forms.tcl]
 # transistors alone started in lock.
 set whole_corners {tt}
 set error 0.005
-set margin 1.25
-
-proc mismatch_pct {model transistor} {
-    return [format %.4g [expr {abs(double($model) - $transistor) / abs(double($transistor)) * 100}]]
-}
 
 # MODEL
 # Block measurements and fit at the corner's own temperature, and the code and icp from the controller's
@@ -36,9 +31,10 @@ dict set results model_overshoot_pct [dict get $step overshoot_pct]
 dict set results model_vctrl_v [dict get $step vctrl_final_v]
 dict set results model_step_cpu_s [format %.1f [dict get $step cpu_s]]
 
-# The transistor run ends the lock figure's judged cycles past the model's settling, with room for the two
-# to differ by the model_settling row's 20 % and a little more. A later settling fails that row in any case.
-set run_ns [expr {$margin * [dict get $step settle_ns] + ([dict get $step run_ns] - [dict get $step settle_ns])}]
+# The transistor run is long enough to show a settling of up to 1.5 times the model's and the judged cycles
+# after it. Each settling is read against its own run's last offset, so a shorter run would read a slower
+# loop on a truncated tail (design review, U1).
+set run_ns [dict get $step run_ns]
 set tstop [format %.4g [expr {45e-9 + $run_ns * 1e-9}]]
 dict set results start_vctrl_v $vstart
 dict set results run_ns [format %.1f $run_ns]
@@ -65,6 +61,10 @@ if {$env(SIGNOFF_CORNER) in $whole_corners} {
     dict for {name value} $lock {
         dict set results $name $value
     }
+    if {[dict exists $lock drift_ps] && [dict get $lock window_settled] != 1} {
+        puts stderr "loop: the judged window still drifts ([dict get $lock drift_ps] ps from its first five\
+            offsets to its last five), so no lock figure is given"
+    }
     dict set results transistor_vctrl_v [dict get $lock vctrl_final_v]
     set results [dict merge $results [model_figures meas.lock supply supply.txt $env(SIGNOFF_VDD)]]
     dict set results loop_cpu_s [format %.1f $seconds]
@@ -81,7 +81,9 @@ if {$env(SIGNOFF_CORNER) in $whole_corners} {
     dict set results transistor_vctrl_v [dict get $check check_vctrl_final_v]
     # The lock figure stands only where the transistor cycles counted right and corrected the right way, by
     # the model's amount within 25 %.
-    if {[dict get $check check_count_ok] == 1 && [dict get $check check_sign_ok] == 1
+    if {![dict exists $settle settle_lock_error_ps]} {
+        puts stderr "loop: the settling run's judged window is unsettled, so no lock figure is given"
+    } elseif {[dict get $check check_count_ok] == 1 && [dict get $check check_sign_ok] == 1
             && [dict get $check check_size_ok] == 1} {
         dict set results lock_error_ps [dict get $settle settle_lock_error_ps]
     } else {
@@ -110,9 +112,8 @@ if {[dict get $results form] == 2} {
 set against [expr {[dict get $results form] == 1 ? "transistor" : "settle_run"}]
 dict set results ${against}_settle_ns [dict get $transistor settle_ns]
 dict set results ${against}_overshoot_pct [dict get $transistor overshoot_pct]
-dict set results settle_mismatch_pct [mismatch_pct [dict get $step settle_ns] [dict get $transistor settle_ns]]
-dict set results overshoot_mismatch_pct \
-    [mismatch_pct [dict get $step overshoot_pct] [dict get $transistor overshoot_pct]]
+set results [dict merge $results [model_figures meas.step mismatch [dict get $step settle_ns] \
+    [dict get $transistor settle_ns] [dict get $step overshoot_pct] [dict get $transistor overshoot_pct]]]
 
 dict set results model_cpu_s [dict get $results cpu_s]
 dict set results cpu_s [format %.1f [expr {[dict get $results cpu_s] + [dict get $step cpu_s] + $seconds}]]

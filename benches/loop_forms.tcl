@@ -113,10 +113,20 @@ proc settle_run {params code icp vctrl0 tstop} {
     }
 
     # The supply current is that of the transistor blocks alone, so it is no power figure of the PLL.
+    # A judged window that still drifts gives no lock figure (design review, U1).
     set figures [dict create]
-    foreach {name from} {settle_lock_error_ps lock_error_ps settle_time_ns settle_ns settle_offset_ps offset_ps
+    foreach {name from} {settle_window_settled window_settled settle_time_ns settle_ns settle_offset_ps offset_ps
             settle_slips slips settle_vctrl_final_v vctrl_final_v settle_blocks_power_mw power_mw} {
         dict set figures $name [dict get $lock $from]
+    }
+    foreach {name from} {settle_lock_error_ps lock_error_ps settle_drift_ps drift_ps} {
+        if {[dict exists $lock $from]} {
+            dict set figures $name [dict get $lock $from]
+        }
+    }
+    if {[dict exists $lock drift_ps] && [dict get $lock window_settled] != 1} {
+        puts stderr "loop_forms: the settling run's judged window still drifts ([dict get $lock drift_ps] ps from\
+            its first five offsets to its last five), so it gives no lock figure"
     }
     dict set figures settle_f_final_mhz [format %.6g [expr {$hertz / 1e6}]]
     dict set figures settle_cpu_s [format %.1f $seconds]

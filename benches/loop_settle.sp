@@ -137,8 +137,10 @@ while mark < $tstop_v
 end
 
 * EDGES
-* The same records as the transistor loop's, so that one measurement reads both.
+* The same records as the transistor loop's, so that one measurement reads both, with the feedback
+* edges also counted from half a period ahead of the first reference edge.
 let count = floor(($tstop_v - $tref_v) / 10e-9)
+let fb_from = $tref_v - 5e-9
 echo "" > edges.txt
 let k = 1
 while k <= count + 3
@@ -152,7 +154,7 @@ while k <= count + 3
     print ref_edge >> edges.txt
     print fb_offset >> edges.txt
   end
-  meas tran fb_edge when v(fb)=$vdd_v/2 rise=$&k
+  meas tran fb_edge when v(fb)=$vdd_v/2 rise=$&k td=$&fb_from
   print fb_edge >> edges.txt
   let k = k + 1
 end

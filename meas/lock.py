@@ -4,6 +4,8 @@ from meas.table import MeasureError, command, figure, read_values
 
 WINDOW = 20             # reference cycles judged at the end of the run
 SETTLED_PS = 5.0        # deviation that counts as settled
+DRIFT_CYCLES = 5        # offsets averaged at each end of the judged window
+DRIFT_PS = 1.0          # largest move between the two ends of a settled window
 BLOCKS = ["bias", "core", "buffer", "divider", "pfd", "pump", "comparator"]     # supply feeds in circuits/pll.spice
 SUPPLY_MATCH = 0.01     # largest share by which the blocks' sum may miss the supply's total
 
@@ -40,7 +42,28 @@ def offsets(ref, feedback, measured):
     return pairs, period
 
 
+def drift(pairs):
+    """Mean of the judged window's last DRIFT_CYCLES offsets less the mean of its first, or None where the window
+    misses a feedback edge.
+
+    Each settling is read against its own run's last offset, so a window that still moves would read a small
+    lock figure on a truncated tail."""
+    window = pairs[-WINDOW:]
+    if any(pair is None for pair in window):
+        return None
+    return sum(window[-DRIFT_CYCLES:]) / DRIFT_CYCLES - sum(window[:DRIFT_CYCLES]) / DRIFT_CYCLES
+
+
+def slip_count(ref, feedback, period):
+    """Feedback edges less reference edges from half a period before the first reference edge to half a period
+    after the last, so that the free-running oscillator ahead of the reference is not counted."""
+    counted = sum(1 for edge in feedback if ref[0] - period / 2 <= edge < ref[-1] + period / 2)
+    return abs(counted - len(ref))
+
+
 def figures(edges, levels):
+    """The lock figures. lock_error_ps is left out where the judged window still drifts, so that its row fails
+    for want of a figure; window_settled (1 or 0) says which."""
     ref, feedback = times(edges, "ref_edge"), times(edges, "fb_edge")
     if len(ref) <= WINDOW:
         raise MeasureError(f"the run holds {len(ref)} reference edges, fewer than the {WINDOW + 1} judged")
@@ -54,12 +77,20 @@ def figures(edges, levels):
         final_ps = final * 1e12
         late = [index for index, deviation in enumerate(deviations) if deviation * 1e12 > SETTLED_PS]
         settle = ref[late[-1] + 1] if late and late[-1] + 1 < len(ref) else (ref[-1] if late else ref[0])
-    slips = abs(sum(1 for edge in feedback if ref[-WINDOW] - period / 2 <= edge < ref[-1] + period / 2) - WINDOW)
-    lines = [
-        figure("lock_error_ps", error_ps),
+    moved = drift(pairs)
+    settled = moved is not None and abs(moved) * 1e12 <= DRIFT_PS
+
+    # A window with a missing feedback edge is unlocked, and keeps the half period as its lock figure.
+    lines = []
+    if settled or moved is None:
+        lines.append(figure("lock_error_ps", error_ps))
+    if moved is not None:
+        lines.append(figure("drift_ps", moved * 1e12))
+    lines += [
+        figure("window_settled", int(settled)),
         figure("settle_ns", (settle - ref[0]) * 1e9),
         figure("offset_ps", final_ps),
-        figure("slips", slips),
+        figure("slips", slip_count(ref, feedback, period)),
         figure("ref_period_ns", period * 1e9),
         figure("vctrl_final_v", level(levels, "vctrl_v")),
         figure("power_mw", level(levels, "power_w") * 1e3),

@@ -4,6 +4,8 @@ from meas.lock import SETTLED_PS, WINDOW, offsets, times
 from meas.ramp import read_vcd, rising
 from meas.table import MeasureError, figure, read_values
 
+MARGIN = 1.5            # longest transistor settling seen, as a multiple of the model's
+
 
 def edge_lines(changes, start=0.0):
     """The edge file of benches/loop.sp from the digital reference and feedback edges: each reference edge from
@@ -53,10 +55,23 @@ def overshoot(samples):
     return max(beyond, 0.0) / abs(distance) * 100, final, values[0]
 
 
+def run_length(settle_ns, period):
+    """Run from the first reference edge (ns) that shows a transistor settling of up to MARGIN times the model's
+    settle_ns, and the judged cycles after it."""
+    return MARGIN * settle_ns + WINDOW * period * 1e9
+
+
+def mismatch(model, transistor):
+    """Model against transistors, relative to the transistor figure (percent)."""
+    if transistor == 0:
+        raise MeasureError("a transistor figure of zero leaves the mismatch undefined")
+    return abs(model - transistor) / abs(transistor) * 100
+
+
 def figures(edges, samples):
     settle_ns, offset_ps, period = settling(edges)
     overshoot_pct, final, start = overshoot(samples)
-    run_ns = settle_ns + WINDOW * period * 1e9
+    run_ns = run_length(settle_ns, period)
     return [figure("settle_ns", settle_ns), figure("overshoot_pct", overshoot_pct), figure("offset_ps", offset_ps),
             figure("vctrl_start_v", start), figure("vctrl_final_v", final), figure("run_ns", run_ns)]
 
@@ -183,6 +198,14 @@ def main(argv):
             with open(argv[3], "w") as stream:
                 stream.write(text)
             return 0
+        if len(argv) == 6 and argv[1] == "mismatch":
+            try:
+                settle_model, settle_transistor, overshoot_model, overshoot_transistor = map(float, argv[2:])
+            except ValueError:
+                raise MeasureError(f"not four figures: {' '.join(argv[2:])}") from None
+            print("\n".join([figure("settle_mismatch_pct", mismatch(settle_model, settle_transistor)),
+                              figure("overshoot_mismatch_pct", mismatch(overshoot_model, overshoot_transistor))]))
+            return 0
         if len(argv) == 3:
             lines = figures(read_values(argv[1], ["ref_edge", "fb_offset", "fb_edge"]), read_values(argv[2], ["vctrl_v"]))
             print("\n".join(lines))
@@ -193,7 +216,9 @@ def main(argv):
     print("usage: python3 -m meas.step edges.txt vctrl.txt\n       python3 -m meas.step edges events.vcd edges.txt START_S\n"
           "       python3 -m meas.step resolution sweep.vcd fitted.txt\n"
           "       python3 -m meas.step first step_first.vcd AFTER_S\n"
-          "       python3 -m meas.step start model_params.spice CODE ERROR", file=sys.stderr)
+          "       python3 -m meas.step start model_params.spice CODE ERROR\n"
+          "       python3 -m meas.step mismatch SETTLE_MODEL SETTLE_TRANSISTOR OVERSHOOT_MODEL OVERSHOOT_TRANSISTOR",
+          file=sys.stderr)
     return 2
 
 

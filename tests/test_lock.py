@@ -43,21 +43,69 @@ def test_decaying_offset_known_answer(tmp_path):
     assert got["slips"] == 0
     assert got["ref_period_ns"] == pytest.approx(10)
     assert got["power_mw"] == pytest.approx(20)
+    assert got["window_settled"] == 1
+    assert got["drift_ps"] == pytest.approx(0, abs=1e-3)
+
+
+# Tails with a 330 ns time constant (near R C1) against a model settling of 1110 ns (design review, U1): runs of
+# 1.25 and 1.5 times the model's settling and the 20 judged cycles end at 1587 and 1865 ns.
+def tail(settle_ns):
+    return lambda k: 20e-12 + 5e-12 * math.exp((settle_ns - k * PERIOD * 1e9) / 330)
+
+
+@pytest.mark.parametrize("cycles, moved_ps", [(159, -3.35), (187, -1.43)])
+def test_slow_tail_drifts_and_gives_no_lock_figure(tmp_path, cycles, moved_ps):
+    # settled to 5 ps at 1610 ns; the shorter run alone would read a lock figure of 4.3 ps
+    rows = edges(tmp_path / "e.tsv", tail(1610), cycles=cycles, measured=True)
+    got = values(lock.figures(rows, levels(tmp_path / "l.tsv")))
+    assert got["window_settled"] == 0
+    assert got["drift_ps"] == pytest.approx(moved_ps, abs=0.02)
+    assert "lock_error_ps" not in got
+
+
+def test_tail_within_the_settling_row_is_settled(tmp_path):
+    # settled at 1330 ns, 1.2 times the model's, seen on the longer run
+    rows = edges(tmp_path / "e.tsv", tail(1330), cycles=187, measured=True)
+    got = values(lock.figures(rows, levels(tmp_path / "l.tsv")))
+    assert got["window_settled"] == 1
+    assert got["drift_ps"] == pytest.approx(-0.60, abs=0.02)
+    assert got["lock_error_ps"] == pytest.approx(0.78, abs=0.02)
+
+
+@pytest.mark.parametrize("moved, settled", [(0.9e-12, 1), (1.1e-12, 0), (-1.1e-12, 0)])
+def test_drift_limit(tmp_path, moved, settled):
+    # a straight ramp over the judged window whose two ends' means differ by moved
+    slope = moved / 15
+    rows = edges(tmp_path / "e.tsv", lambda k: 40e-12 + slope * max(k - 230, 0), measured=True)
+    got = values(lock.figures(rows, levels(tmp_path / "l.tsv")))
+    assert got["drift_ps"] == pytest.approx(moved * 1e12, abs=1e-3)
+    assert got["window_settled"] == settled
+    assert ("lock_error_ps" in got) == bool(settled)
+
+
+def test_slips_counted_from_the_first_reference_edge(tmp_path):
+    # feedback edges of the free-running oscillator ahead of the reference are not slips
+    path = tmp_path / "e.tsv"
+    edges(path, lambda k: 0.0)
+    free = "".join(f"fb_edge = {-500e-9 + k * 10.2e-9:.6e}\n" for k in range(48))
+    path.write_text(free + path.read_text())
+    got = values(lock.figures(read_values(path, ["ref_edge", "fb_edge", "fb_offset"]), levels(tmp_path / "l.tsv")))
+    assert got["slips"] == 0
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_offset_sign_and_late_deviation(tmp_path, sign):
-    # feedback lagging (+) or leading (-); a 7 ps step inside the last 20 cycles
-    rows = edges(tmp_path / "e.tsv", lambda k: sign * (40e-12 + (7e-12 if k < 240 else 0)))
+    # feedback lagging (+) or leading (-); a 7 ps pulse in the middle of the last 20 cycles
+    rows = edges(tmp_path / "e.tsv", lambda k: sign * (40e-12 + (7e-12 if 237 <= k < 242 else 0)))
     got = values(lock.figures(rows, levels(tmp_path / "l.tsv")))
     assert got["offset_ps"] == pytest.approx(sign * 40, abs=0.01)
     assert got["lock_error_ps"] == pytest.approx(7, abs=0.01)
 
 
 def test_deviation_order_does_not_matter(tmp_path):
-    # a deviation of 9 ps early and 3 ps late in the window, then the other way round
-    first = values(lock.figures(edges(tmp_path / "a.tsv", lambda k: {232: 9e-12, 245: -3e-12}.get(k, 0)), levels(tmp_path / "l.tsv")))
-    second = values(lock.figures(edges(tmp_path / "b.tsv", lambda k: {232: -3e-12, 245: 9e-12}.get(k, 0)), levels(tmp_path / "l.tsv")))
+    # a deviation of 9 ps early and 3 ps late in the middle of the window, then the other way round
+    first = values(lock.figures(edges(tmp_path / "a.tsv", lambda k: {236: 9e-12, 243: -3e-12}.get(k, 0)), levels(tmp_path / "l.tsv")))
+    second = values(lock.figures(edges(tmp_path / "b.tsv", lambda k: {236: -3e-12, 243: 9e-12}.get(k, 0)), levels(tmp_path / "l.tsv")))
     assert first["lock_error_ps"] == pytest.approx(9, abs=0.01)
     assert second["lock_error_ps"] == pytest.approx(9, abs=0.01)
 
@@ -72,12 +120,14 @@ def test_missing_feedback_edge_counts_as_unlocked(tmp_path):
 def test_unlocked_frequency_is_not_small(tmp_path):
     # feedback 0.5 % slow: its phase walks away and slips
     rows = edges(tmp_path / "e.tsv", lambda k: (k * 0.005 * PERIOD) % PERIOD)
-    assert values(lock.figures(rows, levels(tmp_path / "l.tsv")))["lock_error_ps"] > 500
+    got = values(lock.figures(rows, levels(tmp_path / "l.tsv")))
+    assert got["window_settled"] == 0
+    assert "lock_error_ps" not in got or got["lock_error_ps"] > 500
 
 
 def test_measured_offsets_keep_their_precision(tmp_path):
-    # a 2.4 ps step late in the run is lost to 1 ps rounding of edge times near 2.5 us, not of offsets
-    rows = edges(tmp_path / "e.tsv", lambda k: 30.0e-12 + (2.4e-12 if k < 240 else 0), measured=True)
+    # a 2.4 ps pulse late in the run is lost to 1 ps rounding of edge times near 2.5 us, not of offsets
+    rows = edges(tmp_path / "e.tsv", lambda k: 30.0e-12 + (2.4e-12 if 237 <= k < 242 else 0), measured=True)
     assert values(lock.figures(rows, levels(tmp_path / "l.tsv")))["lock_error_ps"] == pytest.approx(2.4, abs=0.01)
 
 
