@@ -62,7 +62,66 @@ def test_figures_and_run_length(tmp_path):
     rows = edges(tmp_path / "e.txt", lambda k: 30e-12 - 530e-12 * math.exp(-k * PERIOD / 80e-9))
     got = values(step.figures(rows, samples(tmp_path / "v.txt", [1.0, 0.85] + [0.9] * 40)))
     assert got["overshoot_pct"] == pytest.approx(50, abs=1e-3)
-    assert got["run_ns"] == pytest.approx(got["settle_ns"] + 200, abs=0.1)
+    assert got["run_ns"] == pytest.approx(1.5 * got["settle_ns"] + 200, abs=0.1)
+
+
+# Settling of the model and of a transistor loop with a 330 ns tail (near R C1), the transistor run as long as
+# the model's settling gives it (design review, U1).
+MODEL_NS = 1110
+
+
+def tail(settle_ns):
+    """Offset of a loop that settles to within 5 ps of 20 ps at settle_ns (a multiple of the period)."""
+    return lambda k: 20e-12 + 5e-12 * math.exp((settle_ns - k * PERIOD * 1e9) / 330)
+
+
+def run_cycles(settle_ns):
+    return int(step.run_length(settle_ns, PERIOD) // 10) + 1
+
+
+def test_run_length_shows_one_and_a_half_times_the_model():
+    assert step.run_length(MODEL_NS, PERIOD) == pytest.approx(1865)
+    assert run_cycles(MODEL_NS) == 187
+
+
+def test_slow_tail_fails_the_settling_row(tmp_path):
+    # truly settled at 1610 ns, 31 % later than the model; the run of 1.25 times the model's settling read
+    # 1370 ns (19 %), the longer run reads it beyond the row's 20 %
+    rows = edges(tmp_path / "e.txt", tail(1610), cycles=run_cycles(MODEL_NS))
+    settle_ns = step.settling(rows)[0]
+    assert settle_ns == pytest.approx(1490, abs=0.01)
+    assert step.mismatch(MODEL_NS, settle_ns) > 20
+    assert step.mismatch(MODEL_NS, 1610) == pytest.approx(31.06, abs=0.01)
+
+
+def test_slow_tail_on_a_long_run_reads_its_true_settling(tmp_path):
+    rows = edges(tmp_path / "e.txt", tail(1610), cycles=400)
+    assert step.settling(rows)[0] == pytest.approx(1610, abs=10)
+
+
+@pytest.mark.parametrize("transistor_ns, read_ns, mismatch_pct", [
+    (1250, 1210, 8.26), (1610, 1490, 25.50), (1000, 980, 13.27), (850, 840, 32.14)])
+def test_mismatch_with_the_transistor_slower_or_faster(tmp_path, transistor_ns, read_ns, mismatch_pct):
+    # the model's own long run and a transistor run as long as the model's settling gives, both read the same
+    # way; each against its own last offset, so the transistor loop reads a little early, and the row's verdict
+    # on 20 % is that of the true settling
+    model = edges(tmp_path / "m.txt", tail(MODEL_NS), cycles=400)
+    model_ns = step.settling(model)[0]
+    assert model_ns == pytest.approx(MODEL_NS, abs=0.01)
+    transistor = edges(tmp_path / "t.txt", tail(transistor_ns), cycles=run_cycles(model_ns))
+    got = step.settling(transistor)[0]
+    assert got == pytest.approx(read_ns, abs=0.01)
+    assert step.mismatch(model_ns, got) == pytest.approx(mismatch_pct, abs=0.01)
+    assert (step.mismatch(model_ns, got) > 20) == (step.mismatch(MODEL_NS, transistor_ns) > 20)
+
+
+def test_mismatch_figures(capsys):
+    assert step.main(["step", "mismatch", "1110", "1300", "12", "10"]) == 0
+    got = values(capsys.readouterr().out.split("\n")[:-1])
+    assert got["settle_mismatch_pct"] == pytest.approx(14.62, abs=0.01)
+    assert got["overshoot_mismatch_pct"] == pytest.approx(20, abs=0.01)
+    assert step.main(["step", "mismatch", "1110", "0", "12", "10"]) == 1
+    assert step.main(["step", "mismatch", "1110", "slow", "12", "10"]) == 1
 
 
 def test_unsettled_run_fails(tmp_path):
