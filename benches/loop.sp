@@ -71,7 +71,7 @@ shold_mid hold xpll.xlpf.mid 0 pump_en hold
 ikick 0 xpll.outp pulse(0 200u 0 10p 10p 200p)
 
 .control
-* Vectors made after a run belong to that run's plot, so values carried across runs are variables.
+* The tran, stop and alter commands read variables, not vectors.
 set vdd_v = "$&vdd_cs"
 set tstep_v = "$&tstep_cs"
 let half = vdd_cs/2
