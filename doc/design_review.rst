@@ -469,21 +469,26 @@ of one bench at tt, ss and ff outside that run.
      - The calculation's tests (``tests/test_bus_resistance.py``), ``make buses_check`` in every run, and
        the recorded comparison.
    * - U1
-     - The transistor run ends 1.25 times the model's settling plus the judged cycles, and each settling is
-       read against its own run's last offset, so a transistor loop slower than that is read on a truncated
-       tail and ``model_settling`` can pass while the window has not settled.
+     - The transistor run ended 1.25 times the model's settling plus the judged cycles, and each settling was
+       read against its own run's last offset, so a transistor loop slower than that was read on a truncated
+       tail and ``model_settling`` could pass while the window had not settled.
      - serious
-     - A run long enough for a settling up to 1.5 times the model's, or both read on the same run length, and
-       a judged window whose first and last offsets differ by more than about 1 ps fails. Not built yet
-       (``signoff/pending``, review_u1).
-     - The loop bench, with a test of a slow tail (to be built).
+     - The transistor run ends the 20 judged cycles after 1.5 times the model's settling, in both forms. A
+       judged window whose first and last five offsets differ by more than 1 ps prints
+       ``window_settled = 0`` and no lock figure, so the lock rows fail. The whole transistor loop now
+       simulates its free running once, in the same run, to pay for the longer run.
+     - ``tests/test_lock.py`` and ``tests/test_step.py``: the review's tail (5 ps, 330 ns, true settling
+       1610 ns) reads 1490 ns (26 %, the row fails) and drifts by 1.43 ps; the transistor loop 1.13 and 1.45
+       times slower and 0.90 and 0.77 times faster than the model gives the row's right verdict. The loop
+       bench prints ``drift_ps`` at every corner (LOOP_U1).
    * - U2
-     - No planted fault moves a row of the model, because the pump's mirror fault was retargeted to the
+     - No planted fault moved a row of the model, because the pump's mirror fault was retargeted to the
        project's own schematic row.
      - serious
-     - A circuit fault whose ``fails`` names a row of the model, budgeted in the whole run. Not built yet
-       (``signoff/pending``, review_u2).
-     - The faults of the whole run (to be built).
+     - The fault ``pump_unit_mirror_margin`` plants the same patch (the pump's reference diode at half a
+       unit, so every leg copies twice its current) against ``phase_margin``. The mirror entry stays.
+     - The faults of the whole run. The patched model bench gives a phase margin of 42.3, 39.2 and 46.0° at
+       tt, ss and ff against the row's 50° (development runs), and FAULT_U2.
    * - U3
      - The oscillator's slow noise was taken on the density summed over devices, so sources of opposite
        effective sensitivity cancel or add wrongly.

@@ -641,10 +641,13 @@ Lock figure read nearer the settling
    reference cycles closer to the settling. The lock figure rose from 0.116, 0.206 and 0.185 ps to 0.510,
    0.632 and 0.476 ps at tt, ss and ff (CI of 56bac7d against CI of 9d2b006), still a tenth of the 5 ps row.
 
-   A transistor run that settles more than 25 % later than the model fails the bench as too short to settle,
-   and more than 20 % already fails ``model_settling``. Ending the runs at the judged cycles, without ten
-   spare cycles and the 15 to 25 ns that a fixed 45 ns start left, gives 0.855, 0.893 and 0.900 ps (CI of
-   e45bb15).
+   We took a transistor settling more than 25 % later than the model's to fail the bench, but it did not.
+   ``model_settling`` divides by the transistor figure, so its 20 % already allows 1.25 times the model's
+   settling, and each run is read against its own last offset. A slower transistor loop was read on a
+   truncated tail: a 5 ps tail with a 330 ns time constant that truly settles at 1610 ns, against the model's
+   1110 ns, read 1370 ns (19 %) with a lock figure of 4.4 ps and no error (design review, U1). Ending the runs
+   at the judged cycles, without ten spare cycles and the 15 to 25 ns that a fixed 45 ns start left, gives
+   0.855, 0.893 and 0.900 ps (CI of e45bb15).
 
 Loop at 10 ps against a fit at 8.333 ps
    With the transistor loop at 10 ps steps and the oscillator decks of the fit still at 8.333 ps, the
@@ -1268,6 +1271,33 @@ Hand deck at nominal resistors
    The pump bench gives 296 to 315, 347 to 371 and 249 to 262 ps at tt, ss and ff with the gain near lock
    at 1.00 to 1.02, 1.08 to 1.10 and 0.91 to 0.97 (five samples, development runs). The plan's aim of 150
    to 250 ps is not reached, because a shorter overlap lifts the gain at ss over 1.15.
+
+Lock window judged before it settled
+   The fix of design review U1. We now see a slower transistor loop and fail a window that still moves:
+
+   - the transistor run ends the 20 judged cycles after 1.5 times the model's settling, in both forms,
+   - a judged window whose first five and last five offsets differ by more than 1 ps drifts, and the bench
+     then prints ``window_settled = 0`` and no lock figure, so the lock rows fail,
+   - the tail above reads 1490 ns on the longer run (26 %), so ``model_settling`` fails, and its window
+     drifts by 1.43 ps.
+
+   The whole transistor loop paid for the longer run. It simulated the free-running oscillator three
+   times, in two calibration runs and again in the run itself, about 2500 ns of 4590 at tt. It is now one
+   run that pauses after 700 ns to measure the free-running period, moves the held start along the model's
+   slope and places the reference after 800 ns. RESULTS_TT
+
+Slip count read on the free-running oscillator
+   The whole transistor deck listed its feedback edges counted from time zero, so the 80 edges of free
+   running came first and the list stopped about 800 ns short of the run's end. The slip count of the judged
+   window then found no feedback edge in it. No row reads that figure. Feedback edges are now counted from
+   half a period ahead of the first reference edge, in the settling run too, and slips are counted over the
+   whole run from there.
+
+Motion run without an operating point at ff
+   In a development run at ff (vlock 0.9034 V, code 16) ``loop_motion.sp`` failed gmin and source stepping
+   with its 10 GΩ shunt and stalled in its transient operating point for over 20 CPU minutes. It is the same
+   failure as the ten-cycle check's above, and the motion run now takes the same fix: the transient fallback
+   held to 20 ps, a balance check of the tank at the start, and the shunts tried from 10 GΩ down to 100 MΩ.
 
 Run time
 --------
