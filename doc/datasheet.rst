@@ -11,7 +11,7 @@ Every figure below names its source and the run that made it. "Extracted" means 
 netlist (capacitance only, parallel fingers merged) with the schematics of the other blocks, "schematic" the
 transistor schematics alone, "model" the behavioural loop fitted to block benches at the same corner, and
 "flow" the controller's routed layout from the stock OpenROAD flow. Unless a row says otherwise, the figures
-come from the whole run of commit ff2f106 (``.ci/run`` on a clean clone, "CI of ff2f106"). The corners are tt
+come from the whole run of commit da5fdb3 (``.ci/run`` on a clean clone, "CI of da5fdb3"). The corners are tt
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high, coil Q 10) and ff (1.89 V, -40 °C,
 resistors and capacitors low, coil Q 12).
 
@@ -168,9 +168,9 @@ macro's supply is read in the loop bench, and the controller's from the flow's e
      - ff
      - Source
    * - ``vdd`` of ``pll``, current and power
-     - 8.06 mA, 14.51 mW
-     - 7.24 mA, 12.39 mW
-     - 9.11 mA, 17.22 mW
+     - 8.25 mA, 14.85 mW
+     - 7.48 mA, 12.78 mW
+     - 9.33 mA, 17.63 mW
      - extracted tank, ``loop``
    * - ``vccd1`` of ``pll_ctrl``, power
      - 4.99 mW
@@ -180,7 +180,7 @@ macro's supply is read in the loop bench, and the controller's from the flow's e
        other net toggling once in ten cycles
 
 Only the typical figure of the controller is estimated. The specification's power row (at most 36 mW at tt,
-buffer included) is held on the analog macro alone, and the two together take 19.5 mW at tt.
+buffer included) is held on the analog macro alone, and the two together take 19.8 mW at tt.
 
 Power by block of the analog macro:
 
@@ -204,31 +204,31 @@ current is drawn through the feed of the block it biases. The blocks add up to t
    * - oscillator core with tank and the taps' reference, follower and ladder
      - 3.905, 7.030
      - 3.456, 5.909
-     - 4.565, 8.627
+     - 4.573, 8.644
    * - buffer with the ADC load
-     - 2.465, 4.437
-     - 2.287, 3.911
-     - 2.602, 4.917
+     - 2.604, 4.688
+     - 2.471, 4.225
+     - 2.758, 5.214
    * - dividers
      - 0.143, 0.257
-     - 0.139, 0.238
-     - 0.144, 0.272
+     - 0.140, 0.238
+     - 0.147, 0.277
    * - phase detector
-     - 0.058, 0.105
-     - 0.056, 0.095
-     - 0.061, 0.115
+     - 0.095, 0.171
+     - 0.090, 0.153
+     - 0.098, 0.185
    * - pump with replica buffer
-     - 1.425, 2.564
-     - 1.244, 2.128
-     - 1.677, 3.169
+     - 1.439, 2.591
+     - 1.259, 2.153
+     - 1.684, 3.182
    * - comparators
      - 0.033, 0.060
      - 0.035, 0.059
-     - 0.032, 0.060
+     - 0.035, 0.065
    * - total
-     - 8.06, 14.51
-     - 7.24, 12.39
-     - 9.11, 17.22
+     - 8.25, 14.85
+     - 7.48, 12.78
+     - 9.33, 17.63
 
 Registers
 ---------
@@ -384,25 +384,25 @@ Performance
      - extracted tank, ``vco_temp``
    * - ref_spur, 5 samples
      - ≤ -42 dBc
-     - -72.4
-     - -75.3
-     - -71.9
+     - -73.0
+     - -74.1
+     - -72.0
      - extracted tank, ``pump`` (worst sample, code by the band search)
    * - duty, 10 samples
      - 45 to 55 %
-     - 48.7 to 52.2
-     - **48.2 to 55.6**
-     - 48.4 to 50.6
-     - schematic, ``buffer`` (driven at the extracted tank's amplitudes; open)
+     - 49.5 to 50.6
+     - 50.1 to 51.6
+     - 49.5 to 50.2
+     - schematic, ``buffer`` (driven at the extracted tank's amplitudes)
    * - lock_typical, lock_corners
      - ≤ 5 ps
-     - 0.527
-     - 0.206
-     - 0.452
+     - 0.294
+     - 0.069
+     - 0.052
      - extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (``loop``)
    * - power
      - ≤ 36 mW
-     - 14.5
+     - 14.9
      -
      -
      - extracted tank, ``loop``, last 200 ns in lock
@@ -415,13 +415,13 @@ Performance
    * - bandwidth_high
      - ≤ 4 MHz
      - 2.37
-     - 2.50
+     - 2.46
      - 2.28
      - model, ``model``
    * - phase_margin
      - ≥ 50°
      - 54.2
-     - 52.3
+     - 52.6
      - 55.3
      - model, ``model``
    * - temp_ramp
@@ -432,19 +432,19 @@ Performance
      - model, ``model``
    * - model_settling
      - ≤ 20 %
-     - 10.1
-     - 13.2
-     - 4.5
+     - 5.4
+     - 8.7
+     - 5.6
      - model against transistors, ``loop`` (settling run at ss and ff)
    * - model_overshoot
      - ≤ 20 %
-     - 0.2
-     - 7.7
-     - 4.0
+     - 9.3
+     - 3.7
+     - 2.1
      - model against transistors, ``loop`` (settling run at ss and ff)
    * - jitter (stretch ≤ 1.2 ps)
      - ≤ 1.5 ps
-     - 0.607
+     - 1.036
      -
      -
      - estimate from sensitivities and ``.noise``, extracted tank, ``noise``
@@ -493,16 +493,16 @@ The project holds bounds of its own from the design review and the pump's mirror
      - Source and bench
    * - oxide (largest voltage across a gate oxide of tank or core)
      - ≤ 1.98 V
-     - 1.829
-     - 1.746
-     - 1.924
+     - 1.836
+     - 1.752
+     - 1.925
      - extracted tank, ``vco_tune``
    * - gain_ratio_low, gain_ratio_high (local gain over the chord of the locked code at the corner and both
        temperature extremes)
      - 0.5 to 1.3
-     - 0.82, 1.17
-     - 0.77, 1.24
-     - 0.83, 1.13
+     - 0.80, 1.17
+     - 0.78, 1.24
+     - 0.84, 1.14
      - extracted tank, ``vco_tune``
    * - supply_spur (10 mV at 100 MHz on vdd, worst of 5 samples)
      - ≤ -42 dBc
@@ -512,9 +512,9 @@ The project holds bounds of its own from the design review and the pump's mirror
      - extracted tank, ``pump``
    * - model_motion (fitted oscillator against the transistor oscillator in motion)
      - ≤ 10 %
-     - **71.5**
-     - 5.1
-     - **79.1**
+     - **70.7**
+     - 5.2
+     - **78.6**
      - model against transistors, ``loop`` (open)
    * - replica_margin (pump's replica buffer)
      - ≥ 60°
@@ -534,12 +534,30 @@ The project holds bounds of its own from the design review and the pump's mirror
      - 5.58
      - 4.26
      - schematic, ``pump_mirror``
+   * - pump_gain_near_lock (charge per unit of phase error near lock over Icp, 5 samples)
+     - 0.85 to 1.15
+     - 1.00 to 1.02
+     - 1.08 to 1.10
+     - 0.91 to 0.97
+     - schematic PFD and pump on the extracted tank's capacitance, ``pump``
+   * - bank_settled (largest departure of a bank switch node while the tuning bench reads it)
+     - ≤ 20 mV
+     - 13.6
+     - 11.8
+     - 12.5
+     - extracted tank, ``vco_tune``
+   * - duty_yield (the ten duty samples' mean less and plus three σ)
+     - 45 to 55 %
+     - 49.0 to 51.1
+     - 49.4 to 52.3
+     - 49.1 to 50.5
+     - schematic, ``buffer``
 
 Loop dynamics
 ~~~~~~~~~~~~~
 
 The rows define bandwidth as the open-loop unity-gain frequency. The closed-loop -3 dB bandwidth is larger,
-and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of ff2f106).
+and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of da5fdb3).
 The lowest bandwidth lies at 1.4 V on the code trimmed at -40 °C and run at 125 °C, and the lowest margin at
 0.4 to 0.5 V on the code trimmed at 125 °C and run at -40 °C.
 
@@ -552,20 +570,20 @@ The lowest bandwidth lies at 1.4 V on the code trimmed at -40 °C and run at 125
      - ff
    * - open-loop crossover, lowest and highest (rows ``bandwidth_low`` and ``bandwidth_high``)
      - 1.169, 2.37 MHz
-     - 1.132, 2.50 MHz
+     - 1.132, 2.46 MHz
      - 1.262, 2.28 MHz
    * - closed-loop -3 dB bandwidth, lowest and highest
-     - 1.75, 4.15 MHz
-     - 1.68, 4.39 MHz
-     - 1.90, 3.96 MHz
+     - 1.75, 4.16 MHz
+     - 1.68, 4.32 MHz
+     - 1.90, 3.95 MHz
    * - phase margin, lowest
      - 54.2°
-     - 52.3°
+     - 52.6°
      - 55.3°
    * - local gain over the chord of the locked code, corner and both temperature extremes
-     - 0.82 to 1.17
-     - 0.77 to 1.24
-     - 0.83 to 1.13
+     - 0.80 to 1.17
+     - 0.78 to 1.24
+     - 0.84 to 1.14
 
 At the trimmed point of tt's noise bench (code 13, icp 50, vctrl 0.883 V) the crossover is 1.89 MHz and the
 closed-loop -3 dB bandwidth 3.13 MHz.
@@ -576,9 +594,10 @@ Jitter
 The random jitter is an estimate, not a noise transient, because ngspice's devices are silent in transient. The
 bench ``noise`` takes the oscillator's impulse sensitivity from 36 charge kicks and each source's density from
 ``.noise``, shapes them by the loop at its own trimmed point, and integrates from 10 kHz to 20 MHz. The
-varactor taps' reference, filter, follower and ladder are a source of their own. The reference is an assumed
+oscillator's slow noise is taken per group of devices that share one effective sensitivity, and the groups add
+in squares. The varactor taps' reference, filter, follower and ladder are a source of their own. The reference is an assumed
 profile, -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor, and the divider and buffer are edge-rate
-estimates. From the CI of ff2f106:
+estimates. From the CI of da5fdb3:
 
 .. list-table::
    :header-rows: 1
@@ -593,22 +612,26 @@ estimates. From the CI of ff2f106:
    * - pump current, UP and DN
      - 486, 498 µA
    * - noise duty of the pump, UP and DN (phase detector overlap)
-     - 3.08, 3.22 % (327 ps)
+     - 2.88, 3.01 % (301 ps)
    * - steering nodes' capacitance, src_p and src_n
      - 0.37, 0.31 pF
    * - loop crossover and closed-loop -3 dB
      - 1.89, 3.13 MHz
    * - oscillator phase noise at 1 and 10 MHz
-     - -105.3, -138.5 dBc/Hz
+     - -98.8, -137.1 dBc/Hz
+   * - oscillator core power, figure of merit at 1 and 10 MHz
+     - 5.30 mW, 159.1 and 177.4 dB
+   * - oscillator's phase noise at 1 MHz by group: tail's mirror in the core, bias block, tail device
+     - 52.6, 44.7, 2.5 %
    * - sensitivity rms
      - 0.403
    * - **jitter, 10 kHz to 20 MHz**
-     - **0.607 ps**
+     - **1.036 ps**
    * - shares of the variance: oscillator, pump, replica by charge sharing, reference, varactor taps, filter
        resistor, divider, buffer
-     - 53.9, 26.7, 8.2, 7.0, 2.7, 1.2, 0.3, 0.02 %
+     - 85.5, 7.9, 2.8, 2.4, 0.9, 0.4, 0.08, 0.006 %
    * - bench CPU
-     - 266 s
+     - 540 s
 
 .. image:: noise_tt.png
    :alt: Phase noise by source at tt
@@ -647,11 +670,7 @@ Not met or not built
 
 Every item below is also in ``signoff/pending`` with its figure and reason.
 
-- ``duty`` is missed at ss in one of its ten samples (55.55 %, sample 6). The ss samples' spread (design review
-  U5: mean 51.7 %, σ 1.6) leaves about 2 % of parts outside 45 to 55 %, and the new tap sink in the bias block
-  changed the buffer bench's mismatch draws so that a sample now shows it. The repair is U5's: a centred trip
-  point and less input mismatch.
-- The project's ``model_motion`` row is missed at tt and ff (71.5 and 79.1 %, 5.1 % at ss). The fitted
+- The project's ``model_motion`` row is missed at tt and ff (70.7 and 78.6 %, 5.2 % at ss). The fitted
   oscillator's local gain and capacitance on vctrl match the transistors in motion within 2.4 and 1.3 %, but
   its bias network's pole and zero do not where they lie within about 15 % of each other, so the fit of each
   is ill-conditioned. Their difference, which sets the lag at the loop's crossover, differs by under 0.4°.
@@ -659,18 +678,19 @@ Every item below is also in ``signoff/pending`` with its figure and reason.
   tt, ss and ff (``vco_tune``), against the plan's 3 % for its buses. The straps and via stacks alone cost
   about 1.2 %, and the rest is the devices' own paths (the varactors' n-well return and gate poly, the bank
   switches' contacts). The start row holds with 20 % margin.
-- The oscillator is 53.9 % of the jitter's variance (0.607 ps), and the oscillator with the taps is 0.456 ps
-  against the plan's 0.4 ps. The slow noise is still summed over devices before the sensitivity (design
-  review U3).
-- 10 mV of reference-rate ripple on vdd gives -43.5 to -44.0 dBc at the oscillator but -31.6 to -37.4 dBc at the
+- The oscillator is 85.5 % of the jitter's variance (1.036 ps), 0.958 ps on its own against the plan's 0.4 ps.
+  With the slow noise taken per group, the tail's mirror in the core and the bias block give 97 % of its phase
+  noise at 1 MHz.
+- 10 mV of reference-rate ripple on vdd gives -43.5 to -44.0 dBc at the oscillator but -32.4 to -38.5 dBc at the
   ADC clock, where the buffer's delay follows the supply. No row reads the spur at the ADC clock.
 - The taps' reference, follower and ladder take 2.19 mW at ff, over the plan's 2 mW (1.74 mW at tt).
 - The locked code's local gain is within the plan's band of 0.5 to 1.3 of the chord at every corner and
-  temperature extreme, but misses its aim of 0.8 to 1.2 at ss (0.77 to 1.24).
-- The phase detector's reset overlap is to be retuned. With the tank on vctrl the pump's gain near lock is
-  1.08 to 1.23 times Icp at the corners and up to 1.62 times at ss with low passives (design review T3).
-- The crossings of the specification's ranges are to be rerun on the final blocks; the tuning bench was
-  rerun on them, with the largest oxide 1.909 V.
+  temperature extreme, but misses its aim of 0.8 to 1.2 at ss (0.78 to 1.24).
+- The phase detector's reset overlap is 296 to 315, 347 to 371 and 249 to 262 ps at tt, ss and ff, over the
+  plan's aim of 150 to 250 ps. It is the shortest that holds the pump's gain near lock within 15 % of Icp at
+  ss, and the crossings are not rerun on the retuned PFD and pump (design review T3).
+- The crossings of the specification's ranges are to be rerun on the final blocks. The tuning bench was
+  rerun on the drawn tank with the taps off the supply, with the largest oxide 1.909 V.
 - There is no netlist of the joined top level, and no layout of any block but the tank.
 - The model step's settling time and static offset follow the time points at the pump's 10 ps edges, so
   ``model_settling`` is read to about 7 % at ss and ff (model, development runs of the step at ss and ff).

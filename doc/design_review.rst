@@ -480,15 +480,15 @@ of one bench at tt, ss and ff outside that run.
      - ``tests/test_lock.py`` and ``tests/test_step.py``: the review's tail (5 ps, 330 ns, true settling
        1610 ns) reads 1490 ns (26 %, the row fails) and drifts by 1.43 ps; the transistor loop 1.13 and 1.45
        times slower and 0.90 and 0.77 times faster than the model gives the row's right verdict. The loop
-       bench prints ``drift_ps`` at every corner (LOOP_U1).
+       bench prints ``drift_ps``: 0.33, 0.044 and 0.029 ps at tt, ss and ff, all settled (CI of da5fdb3).
    * - U2
      - No planted fault moved a row of the model, because the pump's mirror fault was retargeted to the
        project's own schematic row.
      - serious
      - The fault ``pump_unit_mirror_margin`` plants the same patch (the pump's reference diode at half a
        unit, so every leg copies twice its current) against ``phase_margin``. The mirror entry stays.
-     - The faults of the whole run. The patched model bench gives a phase margin of 42.3, 39.2 and 46.0° at
-       tt, ss and ff against the row's 50° (development runs), and FAULT_U2.
+     - The faults of the whole run: the patched model bench gives a phase margin of 42.3, 39.2 and 46.0° at
+       tt, ss and ff against the row's 50°, so the fault is caught at every corner (CI of da5fdb3, 1085 CPU s).
    * - U3
      - The oscillator's slow noise was taken on the density summed over devices, so sources of opposite
        effective sensitivity cancel or add wrongly.

@@ -1186,9 +1186,9 @@ Oscillator noise set by the tail's mirror
    With the noise taken per group the oscillator's share of the jitter estimate is 0.958 ps at tt (0.963 ps
    with the taps) against the plan's 0.4 ps. At 1 MHz the tail's mirror gives 52.6 % of the oscillator's
    phase noise, the bias block 44.7 % and the tail device 2.5 %. The jitter row (1.5 ps) and its stretch
-   (1.2 ps) are still met at 1.043 ps (noise bench, tt, schematic). A low-pass on the tail's gate well under
-   10 kHz would take most of it out, but the tail then settles slowly at power-up and the controller's bias
-   wait has to carry it. That fix is not made yet (``oscillator_jitter`` in ``signoff/pending``).
+   (1.2 ps) are still met at 1.043 ps (noise bench, tt, schematic). The tail gate's filter (2 kΩ and the diode with
+   60 pF, about 0.6 MHz) passes that noise. A corner far lower would take most of it out, but the tail then
+   settles slowly at power-up and the controller's bias wait has to carry it. That fix is not made yet (``oscillator_jitter`` in ``signoff/pending``).
 
 Buffer's duty spread from narrow devices
    The slicer's first inverters were drawn on narrow fingers, where the kit's mismatch of the threshold grows
@@ -1284,7 +1284,9 @@ Lock window judged before it settled
    The whole transistor loop paid for the longer run. It simulated the free-running oscillator three
    times, in two calibration runs and again in the run itself, about 2500 ns of 4590 at tt. It is now one
    run that pauses after 700 ns to measure the free-running period, moves the held start along the model's
-   slope and places the reference after 800 ns. RESULTS_TT
+   slope and places the reference after 800 ns. At tt the lock figure is 0.294 ps with
+   0.33 ps of drift and the settling mismatch 5.4 %. The loop bench took 3233 CPU s at tt, 2947 of them in
+   the transistor run of 3334 ns (CI of da5fdb3).
 
 Slip count read on the free-running oscillator
    The whole transistor deck listed its feedback edges counted from time zero, so the 80 edges of free
@@ -1345,3 +1347,23 @@ Raw CPU minutes followed the machine
 
    The budget is now held on the run's minutes scaled by a calibration deck (``benches/calibration.sp``) that
    the same ``make test`` times on the machine at hand.
+
+Whole run timed out in CI
+   The ``.ci/run`` of f43de6a did not finish within the CI's 120 minutes. The loop bench's ten-cycle check at
+   ff fell into ngspice's transient operating point (see "Ten-cycle check hung at ff in its operating point"),
+   and nothing ended it before the CI did. With the shunt tries the ``.ci/run`` of da5fdb3 took 83.0 minutes
+   of wall time, against the plan's 45 (``ci_wall_time`` in ``signoff/pending``).
+
+   Its two runs took 258.9 CPU minutes here and 144.2 scaled to the budget's machine, because the
+   calibration deck took 54.0 CPU s against 30.1. By the benches' own time records (257 minutes in all), the
+   shares were these:
+
+   - ``loop`` 32 % (3233 CPU s at tt, 876 at ss and 870 at ff),
+   - ``vco_tune`` 14 %, ``pump`` 11 % (fifteen runs for its five samples at three corners) and ``model`` 9 %,
+   - ``flow`` 7 % and the model fault ``pump_unit_mirror_margin`` 7 % (three model runs),
+   - ``vco_start`` 6 %, ``vco_temp`` 4 %, ``noise`` 4 %,
+   - ``logic``, ``buffer`` (thirty runs), ``block_buffer`` and the other faults 5 % together.
+
+   The loop's single transistor run took out the free running that the deck simulated three times, which
+   paid for the run to 1.5 times the model's settling: at the calibration's scale the loop at tt took about
+   1800 CPU s of the budget's machine, against 1941 in the CI of ff2f106.

@@ -24,12 +24,12 @@ measured oscillator gain, releases the loop and watches its lock. The datasheet 
 ## Results
 
 Every figure below comes from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of
-commit ff2f106 (CI of ff2f106). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
+commit da5fdb3 (CI of da5fdb3). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
 capacitance only, with its parallel fingers merged by `make pex`) with its series resistance computed from the
 layout (`circuits/tank_buses.spice`, see Tank layout), and the schematics of the other blocks, or the model
 fitted to them. signoff labels these figures `schematic` because the other blocks have no layout. That run
-ended SIGNOFF FAIL on two rows that `signoff/pending` now lists with their reasons: `duty` at one ss sample and
-the project's `model_motion`.
+ended SIGNOFF OPEN on the project's `model_motion` row and its goal, which `signoff/pending` lists with their
+reasons.
 
 | Row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
@@ -38,17 +38,17 @@ the project's `model_motion`.
 | code_overlap | ≥ 20 % | 85.9 | 82.3 | 87.5 | extracted tank, `vco_tune` |
 | start, smallest over -40 and 125 °C | ≥ 0.3 V | 0.559 | 0.360 | 0.733 | extracted tank, `vco_start` |
 | temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.659, 1.223 | 0.651, 1.181 | 0.739, 1.154 | extracted tank, `vco_temp` |
-| ref_spur, 5 samples | ≤ -42 dBc | -72.4 | -75.3 | -71.9 | extracted tank, `pump` (worst sample, code by the band search) |
-| duty, 10 samples | 45 to 55 % | 48.7 to 52.2 | **48.2 to 55.6** | 48.4 to 50.6 | schematic, `buffer` (driven at the extracted tank's amplitudes; open) |
-| lock_typical, lock_corners | ≤ 5 ps | 0.527 | 0.206 | 0.452 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
-| power | ≤ 36 mW | 14.5 |  |  | extracted tank, `loop`, last 200 ns in lock |
+| ref_spur, 5 samples | ≤ -42 dBc | -73.0 | -74.1 | -72.0 | extracted tank, `pump` (worst sample, code by the band search) |
+| duty, 10 samples | 45 to 55 % | 49.5 to 50.6 | 50.1 to 51.6 | 49.5 to 50.2 | schematic, `buffer` (driven at the extracted tank's amplitudes) |
+| lock_typical, lock_corners | ≤ 5 ps | 0.294 | 0.069 | 0.052 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| power | ≤ 36 mW | 14.9 |  |  | extracted tank, `loop`, last 200 ns in lock |
 | bandwidth_low | ≥ 1 MHz | 1.169 | 1.132 | 1.262 | model of the extracted tank, `model` |
-| bandwidth_high | ≤ 4 MHz | 2.37 | 2.50 | 2.28 | model, `model` |
-| phase_margin | ≥ 50° | 54.2 | 52.3 | 55.3 | model, `model` |
+| bandwidth_high | ≤ 4 MHz | 2.37 | 2.46 | 2.28 | model, `model` |
+| phase_margin | ≥ 50° | 54.2 | 52.6 | 55.3 | model, `model` |
 | temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
-| model_settling | ≤ 20 % | 10.1 | 13.2 | 4.5 | model against transistors, `loop` |
-| model_overshoot | ≤ 20 % | 0.2 | 7.7 | 4.0 | model against transistors, `loop` |
-| jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 0.607 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
+| model_settling | ≤ 20 % | 5.4 | 8.7 | 5.6 | model against transistors, `loop` |
+| model_overshoot | ≤ 20 % | 9.3 | 3.7 | 2.1 | model against transistors, `loop` |
+| jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 1.036 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
 | logic_bench | 0 failures | 0 |  |  | model at tt and RTL, `logic` |
 | logic_reset | 0 unknown | 0 |  |  | RTL in Icarus, `logic_reset` |
 | flow_setup | ≥ 0 ns | 0.89 |  |  | routed controller, worst of its slow and fast corners, `flow` |
@@ -59,36 +59,51 @@ The project holds bounds of its own from the design review as rows, each with a 
 
 | Own row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.829 | 1.746 | 1.924 | extracted tank, `vco_tune` |
-| gain_ratio_low, gain_ratio_high (local gain over the chord of the locked code, corner and both temperature extremes) | 0.5 to 1.3 | 0.82, 1.17 | 0.77, 1.24 | 0.83, 1.13 | extracted tank, `vco_tune` |
+| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.836 | 1.752 | 1.925 | extracted tank, `vco_tune` |
+| gain_ratio_low, gain_ratio_high (local gain over the chord of the locked code, corner and both temperature extremes) | 0.5 to 1.3 | 0.80, 1.17 | 0.78, 1.24 | 0.84, 1.14 | extracted tank, `vco_tune` |
 | supply_spur (10 mV at 100 MHz on vdd, worst of 5 samples) | ≤ -42 dBc | -43.5 | -44.0 | -43.6 | extracted tank, `pump` |
-| model_motion (fitted oscillator against the transistor oscillator in motion) | ≤ 10 % | **71.5** | 5.1 | **79.1** | model against transistors, `loop` (open) |
+| pump_gain_near_lock (charge per unit of phase error near lock over Icp, 5 samples) | 0.85 to 1.15 | 1.00 to 1.02 | 1.08 to 1.10 | 0.91 to 0.97 | schematic PFD and pump on the extracted tank's capacitance, `pump` |
+| model_motion (fitted oscillator against the transistor oscillator in motion) | ≤ 10 % | **70.7** | 5.2 | **78.6** | model against transistors, `loop` (open) |
 | replica_margin (pump's replica buffer) | ≥ 60° | 77.7 | 76.4 | 78.0 | schematic, AC run in `model` |
 | buffer_clock (smallest input a side that clocks rail to rail) | ≤ 0.15 V | 0.10 | 0.10 | 0.10 | schematic, `block_buffer` |
 | pump_mirror (pump's UP and DN outputs against code times the unit current) | ≤ 10 % | 3.97 | 5.58 | 4.26 | schematic, `pump_mirror` |
+| bank_settled (largest departure of a bank switch node while the tuning bench reads it) | ≤ 20 mV | 13.6 | 11.8 | 12.5 | extracted tank, `vco_tune` |
+| duty_yield (the ten duty samples' mean less and plus three σ) | 45 to 55 % | 49.0 to 51.1 | 49.4 to 52.3 | 49.1 to 50.5 | schematic, `buffer` |
+
+The whole run also plants four faults, each a patch in `tests/faults/` that signoff applies to a copy of the
+project, and each must fail the row it names. All four failed their rows in the CI of da5fdb3:
+
+| Fault | Slip | Row that fails |
+|---|---|---|
+| logic_search_slip | the band search keeps a trial bank bit when the count is low | `logic_bench` |
+| pump_unit_mirror | the pump's reference diode drawn at half a unit, so every leg copies twice its current | `pump_mirror` |
+| pump_unit_mirror_margin | the same patch, judged on the fitted loop | `phase_margin`: 42.3, 39.2 and 46.0° at tt, ss and ff against 50° |
+| buffer_feedback_short | the buffer's feedback resistor drawn a tenth of its length | `buffer_clock` |
 
 Beside the rows the benches print, in the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | bank code and icp chosen by the cold start at -40 °C | 14, 48 | 11, 47 | 16, 49 | `model` |
-| bank code and icp chosen by the cold start at 125 °C | 12, 53 | 9, 52 | 15, 54 | `model` |
-| cold start from reset to `locked`, longest | 252.5 µs | 255.2 µs | 255.2 µs | `model` |
+| bank code and icp chosen by the cold start at 125 °C | 12, 53 | 9, 51 | 15, 54 | `model` |
+| cold start from reset to `locked`, longest | 255.2 µs | 255.3 µs | 255.2 µs | `model` |
 | where the lowest bandwidth and the lowest margin lie | 1.4 V, trimmed at -40 °C and run at 125 °C; 0.5 V, trimmed at 125 °C and run at -40 °C | the same | the same, the margin at 0.4 V | `model` |
-| worst margin, per-cycle model | 58.2° | 56.4° | 58.9° | `model` |
-| closed-loop -3 dB bandwidth, lowest and highest | 1.75, 4.15 MHz | 1.68, 4.39 MHz | 1.90, 3.96 MHz | `model` |
+| worst margin, per-cycle model | 58.2° | 56.7° | 58.9° | `model` |
+| closed-loop -3 dB bandwidth, lowest and highest | 1.75, 4.16 MHz | 1.68, 4.32 MHz | 1.90, 3.95 MHz | `model` |
 | local gain over the chord, 0.4 to 1.4 V, every fully swept code | 0.85 to 1.17 | 0.69 to 1.33 | 0.91 to 1.17 | `vco_tune` |
 | smallest start amplitude at -40 and at 125 °C | 0.738, 0.559 V | 0.483, 0.360 V | 0.960, 0.733 V | `vco_start` |
 | tank and coil Q at the locked code, without and with the tank's series resistance | 7.86, 7.01 (code 13) | 7.18, 6.16 (code 9) | 8.63, 7.93 (code 16) | `vco_tune` |
 | supply pushing within 1 ns of a step, and static | -68, -32 MHz/V | -51, -17 MHz/V | -68, -44 MHz/V | `vco_tune` |
 | capacitance on vctrl at 0.9 V | 4.28 pF | 4.18 pF | 4.39 pF | `vco_tune` |
 | bank code by the band search, 5 samples | 14, 13, 13, 12, 14 | 9, 9, 9, 8, 9 | 17, 17, 17, 15, 18 | `pump` |
-| bank code and icp by the controller's rules, transistor run's locked vctrl | 13, 50, 0.892 V (27 °C) | 9, 51, 0.909 V (125 °C) | 16, 49, 0.783 V (-40 °C) | `loop` |
-| settling, model and transistors (settling run at ss and ff) | 1520, 1380 ns | 2140, 1890 ns | 920, 880 ns | `loop` |
-| overshoot, model and transistors (settling run at ss and ff) | 49.5, 49.6 % | 58.2, 63.0 % | 46.6, 48.5 % | `loop` |
-| ten transistor cycles' vctrl correction against the model's |  | 8.1 % | 7.9 % | `loop` |
-| static phase offset at tt | -3.9 ps |  |  | `loop` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 375, 239, 1941 | 333, 226, 397 | 374, 238, 401 |  |
+| bank code and icp by the controller's rules, transistor run's locked vctrl | 13, 50, 0.892 V (27 °C) | 9, 51, 0.908 V (125 °C) | 16, 49, 0.910 V (-40 °C) | `loop` |
+| settling, model and transistors (settling run at ss and ff) | 1550, 1470 ns | 2130, 1960 ns | 940, 890 ns | `loop` |
+| overshoot, model and transistors (settling run at ss and ff) | 49.3, 45.1 % | 57.8, 60.0 % | 47.6, 48.6 % | `loop` |
+| judged window's drift, first five offsets against the last five | 0.33 ps | 0.044 ps | 0.029 ps | `loop` |
+| reset overlap of the PFD at aligned edges, 5 samples | 296 to 315 ps | 347 to 371 ps | 249 to 262 ps | `pump` |
+| ten transistor cycles' vctrl correction against the model's |  | 9.5 % | 16.9 % | `loop` |
+| static phase offset at tt | 2.9 ps |  |  | `loop` |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 765, 474, 3233 | 654, 463, 876 | 732, 483, 870 |  |
 
 The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C on the code trimmed at -40 °C, and the lowest
 margin at 0.4 to 0.5 V at -40 °C on the code trimmed at 125 °C, where the flat curve's local gain is
@@ -96,14 +111,20 @@ highest. At ss and ff the transistor loop would take well over 30 CPU minutes, s
 there: a settling run with the oscillator and dividers behavioural (fitted at that corner) and the PFD,
 pump, filter, bias and comparators on transistors, then ten reference cycles on the whole transistor deck
 started in lock. At both corners those cycles counted 24 carrier cycles a reference cycle with the reference
-50 ps late and 50 ps early, and corrected the error the right way and within 8.1 and 7.9 % of the size the
+50 ps late and 50 ps early, and corrected the error the right way and within 9.5 and 16.9 % of the size the
 model predicts. The ss and ff figures of `model_settling`, `model_overshoot` and `lock_corners` are the
 settling run's, and the bench prints them as `settle_run_`. A short run of the transistor oscillator in
 motion at every corner checks the fitted oscillator that the settling run uses (row `model_motion`): its
-local gain and capacitance on vctrl agree within 2.4 and 1.3 %, and its bias network's pole and zero agree
-at ss (5.1 %) but not at tt and ff, where they lie within about 15 % of each other and the model's fit of them
+local gain and capacitance on vctrl agree within 2.4 and 1.3 % (CI of ff2f106), and its bias network's pole
+and zero agree at ss (5.2 %) but not at tt and ff, where they lie within about 15 % of each other and the model's fit of them
 is ill-conditioned (`signoff/pending`). The transistor loop at tt starts after 800 ns of free running, so
-that the oscillator's tail filter has settled from its start-up (`doc/failures.rst`).
+that the oscillator's tail filter has settled from its start-up (`doc/failures.rst`). It is one run, which
+pauses at 700 ns to measure the free-running period and moves the held start along the model's slope. Every
+transistor run ends the 20 judged cycles 1.5 times the model's settling after the first reference edge, so
+that a transistor loop up to that much slower is seen settling whole. A judged window whose first five and
+last five offsets differ by more than 1 ps still drifts, and the bench then gives no lock figure, so the lock
+rows fail. Where the ten-cycle check or the motion run finds no operating point with its 10 GΩ shunt from
+every node, the bench tries 1 GΩ and then 100 MΩ, and prints the shunt it used.
 
 The plots come from the same run: every code's tuning curve at tt on the extracted tank and vctrl through the
 lock transient of the transistor loop at tt against the model (`make plots`, `doc/plots.py`), and the phase
@@ -144,8 +165,8 @@ The project's CPU budget is 200 minutes for the two `signoff run`s of `make test
 and `benches/calibrate.tcl` times the calibration deck `benches/calibration.sp` into
 `build/cpu_calibration.time` in the same `make test`. `benches/budget.tcl` then scales the runs' minutes by the
 deck's CPU on the budget's machine over its CPU here, prints both figures, and fails a scaled figure over 200
-minutes unless `signoff/pending` lists `whole_run_cpu`. In the CI of NEXT the two runs took NEXT_CPU CPU
-minutes here and NEXT_SCALED scaled to the budget's machine. Earlier runs' figures are kept in the design
+minutes unless `signoff/pending` lists `whole_run_cpu`. In the CI of da5fdb3 the two runs took 258.9 CPU
+minutes here and 144.2 scaled to the budget's machine (the calibration deck took 54.0 CPU s there against 30.1 s on the budget's machine). Earlier runs' figures are kept in the design
 failures (Run time).
 
 | Target | What it runs | Results in |
@@ -180,7 +201,11 @@ devices are silent in transient, so no noise transient is run. The bench first f
 the extracted tank: the sequencer's band search at vdd/2, the searched code's curve from 0.4 to 1.4 V, and icp
 from the counts at vdd/3 and 2vdd/3. Each code runs 40 ns and is read from 30 ns, because the frequency still
 rises for about 60 ns after start-up. The oscillator's impulse sensitivity comes from 36 charge kicks in one
-transient and its noise from `.noise` at 16 bias points of the cycle. The pump's noise comes from `.noise` in
+transient and its noise from `.noise` at 16 bias points of the cycle, taken per group of devices that
+share one effective sensitivity (each cross-coupled device, the tail, the tail's mirror, the bias block, each
+varactor section, the bank, the taps, the coil, the buses and the buffer). Each group's noise current is
+weighed by its own node's sensitivity over the cycle, with the sign of the tail's path from an AC probe, and
+the groups add in squares, so that two devices of opposite sensitivity neither cancel nor add as one. The pump's noise comes from `.noise` in
 lock, gated by the current pulse through its steering switches in a transient of the phase detector, pump,
 filter and the tank's capacitance. The replica buffer's noise reaches vctrl through the charge of the steering
 nodes at every reference edge, and their capacitance is read at 1 GHz. The varactor taps are a source of
@@ -201,22 +226,34 @@ floor. The loop shapes each source, and the result is integrated from 10 kHz to 
 | locked code, icp and vctrl | 13, 50, 0.883 V |
 | oscillator gain | 119.8 MHz/V |
 | pump current, UP and DN | 486, 498 µA |
-| noise duty of the pump, UP and DN (phase detector overlap) | 3.08, 3.22 % (327 ps) |
+| noise duty of the pump, UP and DN (phase detector overlap) | 2.88, 3.01 % (301 ps) |
 | steering nodes' capacitance, src_p and src_n | 0.37, 0.31 pF |
 | loop crossover and closed-loop -3 dB | 1.89, 3.13 MHz |
-| oscillator phase noise at 1 and 10 MHz | -105.3, -138.5 dBc/Hz |
+| oscillator phase noise at 1 and 10 MHz | -98.8, -137.1 dBc/Hz |
+| oscillator core power, figure of merit at 1 and 10 MHz | 5.30 mW, 159.1 and 177.4 dB |
 | sensitivity rms | 0.403 |
-| **jitter, 10 kHz to 20 MHz** | **0.607 ps** |
-| shares of the variance: oscillator, pump, replica by charge sharing, reference, varactor taps, filter resistor, divider, buffer | 53.9, 26.7, 8.2, 7.0, 2.7, 1.2, 0.3, 0.02 % |
+| **jitter, 10 kHz to 20 MHz** | **1.036 ps** |
+| shares of the variance: oscillator, pump, replica by charge sharing, reference, varactor taps, filter resistor, divider, buffer | 85.5, 7.9, 2.8, 2.4, 0.9, 0.4, 0.08, 0.006 % |
 | varactor taps by part: follower, reference, filter, ladder | 0.092, 0.027, 0.022, 0.012 ps |
-| bench CPU | 266 s |
+| bench CPU | 540 s |
 
-The figures come from the whole run of ff2f106. The stretch row (1.2 ps) is met too. The oscillator's share
-went from 41.5 % in the run of b7e760d to 53.9 %, because the larger C1 and the flatter curve put the loop's
-crossover at the noise bench's locked point at 1.89 MHz where it was 2.04 MHz, so the loop suppresses less of
-the oscillator's noise, and the oscillator and the taps together (0.456 ps) are over the plan's 0.4 ps. The
-taps' follower is most of their share, at 10 nV/√Hz on tap_b at 1 MHz. The slow noise is still summed over
-devices before the sensitivity (design review U3, `signoff/pending`).
+The oscillator's phase noise by group of devices, as shares of its noise at each offset:
+
+| Group | 1 MHz | 10 MHz |
+|---|---|---|
+| tail's mirror in the core (its input mirror, diode and gate filter) | 52.6 % | 14.6 % |
+| bias block | 44.7 % | 20.3 % |
+| tail device | 2.5 % | 46.7 % |
+| cross-coupled NMOS, each | 0.05 % | 3.2 % |
+| cross-coupled PMOS, each | 0.04 % | 2.5 % |
+| coil | 0.07 % | 4.9 % |
+| bank, varactor sections, taps, buses, buffer | under 0.01 % each | under 0.7 % each |
+
+The figures come from the whole run of da5fdb3 (CI of da5fdb3). The stretch row (1.2 ps) is met too. With
+the slow noise taken per group, the oscillator's share is 0.958 ps, well over the plan's 0.4 ps
+(`signoff/pending`, oscillator_jitter), and the slow noise of the tail's mirror and the bias block sets it
+near 1 MHz. The retuned reset overlap took the pump's share from 9.0 to 7.9 %. The taps' follower is most of
+the taps' share, at 10 nV/√Hz on tap_b at 1 MHz.
 
 ## Varactor taps
 
