@@ -395,7 +395,7 @@ Phase detector gain near lock
    error.
 
    - Cause: the lagging leg never reached its full current within the 200 ps reset overlap. The lagging pulse
-     delivered less than the overlap of the leading one, so near lock the pump gave twice Icp per unit of
+     delivered less than the overlap of the earlier one, so near lock the pump gave twice Icp per unit of
      error.
    - Fix: the reset resistor is now 25 µm long, which gives 330, 400 and 265 ps of overlap at tt, ss and ff
      (``block_pfd``).
@@ -1247,7 +1247,7 @@ Ten-cycle check hung at ff in its operating point
 Phase detector outputs that depended on their own width
    With a 14 µm reset resistor (234 ps) and stronger pump drive, the gain near lock was 1.48 times Icp
    (feedback 50 ps early to 50 ps late, hand deck, tt). At 50 ps of error the lagging pulse was 10 ps
-   shorter than at zero and the leading one 55 ps longer.
+   shorter than at zero and the earlier one 55 ps longer.
 
    - Cause: the output inverters took about 250 ps from qb to ``up``, so a pulse ended before its rising
      edge had settled. The reset NOR is also about 7 ps slower when both inputs fall together.
