@@ -71,6 +71,13 @@ step meas.isf locked kicks.spice kicks.tsv
 part isf benches/noise_isf.sp noise_isf.log
 step meas.isf measure isf_wave.txt kicks.tsv isf.tsv noise_points.spice
 
+# TAIL PATH
+# The carrier's pushing by the tail's gate and by current drawn from the tail node at the locked point, then
+# the slow noise that reaches the tail through both.
+part tail benches/noise_tail_gain.sp noise_tail_gain.log
+step meas.noise tail_gain noise_tail_gain.txt tail_gain.spice tail_gain.json
+part tail benches/noise_tail.sp noise_tail.log
+
 # VARACTOR TAPS
 # The carrier's gain from each tap at the locked point, then the taps' noise through those gains.
 part taps benches/noise_taps_gain.sp noise_taps_gain.log

@@ -289,6 +289,25 @@ def osc_group(name, instances):
     return None
 
 
+def group_power(table, instances, where):
+    """{group: power at each frequency} of an oscillator .noise table, every device's noise in its group."""
+    freqs = table["frequency"]
+    power = {group: [0.0] * len(freqs) for group in OSC_GROUPS}
+    for name in device_vectors(table, where):
+        group = osc_group(name, instances)
+        if group is None:
+            raise MeasureError(f"{where}: {name} belongs to no group of the oscillator")
+        if not all(math.isfinite(value) and value >= 0 for value in table[name]):
+            raise MeasureError(f"{where}: {name} has a density that is negative or not finite")
+        power[group] = [total + density ** 2 for total, density in zip(power[group], table[name])]
+    for index, density in enumerate(table["onoise_spectrum"]):
+        listed = sum(values[index] for values in power.values())
+        if not math.isfinite(density) or abs(listed - density ** 2) > SUM_TOLERANCE * density ** 2:
+            raise MeasureError(f"{where}: the devices' noise at {freqs[index]:g} Hz adds up to "
+                               f"{math.sqrt(listed):g}, the output's is {density:g}")
+    return power
+
+
 def osc_point(table, instances, where):
     """{group: (white density at the carrier, [(frequency, slow density)])} of one bias point.
 
@@ -306,19 +325,7 @@ def osc_point(table, instances, where):
         raise MeasureError(f"{where}: {len(freqs)} points from {freqs[0]:g} to {freqs[-1]:g} Hz, "
                            f"{OSC_BINS} from {OSC_LOW:g} Hz to the carrier expected")
     baseband = [index for index, freq in enumerate(freqs) if freq < BASEBAND_TOP]
-    power = {group: [0.0] * len(freqs) for group in OSC_GROUPS}
-    for name in device_vectors(table, where):
-        group = osc_group(name, instances)
-        if group is None:
-            raise MeasureError(f"{where}: {name} belongs to no group of the oscillator")
-        if not all(math.isfinite(value) and value >= 0 for value in table[name]):
-            raise MeasureError(f"{where}: {name} has a density that is negative or not finite")
-        power[group] = [total + density ** 2 for total, density in zip(power[group], table[name])]
-    for index, density in enumerate(table["onoise_spectrum"]):
-        listed = sum(values[index] for values in power.values())
-        if not math.isfinite(density) or abs(listed - density ** 2) > SUM_TOLERANCE * density ** 2:
-            raise MeasureError(f"{where}: the devices' noise at {freqs[index]:g} Hz adds up to "
-                               f"{math.sqrt(listed):g}, the output's is {density:g}")
+    power = group_power(table, instances, where)
     point = {}
     for group, values in power.items():
         floor = values[baseband[-1]]
@@ -362,9 +369,7 @@ def oscillator(rows):
     white = {name: scale * sum(row["groups"][name][0] for row in rows) / len(rows) for name in names}
 
     def group_ssb(name, freq):
-        slow = sum(row["signs"].get(name, 1.0) * math.sqrt(log_interpolate(row["groups"][name][1], freq))
-                   for row in rows) / len(rows)
-        return (white[name] + scale * slow ** 2) / (2 * (2 * math.pi * freq) ** 2)
+        return white[name] / (2 * (2 * math.pi * freq) ** 2) + held_slow(rows, name, freq) / (2 * freq ** 2)
 
     def ssb(freq):
         return sum(group_ssb(name, freq) for name in names)
@@ -374,6 +379,14 @@ def oscillator(rows):
 
     groups = {name: (lambda freq, name=name: group_ssb(name, freq)) for name in names}
     return ssb, white_ssb, groups
+
+
+def held_slow(rows, name, freq):
+    """A group's slow frequency noise in Hz^2/Hz through the held nodes: the mean over the cycle of its probe's
+    sign times the square root of its weighed density, squared."""
+    slow = sum(row["signs"].get(name, 1.0) * math.sqrt(log_interpolate(row["groups"][name][1], freq))
+               for row in rows) / len(rows)
+    return (slow / isf.WEIGHT_UNIT / (2 * math.pi)) ** 2
 
 
 # SPECTRA
@@ -608,46 +621,49 @@ def solve(matrix, vector):
     return found
 
 
-def tap_windows(path):
-    """Carrier frequency and mean tap voltages over the read part of each window of the gain deck."""
-    columns = ["time", "vd"] + [f"{tap}_v" for tap in TAPS] + [name for name, _ in EXCITATIONS]
-    runs = fit.read_runs(path, columns)
+def step_windows(path, levels, excitations, start, length, read):
+    """Carrier frequency and mean levels over the read part of each window of a step deck.
+
+    The run starts its first window at start. Each odd window applies one excitation, given as its column and
+    its level there, and every other window applies none.
+    """
+    runs = fit.read_runs(path, ["time", "vd"] + levels + [name for name, _ in excitations])
     if len(runs) != 1:
         raise MeasureError(f"{path}: {len(runs)} runs, one expected")
     run = runs[0]
     times = run["time"]
-    count = 2 * len(EXCITATIONS) + 1
-    end = TAP_START + count * TAP_WINDOW
-    if times[-1] < end * (1 - 1e-6) or times[0] > TAP_START + TAP_WINDOW - TAP_READ:
+    count = 2 * len(excitations) + 1
+    end = start + count * length
+    if times[-1] < end * (1 - 1e-6) or times[0] > start + length - read:
         raise MeasureError(f"{path}: the run covers {times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns, "
-                           f"the windows {(TAP_START + TAP_WINDOW - TAP_READ) * 1e9:g} to {end * 1e9:g} ns")
+                           f"the windows {(start + length - read) * 1e9:g} to {end * 1e9:g} ns")
     edges = fit.crossings(times, run["vd"], 0.0)
     windows = []
     for window in range(count):
-        stop = TAP_START + (window + 1) * TAP_WINDOW
-        start = stop - TAP_READ
-        first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
-        for number, (name, level) in enumerate(EXCITATIONS):
+        stop = start + (window + 1) * length
+        first_time = stop - read
+        first, last = bisect.bisect_left(times, first_time), bisect.bisect_right(times, stop)
+        for number, (name, level) in enumerate(excitations):
             expected = level if window == 2 * number + 1 else 0.0
             values = run[name][first:last]
-            if not values or max(abs(value - expected) for value in values) > 1e-3 * level:
+            if not values or max(abs(value - expected) for value in values) > 1e-3 * abs(level):
                 raise MeasureError(f"{path}: {name} is not {expected:g} in window {window} "
-                                   f"({start * 1e9:g} to {stop * 1e9:g} ns)")
-        inside = [edge for edge in edges if start <= edge <= stop]
+                                   f"({first_time * 1e9:g} to {stop * 1e9:g} ns)")
+        inside = [edge for edge in edges if first_time <= edge <= stop]
         if len(inside) < 10:
             raise MeasureError(f"{path}: {len(inside)} rising crossings in window {window}, the oscillator is not running")
         windows.append({"f": (len(inside) - 1) / (inside[-1] - inside[0]),
-                        "taps": [fit.integrate(times, run[f"{tap}_v"], start, stop) / TAP_READ for tap in TAPS]})
+                        "levels": [fit.integrate(times, run[name], first_time, stop) / read for name in levels]})
     return windows
 
 
-def tap_moves(windows):
-    """(tap moves, frequency moves) of each excitation against the mean of its neighbouring windows."""
+def step_moves(windows):
+    """(level moves, frequency moves) of each excitation against the mean of its neighbouring windows."""
     moves, shifts = [], []
-    for number in range(len(EXCITATIONS)):
+    for number in range(len(windows) // 2):
         before, during, after = windows[2 * number:2 * number + 3]
-        moves.append([during["taps"][index] - (before["taps"][index] + after["taps"][index]) / 2
-                      for index in range(len(TAPS))])
+        moves.append([now - (earlier + later) / 2
+                      for earlier, now, later in zip(before["levels"], during["levels"], after["levels"])])
         shifts.append(during["f"] - (before["f"] + after["f"]) / 2)
     return moves, shifts
 
@@ -655,7 +671,8 @@ def tap_moves(windows):
 def tap_gain(table_path, lock_path, spice_path):
     """Carrier frequency per volt on each tap, from the moves of the four excitations."""
     point = read_point(lock_path)
-    moves, shifts = tap_moves(tap_windows(table_path))
+    windows = step_windows(table_path, [f"{tap}_v" for tap in TAPS], EXCITATIONS, TAP_START, TAP_WINDOW, TAP_READ)
+    moves, shifts = step_moves(windows)
     series = moves[0]
     if max(series) >= 0:
         raise MeasureError(f"{table_path}: the series step does not lower every tap "
@@ -886,6 +903,96 @@ def taps(folder, noise_path, parts_path):
     return figures
 
 
+# TAIL PATH
+
+TAIL_START, TAIL_WINDOW, TAIL_READ = 300e-9, 70e-9, 40e-9   # the gain deck's windows; each read at its end
+TAIL_LIFT_V, TAIL_DRAW_A = 1e-3, 30e-6
+TAIL_EXCITATIONS = [("lift_v", TAIL_LIFT_V), ("draw_a", TAIL_DRAW_A)]
+TAIL_LEVELS = ["gate_v", "draw_a", "mid_v"]
+TAIL_OUTPUTS = ("current", "gate")
+TAIL_SPAN = (1e3, 1e8)  # the tail's spectra; at the top their level is white
+TAIL_GROUPS = ("tail", "tail_bias", "bias")
+GATE_GROUPS = ("tail_bias", "bias")     # reach the tail through its gate
+PUSH_CHECK_HZ = 1e6
+
+
+def tail_gain(table_path, spice_path, json_path):
+    """Carrier frequency per volt on the tail's gate and per ampere drawn from the tail node, from the two
+    steps of the gain deck, with the outputs' common mode between the steps."""
+    windows = step_windows(table_path, TAIL_LEVELS, TAIL_EXCITATIONS, TAIL_START, TAIL_WINDOW, TAIL_READ)
+    moves, shifts = step_moves(windows)
+    if not moves[0][0] > TAIL_LIFT_V / 2:
+        raise MeasureError(f"{table_path}: the gate step moves the gate by {moves[0][0] * 1e3:.3f} mV, "
+                           f"{TAIL_LIFT_V * 1e3:g} mV expected")
+    gate, current = solve([move[:2] for move in moves], shifts)
+    # Both move the tail current the same way, so their pushings share a sign, and their ratio is the tail's
+    # transconductance in the running oscillator.
+    if not gate * current > 0:
+        raise MeasureError(f"{table_path}: the gate pushes the carrier by {gate / 1e9:.4g} MHz/mV and the tail "
+                           f"current by {current / 1e9:.4g} MHz/mA, of opposite signs")
+    mid = sum(windows[index]["levels"][2] for index in range(0, len(windows), 2)) / (len(windows) // 2 + 1)
+    try:
+        with open(spice_path, "w") as stream:
+            stream.write(f".param k_gate={gate / 1e6:.6e} k_tail={current / 1e6:.6e} mid_v={mid:.6f}\n")
+        with open(json_path, "w") as stream:
+            json.dump({"gate_hz_per_v": gate, "current_hz_per_a": current, "mid_v": mid}, stream, indent=1)
+    except OSError as error:
+        raise MeasureError(f"cannot write the tail's gains: {error.strerror}") from None
+    return [figure("tail_gate_mhz_per_mv", gate / 1e9), figure("tail_current_mhz_per_ma", current / 1e9),
+            figure("tail_gm_ms", gate / current * 1e3), figure("tail_mid_v", mid),
+            figure("tail_lift_mv", moves[0][0] * 1e3)]
+
+
+def tail_spectra(folder):
+    """{output: (frequencies, {group: power})} of the carrier's frequency noise in Hz^2/Hz through the tail's
+    short-circuit current and through its gate, for the groups of the tail path."""
+    instances = tank_instances(os.path.join(folder, "cells.spice"))
+    spectra = {}
+    for output in TAIL_OUTPUTS:
+        path = os.path.join(folder, f"tail_{output}.raw")
+        table = read_raw(path)
+        freqs = table.get("frequency")
+        if not freqs or "onoise_spectrum" not in table:
+            raise MeasureError(f"{path}: no frequency or onoise_spectrum")
+        if (any(not after > before > 0 for before, after in zip(freqs, freqs[1:]))
+                or abs(freqs[0] / TAIL_SPAN[0] - 1) > 1e-3 or abs(freqs[-1] / TAIL_SPAN[1] - 1) > 1e-3):
+            raise MeasureError(f"{path}: {len(freqs)} points from {freqs[0]:g} to {freqs[-1]:g} Hz, rising from "
+                               f"{TAIL_SPAN[0]:g} to {TAIL_SPAN[1]:g} Hz expected")
+        power = group_power(table, instances, path)
+        # the deck gives the carrier in MHz
+        spectra[output] = (freqs, {group: [value * 1e12 for value in power[group]] for group in TAIL_GROUPS})
+    if spectra["current"][0] != spectra["gate"][0]:
+        raise MeasureError(f"{folder}: the tail's spectra are not on one frequency grid")
+    return spectra
+
+
+def slow_sources(spectrum_groups):
+    """{group: S_f(f)} of each group's slow frequency noise, less its own level at the top of the spectrum,
+    which is white."""
+    freqs, power = spectrum_groups
+    sources = {}
+    for group, values in power.items():
+        points = [(freq, max(0.0, value - values[-1])) for freq, value in zip(freqs, values)]
+        sources[group] = lambda freq, points=points: log_interpolate(points, freq)
+    return sources
+
+
+def tail_check(applied, gate_route, gain_path):
+    """The tail's sensitivity to its gate's slow noise as the estimate applies it, against the measured
+    pushing: both the frequency noise of the groups that reach the tail through its gate, at PUSH_CHECK_HZ."""
+    gains = loop.load(gain_path)
+    pushing = abs(loop.number(loop.field(gains, "gate_hz_per_v", gain_path), f"{gain_path} gate_hz_per_v"))
+    estimate = math.sqrt(sum(applied[group](PUSH_CHECK_HZ) for group in GATE_GROUPS))
+    measured = math.sqrt(sum(gate_route[group](PUSH_CHECK_HZ) for group in GATE_GROUPS))
+    if not (measured > 0 and pushing > 0):
+        raise MeasureError(f"{gain_path}: the tail's gate carries no slow noise or no pushing")
+    ratio = estimate / measured
+    return [figure("tail_gate_1mhz_nv_rthz", measured / pushing * 1e9),
+            figure("tail_pushing_mhz_per_mv", pushing / 1e9),
+            figure("tail_applied_mhz_per_mv", ratio * pushing / 1e9),
+            figure("tail_push_gap_pct", 100 * abs(ratio - 1))]
+
+
 # BUDGET
 
 SOURCES = ["osc", "taps", "pump", "steer", "filter", "ref", "div", "buf"]
@@ -921,7 +1028,11 @@ def budget(folder, temp_c, spectra_path):
     duty, square = (duty_up + duty_dn) / 2, (square_up + square_dn) / 2
     steer_p, steer_n = steering_capacitance(path("steer.txt"))
 
-    oscillator_ssb, white_ssb, osc_groups = oscillator(device_noise(folder))
+    rows = device_noise(folder)
+    oscillator_ssb, white_ssb, osc_groups = oscillator(rows)
+    tail = tail_spectra(folder)
+    held = {group: (lambda freq, group=group: held_slow(rows, group, freq)) for group in GATE_GROUPS}
+    tail_lines = tail_check(held, slow_sources(tail["gate"]), path("tail_gain.json"))
     core_w = point["vdd"] * core_current(path("isf_wave.txt"), isf.read_schedule(path("kicks.tsv"))[0][0])
     tap_noise = tap_spectra(folder)[0]
     taps_ssb = taps_source(tap_noise)
@@ -985,7 +1096,7 @@ def budget(folder, temp_c, spectra_path):
         figure("loop_bw_mhz", loop.analyse(shaped_loop)["bw_hz"] / 1e6),
         figure("loop_cl_bw_mhz", loop.closed_loop_bandwidth(shaped_loop) / 1e6),
     ]
-    return lines
+    return lines + tail_lines
 
 
 def main(argv):
@@ -993,8 +1104,10 @@ def main(argv):
              "       python3 -m meas.noise locked noise_curve.txt noise_code.spice lock.json lock.spice pump_code.spice\n"
              "       python3 -m meas.noise tap_gain noise_taps_gain.txt lock.json taps_gain.spice\n"
              "       python3 -m meas.noise taps FOLDER taps_noise.tsv taps_parts.tsv\n"
+             "       python3 -m meas.noise tail_gain noise_tail_gain.txt tail_gain.spice tail_gain.json\n"
              "       python3 -m meas.noise budget FOLDER TEMP_C noise_spectra.tsv")
     jobs = {"search": (search, 2), "locked": (locked, 5), "tap_gain": (tap_gain, 3), "taps": (taps, 3),
+            "tail_gain": (tail_gain, 3),
             "budget": (budget, 3)}
     if len(argv) < 2 or argv[1] not in jobs or len(argv) != jobs[argv[1]][1] + 2:
         print(usage, file=sys.stderr)

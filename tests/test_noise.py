@@ -719,3 +719,150 @@ def test_tap_spectra_read_the_carrier_in_mhz(tmp_path):
     (tmp_path / "taps_tap_a.raw").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
         noise.tap_spectra(tmp_path)
+
+
+# TAIL PATH
+
+TAIL_GATE, TAIL_CURRENT = -1.3e9, -36e9     # Hz/V on the gate, Hz/A drawn from the tail node
+
+
+def write_tail_run(path, gate=TAIL_GATE, current=TAIL_CURRENT, lift=1e-3, windows=(None, 0, None, 1, None),
+                   step=8e-12):
+    """The tail gain deck's table: the gate lifted in one window and current drawn in another, which also
+    moves the gate by -0.05 mV through its own gate-drain capacitance, the carrier following both plus a
+    drift of 1 MHz/us."""
+    lines = ["time vd mid_v gate_v lift_v draw_a"]
+    phase = 0.0
+    for index in range(int(round(450e-9 / step)) + 1):
+        at = 200e-9 + index * step
+        # each window holds up to and including its end, as the deck's edges start there
+        window = min(4, max(0, math.ceil((at - 300e-9) / 70e-9 - 1e-6) - 1))
+        active = windows[window]
+        lifted = lift if active == 0 else 0.0
+        draw = 30e-6 if active == 1 else 0.0
+        moved = 0.75 + lifted - (0.05e-3 if active == 1 else 0.0)
+        freq = 2.4e9 + 1e12 * at + gate * (moved - 0.75) + current * draw
+        lines.append(f"{at:.9e} {math.sin(2 * math.pi * phase + 0.3):.9f} 1.25 {moved:.9e} {lifted:.9e} {draw:.9e}")
+        phase += freq * step
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_tail_gains_from_known_moves(tmp_path):
+    write_tail_run(tmp_path / "gain.txt")
+    lines = noise.tail_gain(tmp_path / "gain.txt", tmp_path / "gain.spice", tmp_path / "gain.json")
+    found = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    assert found["tail_gate_mhz_per_mv"] == pytest.approx(-1.3, rel=0.01)
+    assert found["tail_current_mhz_per_ma"] == pytest.approx(-36, rel=0.01)
+    assert found["tail_gm_ms"] == pytest.approx(1.3 / 36 * 1e3, rel=0.02)
+    assert found["tail_mid_v"] == pytest.approx(1.25)
+    gains = json.loads((tmp_path / "gain.json").read_text())
+    assert gains["gate_hz_per_v"] == pytest.approx(TAIL_GATE, rel=0.01)
+    words = (tmp_path / "gain.spice").read_text().split()
+    params = dict(word.split("=") for word in words[1:])
+    assert words[0] == ".param" and float(params["k_tail"]) == pytest.approx(-3.6e4, rel=0.01)
+    # unequal pushings swapped between gate and current come back swapped
+    write_tail_run(tmp_path / "gain.txt", gate=-36e6, current=-1.3e12)
+    lines = noise.tail_gain(tmp_path / "gain.txt", tmp_path / "gain.spice", tmp_path / "gain.json")
+    found = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    assert found["tail_gate_mhz_per_mv"] == pytest.approx(-0.036, rel=0.01)
+    assert found["tail_current_mhz_per_ma"] == pytest.approx(-1300, rel=0.01)
+
+
+def test_tail_gain_fails_on_a_wrong_run(tmp_path):
+    files = (tmp_path / "gain.txt", tmp_path / "gain.spice", tmp_path / "gain.json")
+    # pushings of opposite signs
+    write_tail_run(files[0], current=-TAIL_CURRENT)
+    with pytest.raises(MeasureError, match="opposite"):
+        noise.tail_gain(*files)
+    # the steps in each other's windows
+    write_tail_run(files[0], windows=(None, 1, None, 0, None))
+    with pytest.raises(MeasureError, match="is not"):
+        noise.tail_gain(*files)
+    # a gate that does not follow its step
+    write_tail_run(files[0])
+    text = files[0].read_text().replace(" 7.510000000e-01 ", " 7.500000000e-01 ")
+    files[0].write_text(text)
+    with pytest.raises(MeasureError, match="moves the gate"):
+        noise.tail_gain(*files)
+    # a run cut short, and none at all
+    write_tail_run(files[0])
+    files[0].write_text("\n".join(files[0].read_text().splitlines()[:40000]) + "\n")
+    with pytest.raises(MeasureError, match="covers"):
+        noise.tail_gain(*files)
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise.tail_gain(tmp_path / "missing.txt", *files[1:])
+
+
+TAIL_FREQS = [1e3 * 10 ** (index / 10) for index in range(51)]
+
+
+def tail_columns(levels):
+    """A tail deck's output in MHz: each device (name, flicker at 1 MHz, white), as flicker over f plus white."""
+    columns = [("frequency", TAIL_FREQS)]
+    totals = [0.0] * len(TAIL_FREQS)
+    for name, flicker, white in levels:
+        values = [math.sqrt(flicker ** 2 * 1e6 / freq + white ** 2) for freq in TAIL_FREQS]
+        columns += [(name, values), (name + ".id", values)]
+        totals = [total + value ** 2 for total, value in zip(totals, values)]
+    return columns + [("onoise_spectrum", [math.sqrt(total) for total in totals])]
+
+
+def write_tail_folder(folder, current, gate, pushing=TAIL_GATE):
+    (folder / "cells.spice").write_text(TANK)
+    mirror, bias, tail = (f"onoise.m.xvco.xcore.xmn_diode.{NFET}", f"onoise.m.xbias.xmn1.{NFET}",
+                          f"onoise.m.xvco.xcore.xmt.{NFET}")
+    pair = f"onoise.m.xvco.xcore.xmp_p.{NFET}"
+    write_raw(folder / "tail_current.raw", tail_columns([(mirror, current[0], 0.0), (bias, current[1], 0.0),
+                                                         (tail, 2e-6, 1e-6), (pair, 5e-7, 1e-7)]))
+    write_raw(folder / "tail_gate.raw", tail_columns([(mirror, gate[0], 0.0), (bias, gate[1], 0.0),
+                                                      (tail, 1e-9, 0.0)]))
+    (folder / "tail_gain.json").write_text(json.dumps({"gate_hz_per_v": pushing, "current_hz_per_a": -36e9,
+                                                       "mid_v": 1.25}))
+
+
+def test_tail_spectra_in_hz_with_their_white_level_taken_off(tmp_path):
+    write_tail_folder(tmp_path, (18e-6, 16e-6), (18e-6, 16e-6))
+    spectra = noise.tail_spectra(tmp_path)
+    freqs, power = spectra["current"]
+    assert set(power) == set(noise.TAIL_GROUPS)
+    assert power["tail_bias"][30] == pytest.approx(18.0 ** 2, rel=1e-6)
+    slow = noise.slow_sources(spectra["current"])
+    # the tail's own 1 Hz white level goes, its flicker of 2 Hz at 1 MHz stays
+    assert slow["tail"](1e6) == pytest.approx(4.0 - 4.0 * 1e6 / 1e8, rel=1e-6)
+    assert slow["bias"](3e5) == pytest.approx(16.0 ** 2 / 0.3 * (1 - 3e5 / 1e8), rel=1e-3)
+
+
+def test_tail_check_against_the_gate_in_both_orders(tmp_path):
+    # the estimate applies two thirds of the gate's pushing, then one and a half times it
+    for estimate, gap, applied in (((12e-6, 16e-6), 100 / 3, 0.8667), ((27e-6, 36e-6), 50, 1.95)):
+        write_tail_folder(tmp_path, estimate, (18e-6, 24e-6))
+        spectra = noise.tail_spectra(tmp_path)
+        lines = noise.tail_check(noise.slow_sources(spectra["current"]), noise.slow_sources(spectra["gate"]),
+                                 tmp_path / "tail_gain.json")
+        found = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+        assert found["tail_push_gap_pct"] == pytest.approx(gap, rel=1e-3)
+        assert found["tail_applied_mhz_per_mv"] == pytest.approx(applied, rel=1e-3)
+        assert found["tail_pushing_mhz_per_mv"] == pytest.approx(1.3)
+        # 30 Hz/rtHz of the gate's pushing at 1.3 MHz/mV is 23.1 nV/rtHz on the gate, less the flicker's
+        # level at 100 MHz, a hundredth of its power at 1 MHz
+        assert found["tail_gate_1mhz_nv_rthz"] == pytest.approx(30 * math.sqrt(0.99) / 1.3, rel=1e-3)
+
+
+def test_tail_spectra_fail_on_a_missing_or_wrong_output(tmp_path):
+    write_tail_folder(tmp_path, (18e-6, 16e-6), (18e-6, 16e-6))
+    columns = [(name, values[:-1]) for name, values in tail_columns([(f"onoise.m.xbias.xmn1.{NFET}", 1e-6, 0.0)])]
+    write_raw(tmp_path / "tail_gate.raw", columns)
+    with pytest.raises(MeasureError, match="expected"):
+        noise.tail_spectra(tmp_path)
+    write_raw(tmp_path / "tail_gate.raw", tail_columns([(f"onoise.m.xpump.xmn.{NFET}", 1e-6, 0.0)]))
+    with pytest.raises(MeasureError, match="no group"):
+        noise.tail_spectra(tmp_path)
+    (tmp_path / "tail_gate.raw").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        noise.tail_spectra(tmp_path)
+    write_tail_folder(tmp_path, (18e-6, 16e-6), (18e-6, 16e-6))
+    (tmp_path / "tail_gain.json").write_text("{}")
+    spectra = noise.tail_spectra(tmp_path)
+    with pytest.raises(MeasureError):
+        noise.tail_check(noise.slow_sources(spectra["current"]), noise.slow_sources(spectra["gate"]),
+                         tmp_path / "tail_gain.json")
