@@ -44,8 +44,7 @@ bphase phase_rate 0 v = v(gp)*i(vp) + v(gn)*i(vn)
 * PROBES
 * .noise gives each device's density without its sign, and a device's effective sensitivity turns over
 * during the cycle. A small AC current at each group's own device gives that sign at each bias point.
-* The tail's probe serves its mirror and the bias block as well. .noise ignores the probes.
-iprobe_tail xvco.xcore.tail 0 dc 0 ac 0
+* .noise ignores the probes.
 iprobe_nmos_p outp xvco.xcore.tail dc 0 ac 0
 iprobe_nmos_n outn xvco.xcore.tail dc 0 ac 0
 iprobe_pmos_p vdd outp dc 0 ac 0
@@ -59,7 +58,7 @@ vsource source 0 dc 0 ac 1
 set num_threads=1
 set filetype=ascii
 option numdgt=10
-set probes = ( tail nmos_p nmos_n pmos_p pmos_n )
+set probes = ( nmos_p nmos_n pmos_p pmos_n )
 set header = "point phase_rad vp_v vn_v"
 foreach probe $probes
   set header = "$header $probe"

@@ -183,11 +183,11 @@ CORE = {"xmn_p": "nmos_p", "xmn_n": "nmos_n", "xmp_p": "pmos_p", "xmp_n": "pmos_
 VARACTOR_GROUPS = [f"varactor_{section}_{side}" for section in "abc" for side in "pn"]
 OSC_GROUPS = (["nmos_p", "nmos_n", "pmos_p", "pmos_n", "tail", "tail_bias", "bias"] + VARACTOR_GROUPS
               + ["bank", "taps", "coil", "buses", "buffer"])
-# The deck's probe at each group's own device, and the groups that take its sign. The other groups reach the tank
-# through capacitors or are resistors, so their slow noise is small, and it is taken at the mean of its
+# The deck's probe at each group's own device, and the groups that take its sign. The tail path's groups take
+# their slow noise through the carrier's measured pushing instead (TAIL PATH below). The other groups reach the
+# tank through capacitors or are resistors, so their slow noise is small, and it is taken at the mean of its
 # magnitude, which bounds it from above.
-PROBES = {"tail": ("tail", "tail_bias", "bias"), "nmos_p": ("nmos_p",), "nmos_n": ("nmos_n",),
-          "pmos_p": ("pmos_p",), "pmos_n": ("pmos_n",)}
+PROBES = {"nmos_p": ("nmos_p",), "nmos_n": ("nmos_n",), "pmos_p": ("pmos_p",), "pmos_n": ("pmos_n",)}
 PROBE_FLOOR = 1e-3      # rad/pC per A; a probe on a node that the deck does not reach moves nothing
 TANK_PORTS = {"vdd", "vss", "outp", "outn", "vctrl", "bank4", "bank3", "bank2", "bank1", "bank0", "vtap", "tap_b"}
 
@@ -354,7 +354,7 @@ def device_noise(folder):
     return rows
 
 
-def oscillator(rows):
+def oscillator(rows, pushed=None):
     """The free-running L(f) of the oscillator, in total, of its white part and of each group.
 
     The deck weighs the current into outp and outn by each node's sensitivity (rad/pC), so every density S it
@@ -363,13 +363,23 @@ def oscillator(rows):
     of h^2 S_i and slow noise through the mean of s h sqrt(S_i) at the offset, where s is the sign of the
     group's probe. Groups are uncorrelated, so each one's slow term is squared on its own:
         L(f) = sum over groups of (mean(S_white) + mean(s sqrt(S_slow(f)))^2) / (2 (2 pi f)^2)
+
+    Held nodes cannot follow a slow change of the tail current, which moves the outputs' common mode and
+    amplitude and with them the devices' capacitance. A group in pushed takes its slow term as the frequency
+    noise S_f(f) that it gives through the carrier's measured pushing instead, S_f(f) / (2 f^2), and keeps
+    its white term.
     """
+    pushed = pushed or {}
     names = list(rows[0]["groups"])
+    missing = set(pushed) - set(names)
+    if missing:
+        raise MeasureError(f"no oscillator group {', '.join(sorted(missing))} for its pushed noise")
     scale = 1 / isf.WEIGHT_UNIT ** 2
     white = {name: scale * sum(row["groups"][name][0] for row in rows) / len(rows) for name in names}
 
     def group_ssb(name, freq):
-        return white[name] / (2 * (2 * math.pi * freq) ** 2) + held_slow(rows, name, freq) / (2 * freq ** 2)
+        slow = pushed[name](freq) if name in pushed else held_slow(rows, name, freq)
+        return white[name] / (2 * (2 * math.pi * freq) ** 2) + slow / (2 * freq ** 2)
 
     def ssb(freq):
         return sum(group_ssb(name, freq) for name in names)
@@ -968,7 +978,7 @@ def tail_spectra(folder):
 
 def slow_sources(spectrum_groups):
     """{group: S_f(f)} of each group's slow frequency noise, less its own level at the top of the spectrum,
-    which is white."""
+    which is white and reaches the carrier through the held nodes' white term."""
     freqs, power = spectrum_groups
     sources = {}
     for group, values in power.items():
@@ -1028,11 +1038,10 @@ def budget(folder, temp_c, spectra_path):
     duty, square = (duty_up + duty_dn) / 2, (square_up + square_dn) / 2
     steer_p, steer_n = steering_capacitance(path("steer.txt"))
 
-    rows = device_noise(folder)
-    oscillator_ssb, white_ssb, osc_groups = oscillator(rows)
     tail = tail_spectra(folder)
-    held = {group: (lambda freq, group=group: held_slow(rows, group, freq)) for group in GATE_GROUPS}
-    tail_lines = tail_check(held, slow_sources(tail["gate"]), path("tail_gain.json"))
+    pushed = slow_sources(tail["current"])
+    oscillator_ssb, white_ssb, osc_groups = oscillator(device_noise(folder), pushed)
+    tail_lines = tail_check(pushed, slow_sources(tail["gate"]), path("tail_gain.json"))
     core_w = point["vdd"] * core_current(path("isf_wave.txt"), isf.read_schedule(path("kicks.tsv"))[0][0])
     tap_noise = tap_spectra(folder)[0]
     taps_ssb = taps_source(tap_noise)

@@ -168,6 +168,21 @@ def test_a_group_without_a_probe_is_bounded_from_above():
     assert groups["bank"](1e5) == pytest.approx(slow_ssb(2 / math.pi, 1e-12, 1e5), rel=0.01)
 
 
+def test_a_pushed_group_keeps_its_white_term_and_takes_its_slow_term_from_the_pushing():
+    # the tail's held slow noise would give 0.5 rad/C times its source, the pushing gives 100 Hz^2/Hz at 100 kHz
+    rows = osc_rows(32, {"tail": (lambda phase: math.cos(phase) + 0.5, 1e-22, pink),
+                         "nmos_p": (lambda phase: math.cos(phase) + 0.5, 1e-22, pink)})
+    pushed = {"tail": lambda freq: 100.0 * 1e5 / freq}
+    _, white_ssb, groups = noise.oscillator(rows, pushed)
+    white = 0.75 * 1e-22 / (2 * (2 * math.pi * 1e5) ** 2)
+    assert groups["tail"](1e5) == pytest.approx(white + 100.0 / (2 * 1e5 ** 2), rel=0.01)
+    assert groups["tail"](2e5) == pytest.approx(white / 4 + 50.0 / (2 * 2e5 ** 2), rel=0.01)
+    assert groups["nmos_p"](1e5) == pytest.approx(white + slow_ssb(0.5, 1e-12, 1e5), rel=0.01)
+    assert white_ssb(1e5) == pytest.approx(2 * white, rel=0.01)
+    with pytest.raises(MeasureError, match="no oscillator group"):
+        noise.oscillator(rows, {"bias": pushed["tail"]})
+
+
 def test_figure_of_merit():
     # -120 dBc/Hz at 1 MHz from 2.4 GHz on 5 mW: 120 + 67.60 - 6.99
     assert noise.figure_of_merit(1e-12, 1e6, 5e-3) == pytest.approx(180.614, abs=1e-3)
@@ -261,11 +276,11 @@ def test_osc_point_fails_on_a_gap(tmp_path):
         noise.osc_point(noise.read_raw(tmp_path / "point.raw"), {}, "point.raw")
 
 
-def write_osc_folder(folder, points=8, tail=0.25, spoil=None):
+def write_osc_folder(folder, points=8, pair=-0.3, spoil=None):
     (folder / "cells.spice").write_text(TANK)
     lines = ["point phase_rad vp_v vn_v " + " ".join(noise.PROBES)]
     for point in range(points):
-        lines.append(f"{point} {2 * math.pi * point / points} 1.3 1.0 {tail} -0.3 0.3 -0.2 0.2")
+        lines.append(f"{point} {2 * math.pi * point / points} 1.3 1.0 {pair} 0.3 -0.2 0.2")
         write_raw(folder / f"noise_osc_{point}.raw", osc_columns())
     if spoil:
         lines[2] = lines[2].replace(*spoil)
@@ -276,14 +291,14 @@ def test_device_noise_reads_every_point(tmp_path):
     write_osc_folder(tmp_path)
     rows = noise.device_noise(tmp_path)
     assert len(rows) == 8 and set(rows[7]["groups"]) == set(noise.OSC_GROUPS)
-    assert rows[3]["signs"] == {"tail": 1, "tail_bias": 1, "bias": 1, "nmos_p": -1, "nmos_n": 1, "pmos_p": -1, "pmos_n": 1}
+    assert rows[3]["signs"] == {"nmos_p": -1, "nmos_n": 1, "pmos_p": -1, "pmos_n": 1}
 
 
 def test_device_noise_fails_on_a_missing_or_silent_point(tmp_path):
-    write_osc_folder(tmp_path, tail=1e-6)
-    with pytest.raises(MeasureError, match="tail probe"):
+    write_osc_folder(tmp_path, pair=1e-6)
+    with pytest.raises(MeasureError, match="nmos_p probe"):
         noise.device_noise(tmp_path)
-    write_osc_folder(tmp_path, spoil=(" 0.25", " $&transfer"))
+    write_osc_folder(tmp_path, spoil=(" -0.3", " $&transfer"))
     with pytest.raises(MeasureError, match="not a number"):
         noise.device_noise(tmp_path)
     write_osc_folder(tmp_path)
