@@ -139,7 +139,7 @@ study:
 # each block's shortest bench at the corner crossings, outside CI, with the figures in doc/crossings.rst
 CROSSINGS := ss_cold ff_hot ff_rc_high ss_rc_low
 CROSS_BENCHES := block_bias block_wincmp block_pfd block_pump block_pfd_pump_lpf pump_replica block_divider \
-	block_buffer vco_tune vco_start vco_temp
+	block_buffer block_tail_gate vco_tune vco_start vco_temp
 CROSS_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(c).$(b).log))
 
 crossings: $(CROSS_RUNS)

@@ -25,6 +25,7 @@ set kept {
     pump_replica       {replica_pm_run_0v4_deg replica_pm_run_dn_0v9_deg replica_pm_preset_4pf_0v4_deg}
     block_divider      {f_req_ghz div_ok f_max_ghz power_mw}
     block_buffer       {amp_min_v duty_pct duty_150mv_pct i_bias_ua}
+    block_tail_gate    {tail_gate_final_v tail_gate_error_1u28_mv tail_gate_error_3u28_mv tail_gate_error_13u5_mv}
     vco_tune           {f_low_ghz f_high_ghz overlap_min_pct gain_ratio_min gain_ratio_max amp_min_v
                         oxide_max_v oxide_max_code oxide_max_vctrl_v q_total}
     vco_start          {amp_min_v amp_min_code amp_min_vctrl_v amp_min_temp_c amp_min_cold_v amp_min_hot_v

@@ -29,7 +29,9 @@
 * and the model's frequency and slope at the start.
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vtap_pre tap_pre 0 0
+* tap_pre is held over the oscillator's start, as the controller holds it through bias settling, so that
+* the tail gate's filter takes the start-up kick through its precharge.
+vtap_pre tap_pre 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 vb4 bank4 0 {b4*vdd}
 vb3 bank3 0 {b3*vdd}
 vb2 bank2 0 {b2*vdd}
@@ -85,10 +87,9 @@ set settle_v = "$&settle_cs"
 * by a few MHz at the same vctrl, so the run pauses after two feedback edges from 700 ns, moves the hold
 * along the model's slope until the free-running period gives the model's own frequency error, and goes
 * on. Both loops then start the same step away from their own lock.
-* The oscillator's start kicks the tail's gate filter by about 1 mV, which relaxes over about 260 ns and
-* pulls the carrier up by 1.2 MHz at tt on the low-Vt core. In the product the oscillator has run through
-* the whole calibration before the loop closes, so the reference starts only after 800 ns, and the
-* varactor bias network has 100 ns to follow the moved hold.
+* The oscillator's start kicks the tail's gate, which the filter's precharge takes back while tap_pre is
+* held. In the product the oscillator has run through the whole calibration before the loop closes, so the
+* reference starts only after 800 ns, and the varactor bias network has 100 ns to follow the moved hold.
 * The run ends at a pause, so the length given to tran is only an upper bound. The saves of the whole
 * run are given before it starts.
 let tbound = settle_cs + 40e-9 + run_cs

@@ -133,6 +133,26 @@ proc model_tapref {} {
     return $results
 }
 
+# TAIL GATE
+# The core's tail gate from power-up at this corner, through the precharge of its filter. Its departures
+# are returned for printing.
+proc model_tail_gate {} {
+    global model_cpu
+    set model_cpu [expr {$model_cpu + [spice benches/blocks/tail_gate.sp tail_gate.log]}]
+    set results [dict create]
+    foreach line [split [read_file tail_gate.log] "\n"] {
+        if {[regexp {^\s*(tail_gate_\w+)\s+=\s+([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set results $name $value
+        }
+    }
+    foreach name {tail_gate_final_v tail_gate_error_1u28_mv tail_gate_error_3u28_mv tail_gate_error_13u5_mv} {
+        if {![dict exists $results $name] || [dict get $results $name] < 0} {
+            model_fail "tail_gate.sp printed no $name: see [file join [pwd] tail_gate.log]"
+        }
+    }
+    return $results
+}
+
 # Cold start from reset; fscale below 1 shifts the oscillator out of reach. Needs model_tapref first.
 proc model_coldstart {params temp tag {fscale 1}} {
     global model_taps
@@ -249,6 +269,7 @@ proc model_scenarios {own} {
 
     set results [model_sweep model_params_$own_tag.spice $own [model_param model_params_$own_tag.spice osc_code_ref]]
     set results [dict merge $results [model_tapref]]
+    set results [dict merge $results [model_tail_gate]]
     set top_tap [dict get $results tapref_top_tap_v]
 
     set choices {}

@@ -28,7 +28,7 @@ ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 * OSCILLATOR
 * The vco's children are placed here as circuits/vco.spice places them, so that a step source can sit
 * between the follower's feedback input and tap_b.
-xcore vdd 0 outp outn i_vco lc_core
+xcore vdd 0 outp outn i_vco tap_pre lc_core
 xcoil outp outn 0 coil
 xbuses outp outn tank_p tank_n tank_buses
 xtank vdd 0 tank_p tank_n vctrl bank4 bank3 bank2 bank1 bank0 vtap tap_b tank

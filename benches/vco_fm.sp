@@ -75,9 +75,9 @@ end
 * The runs step at 8 ps, 50 steps a carrier cycle. Trap's warping at that step is a fixed scale on
 * frequency, which leaves the lag alone. Each span holds one or two whole modulation periods and
 * a little more, because the fit takes whole periods between the first and last cycle.
-* The tail gate filter of the core sets the amplitude with a time constant near 0.3 us, so the
-* carrier is still settling when the analysis starts. Run 0 holds vctrl still over the same
-* start-up, and its frequency is subtracted from the modulated runs.
+* The start-up kicks the core's tail gate, which relaxes over 12 us, so the carrier still drifts
+* when the analysis starts. Run 0 holds vctrl still over the same start-up, and its frequency is
+* subtracted from the modulated runs.
 * A measure keeps only seven digits, which is a picosecond at 2 us. Each edge is therefore
 * found as an offset of time from a recent edge, at most nine carrier periods back, and every
 * search starts half a period after the last edge, so no edge is skipped or found twice.

@@ -1,7 +1,7 @@
 .include circuits/tank_buses.spice
 
 .subckt vco vdd vss vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn
-xcore vdd vss outp outn i_vco lc_core
+xcore vdd vss outp outn i_vco tap_pre lc_core
 xcoil outp outn vss coil
 
 * TANK AND ITS BUSES
