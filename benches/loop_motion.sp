@@ -75,7 +75,7 @@ wrdata motion_steps.txt vd vctrl_v ivctrl fb_v
 
 * HELD
 * The oscillator's start kicks its tail gate once the precharge has opened, and the gate relaxes over
-* 12 us. The same start with vctrl held gives that drift alone, which is taken off the stepped run.
+* 14 us. The same start with vctrl held gives that drift alone, which is taken off the stepped run.
 destroy all
 reset
 alter @vmotion[pwl] = [ 0 $vlock_v 1 $vlock_v ]

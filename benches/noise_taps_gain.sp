@@ -33,7 +33,9 @@ xcoil outp outn 0 coil
 xbuses outp outn tank_p tank_n tank_buses
 xtank vdd 0 tank_p tank_n vctrl bank4 bank3 bank2 bank1 bank0 vtap tap_b tank
 xtaps vdd 0 i_tap tap_pre vtap tap_fb tapref
-vpre tap_pre 0 0
+* The precharge is closed for the operating point and the first nanosecond, so that a transient fallback
+* of the operating point cannot leave the tail gate's 14 us filter unsettled.
+vpre tap_pre 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 * TAP STEPS
 * After 60 ns of start-up, nine windows of 70 ns: the odd ones each apply one step, the even ones none,

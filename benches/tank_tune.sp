@@ -43,7 +43,10 @@ xbias vdd 0 pd i_vco i_cp i_amp i_buf i_cmp i_tap bias
 xl_cp i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_amp i_amp i_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xl_cmp i_cmp i_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcore vdd 0 outp outn i_vco 0 lc_core
+* The core's precharge is closed for the operating point and the first nanosecond, so that a transient
+* fallback of the operating point cannot leave the tail gate's 14 us filter unsettled.
+vpre tap_pre 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+xcore vdd 0 outp outn i_vco tap_pre lc_core
 xcoil outp outn 0 coil
 xbuf vdd 0 outp outn i_buf clk_adc clk_div cml2cmos
 cdiv_in clk_div 0 5f

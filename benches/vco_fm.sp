@@ -23,7 +23,9 @@ vctrl vctrl 0 dc 0.97 sin(0.97 0 1meg 0 0 0)
 ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 
 xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn vco
-vpre tap_pre 0 0
+* The precharge is closed for the operating point and the first nanosecond, so that a transient fallback
+* of the operating point cannot leave the tail gate's 14 us filter unsettled.
+vpre tap_pre 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 * BUFFER INPUT LOAD
 cbuf_p outp 0 25f
@@ -75,7 +77,7 @@ end
 * The runs step at 8 ps, 50 steps a carrier cycle. Trap's warping at that step is a fixed scale on
 * frequency, which leaves the lag alone. Each span holds one or two whole modulation periods and
 * a little more, because the fit takes whole periods between the first and last cycle.
-* The start-up kicks the core's tail gate, which relaxes over 12 us, so the carrier still drifts
+* The start-up kicks the core's tail gate, which relaxes over 14 us, so the carrier still drifts
 * when the analysis starts. Run 0 holds vctrl still over the same start-up, and its frequency is
 * subtracted from the modulated runs.
 * A measure keeps only seven digits, which is a picosecond at 2 us. Each edge is therefore

@@ -19,12 +19,13 @@ xmp_mir diode i_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 
 xmn_diode diode diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same cell as the tail
 
 * TAIL GATE FILTER
-* The corner sits near 13 kHz, far below the loop bandwidth, because the carrier moves by about 1.3 MHz
-* per mV on the tail gate and the bias block's and mirror's noise would otherwise pass into the band
-* above the loop. The resistor's 12 us would not settle within the controller's bias wait, so the
-* precharge shorts it while tap_pre is asserted. The mirror's 30 uA then slews the capacitor from
-* power-up in about 0.4 us, which 60 pF would take past the end of the wait at ss.
-xr_filter diode gate_tail vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 800 kOhm, 1.5 nV/rtHz of its own on the gate at 1 MHz
+* The corner sits near 12 kHz with the tail's own gate capacitance, far below the loop bandwidth,
+* because the carrier moves by about 1.3 MHz per mV on the tail gate and the bias block's and mirror's
+* noise would otherwise pass into the band above the loop. The filter's 14 us would not settle within
+* the controller's bias wait, so the precharge shorts the resistor while tap_pre is asserted. The
+* mirror's 30 uA then slews the capacitor from power-up in about 0.4 us. 30 pF was still 17 mV short
+* at the end of the wait at ss.
+xr_filter diode gate_tail vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 800 kOhm, 1.3 nV/rtHz of its own on the gate at 1 MHz
 xc_filter gate_tail vss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ 15 pF
 xm_pre diode pre gate_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt, so that it conducts at 0.8 V at ss and -40 C; no current flows through it once open
 .ends lc_core

@@ -118,8 +118,8 @@ The nets that join the two macros:
    * - ``tap_pre``
      - ``tap_pre``
      - 1
-     - shorts the varactor taps' reference filter while asserted, through the controller's bias settling
-       (and while ``pd`` holds the controller there)
+     - shorts the resistors of the varactor taps' reference filter and of the oscillator's tail gate filter
+       while asserted, through the controller's bias settling (and while ``pd`` holds the controller there)
    * - ``vctrl``
      -
      - 1
@@ -595,9 +595,12 @@ The random jitter is an estimate, not a noise transient, because ngspice's devic
 bench ``noise`` takes the oscillator's impulse sensitivity from 36 charge kicks and each source's density from
 ``.noise``, shapes them by the loop at its own trimmed point, and integrates from 10 kHz to 20 MHz. The
 oscillator's slow noise is taken per group of devices that share one effective sensitivity, and the groups add
-in squares. The varactor taps' reference, filter, follower and ladder are a source of their own. The reference is an assumed
-profile, -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor, and the divider and buffer are edge-rate
-estimates. From the CI of da5fdb3:
+in squares. The tail path's slow noise (the tail device, its mirror and the bias block) goes through the
+carrier's pushing by the tail current, measured in a transient at the locked point, and the same noise through
+the pushing by the tail gate must agree with it within 10 % (the project's row ``tail_pushing``). The varactor
+taps' reference, filter, follower and ladder are a source of their own. The reference is an assumed profile,
+-130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor, and the divider and buffer are edge-rate estimates. From
+the CI of 11fd059:
 
 .. list-table::
    :header-rows: 1
@@ -606,32 +609,36 @@ estimates. From the CI of da5fdb3:
    * - Figure
      - tt
    * - locked code, icp and vctrl
-     - 13, 50, 0.883 V
+     - 13, 50, 0.899 V
    * - oscillator gain
-     - 119.8 MHz/V
+     - 119.6 MHz/V
    * - pump current, UP and DN
      - 486, 498 µA
    * - noise duty of the pump, UP and DN (phase detector overlap)
      - 2.88, 3.01 % (301 ps)
    * - steering nodes' capacitance, src_p and src_n
-     - 0.37, 0.31 pF
+     - 0.41, 0.30 pF
    * - loop crossover and closed-loop -3 dB
      - 1.89, 3.13 MHz
+   * - carrier's pushing by the tail gate and by the tail current
+     - -1.314 MHz/mV, -36.0 MHz/mA
+   * - tail gate's pushing as the estimate applies it, gap (``tail_pushing``, at most 10 %)
+     - 1.270 MHz/mV, 3.4 %
    * - oscillator phase noise at 1 and 10 MHz
-     - -98.8, -137.1 dBc/Hz
+     - -110.8, -137.8 dBc/Hz
    * - oscillator core power, figure of merit at 1 and 10 MHz
-     - 5.30 mW, 159.1 and 177.4 dB
-   * - oscillator's phase noise at 1 MHz by group: tail's mirror in the core, bias block, tail device
-     - 52.6, 44.7, 2.5 %
+     - 5.38 mW, 171.1 and 178.1 dB
+   * - oscillator's phase noise at 1 MHz by group: tail device, tail's mirror in the core, bias block
+     - 76.0, 18.6, 1.1 %
    * - sensitivity rms
      - 0.403
    * - **jitter, 10 kHz to 20 MHz**
-     - **1.036 ps**
-   * - shares of the variance: oscillator, pump, replica by charge sharing, reference, varactor taps, filter
+     - **0.477 ps** (stretch row 1.2 ps met)
+   * - shares of the variance: pump, oscillator, replica by charge sharing, reference, varactor taps, filter
        resistor, divider, buffer
-     - 85.5, 7.9, 2.8, 2.4, 0.9, 0.4, 0.08, 0.006 %
+     - 37.3, 30.0, 14.4, 11.3, 4.5, 2.0, 0.36, 0.03 %
    * - bench CPU
-     - 540 s
+     - 377 s
 
 .. image:: noise_tt.png
    :alt: Phase noise by source at tt
@@ -678,9 +685,6 @@ Every item below is also in ``signoff/pending`` with its figure and reason.
   tt, ss and ff (``vco_tune``), against the plan's 3 % for its buses. The straps and via stacks alone cost
   about 1.2 %, and the rest is the devices' own paths (the varactors' n-well return and gate poly, the bank
   switches' contacts). The start row holds with 20 % margin.
-- The oscillator is 85.5 % of the jitter's variance (1.036 ps), 0.958 ps on its own against the plan's 0.4 ps.
-  With the slow noise taken per group, the tail's mirror in the core and the bias block give 97 % of its phase
-  noise at 1 MHz.
 - 10 mV of reference-rate ripple on vdd gives -43.5 to -44.0 dBc at the oscillator but -32.4 to -38.5 dBc at the
   ADC clock, where the buffer's delay follows the supply. No row reads the spur at the ADC clock.
 - The taps' reference, follower and ladder take 2.19 mW at ff, over the plan's 2 mW (1.74 mW at tt).

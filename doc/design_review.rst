@@ -6,7 +6,8 @@ second reading of the plan raised one more case (R1), which we checked here by s
 the first closed loop from its netlists and short block runs (L1 to L12), and the revised plan once more
 (P1 to P5). Next we reviewed the corners, the drawn tank, the controller and the model from the landed files,
 with short runs at one corner each (T1 to T10), and the revised tank plan once more (Q1 to Q5). The
-controller's timing, the jitter estimate and the datasheet came after that (U1 to U5).
+controller's timing, the jitter estimate and the datasheet came after that (U1 to U5), and a check of the jitter
+estimate against the oscillator's pushing (V1).
 
 Each finding names its failing case, its severity, the fix we took and the test or run that covers it. Where
 that test belongs to a part that is not built yet, the finding names the part and stays in
@@ -496,9 +497,8 @@ of one bench at tt, ss and ff outside that run.
      - ``meas/noise.py`` takes the slow noise per group of one effective sensitivity (each cross-coupled
        device, the tail, the tail's mirror, the bias block, each varactor section, the bank, the taps,
        the coil, the buses and the buffer). Each group's current is weighed by its own node's
-       sensitivity over the cycle, with the tail's sign from an AC probe, and the groups add in squares. The
-       oscillator's share is now 0.958 ps, 97 % of it at 1 MHz from the tail's mirror and the bias block
-       (``oscillator_jitter`` in ``signoff/pending``).
+       sensitivity over the cycle, with the pair's signs from AC probes, and the groups add in squares. The
+       tail path's slow noise goes through the carrier's pushing instead (V1).
      - ``tests/test_noise.py`` (two devices of opposite sensitivity add in squares, one group keeps the closed
        form) and the ``noise`` bench: -98.8 and -137.1 dBc/Hz at 1 and 10 MHz, figure of merit 159.1 dB at
        1 MHz, jitter estimate 1.043 ps (whole run of f43de6a, schematic).
@@ -521,3 +521,9 @@ of one bench at tt, ss and ff outside that run.
        plus three σ within 45 to 55 % at every corner, with a goal on it.
      - ``duty_yield`` on the ``buffer`` bench: mean 50.05, 50.83 and 49.82 % with σ 0.34, 0.49 and 0.23 at tt,
        ss and ff, so 49.0 to 52.3 % within three σ (whole run of f43de6a, schematic).
+   * - V1
+     - The estimate carried two thirds of the tail gate's pushing (0.83 against 1.31 MHz/mV), so jitter read
+       1.04 ps, not 1.51.
+     - serious
+     - Tail path through the measured pushing; its gate filter at 12 kHz, precharged.
+     - ``tail_pushing``, ``jitter``.

@@ -1186,9 +1186,11 @@ Oscillator noise set by the tail's mirror
    With the noise taken per group the oscillator's share of the jitter estimate is 0.958 ps at tt (0.963 ps
    with the taps) against the plan's 0.4 ps. At 1 MHz the tail's mirror gives 52.6 % of the oscillator's
    phase noise, the bias block 44.7 % and the tail device 2.5 %. The jitter row (1.5 ps) and its stretch
-   (1.2 ps) are still met at 1.043 ps (noise bench, tt, schematic). The tail gate's filter (2 kΩ and the diode with
+   (1.2 ps) are still met at 1.043 ps (noise bench, tt, schematic), an estimate that took the tail's pushing
+   too low (Held nodes missed the tail's pushing, below). The tail gate's filter (2 kΩ and the diode with
    60 pF, about 0.6 MHz) passes that noise. A corner far lower would take most of it out, but the tail then
-   settles slowly at power-up and the controller's bias wait has to carry it. That fix is not made yet (``oscillator_jitter`` in ``signoff/pending``).
+   settles slowly at power-up and the controller's bias wait has to carry it. That fix came later (Tail
+   gate's filter passed the bias noise above the loop, below).
 
 Buffer's duty spread from narrow devices
    The slicer's first inverters were drawn on narrow fingers, where the kit's mismatch of the threshold grows
@@ -1300,6 +1302,63 @@ Motion run without an operating point at ff
    with its 10 GΩ shunt and stalled in its transient operating point for over 20 CPU minutes. It is the same
    failure as the ten-cycle check's above, and the motion run now takes the same fix: the transient fallback
    held to 20 ps, a balance check of the tank at the start, and the shunts tried from 10 GΩ down to 100 MΩ.
+
+Oscillator's tail path
+----------------------
+
+Held nodes missed the tail's pushing
+   The jitter estimate took the slow noise of the tail's mirror, the bias block and the tail device through
+   the held tank nodes, weighed by each node's sensitivity. On the tail gate that came to 0.834 MHz/mV, where
+   a 1 mV step of the gate moves the running carrier by 1.314 MHz/mV. The row ``tail_pushing`` read a gap of
+   36.5 % (``signoff sim`` noise at tt on cecb6fa), and the estimate gave 1.036 ps.
+
+   - Cause: holding outp and outn fixes the outputs' common mode and amplitude, which follow a slow change of
+     the tail current and move the devices' capacitance with them. The held nodes carry only the part of the
+     pushing that enters as current into the tank.
+   - Fix: the noise bench measures the carrier's pushing by a 1 mV step of the held tail gate and by 30 µA
+     drawn from the tail node, in one transient at the locked point. The tail path's slow noise is its
+     short-circuit noise current at the tail node times the current pushing, and its white part stays with
+     the held nodes. The same noise through the gate's pushing stays as the row ``tail_pushing``, which the
+     estimate now meets at 3.3 %.
+   - The corrected estimate was 1.510 ps against the 1.5 ps row, with the oscillator at 1.458 ps and
+     -95.1 dBc/Hz at 1 MHz (``signoff sim`` noise at tt on 7d62e7c).
+
+Tail gate's filter passed the bias noise above the loop
+   With 2 kΩ and the diode against 60 pF the tail gate's filter had its corner near 0.6 MHz, so the gate
+   carried 19.3 nV/√Hz at 1 MHz from the bias block and the tail's mirror (7d62e7c). That is the jitter row
+   missed above. The filter now has 800 kΩ and 15 pF, a corner near 12 kHz, and the gate carries 1.4 nV/√Hz
+   at 1 MHz, most of it the resistor's own. The estimate came to 0.477 ps, with the oscillator at 0.261 ps
+   and -110.8 dBc/Hz at 1 MHz (``signoff sim`` noise at tt on 21d8b6a). The tail device's own noise is now
+   most of the oscillator's share.
+
+   The filter would take about 14 µs to settle from power-up. tap_pre, which the controller asserts through
+   its 128 cycles of bias settling, now also closes a low-Vt switch across the resistor, so the gate settles
+   through the diode as before.
+
+Precharge slewed by the mirror
+   The first cut kept 60 pF with 200 kΩ. The mirror's 30 µA takes about 1.6 µs to slew 60 pF to the gate's
+   0.78 V, so at ff the gate was still 65 mV short when tap_pre fell at 1.28 µs and 53 mV short at the first
+   count (``block_tail_gate``, development run). 30 pF with 400 kΩ left 17 mV at ss. With 15 pF the gate is
+   within 0.04 mV at the release and 0.2 mV at the first count at tt, ss, ff and the four crossings, where
+   the switch's charge lands on the gate (development runs and ``make crossings_bench``).
+
+Start-up kick held by the slower filter
+   The oscillator's start kicks the tail gate through the tail's gate-drain capacitance. The old filter let
+   it go within about 260 ns, and the new one holds it over 14 µs, so a bench that starts the oscillator
+   after the precharge has opened runs slightly low. The noise bench's code 13 read 2.3998 GHz against 2.4016 GHz
+   before (21d8b6a against 7d62e7c), and its locked vctrl rose from 0.883 to 0.899 V. The transistor loop
+   at tt now holds tap_pre over its first 300 ns, as the controller holds it while the oscillator starts, and
+   the motion run and the modulation bench already take a held run's drift off their own.
+
+Tail gate left low by the transient operating point
+   The first whole run with the new filter (CI of 11fd059) stopped at ff in the model and loop benches,
+   where the divider's delay run found no feedback edge. That deck's operating point fails Newton at ff,
+   because the dividers' dynamic nodes float, and ngspice's transient fallback ramps the supply over 10 µs.
+   That left the tail gate at 0.658 V against the diode's 0.778 V, and the oscillator did not start at
+   -40 °C. Every transient deck that starts the oscillator from its operating point now holds tap_pre for
+   the operating point and the first nanosecond, as the ten-cycle check and the motion run already did. The
+   ``.noise`` decks keep it low, because there the switch would short the resistor's noise, and their
+   operating points converge directly.
 
 Run time
 --------

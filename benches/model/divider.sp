@@ -37,7 +37,9 @@ vctrl vctrl 0 0.9
 ikick 0 outp pulse(0 200u 0 10p 10p 200p)
 
 xvco vdd 0 vctrl bank4 bank3 bank2 bank1 bank0 i_vco i_tap tap_pre outp outn vco
-vpre tap_pre 0 0
+* The precharge is closed for the operating point and the first nanosecond, so that a transient fallback
+* of the operating point cannot leave the tail gate's 14 us filter unsettled.
+vpre tap_pre 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 * BUFFER, DIVIDER AND ADC INPUT
 xbuf vdd 0 outp outn i_buf clk_adc clk_div cml2cmos

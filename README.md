@@ -117,8 +117,9 @@ settling run's, and the bench prints them as `settle_run_`. A short run of the t
 motion at every corner checks the fitted oscillator that the settling run uses (row `model_motion`): its
 local gain and capacitance on vctrl agree within 2.4 and 1.3 % (CI of ff2f106), and its bias network's pole
 and zero agree at ss (5.2 %) but not at tt and ff, where they lie within about 15 % of each other and the model's fit of them
-is ill-conditioned (`signoff/pending`). The transistor loop at tt starts after 800 ns of free running, so
-that the oscillator's tail filter has settled from its start-up (`doc/failures.rst`). It is one run, which
+is ill-conditioned (`signoff/pending`). The transistor loop at tt starts after 800 ns of free running, with
+tap_pre held over the first 300 ns as the controller holds it while the oscillator starts, so that the tail
+gate's filter has taken the start-up kick through its precharge (`doc/failures.rst`). It is one run, which
 pauses at 700 ns to measure the free-running period and moves the held start along the model's slope. Every
 transistor run ends the 20 judged cycles 1.5 times the model's settling after the first reference edge, so
 that a transistor loop up to that much slower is seen settling whole. A judged window whose first five and
@@ -200,60 +201,82 @@ estimates the random jitter at tt inside the whole run from simulated sensitivit
 devices are silent in transient, so no noise transient is run. The bench first finds its own locked point on
 the extracted tank: the sequencer's band search at vdd/2, the searched code's curve from 0.4 to 1.4 V, and icp
 from the counts at vdd/3 and 2vdd/3. Each code runs 40 ns and is read from 30 ns, because the frequency still
-rises for about 60 ns after start-up. The oscillator's impulse sensitivity comes from 36 charge kicks in one
-transient and its noise from `.noise` at 16 bias points of the cycle, taken per group of devices that
-share one effective sensitivity (each cross-coupled device, the tail, the tail's mirror, the bias block, each
-varactor section, the bank, the taps, the coil, the buses and the buffer). Each group's noise current is
-weighed by its own node's sensitivity over the cycle, with the sign of the tail's path from an AC probe, and
-the groups add in squares, so that two devices of opposite sensitivity neither cancel nor add as one. The pump's noise comes from `.noise` in
-lock, gated by the current pulse through its steering switches in a transient of the phase detector, pump,
-filter and the tank's capacitance. The replica buffer's noise reaches vctrl through the charge of the steering
-nodes at every reference edge, and their capacitance is read at 1 GHz. The varactor taps are a source of
-their own, shaped by the loop like the oscillator's noise. A transient at the locked point steps the
-follower's input by 10 mV and then forces small currents into tap_b, tap_a and tap_d, one at a time, and
-the carrier's gain from each tap is solved from the four sets of moves, each read against the windows on
-either side. Those gains must add up to about minus the oscillator gain, because moving every tap is moving
-vctrl the other way. `.noise` of the bias block, the taps' reference, filter and follower and the whole tank
-with its outputs held then gives each tap's density from 1 kHz to 100 MHz and the carrier's frequency noise
-through those gains, with every device's share. ngspice leaves the body of a res_xhigh_po silent, so the
-filter resistor's thermal noise is added from its heads' noise, scaled by its resistance as read with 10 nA
-forced through it. Both decks reach tap_a and tap_d inside the tank by name, so the drawn tank must keep
-those net names. The divider and buffer enter as edge-rate estimates. The reference is assumed at -130 dBc/Hz at 10 kHz, falling 20 dB a decade to a -150 dBc/Hz
-floor. The loop shapes each source, and the result is integrated from 10 kHz to 20 MHz.
+rises for about 60 ns after start-up.
+
+The oscillator's impulse sensitivity comes from 36 charge kicks in one transient and its noise from `.noise`
+at 16 bias points of the cycle with the tank's outputs held, taken per group of devices that share one
+effective sensitivity (each cross-coupled device, the tail, the tail's mirror, the bias block, each varactor
+section, the bank, the taps, the coil, the buses and the buffer). Each group's noise current is weighed by its
+own node's sensitivity over the cycle, with the pair's signs from AC probes, and the groups add in squares, so
+that two devices of opposite sensitivity neither cancel nor add as one.
+
+Held outputs cannot carry the slow noise of the tail path (the tail device, the tail's mirror and the bias
+block), because a slow change of the tail current moves the outputs' common mode and amplitude and with them
+the devices' capacitance. A transient at the locked point therefore lifts the tail gate, held at its operating
+point through 1 Ω, by 1 mV, and then draws 30 µA more from the tail node, each read against the windows on
+either side. `.noise` with the outputs held at the running common mode gives the tail's short-circuit noise
+current and its gate's noise, by group. The tail path's slow noise is that current times the carrier's pushing
+by the tail current, and its white part stays with the held outputs. The same noise taken through the gate's
+pushing must agree within 10 % at 1 MHz (the project's row `tail_pushing`), which checks the current pushing,
+the tail's transconductance and the `.noise` of both against one another.
+
+The pump's noise comes from `.noise` in lock, gated by the current pulse through its steering switches in a
+transient of the phase detector, pump, filter and the tank's capacitance. The replica buffer's noise reaches
+vctrl through the charge of the steering nodes at every reference edge, and their capacitance is read at
+1 GHz. The varactor taps are a source of their own, shaped by the loop like the oscillator's noise. A transient
+at the locked point steps the follower's input by 10 mV and then forces small currents into tap_b, tap_a and
+tap_d, one at a time, and the carrier's gain from each tap is solved from the four sets of moves, each read
+against the windows on either side. Those gains must add up to about minus the oscillator gain, because moving
+every tap is moving vctrl the other way. `.noise` of the bias block, the taps' reference, filter and follower
+and the whole tank with its outputs held then gives each tap's density from 1 kHz to 100 MHz and the carrier's
+frequency noise through those gains, with every device's share. ngspice leaves the body of a res_xhigh_po
+silent, so the filter resistor's thermal noise is added from its heads' noise, scaled by its resistance as read
+with 10 nA forced through it. Both decks reach tap_a and tap_d inside the tank by name, so the drawn tank must
+keep those net names. The divider and buffer enter as edge-rate estimates. The reference is assumed at
+-130 dBc/Hz at 10 kHz, falling 20 dB a decade to a -150 dBc/Hz floor. The loop shapes each source, and the
+result is integrated from 10 kHz to 20 MHz.
 
 | Figure | tt |
 |---|---|
-| locked code, icp and vctrl | 13, 50, 0.883 V |
-| oscillator gain | 119.8 MHz/V |
+| locked code, icp and vctrl | 13, 50, 0.899 V |
+| oscillator gain | 119.6 MHz/V |
 | pump current, UP and DN | 486, 498 µA |
 | noise duty of the pump, UP and DN (phase detector overlap) | 2.88, 3.01 % (301 ps) |
-| steering nodes' capacitance, src_p and src_n | 0.37, 0.31 pF |
+| steering nodes' capacitance, src_p and src_n | 0.41, 0.30 pF |
 | loop crossover and closed-loop -3 dB | 1.89, 3.13 MHz |
-| oscillator phase noise at 1 and 10 MHz | -98.8, -137.1 dBc/Hz |
-| oscillator core power, figure of merit at 1 and 10 MHz | 5.30 mW, 159.1 and 177.4 dB |
+| carrier's pushing by the tail gate and by the tail current | -1.314 MHz/mV, -36.0 MHz/mA |
+| tail gate's pushing as the estimate applies it, and the gap (`tail_pushing`, at most 10 %) | 1.270 MHz/mV, 3.4 % |
+| tail gate's slow noise at 1 MHz (tail's mirror and bias block) | 1.43 nV/√Hz |
+| oscillator phase noise at 1 and 10 MHz | -110.8, -137.8 dBc/Hz |
+| oscillator core power, figure of merit at 1 and 10 MHz | 5.38 mW, 171.1 and 178.1 dB |
 | sensitivity rms | 0.403 |
-| **jitter, 10 kHz to 20 MHz** | **1.036 ps** |
-| shares of the variance: oscillator, pump, replica by charge sharing, reference, varactor taps, filter resistor, divider, buffer | 85.5, 7.9, 2.8, 2.4, 0.9, 0.4, 0.08, 0.006 % |
-| varactor taps by part: follower, reference, filter, ladder | 0.092, 0.027, 0.022, 0.012 ps |
-| bench CPU | 540 s |
+| **jitter, 10 kHz to 20 MHz** | **0.477 ps** |
+| shares of the variance: pump, oscillator, replica by charge sharing, reference, varactor taps, filter resistor, divider, buffer | 37.3, 30.0, 14.4, 11.3, 4.5, 2.0, 0.36, 0.03 % |
+| oscillator by group: tail device, tail's mirror, bias block, all others | 0.210, 0.138, 0.037, 0.060 ps |
+| varactor taps by part: follower, reference, filter, ladder | 0.094, 0.028, 0.022, 0.013 ps |
+| bench CPU | 377 s |
 
 The oscillator's phase noise by group of devices, as shares of its noise at each offset:
 
 | Group | 1 MHz | 10 MHz |
 |---|---|---|
-| tail's mirror in the core (its input mirror, diode and gate filter) | 52.6 % | 14.6 % |
-| bias block | 44.7 % | 20.3 % |
-| tail device | 2.5 % | 46.7 % |
-| cross-coupled NMOS, each | 0.05 % | 3.2 % |
-| cross-coupled PMOS, each | 0.04 % | 2.5 % |
-| coil | 0.07 % | 4.9 % |
-| bank, varactor sections, taps, buses, buffer | under 0.01 % each | under 0.7 % each |
+| tail device | 76.0 % | 77.9 % |
+| tail's mirror in the core (its input mirror, diode and gate filter) | 18.6 % | 0.87 % |
+| bias block | 1.1 % | 0.04 % |
+| cross-coupled NMOS, each | 0.73 % | 3.7 % |
+| cross-coupled PMOS, each | 0.59 % | 2.9 % |
+| coil | 1.1 % | 5.6 % |
+| bank, varactor sections, taps, buses, buffer | under 0.2 % each | under 0.8 % each |
 
-The figures come from the whole run of da5fdb3 (CI of da5fdb3). The stretch row (1.2 ps) is met too. With
-the slow noise taken per group, the oscillator's share is 0.958 ps, well over the plan's 0.4 ps
-(`signoff/pending`, oscillator_jitter), and the slow noise of the tail's mirror and the bias block sets it
-near 1 MHz. The retuned reset overlap took the pump's share from 9.0 to 7.9 %. The taps' follower is most of
-the taps' share, at 10 nV/√Hz on tap_b at 1 MHz.
+The figures come from the whole run of 11fd059 (CI of 11fd059). The jitter row (1.5 ps) and its stretch
+(1.2 ps) are met, and the oscillator's share (0.261 ps) is within the plan's 0.4 ps. The tail gate's filter
+(800 kΩ and 15 pF, a corner near 12 kHz) keeps the bias block's and the mirror's noise out of the band above
+the loop, so the gate carries 1.4 nV/√Hz at 1 MHz, most of it the filter resistor's own, and the tail
+device's own noise sets the oscillator's. While the controller asserts `tap_pre` through its bias settling, a
+switch shorts that resistor, so the gate settles from power-up through the mirror's diode. The model bench
+reads the gate within 0.0006, 0.024 and 0.0008 mV of its final value when `tap_pre` falls at tt, ss and ff,
+and within 0.17, 0.12 and 0.20 mV at the first count, where the switch's charge has landed. The taps' follower
+is most of the taps' share, at 11 nV/√Hz on tap_b at 1 MHz.
 
 ## Varactor taps
 
