@@ -5,7 +5,7 @@ CONFIG := signoff/pll.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTEST := python3 -m pytest -q -p no:cacheprovider
 
-BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer
+BLOCKS := bias wincmp pump pfd pfd_pump_lpf divider buffer tail_gate
 SWAPS := step1_lpf step2_pfd step3_pump step4_divider
 
 .PHONY: area all lock tune fm blocks swaps unit signoff test behavioural pending clean model fit logic rtl reset mirror replica study crossings crossings_bench layout pex tank buses buses_check bus_rc picture plots flow noise noise_plot start temp spur duty

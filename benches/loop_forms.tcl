@@ -140,11 +140,12 @@ proc settle_run {params code icp vctrl0 tstop} {
 # are judged.
 # SHUNT FOR THE OPERATING POINT
 # One run of a deck that includes check_shunt.spice and quits with code 3 where the shunt gives a wrong
-# start. The shunts are tried from the highest, and the CPU seconds of every try are counted.
+# start. The shunts are tried from the highest, and the CPU seconds of every try are counted. Whether a
+# shunt converges does not follow its value, so the list steps by about three.
 proc shunted_run {deck stem vlock} {
     global root
     set seconds 0
-    foreach shunt {1e10 1e9 1e8} {
+    foreach shunt {1e10 3e9 1e9 3e8 1e8} {
         set stream [open check_shunt.spice w]
         puts $stream ".option rshunt=$shunt"
         close $stream

@@ -1360,6 +1360,14 @@ Tail gate left low by the transient operating point
    ``.noise`` decks keep it low, because there the switch would short the resistor's noise, and their
    operating points converge directly.
 
+Ten-cycle check without an operating point at ff, again
+   The same run's ten-cycle check at ff found no operating point at its locked vctrl of 0.924 V with any of
+   the 10 GΩ, 1 GΩ and 100 MΩ shunts. Its locked vctrl had moved up from 0.910 V with the held start-up kick,
+   and whether a shunt converges does not follow its value: at 0.924 V the old core failed with 10 and 1 GΩ
+   and converged with 100 MΩ, and the new core converged with 3 GΩ, 300 and 200 MΩ but not with 10 GΩ,
+   1 GΩ, 500 or 100 MΩ (development runs under the run's own ngspice settings). The bench now tries 10 GΩ, 3 GΩ, 1 GΩ, 300 MΩ
+   and 100 MΩ in turn, for the motion run too.
+
 Run time
 --------
 

@@ -125,7 +125,7 @@ transistor run ends the 20 judged cycles 1.5 times the model's settling after th
 that a transistor loop up to that much slower is seen settling whole. A judged window whose first five and
 last five offsets differ by more than 1 ps still drifts, and the bench then gives no lock figure, so the lock
 rows fail. Where the ten-cycle check or the motion run finds no operating point with its 10 GΩ shunt from
-every node, the bench tries 1 GΩ and then 100 MΩ, and prints the shunt it used.
+every node, the bench tries 3 GΩ, 1 GΩ, 300 MΩ and 100 MΩ in turn, and prints the shunt it used.
 
 The plots come from the same run: every code's tuning curve at tt on the extracted tank and vctrl through the
 lock transient of the transistor loop at tt against the model (`make plots`, `doc/plots.py`), and the phase
