@@ -11,7 +11,7 @@ Every figure below names its source and the run that made it. "Extracted" means 
 netlist (capacitance only, parallel fingers merged) with the schematics of the other blocks, "schematic" the
 transistor schematics alone, "model" the behavioural loop fitted to block benches at the same corner, and
 "flow" the controller's routed layout from the stock OpenROAD flow. Unless a row says otherwise, the figures
-come from the whole run of commit da5fdb3 (``.ci/run`` on a clean clone, "CI of da5fdb3"). The corners are tt
+come from the whole run of commit 41e6bbd (``.ci/run`` on a clean clone, "CI of 41e6bbd"). The corners are tt
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high, coil Q 10) and ff (1.89 V, -40 °C,
 resistors and capacitors low, coil Q 12).
 
@@ -168,19 +168,19 @@ macro's supply is read in the loop bench, and the controller's from the flow's e
      - ff
      - Source
    * - ``vdd`` of ``pll``, current and power
-     - 8.25 mA, 14.85 mW
-     - 7.48 mA, 12.78 mW
-     - 9.33 mA, 17.63 mW
+     - 8.24 mA, 14.84 mW
+     - 7.50 mA, 12.81 mW
+     - 9.39 mA, 17.74 mW
      - extracted tank, ``loop``
    * - ``vccd1`` of ``pll_ctrl``, power
-     - 4.99 mW
+     - 5.24 mW
      -
      -
      - flow, OpenROAD's estimate at the typical library with both clocks at 100 MHz, inputs held and every
        other net toggling once in ten cycles
 
 Only the typical figure of the controller is estimated. The specification's power row (at most 36 mW at tt,
-buffer included) is held on the analog macro alone, and the two together take 19.8 mW at tt.
+buffer included) is held on the analog macro alone, and the two together take 20.1 mW at tt.
 
 Power by block of the analog macro:
 
@@ -202,33 +202,33 @@ current is drawn through the feed of the block it biases. The blocks add up to t
      - 0.027, 0.046
      - 0.034, 0.065
    * - oscillator core with tank and the taps' reference, follower and ladder
-     - 3.905, 7.030
-     - 3.456, 5.909
-     - 4.573, 8.644
+     - 3.900, 7.020
+     - 3.473, 5.938
+     - 4.618, 8.728
    * - buffer with the ADC load
      - 2.604, 4.688
      - 2.471, 4.225
-     - 2.758, 5.214
+     - 2.758, 5.213
    * - dividers
      - 0.143, 0.257
-     - 0.140, 0.238
+     - 0.139, 0.239
      - 0.147, 0.277
    * - phase detector
      - 0.095, 0.171
-     - 0.090, 0.153
+     - 0.090, 0.154
      - 0.098, 0.185
    * - pump with replica buffer
      - 1.439, 2.591
      - 1.259, 2.153
-     - 1.684, 3.182
+     - 1.696, 3.206
    * - comparators
      - 0.033, 0.060
      - 0.035, 0.059
-     - 0.035, 0.065
+     - 0.034, 0.065
    * - total
-     - 8.25, 14.85
-     - 7.48, 12.78
-     - 9.33, 17.63
+     - 8.24, 14.84
+     - 7.50, 12.81
+     - 9.39, 17.74
 
 Registers
 ---------
@@ -354,38 +354,38 @@ Performance
      - Source and bench
    * - tune_low
      - ≤ 2.34 GHz
-     - 2.097
+     - 2.096
      - 2.004
-     - 2.167
+     - 2.165
      - extracted tank, ``vco_tune``
    * - tune_high
      - ≥ 2.46 GHz
-     - 2.700
-     - 2.648
-     - 2.725
+     - 2.698
+     - 2.647
+     - 2.724
      - extracted tank, ``vco_tune``
    * - code_overlap
      - ≥ 20 %
      - 85.9
      - 82.3
-     - 87.5
+     - 87.4
      - extracted tank, ``vco_tune``
    * - start
      - ≥ 0.3 V
-     - 0.559
+     - 0.561
      - 0.360
-     - 0.733
+     - 0.735
      - extracted tank, ``vco_start``
    * - temp_vctrl_low, temp_vctrl_high
      - 0.4 to 1.4 V
-     - 0.659, 1.223
-     - 0.651, 1.181
-     - 0.739, 1.154
+     - 0.679, 1.230
+     - 0.658, 1.186
+     - 0.756, 1.157
      - extracted tank, ``vco_temp``
    * - ref_spur, 5 samples
      - ≤ -42 dBc
-     - -73.0
-     - -74.1
+     - -72.8
+     - -74.0
      - -72.0
      - extracted tank, ``pump`` (worst sample, code by the band search)
    * - duty, 10 samples
@@ -396,33 +396,33 @@ Performance
      - schematic, ``buffer`` (driven at the extracted tank's amplitudes)
    * - lock_typical, lock_corners
      - ≤ 5 ps
-     - 0.294
-     - 0.069
-     - 0.052
+     - 0.274
+     - 0.317
+     - 0.291
      - extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (``loop``)
    * - power
      - ≤ 36 mW
-     - 14.9
+     - 14.8
      -
      -
      - extracted tank, ``loop``, last 200 ns in lock
    * - bandwidth_low
      - ≥ 1 MHz
-     - 1.169
-     - 1.132
-     - 1.262
+     - 1.191
+     - 1.131
+     - 1.283
      - model of the extracted tank, ``model``
    * - bandwidth_high
      - ≤ 4 MHz
-     - 2.37
-     - 2.46
-     - 2.28
+     - 2.35
+     - 2.45
+     - 2.27
      - model, ``model``
    * - phase_margin
      - ≥ 50°
-     - 54.2
-     - 52.6
-     - 55.3
+     - 54.4
+     - 52.7
+     - 55.4
      - model, ``model``
    * - temp_ramp
      - 0 slips
@@ -432,19 +432,19 @@ Performance
      - model, ``model``
    * - model_settling
      - ≤ 20 %
-     - 5.4
-     - 8.7
-     - 5.6
+     - 6.3
+     - 7.1
+     - 3.3
      - model against transistors, ``loop`` (settling run at ss and ff)
    * - model_overshoot
      - ≤ 20 %
-     - 9.3
-     - 3.7
-     - 2.1
+     - 6.1
+     - 3.8
+     - 2.4
      - model against transistors, ``loop`` (settling run at ss and ff)
    * - jitter (stretch ≤ 1.2 ps)
      - ≤ 1.5 ps
-     - 1.036
+     - 0.476
      -
      -
      - estimate from sensitivities and ``.noise``, extracted tank, ``noise``
@@ -493,7 +493,7 @@ The project holds bounds of its own from the design review and the pump's mirror
      - Source and bench
    * - oxide (largest voltage across a gate oxide of tank or core)
      - ≤ 1.98 V
-     - 1.836
+     - 1.837
      - 1.752
      - 1.925
      - extracted tank, ``vco_tune``
@@ -501,20 +501,20 @@ The project holds bounds of its own from the design review and the pump's mirror
        temperature extremes)
      - 0.5 to 1.3
      - 0.80, 1.17
-     - 0.78, 1.24
-     - 0.84, 1.14
+     - 0.78, 1.23
+     - 0.83, 1.13
      - extracted tank, ``vco_tune``
    * - supply_spur (10 mV at 100 MHz on vdd, worst of 5 samples)
      - ≤ -42 dBc
-     - -43.5
-     - -44.0
-     - -43.6
+     - -43.3
+     - -43.9
+     - -43.3
      - extracted tank, ``pump``
    * - model_motion (fitted oscillator against the transistor oscillator in motion)
      - ≤ 10 %
-     - **70.7**
-     - 5.2
-     - **78.6**
+     - **73.8**
+     - 5.5
+     - **71.4**
      - model against transistors, ``loop`` (open)
    * - replica_margin (pump's replica buffer)
      - ≥ 60°
@@ -538,13 +538,13 @@ The project holds bounds of its own from the design review and the pump's mirror
      - 0.85 to 1.15
      - 1.00 to 1.02
      - 1.08 to 1.10
-     - 0.91 to 0.97
+     - 0.89 to 0.98
      - schematic PFD and pump on the extracted tank's capacitance, ``pump``
    * - bank_settled (largest departure of a bank switch node while the tuning bench reads it)
      - ≤ 20 mV
-     - 13.6
-     - 11.8
-     - 12.5
+     - 13.3
+     - 12.0
+     - 12.1
      - extracted tank, ``vco_tune``
    * - duty_yield (the ten duty samples' mean less and plus three σ)
      - 45 to 55 %
@@ -552,12 +552,19 @@ The project holds bounds of its own from the design review and the pump's mirror
      - 49.4 to 52.3
      - 49.1 to 50.5
      - schematic, ``buffer``
+   * - tail_pushing (the jitter estimate's tail-gate sensitivity against the carrier's pushing by a 1 mV gate
+       step, at 1 MHz)
+     - ≤ 10 %
+     - 3.3
+     -
+     -
+     - estimate, extracted tank, ``noise``
 
 Loop dynamics
 ~~~~~~~~~~~~~
 
 The rows define bandwidth as the open-loop unity-gain frequency. The closed-loop -3 dB bandwidth is larger,
-and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of da5fdb3).
+and both are given here over the locked vctrl range 0.4 to 1.4 V after trim, from the model (CI of 41e6bbd).
 The lowest bandwidth lies at 1.4 V on the code trimmed at -40 °C and run at 125 °C, and the lowest margin at
 0.4 to 0.5 V on the code trimmed at 125 °C and run at -40 °C.
 
@@ -569,23 +576,23 @@ The lowest bandwidth lies at 1.4 V on the code trimmed at -40 °C and run at 125
      - ss
      - ff
    * - open-loop crossover, lowest and highest (rows ``bandwidth_low`` and ``bandwidth_high``)
-     - 1.169, 2.37 MHz
-     - 1.132, 2.46 MHz
-     - 1.262, 2.28 MHz
+     - 1.191, 2.35 MHz
+     - 1.131, 2.45 MHz
+     - 1.283, 2.27 MHz
    * - closed-loop -3 dB bandwidth, lowest and highest
-     - 1.75, 4.16 MHz
-     - 1.68, 4.32 MHz
-     - 1.90, 3.95 MHz
+     - 1.78, 4.13 MHz
+     - 1.68, 4.30 MHz
+     - 1.94, 3.92 MHz
    * - phase margin, lowest
-     - 54.2°
-     - 52.6°
-     - 55.3°
+     - 54.4°
+     - 52.7°
+     - 55.4°
    * - local gain over the chord of the locked code, corner and both temperature extremes
      - 0.80 to 1.17
-     - 0.78 to 1.24
-     - 0.84 to 1.14
+     - 0.78 to 1.23
+     - 0.83 to 1.13
 
-At the trimmed point of tt's noise bench (code 13, icp 50, vctrl 0.883 V) the crossover is 1.89 MHz and the
+At the trimmed point of tt's noise bench (code 13, icp 50, vctrl 0.897 V) the crossover is 1.89 MHz and the
 closed-loop -3 dB bandwidth 3.13 MHz.
 
 Jitter
@@ -600,7 +607,7 @@ carrier's pushing by the tail current, measured in a transient at the locked poi
 the pushing by the tail gate must agree with it within 10 % (the project's row ``tail_pushing``). The varactor
 taps' reference, filter, follower and ladder are a source of their own. The reference is an assumed profile,
 -130 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor, and the divider and buffer are edge-rate estimates. From
-the CI of 11fd059:
+the CI of 41e6bbd:
 
 .. list-table::
    :header-rows: 1
@@ -609,7 +616,7 @@ the CI of 11fd059:
    * - Figure
      - tt
    * - locked code, icp and vctrl
-     - 13, 50, 0.899 V
+     - 13, 50, 0.897 V
    * - oscillator gain
      - 119.6 MHz/V
    * - pump current, UP and DN
@@ -621,24 +628,24 @@ the CI of 11fd059:
    * - loop crossover and closed-loop -3 dB
      - 1.89, 3.13 MHz
    * - carrier's pushing by the tail gate and by the tail current
-     - -1.314 MHz/mV, -36.0 MHz/mA
+     - -1.312 MHz/mV, -36.0 MHz/mA
    * - tail gate's pushing as the estimate applies it, gap (``tail_pushing``, at most 10 %)
-     - 1.270 MHz/mV, 3.4 %
+     - 1.268 MHz/mV, 3.3 %
    * - oscillator phase noise at 1 and 10 MHz
      - -110.8, -137.8 dBc/Hz
    * - oscillator core power, figure of merit at 1 and 10 MHz
-     - 5.38 mW, 171.1 and 178.1 dB
+     - 5.37 mW, 171.1 and 178.1 dB
    * - oscillator's phase noise at 1 MHz by group: tail device, tail's mirror in the core, bias block
      - 76.0, 18.6, 1.1 %
    * - sensitivity rms
-     - 0.403
+     - 0.402
    * - **jitter, 10 kHz to 20 MHz**
-     - **0.477 ps** (stretch row 1.2 ps met)
+     - **0.476 ps** (stretch row 1.2 ps met)
    * - shares of the variance: pump, oscillator, replica by charge sharing, reference, varactor taps, filter
        resistor, divider, buffer
-     - 37.3, 30.0, 14.4, 11.3, 4.5, 2.0, 0.36, 0.03 %
+     - 37.4, 30.1, 14.3, 11.4, 4.5, 2.0, 0.36, 0.03 %
    * - bench CPU
-     - 377 s
+     - 374 s
 
 .. image:: noise_tt.png
    :alt: Phase noise by source at tt
@@ -660,36 +667,36 @@ Area
      - flow, routed on sky130hd
    * - bias, core, taps' reference and follower, buffer, dividers, phase detector, pump, filter, comparators
        (not drawn)
-     - about 149,000 µm² (74,361 µm² of device footprints, doubled for wiring and spacing)
+     - about 106,000 µm² (52,845 µm² of device footprints, doubled for wiring and spacing)
      - estimate from the schematics' devices (``make area``), not a layout
    * - coil
      - not counted
      - a pi model outside the drawn tank
 
 The estimate's doubling is an assumption. The drawn tank covers 3.3 times its own device footprints
-(28,320 µm²), because its bias columns, ladder and decoupling sit in a band beside the straps. The core's tail
-filter (30,000 µm² of MIM for its 60 pF, sized against the oscillator's start-up drift) and the loop filter's
-capacitors (42,600 µm² estimated) are the largest of the blocks not drawn. All areas are from the CI of
-ff2f106 and ``make area`` on the commit after it, which adds the taps' reference to the estimate.
+(28,320 µm²), because its bias columns, ladder and decoupling sit in a band beside the straps. The loop
+filter's capacitors (42,600 µm² estimated) are the largest of the blocks not drawn, and the core's tail gate
+filter takes 7,500 µm² of MIM for its 15 pF. The tank's area is from the CI of ff2f106, the controller's from
+the CI of 41e6bbd, and the estimate from ``make area`` on 41e6bbd.
 
 Not met or not built
 --------------------
 
 Every item below is also in ``signoff/pending`` with its figure and reason.
 
-- The project's ``model_motion`` row is missed at tt and ff (70.7 and 78.6 %, 5.2 % at ss). The fitted
-  oscillator's local gain and capacitance on vctrl match the transistors in motion within 2.4 and 1.3 %, but
+- The project's ``model_motion`` row is missed at tt and ff (73.8 and 71.4 %, 5.5 % at ss). The fitted
+  oscillator's local gain and capacitance on vctrl match the transistors in motion within 2.6 and 1.3 %, but
   its bias network's pole and zero do not where they lie within about 15 % of each other, so the fit of each
   is ill-conditioned. Their difference, which sets the lag at the loop's crossover, differs by under 0.4°.
-- The tank's carried series resistance costs 10.8, 14.3 and 8.05 % of the tank-and-coil Q at the locked code at
+- The tank's carried series resistance costs 10.8, 14.3 and 8.02 % of the tank-and-coil Q at the locked code at
   tt, ss and ff (``vco_tune``), against the plan's 3 % for its buses. The straps and via stacks alone cost
   about 1.2 %, and the rest is the devices' own paths (the varactors' n-well return and gate poly, the bank
   switches' contacts). The start row holds with 20 % margin.
-- 10 mV of reference-rate ripple on vdd gives -43.5 to -44.0 dBc at the oscillator but -32.4 to -38.5 dBc at the
+- 10 mV of reference-rate ripple on vdd gives -43.3 to -43.9 dBc at the oscillator but -32.5 to -38.3 dBc at the
   ADC clock, where the buffer's delay follows the supply. No row reads the spur at the ADC clock.
 - The taps' reference, follower and ladder take 2.19 mW at ff, over the plan's 2 mW (1.74 mW at tt).
 - The locked code's local gain is within the plan's band of 0.5 to 1.3 of the chord at every corner and
-  temperature extreme, but misses its aim of 0.8 to 1.2 at ss (0.78 to 1.24).
+  temperature extreme, but misses its aim of 0.8 to 1.2 at ss (0.78 to 1.23).
 - The phase detector's reset overlap is 296 to 315, 347 to 371 and 249 to 262 ps at tt, ss and ff, over the
   plan's aim of 150 to 250 ps. It is the shortest that holds the pump's gain near lock within 15 % of Icp at
   ss, and the crossings are not rerun on the retuned PFD and pump (design review T3).

@@ -1348,7 +1348,10 @@ Start-up kick held by the slower filter
    after the precharge has opened runs slightly low. The noise bench's code 13 read 2.3998 GHz against 2.4016 GHz
    before (21d8b6a against 7d62e7c), and its locked vctrl rose from 0.883 to 0.899 V. The transistor loop
    at tt now holds tap_pre over its first 300 ns, as the controller holds it while the oscillator starts, and
-   the motion run and the modulation bench already take a held run's drift off their own.
+   the motion run and the modulation bench already take a held run's drift off their own. The fitted
+   oscillator comes from decks that keep the kick, so the model settles about 15 mV above the transistor loop
+   in vctrl (0.908 against 0.893 V at tt, CI of 41e6bbd). The loop bench starts both the same step from their
+   own lock, so the comparison rows do not see the offset.
 
 Tail gate left low by the transient operating point
    The first whole run with the new filter (CI of 11fd059) stopped at ff in the model and loop benches,

@@ -24,7 +24,7 @@ measured oscillator gain, releases the loop and watches its lock. The datasheet 
 ## Results
 
 Every figure below comes from one whole `signoff run` of `signoff/pll.toml` by `.ci/run` on a clean clone of
-commit da5fdb3 (CI of da5fdb3). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
+commit 41e6bbd (CI of 41e6bbd). The PLL's benches simulate the drawn tank's extracted netlist (Magic's extraction,
 capacitance only, with its parallel fingers merged by `make pex`) with its series resistance computed from the
 layout (`circuits/tank_buses.spice`, see Tank layout), and the schematics of the other blocks, or the model
 fitted to them. signoff labels these figures `schematic` because the other blocks have no layout. That run
@@ -33,22 +33,22 @@ reasons.
 
 | Row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| tune_low | ≤ 2.34 GHz | 2.097 | 2.004 | 2.167 | extracted tank, `vco_tune` |
-| tune_high | ≥ 2.46 GHz | 2.700 | 2.648 | 2.725 | extracted tank, `vco_tune` |
-| code_overlap | ≥ 20 % | 85.9 | 82.3 | 87.5 | extracted tank, `vco_tune` |
-| start, smallest over -40 and 125 °C | ≥ 0.3 V | 0.559 | 0.360 | 0.733 | extracted tank, `vco_start` |
-| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.659, 1.223 | 0.651, 1.181 | 0.739, 1.154 | extracted tank, `vco_temp` |
-| ref_spur, 5 samples | ≤ -42 dBc | -73.0 | -74.1 | -72.0 | extracted tank, `pump` (worst sample, code by the band search) |
+| tune_low | ≤ 2.34 GHz | 2.096 | 2.004 | 2.165 | extracted tank, `vco_tune` |
+| tune_high | ≥ 2.46 GHz | 2.698 | 2.647 | 2.724 | extracted tank, `vco_tune` |
+| code_overlap | ≥ 20 % | 85.9 | 82.3 | 87.4 | extracted tank, `vco_tune` |
+| start, smallest over -40 and 125 °C | ≥ 0.3 V | 0.561 | 0.360 | 0.735 | extracted tank, `vco_start` |
+| temp_vctrl_low, temp_vctrl_high | 0.4 to 1.4 V | 0.679, 1.230 | 0.658, 1.186 | 0.756, 1.157 | extracted tank, `vco_temp` |
+| ref_spur, 5 samples | ≤ -42 dBc | -72.8 | -74.0 | -72.0 | extracted tank, `pump` (worst sample, code by the band search) |
 | duty, 10 samples | 45 to 55 % | 49.5 to 50.6 | 50.1 to 51.6 | 49.5 to 50.2 | schematic, `buffer` (driven at the extracted tank's amplitudes) |
-| lock_typical, lock_corners | ≤ 5 ps | 0.294 | 0.069 | 0.052 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
-| power | ≤ 36 mW | 14.9 |  |  | extracted tank, `loop`, last 200 ns in lock |
-| bandwidth_low | ≥ 1 MHz | 1.169 | 1.132 | 1.262 | model of the extracted tank, `model` |
-| bandwidth_high | ≤ 4 MHz | 2.37 | 2.46 | 2.28 | model, `model` |
-| phase_margin | ≥ 50° | 54.2 | 52.6 | 55.3 | model, `model` |
+| lock_typical, lock_corners | ≤ 5 ps | 0.274 | 0.317 | 0.291 | extracted tank: whole loop at tt, settling run of the two-run form at ss and ff (`loop`) |
+| power | ≤ 36 mW | 14.8 |  |  | extracted tank, `loop`, last 200 ns in lock |
+| bandwidth_low | ≥ 1 MHz | 1.191 | 1.131 | 1.283 | model of the extracted tank, `model` |
+| bandwidth_high | ≤ 4 MHz | 2.35 | 2.45 | 2.27 | model, `model` |
+| phase_margin | ≥ 50° | 54.4 | 52.7 | 55.4 | model, `model` |
 | temp_ramp | 0 slips | 0 | 0 | 0 | model, `model` |
-| model_settling | ≤ 20 % | 5.4 | 8.7 | 5.6 | model against transistors, `loop` |
-| model_overshoot | ≤ 20 % | 9.3 | 3.7 | 2.1 | model against transistors, `loop` |
-| jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 1.036 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
+| model_settling | ≤ 20 % | 6.3 | 7.1 | 3.3 | model against transistors, `loop` |
+| model_overshoot | ≤ 20 % | 6.1 | 3.8 | 2.4 | model against transistors, `loop` |
+| jitter (stretch ≤ 1.2 ps) | ≤ 1.5 ps | 0.476 |  |  | estimate from sensitivities and `.noise`, extracted tank, `noise` |
 | logic_bench | 0 failures | 0 |  |  | model at tt and RTL, `logic` |
 | logic_reset | 0 unknown | 0 |  |  | RTL in Icarus, `logic_reset` |
 | flow_setup | ≥ 0 ns | 0.89 |  |  | routed controller, worst of its slow and fast corners, `flow` |
@@ -59,51 +59,52 @@ The project holds bounds of its own from the design review as rows, each with a 
 
 | Own row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.836 | 1.752 | 1.925 | extracted tank, `vco_tune` |
-| gain_ratio_low, gain_ratio_high (local gain over the chord of the locked code, corner and both temperature extremes) | 0.5 to 1.3 | 0.80, 1.17 | 0.78, 1.24 | 0.84, 1.14 | extracted tank, `vco_tune` |
-| supply_spur (10 mV at 100 MHz on vdd, worst of 5 samples) | ≤ -42 dBc | -43.5 | -44.0 | -43.6 | extracted tank, `pump` |
-| pump_gain_near_lock (charge per unit of phase error near lock over Icp, 5 samples) | 0.85 to 1.15 | 1.00 to 1.02 | 1.08 to 1.10 | 0.91 to 0.97 | schematic PFD and pump on the extracted tank's capacitance, `pump` |
-| model_motion (fitted oscillator against the transistor oscillator in motion) | ≤ 10 % | **70.7** | 5.2 | **78.6** | model against transistors, `loop` (open) |
+| oxide (largest voltage across a gate oxide of tank or core) | ≤ 1.98 V | 1.837 | 1.752 | 1.925 | extracted tank, `vco_tune` |
+| gain_ratio_low, gain_ratio_high (local gain over the chord of the locked code, corner and both temperature extremes) | 0.5 to 1.3 | 0.80, 1.17 | 0.78, 1.23 | 0.83, 1.13 | extracted tank, `vco_tune` |
+| supply_spur (10 mV at 100 MHz on vdd, worst of 5 samples) | ≤ -42 dBc | -43.3 | -43.9 | -43.3 | extracted tank, `pump` |
+| pump_gain_near_lock (charge per unit of phase error near lock over Icp, 5 samples) | 0.85 to 1.15 | 1.00 to 1.02 | 1.08 to 1.10 | 0.89 to 0.98 | schematic PFD and pump on the extracted tank's capacitance, `pump` |
+| model_motion (fitted oscillator against the transistor oscillator in motion) | ≤ 10 % | **73.8** | 5.5 | **71.4** | model against transistors, `loop` (open) |
 | replica_margin (pump's replica buffer) | ≥ 60° | 77.7 | 76.4 | 78.0 | schematic, AC run in `model` |
 | buffer_clock (smallest input a side that clocks rail to rail) | ≤ 0.15 V | 0.10 | 0.10 | 0.10 | schematic, `block_buffer` |
 | pump_mirror (pump's UP and DN outputs against code times the unit current) | ≤ 10 % | 3.97 | 5.58 | 4.26 | schematic, `pump_mirror` |
-| bank_settled (largest departure of a bank switch node while the tuning bench reads it) | ≤ 20 mV | 13.6 | 11.8 | 12.5 | extracted tank, `vco_tune` |
+| bank_settled (largest departure of a bank switch node while the tuning bench reads it) | ≤ 20 mV | 13.3 | 12.0 | 12.1 | extracted tank, `vco_tune` |
 | duty_yield (the ten duty samples' mean less and plus three σ) | 45 to 55 % | 49.0 to 51.1 | 49.4 to 52.3 | 49.1 to 50.5 | schematic, `buffer` |
+| tail_pushing (the jitter estimate's tail-gate sensitivity against the carrier's pushing by a 1 mV gate step, at 1 MHz) | ≤ 10 % | 3.3 |  |  | estimate, extracted tank, `noise` |
 
 The whole run also plants four faults, each a patch in `tests/faults/` that signoff applies to a copy of the
-project, and each must fail the row it names. All four failed their rows in the CI of da5fdb3:
+project, and each must fail the row it names. All four failed their rows in the CI of 41e6bbd:
 
 | Fault | Slip | Row that fails |
 |---|---|---|
 | logic_search_slip | the band search keeps a trial bank bit when the count is low | `logic_bench` |
 | pump_unit_mirror | the pump's reference diode drawn at half a unit, so every leg copies twice its current | `pump_mirror` |
-| pump_unit_mirror_margin | the same patch, judged on the fitted loop | `phase_margin`: 42.3, 39.2 and 46.0° at tt, ss and ff against 50° |
+| pump_unit_mirror_margin | the same patch, judged on the fitted loop | `phase_margin`: 42.5, 39.3 and 46.2° at tt, ss and ff against 50° |
 | buffer_feedback_short | the buffer's feedback resistor drawn a tenth of its length | `buffer_clock` |
 
 Beside the rows the benches print, in the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| bank code and icp chosen by the cold start at -40 °C | 14, 48 | 11, 47 | 16, 49 | `model` |
-| bank code and icp chosen by the cold start at 125 °C | 12, 53 | 9, 51 | 15, 54 | `model` |
-| cold start from reset to `locked`, longest | 255.2 µs | 255.3 µs | 255.2 µs | `model` |
+| bank code and icp chosen by the cold start at -40 °C | 14, 49 | 11, 47 | 16, 50 | `model` |
+| bank code and icp chosen by the cold start at 125 °C | 11, 52 | 9, 51 | 15, 54 | `model` |
+| cold start from reset to `locked`, longest | 255.2 µs | 255.2 µs | 255.3 µs | `model` |
 | where the lowest bandwidth and the lowest margin lie | 1.4 V, trimmed at -40 °C and run at 125 °C; 0.5 V, trimmed at 125 °C and run at -40 °C | the same | the same, the margin at 0.4 V | `model` |
-| worst margin, per-cycle model | 58.2° | 56.7° | 58.9° | `model` |
-| closed-loop -3 dB bandwidth, lowest and highest | 1.75, 4.16 MHz | 1.68, 4.32 MHz | 1.90, 3.95 MHz | `model` |
-| local gain over the chord, 0.4 to 1.4 V, every fully swept code | 0.85 to 1.17 | 0.69 to 1.33 | 0.91 to 1.17 | `vco_tune` |
-| smallest start amplitude at -40 and at 125 °C | 0.738, 0.559 V | 0.483, 0.360 V | 0.960, 0.733 V | `vco_start` |
-| tank and coil Q at the locked code, without and with the tank's series resistance | 7.86, 7.01 (code 13) | 7.18, 6.16 (code 9) | 8.63, 7.93 (code 16) | `vco_tune` |
-| supply pushing within 1 ns of a step, and static | -68, -32 MHz/V | -51, -17 MHz/V | -68, -44 MHz/V | `vco_tune` |
-| capacitance on vctrl at 0.9 V | 4.28 pF | 4.18 pF | 4.39 pF | `vco_tune` |
-| bank code by the band search, 5 samples | 14, 13, 13, 12, 14 | 9, 9, 9, 8, 9 | 17, 17, 17, 15, 18 | `pump` |
-| bank code and icp by the controller's rules, transistor run's locked vctrl | 13, 50, 0.892 V (27 °C) | 9, 51, 0.908 V (125 °C) | 16, 49, 0.910 V (-40 °C) | `loop` |
-| settling, model and transistors (settling run at ss and ff) | 1550, 1470 ns | 2130, 1960 ns | 940, 890 ns | `loop` |
-| overshoot, model and transistors (settling run at ss and ff) | 49.3, 45.1 % | 57.8, 60.0 % | 47.6, 48.6 % | `loop` |
-| judged window's drift, first five offsets against the last five | 0.33 ps | 0.044 ps | 0.029 ps | `loop` |
+| worst margin, per-cycle model | 58.3° | 56.8° | 59.0° | `model` |
+| closed-loop -3 dB bandwidth, lowest and highest | 1.78, 4.13 MHz | 1.68, 4.30 MHz | 1.94, 3.92 MHz | `model` |
+| local gain over the chord, 0.4 to 1.4 V, every fully swept code | 0.89 to 1.16 | 0.73 to 1.20 | 0.90 to 1.16 | `vco_tune` |
+| smallest start amplitude at -40 and at 125 °C | 0.749, 0.561 V | 0.489, 0.360 V | 0.969, 0.735 V | `vco_start` |
+| tank and coil Q at the locked code, without and with the tank's series resistance | 7.85, 7.01 (code 13) | 7.18, 6.15 (code 9) | 8.61, 7.92 (code 16) | `vco_tune` |
+| supply pushing within 1 ns of a step, and static | -73, -33 MHz/V | -53, -17 MHz/V | -76, -42 MHz/V | `vco_tune` |
+| capacitance on vctrl at 0.9 V | 4.27 pF | 4.18 pF | 4.59 pF | `vco_tune` |
+| bank code by the band search, 5 samples | 14, 13, 13, 12, 14 | 9, 9, 9, 8, 9 | 17, 17, 16, 15, 18 | `pump` |
+| bank code and icp by the controller's rules, transistor run's locked vctrl | 13, 50, 0.893 V (27 °C) | 9, 51, 0.908 V (125 °C) | 16, 50, 0.924 V (-40 °C) | `loop` |
+| settling, model and transistors (settling run at ss and ff) | 1530, 1440 ns | 2110, 1970 ns | 930, 900 ns | `loop` |
+| overshoot, model and transistors (settling run at ss and ff) | 49.2, 46.4 % | 57.7, 60.0 % | 48.2, 49.3 % | `loop` |
+| judged window's drift, first five offsets against the last five | 0.061 ps | 0.22 ps | 0.24 ps | `loop` |
 | reset overlap of the PFD at aligned edges, 5 samples | 296 to 315 ps | 347 to 371 ps | 249 to 262 ps | `pump` |
-| ten transistor cycles' vctrl correction against the model's |  | 9.5 % | 16.9 % | `loop` |
-| static phase offset at tt | 2.9 ps |  |  | `loop` |
-| bench CPU seconds: `vco_tune`, `model`, `loop` | 765, 474, 3233 | 654, 463, 876 | 732, 483, 870 |  |
+| ten transistor cycles' vctrl correction against the model's |  | 10.1 % | 16.7 % | `loop` |
+| static phase offset at tt | 3.1 ps |  |  | `loop` |
+| bench CPU seconds: `vco_tune`, `model`, `loop` | 398, 245, 1726 | 351, 240, 436 | 390, 259, 448 |  |
 
 The lowest bandwidth lies at a locked vctrl of 1.4 V at 125 °C on the code trimmed at -40 °C, and the lowest
 margin at 0.4 to 0.5 V at -40 °C on the code trimmed at 125 °C, where the flat curve's local gain is
@@ -111,12 +112,12 @@ highest. At ss and ff the transistor loop would take well over 30 CPU minutes, s
 there: a settling run with the oscillator and dividers behavioural (fitted at that corner) and the PFD,
 pump, filter, bias and comparators on transistors, then ten reference cycles on the whole transistor deck
 started in lock. At both corners those cycles counted 24 carrier cycles a reference cycle with the reference
-50 ps late and 50 ps early, and corrected the error the right way and within 9.5 and 16.9 % of the size the
+50 ps late and 50 ps early, and corrected the error the right way and within 10.1 and 16.7 % of the size the
 model predicts. The ss and ff figures of `model_settling`, `model_overshoot` and `lock_corners` are the
 settling run's, and the bench prints them as `settle_run_`. A short run of the transistor oscillator in
 motion at every corner checks the fitted oscillator that the settling run uses (row `model_motion`): its
-local gain and capacitance on vctrl agree within 2.4 and 1.3 % (CI of ff2f106), and its bias network's pole
-and zero agree at ss (5.2 %) but not at tt and ff, where they lie within about 15 % of each other and the model's fit of them
+local gain and capacitance on vctrl agree within 2.6 and 1.3 %, and its bias network's pole
+and zero agree at ss (5.5 %) but not at tt and ff, where they lie within about 15 % of each other and the model's fit of them
 is ill-conditioned (`signoff/pending`). The transistor loop at tt starts after 800 ns of free running, with
 tap_pre held over the first 300 ns as the controller holds it while the oscillator starts, so that the tail
 gate's filter has taken the start-up kick through its precharge (`doc/failures.rst`). It is one run, which
@@ -166,9 +167,9 @@ The project's CPU budget is 200 minutes for the two `signoff run`s of `make test
 and `benches/calibrate.tcl` times the calibration deck `benches/calibration.sp` into
 `build/cpu_calibration.time` in the same `make test`. `benches/budget.tcl` then scales the runs' minutes by the
 deck's CPU on the budget's machine over its CPU here, prints both figures, and fails a scaled figure over 200
-minutes unless `signoff/pending` lists `whole_run_cpu`. In the CI of da5fdb3 the two runs took 258.9 CPU
-minutes here and 144.2 scaled to the budget's machine (the calibration deck took 54.0 CPU s there against 30.1 s on the budget's machine). Earlier runs' figures are kept in the design
-failures (Run time).
+minutes unless `signoff/pending` lists `whole_run_cpu`. In the CI of 41e6bbd the two runs took 145.2 CPU
+minutes here and 147.3 scaled to the budget's machine (the calibration deck took 29.7 CPU s there against
+30.1 s on the budget's machine). Earlier runs' figures are kept in the design failures (Run time).
 
 | Target | What it runs | Results in |
 |---|---|---|
@@ -238,23 +239,23 @@ result is integrated from 10 kHz to 20 MHz.
 
 | Figure | tt |
 |---|---|
-| locked code, icp and vctrl | 13, 50, 0.899 V |
+| locked code, icp and vctrl | 13, 50, 0.897 V |
 | oscillator gain | 119.6 MHz/V |
 | pump current, UP and DN | 486, 498 µA |
 | noise duty of the pump, UP and DN (phase detector overlap) | 2.88, 3.01 % (301 ps) |
 | steering nodes' capacitance, src_p and src_n | 0.41, 0.30 pF |
 | loop crossover and closed-loop -3 dB | 1.89, 3.13 MHz |
-| carrier's pushing by the tail gate and by the tail current | -1.314 MHz/mV, -36.0 MHz/mA |
-| tail gate's pushing as the estimate applies it, and the gap (`tail_pushing`, at most 10 %) | 1.270 MHz/mV, 3.4 % |
+| carrier's pushing by the tail gate and by the tail current | -1.312 MHz/mV, -36.0 MHz/mA |
+| tail gate's pushing as the estimate applies it, and the gap (`tail_pushing`, at most 10 %) | 1.268 MHz/mV, 3.3 % |
 | tail gate's slow noise at 1 MHz (tail's mirror and bias block) | 1.43 nV/√Hz |
 | oscillator phase noise at 1 and 10 MHz | -110.8, -137.8 dBc/Hz |
-| oscillator core power, figure of merit at 1 and 10 MHz | 5.38 mW, 171.1 and 178.1 dB |
-| sensitivity rms | 0.403 |
-| **jitter, 10 kHz to 20 MHz** | **0.477 ps** |
-| shares of the variance: pump, oscillator, replica by charge sharing, reference, varactor taps, filter resistor, divider, buffer | 37.3, 30.0, 14.4, 11.3, 4.5, 2.0, 0.36, 0.03 % |
+| oscillator core power, figure of merit at 1 and 10 MHz | 5.37 mW, 171.1 and 178.1 dB |
+| sensitivity rms | 0.402 |
+| **jitter, 10 kHz to 20 MHz** | **0.476 ps** |
+| shares of the variance: pump, oscillator, replica by charge sharing, reference, varactor taps, filter resistor, divider, buffer | 37.4, 30.1, 14.3, 11.4, 4.5, 2.0, 0.36, 0.03 % |
 | oscillator by group: tail device, tail's mirror, bias block, all others | 0.210, 0.138, 0.037, 0.060 ps |
 | varactor taps by part: follower, reference, filter, ladder | 0.094, 0.028, 0.022, 0.013 ps |
-| bench CPU | 377 s |
+| bench CPU | 374 s |
 
 The oscillator's phase noise by group of devices, as shares of its noise at each offset:
 
@@ -263,12 +264,12 @@ The oscillator's phase noise by group of devices, as shares of its noise at each
 | tail device | 76.0 % | 77.9 % |
 | tail's mirror in the core (its input mirror, diode and gate filter) | 18.6 % | 0.87 % |
 | bias block | 1.1 % | 0.04 % |
-| cross-coupled NMOS, each | 0.73 % | 3.7 % |
+| cross-coupled NMOS, each | 0.74 % | 3.7 % |
 | cross-coupled PMOS, each | 0.59 % | 2.9 % |
 | coil | 1.1 % | 5.6 % |
 | bank, varactor sections, taps, buses, buffer | under 0.2 % each | under 0.8 % each |
 
-The figures come from the whole run of 11fd059 (CI of 11fd059). The jitter row (1.5 ps) and its stretch
+The figures come from the whole run of 41e6bbd (CI of 41e6bbd). The jitter row (1.5 ps) and its stretch
 (1.2 ps) are met, and the oscillator's share (0.261 ps) is within the plan's 0.4 ps. The tail gate's filter
 (800 kΩ and 15 pF, a corner near 12 kHz) keeps the bias block's and the mirror's noise out of the band above
 the loop, so the gate carries 1.4 nV/√Hz at 1 MHz, most of it the filter resistor's own, and the tail
